@@ -1,0 +1,46 @@
+# nyarotaryclock: main job and tests.
+#   make loop CORNER=tt   the closed transistor loop from a preset band: lock and divided phase error
+#   make osc CORNER=tt    every band at seven control voltages
+#   make test             Python tests, then `signoff run` of the whole configuration
+#   make plots            the committed PNGs, from the last bench runs in build/
+CORNER ?= tt
+PYTHON_BASE ?= /usr/bin/python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: setup loop osc sizing tables test pytest signoff plots clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+loop: setup
+	CORNER=$(CORNER) $(PY) benches/loop.py
+
+osc: setup
+	CORNER=$(CORNER) $(PY) benches/osc.py
+
+sizing: setup
+	CORNER=$(CORNER) $(PY) sizing/ring_sizing.py
+
+tables: setup
+	$(PY) sizing/kit_tables.py
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	signoff run signoff/nyarotaryclock.toml
+
+test: pytest signoff
+
+plots: setup
+	$(PY) docs/plots/make_plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+"""Charge pump bench: UP and DN currents and their mismatch against vctrl, with the bias block.
+
+vctrl is an ideal source.  The pump idles (both sources in the dump branch, the replica loop settled
+at the DC operating point), then gets a 5 ns UP pulse, a 5 ns DN pulse, a 5 ns pulse of both (net
+charge = mismatch) and a 0.5 ns pulse of both (a locked cycle's reset overlap), 500 ns apart.
+Iup, Idn: mean current 1.5-4.5 ns into the pulse; mism_pct = net charge of the 5 ns pulse of both
+over (Icp x 5 ns); q_ovl_fc = net charge of the 0.5 ns overlap pulse.  Then hold: vctrl source is
+removed and hold parks it at vmid (hold bench).
+Run: python3 benches/blk_cp.py [corner ...]; output in build/pump/cp/CORNER/.
+"""
+import sys
+from pathlib import Path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+
+VCTRL = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90]
+
+
+def pwl(name, node, pulses, inv=False):
+    """PWL source: PULSES is a list of (start_ns, width_ns); 30 ps edges; INV gives the complement."""
+    lo, hi = ("{vdd}", "0") if inv else ("0", "{vdd}")
+    pts = [f"0 {lo}"]
+    for t, w in pulses:
+        pts += [f"{t:.3f}n {lo}", f"{t + 0.03:.3f}n {hi}", f"{t + w:.3f}n {hi}", f"{t + w + 0.03:.3f}n {lo}"]
+    return f"{name} {node} 0 pwl(" + " ".join(pts) + ")"
+
+
+def deck(hdr, blk, vc):
+    t_up, t_dn, t_b, t_s = 100e-9, 600e-9, 1100e-9, 1600e-9
+    ups = [(100, 5), (1100, 5), (1600, 0.5)]
+    dns = [(600, 5), (1100, 5), (1600, 0.5)]
+    src = "\n".join([pwl("vup", "up", ups), pwl("vupb", "upb", ups, True),
+                     pwl("vdn", "dn", dns), pwl("vdnb", "dnb", dns, True)])
+    return f"""* cp bench, vctrl = {vc}
+{hdr}
+{blk}
+vdd vdd 0 {{vdd}}
+xb vbn vmid vvar vlo vhi vdd 0 bias
+{src}
+vhold hold 0 0
+vc vctrl 0 {vc}
+xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+.tran 10p 1.7u
+.options method=trap
+.control
+run
+meas tran iup avg i(vc) from={t_up + 1.5e-9} to={t_up + 4.5e-9}
+meas tran idn avg i(vc) from={t_dn + 1.5e-9} to={t_dn + 4.5e-9}
+meas tran qb integ i(vc) from={t_b - 0.2e-9} to={t_b + 8e-9}
+meas tran qs integ i(vc) from={t_s - 0.2e-9} to={t_s + 4e-9}
+meas tran q0 integ i(vc) from={t_s - 10.2e-9} to={t_s - 6e-9}
+meas tran ivdd avg i(vdd) from=50n to=95n
+let idnp = -idn
+let mism = 100*qb/(0.5*(iup+idnp)*5e-9)
+let qovl = 1e15*(qs-q0)
+let ipwr = -ivdd
+echo "RESULT iup $&iup"
+echo "RESULT idn $&idnp"
+echo "RESULT mism_pct $&mism"
+echo "RESULT q_ovl_fc $&qovl"
+echo "RESULT i_vdd $&ipwr"
+.endc
+.end
+"""
+
+
+def main(corners):
+    res = {}
+    for c in corners:
+        cn = spice.limits_corner(c)
+        hdr, blk = spice.header(cn), spice.blocks(stdcells=False)
+        jobs = {f"v{int(round(vc * 1000))}": (deck(hdr, blk, vc), ["iup", "idn", "mism_pct", "q_ovl_fc"])
+                for vc in VCTRL}
+        r = spice.run_many(jobs, spice.ROOT / "build" / "pump" / "cp" / c, workers=1)
+        res[c] = r
+        print(f"corner {c}")
+        print(" vctrl   Iup_uA  Idn_uA  mism_%  q_ovl_fC  i_vdd_uA(bias+cp)")
+        for vc in VCTRL:
+            x = r[f"v{int(round(vc * 1000))}"]
+            print(f" {vc:4.2f}  {x['iup']*1e6:7.2f} {x['idn']*1e6:7.2f} {x['mism_pct']:7.3f} {x['q_ovl_fc']:8.3f}"
+                  f"  {x.get('i_vdd', float('nan'))*1e6:7.1f}", flush=True)
+        win = [r[f"v{int(round(v * 1000))}"]["mism_pct"] for v in VCTRL if 0.349 < v < 0.851]
+        print(f" worst |mismatch| over 0.35-0.85 V: {max(abs(m) for m in win):.3f} %", flush=True)
+    return res
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:] or ["tt"])

@@ -1,0 +1,85 @@
+"""Designer bench of the monitor's XOR and average (xor_cml + rc_avg), at one corner.
+
+Drives a (0 deg) and b (90 deg) with ideal 6.4 GHz sines, common mode vdd-0.2 V, 0.2 V peak a
+side, with b lagging by a quarter period plus d90 and a delayed by d0, and prints the XOR's mean
+differential output over the last cycles, the averaged output, its ripple and the gain in mV/ps.
+Run: python3 benches/blk_mon_xor.py [corner]   (writes under build/mon/xor/CORNER)
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+
+F_HZ = 6.4e9
+T_S = 1 / F_HZ
+CYCLES = 80            # 12.5 ns: the average settles to 0.1 % in ~9 ns
+PTS = 100              # points a cycle
+
+
+def deck(corner, d0_ps, d90_ps, shape="sine"):
+    ph_a = -360 * F_HZ * d0_ps * 1e-12
+    ph_b = -90 - 360 * F_HZ * d90_ps * 1e-12
+    if shape == "sine":
+        src = (f"vap ap 0 SIN({{vdd-0.2}} 0.2 {F_HZ} 0 0 {ph_a})\n"
+               f"van an 0 SIN({{vdd-0.2}} -0.2 {F_HZ} 0 0 {ph_a})\n"
+               f"vbp bp 0 SIN({{vdd-0.2}} 0.2 {F_HZ} 0 0 {ph_b})\n"
+               f"vbn_ bn 0 SIN({{vdd-0.2}} -0.2 {F_HZ} 0 0 {ph_b})\n")
+    tstop = CYCLES * T_S
+    step = T_S / PTS
+    t1 = tstop - 20 * T_S
+    return f"""* blk_mon_xor d0={d0_ps} ps d90={d90_ps} ps
+{spice.header(corner)}{spice.blocks()}
+.param vbias=0
+* force
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+* bias: vbn from a unit device fed 100 uA (as the bias block will)
+ib vdd vbn 100u
+xmu vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
+{src}
+* DUT
+xx ap an bp bn op on en vbn vdd 0 xor_cml
+xa op on ap_ an_ 0 rc_avg
+.options method=trap
+.control
+tran {step} {tstop} 0 {step}
+let xd = v(op)-v(on)
+let ad = v(ap_)-v(an_)
+let xc = (v(op)+v(on))/2
+meas tran xor_mean avg xd from={t1} to={tstop}
+meas tran avg_end avg ad from={tstop - 2*T_S} to={tstop}
+meas tran avg_max max ad from={t1} to={tstop}
+meas tran avg_min min ad from={t1} to={tstop}
+meas tran cm_out avg xc from={t1} to={tstop}
+meas tran idd avg i(vdd) from={t1} to={tstop}
+meas tran out_min min v(op) from={t1} to={tstop}
+echo "RESULT xor_mean $&xor_mean"
+echo "RESULT avg_end $&avg_end"
+let rpp = avg_max - avg_min
+echo "RESULT ripple_pp $&rpp"
+echo "RESULT cm_out $&cm_out"
+echo "RESULT idd $&idd"
+echo "RESULT out_min $&out_min"
+.endc
+.end
+"""
+
+
+def main():
+    name = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    corner = spice.limits_corner(name)
+    base = spice.ROOT / "build" / "mon" / "xor" / name
+    cases = {"q": (0, 0), "d90p5": (0, 5), "d0p5": (5, 0)}
+    need = ["xor_mean", "avg_end", "ripple_pp", "cm_out", "idd"]
+    res = spice.run_many({k: (deck(corner, *v), need) for k, v in cases.items()}, base, workers=1)
+    for k in cases:
+        print(k, res[k])
+    g90 = (res["d90p5"]["avg_end"] - res["q"]["avg_end"]) / 5 * 1e3
+    g0 = (res["d0p5"]["avg_end"] - res["q"]["avg_end"]) / 5 * 1e3
+    print(f"gain_90_mv_per_ps = {g90:.4f}\ngain_0_mv_per_ps = {g0:.4f}")
+    print(f"offset_mv = {res['q']['avg_end']*1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,194 @@
+"""Run plain ngspice decks for the project's benches.
+
+One ngspice run has one thread and one folder.  Under `signoff` a command bench
+finds the corner's model header in $SIGNOFF_HEADER and the leaf blocks in
+$SIGNOFF_NETLIST; run by hand (make loop, a designer's bench) the same header
+is written here from the corner table of the locked limits file, and the leaf
+blocks are included from ip/.
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+IP = ROOT / "ip"
+LIMITS = ROOT / "signoff" / "nyarotaryclock.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# Leaf blocks, one .subckt a file in ip/ (the levels above are .included by decks).
+LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "dir_sampler",
+          "cml_div2", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "vwin",
+          "xor_cml", "rc_avg", "strongarm", "ladder", "refdiv4"]
+LEVELS = ["rtwo_ring", "div32", "monitor", "pll_top"]
+
+
+class SimError(RuntimeError):
+    """A simulation that failed: ngspice error, missing measure, time-out."""
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    hbt: str
+    line_r: float
+    line_c: float
+    seed: str = ""
+
+
+def corner_from_env(default: str = "tt") -> Corner:
+    """The corner signoff sets (SIGNOFF_*), else the named one from the limits file."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or default
+    c = limits_corner(name)
+    if os.environ.get("SIGNOFF_CORNER"):
+        c.vdd = float(os.environ["SIGNOFF_VDD"])
+        c.temp = float(os.environ["SIGNOFF_TEMP"])
+        c.line_r = float(os.environ.get("SIGNOFF_LINE_R", c.line_r))
+        c.line_c = float(os.environ.get("SIGNOFF_LINE_C", c.line_c))
+        c.seed = os.environ.get("SIGNOFF_SEED", "")
+    return c
+
+
+def limits_corner(name: str) -> Corner:
+    with open(LIMITS, "rb") as fh:
+        table = tomllib.load(fh)
+    for c in table["corner"]:
+        if c["name"] == name:
+            p = c.get("params", {})
+            typ = "typ" if c["process"] == "tt" else None
+            return Corner(name=name, process=c["process"], vdd=c["vdd"], temp=c["temp"],
+                          res=c.get("res", typ or "typ"), cap=c.get("cap", typ or "typ"),
+                          hbt=c.get("hbt", typ or "typ"),
+                          line_r=p.get("line_r", 1.0), line_c=p.get("line_c", 1.0))
+    raise SimError(f"corner {name!r} is not in {LIMITS.name}")
+
+
+def header(corner: Corner) -> str:
+    """Model libraries, temperature and parameters of one corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}[corner.process]
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}[corner.process]
+    lines = [f"* corner {corner.name}",
+             f".lib {MODELS}/cornerMOSlv.lib {mos}",
+             f".lib {MODELS}/cornerMOShv.lib {mos}",
+             f".lib {MODELS}/cornerRES.lib res_{corner.res}",
+             f".lib {MODELS}/cornerCAP.lib cap_{corner.cap}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{corner.hbt}",
+             f".lib {MODELS}/cornerDIO.lib {dio}",
+             f".temp {corner.temp}",
+             f".param vdd={corner.vdd}",
+             f".param line_r={corner.line_r}",
+             f".param line_c={corner.line_c}"]
+    return "\n".join(lines) + "\n"
+
+
+def blocks(levels: list[str] | None = None, stdcells: bool = False) -> str:
+    """The leaf blocks (signoff's netlist, else ip/) and the named levels above them."""
+    out = []
+    if os.environ.get("SIGNOFF_NETLIST"):
+        out.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    else:
+        out += [f".include {IP / (leaf + '.sp')}" for leaf in LEAVES if (IP / (leaf + ".sp")).exists()]
+    if stdcells:
+        out.append(f".include {STDCELL_SPICE}")
+    out += [f".include {IP / (lvl + '.sp')}" for lvl in (levels or [])]
+    return "\n".join(out) + "\n"
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/mosvar.osdi
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+"""
+
+RESULT = re.compile(r"^RESULT\s+(\w+)\s*=?\s*(\S+)", re.M)
+
+
+def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None = None) -> dict[str, float]:
+    """Write DECK in FOLDER (with its own .spiceinit), run ngspice once, on one thread.
+
+    The deck reports figures as lines `RESULT name value` (echo in .control).
+    Every name in NEED must be there and be a number, else SimError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=timeout_s,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{folder}: ngspice ran past {timeout_s} s") from exc
+    log = proc.stdout
+    (folder / "ngspice.log").write_text(log)
+    fatal = [ln for ln in log.splitlines()
+             if re.search(r"^\s*(Error|ERROR)|error:|Fatal|doAnalyses|simulation\(s\) aborted|"
+                          r"Timestep too small|singular matrix|no such vector|could not find",
+                          ln)]
+    if proc.returncode != 0 or fatal:
+        raise SimError(f"{folder}: ngspice failed (exit {proc.returncode}): " + "; ".join(fatal[:5]))
+    out: dict[str, float] = {}
+    for name, value in RESULT.findall(log):
+        try:
+            out[name] = float(value)
+        except ValueError as exc:
+            raise SimError(f"{folder}: figure {name} is not a number: {value!r}") from exc
+    missing = [n for n in (need or []) if n not in out]
+    if missing:
+        raise SimError(f"{folder}: measures failed or missing: {', '.join(missing)}")
+    return out
+
+
+def run_many(jobs: dict[str, tuple[str, list[str]]], base: Path, workers: int | None = None,
+             timeout_s: int = 3600) -> dict[str, dict[str, float]]:
+    """Run several decks side by side, one folder and one ngspice thread each.
+
+    JOBS maps a run name to (deck, needed figures).  Any failure raises SimError.
+    """
+    workers = workers or max(1, int(os.environ.get("BENCH_JOBS", os.cpu_count() or 1)))
+    results: dict[str, dict[str, float]] = {}
+    with cf.ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(run, deck, Path(base) / name, timeout_s, need): name
+                for name, (deck, need) in jobs.items()}
+        errors = []
+        for fut in cf.as_completed(futs):
+            try:
+                results[futs[fut]] = fut.result()
+            except SimError as exc:
+                errors.append(str(exc))
+    if errors:
+        raise SimError("\n".join(sorted(errors)))
+    return results
+
+
+def work_dir(bench: str) -> Path:
+    """Where a bench writes: signoff's $SIGNOFF_DIR, else build/bench/NAME/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("CORNER", "tt")
+    return ROOT / "build" / "bench" / bench / corner
+
+
+def emit(name: str, value: float) -> None:
+    """A figure for signoff: `name = number`."""
+    print(f"{name} = {value:.6g}", flush=True)

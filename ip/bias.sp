@@ -1,0 +1,37 @@
+* bias: rppd-referenced bias generator with a start-up branch.
+* Master current I0 = (7/12 vdd)/Rb, held by an OTA across an rppd resistor, so every current tracks
+* the filter's rppd R (Icp*R moves only with vdd). Outputs: vbn (gate of a diode-connected unit
+* sg13_lv_nmos w=2u l=0.5u at 100 uA), vmid (0.5 vdd = 0.6 V), vvar (vmid + Vth of a diode replica
+* of the ring's analog varactor), vref_lo / vref_hi (0.35 / 0.85 V, rppd ladder).
+* Ports: vbn vmid vvar vref_lo vref_hi vdd vss. Supply 1.2 V +-5 %, about 0.2 mA.
+.subckt bias vbn vmid vvar vref_lo vref_hi vdd vss
+* reference: 7/12 of vdd (0.70 V), near vbn so the master and vbn mirrors see equal vsd
+xr1 vdd vr vss rppd w=0.5u l=96.15u   ; 50 kOhm, 10 uA divider: little power, 7/12 of vdd
+xr2 vr vss vss rppd w=0.5u l=134.6u   ; 70 kOhm, bottom of the 7/12 divider
+* master loop: OTA forces x = vr, so I0 = vr/Rb = 50 uA
+xrb x vss vss rppd w=1u l=53.85u       ; Rb 14 kOhm: 0.70 V / 14 k = 50 uA, same rppd as the filter's R
+xmp x vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4   ; master 50 uA; Vov about 0.2 V for headroom, L 1u for mirror match
+xmp2 vbn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; 2x master = 100 uA into the unit diode
+xmn vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u      ; the unit device, diode-connected at 100 uA: defines vbn
+xcn vbn vss cap_cmim w=36u l=36u                  ; 2 pF: holds vbn against kick-back from 60 gates
+* OTA: NMOS pair (inputs near 0.7 V), PMOS mirror load, tail from vbn
+xa1 d1 x ta vss sg13_lv_nmos w=4u l=1u            ; input (x side, diode load): x up raises vbp (negative loop)
+xa2 vbp vr ta vss sg13_lv_nmos w=4u l=1u          ; input (reference side), drives vbp
+xa3 d1 d1 vdd vdd sg13_lv_pmos w=2u l=1u          ; mirror load diode
+xa4 vbp d1 vdd vdd sg13_lv_pmos w=2u l=1u         ; mirror load output
+xa5 ta vbn vss vss sg13_lv_nmos w=0.4u l=0.5u     ; tail about 15 uA, from vbn (self-biased, hence start-up)
+xcp vdd vbp cap_cmim w=25u l=25u                  ; 1 pF on vbp: dominant pole of the master loop, decoupling
+* start-up: while vbn is low, xs1 pulls vbp down; once vbn is up, xs3 turns it off
+xs1 vbp su vss vss sg13_lv_nmos w=0.5u l=0.5u     ; start-up pull on vbp
+xs2 su vss vdd vdd sg13_lv_pmos w=0.15u l=10u     ; weak pull-up of su (well under 1 uA)
+xs3 su vbn vss vss sg13_lv_nmos w=1u l=0.5u       ; holds su low once vbn is up
+* varactor bias: diode replica of the ring's analog varactor, source at vmid
+xmp3 vvar vbp vdd vdd sg13_lv_pmos w=0.5u l=1u    ; about 1.5 uA: replica near threshold (constant-current Vth)
+xrep vvar vvar vmid vss sg13_lv_nmos w=1u l=0.26u ; replica of the varactor device: vvar = vmid + Vth (body at vss, as in the ring)
+xcv vvar vss cap_cmim w=25u l=25u                 ; 1 pF: quiet vvar for the 200 kOhm varactor feeds
+* ladder vdd - vref_hi - vmid - vref_lo - vss, 40 uA; the lower half also carries the replica's current
+xl1 vdd vref_hi vss rppd w=1u l=33.65u   ; 8.75 k: 0.35 V at 40 uA
+xl2 vref_hi vmid vss rppd w=1u l=24.04u  ; 6.25 k: 0.25 V at 40 uA
+xl3 vmid vref_lo vss rppd w=1u l=23.15u  ; 6.02 k: 0.25 V at 41.5 uA (ladder + replica current)
+xl4 vref_lo vss vss rppd w=1u l=32.4u    ; 8.43 k: 0.35 V at 41.5 uA
+.ends bias

@@ -1,0 +1,47 @@
+"""The bench runner: corners from the locked limits file, headers, figures."""
+import pytest
+
+from benches import spice
+
+
+def test_every_locked_corner_has_a_header():
+    for name, lib in (("tt", "mos_tt"), ("ss_hot", "mos_ss"), ("ff_cold", "mos_ff")):
+        corner = spice.limits_corner(name)
+        text = spice.header(corner)
+        assert f"cornerMOSlv.lib {lib}" in text
+        assert f".param vdd={corner.vdd}" in text
+        assert ".param line_r=" in text and ".param line_c=" in text
+
+
+def test_slow_corner_takes_worst_case_passives():
+    text = spice.header(spice.limits_corner("ss_hot"))
+    assert "res_wcs" in text and "cap_wcs" in text and ".temp 125" in text
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(spice.SimError):
+        spice.limits_corner("nokit")
+
+
+def test_run_reads_figures_and_fails_on_a_missing_measure(tmp_path):
+    deck = """* two resistors
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+let vb = v(b)
+echo "RESULT vb $&vb"
+.endc
+.end
+"""
+    out = spice.run(deck, tmp_path / "ok", need=["vb"])
+    assert out["vb"] == pytest.approx(0.6)
+    with pytest.raises(spice.SimError):
+        spice.run(deck, tmp_path / "missing", need=["vb", "vc"])
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SimError):
+        spice.run(deck, tmp_path / "err")
