@@ -1,10 +1,13 @@
 """Charge pump bench: UP and DN currents and their mismatch against vctrl, with the bias block.
 
 vctrl is an ideal source.  The pump idles (both sources in the dump branch, the replica loop settled
-at the DC operating point), then gets a 5 ns UP pulse, a 5 ns DN pulse, a 5 ns pulse of both (net
-charge = mismatch) and a 0.5 ns pulse of both (a locked cycle's reset overlap), 500 ns apart.
+at the DC operating point), then gets a 5 ns pulse of both (net charge = mismatch), a 0.5 ns pulse
+of both (a locked cycle's reset overlap), a 5 ns UP pulse and a 5 ns DN pulse, 300-500 ns apart
+(a lone 5 ns pulse throws the dump node far; the replica loop takes about 1 us to recover).
 Iup, Idn: mean current 1.5-4.5 ns into the pulse; mism_pct = net charge of the 5 ns pulse of both
-over (Icp x 5 ns); q_ovl_fc = net charge of the 0.5 ns overlap pulse.  Then hold: vctrl source is
+over (Icp x 5 ns); q_ovl_fc = net charge of the 0.5 ns overlap pulse (edge charge: the switches'
+injection and drive skew with ideal edges); mism_dc_pct = the two pulses' difference over
+(Icp x 4.5 ns), the current mismatch without the edge charge.  Then hold: vctrl source is
 removed and hold parks it at vmid (hold bench).
 Run: python3 benches/blk_cp.py [corner ...]; output in build/pump/cp/CORNER/.
 """
@@ -26,9 +29,10 @@ def pwl(name, node, pulses, inv=False):
 
 
 def deck(hdr, blk, vc):
-    t_up, t_dn, t_b, t_s = 100e-9, 600e-9, 1100e-9, 1600e-9
-    ups = [(100, 5), (1100, 5), (1600, 0.5)]
-    dns = [(600, 5), (1100, 5), (1600, 0.5)]
+    # both first (from the settled idle state), then the overlap pulse, then UP alone, DN alone
+    t_b, t_s, t_up, t_dn = 100e-9, 400e-9, 700e-9, 1200e-9
+    ups = [(100, 5), (400, 0.5), (700, 5)]
+    dns = [(100, 5), (400, 0.5), (1200, 5)]
     src = "\n".join([pwl("vup", "up", ups), pwl("vupb", "upb", ups, True),
                      pwl("vdn", "dn", dns), pwl("vdnb", "dnb", dns, True)])
     return f"""* cp bench, vctrl = {vc}
@@ -40,12 +44,14 @@ xb vbn vmid vvar vlo vhi vdd 0 bias
 vhold hold 0 0
 vc vctrl 0 {vc}
 xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp
-.tran 10p 1.7u
+.tran 0.2n 1.3u
 .options method=trap
 .control
 run
 meas tran iup avg i(vc) from={t_up + 1.5e-9} to={t_up + 4.5e-9}
 meas tran idn avg i(vc) from={t_dn + 1.5e-9} to={t_dn + 4.5e-9}
+meas tran qu integ i(vc) from={t_up - 0.2e-9} to={t_up + 8e-9}
+meas tran qd integ i(vc) from={t_dn - 0.2e-9} to={t_dn + 8e-9}
 meas tran qb integ i(vc) from={t_b - 0.2e-9} to={t_b + 8e-9}
 meas tran qs integ i(vc) from={t_s - 0.2e-9} to={t_s + 4e-9}
 meas tran q0 integ i(vc) from={t_s - 10.2e-9} to={t_s - 6e-9}
@@ -53,7 +59,13 @@ meas tran ivdd avg i(vdd) from=50n to=95n
 let idnp = -idn
 let mism = 100*qb/(0.5*(iup+idnp)*5e-9)
 let qovl = 1e15*(qs-q0)
+let mdc = 100*(qb-(qs-q0))/(0.5*(iup+idnp)*4.5e-9)
+echo "RESULT mism_dc_pct $&mdc"
 let ipwr = -ivdd
+let wu = 1e12*qu/iup
+let wd = 1e12*qd/idn
+echo "RESULT wup_eff_ps $&wu"
+echo "RESULT wdn_eff_ps $&wd"
 echo "RESULT iup $&iup"
 echo "RESULT idn $&idnp"
 echo "RESULT mism_pct $&mism"
@@ -74,13 +86,15 @@ def main(corners):
         r = spice.run_many(jobs, spice.ROOT / "build" / "pump" / "cp" / c, workers=1)
         res[c] = r
         print(f"corner {c}")
-        print(" vctrl   Iup_uA  Idn_uA  mism_%  q_ovl_fC  i_vdd_uA(bias+cp)")
+        print(" vctrl   Iup_uA  Idn_uA  mism_%  q_ovl_fC  i_vdd_uA(bias+cp) wup_eff wdn_eff mism_dc_%")
         for vc in VCTRL:
             x = r[f"v{int(round(vc * 1000))}"]
             print(f" {vc:4.2f}  {x['iup']*1e6:7.2f} {x['idn']*1e6:7.2f} {x['mism_pct']:7.3f} {x['q_ovl_fc']:8.3f}"
-                  f"  {x.get('i_vdd', float('nan'))*1e6:7.1f}", flush=True)
+                  f"  {x.get('i_vdd', float('nan'))*1e6:7.1f}  {x['wup_eff_ps']:7.1f} {x['wdn_eff_ps']:7.1f} {x['mism_dc_pct']:7.3f}", flush=True)
         win = [r[f"v{int(round(v * 1000))}"]["mism_pct"] for v in VCTRL if 0.349 < v < 0.851]
         print(f" worst |mismatch| over 0.35-0.85 V: {max(abs(m) for m in win):.3f} %", flush=True)
+        wdc = [r[f"v{int(round(v * 1000))}"]["mism_dc_pct"] for v in VCTRL if 0.349 < v < 0.851]
+        print(f" worst |current mismatch, edges removed| over 0.35-0.85 V: {max(abs(m) for m in wdc):.3f} %", flush=True)
     return res
 
 

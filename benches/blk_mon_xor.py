@@ -25,6 +25,15 @@ def deck(corner, d0_ps, d90_ps, shape="sine"):
                f"van an 0 SIN({{vdd-0.2}} -0.2 {F_HZ} 0 0 {ph_a})\n"
                f"vbp bp 0 SIN({{vdd-0.2}} 0.2 {F_HZ} 0 0 {ph_b})\n"
                f"vbn_ bn 0 SIN({{vdd-0.2}} -0.2 {F_HZ} 0 0 {ph_b})\n")
+    else:  # CML-like: trapezoid 0.8..1.2 V a side with 'shape' ps 0-100 % edges
+        tr = float(shape) * 1e-12
+        hi, lo, pw = "{vdd}", "{vdd-0.4}", T_S / 2 - tr
+        da = d0_ps * 1e-12 + T_S / 2
+        db = (T_S / 4 + d90_ps * 1e-12) + T_S / 2
+        src = (f"vap ap 0 PULSE({lo} {hi} {da - tr/2} {tr} {tr} {pw} {T_S})\n"
+               f"van an 0 PULSE({hi} {lo} {da - tr/2} {tr} {tr} {pw} {T_S})\n"
+               f"vbp bp 0 PULSE({lo} {hi} {db - tr/2} {tr} {tr} {pw} {T_S})\n"
+               f"vbn_ bn 0 PULSE({hi} {lo} {db - tr/2} {tr} {tr} {pw} {T_S})\n")
     tstop = CYCLES * T_S
     step = T_S / PTS
     t1 = tstop - 20 * T_S
@@ -69,10 +78,11 @@ echo "RESULT out_min $&out_min"
 def main():
     name = sys.argv[1] if len(sys.argv) > 1 else "tt"
     corner = spice.limits_corner(name)
-    base = spice.ROOT / "build" / "mon" / "xor" / name
+    shape = sys.argv[2] if len(sys.argv) > 2 else "sine"
+    base = spice.ROOT / "build" / "mon" / "xor" / name / shape
     cases = {"q": (0, 0), "d90p5": (0, 5), "d0p5": (5, 0)}
     need = ["xor_mean", "avg_end", "ripple_pp", "cm_out", "idd"]
-    res = spice.run_many({k: (deck(corner, *v), need) for k, v in cases.items()}, base, workers=1)
+    res = spice.run_many({k: (deck(corner, *v, shape), need) for k, v in cases.items()}, base, workers=1)
     for k in cases:
         print(k, res[k])
     g90 = (res["d90p5"]["avg_end"] - res["q"]["avg_end"]) / 5 * 1e3

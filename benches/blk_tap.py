@@ -2,7 +2,8 @@
 
 The DUT's inputs are driven by an ideal 6.4 GHz differential sine about vdd/2 (the ring's common
 mode), amplitude AMP per side; each output carries 100 fF of distribution load plus 20 fF of ports.
-vbn comes from an ideal unit-device diode (sg13_lv_nmos w=2u l=0.5u) fed 100 uA.
+vbn comes from an ideal unit-device diode (sg13_lv_nmos w=2u l=0.5u) fed 100 uA; the DUT has its
+own supply source, so its current is read alone.
 Input capacitance is read two ways: small signal (.ac, differential drive at 6.4 GHz) and large
 signal (the fundamental of the input current in the transient, in quadrature with the drive).
 
@@ -35,11 +36,11 @@ def deck(corner: spice.Corner, dut: str = "tap_buf", amp: float = AMP, f_hz: flo
     t0 = (ncyc - 6) * per          # measure over the last 6 cycles
     step = per / 100
     if dut == "tap_buf":
-        inst = "xdut inp inn outp outn vbn vdd 0 tap_buf\n" \
+        inst = "xdut inp inn outp outn vbn vddd 0 tap_buf\n" \
                f"cop outp 0 {C_LOAD}\ncon outn 0 {C_LOAD}\n"
         outs = True
     else:
-        inst = "xdut inp inn vbn vdd 0 tap_dummy\n"
+        inst = "xdut inp inn vbn vddd 0 tap_dummy\n"
         outs = False
     meas_out = f"""
   meas tran vop_max max v(outp) from={t0} to={tstop}
@@ -67,18 +68,19 @@ def deck(corner: spice.Corner, dut: str = "tap_buf", amp: float = AMP, f_hz: flo
 vsp inp 0 dc {{vdd/2}} ac 0.5 sin({{vdd/2}} {amp} {f_hz} 0 0 0)
 vsn inn 0 dc {{vdd/2}} ac 0.5 180 sin({{vdd/2}} {amp} {f_hz} 0 0 180)
 vsup vdd 0 {{vdd}}
+vdut vddd 0 {{vdd}}
 {VBN}
 * DUT
 {inst}
 .control
   op
-  let idd_ma = -1000*i(vsup)
+  let idd_ma = -1000*i(vdut)
   echo "RESULT idd_op_ma $&idd_ma"
   ac lin 1 {f_hz} {f_hz}
   let cin_ss_ff = 1e15*imag(-i(vsp))/(2*pi*{f_hz}*0.5)
   echo "RESULT cin_ss_ff $&cin_ss_ff"
   tran {step} {tstop} 0 {step}
-  let idd = -i(vsup)
+  let idd = -i(vdut)
   meas tran iavg avg idd from={t0} to={tstop}
   let idd_ma = 1000*iavg
   echo "RESULT idd_ma $&idd_ma"

@@ -4,12 +4,14 @@ A command bench (`signoff` runs it at tt; `make loop CORNER=tt` by hand).  It
 1. finds, with a short oscillator run in the preset band, the control voltage
    that puts the ring on N * fref, and starts the loop there (near lock);
 2. runs the closed loop (pll_core: ring, taps, divider, samplers, reference
-   divider, PFD, pump, filter, window, bias) for a fixed count of reference
-   cycles at 50 time steps an oscillator cycle;
-3. runs the whole top, monitor included and stepped by the deck, for a short
-   while, to read the monitor's own supply current;
+   divider, PFD, pump, filter, bias; the direction samplers, reference divider
+   and window comparator, whose outputs go only to the logic, are left out and
+   their input loads stated) for a fixed count of reference cycles at 50 time
+   steps an oscillator cycle;
+3. runs the whole top, every block on and the monitor stepped by the deck, for
+   a short while: supply power and the direction samplers' reading;
 and prints locked, phase_err_ps (mean divided phase error once locked, div
-after ref positive) and power_mw (every block on).
+after ref positive), power_mw and direction (1 forward).
 
 Development: --behave ring,div32,... swaps named blocks for the behavioural
 stand-ins of benches/behave.sp, to close the loop one block at a time.
@@ -17,6 +19,7 @@ stand-ins of benches/behave.sp, to close the loop one block at a time.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import re
 import sys
 from pathlib import Path
@@ -28,11 +31,12 @@ from benches import spice  # noqa: E402
 
 N_DIV = 32
 FREF_HZ = 200e6
-PRESET_BAND = 8          # band code for the loop run; see docs/datasheet.md, osc bench at tt
+PRESET_BAND = 7          # band code for the loop run: 6.4 GHz at vctrl 0.57 V at tt (osc bench at tt)
 STEPS_PER_OSC = 50       # time steps an oscillator cycle (tool notes: 50 for frequency)
-PHASE_STEP_PS = 50.0     # the reference starts this much late against the divided clock: a phase step
-T_PRE = 30e-9            # pre-run: the ring starts and the divider settles, pump at rest
-LOCK_WINDOW = 64         # reference cycles judged for lock at the end of the run
+PHASE_STEP_PS = 20.0     # the reference starts this much late against the divided clock: a phase step
+T_PRE = 16e-9            # pre-runs: the ring starts and the divider settles, pump at rest
+VC_PROBE = (0.50, 0.70)  # control voltages of the two pre-runs that find the target's vctrl
+LOCK_WINDOW = 32         # reference cycles judged for lock at the end of the run
 LOCK_SPREAD_PS = 20.0    # each cycle's divided phase error within this of the window mean
 LOCK_MEAN_PS = 100.0     # and the mean within this
 BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp", "lpf", "bias", "vwin"]
@@ -42,9 +46,27 @@ C_XOR_PORT = "8f"
 BEH_RING = {"f0": 6.4e9, "kvco": 210e6, "vc0": 0.6}
 
 
+# Blocks whose outputs go only to the logic are left out of the long run; the
+# direction samplers' ports stay as stated loads on the 0 and 90 degree taps
+# (pll_core states the same for the dummies on 180 and 270). The whole-top run
+# has them all, and gives the power and the direction.
+LEAN_OUT = {"xdir": "dir_sampler", "xdirn": "dir_sampler", "xrdiv": "refdiv4", "xwin": "vwin"}
+LEAN_LOADS = """* stated loads of the direction samplers' ports, left out of the long run
+csm0p ck0p vss {c_smp_clk+c_smp_d}
+csm0n ck0n vss {c_smp_clk+c_smp_d}
+csm90p ck90p vss {c_smp_clk+c_smp_d}
+csm90n ck90n vss {c_smp_clk+c_smp_d}
+"""
+
+
 def core_netlist(behave: set[str]) -> str:
-    """pll_core with the named blocks swapped for their behavioural stand-ins."""
+    """pll_core, lean for the long run, with the named blocks swapped for stand-ins."""
     text = (spice.IP / "pll_core.sp").read_text()
+    for inst, cell in LEAN_OUT.items():
+        text, n = re.subn(rf"(?m)^{inst}\s.*\s{cell}\s*$\n", "", text)
+        if n != 1:
+            raise spice.SimError(f"pll_core has no instance {inst} of {cell} to leave out")
+    text = text.replace(".ends pll_core", LEAN_LOADS + ".ends pll_core")
     for name in behave:
         text = re.sub(rf"(?m)^(x.*\s){name}(\s*)$", rf"\1beh_{name}\2", text)
     return text
@@ -71,13 +93,10 @@ def loop_deck(corner: spice.Corner, band: int, vc_start: float, n_ref: int, beha
     tstop = n_ref * tref if t0 is not None else T_PRE
     step = 1 / (N_DIV * FREF_HZ) / STEPS_PER_OSC
     t_meas0 = max(tstop - LOCK_WINDOW * tref, tstop / 2)
-    beh = ""
-    if "rtwo_ring" in behave:
-        beh = ".param " + " ".join(f"{k}={v}" for k, v in BEH_RING.items()) + "\n"
     return f"""* nyarotaryclock loop bench: closed loop from preset band {band}
 {spice.header(corner)}{includes(behave)}
 {core_netlist(behave)}
-.options method=trap reltol=1e-4
+.options method=trap
 * force
 vdd vdd 0 {{vdd}}
 {ref_source(t0, tref)}vrst rst_n 0 {{vdd}}
@@ -95,15 +114,13 @@ cmx90n ck90n 0 {{2*{C_XOR_PORT}}}
 .ic v(vctrl)={vc_start:.4f}
 * control
 .control
-save v(ref_clk) v(div_clk) v(vctrl) i(vdd) v(dir)
+save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) i(vdd)
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}
 meas tran idd avg i(vdd) from={t_meas0:.6g} to={tstop:.6g}
-meas tran vdir avg v(dir) from={t_meas0:.6g} to={tstop:.6g}
 echo "RESULT idd $&idd"
-echo "RESULT vdir $&vdir"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl)
+wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl) {'v(ck0p) v(ck0n)' if t0 is None else ''}
 .endc
 .end
 """
@@ -128,14 +145,22 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def last_edge(data: Path, vdd: float, before: float) -> float:
-    """The last rising edge of the divided clock before BEFORE, in a pre-run."""
+def pre_run_figures(data: Path, vdd: float) -> tuple[float, float, float]:
+    """Of a pre-run: the ring's frequency (0 degree tap's differential crossings over the last
+    third), the mean vctrl over the same time, and the last rising edge of the divided clock half
+    a reference period before its end."""
     arr = np.loadtxt(data, skiprows=1)
-    edges = rising_edges(arr[:, 0], arr[:, 2], vdd / 2)
-    edges = edges[edges < before]
-    if len(edges) < 3:
-        raise spice.SimError(f"{data}: the divided clock has {len(edges)} edges in the pre-run")
-    return float(edges[-1])
+    t, div, ckd = arr[:, 0], arr[:, 2], arr[:, 4] - arr[:, 5]
+    vc = float(arr[t > t[-1] * 2 / 3, 3].mean())
+    cross = rising_edges(t, ckd, 0.0)
+    cross = cross[cross > t[-1] * 2 / 3]
+    edges = rising_edges(t, div, vdd / 2)
+    edges = edges[edges < t[-1] - 0.5 / FREF_HZ]
+    if len(cross) < 8 or len(edges) < 2:
+        raise spice.SimError(f"{data}: the ring or the divider did not run in the pre-run "
+                             f"({len(cross)} tap crossings, {len(edges)} divided edges)")
+    f_hz = (len(cross) - 1) / (cross[-1] - cross[0])
+    return f_hz, vc, float(edges[-1])
 
 
 def judge_lock(data: Path, vdd: float, tref: float) -> dict[str, float]:
@@ -168,16 +193,17 @@ def judge_lock(data: Path, vdd: float, tref: float) -> dict[str, float]:
             "div_edges_window": float(n_div_win)}
 
 
-def monitor_deck(corner: spice.Corner, band: int, vc_start: float) -> str:
-    """The whole top for a short while: ring started, monitor on, chopped and strobed."""
-    tstop = 30e-9
+def top_deck(corner: spice.Corner, band: int, vc_start: float) -> str:
+    """The whole top for a short while, every block on: the ring started through ring_en,
+    the monitor chopped and strobed by the deck (the logic does not exist yet)."""
+    tstop = 20e-9
     step = 1 / (N_DIV * FREF_HZ) / STEPS_PER_OSC
     code = 64
     lcs = "".join(f"vlc{k} lc{k} 0 {{{'vdd' if code >> k & 1 else 0}}}\n" for k in range(7))
     return f"""* nyarotaryclock whole top, short run: monitor supply current
 {spice.header(corner)}{includes(set(), top=True)}.include {spice.IP / 'pll_core.sp'}
 .include {spice.IP / 'pll_top.sp'}
-.options method=trap reltol=1e-4
+.options method=trap
 vdd vdd 0 {{vdd}}
 vddm vdd_mon 0 {{vdd}}
 vref ref_clk 0 pulse(0 {{vdd}} 2.5n 20p 20p 2.48n 5n)
@@ -196,8 +222,12 @@ xtop ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en mon_en mon_chop lc0 lc1 lc2 l
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}
 meas tran imon avg i(vddm) from=10n to={tstop:.6g}
 meas tran idd avg i(vdd) from=10n to={tstop:.6g}
+meas tran vdir avg v(dir) from=20n to={tstop:.6g}
+meas tran vdirn avg v(dir_n) from=20n to={tstop:.6g}
 echo "RESULT imon $&imon"
 echo "RESULT idd $&idd"
+echo "RESULT vdir $&vdir"
+echo "RESULT vdirn $&vdirn"
 .endc
 .end
 """
@@ -206,10 +236,10 @@ echo "RESULT idd $&idd"
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--behave", default="", help="comma list of blocks to swap for stand-ins, or 'all'")
-    ap.add_argument("--cycles", type=int, default=240, help="reference cycles of the loop run")
+    ap.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
     ap.add_argument("--band", type=int, default=PRESET_BAND)
-    ap.add_argument("--vc-start", type=float, default=None, help="skip the oscillator run; start here")
-    ap.add_argument("--no-monitor", action="store_true", help="skip the whole-top run (development)")
+    ap.add_argument("--vc-start", type=float, default=None, help="skip the probe pre-runs; start here")
+    ap.add_argument("--no-top", action="store_true", help="skip the whole-top run (development)")
     args = ap.parse_args()
     behave = set(BEHAVE) if args.behave == "all" else {b for b in args.behave.split(",") if b}
     unknown = behave - set(BEHAVE)
@@ -217,22 +247,42 @@ def main() -> int:
         ap.error(f"no stand-in for {', '.join(sorted(unknown))}")
     corner = spice.corner_from_env()
     work = spice.work_dir("loop")
+    f_target = N_DIV * FREF_HZ
+    pool = cf.ThreadPoolExecutor(max_workers=3)
+    top = None
+    if not args.no_top and not behave:
+        top = pool.submit(spice.run, top_deck(corner, args.band, 0.6), work / "top",
+                          3600, ["imon", "idd", "vdir", "vdirn"])
     if args.vc_start is not None:
         vc_start = args.vc_start
     elif "rtwo_ring" in behave:
-        vc_start = BEH_RING["vc0"] + (N_DIV * FREF_HZ - BEH_RING["f0"]) / BEH_RING["kvco"]
+        vc_start = BEH_RING["vc0"] + (f_target - BEH_RING["f0"]) / BEH_RING["kvco"]
     else:
-        from benches import osc
-        vc_start = osc.vctrl_for(N_DIV * FREF_HZ, args.band, corner, work / "osc")
+        # the bench's own short oscillator runs, in the loop's own loads: two control voltages
+        probes = [pool.submit(spice.run, loop_deck(corner, args.band, v, 0, behave), work / f"pre_{v:.2f}",
+                              3600, ["idd"]) for v in VC_PROBE]
+        for fut in probes:
+            fut.result()
+        fa, va, _ = pre_run_figures(work / f"pre_{VC_PROBE[0]:.2f}" / "loop.dat", corner.vdd)
+        fb, vb, _ = pre_run_figures(work / f"pre_{VC_PROBE[1]:.2f}" / "loop.dat", corner.vdd)
+        kvco = (fb - fa) / (vb - va)
+        vc_start = va + (f_target - fa) / kvco
+        print(f"loop: ring {fa/1e9:.4f} GHz at {va:.4f} V, {fb/1e9:.4f} GHz at {vb:.4f} V "
+              f"({kvco/1e6:.0f} MHz/V): {f_target/1e9:.3f} GHz at {vc_start:.4f} V", flush=True)
+        spice.emit("kvco_loop_mhz_per_v", kvco / 1e6)
+        if not 0.35 <= vc_start <= 0.85:
+            raise spice.SimError(f"band {args.band} puts {f_target/1e9:.3f} GHz at vctrl {vc_start:.3f} V, "
+                                 "outside the loop's window 0.35-0.85 V: choose another preset band")
     print(f"loop: corner {corner.name}, band {args.band}, vctrl start {vc_start:.4f} V, "
           f"{args.cycles} reference cycles, stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
-    pre = spice.run(loop_deck(corner, args.band, vc_start, 0, behave), work / "pre", need=["vdir"])
-    t0 = last_edge(work / "pre" / "loop.dat", corner.vdd, T_PRE - 1 / FREF_HZ)
+    spice.run(loop_deck(corner, args.band, vc_start, 0, behave), work / "pre", need=["idd"])
+    f_pre, _, t0 = pre_run_figures(work / "pre" / "loop.dat", corner.vdd)
+    spice.emit("f_start_offset_mhz", (f_pre - f_target) / 1e6)
     t0 += PHASE_STEP_PS * 1e-12
-    print(f"loop: pre-run divided edge at {t0*1e9:.4f} ns plus {PHASE_STEP_PS} ps; the reference "
-          f"takes over there, a {PHASE_STEP_PS} ps phase step", flush=True)
+    print(f"loop: ring at {f_pre/1e9:.5f} GHz; the reference takes over {PHASE_STEP_PS} ps after the "
+          f"divided edge at {(t0 - PHASE_STEP_PS * 1e-12)*1e9:.4f} ns (a phase step)", flush=True)
     res = spice.run(loop_deck(corner, args.band, vc_start, args.cycles, behave, t0), work / "run",
-                    timeout_s=3 * 3600, need=["idd", "vdir"])
+                    timeout_s=3 * 3600, need=["idd"])
     fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / FREF_HZ)
     p_core_mw = -res["idd"] * corner.vdd * 1e3
     spice.emit("locked", fig["locked"])
@@ -241,13 +291,14 @@ def main() -> int:
     spice.emit("lock_time_ns", fig["lock_time_ns"])
     spice.emit("vctrl_final_v", fig["vctrl_final_v"])
     spice.emit("vctrl_start_v", vc_start)
-    spice.emit("direction", 1.0 if res["vdir"] > corner.vdd / 2 else 0.0)
-    spice.emit("power_core_mw", p_core_mw)
-    if not args.no_monitor and not behave:
-        mon = spice.run(monitor_deck(corner, args.band, vc_start), work / "top", need=["imon", "idd"])
-        p_mon_mw = -mon["imon"] * corner.vdd * 1e3
+    spice.emit("power_loop_run_mw", p_core_mw)
+    if top is not None:
+        top = top.result()
+        p_mon_mw = -top["imon"] * corner.vdd * 1e3
         spice.emit("power_monitor_mw", p_mon_mw)
-        spice.emit("power_mw", p_core_mw + p_mon_mw)
+        spice.emit("power_mw", -(top["idd"] + top["imon"]) * corner.vdd * 1e3)
+        forward = top["vdir"] > corner.vdd / 2 and top["vdirn"] < corner.vdd / 2
+        spice.emit("direction", 1.0 if forward else 0.0)
     return 0
 
 

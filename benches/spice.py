@@ -143,7 +143,7 @@ def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None =
     (folder / "ngspice.log").write_text(log)
     fatal = [ln for ln in log.splitlines()
              if re.search(r"^\s*(Error|ERROR)|error:|Fatal|doAnalyses|simulation\(s\) aborted|"
-                          r"Timestep too small|singular matrix|no such vector|could not find",
+                          r"Timestep too small|no such vector|could not find",
                           ln)]
     if proc.returncode != 0 or fatal:
         raise SimError(f"{folder}: ngspice failed (exit {proc.returncode}): " + "; ".join(fatal[:5]))

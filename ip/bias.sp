@@ -1,13 +1,16 @@
 * bias: rppd-referenced bias generator with a start-up branch.
-* Master current I0 = (7/12 vdd)/Rb, held by an OTA across an rppd resistor, so every current tracks
-* the filter's rppd R (Icp*R moves only with vdd). Outputs: vbn (gate of a diode-connected unit
+* Master current I0 = vr/Rb, held by an OTA across an rppd resistor, so every current tracks the
+* filter's rppd R; vr mixes a share of vdd and of vbn (below). Outputs: vbn (gate of a diode-connected unit
 * sg13_lv_nmos w=2u l=0.5u at 100 uA), vmid (0.5 vdd = 0.6 V), vvar (vmid + Vth of a diode replica
 * of the ring's analog varactor), vref_lo / vref_hi (0.35 / 0.85 V, rppd ladder).
 * Ports: vbn vmid vvar vref_lo vref_hi vdd vss. Supply 1.2 V +-5 %, about 0.2 mA.
 .subckt bias vbn vmid vvar vref_lo vref_hi vdd vss
-* reference: 7/12 of vdd (0.70 V), near vbn so the master and vbn mirrors see equal vsd
-xr1 vdd vr vss rppd w=0.5u l=96.15u   ; 50 kOhm, 10 uA divider: little power, 7/12 of vdd
-xr2 vr vss vss rppd w=0.5u l=134.6u   ; 70 kOhm, bottom of the 7/12 divider
+* reference vr = 0.24 vdd + 0.60 vbn (0.70 V at tt): three rppd to one node. The vdd share makes the
+* current a voltage over rppd; the vbn share (a Vgs, higher when slow and hot) offsets the mirrors'
+* loss at ss_hot and gain at ff_cold, so Icp*R holds within a few % at the three corners.
+xr1 vdd vr vss rppd w=0.5u l=79.4u    ; 41.3 kOhm: 0.242 of the conductance to vdd
+xr3 vbn vr vss rppd w=0.5u l=32.1u    ; 16.7 kOhm: 0.60 to vbn (about 1 uA either way: vbn barely loaded)
+xr2 vr vss vss rppd w=0.5u l=121.7u   ; 63.3 kOhm: 0.158 to vss
 * master loop: OTA forces x = vr, so I0 = vr/Rb = 50 uA
 xrb x vss vss rppd w=1u l=53.85u       ; Rb 14 kOhm: 0.70 V / 14 k = 50 uA, same rppd as the filter's R
 xmp x vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4   ; master 50 uA; Vov about 0.2 V for headroom, L 1u for mirror match

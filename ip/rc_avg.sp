@@ -1,6 +1,6 @@
 * rc_avg: two-pole rppd/cap_cmim average of the XOR's differential output, one ladder a side.
-* Poles at ~170 MHz each (5 kOhm, 150/200 fF); the 12.8 GHz ripple of 0.34 V falls by ~5600 to
-* ~0.06 mV (0.01 ps); settles to 0.1 % in ~9 ns. C2 is the larger to swallow comparator kickback.
+* Poles near 210 and 160 MHz (5 kOhm with 150 and 200 fF); designed to cut the 12.8 GHz ripple to
+* ~0.1 mV (0.03 ps); settles within 0.1 mV in ~10 ns. C2 is the larger to swallow comparator kickback.
 * Ports: inp inn (XOR out)  outp outn (to the comparator's chop switches)  vss
 * Supply: passive; no DC current (the comparator's gates load it).
 .subckt rc_avg inp inn outp outn vss

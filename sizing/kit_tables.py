@@ -24,6 +24,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
+sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
 
 TABLES = HERE / "tables"
@@ -31,7 +32,9 @@ BUILD = HERE.parent / "build" / "ring" / "tables"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 LENGTHS_UM = [0.13, 0.26, 0.5]
 F_LINE_HZ = 6.4e9
-SWING_V = 0.55            # line amplitude per conductor (ring bench, tt: about 0.55 V)
+SWING_V = 0.575           # line amplitude per conductor (benches/osc.py at tt, band 8: 1.15 V peak to peak)
+CM_FRAC = 0.404           # line common mode as a share of vdd (benches/osc.py at tt, band 8: 0.485 V)
+A_SMALL = 0.01            # small-signal amplitude for the start-up conductance
 COUPLE = 5.0 / 6.0        # analog gate swing after the cap_cmim divider (Cc = 5 Cvar)
 VAR_W_UM = 4.0            # varactor table device: w = 4 um, ng = 2
 VAR_L_UM = [0.26, 0.5]
@@ -75,7 +78,7 @@ def var_deck(corner: spice.Corner) -> str:
     pts = [("band", 0.0), ("band", corner.vdd)] + [("analog", v) for v in VCTRL]
     for j, (kind, vsd) in enumerate(pts):
         if kind == "band":
-            vdc, amp = f"{corner.vdd / 2}", f"{SWING_V}"
+            vdc, amp = f"{corner.vdd * CM_FRAC}", f"{SWING_V}"
         else:
             vdc, amp = "$vvarv", f"{SWING_V * COUPLE}"
         lines += [f"alter @vg[sin] = [ {vdc} {amp} {F_LINE_HZ} 0 0 0 ]",
@@ -86,6 +89,50 @@ def var_deck(corner: spice.Corner) -> str:
                   "destroy all"]
     lines += ["echo \"RESULT done 1\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def parts_deck(corner: spice.Corner) -> str:
+    """Fixed parts of one cell between conductors a and b, driven differentially around the
+    line's common mode: the core (cross-coupled pair, head switch on, kick device off) at the
+    line's swing and at a small swing (start-up conductance), and the two tap dummies."""
+    from ring_sizing import CELL
+    wn, wp = CELL["wn_um"], CELL["wp_um"]
+    cm = corner.vdd * CM_FRAC
+    core = (f"xmh{{s}} vp{{s}} 0 vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30\n"
+            f"xmn1{{s}} b{{s}} a{{s}} 0 0 sg13_lv_nmos w={wn}u l=0.26u ng={int(wn / 4)}\n"
+            f"xmp1{{s}} b{{s}} a{{s}} vp{{s}} vdd sg13_lv_pmos w={wp}u l=0.26u ng={int(wp / 4)}\n"
+            f"xmn2{{s}} a{{s}} b{{s}} 0 0 sg13_lv_nmos w={wn}u l=0.26u ng={int(wn / 4)}\n"
+            f"xmp2{{s}} a{{s}} b{{s}} vp{{s}} vdd sg13_lv_pmos w={wp}u l=0.26u ng={int(wp / 4)}\n"
+            f"xmk{{s}} a{{s}} 0 0 0 sg13_lv_nmos w=24u l=0.13u ng=6\n"
+            f"xmkd{{s}} b{{s}} 0 0 0 sg13_lv_nmos w=24u l=0.13u ng=6\n"
+            f"xpk{{s}} b{{s}} vdd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6\n"
+            f"xpkd{{s}} a{{s}} vdd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6\n")
+    lines = [spice.header(corner), spice.blocks(), "vdd vdd 0 {vdd}", "ibn 0 vbn 100u",
+             "xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u"]
+    for s_, amp in (("L", SWING_V), ("S", A_SMALL)):
+        lines += [f"va{s_} ia{s_} 0 dc {cm} sin({cm} {amp} {F_LINE_HZ} 0 0 0)",
+                  f"vb{s_} ib{s_} 0 dc {cm} sin({cm} {amp} {F_LINE_HZ} 0 0 180)",
+                  f"vma{s_} ia{s_} a{s_} 0", f"vmb{s_} ib{s_} b{s_} 0", core.format(s=s_)]
+    lines += [f"vaT iaT 0 dc {cm} sin({cm} {SWING_V} {F_LINE_HZ} 0 0 0)",
+              f"vbT ibT 0 dc {cm} sin({cm} {SWING_V} {F_LINE_HZ} 0 0 180)",
+              "vmaT iaT aT 0", "vmbT ibT bT 0",
+              "xd1 aT bT vbn vdd 0 tap_dummy", "xd2 bT aT vbn vdd 0 tap_dummy"]
+    step = 1 / F_LINE_HZ / 200
+    lines += [".control", f"tran {step} {12 / F_LINE_HZ} 0 {step}", "linearize",
+              "wrdata parts.dat i(vmaL) i(vmaS) i(vmaT)", "echo \"RESULT done 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fundamental(t: np.ndarray, i: np.ndarray, amp: float) -> tuple[float, float]:
+    """(C, G) of a node driven by amp sin(wt): quadrature and in-phase fundamentals, last 4 cycles
+    of 12 (the AC-coupled tap inputs settle first)."""
+    w = 2 * np.pi * F_LINE_HZ
+    keep = t >= 8 / F_LINE_HZ
+    tt, ii = t[keep], i[keep]
+    span = tt[-1] - tt[0]
+    b1 = 2 * np.trapezoid(ii * np.cos(w * tt), tt) / span
+    a1 = 2 * np.trapezoid(ii * np.sin(w * tt), tt) / span
+    return b1 / (w * amp), a1 / amp
 
 
 def c_eff(dat: Path, amp: float) -> list[float]:
@@ -112,6 +159,7 @@ def main() -> None:
             for l in LENGTHS_UM:
                 jobs[f"mos_{cn}_{dev}_{l}"] = (mos_deck(c, dev, l), ["done"])
         jobs[f"var_{cn}"] = (var_deck(c), ["done", "vvar"])
+        jobs[f"parts_{cn}"] = (parts_deck(c), ["done"])
     res = spice.run_many(jobs, BUILD, workers=int(__import__("os").environ.get("BENCH_JOBS", 3)))
 
     with open(TABLES / "mos.csv", "w", newline="") as fh:
@@ -144,12 +192,27 @@ def main() -> None:
             vvar = res[f"var_{cn}"]["vvar"]
             pts = [("band", 0.0), ("band", c.vdd)] + [("analog", v) for v in VCTRL]
             for j, (kind, vsd) in enumerate(pts):
-                vdc, amp = (c.vdd / 2, SWING_V) if kind == "band" else (vvar, SWING_V * COUPLE)
+                vdc, amp = (c.vdd * CM_FRAC, SWING_V) if kind == "band" else (vvar, SWING_V * COUPLE)
                 cs = c_eff(BUILD / f"var_{cn}" / f"var{j}.dat", amp)
                 for l, cf in zip(VAR_L_UM, cs):
                     wr.writerow([cn, kind, l, VAR_W_UM, f"{vsd:.3f}", f"{vdc:.4f}",
                                  f"{amp:.4f}", f"{cf * 1e15:.4g}"])
-    print(f"wrote {TABLES / 'mos.csv'} and {TABLES / 'varactor.csv'}")
+    with open(TABLES / "cellparts.csv", "w", newline="") as fh:
+        fh.write(STAMP + "\n")
+        fh.write("# differential (odd-mode) C and conductance of a cell's fixed parts between a and b;\n"
+                 "# core = cross-coupled pair + head switch + kick device (sizes from ring_sizing.CELL),\n"
+                 "# core_small = the same at a small swing (start-up), taps = two tap_dummy (ip/);\n"
+                 "# g_diff_ms < 0: the part delivers power (negative conductance)\n")
+        wr = csv.writer(fh)
+        wr.writerow(["corner", "part", "amp_v", "c_diff_ff", "g_diff_ms"])
+        for cn in CORNERS:
+            raw = np.loadtxt(BUILD / f"parts_{cn}" / "parts.dat")
+            for part, col, amp in (("core", 1, SWING_V), ("core_small", 3, A_SMALL),
+                                   ("taps", 5, SWING_V)):
+                # a-b differential: v_ab = 2 amp sin; i into a -> C_diff = C(amp)/2, G_diff = G/2
+                cq, gi = fundamental(raw[:, 0], raw[:, col], amp)
+                wr.writerow([cn, part, amp, f"{cq / 2 * 1e15:.4g}", f"{gi / 2 * 1e3:.4g}"])
+    print(f"wrote {TABLES / 'mos.csv'}, {TABLES / 'varactor.csv'} and {TABLES / 'cellparts.csv'}")
 
 
 if __name__ == "__main__":

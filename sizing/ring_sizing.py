@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import csv
 import math
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -29,7 +30,8 @@ MU0 = 4e-7 * math.pi
 C0_LIGHT = 299_792_458.0
 T_UM, W_UM, S_UM = 3.0, 10.0, 20.0      # TopMetal2 thickness, conductor width, spacing
 EPS_EFF = 4.0                           # TEM estimate
-LENGTH_MM = 3.3                         # ring length: Z_diff about 30 ohm at C_tot about 2.6 pF
+LENGTH_MM = 2.25                        # ring length: plan() gives 2.39 mm for 5.88 GHz at tt; the bench runs
+                                        # 2-4 % below the prediction at ff_cold, so 6 % less L for 6.56 GHz there
 Q_LINE = 10.0                           # at 6.4 GHz, tt
 F_DESIGN_HZ = 6.4e9
 N_CELLS = 8
@@ -37,10 +39,10 @@ K_DISP = math.sin(math.pi / 16) / (math.pi / 16)
 
 # --- cell (must match ip/rtwo_cell.sp) ---
 CELL = dict(
-    wn_um=24.0, wp_um=72.0,            # cross-coupled inverters, L = 0.26 um
-    w_lsb_um=3.5,                      # band LSB varactor, L = 0.5 um (per conductor)
-    w_an_um=8.0,                       # analog varactor, L = 0.5 um (per conductor)
-    c_couple_ff=13 * 13 * 1.5,         # cap_cmim 13 x 13 um at about 1.5 fF/um2
+    wn_um=64.0, wp_um=48.0,            # cross-coupled inverters, L = 0.26 um
+    w_lsb_um=5.6,                      # band LSB varactor, L = 0.5 um (per conductor), from plan() (5.67)
+    w_an_um=14.0,                      # analog varactor, L = 0.5 um (per conductor), from plan() (14.2)
+    c_couple_ff=16 * 16 * 1.5,         # cap_cmim 16 x 16 um at about 1.5 fF/um2: 5x the analog's 78 fF
     c_fix_ff=0.0,                      # fixed cap_cmim between a and b (none)
 )
 
@@ -134,7 +136,27 @@ def predict_ghz(band: int, vctrl: float, corner: str = "tt") -> float:
     return f0 * K_DISP * math.sqrt(1 - 1 / q ** 2) / 1e9
 
 
+def plan(f_lo_ghz: float = 5.88, f_hi_ghz: float = 6.96, overlap: float = 0.45,
+         corner: str = "tt") -> dict[str, float]:
+    """Solve the band plan: ring length, band LSB width and analog width such that band 0 at
+    0.35 V gives f_lo, band 15 at 0.85 V gives f_hi, and the analog span over 0.35-0.85 V is
+    1/(1 - overlap) band steps (adjacent bands then overlap by that share)."""
+    global LENGTH_MM
+    for _ in range(60):
+        lo, hi = predict_ghz(0, 0.35, corner), predict_ghz(15, 0.85, corner)
+        step = (predict_ghz(8, 0.6, corner) - predict_ghz(7, 0.6, corner))
+        span = predict_ghz(8, 0.85, corner) - predict_ghz(8, 0.35, corner)
+        # ratio hi/lo moves with the bank; lo moves with the length; span/step with the analog
+        CELL["w_lsb_um"] *= (math.log(f_hi_ghz / f_lo_ghz) / math.log(hi / lo)) ** 0.7
+        LENGTH_MM *= (lo / f_lo_ghz) ** 1.6
+        CELL["w_an_um"] *= ((step / (1 - overlap)) / span) ** 0.7
+    return dict(length_mm=LENGTH_MM, w_lsb_um=CELL["w_lsb_um"], w_an_um=CELL["w_an_um"],
+                f_lo=predict_ghz(0, 0.35, corner), f_hi=predict_ghz(15, 0.85, corner))
+
+
 def main() -> None:
+    if "--plan" in sys.argv:
+        print("band plan solved:", {k: round(v, 4) for k, v in plan().items()})
     lad = ladder()
     z = math.sqrt(lad["l_tot_h"] / (N_CELLS * (lad["c_seg_diff_f"]
                                                 + cell_c_ff(8, 0.6)["total"] * 1e-15)))

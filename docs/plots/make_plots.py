@@ -1,0 +1,84 @@
+"""Make the committed plots from bench runs.
+
+    python docs/plots/make_plots.py [--osc DIR] [--loop DIR] [--run NAME]
+
+tuning.png  every band's frequency against vctrl, from an osc bench run (osc.csv)
+lock.png    vctrl and the divided phase error against time, from a loop bench run
+            (run/loop.dat and run/phase_error.csv)
+Each caption names the run folder it was made from (--run names the run in words).
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+SIGNOFF_SPEC = ROOT / "build" / "signoff" / "nyarotaryclock" / "spec"
+OUT = Path(__file__).resolve().parent
+
+
+def first_existing(*paths: Path) -> Path:
+    for p in paths:
+        if p.exists():
+            return p
+    raise SystemExit(f"no run found in: {', '.join(str(p) for p in paths)}")
+
+
+def tuning(osc_dir: Path, run: str) -> None:
+    rows = list(csv.DictReader(line for line in open(osc_dir / "osc.csv") if not line.startswith("#")))
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    bands = sorted({int(r["band"]) for r in rows})
+    for b in bands:
+        pts = sorted((float(r["vctrl"]), float(r["f_ghz"])) for r in rows if int(r["band"]) == b)
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], marker=".", lw=1, label=str(b) if b % 3 == 0 else None)
+    ax.axhspan(6.24, 6.56, color="0.9", zorder=0, label="6.24-6.56 GHz")
+    ax.axvspan(0.35, 0.85, color="tab:green", alpha=0.06, zorder=0, label="usable vctrl")
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title("Tuning curves, every band code", fontsize=10)
+    ax.legend(fontsize=7, ncol=3, title="band", title_fontsize=7)
+    fig.text(0.01, 0.01, f"run: {run} ({osc_dir.relative_to(ROOT) if osc_dir.is_relative_to(ROOT) else osc_dir})",
+             fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "tuning.png")
+
+
+def lock(loop_dir: Path, run: str) -> None:
+    arr = np.loadtxt(loop_dir / "run" / "loop.dat", skiprows=1, usecols=(0, 3))
+    pe = np.loadtxt(loop_dir / "run" / "phase_error.csv", delimiter=",")
+    keep = slice(None, None, max(1, len(arr) // 20000))
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
+    a1.plot(arr[keep, 0] * 1e9, arr[keep, 1], lw=0.5)
+    a1.set_ylabel("vctrl (V)")
+    a2.plot(pe[:, 0] * 1e9, pe[:, 1], marker=".", ms=2, lw=0.6)
+    a2.axhline(0, color="0.6", lw=0.5)
+    a2.set_ylim(-80, 80)
+    a2.set_ylabel("div - ref (ps)")
+    a2.set_xlabel("time (ns)")
+    a1.set_title("Closed transistor loop from a preset band: lock transient", fontsize=10)
+    fig.text(0.01, 0.01, f"run: {run} ({loop_dir.relative_to(ROOT) if loop_dir.is_relative_to(ROOT) else loop_dir})",
+             fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "lock.png")
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--osc", type=Path)
+    ap.add_argument("--loop", type=Path)
+    ap.add_argument("--run", default="signoff run, tt")
+    args = ap.parse_args()
+    osc_dir = args.osc or first_existing(SIGNOFF_SPEC / "osc" / "tt", ROOT / "build" / "bench" / "osc" / "tt")
+    tuning(osc_dir.resolve(), args.run)
+    loop_dir = args.loop or first_existing(SIGNOFF_SPEC / "loop" / "tt", ROOT / "build" / "bench" / "loop" / "tt")
+    lock(loop_dir.resolve(), args.run)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+"""Write the README's table of results from the last `signoff run`.
+
+    python docs/results_table.py [--run "signoff run of 2026-12-20, commit abc1234"]
+
+Reads the locked limits file (every row), signoff's figures of the run
+(build/signoff/nyarotaryclock/spec/values.csv: row, where, value) and the
+pending list, and replaces the part of README.md between the results markers.
+A row with no figure is shown as not measured, with its pending reason.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "nyarotaryclock.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+VALUES = ROOT / "build" / "signoff" / "nyarotaryclock" / "spec" / "values.csv"
+README = ROOT / "README.md"
+
+
+def pending_reasons() -> dict[str, str]:
+    out = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            out[key] = reason.strip()
+    return out
+
+
+def worst(row: dict, values: list[tuple[str, float]]) -> tuple[str, float] | None:
+    """The figure that is furthest toward failing the row's bound."""
+    if not values:
+        return None
+    if "max" in row:
+        return max(values, key=lambda wv: wv[1])
+    return min(values, key=lambda wv: wv[1])
+
+
+def limit_text(row: dict) -> str:
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']}")
+    if "max" in row:
+        parts.append(f"<= {row['max']}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def table(run: str) -> str:
+    limits = tomllib.loads(LIMITS.read_text())
+    reasons = pending_reasons()
+    by_row: dict[str, list[tuple[str, float]]] = {}
+    if VALUES.exists():
+        for rec in csv.DictReader(open(VALUES)):
+            try:
+                by_row.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+            except (KeyError, ValueError):
+                continue
+    lines = ["| row | limit | figure (worst) | where | state | run |", "|---|---|---|---|---|---|"]
+    for row in limits["spec"]:
+        name = row["name"]
+        w = worst(row, by_row.get(name, []))
+        key = f"nyarotaryclock:spec:{name}"
+        if w is None:
+            fig, where, state = "not measured", "", "pending: " + reasons.get(key, "no reason listed")
+        else:
+            where, value = w
+            ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+            fig = f"{value:.4g}"
+            state = "met" if ok else "pending: " + reasons.get(key, "unmet, not listed")
+            if row.get("stretch"):
+                state = ("met" if ok else "not met") + " (stretch)"
+        lines.append(f"| {name} | {limit_text(row)} | {fig} | {where} | {state} | "
+                     f"{row['figure'].split('.')[0]} bench, {run if w else '-'} |")
+    return "\n".join(lines)
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--run", default="last signoff run")
+    args = ap.parse_args()
+    text = README.read_text()
+    new = re.sub(r"(<!-- results:begin -->\n).*?(\n<!-- results:end -->)",
+                 lambda m: m.group(1) + table(args.run) + m.group(2), text, flags=re.S)
+    README.write_text(new)
+
+
+if __name__ == "__main__":
+    main()

@@ -6,11 +6,13 @@ lists its supplies last as `vdd vss`. Signals at oscillator rate are differentia
 ## Bias convention
 
 `vbn` is the one current bias distributed to every block that needs a tail or a mirror. It is the
-gate voltage at which a unit device, `sg13_lv_nmos w=2u l=0.5u` (ng=1, m=1) with its source at
-vss and vds of 0.3 V or more, carries 100 uA at every corner. A block takes its current as a
-multiple of that unit (a 2 mA tail is `m=20` of the unit device, or the same total W at l=0.5u).
-The bias block makes vbn from a current that is a share of vdd over an rppd resistor, so every
-current tracks the loop filter's rppd R.
+gate voltage of a diode-connected unit device, `sg13_lv_nmos w=2u l=0.5u` (ng=1, m=1), fed the
+bias block's master current of 100 uA at tt. A block takes its current as a multiple of that unit
+(a 2 mA tail is `m=20` of the unit device, or the same total W at l=0.5u). The master current is
+a reference voltage over an rppd resistor (the reference mixes 0.24 vdd and 0.60 vbn so that Icp R
+stays within 2.2 % over the three corners), so every current moves inversely with rppd R and
+tracks the loop filter's R. As measured (benches/blk_bias.py), a unit carries 89.7 / 100.6 uA at
+vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss_hot and 103 / 114 uA at ff_cold.
 
 ## Leaf blocks (ip/NAME.sp, one .subckt each)
 
@@ -30,10 +32,10 @@ current tracks the loop filter's rppd R.
 | lpf | vctrl vss | R = 12 kOhm rppd in series with C1 = 26.5 pF cap_cmim, and C2 to vss (0.70 pF in all, less what the varactors' source/drain and wiring give) |
 | bias | vbn vmid vvar vref_lo vref_hi vdd vss | rppd-referenced generator with a start-up branch: vbn (above), vmid 0.6 V, vvar = 0.6 V + Vth of a diode-connected sg13_lv_nmos replica, window thresholds 0.35 and 0.85 V |
 | vwin | vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd vss | window comparator: vwin_lo = 1 when vctrl < vref_lo, vwin_hi = 1 when vctrl > vref_hi |
-| xor_cml | ap an bp bn outp outn vbn vdd vss | symmetric CML Gilbert XOR: two half-current cores on one pair of loads with the ports swapped |
-| rc_avg | (monitor's own) | two-pole rppd/cap_cmim average of the XOR output |
-| strongarm | (monitor's own) | clocked StrongARM comparator with chop switches at its inputs |
-| ladder | (monitor's own) | rppd ladder whose span comes from a replica of the XOR's load and current |
+| xor_cml | ap an bp bn outp outn en vbn vdd vss | symmetric CML Gilbert XOR: two half-current cores on one pair of loads with the ports swapped; en low turns its tails off |
+| rc_avg | inp inn outp outn vss | two-pole rppd/cap_cmim average of the XOR output |
+| strongarm | ap an rp rn chop clk out vdd vss | clocked StrongARM with chop switches at its inputs and a NOR latch: out = 1 when (ap-an) > (rp-rn) with chop low |
+| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn en vbn vdd vss | rppd ladder: rp - rn = step x (code - 64), the step from a replica of the XOR's current and load |
 
 ## Levels (ip/NAME.sp, .included by decks; only instances and stated wire loads)
 
