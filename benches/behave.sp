@@ -62,8 +62,8 @@ shold vctrl vmid hold 0 sw_hold
 
 * ideal second-order filter of the architecture
 .subckt beh_lpf vctrl vss
-r1 vctrl n1 12k
-c1 n1 vss 26.5p
+r1 vctrl nz 12k
+c1 nz vss 26.5p
 c2 vctrl vss 0.70p
 .ends beh_lpf
 

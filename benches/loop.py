@@ -87,8 +87,10 @@ def band_sources(band: int) -> str:
 
 
 def loop_deck(corner: spice.Corner, band: int, vc_start: float, n_ref: int, behave: set[str],
-              t0: float | None = None) -> str:
-    """The closed loop; with T0 None, the pre-run whose reference is its own divided clock."""
+              t0: float | None = None, vc1_start: float | None = None) -> str:
+    """The closed loop; with T0 None, the pre-run whose reference is its own divided clock.
+    VC_START is vctrl's initial value, VC1_START that of the filter's C1 (default the same)."""
+    vc1_start = vc_start if vc1_start is None else vc1_start
     tref = 1 / FREF_HZ
     tstop = n_ref * tref if t0 is not None else T_PRE
     step = 1 / (N_DIV * FREF_HZ) / STEPS_PER_OSC
@@ -101,7 +103,9 @@ def loop_deck(corner: spice.Corner, band: int, vc_start: float, n_ref: int, beha
 vdd vdd 0 {{vdd}}
 {ref_source(t0, tref)}vrst rst_n 0 {{vdd}}
 vhold cp_hold 0 0
-ven ring_en 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
+* ring_en high at the operating point (the ring biased and balanced, its varactor gates settled),
+* low for 0.4 ns, then rising: the start, as in the osc bench
+ven ring_en 0 pwl(0 {{vdd}} 0.05n {{vdd}} 0.07n 0 0.43n 0 0.45n {{vdd}})
 {band_sources(band)}
 * DUT
 xtop ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en ck0p ck0n ck90p ck90n ck180p ck180n
@@ -111,13 +115,15 @@ cmx0p ck0p 0 {{2*{C_XOR_PORT}}}
 cmx0n ck0n 0 {{2*{C_XOR_PORT}}}
 cmx90p ck90p 0 {{2*{C_XOR_PORT}}}
 cmx90n ck90n 0 {{2*{C_XOR_PORT}}}
-.ic v(vctrl)={vc_start:.4f}
+.ic v(vctrl)={vc_start:.4f} v(xtop.xlpf.nz)={vc1_start:.4f}
 * control
 .control
-save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) i(vdd)
+save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) i(vdd)
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}
 meas tran idd avg i(vdd) from={t_meas0:.6g} to={tstop:.6g}
+meas tran vc1_end find v(xtop.xlpf.nz) at={tstop:.6g}
 echo "RESULT idd $&idd"
+echo "RESULT vc1_end $&vc1_end"
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl) {'v(ck0p) v(ck0n)' if t0 is None else ''}
@@ -209,7 +215,7 @@ vddm vdd_mon 0 {{vdd}}
 vref ref_clk 0 pulse(0 {{vdd}} 2.5n 20p 20p 2.48n 5n)
 vrst rst_n 0 {{vdd}}
 vhold cp_hold 0 0
-ven ring_en 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
+ven ring_en 0 pwl(0 {{vdd}} 0.05n {{vdd}} 0.07n 0 0.43n 0 0.45n {{vdd}})
 vmen mon_en 0 {{vdd}}
 vchop mon_chop 0 pulse(0 {{vdd}} 15n 20p 20p 10n 20n)
 vstb cmp_strobe 0 pulse(0 {{vdd}} 5n 20p 20p 2.5n 5n)
@@ -222,8 +228,8 @@ xtop ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en mon_en mon_chop lc0 lc1 lc2 l
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}
 meas tran imon avg i(vddm) from=10n to={tstop:.6g}
 meas tran idd avg i(vdd) from=10n to={tstop:.6g}
-meas tran vdir avg v(dir) from=20n to={tstop:.6g}
-meas tran vdirn avg v(dir_n) from=20n to={tstop:.6g}
+meas tran vdir avg v(dir) from=15n to={tstop:.6g}
+meas tran vdirn avg v(dir_n) from=15n to={tstop:.6g}
 echo "RESULT imon $&imon"
 echo "RESULT idd $&idd"
 echo "RESULT vdir $&vdir"
@@ -260,7 +266,7 @@ def main() -> int:
     else:
         # the bench's own short oscillator runs, in the loop's own loads: two control voltages
         probes = [pool.submit(spice.run, loop_deck(corner, args.band, v, 0, behave), work / f"pre_{v:.2f}",
-                              3600, ["idd"]) for v in VC_PROBE]
+                              3600, ["idd", "vc1_end"]) for v in VC_PROBE]
         for fut in probes:
             fut.result()
         fa, va, _ = pre_run_figures(work / f"pre_{VC_PROBE[0]:.2f}" / "loop.dat", corner.vdd)
@@ -275,13 +281,17 @@ def main() -> int:
                                  "outside the loop's window 0.35-0.85 V: choose another preset band")
     print(f"loop: corner {corner.name}, band {args.band}, vctrl start {vc_start:.4f} V, "
           f"{args.cycles} reference cycles, stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
-    spice.run(loop_deck(corner, args.band, vc_start, 0, behave), work / "pre", need=["idd"])
+    pre = spice.run(loop_deck(corner, args.band, vc_start, 0, behave), work / "pre", need=["idd", "vc1_end"])
     f_pre, _, t0 = pre_run_figures(work / "pre" / "loop.dat", corner.vdd)
     spice.emit("f_start_offset_mhz", (f_pre - f_target) / 1e6)
+    # The ring's start draws charge from vctrl into the varactors' channels, and C1 gives some of
+    # it back; start C1 that much higher so that it ends the start-up where the pre-run began.
+    vc1_start = vc_start + (vc_start - pre["vc1_end"])
+    spice.emit("vc1_startup_drop_mv", (vc_start - pre["vc1_end"]) * 1e3)
     t0 += PHASE_STEP_PS * 1e-12
     print(f"loop: ring at {f_pre/1e9:.5f} GHz; the reference takes over {PHASE_STEP_PS} ps after the "
           f"divided edge at {(t0 - PHASE_STEP_PS * 1e-12)*1e9:.4f} ns (a phase step)", flush=True)
-    res = spice.run(loop_deck(corner, args.band, vc_start, args.cycles, behave, t0), work / "run",
+    res = spice.run(loop_deck(corner, args.band, vc1_start, args.cycles, behave, t0, vc1_start), work / "run",
                     timeout_s=3 * 3600, need=["idd"])
     fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / FREF_HZ)
     p_core_mw = -res["idd"] * corner.vdd * 1e3

@@ -34,9 +34,11 @@ def tuning(osc_dir: Path, run: str) -> None:
     rows = list(csv.DictReader(line for line in open(osc_dir / "osc.csv") if not line.startswith("#")))
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     bands = sorted({int(r["band"]) for r in rows})
-    for b in bands:
+    colours = plt.get_cmap("viridis")(np.linspace(0, 0.95, len(bands)))
+    for b, colour in zip(bands, colours):
         pts = sorted((float(r["vctrl"]), float(r["f_ghz"])) for r in rows if int(r["band"]) == b)
-        ax.plot([p[0] for p in pts], [p[1] for p in pts], marker=".", lw=1, label=str(b) if b % 3 == 0 else None)
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], marker=".", lw=1, color=colour,
+                label=str(b) if b % 3 == 0 else None)
     ax.axhspan(6.24, 6.56, color="0.9", zorder=0, label="6.24-6.56 GHz")
     ax.axvspan(0.35, 0.85, color="tab:green", alpha=0.06, zorder=0, label="usable vctrl")
     ax.set_xlabel("vctrl (V)")
