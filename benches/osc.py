@@ -226,7 +226,7 @@ def main() -> int:
     idd = [res[f"band{b:02d}"][f"idd_{k}"] for b in BANDS for k in range(len(VCTRLS))]
     print(f"# osc {corner.name}: {len(jobs)} decks, {len(jobs) * len(VCTRLS)} points, "
           f"wall {time.time() - t0:.0f} s, ngspice CPU {cpu_s:.0f} s "
-          f"({cpu_s / len(jobs):.1f} s a deck); ring current {min(idd):.2f}-{max(idd):.2f} mA; "
+          f"({cpu_s / len(jobs):.1f} s a deck); ring supply {min(idd):.2f}-{max(idd):.2f} mA; "
           f"lag {min(lags):.0f}-{max(lags):.0f} deg")
     spice.emit("f_low_ghz", f[BANDS[0]][0.35])
     spice.emit("f_high_ghz", f[BANDS[-1]][0.85])
@@ -235,11 +235,8 @@ def main() -> int:
     spice.emit("kvco_min_mhz_per_v", min(kv))
     spice.emit("kvco_max_mhz_per_v", max(kv))
     spice.emit("direction", 1 if forward else 0)
-    # designer's figures (not rows): the ring's own current and vctrl's capacitance
-    buf = [res[f"band{b:02d}"][f"idb_{k}"] / 4 for b in BANDS for k in range(len(VCTRLS))]
-    ring = [x - 12 * y for x, y in zip(idd, buf)]
-    print(f"# ring cells only (supply less 12 tap dummies at one buffer's current each): "
-          f"{min(ring):.2f}-{max(ring):.2f} mA")
+    # designer's figure (not a row): vctrl's capacitance; the ring's supply (cells, ring_start and
+    # the twelve tap dummies' 0.06 mA bias dividers) is printed above
     try:
         cv = cvctrl(corner, base / "cvctrl")
     except spice.SimError as exc:

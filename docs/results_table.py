@@ -49,12 +49,12 @@ def limit_text(row: dict) -> str:
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def table(run: str) -> str:
+def table(run: str, values: Path = VALUES) -> str:
     limits = tomllib.loads(LIMITS.read_text())
     reasons = pending_reasons()
     by_row: dict[str, list[tuple[str, float]]] = {}
-    if VALUES.exists():
-        for rec in csv.DictReader(open(VALUES)):
+    if values.exists():
+        for rec in csv.DictReader(open(values)):
             try:
                 by_row.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
             except (KeyError, ValueError):
@@ -65,7 +65,9 @@ def table(run: str) -> str:
         w = worst(row, by_row.get(name, []))
         key = f"nyarotaryclock:spec:{name}"
         if w is None:
-            fig, where, state = "not measured", "", "pending: " + reasons.get(key, "no reason listed")
+            fig, where = "not measured", ""
+            state = ("stretch row, gates nothing: its bench is not built yet" if row.get("stretch")
+                     else "pending: " + reasons.get(key, "no reason listed"))
         else:
             where, value = w
             ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
@@ -81,10 +83,11 @@ def table(run: str) -> str:
 def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--run", default="last signoff run")
+    ap.add_argument("--values", type=Path, default=VALUES, help="signoff's values.csv of the run")
     args = ap.parse_args()
     text = README.read_text()
     new = re.sub(r"(<!-- results:begin -->\n).*?(\n<!-- results:end -->)",
-                 lambda m: m.group(1) + table(args.run) + m.group(2), text, flags=re.S)
+                 lambda m: m.group(1) + table(args.run, args.values) + m.group(2), text, flags=re.S)
     README.write_text(new)
 
 

@@ -45,7 +45,7 @@ def tuning(osc_dir: Path, run: str) -> None:
     ax.set_ylabel("f (GHz)")
     ax.set_title("Tuning curves, every band code", fontsize=10)
     ax.legend(fontsize=7, ncol=3, title="band", title_fontsize=7)
-    fig.text(0.01, 0.01, f"run: {run} ({osc_dir.relative_to(ROOT) if osc_dir.is_relative_to(ROOT) else osc_dir})",
+    fig.text(0.01, 0.01, f"run: {run} (its folder {'/'.join(osc_dir.parts[-5:])})",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / "tuning.png")
@@ -60,11 +60,10 @@ def lock(loop_dir: Path, run: str) -> None:
     a1.set_ylabel("vctrl (V)")
     a2.plot(pe[:, 0] * 1e9, pe[:, 1], marker=".", ms=2, lw=0.6)
     a2.axhline(0, color="0.6", lw=0.5)
-    a2.set_ylim(-80, 80)
     a2.set_ylabel("div - ref (ps)")
     a2.set_xlabel("time (ns)")
     a1.set_title("Closed transistor loop from a preset band: lock transient", fontsize=10)
-    fig.text(0.01, 0.01, f"run: {run} ({loop_dir.relative_to(ROOT) if loop_dir.is_relative_to(ROOT) else loop_dir})",
+    fig.text(0.01, 0.01, f"run: {run} (its folder {'/'.join(loop_dir.parts[-5:])})",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / "lock.png")

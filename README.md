@@ -25,12 +25,59 @@ ladder monitor the quadrature spacing. Every block at oscillator rate is transis
 
 ## Results
 
-The table is written by `docs/results_table.py` from the report of the last `signoff run`
-(build/signoff/nyarotaryclock/report.json); each figure names its bench and corner. Rows not met
-are on signoff/pending with their reason.
+The table is written by `docs/results_table.py` from the figures of a `signoff run`
+(build/signoff/nyarotaryclock/spec/values.csv); each figure names its bench, its corner and the
+run. Rows not met are on signoff/pending with their reason; "not measured" rows wait for benches
+of later issues. This is a first cut: every block is transistors, none is drawn.
+
+What the first cut shows (CI run of commit 5988180):
+- The transistor ring covers 6.24 to 6.56 GHz at all three corners with at least 34 % overlap of
+  adjacent bands inside the loop's usable control window (0.35 to 0.85 V), and the sizing script
+  predicts every band within 4.2 %.
+- The whole transistor loop from band 7 at tt holds frequency and a steady phase, but 161 ps
+  from the reference: loop_lock and loop_phase_error are open (docs/failures.md, "Whole
+  transistor loop settles 161 ps off the reference").
+- Power at tt with every block on is 37.2 mW (36.2 core, 1.1 monitor) against 36 mW.
+- The osc bench reads the wave running backward in some low bands at tt and ff_cold (design
+  review R1, still open); band 7 at tt runs forward.
+
+![tuning curves](docs/plots/tuning.png)
+
+![lock transient](docs/plots/lock.png)
 
 <!-- results:begin -->
-(no sign-off run recorded yet)
+| row | limit | figure (worst) | where | state | run |
+|---|---|---|---|---|---|
+| range_low | <= 6.24 GHz | 6.193 | ss_hot | met | osc bench, CI run of commit 5988180 |
+| range_high | >= 6.56 GHz | 6.775 | ff_cold | met | osc bench, CI run of commit 5988180 |
+| band_overlap | >= 30 % | 34.41 | ff_cold | met | osc bench, CI run of commit 5988180 |
+| sizing_prediction | <= 10 % | 4.16 | ff_cold | met | osc bench, CI run of commit 5988180 |
+| bandwidth_low | >= 3 MHz | not measured |  | pending: not built yet: the model bench (sampled z-domain model fitted to the block benches) is a later issue | model bench, - |
+| bandwidth_high | <= 6 MHz | not measured |  | pending: not built yet: the model bench is a later issue | model bench, - |
+| phase_margin | >= 55 deg | not measured |  | pending: not built yet: the model bench is a later issue | model bench, - |
+| jitter | <= 1.5 ps | not measured |  | pending: not built yet: the model bench (.noise and the ring's impulse sensitivity function) is a later issue | model bench, - |
+| jitter_stretch | <= 1.2 ps | not measured |  | stretch row, gates nothing: its bench is not built yet | model bench, - |
+| lock_time_stretch | <= 10 us | not measured |  | stretch row, gates nothing: its bench is not built yet | model bench, - |
+| reference_spur | <= -40 dBc | not measured |  | pending: not built yet: the pump bench (transistor PFD, pump and filter around the fitted oscillator gain) is a later issue | pump bench, - |
+| static_phase_error | <= 10 ps | not measured |  | pending: not built yet: the pump bench is a later issue | pump bench, - |
+| tap_spacing | <= 3 ps | not measured |  | pending: not built yet: the taps bench (ring, buffers, distribution loads; spacing and duty reader) is a later issue | taps bench, - |
+| tap_spacing_mismatch | <= 3 ps | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
+| duty_low | >= 47 % | not measured |  | pending: not built yet: the taps bench is a later issue | taps bench, - |
+| duty_high | <= 53 % | not measured |  | pending: not built yet: the taps bench is a later issue | taps bench, - |
+| duty_low_mismatch | >= 47 % | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
+| duty_high_mismatch | <= 53 % | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
+| monitor_accuracy | <= 1.5 ps | not measured |  | pending: not built yet: the monitor bench (imposed 5 ps on the 90 and then the 0 degree path, chopped SAR reading) is a later issue | monitor bench, - |
+| monitor_accuracy_mismatch | <= 1.5 ps | not measured |  | pending: not built yet: the monitor bench, 30 mismatch samples, is a later issue | monitor bench, - |
+| loop_lock | >= 1 | 0 | tt | pending: 0 at tt (loop bench, CI run of commit 5988180 and make loop at tt, the same figures): the transistor loop holds frequency (as many divided edges as reference edges) and a steady phase (spread 16 ps over the last 32 reference cycles) but 161 ps from the reference, outside the bench's lock bound of 100 ps; the pump and PFD settle with that offset in the whole loop, against -14 to -22 ps with a behavioural ring and divider (docs/failures.md) | loop bench, CI run of commit 5988180 |
+| loop_phase_error | <= 10 ps | 161.1 | tt | pending: 161 ps against 10 at tt (loop bench, same run): the same offset; see loop_lock | loop bench, CI run of commit 5988180 |
+| model_agreement | <= 20 % | not measured |  | pending: not built yet: the model it is compared with is a later issue (the loop bench starts with a 20 ps reference phase step; the 50 ps step comes with the model) | loop bench, - |
+| power_analog | <= 36 mW | 37.25 | tt | pending: 37.3 mW against 36 (make loop at tt, whole-top run: 36.2 mW core and 1.1 mW monitor): the first-cut ring (head switch 120 um, 2.25 mm line), four 2 mA buffers (9.3 mW) and the divider (3.85 mW) are over the plan's shares and are still to be trimmed | loop bench, CI run of commit 5988180 |
+| bist | <= 0 | not measured |  | pending: not built yet: the logic (SystemVerilog) and its cocotb bench around the model are a later issue | bist bench, - |
+| bist_ran | >= 1 | not measured |  | pending: not built yet: the logic and its cocotb bench are a later issue | bist bench, - |
+| logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
+| logic_hold | >= 0 ns | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
+| logic_drc | <= 0 | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
+| logic_power | <= 36 mW | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
 <!-- results:end -->
 
 ## Signal interface (pll_top)

@@ -168,3 +168,34 @@ Cause: the sixteen analog varactors put 0.73 to 0.97 pF of source/drain capacita
 tt (benches/osc.py, vctrl capacitance run, band 8).
 Fix: lpf adds no C2 of its own; the pole moves from 19 MHz to 10 to 13 MHz. The phase margin with
 that pole is the model bench's to show (pending).
+
+## Whole transistor loop settles 161 ps off the reference (open)
+What failed: the loop bench at tt (band 7, 48 reference cycles; CI run of commit 5988180, and
+make loop at tt with the same figures) holds frequency and a steady phase (spread 16 ps over the
+last 32 cycles) but with the divided clock 161 ps after the reference, so loop_lock reads 0 and
+loop_phase_error 161 ps.
+What is known: over one reference cycle in the locked state vctrl falls at about 100 uA net
+while both pump switches are on (the PFD's 0.5 ns reset overlap), so in the whole loop the DN
+current exceeds the UP current by about 28 %, and the loop balances it with 160 ps of UP-only
+time. The same PFD, pump, filter and bias with a behavioural ring, buffers and divider settle at
+-14 to -22 ps (48-cycle runs at tt), with or without an emulated 0.35 pC start-up draw on vctrl;
+a faster replica op-amp (ten times the tail) moved that to -12 to -14 ps. The ring's analog
+varactors draw under 0.3 uA from a held vctrl while it runs (60 ns run, band 7), so they are not
+a leak. Suspects not yet tested: the CML tails' kickback on the shared vbn (the pump's DN sink
+hangs on vbn directly, its UP source through a PMOS mirror and the slow trim), and the trim
+op-amp's slow recovery after the ring's start-up pulls vctrl to 0.15 V.
+Also: the ring's start draws about 0.35 pC from vctrl into the varactors' channels (vctrl dips
+from 0.65 to 0.15 V and recovers from C1), which the bench's C1 start compensates.
+Next: a loop run that saves vbn, the pump's dump and trim nodes and the switch currents; a
+filtered copy of vbn for the pump; a trim op-amp that recovers within a few reference cycles.
+
+## Operating point of the loop deck does not always converge
+What failed: two of the loop bench's runs stopped at the transient's operating point ("trouble
+with node ref_clk") after direct iteration and gmin stepping failed and source stepping gave up:
+the pre-run at vctrl 0.70 V with the ring held off at the operating point, and a development run
+with a behavioural ring.
+Cause: the cross-coupled ring cells, CML latches and TSPC nodes leave several DC solutions and
+high-impedance nodes.
+Fix so far: the loop decks start as the osc bench does, with ring_en high at the operating point
+(the ring biased and balanced), which converged in every whole-transistor run since; a robust
+start (nodesets from a stored operating point) is still to come.
