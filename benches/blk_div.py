@@ -45,6 +45,34 @@ def _count_meas(sig: str, t0: float, m: int, name: str, lvl: str = "0") -> str:
 """
 
 
+def _duty_meas(sig: str, t0: float) -> str:
+    """Duty cycle of SIG (a vector) at the level vh, from the first rising crossing after t0."""
+    return f"""  meas tran tr when {sig}=vh rise=1 from={t0}
+  meas tran tf when {sig}=vh fall=1 from=tr
+  meas tran tr2 when {sig}=vh rise=1 from=tf
+  let duty_pct = 100*(tf-tr)/(tr2-tr)
+  echo "RESULT duty_pct $&duty_pct"
+"""
+
+
+def _levels_meas(sig: str, t0, t1) -> str:
+    """Highest and lowest level of SIG between t0 and t1."""
+    return f"""  meas tran vmax max {sig} from={t0} to={t1}
+  meas tran vmin min {sig} from={t0} to={t1}
+  echo "RESULT vmax $&vmax"
+  echo "RESULT vmin $&vmin"
+"""
+
+
+def _supply_meas(t0, t1, name: str = "idd_ma", scale: float = 1e3) -> str:
+    """Mean current of the DUT's own supply source vdut between t0 and t1, scaled into NAME."""
+    return f"""  let idut = -i(vdut)
+  meas tran iavg avg idut from={t0} to={t1}
+  let {name} = {scale:g}*iavg
+  echo "RESULT {name} $&{name}"
+"""
+
+
 def deck_div2(c: spice.Corner, f: float) -> str:
     per = 1 / f
     ncyc = 48
@@ -80,11 +108,7 @@ xdiv tpd tn outp outn vbn vddd 0 cml_div2
   meas tran qw integ vss_ from={t0} to={ncyc * per}
   let cin_ff = 1e15*(qc*qv-qs*qw)/(2*pi*{f}*(qv*qv+qw*qw))
   echo "RESULT cin_ff $&cin_ff"
-  let idut = -i(vdut)
-  meas tran iavg avg idut from={t0} to={ncyc * per}
-  let idd_ma = 1000*iavg
-  echo "RESULT idd_ma $&idd_ma"
-.endc
+{_supply_meas(t0, ncyc * per)}.endc
 .end
 """
 
@@ -109,24 +133,11 @@ vck ckm 0 0
   tran {step} {ncyc * per_o} 0 {step}
   let vh = {c.vdd}/2
 {_count_meas('v(ck)', t0, 8, 'tck', 'vh')}
-  meas tran tr when v(ck)=vh rise=1 from={t0}
-  meas tran tf when v(ck)=vh fall=1 from=tr
-  meas tran tr2 when v(ck)=vh rise=1 from=tf
-  let duty_pct = 100*(tf-tr)/(tr2-tr)
-  echo "RESULT duty_pct $&duty_pct"
-  meas tran t10 when v(ck)={0.1 * c.vdd} rise=1 from={t0}
+{_duty_meas('v(ck)', t0)}  meas tran t10 when v(ck)={0.1 * c.vdd} rise=1 from={t0}
   meas tran t90 when v(ck)={0.9 * c.vdd} rise=1 from=t10
   let trise_ps = 1e12*(t90-t10)
   echo "RESULT trise_ps $&trise_ps"
-  meas tran vmax max v(ck) from={t0} to={ncyc * per_o}
-  meas tran vmin min v(ck) from={t0} to={ncyc * per_o}
-  echo "RESULT vmax $&vmax"
-  echo "RESULT vmin $&vmin"
-  let idut = -i(vdut)
-  meas tran iavg avg idut from={t0} to={ncyc * per_o}
-  let idd_ma = 1000*iavg
-  echo "RESULT idd_ma $&idd_ma"
-.endc
+{_levels_meas('v(ck)', t0, ncyc * per_o)}{_supply_meas(t0, ncyc * per_o)}.endc
 .end
 """
 
@@ -152,24 +163,11 @@ xl q q2 vdd 0 tspc_div2
 {_count_meas('v(q)', t0, 6, 'tq', 'vh')}
   let ratio = tq_ps/{per * 1e12}
   echo "RESULT ratio $&ratio"
-  meas tran tr when v(q)=vh rise=1 from={t0}
-  meas tran tf when v(q)=vh fall=1 from=tr
-  meas tran tr2 when v(q)=vh rise=1 from=tf
-  let duty_pct = 100*(tf-tr)/(tr2-tr)
-  echo "RESULT duty_pct $&duty_pct"
-  meas tran tck when v(ck)=vh rise=1 from={t0}
+{_duty_meas('v(q)', t0)}  meas tran tck when v(ck)=vh rise=1 from={t0}
   meas tran tqq when v(q)=vh cross=1 from=tck
   let tcq_ps = 1e12*(tqq-tck)
   echo "RESULT tcq_ps $&tcq_ps"
-  meas tran vmax max v(q) from={t0} to={ncyc * per}
-  meas tran vmin min v(q) from={t0} to={ncyc * per}
-  echo "RESULT vmax $&vmax"
-  echo "RESULT vmin $&vmin"
-  let idut = -i(vdut)
-  meas tran iavg avg idut from={t0} to={ncyc * per}
-  let idd_ua = 1e6*iavg
-  echo "RESULT idd_ua $&idd_ua"
-.endc
+{_levels_meas('v(q)', t0, ncyc * per)}{_supply_meas(t0, ncyc * per, 'idd_ua', 1e6)}.endc
 .end
 """
 
@@ -207,15 +205,7 @@ cpfd div_clk 0 5f
   meas tran t90 when v(div_clk)={0.9 * c.vdd} rise=1 from=t10
   let trise_ps = 1e12*(t90-t10)
   echo "RESULT trise_ps $&trise_ps"
-  meas tran vmax max v(div_clk) from={t0} to={nout * per_o}
-  meas tran vmin min v(div_clk) from={t0} to={nout * per_o}
-  echo "RESULT vmax $&vmax"
-  echo "RESULT vmin $&vmin"
-  let idut = -i(vdut)
-  meas tran iavg avg idut from=r1 to=r4
-  let idd_ma = 1000*iavg
-  echo "RESULT idd_ma $&idd_ma"
-.endc
+{_levels_meas('v(div_clk)', t0, nout * per_o)}{_supply_meas('r1', 'r4')}.endc
 .end
 """
 
