@@ -177,13 +177,17 @@ loop_phase_error 161 ps.
 What is known: over one reference cycle in the locked state vctrl falls at about 100 uA net
 while both pump switches are on (the PFD's 0.5 ns reset overlap), so in the whole loop the DN
 current exceeds the UP current by about 28 %, and the loop balances it with 160 ps of UP-only
-time. The same PFD, pump, filter and bias with a behavioural ring, buffers and divider settle at
--14 to -22 ps (48-cycle runs at tt), with or without an emulated 0.35 pC start-up draw on vctrl;
-a faster replica op-amp (ten times the tail) moved that to -12 to -14 ps. The ring's analog
-varactors draw under 0.3 uA from a held vctrl while it runs (60 ns run, band 7), so they are not
-a leak. Suspects not yet tested: the CML tails' kickback on the shared vbn (the pump's DN sink
-hangs on vbn directly, its UP source through a PMOS mirror and the slow trim), and the trim
-op-amp's slow recovery after the ring's start-up pulls vctrl to 0.15 V.
+time. In a 16 ns run of the whole core at tt (build/lead/vbn, a designer's run, not committed)
+the pump's dump node sits 0.29 V above vctrl while the trim node moves by 3 mV: the replica loop
+(op-amp tail under 1 uA into 3.8 pF, about 0.12 V/us and 0.3 MHz) cannot follow the ring's
+start-up pull on vctrl within the bench's time, so UP and DN stay unequal. vbn ripples by 6 mV
+and filtering the pump's copy of it changed nothing; the ring's analog varactors draw under
+0.3 uA from a held vctrl while it runs (60 ns run, band 7). With a behavioural ring, buffers and
+divider the same pump settles at -14 to -22 ps (48-cycle runs at tt); ten times the op-amp's tail
+moved that to -12 to -14 ps.
+Next: a replica loop that settles within a few reference cycles (more tail current, with its
+stability shown by an AC run of the trim loop), and a bench sequence that, as the logic will,
+holds the pump while the ring starts.
 Also: the ring's start draws about 0.35 pC from vctrl into the varactors' channels (vctrl dips
 from 0.65 to 0.15 V and recovers from C1), which the bench's C1 start compensates.
 Next: a loop run that saves vbn, the pump's dump and trim nodes and the switch currents; a
