@@ -53,11 +53,11 @@ xo1 o1 vctrl on vss sg13_lv_nmos w=2u l=1u                 ; NMOS pair: works fo
 xo2 vtr dump on vss sg13_lv_nmos w=2u l=1u
 xo3 o1 o1 vdd vdd sg13_lv_pmos w=1u l=2u                ; its mirror load: L 2u against DIBL offset, W 1u keeps vsg low so the pair has vds at vctrl 0.85 V
 xo4 vtr o1 vdd vdd sg13_lv_pmos w=1u l=2u
-xo5 on vbn vss vss sg13_lv_nmos w=0.15u l=8u              ; tail under 1 uA from vbn
+xo5 on vbn vss vss sg13_lv_nmos w=6u l=8u                ; tail about 19 uA from vbn: the trim must follow the ring's start-up pull on vctrl within tens of ns (at 0.5 uA it took microseconds and the loop settled 161 ps off)
 xo6 o2 vctrl op vdd sg13_lv_pmos w=4u l=1u                 ; PMOS pair: works for vctrl below about 0.6 V
 xo7 vtr dump op vdd sg13_lv_pmos w=4u l=1u
 xo8 o2 o2 vss vss sg13_lv_nmos w=1u l=2u                ; its mirror load: L 2u, W 1u (as above)
 xo9 vtr o2 vss vss sg13_lv_nmos w=1u l=2u
-xo10 op vbpf vdd vdd sg13_lv_pmos w=0.3u l=6u             ; tail under 1 uA from the PMOS bias
+xo10 op vbpf vdd vdd sg13_lv_pmos w=12u l=6u              ; tail about 20 uA from the PMOS bias, as xo5 (stability seen in transient runs only; an AC run of the trim loop is open)
 xct vtr vss cap_cmim w=50u l=50u                          ; 3.8 pF: the trim loop's dominant pole
 .ends cp

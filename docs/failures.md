@@ -169,7 +169,7 @@ tt (benches/osc.py, vctrl capacitance run, band 8).
 Fix: lpf adds no C2 of its own; the pole moves from 19 MHz to 10 to 13 MHz. The phase margin with
 that pole is the model bench's to show (pending).
 
-## Whole transistor loop settles 161 ps off the reference (open)
+## Whole transistor loop settled 161 ps off the reference (first step taken, still open)
 What failed: the loop bench at tt (band 7, 48 reference cycles; CI run of commit 5988180, and
 make loop at tt with the same figures) holds frequency and a steady phase (spread 16 ps over the
 last 32 cycles) but with the divided clock 161 ps after the reference, so loop_lock reads 0 and
@@ -185,9 +185,14 @@ and filtering the pump's copy of it changed nothing; the ring's analog varactors
 0.3 uA from a held vctrl while it runs (60 ns run, band 7). With a behavioural ring, buffers and
 divider the same pump settles at -14 to -22 ps (48-cycle runs at tt); ten times the op-amp's tail
 moved that to -12 to -14 ps.
-Next: a replica loop that settles within a few reference cycles (more tail current, with its
-stability shown by an AC run of the trim loop), and a bench sequence that, as the logic will,
-holds the pump while the ring starts.
+Fix, first step: the replica op-amp's tails raised from under 1 uA to about 40 uA in all (its
+3.8 pF kept). With a behavioural ring and divider the loop stays stable (-5.7 ps, spread 6 ps;
+ten and twenty times the tail also stable). In the whole transistor loop at tt (make loop on that
+pump, 48 cycles) the divided phase error now settles as a type-II loop's should: -512, +63, -20
+and -1 ps at 17, 122, 197 and 227 ns; the mean over the last 32 cycles is 14.7 ps with a spread
+of 50 ps, so the bench still reads 0 for lock: the window holds the end of the settling.
+Next: a longer loop run (about 96 cycles), an AC run of the trim loop, and a bench sequence that,
+as the logic will, holds the pump while the ring starts.
 Also: the ring's start draws about 0.35 pC from vctrl into the varactors' channels (vctrl dips
 from 0.65 to 0.15 V and recovers from C1), which the bench's C1 start compensates.
 Next: a loop run that saves vbn, the pump's dump and trim nodes and the switch currents; a
