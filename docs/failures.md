@@ -191,8 +191,12 @@ ten and twenty times the tail also stable). In the whole transistor loop at tt (
 pump, 48 cycles) the divided phase error now settles as a type-II loop's should: -512, +63, -20
 and -1 ps at 17, 122, 197 and 227 ns; the mean over the last 32 cycles is 14.7 ps with a spread
 of 50 ps, so the bench still reads 0 for lock: the window holds the end of the settling.
-Next: a longer loop run (about 96 cycles), an AC run of the trim loop, and a bench sequence that,
-as the logic will, holds the pump while the ring starts.
+The -512 ps at the hand-over is the bench's: the last pre-run starts from vctrl 0.671 V, the main
+run from 0.686 V (the C1 start-up compensation), so their first 12 ns differ and the reference
+takes over at an edge the main run's divider no longer has.
+Next: the last pre-run started from the main run's own initial values, a longer loop run (about
+96 cycles), an AC run of the trim loop, and a bench sequence that, as the logic will, holds the
+pump while the ring starts.
 Also: the ring's start draws about 0.35 pC from vctrl into the varactors' channels (vctrl dips
 from 0.65 to 0.15 V and recovers from C1), which the bench's C1 start compensates.
 Next: a loop run that saves vbn, the pump's dump and trim nodes and the switch currents; a
