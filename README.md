@@ -37,10 +37,12 @@ What the first cut shows (CI runs of commits 5988180 and 3c9598d, the same figur
 - The whole transistor loop from band 7 at tt held frequency and a steady phase, but 161 ps
   from the reference (the table's figures, CI run of commit 3c9598d). The pump's replica op-amp
   was too slow to follow the ring's start-up pull on vctrl; with its tail raised (ip/cp.sp as committed)
-  `make loop CORNER=tt` shows the loop settling as a type-II loop should (-512, +63, -20, -1 ps
+  the loop bench at tt (benches/loop.py without its whole-top run; the run the lock plot shows)
+  has the loop settling as a type-II loop should (-512, +63, -20, -1 ps
   at 17, 122, 197, 227 ns), but still ringing inside the 48-cycle run's lock window: lock 0,
   mean phase error 14.7 ps. loop_lock and loop_phase_error stay open (docs/failures.md).
-- Power at tt with every block on is 37.2 mW (36.2 core, 1.1 monitor) against 36 mW.
+- Power at tt with every block on is 37.2 mW (36.2 core, 1.1 monitor; CI run of commit 3c9598d,
+  before the pump change, which adds about 0.05 mW) against 36 mW.
 - The osc bench reads the wave running backward in some low bands at tt and ff_cold (design
   review R1, still open); band 7 at tt runs forward.
 
