@@ -30,19 +30,19 @@ The table is written by `docs/results_table.py` from the figures of a `signoff r
 run. Rows not met are on signoff/pending with their reason; "not measured" rows wait for benches
 of later issues. This is a first cut: every block is transistors, none is drawn.
 
-What the first cut shows (CI runs of commits 5988180 and 3c9598d, the same figures):
+What the first cut shows (CI runs of commits 5988180, 3c9598d and da7bfe5):
 - The transistor ring covers 6.24 to 6.56 GHz at all three corners with at least 34 % overlap of
   adjacent bands inside the loop's usable control window (0.35 to 0.85 V), and the sizing script
   predicts every band within 4.2 %.
 - The whole transistor loop from band 7 at tt held frequency and a steady phase, but 161 ps
-  from the reference (the table's figures, CI run of commit 3c9598d). The pump's replica op-amp
+  from the reference (CI run of commit 3c9598d). The pump's replica op-amp
   was too slow to follow the ring's start-up pull on vctrl; with its tail raised (ip/cp.sp as committed)
-  the loop bench at tt (benches/loop.py without its whole-top run; the run the lock plot shows)
-  has the loop settling as a type-II loop should (-512, +63, -20, -1 ps
+  the loop bench at tt (CI run of commit da7bfe5, the table's figures; the lock plot shows the
+  same run made by hand) has the loop settling as a type-II loop should (-512, +63, -20, -1 ps
   at 17, 122, 197, 227 ns), but still ringing inside the 48-cycle run's lock window: lock 0,
   mean phase error 14.7 ps. loop_lock and loop_phase_error stay open (docs/failures.md).
-- Power at tt with every block on is 37.2 mW (36.2 core, 1.1 monitor; CI run of commit 3c9598d,
-  before the pump change, which adds about 0.05 mW) against 36 mW.
+- Power at tt with every block on is 37.0 mW (1.1 of it the monitor; CI run of commit da7bfe5)
+  against 36 mW.
 - The osc bench reads the wave running backward in some low bands at tt and ff_cold (design
   review R1, still open); band 7 at tt runs forward.
 
@@ -53,10 +53,10 @@ What the first cut shows (CI runs of commits 5988180 and 3c9598d, the same figur
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | run |
 |---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.193 | ss_hot | met | osc bench, CI run of commit 3c9598d |
-| range_high | >= 6.56 GHz | 6.775 | ff_cold | met | osc bench, CI run of commit 3c9598d |
-| band_overlap | >= 30 % | 34.41 | ff_cold | met | osc bench, CI run of commit 3c9598d |
-| sizing_prediction | <= 10 % | 4.16 | ff_cold | met | osc bench, CI run of commit 3c9598d |
+| range_low | <= 6.24 GHz | 6.193 | ss_hot | met | osc bench, CI run of commit da7bfe5 |
+| range_high | >= 6.56 GHz | 6.775 | ff_cold | met | osc bench, CI run of commit da7bfe5 |
+| band_overlap | >= 30 % | 34.41 | ff_cold | met | osc bench, CI run of commit da7bfe5 |
+| sizing_prediction | <= 10 % | 4.16 | ff_cold | met | osc bench, CI run of commit da7bfe5 |
 | bandwidth_low | >= 3 MHz | not measured |  | pending: not built yet: the model bench (sampled z-domain model fitted to the block benches) is a later issue | model bench, - |
 | bandwidth_high | <= 6 MHz | not measured |  | pending: not built yet: the model bench is a later issue | model bench, - |
 | phase_margin | >= 55 deg | not measured |  | pending: not built yet: the model bench is a later issue | model bench, - |
@@ -73,10 +73,10 @@ What the first cut shows (CI runs of commits 5988180 and 3c9598d, the same figur
 | duty_high_mismatch | <= 53 % | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
 | monitor_accuracy | <= 1.5 ps | not measured |  | pending: not built yet: the monitor bench (imposed 5 ps on the 90 and then the 0 degree path, chopped SAR reading) is a later issue | monitor bench, - |
 | monitor_accuracy_mismatch | <= 1.5 ps | not measured |  | pending: not built yet: the monitor bench, 30 mismatch samples, is a later issue | monitor bench, - |
-| loop_lock | >= 1 | 0 | tt | pending: 0 at tt (make loop at tt with the faster replica op-amp now in ip/cp.sp; the CI run of commit 3c9598d read 0 with 161 ps before it): the loop now settles as a type-II loop should (divided phase error -512, +63, -20, -1 ps at 17, 122, 197 and 227 ns) but is still ringing inside the last 32 of 48 reference cycles (spread 50 ps against the bench's 20 ps); a longer run (about 96 cycles) is the next attempt | loop bench, CI run of commit 3c9598d |
-| loop_phase_error | <= 10 ps | 161.1 | tt | pending: 14.7 ps against 10 at tt (make loop at tt with the faster replica op-amp): the mean over a window that still holds the loop's settling; see loop_lock | loop bench, CI run of commit 3c9598d |
+| loop_lock | >= 1 | 0 | tt | pending: 0 at tt (CI run of commit da7bfe5, the faster replica op-amp in ip/cp.sp; the CI run of commit 3c9598d read 0 with 161 ps before it): the loop now settles as a type-II loop should (divided phase error -512, +63, -20, -1 ps at 17, 122, 197 and 227 ns) but is still ringing inside the last 32 of 48 reference cycles (spread 50 ps against the bench's 20 ps); a longer run (about 96 cycles) is the next attempt | loop bench, CI run of commit da7bfe5 |
+| loop_phase_error | <= 10 ps | 14.72 | tt | pending: 14.7 ps against 10 at tt (CI run of commit da7bfe5): the mean over a window that still holds the loop's settling; see loop_lock | loop bench, CI run of commit da7bfe5 |
 | model_agreement | <= 20 % | not measured |  | pending: not built yet: the model it is compared with is a later issue (the loop bench starts with a 20 ps reference phase step; the 50 ps step comes with the model) | loop bench, - |
-| power_analog | <= 36 mW | 37.25 | tt | pending: 37.2 mW against 36 (CI run of commit 3c9598d: 36.2 mW core and 1.1 mW monitor; the faster pump op-amp adds about 0.05 mW): the first-cut ring (head switch 120 um, 2.25 mm line), four 2 mA buffers (9.3 mW) and the divider (3.85 mW) are over the plan's shares and are still to be trimmed | loop bench, CI run of commit 3c9598d |
+| power_analog | <= 36 mW | 37.04 | tt | pending: 37.0 mW against 36 (CI run of commit da7bfe5, whole-top run at tt; 1.1 mW of it the monitor): the first-cut ring (head switch 120 um, 2.25 mm line), four 2 mA buffers (9.3 mW) and the divider (3.85 mW) are over the plan's shares and are still to be trimmed | loop bench, CI run of commit da7bfe5 |
 | bist | <= 0 | not measured |  | pending: not built yet: the logic (SystemVerilog) and its cocotb bench around the model are a later issue | bist bench, - |
 | bist_ran | >= 1 | not measured |  | pending: not built yet: the logic and its cocotb bench are a later issue | bist bench, - |
 | logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
