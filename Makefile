@@ -2,6 +2,10 @@
 #   make loop CORNER=tt   the closed transistor loop from a preset band: lock and divided phase error
 #   make osc CORNER=tt    every band at seven control voltages
 #   make test             Python tests, then `signoff run` of the whole configuration
+#   make model CORNER=ss  fit the sampled loop model to the block benches at a corner
+#   make bist             the logic's cocotb bench in Icarus around the model
+#   make pump|taps|monitor CORNER=...   the other command benches, by hand
+#   make osc-sweep        every band at seven control voltages at every corner (recorded)
 #   make plots            the committed PNGs, from the last bench runs in build/
 CORNER ?= tt
 PYTHON_BASE ?= /usr/bin/python3
@@ -10,7 +14,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup loop osc sizing tables test pytest signoff plots clean
+.PHONY: setup loop osc osc-sweep model bist pump taps monitor sizing tables test pytest signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -24,6 +28,21 @@ loop: setup
 
 osc: setup
 	CORNER=$(CORNER) $(PY) benches/osc.py
+
+model: setup
+	CORNER=$(CORNER) $(PY) benches/model.py
+
+bist: setup
+	$(PY) benches/bist.py
+
+pump: setup
+	CORNER=$(CORNER) $(PY) benches/pump.py
+
+taps: setup
+	CORNER=$(CORNER) $(PY) benches/taps.py
+
+monitor: setup
+	CORNER=$(CORNER) $(PY) benches/monitor.py
 
 sizing: setup
 	CORNER=$(CORNER) $(PY) sizing/ring_sizing.py
@@ -40,7 +59,7 @@ signoff: setup
 test: pytest signoff
 
 plots: setup
-	$(PY) docs/plots/make_plots.py
+	$(PY) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 * XSPICE digital parts carry explicit 1 ps delays (their default is 1 ns).
 
 * oscillator: phase deviation integrated on 1 F, f = f0 + kvco (vctrl - vc0)
-.subckt beh_rtwo_ring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en vbn vdd vss
+.subckt beh_rtwo_ring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en ring_alt vbn vdd vss
 + params: f0=6.4e9 kvco=210e6 vc0=0.6 amp=0.45
 bphi 0 phid i = {kvco}*(v(vctrl)-{vc0})
 cphi phid 0 1

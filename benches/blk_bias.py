@@ -1,6 +1,6 @@
 """Bias generator bench: DC outputs, unit current under a 60-gate load, supply current, at a corner.
 
-Run: python3 benches/blk_bias.py [corner ...]   (default tt ss_hot ff_cold); output in build/pump/bias/.
+Run: python3 benches/blk_bias.py [corner ...]   (default tt ss ff); output in build/pump/bias/.
 """
 import sys
 from pathlib import Path
@@ -86,4 +86,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tt", "ss_hot", "ff_cold"])
+    main(sys.argv[1:] or ["tt", "ss", "ff"])

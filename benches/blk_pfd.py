@@ -72,4 +72,4 @@ def main(corners, cases=CASES):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tt", "ss_hot"])
+    main(sys.argv[1:] or ["tt", "ss"])

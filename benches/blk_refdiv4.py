@@ -55,4 +55,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tt", "ss_hot", "ff_cold"])
+    main(sys.argv[1:] or ["tt", "ss", "ff"])

@@ -1,6 +1,6 @@
 """Designer bench of ring_start in its place: the whole ring (ip/rtwo_ring.sp) from a cold line.
 
-python3 benches/blk_ring_start.py        (CORNER=tt|ss_hot|ff_cold; writes build/ring/blk_ring_start/)
+python3 benches/blk_ring_start.py        (CORNER=tt|ss|ff; writes build/ring/blk_ring_start/)
 
 Prints the kick pulse (time above 0.45 V and its peak), each enable's fall (50 %) after enb0,
 and the first-lap lag of cell 4 behind cell 0. No .ic: the ring starts through ring_en.
@@ -43,7 +43,7 @@ xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 irep 0 vrep 2u
 xrep vrep vrep 0 0 sg13_lv_nmos w=1u l=0.5u
 bvar vvar 0 v=v(vrep)+0.6
-xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en vbn vdd 0 rtwo_ring
+xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en 0 vbn vdd 0 rtwo_ring
 .control
 save v(xring.kick) {' '.join(f'v(xring.enb{k})' for k in range(8))} v(t0p) v(t0n) v(t4p) v(t4n)
 tran 1p {T_STOP_NS}n 0 1p

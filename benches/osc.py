@@ -1,6 +1,6 @@
 """Oscillator bench: the transistor rotary ring, every band at seven control voltages.
 
-python3 benches/osc.py            (CORNER=tt|ss_hot|ff_cold, BENCH_JOBS=cores; signoff sets its own)
+python3 benches/osc.py            (CORNER=tt|ss|ff, BENCH_JOBS=cores; signoff sets its own)
 
 The ring (ip/rtwo_ring.sp: ring_start, eight rtwo_cell, the ladder, the tap dummies) with its four
 tap_buf (two on cell 0, two on cell 4, one per sense), each output side loaded by 100 fF of
@@ -34,7 +34,7 @@ WINDOW = (0.35, 0.85)          # the loop's usable vctrl window (pump headroom, 
 T_OFF_NS = 0.05                # ring_en falls here (the ring was biased with ring_en high)
 T_EN_NS = 0.45                 # ring_en rises here: the start
 T_SETTLE_NS = 3.8              # start-up, direction and amplitude settling, from ring_en (~24 periods)
-SETTLE_NS = {"ss_hot": 5.5}    # the slow corner starts slower (less gain over loss)
+SETTLE_NS = {"ss": 5.5}    # the slow corner starts slower (less gain over loss)
 N_CYC = 10                     # periods measured
 T_STEP_PS = 2.8                # 50 points a period at 7.1 GHz
 C_DIST_F = 100e-15             # distribution load on each buffer output side (specification)
@@ -92,7 +92,7 @@ irep 0 vrep 2u
 xrep vrep vrep 0 0 sg13_lv_nmos w=1u l=0.5u
 bvar vvar 0 v=v(vrep)+0.6
 * --- DUT ---
-xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en vbn vddr 0 rtwo_ring
+xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en 0 vbn vddr 0 rtwo_ring
 xb0   t0p t0n o0p   o0n   vbn vddb 0 tap_buf
 xb180 t0n t0p o180p o180n vbn vddb 0 tap_buf
 xb90  t4p t4n o90p  o90n  vbn vddb 0 tap_buf

@@ -51,9 +51,11 @@ class Corner:
 
 
 def corner_from_env(default: str = "tt") -> Corner:
-    """The corner signoff sets (SIGNOFF_*), else the named one from the limits file."""
+    """The corner signoff sets (SIGNOFF_*), else the named one from the limits file (SEED set
+    draws that mismatch sample)."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or default
     c = limits_corner(name)
+    c.seed = os.environ.get("SEED", "")
     if os.environ.get("SIGNOFF_CORNER"):
         c.vdd = float(os.environ["SIGNOFF_VDD"])
         c.temp = float(os.environ["SIGNOFF_TEMP"])
@@ -81,15 +83,18 @@ def header(corner: Corner) -> str:
     """Model libraries, temperature and parameters of one corner."""
     if os.environ.get("SIGNOFF_HEADER"):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}[corner.process]
-    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}[corner.process]
-    lines = [f"* corner {corner.name}",
+    # a seed draws one mismatch sample, from the kit's mismatch sections, as signoff does
+    end = "_mismatch" if corner.seed else ""
+    mos = f"mos_{corner.process}{end}"
+    dio = {"ss": "dio_ss", "ff": "dio_ff"}.get(corner.process, "dio_tt")
+    lines = [f"* corner {corner.name}" + (f", mismatch sample {corner.seed}" if corner.seed else ""),
              f".lib {MODELS}/cornerMOSlv.lib {mos}",
              f".lib {MODELS}/cornerMOShv.lib {mos}",
-             f".lib {MODELS}/cornerRES.lib res_{corner.res}",
-             f".lib {MODELS}/cornerCAP.lib cap_{corner.cap}",
-             f".lib {MODELS}/cornerHBT.lib hbt_{corner.hbt}",
+             f".lib {MODELS}/cornerRES.lib res_{corner.res}{end}",
+             f".lib {MODELS}/cornerCAP.lib cap_{corner.cap}{end}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{corner.hbt}{end}",
              f".lib {MODELS}/cornerDIO.lib {dio}",
+             f".option seed={corner.seed or 1}",
              f".temp {corner.temp}",
              f".param vdd={corner.vdd}",
              f".param line_r={corner.line_r}",

@@ -7,7 +7,7 @@
 .subckt bias vbn vmid vvar vref_lo vref_hi vdd vss
 * reference vr = 0.24 vdd + 0.60 vbn (0.70 V at tt): three rppd to one node. The vdd share makes the
 * current a voltage over rppd; the vbn share (a Vgs, higher when slow and hot) offsets the mirrors'
-* loss at ss_hot and gain at ff_cold, so Icp*R holds within a few % at the three corners.
+* loss at ss and gain at ff, so Icp*R holds within a few % at the three corners.
 xr1 vdd vr vss rppd w=0.5u l=79.4u    ; 41.3 kOhm: 0.242 of the conductance to vdd
 xr3 vbn vr vss rppd w=0.5u l=32.1u    ; 16.7 kOhm: 0.60 to vbn (about 1 uA either way: vbn barely loaded)
 xr2 vr vss vss rppd w=0.5u l=121.7u   ; 63.3 kOhm: 0.158 to vss

@@ -3,7 +3,7 @@
 *        out (CMOS, in phase with inp, duty cycle near 50 %) vbn (unit-device bias) vdd vss.
 * Supply: vdd 1.2 V +-5 %; about 1.1 mA at tt (0.6 mA pre-amp, the rest class-A inverters).
 * A resistively loaded pre-amplifier lifts the swing: a self-biased inverter has no small-signal
-* gain left at 3.75 GHz at ss_hot (0 dB, against 10 dB at 0.5 GHz). Each side is then AC-coupled
+* gain left at 3.75 GHz at ss (0 dB, against 10 dB at 0.5 GHz). Each side is then AC-coupled
 * into an inverter held at its own trip point by a feedback resistor (so no common mode or offset
 * moves the duty cycle) and three more inverters; a weak cross-coupled pair on the fourth keeps
 * the sides complementary; both sides carry the same load.
@@ -21,7 +21,7 @@ xm4 b1 a1 vss vss sg13_lv_nmos w=1u l=0.13u       ; first inverter, small: a lig
 xm5 b1 a1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u     ; PMOS 2.5x for a trip point near vdd/2
 xm6 b2 a2 vss vss sg13_lv_nmos w=1u l=0.13u       ; twin of xm4
 xm7 b2 a2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u     ; twin of xm5
-xm8 c1 b1 vss vss sg13_lv_nmos w=1u l=0.13u       ; second inverter (gain about 1.2 at 3.75 GHz at ss_hot)
+xm8 c1 b1 vss vss sg13_lv_nmos w=1u l=0.13u       ; second inverter (gain about 1.2 at 3.75 GHz at ss)
 xm9 c1 b1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u     ; as xm5
 xm10 c2 b2 vss vss sg13_lv_nmos w=1u l=0.13u      ; twin of xm8
 xm11 c2 b2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; twin of xm9
@@ -29,7 +29,7 @@ xm12 d1 c1 vss vss sg13_lv_nmos w=1.5u l=0.13u    ; third inverter
 xm13 d1 c1 vdd vdd sg13_lv_pmos w=3.75u l=0.13u   ; as xm5
 xm14 d2 c2 vss vss sg13_lv_nmos w=1.5u l=0.13u    ; twin of xm12
 xm15 d2 c2 vdd vdd sg13_lv_pmos w=3.75u l=0.13u   ; twin of xm13
-xm24 e1 d1 vss vss sg13_lv_nmos w=1.5u l=0.13u    ; fourth inverter: to the rails at 3.75 GHz at ss_hot
+xm24 e1 d1 vss vss sg13_lv_nmos w=1.5u l=0.13u    ; fourth inverter: to the rails at 3.75 GHz at ss
 xm25 e1 d1 vdd vdd sg13_lv_pmos w=3.75u l=0.13u   ; as xm5
 xm26 e2 d2 vss vss sg13_lv_nmos w=1.5u l=0.13u    ; twin of xm24
 xm27 e2 d2 vdd vdd sg13_lv_pmos w=3.75u l=0.13u   ; twin of xm25

@@ -19,11 +19,11 @@ xm23 vcb vcb vss vss sg13_lv_nmos w=2u l=0.13u      ; replica at 1/4 of a clock 
 * master latch: transparent while inp is high; its d is the slave's output inverted (divide by 2)
 xm1 mp outp msd vss sg13_lv_nmos w=16u l=0.13u ng=4   ; sense pair: wide for gm/ID 12 at 0.4 V of headroom
 xm2 mn outn msd vss sg13_lv_nmos w=16u l=0.13u ng=4   ; twin of xm1
-xm3 mp mn msh vss sg13_lv_nmos w=16u l=0.13u ng=4     ; hold pair: gm R about 2.5, holds at ss_hot down to 4 GHz
+xm3 mp mn msh vss sg13_lv_nmos w=16u l=0.13u ng=4     ; hold pair: gm R about 2.5, holds at ss down to 4 GHz
 xm4 mn mp msh vss sg13_lv_nmos w=16u l=0.13u ng=4     ; twin of xm3
 xm5 msd ckp vss vss sg13_lv_nmos w=8u l=0.13u ng=2    ; clock device: 4x the replica
 xm6 msh ckn vss vss sg13_lv_nmos w=8u l=0.13u ng=2    ; twin of xm5
-xr3 vdd mp vss rppd w=1u l=2.2u b=0       ; 630 Ohm: 0.6 mA steered gives 0.38 V; R x 35 fF = 22 ps, divides to 8 GHz at ss_hot
+xr3 vdd mp vss rppd w=1u l=2.2u b=0       ; 630 Ohm: 0.6 mA steered gives 0.38 V; R x 35 fF = 22 ps, divides to 8 GHz at ss
 xr4 vdd mn vss rppd w=1u l=2.2u b=0       ; twin of xr3
 xr9 mn vss vss rppd w=0.5u l=190u b=0     ; 100 k: 10 uA (2 % of the load current) breaks the simulator's balanced start; silicon's mismatch is larger
 * slave latch: transparent while inn is high; its outputs are the ports

@@ -1,18 +1,18 @@
 * pll_core: nyarotaryclock without its monitor (level: instances and stated wire loads only).
-* Ports: ref_clk rst_n bd0..bd3 cp_hold ring_en ck0p ck0n ck90p ck90n ck180p ck180n
+* Ports: ref_clk rst_n bd0..bd3 cp_hold ring_en ring_alt ck0p ck0n ck90p ck90n ck180p ck180n
 *        ck270p ck270n div_clk clk_q dir dir_n vwin_lo vwin_hi vctrl vbn vdd vss
 * Supply: vdd 1.2 V +-5 %.  Taps: 0/180 degrees on ring cell 0, 90/270 on cell 4.
 * Stated loads (until drawn): every tap output side carries 100 fF of distribution
 * load (the specification's stated load); the taps that lack a real divider,
 * sampler or XOR port carry a stated capacitor for it, so all four see the same.
-.subckt pll_core ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en
+.subckt pll_core ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en ring_alt
 + ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n
 + div_clk clk_q dir dir_n vwin_lo vwin_hi vctrl vbn vdd vss
 * stated input capacitances of the ports that dummies stand for (first cut, from the
 * blocks' own benches; replaced by dummy stages when the taps bench is built)
 + params: c_div_in=15f c_smp_clk=5f c_smp_d=5f c_xor_port=8f
 xbias vbn vmid vvar vref_lo vref_hi vdd vss bias
-xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en vbn vdd vss rtwo_ring
+xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en ring_alt vbn vdd vss rtwo_ring
 * four CML tap buffers, one per sense, so each conductor of cells 0 and 4 sees two inputs
 xb0   t0p t0n ck0p   ck0n   vbn vdd vss tap_buf
 xb180 t0n t0p ck180p ck180n vbn vdd vss tap_buf

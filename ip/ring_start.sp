@@ -7,7 +7,7 @@
 * Supply: vdd 1.2 V +-5 %; no static current.
 * A kit inverter takes about 26 ps at FO1 (tt), so the steps come from an RC line of rppd
 * segments loaded by the 120 um head-switch gates (~100 fF each with their Miller charge).
-.subckt ring_start ring_en kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss
+.subckt ring_start ring_en alt kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss
 * input buffer and taper up to the line driver
 xn1 i1 ring_en vss vss sg13_lv_nmos w=6u l=0.13u ng=2   ; 18 um of gate on the logic's wire
 xp1 i1 ring_en vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; 2x N for the hole mobility

@@ -8,9 +8,9 @@
 * Sizes come from sizing/ring_sizing.py (tables of sizing/kit_tables.py); see the comments.
 .subckt rtwo_cell a b vctrl vvar bd0 bd1 bd2 bd3 enb kick vdd vss
 * head switch: shared by both inverters' PMOS; its on-resistance is the light starving that sets amplitude
-xmh vp enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 ; about 8 ohm on: at 40 um the drop starved the ring dead at ss_hot
+xmh vp enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 ; about 8 ohm on: at 40 um the drop starved the ring dead at ss
 * cross-coupled inverter pair, L 2x min for flicker and symmetry
-xmn1 b a vss vss sg13_lv_nmos w=64u l=0.26u ng=16    ; with xmp1: the widths that start band 0 at ss_hot (benches/osc.py)
+xmn1 b a vss vss sg13_lv_nmos w=64u l=0.26u ng=16    ; with xmp1: the widths that start band 0 at ss (benches/osc.py)
 xmp1 b a vp vdd sg13_lv_pmos w=48u l=0.26u ng=12     ; at the line's 0.40 V common mode the PMOS has the larger overdrive
 xmn2 a b vss vss sg13_lv_nmos w=64u l=0.26u ng=16    ; twin of xmn1
 xmp2 a b vp vdd sg13_lv_pmos w=48u l=0.26u ng=12     ; twin of xmp1 (start-up conductance: tables/cellparts.csv, core_small)

@@ -1,6 +1,6 @@
 * rtwo_ring: the rotary traveling-wave ring of nyarotaryclock (level: instances and the ideal line).
 * Ports: t0p t0n t4p t4n (conductors a/b of cells 0 and 4: 0/180 and 90/270 degrees when the
-*        wave runs forward, 0 to 7), vctrl, vvar, bd0..bd3 (band code), ring_en, vbn (tap dummies),
+*        wave runs forward, 0 to 7), vctrl, vvar, bd0..bd3 (band code), ring_en, ring_alt (alternate launch), vbn (tap dummies),
 *        vdd vss.  Supply: vdd 1.2 V +-5 %.
 * Holds ring_start, eight identical rtwo_cell, the lumped ladder (one segment a cell: series L and
 * R in each conductor, C between and to ground; R scaled by line_r and C by line_c, which the
@@ -10,8 +10,8 @@
 *   L_tot 1.587 nH, R_tot 6.383 ohm (Q 10 at 6.4 GHz), line C 17.7 fF a segment (differential),
 *   Z_diff 21 ohm with the cells
 *   l_cond = 99.2p  r_cond = 0.3989*line_r  c_ab = 8.87f*line_c  c_gnd = 17.74f*line_c
-.subckt rtwo_ring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en vbn vdd vss
-xstart ring_en kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss ring_start
+.subckt rtwo_ring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en ring_alt vbn vdd vss
+xstart ring_en ring_alt kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss ring_start
 * cells: only cell 0's kick is driven; the others carry the same device, gate at vss. Each cell
 * also kicks itself as it turns on (rtwo_cell), so the enables make a kick that travels forward
 xc0 t0p t0n vctrl vvar bd0 bd1 bd2 bd3 enb0 kick vdd vss rtwo_cell

@@ -5,7 +5,7 @@
 * capacitors (source and drain at vss, gate at tap_buf's 1.05 V bias, so strongly inverted) whose
 * width gives the ring tap_buf's input capacitance under the ring's swing (the fundamental of the
 * input current at 0.5 V a side, 6.4 GHz, benches/blk_tap.py): 17.46 and 17.95 fF at widths 17 and
-* 18 um against tap_buf's 17.67 fF at tt (17.66/18.18 against 17.82 at ss_hot); 17.5 um gives 17.61 fF at tt. A copy of the whole
+* 18 um against tap_buf's 17.67 fF at tt (17.66/18.18 against 17.82 at ss); 17.5 um gives 17.61 fF at tt. A copy of the whole
 * stage would burn tap_buf's 2 mA twelve times over (28 mW), which the power row cannot carry.
 .subckt tap_dummy inp inn vbn vdd vss
 xc1 inp gp cap_cmim w=5u l=5u             ; tap_buf's coupling cap

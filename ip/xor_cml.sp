@@ -5,7 +5,7 @@
 * Lower-pair gates are AC-coupled (cap_cmim) and biased at vlo = 2/3 vdd: the same level shift for
 * a and b; a source follower (Vgs 0.55 V) would leave the tails no headroom (they sit at ~0.2 V).
 * mean(outp - outn) = eta*Ix*RL*4f*dt, dt the lag of b beyond a quarter period; Ix*RL ~0.21 V at
-* tt; eta (switching of 0.2 V a side) 0.77 with sine drive at tt, 0.69 ss_hot, 0.83 ff_cold.
+* tt; eta (switching of 0.2 V a side) 0.77 with sine drive at tt, 0.69 ss, 0.83 ff.
 * Ports: ap an bp bn (CML in, cm ~vdd-0.2 V)  outp outn (CML out)  en (1 = on, CMOS)  vbn vdd vss
 * Supply: vdd 1.2 V +-5 %; ~0.85 mA (tails) + 38 uA (vlo divider) at tt when en is high, leakage when low.
 .subckt xor_cml ap an bp bn outp outn en vbn vdd vss

@@ -29,7 +29,7 @@ import spice  # noqa: E402
 
 TABLES = HERE / "tables"
 BUILD = HERE.parent / "build" / "ring" / "tables"
-CORNERS = ["tt", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss", "ff"]
 LENGTHS_UM = [0.13, 0.26, 0.5]
 F_LINE_HZ = 6.4e9
 SWING_V = 0.575           # line amplitude per conductor (benches/osc.py at tt, band 8: 1.15 V peak to peak)

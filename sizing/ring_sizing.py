@@ -31,7 +31,7 @@ C0_LIGHT = 299_792_458.0
 T_UM, W_UM, S_UM = 3.0, 10.0, 20.0      # TopMetal2 thickness, conductor width, spacing
 EPS_EFF = 4.0                           # TEM estimate
 LENGTH_MM = 2.25                        # ring length: plan() gives 2.39 mm for 5.88 GHz at tt; the bench runs
-                                        # 2-4 % below the prediction at ff_cold, so 6 % less L for 6.56 GHz there
+                                        # 2-4 % below the prediction at ff, so 6 % less L for 6.56 GHz there
 Q_LINE = 10.0                           # at 6.4 GHz, tt
 F_DESIGN_HZ = 6.4e9
 N_CELLS = 8
@@ -121,7 +121,7 @@ def cell_c_ff(band: int, vctrl: float, corner: str = "tt") -> dict[str, float]:
     return dict(bank=bank, analog=analog, fixed=fixed, total=bank + analog + fixed)
 
 
-LINE_RC = {"tt": (1.0, 1.0), "ss_hot": (1.35, 1.05), "ff_cold": (0.77, 0.95)}
+LINE_RC = {"tt": (1.0, 1.0), "ss": (1.35, 1.05), "ff": (0.77, 0.95)}
 
 
 def predict_ghz(band: int, vctrl: float, corner: str = "tt") -> float:

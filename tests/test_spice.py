@@ -5,7 +5,7 @@ from benches import spice
 
 
 def test_every_locked_corner_has_a_header():
-    for name, lib in (("tt", "mos_tt"), ("ss_hot", "mos_ss"), ("ff_cold", "mos_ff")):
+    for name, lib in (("tt", "mos_tt"), ("ss", "mos_ss"), ("ff", "mos_ff")):
         corner = spice.limits_corner(name)
         text = spice.header(corner)
         assert f"cornerMOSlv.lib {lib}" in text
@@ -14,7 +14,7 @@ def test_every_locked_corner_has_a_header():
 
 
 def test_slow_corner_takes_worst_case_passives():
-    text = spice.header(spice.limits_corner("ss_hot"))
+    text = spice.header(spice.limits_corner("ss"))
     assert "res_wcs" in text and "cap_wcs" in text and ".temp 125" in text
 
 

@@ -1,6 +1,6 @@
 """Write the README's table of results from the last `signoff run`.
 
-    python docs/results_table.py [--run "signoff run of 2026-12-20, commit abc1234"]
+    python doc/results_table.py [--run "signoff run of 2026-12-20, commit abc1234"]
 
 Reads the locked limits file (every row), signoff's figures of the run
 (build/signoff/nyarotaryclock/spec/values.csv: row, where, value) and the

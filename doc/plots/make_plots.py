@@ -1,6 +1,6 @@
 """Make the committed plots from bench runs.
 
-    python docs/plots/make_plots.py [--osc DIR] [--loop DIR] [--run NAME]
+    python doc/plots/make_plots.py [--osc DIR] [--loop DIR] [--run NAME]
 
 tuning.png  every band's frequency against vctrl, from an osc bench run (osc.csv)
 lock.png    vctrl and the divided phase error against time, from a loop bench run

@@ -25,7 +25,7 @@ ladder monitor the quadrature spacing. Every block at oscillator rate is transis
 
 ## Results
 
-The table is written by `docs/results_table.py` from the figures of a `signoff run`
+The table is written by `doc/results_table.py` from the figures of a `signoff run`
 (build/signoff/nyarotaryclock/spec/values.csv); each figure names its bench, its corner and the
 run. Rows not met are on signoff/pending with their reason; "not measured" rows wait for benches
 of later issues. This is a first cut: every block is transistors, none is drawn.
@@ -40,15 +40,15 @@ What the first cut shows (CI runs of commits 5988180, 3c9598d and da7bfe5):
   the loop bench at tt (CI run of commit da7bfe5, the table's figures; the lock plot shows the
   same run made by hand) has the loop settling as a type-II loop should (-512, +63, -20, -1 ps
   at 17, 122, 197, 227 ns), but still ringing inside the 48-cycle run's lock window: lock 0,
-  mean phase error 14.7 ps. loop_lock and loop_phase_error stay open (docs/failures.md).
+  mean phase error 14.7 ps. loop_lock and loop_phase_error stay open (doc/failures.md).
 - Power at tt with every block on is 37.0 mW (1.1 of it the monitor; CI run of commit da7bfe5)
   against 36 mW.
 - The osc bench reads the wave running backward in some low bands at tt and ff_cold (design
   review R1, still open); band 7 at tt runs forward.
 
-![tuning curves](docs/plots/tuning.png)
+![tuning curves](doc/plots/tuning.png)
 
-![lock transient](docs/plots/lock.png)
+![lock transient](doc/plots/lock.png)
 
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | run |
@@ -129,5 +129,5 @@ SIGNOFF OPEN, with the open rows listed in signoff/pending.
 | sizing/ | the ring's sizing script and the kit tables it reads, with their generator |
 | benches/ | the command benches (osc, loop), the bench runner, the behavioural stand-ins, designer benches of each block |
 | signoff/ | the sign-off configuration, the locked limits file, the pending list |
-| docs/ | interfaces, review table, design failures, plots and their scripts |
+| doc/ | interfaces, review table, design failures, plots and their scripts |
 | tests/ | Python tests of the benches' own code |

@@ -8,7 +8,7 @@ where that run was made and read; the run is named.
 
 | id | finding | answered by | state |
 |---|---|---|---|
-| R1 | rotation direction undefined | ring_start (kick on conductor a of cell 0, enables 0 to 7 along a delay chain); every bench starts the ring only through ring_en, with no kick in the deck; the osc bench prints `direction` at every corner; the loop bench prints `direction` from the sampler dir | first cut built; in the CI run of commit 5988180 the osc bench reads direction 0 at every corner (at tt bands 0 to 3 and at ff_cold bands 0 to 6 start backward at some control voltages, and at ss_hot bands 0 to 2 have not settled in 5.5 ns), while the loop bench's whole-top run reads forward in band 7 at tt; still open (docs/failures.md). The forced-backward bench and the cocotb restart test wait for the taps bench and the logic (pending: fault_backward_wave, fault_restart) |
+| R1 | rotation direction undefined | ring_start (kick on conductor a of cell 0, enables 0 to 7 along a delay chain); every bench starts the ring only through ring_en, with no kick in the deck; the osc bench prints `direction` at every corner; the loop bench prints `direction` from the sampler dir | first cut built; in the CI run of commit 5988180 the osc bench reads direction 0 at every corner (at tt bands 0 to 3 and at ff_cold bands 0 to 6 start backward at some control voltages, and at ss_hot bands 0 to 2 have not settled in 5.5 ns), while the loop bench's whole-top run reads forward in band 7 at tt; still open (doc/failures.md). The forced-backward bench and the cocotb restart test wait for the taps bench and the logic (pending: fault_backward_wave, fault_restart) |
 | R2 | Gilbert XOR port asymmetry | xor_cml is the symmetric pair of half-current Gilbert cores with the ports swapped; the monitor bench imposes 5 ps on the 90 and then the 0 degree path | circuit built; the monitor bench is a later issue (pending: monitor_accuracy) |
 | R3 | loop bandwidth below 3 MHz | the filter of the architecture (Icp 360 uA, R 12 kOhm, C1 26.5 pF, C2 0.70 pF in all) in lpf and cp; the model bench's bandwidth and phase margin at every corner from the measured Kvco | filter built; the model bench is a later issue (pending: bandwidth_low, bandwidth_high, phase_margin) |
 | R4 | band search too coarse; lock declared at the rail | vwin (0.35 / 0.85 V window comparator) built; the fine count and window trip live in the logic and its cocotb tests | window comparator built; the logic is a later issue (pending: logic) |

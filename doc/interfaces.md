@@ -19,7 +19,7 @@ vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss_hot and 103 / 114 uA at ff_cold.
 | block | ports | what it does |
 |---|---|---|
 | rtwo_cell | a b vctrl vvar bd0 bd1 bd2 bd3 enb kick vdd vss | one ring section: cross-coupled inverter pair between conductors a and b, PMOS head switch (on when enb low), 4-bit binary varactor bank (bdK high = that bit's varactors at vdd on source/drain), analog varactor pair AC-coupled to a/b and biased at vvar, source/drain at vctrl; kick high pulls a low |
-| ring_start | ring_en kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss | on ring_en rising: a one-shot kick of about half a period (an RC differentiator) and the cells' enables in the order 0 to 7 along an RC line, 10 to 28 ps a step at tt; each cell also kicks itself as its enable arrives |
+| ring_start | ring_en alt kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss | on ring_en rising: a one-shot kick of about half a period (an RC differentiator) and the cells' enables in the order 0 to 7 along an RC line, 10 to 28 ps a step at tt; each cell also kicks itself as its enable arrives |
 | tap_buf | inp inn outp outn vbn vdd vss | NMOS CML buffer, inputs AC-coupled and biased near vdd-0.3 V, rppd loads, 2 mA |
 | tap_dummy | inp inn vbn vdd vss | the input stage of one tap_buf, as a load on a cell that has no buffer |
 | dir_sampler | clkp clkn dp dn q vbn vdd vss | CML latch that samples d on clk's rising edge, with a CMOS-level output q (1 when d is high) |
@@ -41,7 +41,7 @@ vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss_hot and 103 / 114 uA at ff_cold.
 
 | level | ports |
 |---|---|
-| rtwo_ring | t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en vbn vdd vss |
+| rtwo_ring | t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en ring_alt vbn vdd vss |
 | div32 | inp inn div_clk vbn vdd vss |
 | monitor | p0p p0n p90p p90n mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strobe cmp_out vbn vdd vss |
 | pll_top | see ip/pll_top.sp |
