@@ -1,0 +1,196 @@
+"""Lock from reset"""
+from __future__ import annotations
+
+import bisect
+import math
+from dataclasses import dataclass
+
+from .loop import Pll, Plant, fref_grid
+from .params import LoopParams
+
+
+@dataclass
+class LogicTiming:
+    """The sequencer's constants as the logic sets them, in clk_q cycles unless named otherwise."""
+    clk_q_ratio: int = 4                 # reference cycles a clk_q cycle
+    bias_wait: int = 8
+    ring_wait: int = 12                  # ring start and the direction check
+    gap: int = 2                         # before every counting window
+    search_steps: int = 4
+    search_window: int = 32              # 128 reference cycles
+    fine_window: int = 128               # 512 reference cycles
+    fine_move: int = 3                   # counts, about half a band step over 512 cycles
+    settle: int = 40
+    lock_window: int = 128
+    lock_tolerance: int = 1              # counts
+    max_windows: int = 8
+    max_trips: int = 4
+
+
+@dataclass
+class LockRun:
+    fref: float
+    start_phase: float
+    locked: bool
+    time_s: float
+    band: int
+    trips: int
+    windows: int
+    slips: int
+
+
+class Sequence:
+    """One start from reset: the held search, then the closed loop, cycle by cycle."""
+
+    def __init__(self, params: LoopParams, fref: float, timing: LogicTiming, start_phase: float):
+        self.params, self.fref, self.timing = params, float(fref), timing
+        self.ratio = timing.clk_q_ratio
+        if params.bands() != list(range(1 << timing.search_steps)):
+            raise ValueError(f"lock: the search needs the tuning of band codes 0-{(1 << timing.search_steps) - 1}, "
+                             f"got {params.bands()}")
+        self.lowest, self.highest = params.bands()[0], params.bands()[-1]
+        self.band = self.lowest
+        self.theta = start_phase
+        self.t = timing.bias_wait * self.ratio / self.fref + params.ring_start_s
+        self.k = (timing.bias_wait + timing.ring_wait) * self.ratio
+        self.trips = self.windows = self.slips = 0
+        self.pll: Pll | None = None
+
+    def _ref(self, k: int) -> float:
+        return k / self.fref
+
+    # held search with vctrl at vmid
+
+    def _hold_to(self, k: int) -> None:
+        f_div = self.params.f_osc(self.band, self.params.vmid) / self.params.n
+        t = self._ref(k)
+        self.theta += f_div * (t - self.t)
+        self.t, self.k = t, k
+
+    def _held_count(self, window: int) -> int:
+        self._hold_to(self.k + self.timing.gap * self.ratio)
+        start = math.ceil(self.theta)
+        self._hold_to(self.k + window * self.ratio)
+        return math.ceil(self.theta) - start
+
+    def search(self) -> bool:
+        """Binary search on 128-cycle counts, then a 512-cycle count that may move one band."""
+        timing = self.timing
+        expected = timing.search_window * self.ratio
+        code = 1 << (timing.search_steps - 1)
+        for bit in reversed(range(timing.search_steps)):
+            self.band = code
+            if self._held_count(timing.search_window) >= expected:
+                code &= ~(1 << bit)
+            if bit:
+                code |= 1 << (bit - 1)
+        self.band = code
+        error = self._held_count(timing.fine_window) - timing.fine_window * self.ratio
+        move = 1 if error <= -timing.fine_move else -1 if error >= timing.fine_move else 0
+        if not self.lowest <= self.band + move <= self.highest:
+            return False
+        self.band += move
+        return True
+
+    # closed loop
+
+    def _oscillator(self, v: float) -> tuple[float, float]:
+        return self.params.f_osc(self.band, v), self.params.kvco(self.band, v)
+
+    def _close(self) -> Pll:
+        params = self.params
+        plant = Plant(params, params.vmid)
+        return Pll(params, self.band, plant, self._ref, self.k + 1, self._oscillator, self.t, self.theta,
+                   plant.settled(params.vmid), max_pulse_s=0.25e-9)
+
+    def _run_cycles(self, cycles: int) -> None:
+        """Run the loop through reference edge self.k + cycles."""
+        pll, end = self.pll, self.k + cycles
+        slips = pll.slips
+        while pll.next_ref <= end:
+            pll.step(self._ref(end) + 1e-15)
+        self.slips += pll.slips - slips
+        self.k, self.t, self.theta = end, pll.t, pll.theta
+
+    def _outside(self) -> int:
+        """+1 above the vctrl window, -1 below it, 0 inside."""
+        low, high = self.params.vwin
+        vctrl = self.pll.vctrl()
+        return 1 if vctrl > high else -1 if vctrl < low else 0
+
+    def _settle(self) -> None:
+        self._run_cycles(self.timing.settle * self.ratio)
+
+    def _trip(self, side: int) -> bool:
+        """Step the band toward the side vctrl left by, keeping the loop closed."""
+        self.trips += 1
+        band = self.band + side
+        if self.trips > self.timing.max_trips or not self.lowest <= band <= self.highest:
+            return False
+        self.band = band
+        self.pll.retune(band, self._oscillator)
+        self._settle()
+        return True
+
+    def close_and_lock(self) -> LockRun:
+        """Settle, then count lock windows, stepping the band on a window trip."""
+        timing = self.timing
+        self._hold_to(self.k + 1)
+        self.pll = self._close()
+        self._settle()
+        while self.windows < timing.max_windows:
+            side = self._tracked_window()
+            if side is None:
+                return self.result(True)
+            if side and not self._trip(side):
+                return self.result(False)
+        return self.result(False)
+
+    def _tracked_window(self) -> int | None:
+        """One window with vwin watched every clk_q cycle: None when it locks, else the trip side."""
+        timing = self.timing
+        self._run_cycles(timing.gap * self.ratio)
+        start = self.t
+        for _ in range(timing.lock_window):
+            self._run_cycles(self.ratio)
+            side = self._outside()
+            if side:
+                return side
+        self.windows += 1
+        times = sorted(self.pll.div_times.values())
+        count = bisect.bisect_left(times, self.t) - bisect.bisect_left(times, start)
+        if abs(count - timing.lock_window * self.ratio) <= timing.lock_tolerance:
+            return None
+        return 0
+
+    def result(self, locked: bool) -> LockRun:
+        return LockRun(self.fref, 0.0, locked, float(self.t), self.band, self.trips, self.windows, self.slips)
+
+
+def lock_from_reset(params: LoopParams, fref: float, start_phase: float = 0.0,
+                    timing: LogicTiming | None = None) -> LockRun:
+    sequence = Sequence(params, fref, timing or LogicTiming(), start_phase)
+    if sequence.search():
+        run = sequence.close_and_lock()
+    else:
+        run = sequence.result(False)
+    run.start_phase = start_phase
+    return run
+
+
+def lock_time(params: LoopParams, frefs=None, phases=(0.0, 0.25, 0.5, 0.75),
+              timing: LogicTiming | None = None) -> dict:
+    """Worst lock time from reset over the reference range and the divider's starting phase.
+
+    A run that never locks makes the lock time infinite, and lock_failures counts such runs.
+    """
+    params.validate(noise=False)
+    frefs = fref_grid(11) if frefs is None else frefs
+    runs = [lock_from_reset(params, float(fref), phase, timing) for fref in frefs for phase in phases]
+    worst = max(runs, key=lambda run: (not run.locked, run.time_s))
+    return {
+        "lock_time_us": worst.time_s * 1e6 if worst.locked else math.inf,
+        "lock_failures": sum(not run.locked for run in runs),
+        "lock_worst": worst,
+        "lock_runs": runs,
+    }

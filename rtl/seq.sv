@@ -1,0 +1,203 @@
+// Start-up and lock sequencer
+
+module seq #(
+    parameter int BIAS_WAIT   = 8,     // clk_q cycles
+    parameter int RING_WAIT   = 12,
+    parameter int RING_OFF    = 4,
+    parameter int START_TRIES = 4,
+    parameter int SETTLE      = 96,    // covers the model's slowest pull-in
+    parameter int MAX_TRIPS   = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       dir,
+    input  logic       vwin_lo,
+    input  logic       vwin_hi,
+    input  logic       ref_lost,
+    input  logic       relock_off,
+    input  logic       restart,
+    input  logic [3:0] band,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic       lock,
+    input  logic       lost,
+    input  logic       stalled,
+    output logic       ring_en,
+    output logic       ring_alt,
+    output logic       cp_hold,
+    output logic       search_start,
+    output logic       step_up,
+    output logic       step_down,
+    output logic       track_en,
+    output logic       dir_fault,
+    output logic       cal_fail,
+    output logic [2:0] tries,
+    output logic [2:0] trips,
+    output logic [3:0] state_code
+);
+
+    typedef enum logic [3:0] {
+        S_BIAS,
+        S_RING,
+        S_DIR,
+        S_RING_OFF,
+        S_SEARCH,
+        S_SETTLE,
+        S_TRACK,
+        S_LOST,
+        S_FAIL,
+        S_DIR_FAULT
+    } state_t;
+
+    state_t     state;
+    state_t     next;
+    logic [7:0] timer;
+    logic [7:0] timer_next;
+    logic       ref_lost_last;
+    logic       ref_lost_rise;
+    logic       closed;
+    logic       go_search;
+    logic       go_settle;
+    logic       go_up;
+    logic       go_down;
+    logic       go_restart;
+
+    assign ref_lost_rise = ref_lost && !ref_lost_last;
+    assign closed        = state == S_SEARCH || state == S_SETTLE || state == S_TRACK;
+    assign state_code    = state;
+
+    // next state
+    always_comb begin
+        next       = state;
+        timer_next = timer == '0 ? '0 : timer - 1'b1;
+        go_search  = 1'b0;
+        go_settle  = 1'b0;
+        go_up      = 1'b0;
+        go_down    = 1'b0;
+        go_restart = 1'b0;
+
+        case (state)
+            S_BIAS: if (timer == '0) begin
+                next       = S_RING;
+                timer_next = 8'(RING_WAIT - 1);
+            end
+
+            S_RING: if (timer == '0) next = S_DIR;
+
+            S_DIR: begin
+                if (dir) begin
+                    go_search = 1'b1;
+                end else if (tries == 3'(START_TRIES)) begin
+                    next = S_DIR_FAULT;
+                end else begin
+                    next       = S_RING_OFF;
+                    timer_next = 8'(RING_OFF - 1);
+                end
+            end
+
+            S_RING_OFF: if (timer == '0) begin
+                next       = S_RING;
+                timer_next = 8'(RING_WAIT - 1);
+                go_restart = 1'b1;
+            end
+
+            S_SEARCH: if (search_done) begin
+                if (search_fail) next = S_FAIL;
+                else             go_settle = 1'b1;
+            end
+
+            // lock windows run from the closing, the vctrl window only counts after SETTLE
+            S_SETTLE, S_TRACK: begin
+                if (lost) begin
+                    if (relock_off) next = S_LOST;
+                    else            go_search = 1'b1;
+                end else if (stalled) begin
+                    next = S_FAIL;
+                end else if (state == S_SETTLE) begin
+                    if (timer == '0) next = S_TRACK;
+                end else if (!lock && (vwin_hi || vwin_lo)) begin
+                    // a trip after the settling time steps the band toward the target
+                    if (trips == 3'(MAX_TRIPS) || (vwin_hi && band == 4'd15)
+                            || (!vwin_hi && band == 4'd0)) begin
+                        next = S_FAIL;
+                    end else begin
+                        go_up     = vwin_hi;
+                        go_down   = !vwin_hi;
+                        go_settle = 1'b1;
+                    end
+                end
+            end
+
+            default: ;
+        endcase
+
+        // a stopped reference costs lock and the search starts again
+        if (closed && ref_lost_rise) begin
+            go_search = !(lock && relock_off);
+            go_settle = 1'b0;
+            go_up     = 1'b0;
+            go_down   = 1'b0;
+            if (lock && relock_off) next = S_LOST;
+        end
+
+        if (go_search) next = S_SEARCH;
+        if (go_settle) begin
+            next       = S_SETTLE;
+            timer_next = 8'(SETTLE - 1);
+        end
+    end
+
+    // registers and outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= S_BIAS;
+            timer         <= 8'(BIAS_WAIT - 1);
+            ref_lost_last <= 1'b0;
+            ring_en       <= 1'b0;
+            ring_alt      <= 1'b0;
+            cp_hold       <= 1'b1;
+            search_start  <= 1'b0;
+            step_up       <= 1'b0;
+            step_down     <= 1'b0;
+            track_en      <= 1'b0;
+            dir_fault     <= 1'b0;
+            cal_fail      <= 1'b0;
+            tries         <= '0;
+            trips         <= '0;
+        end else if (restart) begin
+            state        <= S_BIAS;
+            timer        <= 8'(BIAS_WAIT - 1);
+            ring_en      <= 1'b0;
+            ring_alt     <= 1'b0;
+            cp_hold      <= 1'b1;
+            search_start <= 1'b0;
+            step_up      <= 1'b0;
+            step_down    <= 1'b0;
+            track_en     <= 1'b0;
+            dir_fault    <= 1'b0;
+            cal_fail     <= 1'b0;
+            tries        <= '0;
+            trips        <= '0;
+        end else begin
+            state         <= next;
+            timer         <= timer_next;
+            ref_lost_last <= ref_lost;
+
+            ring_en      <= !(next == S_BIAS || next == S_RING_OFF || next == S_DIR_FAULT);
+            cp_hold      <= !(next == S_SETTLE || next == S_TRACK || next == S_LOST);
+            track_en     <= (next == S_SETTLE || next == S_TRACK) && !go_up && !go_down;
+            search_start <= go_search;
+            step_up      <= go_up;
+            step_down    <= go_down;
+
+            if (next == S_RING && state != S_RING) tries <= tries + 1'b1;
+            if (go_restart) ring_alt <= ~ring_alt;
+            if (go_search) trips <= '0;
+            else if (go_up || go_down) trips <= trips + 1'b1;
+
+            if (next == S_DIR_FAULT) dir_fault <= 1'b1;
+            if (next == S_FAIL) cal_fail <= 1'b1;
+        end
+    end
+
+endmodule

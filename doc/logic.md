@@ -1,25 +1,220 @@
-# The logic: rules it must keep (not built yet)
+# The logic
 
-The SystemVerilog logic (seq, band_search, freq_count, lock_det, mon_ctrl, regs, clocked by
-clk_q = fref/4) is a later issue; its plan is in the architecture's Logic section. These rules
-come from the reviews and bind it when it is written; each waits on signoff/pending with its case.
+The logic of nyarotaryclock is the SystemVerilog top `pll_logic` in rtl/, one module a file. It
+starts the ring in the right direction, finds the band by counting divided edges, closes the
+loop, declares lock and watches for its loss, steps the monitor's chopped SAR, and holds a small
+register block. Every register is clocked by clk_q (the reference divided by 4, 48.75 to
+51.25 MHz) except the divided-edge counter and the reference watchdog, which are clocked by
+div_clk. The two clocks are asynchronous. Every flip-flop has an asynchronous reset from rst_n,
+released through a two-flop synchroniser in each domain, and there are no latches.
 
-1. **Direction (design review R1; second review, case 4).** After ring_en the sequencer reads
-   dir (sampler clocked by 90 degrees sampling 0: 1 when forward) and dir_n (the reverse: 0 when
-   forward). A backward ring is restarted, at most four times. If the ring still runs backward
-   after the fourth restart, start-up stops there: lock stays low, no band search runs, and a
-   fault status bit (direction fault) is set in the status register with the count of tries.
-   Lock is never declared on a backward ring, since its 90 and 270 degree taps are swapped.
-2. **Window after closing (second review, case 2).** After each closing of the loop (cp_hold
-   released) the logic ignores vwin_lo and vwin_hi for a stated settling time, set from the model
-   run with vctrl limited at its rails, the tuning curve limited, and arbitrary starting phases;
-   only a window trip after that time steps the band. A pull-in that leaves the window briefly
-   is normal and keeps the band.
-3. **Stopped reference (second review, case 3).** clk_q stops with the reference, freezing every
-   clk_q register. A watchdog counter clocked by div_clk, restarted by clk_q activity (through a
-   synchroniser), clears lock and sets lol asynchronously when clk_q has not toggled for a stated
-   count of div_clk edges. A cocotb test stops the reference while locked.
-4. **Fine count and lock (design review R4).** A fifth search step counts the chosen band over
-   512 cycles and moves one band if the target lies more than half a step away; lock needs one
-   512-cycle window within +-1 count and vctrl inside its window; loss of lock on a window beyond
-   +-2 counts or vctrl outside its window twice running.
+| module | file | what it does |
+|---|---|---|
+| pll_logic | rtl/pll_logic.sv | top, input synchronisers, the lock and lol outputs |
+| seq | rtl/seq.sv | start-up and lock sequencer |
+| band_search | rtl/band_search.sv | binary band search, fine count, band steps |
+| freq_count | rtl/freq_count.sv | Gray-coded div_clk counter, counting windows, reference watchdog |
+| lock_det | rtl/lock_det.sv | lock and loss of lock from 512-cycle windows and the vctrl window |
+| mon_ctrl | rtl/mon_ctrl.sv | chopped 7-bit SAR of the monitor |
+| regs | rtl/regs.sv | 16 registers of 16 bits |
+| sync, reset_sync | rtl/sync.sv, rtl/reset_sync.sv | two-flop synchronisers |
+
+## Ports
+
+| signal | direction | clock | description |
+|---|---|---|---|
+| clk_q | in | | the logic's clock, ref_clk divided by 4 |
+| div_clk | in | | the oscillator divided by 32, about the reference frequency |
+| rst_n | in | async | reset, low active |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | clk_q | register address, write data and write enable |
+| reg_rdata[15:0] | out | clk_q | the register at reg_addr, one clk_q cycle after the address |
+| band[3:0] | out | clk_q | band code to the ring, a higher code is a higher frequency |
+| cp_hold | out | clk_q | high parks the pump and holds vctrl at vmid |
+| ring_en | out | clk_q | a rising edge starts the ring |
+| ring_alt | out | clk_q | the alternate launch, toggled at each restart |
+| dir | in | async | 1 when the wave runs forward (synchronised) |
+| vwin_lo, vwin_hi | in | async | vctrl below 0.35 V, above 0.85 V (synchronised) |
+| mon_en | out | clk_q | monitor on |
+| mon_chop | out | clk_q | chop phase of the comparator inputs |
+| ladder_code[6:0] | out | clk_q | ladder code, 64 is zero spacing error |
+| cmp_strobe | out | clk_q | StrongARM strobe, high evaluates |
+| cmp_out | in | async | comparator decision (synchronised) |
+| lock | out | mixed | locked; cleared from the div_clk domain when the reference stops |
+| lol | out | mixed | loss of lock since the last lock; set from the div_clk domain when the reference stops |
+
+## Start-up and lock
+
+After reset the sequencer waits for the bias, keeps cp_hold high and raises ring_en. After the
+ring start wait it reads dir. A forward ring goes on to the band search.
+
+The band search holds vctrl at vmid and tries bands 8, then 4 or 12, and so on for four steps.
+Each step counts div_clk edges over 128 reference cycles (32 clk_q cycles) and keeps the trial
+bit while the count is below the expected 128. One count there is about 50 MHz of the oscillator,
+so a fifth step counts the chosen band over 512 reference cycles (about 12.5 MHz a count) and
+moves one band up or down when the count is 3 or more away from 512, that is, when the target
+lies more than half a band step away.
+
+The loop is then closed (cp_hold low) and lock windows of 512 reference cycles run back to back
+from the closing. Lock is declared at the end of the first window that reads within ±1 count of
+512 with vctrl inside its window. vwin_lo and vwin_hi are ignored for the settling time after each
+closing, because a closing from an arbitrary phase can drive vctrl to its rail for a while. After
+the settling time, and until lock, a window trip steps the band by one (vwin_hi up, vwin_lo down)
+with the loop left closed, and the settling time and the lock windows start again.
+
+Once locked, the windows keep running. Lock is lost on a window that reads more than 2 counts
+from 512, or when vctrl is outside its window at the end of two windows running. lol then rises
+on the same clk_q edge as lock falls, and the search runs again unless relock is switched off in
+the control register. lol falls on the edge that sets lock again.
+
+With the constants below, the logic bench sees lock 1734 reference cycles after reset at every
+reference frequency: 8.89 µs at 195 MHz, 8.67 µs at 200 MHz and 8.46 µs at 205 MHz (model, cocotb
+bench `make bist`, run folder build/bist/run). Of this, about 0.5 µs is the bias and ring start,
+2.9 µs the four coarse steps, 2.7 µs the fine count and 2.8 µs the first lock window.
+
+## Special cases
+
+Backward ring. When dir reads 0 after the ring start wait, ring_en is dropped for the ring off
+time, ring_alt is toggled and the ring is started again. The ring is started at most four times.
+After the fourth backward start the ring is left off, no band search runs, lock stays low and the
+direction fault bit is set in the status register with the count of starts.
+
+Calibration failure. The calibration fails, and the calibration fault bit is set with lock low and
+cp_hold high, when the fine count asks for a band beyond 0 or 15, when a window trip asks for one,
+on the fifth window trip since the search, or when 8 lock windows pass without lock. The logic
+then waits for a restart through the control register.
+
+Stopped reference. clk_q stops with the reference, but div_clk keeps running. A watchdog in the
+div_clk domain is restarted by a toggle of every clk_q cycle, brought in through a synchroniser.
+After 32 div_clk edges with no toggle it sets ref_lost, which clears the lock output and sets lol
+at once. ref_lost clears only after 16 toggles once clk_q runs again, so the clk_q domain has seen
+it by then. When the reference returns, the band search runs again (or, with relock off after a
+lock, the logic stays unlocked).
+
+Band override. With the override enabled in the control register, the search is replaced by the
+band written to the override register. The override takes effect at the next start, so write
+the band, then set the override and the restart bit together.
+
+## Timing constants
+
+Every constant is a parameter of pll_logic. Times are given at 195 and 205 MHz of reference.
+
+| parameter | value | unit | at 195 MHz | at 205 MHz | sets |
+|---|---|---|---|---|---|
+| BIAS_WAIT | 8 | clk_q cycles | 0.16 µs | 0.16 µs | bias wait after reset |
+| RING_WAIT | 12 | clk_q cycles | 0.25 µs | 0.23 µs | ring start wait before dir is read |
+| RING_OFF | 4 | clk_q cycles | 82 ns | 78 ns | ring off time before a restart |
+| START_TRIES | 4 | starts | | | starts before the direction fault |
+| coarse window | 32 | clk_q cycles | 0.66 µs | 0.62 µs | 128 reference cycles, expected count 128 |
+| fine and lock window | 128 | clk_q cycles | 2.63 µs | 2.50 µs | 512 reference cycles, expected count 512 |
+| FINE_MOVE | 3 | counts | | | fine step moves a band beyond this |
+| SETTLE | 96 | clk_q cycles | 1.97 µs | 1.87 µs | the vctrl window is ignored after each closing |
+| LOCK_TOL, UNLOCK_TOL | 1, 2 | counts | | | lock and loss of lock |
+| MAX_TRIPS | 4 | trips | | | window trips allowed since the search |
+| MAX_WINDOWS | 8 | windows | | | windows without lock before the calibration fails |
+| WATCHDOG | 32 | div_clk edges | 0.16 µs | 0.16 µs | stopped reference |
+| WARM_CYCLES | 32 | clk_q cycles | 0.66 µs | 0.62 µs | monitor settling before its first strobe |
+
+The settling time comes from the sampled loop model (model/plant.py) closed from 32 phases
+spread over a cycle, with vctrl limited at its rails and the tuning curve limited at its ends.
+With the target 0.6 of a band step above vmid, which the fine count can leave, vctrl is back
+inside its window at most 317 reference cycles after the closing (205 MHz). SETTLE is 384
+reference cycles, and tests/test_plant.py checks it against the model.
+
+## Monitor reading
+
+Writing the monitor start bit starts one reading. mon_en rises and stays high for the warm-up and
+the two SAR conversions (or longer while the monitor-on bit is set). Each conversion takes 7 bits
+of 4 clk_q cycles. The code is set in the first cycle, cmp_strobe is high for the second only,
+and the decision is taken two cycles later through the synchroniser. The first conversion runs
+with mon_chop low and the second with mon_chop high, in which the comparator's decision is read
+inverted because its inputs are swapped. The result is the mean of both codes, rounded up at the
+half code, which cancels the comparator's own offset. A reading takes about 90 clk_q cycles
+(1.8 µs).
+
+## Registers
+
+Registers are read one clk_q cycle after reg_addr is set, and written on a clk_q edge with
+reg_we high. Writes to read-only addresses are ignored, and unused addresses read 0.
+
+| address | name | access | reset | contents |
+|---|---|---|---|---|
+| 0 | CONTROL | read/write | 0x0000 | control bits |
+| 1 | OVERRIDE | read/write | 0x0000 | [3:0] band used when the override is on |
+| 2 | STATUS | read | | status bits |
+| 3 | MONITOR | read | 0x0000 | [6:0] mean code, [15] valid |
+| 4 | MONITOR_CODES | read | 0x0000 | [6:0] code with chop low, [14:8] code with chop high |
+| 5 | FREQ_COUNT | read | 0x0000 | [11:0] count of the last window, [15] 1 for a 512-cycle window |
+| 6 | SEQUENCER | read | | [3:0] state, [6:4] window trips since the search, [8] cp_hold |
+| 7 to 15 | | read | 0x0000 | unused |
+
+| CONTROL bit | name | meaning |
+|---|---|---|
+| 0 | relock_off | a loss of lock leaves the loop unlocked instead of searching again |
+| 1 | override | the start-up uses the OVERRIDE band instead of the search |
+| 2 | monitor_on | mon_en stays high between readings |
+| 8 | restart | write 1 to start again from the bias wait (reads 0) |
+| 9 | monitor_start | write 1 to start a monitor reading (reads 0) |
+
+| STATUS bit | name | meaning |
+|---|---|---|
+| 0 | lock | as the lock output |
+| 1 | lol | as the lol output |
+| 2 | ref_lost | the watchdog has seen the reference stop (synchronised) |
+| 3 | dir_fault | the ring ran backward at every start |
+| 4 | cal_fail | the calibration failed |
+| 5 | dir | the synchronised dir input |
+| 6 | monitor_busy | a monitor reading is running |
+| 7 | monitor_valid | MONITOR holds a finished reading |
+| 11:8 | band | the band output |
+| 14:12 | starts | ring starts since the reset or restart |
+
+| SEQUENCER state | name |
+|---|---|
+| 0 | bias wait |
+| 1 | ring start |
+| 2 | direction check |
+| 3 | ring off before a restart |
+| 4 | band search |
+| 5 | settling after a closing |
+| 6 | tracking |
+| 7 | unlocked with relock off |
+| 8 | calibration failed |
+| 9 | direction fault |
+
+## Verification
+
+`make bist` (benches/bist.py) builds pll_logic in Icarus and runs the cocotb bench in tests/bist/
+around the sampled loop model of model/plant.py. The bench drives clk_q and div_clk from the
+model once a reference cycle, with clk_q 150 ps after the reference edge, and answers each
+cmp_strobe from the model's monitor. It prints `failures`, `passed`, `reset_unknown_bits`,
+`calibration_fail_flagged` and the lock time at 195, 200 and 205 MHz, and exits non-zero when the
+simulator crashes, the results file is missing or garbled, or a test did not run. It takes about
+15 s of one core. Every limit in the tests is a count of reference cycles.
+
+| test | case | result |
+|---|---|---|
+| reset_leaves_no_unknown_output | every output bit 0 or 1 before any clock, in reset and 400 cycles after | pass, 0 unknown bits |
+| lock_from_reset (195, 200, 205 MHz) | lock within 2000 cycles, band kept after closing, held for two windows, phase error under 30 ps | pass, 1734 cycles |
+| target_between_bands (0.5 and 0.25 of a step) | lock in one of the two neighbouring bands, vctrl inside its window | pass |
+| count_dither_holds_lock | 0.3 ns of edge jitter makes windows read 511 to 513, lock held over 7 windows | pass |
+| slip_within_two_counts_holds_lock (+2, -3 cycles) | windows read up to 2 counts off, lock held | pass |
+| slip_beyond_two_counts_loses_lock (+4, -6 cycles) | lock drops, lol rises with it, the search runs again, relock | pass |
+| vctrl_forced_out_of_window | vctrl forced to 0.95 V while locked, lock drops, relock once released | pass |
+| drift_out_of_window_relocks | a 70 MHz drift leaves the count right but vctrl above 0.85 V, lock drops after two windows, relock one band up | pass |
+| window_trip_after_settling_steps_band | a band step of drift at the closing, one trip after the settling time, lock one band up | pass |
+| pullin_outside_window_keeps_band | vctrl leaves its window for 56 cycles during the pull-in, the band is kept | pass |
+| reference_stop_clears_lock | lock low and lol high within 60 cycles of the reference stopping, relock once it returns | pass |
+| backward_start_restarts_ring | a backward first start, a second start with ring_alt toggled, lock | pass |
+| backward_four_times_is_a_fault | four backward starts, ring off, no search, lock low, direction fault | pass |
+| calibration_cannot_succeed | every band 15 % slow, calibration fault at band 15, lock low for 3000 cycles | pass |
+| calibration_gap_between_bands | bands that do not overlap, the target in the gap, fault after the trip limit | pass |
+| monitor_reads_spacing (5.0, -3.1, 0.0 ps) | the mean code within one code of the imposed error, about 3 codes of comparator offset removed by chopping, 14 strobes of one cycle | pass |
+| register_reads_and_writes | reset values, writable fields, read-only and unused addresses | pass |
+| band_override_skips_search | restart with the override one band above the search's choice, lock there with no coarse window | pass |
+| relock_off_stays_unlocked | with relock off, a loss of lock leaves lock low, lol high and the band unchanged | pass |
+
+The results above are from `make bist` (build/venv/bin/python benches/bist.py, run folder
+build/bist/run), 26 of 26 passed. They come from the model, not from transistors.
+
+The RTL synthesises with `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"`
+to 1118 generic cells, of which 252 are flip-flops, with no latch.
