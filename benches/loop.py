@@ -249,6 +249,52 @@ echo "RESULT vdirn $&vdirn"
 """
 
 
+def hold_run(corner: spice.Corner, band: int, behave: set[str], work: Path) -> dict[str, float]:
+    """The loop held while the ring starts; from it the reference that locks the band at the held
+    vctrl, its first edge (PHASE_STEP_PS ahead of the divided clock), the release time and C1's
+    start."""
+    vc_ic = 0.6
+    spice.run(loop_deck(corner, band, behave, T_HOLD_RUN, ref_source(FREF_HZ, 2.5e-9),
+                        hold_source(None), vc_ic, vc_ic), work / "hold", need=["idd"])
+    held = hold_run_figures(work / "hold" / "loop.dat", corner.vdd, T_HOLD - 10e-9)
+    fref = held["f_hz"] / N_DIV
+    tref = 1 / fref
+    if not FREF_RANGE_HZ[0] <= fref <= FREF_RANGE_HZ[1]:
+        raise spice.SimError(f"band {band} runs at {held['f_hz'] / 1e9:.4f} GHz with vctrl held at "
+                             f"{held['vctrl']:.3f} V: a reference of {fref / 1e6:.2f} MHz, outside "
+                             "195-205 MHz; choose another preset band")
+
+    # release half a period after the first divided edge past T_HOLD - tref/2
+    edges = held["edges"]
+    d = float(edges[np.argmax(edges > T_HOLD - tref / 2)])
+    t_release = d + tref / 2
+    if d < T_HOLD - tref / 2 or t_release > T_HOLD_RUN:
+        raise spice.SimError(f"no divided edge near {T_HOLD * 1e9:.0f} ns in the hold run")
+    t_first = d - PHASE_STEP_PS * 1e-12
+    t_first -= np.floor((t_first - 0.1e-9) / tref) * tref
+
+    # C1 as vctrl at the release, so no current flows in the filter's R then
+    arr = np.loadtxt(work / "hold" / "loop.dat", skiprows=1, usecols=(0, 3, 6))
+    vctrl_rel, vc1_rel = (float(np.interp(t_release, arr[:, 0], arr[:, k])) for k in (1, 2))
+    print(f"loop: held at {vctrl_rel:.4f} V the ring runs {held['f_hz'] / 1e9:.5f} GHz "
+          f"(drift {held['drift_hz'] / 1e6:+.2f} MHz over the last {(T_HOLD_RUN - T_HOLD + 10e-9) * 1e9:.0f} ns): "
+          f"reference {fref / 1e6:.4f} MHz, {PHASE_STEP_PS:.0f} ps ahead of the divided edge at "
+          f"{d * 1e9:.4f} ns; release at {t_release * 1e9:.4f} ns", flush=True)
+    return {"f_held_hz": held["f_hz"], "drift_hz": held["drift_hz"], "fref_hz": fref,
+            "vctrl_held_v": vctrl_rel, "t_first": t_first, "t_release": t_release,
+            "vc_ic": vc_ic, "vc1_ic": vc_ic + (vctrl_rel - vc1_rel)}
+
+
+def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, held: dict[str, float],
+                cycles: int) -> dict[str, float]:
+    """The same loop released at the hold run's release time, with the reference PHASE_STEP_PS
+    ahead, for CYCLES reference cycles."""
+    tstop = held["t_release"] + cycles / held["fref_hz"]
+    return spice.run(loop_deck(corner, band, behave, tstop, ref_source(held["fref_hz"], held["t_first"]),
+                               hold_source(held["t_release"]), held["vc_ic"], held["vc1_ic"]),
+                     work / "run", timeout_s=3 * 3600, need=["idd"])
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--behave", default="", help="comma list of blocks to swap for stand-ins, or 'all'")
@@ -262,56 +308,27 @@ def main() -> int:
         ap.error(f"no stand-in for {', '.join(sorted(unknown))}")
     corner = spice.corner_from_env()
     work = spice.work_dir("loop")
-    vc_ic = 0.6
     with cf.ThreadPoolExecutor(max_workers=1) as pool:
         top = None
         if not args.no_top and not behave:
-            top = pool.submit(spice.run, top_deck(corner, args.band, vc_ic), work / "top",
+            top = pool.submit(spice.run, top_deck(corner, args.band, 0.6), work / "top",
                               3600, ["imon", "idd", "vdir", "vdirn"])
         print(f"loop: corner {corner.name}, band {args.band}: hold run, {T_HOLD_RUN * 1e9:.0f} ns, "
               f"stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
-        spice.run(loop_deck(corner, args.band, behave, T_HOLD_RUN, ref_source(FREF_HZ, 2.5e-9),
-                            hold_source(None), vc_ic, vc_ic), work / "hold", need=["idd"])
-        held = hold_run_figures(work / "hold" / "loop.dat", corner.vdd, T_HOLD - 10e-9)
-        fref = held["f_hz"] / N_DIV
-        tref = 1 / fref
-        spice.emit("f_held_ghz", held["f_hz"] / 1e9)
+        held = hold_run(corner, args.band, behave, work)
+        spice.emit("f_held_ghz", held["f_held_hz"] / 1e9)
         spice.emit("f_drift_held_mhz", held["drift_hz"] / 1e6)
-        spice.emit("fref_mhz", fref / 1e6)
-        if not FREF_RANGE_HZ[0] <= fref <= FREF_RANGE_HZ[1]:
-            raise spice.SimError(f"band {args.band} runs at {held['f_hz'] / 1e9:.4f} GHz with vctrl held at "
-                                 f"{held['vctrl']:.3f} V: a reference of {fref / 1e6:.2f} MHz, outside "
-                                 "195-205 MHz; choose another preset band")
+        spice.emit("fref_mhz", held["fref_hz"] / 1e6)
+        spice.emit("vctrl_held_v", held["vctrl_held_v"])
 
-        # release half a period after the first divided edge past T_HOLD - tref/2
-        edges = held["edges"]
-        d = float(edges[np.argmax(edges > T_HOLD - tref / 2)])
-        t_release = d + tref / 2
-        if d < T_HOLD - tref / 2 or t_release > T_HOLD_RUN:
-            raise spice.SimError(f"no divided edge near {T_HOLD * 1e9:.0f} ns in the hold run")
-        t_first = d - PHASE_STEP_PS * 1e-12
-        t_first -= np.floor((t_first - 0.1e-9) / tref) * tref
-
-        # C1 as vctrl at the release, so no current flows in the filter's R then
-        arr = np.loadtxt(work / "hold" / "loop.dat", skiprows=1, usecols=(0, 3, 6))
-        vctrl_rel, vc1_rel = (float(np.interp(t_release, arr[:, 0], arr[:, k])) for k in (1, 2))
-        vc1_ic = vc_ic + (vctrl_rel - vc1_rel)
-        spice.emit("vctrl_held_v", vctrl_rel)
-        print(f"loop: held at {vctrl_rel:.4f} V the ring runs {held['f_hz'] / 1e9:.5f} GHz "
-              f"(drift {held['drift_hz'] / 1e6:+.2f} MHz over the last {(T_HOLD_RUN - T_HOLD + 10e-9) * 1e9:.0f} ns): "
-              f"reference {fref / 1e6:.4f} MHz, {PHASE_STEP_PS:.0f} ps ahead of the divided edge at "
-              f"{d * 1e9:.4f} ns; release at {t_release * 1e9:.4f} ns, then {args.cycles} cycles", flush=True)
-
-        tstop = t_release + args.cycles * tref
-        res = spice.run(loop_deck(corner, args.band, behave, tstop, ref_source(fref, t_first),
-                                  hold_source(t_release), vc_ic, vc1_ic),
-                        work / "run", timeout_s=3 * 3600, need=["idd"])
-        fig = judge_lock(work / "run" / "loop.dat", corner.vdd, tref)
+        print(f"loop: released, {args.cycles} reference cycles", flush=True)
+        res = stepped_run(corner, args.band, behave, work, held, args.cycles)
+        fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / held["fref_hz"])
         p_core_mw = -res["idd"] * corner.vdd * 1e3
         spice.emit("locked", fig["locked"])
         spice.emit("phase_err_ps", fig["phase_err_ps"])
         spice.emit("phase_spread_ps", fig["phase_spread_ps"])
-        spice.emit("lock_time_ns", fig["lock_time_ns"] - t_release * 1e9)
+        spice.emit("lock_time_ns", fig["lock_time_ns"] - held["t_release"] * 1e9)
         spice.emit("vctrl_final_v", fig["vctrl_final_v"])
         spice.emit("power_loop_run_mw", p_core_mw)
         if top is not None:

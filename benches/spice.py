@@ -26,7 +26,7 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # Leaf blocks, one .subckt a file in ip/ (the levels above are .included by decks).
-LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "dir_sampler",
+LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "div_dummy", "dir_dummy", "xor_dummy", "dir_sampler",
           "cml_div2", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "vwin",
           "xor_cml", "rc_avg", "strongarm", "ladder", "refdiv4"]
 LEVELS = ["rtwo_ring", "div32", "monitor", "pll_top"]

@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn (R1 to R7), read again as cases by a second
+review (cases 1 to 4), and the first cut was reviewed after its loop landed (D1 to D8). Each
+finding is listed here with its failing case, its severity, the fix or the reason there is none,
+and the test or run that answers it. A state of "open" means the run that answers the finding
+does not yet show it met; the figure it shows is given.
+
+Severity: *high* breaks a row of the specification or the part in use; *medium* eats a budget
+or hides a fault from the benches; *low* costs margin or CI time.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - R1
+     - Eight identical cells give the forward and backward waves equal gain, so the 90 degree
+       tap is 90 or 270 degrees at random and the monitor reads +5 ps as -5 ps.
+     - high
+     - ring_en fires the kick and the staged enables; two direction samplers; the logic
+       restarts a backward ring with the alternate launch (ring_alt), four starts at most.
+     - See D1 for the ring. The logic's share: cocotb tests backward_start_restarts_ring and
+       backward_four_times_is_a_fault (bist bench).
+   * - R2
+     - The lower port of a plain Gilbert cell reaches the output about 3 ps later, so an
+       imposed 5 ps reads 2 or 8 ps in every sample.
+     - high
+     - The symmetric XOR: two half-current cores on shared loads, ports swapped.
+     - Monitor bench, 5 ps on the 90 and then on the 0 degree path. The planted fault
+       xor_ports_unswapped (the second core wired like the first) moves read_err_ps from 1.6
+       to 11.6 ps at tt (monitor bench, schematic).
+   * - R3
+     - The plan's filter crosses at 3.67 MHz, 2.65 MHz at low Kvco and supply.
+     - high
+     - Icp 360 uA, R 12 kOhm, C1 26.5 pF, C2 0.70 pF in all, from the exact filter impedance.
+     - Model bench: bandwidth_low, bandwidth_high and phase_margin at every corner.
+   * - R4
+     - One count over 128 cycles is 50 MHz against 64 MHz band steps, so a miscount leaves the
+       loop a band low at its rail while it reads locked.
+     - high
+     - A fifth step over 512 cycles, the vctrl window comparator, lock only with vctrl in its
+       window, loss of lock on two window trips.
+     - cocotb tests target_between_bands, count_dither_holds_lock,
+       vctrl_forced_out_of_window, window_trip_after_settling_steps_band and lock from reset
+       at 195, 200 and 205 MHz (bist bench, all pass).
+   * - R5
+     - The PFD's reset overlap is the kit flip-flops' clear time plus the gates, about 0.5 ns,
+       so 2 % pump mismatch gives 13 to 17 ps of static phase error.
+     - high
+     - Overlap budgeted from Liberty, pump mismatch at most 0.5 %, a short added reset delay.
+     - Pump bench: overlap_ns and spe_ps at vctrl 0.35, 0.6 and 0.85 V at every corner.
+   * - R6
+     - With the gates on the line the analog varactor stops tuning above vctrl 0.7 V.
+     - high
+     - Gates AC-coupled and biased at vvar = vmid + Vth from a replica in the bias block.
+     - Osc bench, every band at the window's ends and middle; the model uses the measured
+       curves.
+   * - R7
+     - The ladder's dispersion and the series R pull the top band short of 6.56 GHz.
+     - medium
+     - Both factors in the sizing script; the band plan re-centred with 2 % margins.
+     - Osc bench: range_low, range_high and sizing_prediction at every corner.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - 1
+     - Band overlap measured over a wider control range than the loop may use.
+     - medium
+     - The osc bench takes the range, the overlap and Kvco over the window 0.35 to 0.85 V.
+     - Osc bench, band_overlap at every corner.
+   * - 2
+     - Normal pull-in after closing trips the vctrl window and changes a correct band.
+     - high
+     - The logic ignores vwin for 96 clk_q cycles after each closing, set from a sweep of 32
+       closing phases on the plant.
+     - cocotb test pullin_outside_window_keeps_band; tests/test_plant.py checks the
+       settling time against the plant.
+   * - 3
+     - Lock stays high when the reference stops.
+     - high
+     - A watchdog in the div_clk domain clears lock and sets lol.
+     - cocotb test reference_stop_clears_lock.
+   * - 4
+     - Nothing says what happens if the ring still runs backward after the last restart.
+     - medium
+     - After the fourth backward start lock stays low and the direction fault bit is set.
+     - cocotb test backward_four_times_is_a_fault.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - D1
+     - The launch does not set the direction: bands 0 to 3 at tt and 0 to 6 at ff start
+       backward at some control voltages.
+     - high
+     - A launch that favours the forward wave with margin, and an alternate launch for the
+       restart.
+     - Osc bench direction (1 only when every point runs forward), the taps bench's direction
+       in every sample, a margin run with the launch timing moved by 30 %, and the bench that
+       forces the backward wave and reads dir.
+   * - D2
+     - Kvco over the window spreads 147 to 374 MHz/V, so the loop crosses at 2.85 to 7.3 MHz.
+     - high
+     - Judge over the bands and control voltages the loop uses; if the spread stays above about
+       2:1, set the pump current from the band code or linearise the varactor.
+     - Model bench: bandwidth_low, bandwidth_high and phase_margin at every corner.
+   * - D3
+     - The replica op-amp's loads starve its tails, so up and down differ by 3.5 to 6.6 %.
+     - high
+     - Op-amp loads sized for the tails.
+     - Pump bench mismatch_pct and dump_offset_mv: 0.065 % (tt) and 0.156 % (ss) DC
+       mismatch, schematic.
+   * - D4
+     - The trim loop has 15 to 32 degrees of phase margin.
+     - high
+     - A degenerated trim device, a small dump capacitor and a zero in the op-amp's
+       compensation.
+     - Pump bench trim_pm_min_deg: 91 degrees (tt), 93.5 (ss), schematic.
+   * - D5
+     - The varactor gate feed puts a doublet at 1.6 to 2 MHz, under the crossover.
+     - medium
+     - A smaller feed, its noise carried by the model.
+     - Model bench: static and stepped Kvco, bandwidth_low from the dynamic gain;
+       model_agreement on the phase step.
+   * - D6
+     - 37.0 mW at tt with every block on and no logic.
+     - high
+     - Raise the line's impedance, trim the buffers and the divider.
+     - Loop bench power_analog with the logic's power (goal total_power_mw).
+   * - D7
+     - The loop bench starts off frequency from a floating vctrl and a reference without source
+       impedance.
+     - medium
+     - The loop is held (cp_hold) through the ring's start, the reference runs at the held
+       band's own frequency over N with a 200 Ohm source and 50 ps edges, and is released
+       with a 50 ps phase step; every bench is biased by the bias block.
+     - Loop bench at tt: locked 1, phase error -7.4 ps, spread 2.9 ps (run of commit
+       ff44cfd by hand, before the repairs of the other blocks).
+   * - D8
+     - The osc bench alone takes 46 to 53 CPU-minutes a corner.
+     - low
+     - The osc bench in CI takes only the points its rows need; make osc-sweep runs the full
+       sweep and records it.
+     - The CI log's time, in the README.
