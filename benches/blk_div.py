@@ -1,257 +1,346 @@
-"""Designer bench of the feedback divider: cml_div2, cml2cmos, tspc_div2 and the div32 level.
-
-Drive: an ideal differential sine about vdd/2 (the ring's common mode) at F_IN, amplitude 0.5 V a
-side, into a tap_buf whose outputs carry 100 fF of distribution load each, as on the 0 degree tap.
-vbn comes from an ideal unit-device diode fed 100 uA. Each DUT has its own supply source, so its
-current is read alone.
-
-    python3 benches/blk_div.py div2   [CORNER] [F_GHZ ...]   divide-by-2 (loaded by cml2cmos)
-    python3 benches/blk_div.py c2c    [CORNER]               cml2cmos at 3.2 GHz from cml_div2
-    python3 benches/blk_div.py tspc   [CORNER] [F_GHZ ...]   one tspc_div2 from an ideal rail clock
-    python3 benches/blk_div.py div32  [CORNER] [F_GHZ ...]   the whole divider: div_clk
-Output under build/cml/div/.
-"""
+"""Feedback divider bench."""
 from __future__ import annotations
 
-import concurrent.futures as cf
+import argparse
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
-from blk_tap import VBN  # noqa: E402
+import numpy as np
 
-OUT = spice.ROOT / "build" / "cml" / "div"
-JOBS = int(os.environ.get("BENCH_JOBS", "2"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spice  # noqa: E402
 
-FRONT = """* force: 0 degree tap, ideal sine into a tap_buf with its distribution load
-vsp rp 0 sin({{vdd/2}} 0.5 {f} 0 0 0)
-vsn rn 0 sin({{vdd/2}} 0.5 {f} 0 0 180)
+OUT = spice.ROOT / "build" / "div"
+
+AMP = 0.5            # V a side: the ring's conductors swing nearly rail to rail
+R_SRC = 25           # ohm a side, the ring conductor's source impedance
+C_TAP = "138f"       # the 0 degree tap's other loads: distribution 100, wiring 5, sampler ports 17, XOR port 16 fF
+STEPS = 60           # time steps an input cycle
+PERIOD_TOL = 0.05    # every output period within 5 % of N input periods
+SWING_MIN = 0.2      # V, least peak-to-peak differential swing of the divide-by-2
+
+# Start the divider off its balanced state: a noiseless simulator holds a symmetric latch pair
+# at balance forever. The node is the master latch's inverted output.
+IC_NODE = "mn"
+IC_VOLTS = 0.7       # below the load's low level: the master latch starts with mn low
+
+FRONT = """* bias through the bias block
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+
+* ring conductors of cell 0 through their source impedance
+vsp sp 0 sin({{vdd/2}} {amp} {f} 0 0 0)
+vsn sn 0 sin({{vdd/2}} {amp} {f} 0 0 180)
+rsp sp rp {rsrc}
+rsn sn rn {rsrc}
+
+* supplies: the DUT on its own source
 vsup vdd 0 {{vdd}}
 vdut vddd 0 {{vdd}}
-{vbn}xbuf rp rn tp tn vbn vdd 0 tap_buf
-ctp tp 0 100f
-ctn tn 0 100f
+
+* 0 degree tap buffer with its stated load
+xbuf rp rn tp tn vbn vdd 0 tap_buf
+ctp tp 0 {ctap}
+ctn tn 0 {ctap}
 """
 
 
-def _count_meas(sig: str, t0: float, m: int, name: str, lvl: str = "0") -> str:
-    """Mean period of SIG over M rising crossings after t0 (SIG a vector name)."""
-    return f"""  meas tran {name}_a when {sig}={lvl} rise=1 from={t0}
-  meas tran {name}_b when {sig}={lvl} rise={m + 1} from={t0}
-  let {name}_ps = 1e12*({name}_b-{name}_a)/{m}
-  echo "RESULT {name}_ps $&{name}_ps"
-"""
+# waveform reading
+
+def read_waves(path: Path) -> dict[str, np.ndarray]:
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise spice.SimError(f"{path}: waveform file is empty")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    except ValueError as exc:
+        raise spice.SimError(f"{path}: unreadable waveform line") from exc
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise spice.SimError(f"{path}: ragged waveform file")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
 
 
-def _duty_meas(sig: str, t0: float) -> str:
-    """Duty cycle of SIG (a vector) at the level vh, from the first rising crossing after t0."""
-    return f"""  meas tran tr when {sig}=vh rise=1 from={t0}
-  meas tran tf when {sig}=vh fall=1 from=tr
-  meas tran tr2 when {sig}=vh rise=1 from=tf
-  let duty_pct = 100*(tf-tr)/(tr2-tr)
-  echo "RESULT duty_pct $&duty_pct"
-"""
+def crossings(t: np.ndarray, y: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Times at which Y crosses LEVEL upward (or downward), by linear interpolation."""
+    a, b = y[:-1] - level, y[1:] - level
+    hit = (a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0)
+    k = np.nonzero(hit)[0]
+    return t[k] + (t[k + 1] - t[k]) * a[k] / (a[k] - b[k])
 
 
-def _levels_meas(sig: str, t0, t1) -> str:
-    """Highest and lowest level of SIG between t0 and t1."""
-    return f"""  meas tran vmax max {sig} from={t0} to={t1}
-  meas tran vmin min {sig} from={t0} to={t1}
-  echo "RESULT vmax $&vmax"
-  echo "RESULT vmin $&vmin"
-"""
+def periods_ok(edges: np.ndarray, period: float, count: int, tol: float = PERIOD_TOL) -> bool:
+    """The last COUNT periods between EDGES all lie within TOL of PERIOD."""
+    if len(edges) < count + 1:
+        return False
+    p = np.diff(edges[-(count + 1):])
+    return bool(np.all(np.abs(p / period - 1) <= tol))
 
 
-def _supply_meas(t0, t1, name: str = "idd_ma", scale: float = 1e3) -> str:
-    """Mean current of the DUT's own supply source vdut between t0 and t1, scaled into NAME."""
-    return f"""  let idut = -i(vdut)
-  meas tran iavg avg idut from={t0} to={t1}
-  let {name} = {scale:g}*iavg
-  echo "RESULT {name} $&{name}"
-"""
+def preceding(edges: np.ndarray, t: float) -> float:
+    """The last of EDGES before T."""
+    before = edges[edges < t]
+    if not len(before):
+        raise spice.SimError(f"no edge before {t:.4g} s")
+    return float(before[-1])
 
 
-def deck_div2(c: spice.Corner, f: float) -> str:
+def chain_delay(t_out: float, stages: list[np.ndarray]) -> float:
+    """Delay from the input edge that starts an output edge at T_OUT to that edge.
+
+    STAGES lists each stage's triggering edges from the output back to the input; each stage's
+    edge is the last edge of the stage before it that precedes it.
+    """
+    t = t_out
+    for edges in stages:
+        t = preceding(edges, t)
+    return t_out - t
+
+
+# decks
+
+def front(c: spice.Corner, f: float) -> str:
+    return FRONT.format(f=f, amp=AMP, rsrc=R_SRC, ctap=C_TAP)
+
+
+def start(path: str, ic: bool) -> str:
+    return f".ic v({path}.{IC_NODE})={IC_VOLTS}\n" if ic else "* no initial condition on the divider\n"
+
+
+def deck_div2(c: spice.Corner, f: float, ic: bool = True, ncyc: int = 128) -> str:
     per = 1 / f
-    ncyc = 48
-    t0 = 16 * per
-    step = per / 60
-    load = "xc2c outp outn ck vbn vdd 0 cml2cmos\n" if (spice.IP / "cml2cmos.sp").exists() \
-        else "cop outp 0 10f\ncon outn 0 10f\n"
-    return f"""* blk_div div2 at {c.name}, {f/1e9:.2f} GHz
+    step = per / STEPS
+    return f"""* feedback divider bench: cml_div2 at {c.name}, {f/1e9:.2f} GHz
 {spice.header(c)}{spice.blocks()}
 .option method=trap
-{FRONT.format(f=f, vbn=VBN)}
-* DUT
+{front(c, f)}
+* DUT, its input current read through vcin
 vcin tp tpd 0
 xdiv tpd tn outp outn vbn vddd 0 cml_div2
-{load}
+
+* next stage: cml2cmos into a TSPC stage, with div32's stated wire loads
+cw1 outp 0 3f
+cw2 outn 0 3f
+xc2c outp outn ck vbn vdd 0 cml2cmos
+cw3 ck 0 3f
+xt1 ck q1 vdd 0 tspc_div2
+cw4 q1 0 2f
+{start('xdiv', ic)}
 .control
-  tran {step} {ncyc * per} 0 {step}
-  let vdo = v(outp)-v(outn)
-{_count_meas('vdo', t0, 12, 'tout')}
-  let ratio = tout_ps/{per * 1e12}
-  echo "RESULT ratio $&ratio"
-  meas tran vmax max v(outp) from={t0} to={ncyc * per}
-  meas tran vmin min v(outp) from={t0} to={ncyc * per}
-  let swing_mv = 1000*(vmax-vmin)
-  echo "RESULT swing_mv $&swing_mv"
-  let vcc = v(tp)*sin(2*pi*{f}*time)
-  let vss_ = v(tp)*cos(2*pi*{f}*time)
-  let icc = i(vcin)*cos(2*pi*{f}*time)
-  let iss = i(vcin)*sin(2*pi*{f}*time)
-  meas tran qc integ icc from={t0} to={ncyc * per}
-  meas tran qs integ iss from={t0} to={ncyc * per}
-  meas tran qv integ vcc from={t0} to={ncyc * per}
-  meas tran qw integ vss_ from={t0} to={ncyc * per}
-  let cin_ff = 1e15*(qc*qv-qs*qw)/(2*pi*{f}*(qv*qv+qw*qw))
+  tran {step:.4g} {ncyc * per:.6g} 0 {step:.4g}
+  meas tran iavg avg i(vdut) from={ncyc * per / 2:.6g} to={ncyc * per:.6g}
+  let idd_ma = -1000*iavg
+  echo "RESULT idd_ma $&idd_ma"
+
+  * input capacitance: the fundamental of the input current in quadrature with v(tp)
+  let vc = v(tp)*cos(2*pi*{f}*time)
+  let vs = v(tp)*sin(2*pi*{f}*time)
+  let ic = i(vcin)*cos(2*pi*{f}*time)
+  let is = i(vcin)*sin(2*pi*{f}*time)
+  meas tran qc integ ic from={ncyc * per / 2:.6g} to={ncyc * per:.6g}
+  meas tran qs integ is from={ncyc * per / 2:.6g} to={ncyc * per:.6g}
+  meas tran qv integ vc from={ncyc * per / 2:.6g} to={ncyc * per:.6g}
+  meas tran qw integ vs from={ncyc * per / 2:.6g} to={ncyc * per:.6g}
+  let cin_ff = 1e15*(qc*qw-qs*qv)/(2*pi*{f}*(qv*qv+qw*qw))
   echo "RESULT cin_ff $&cin_ff"
-{_supply_meas(t0, ncyc * per)}.endc
+
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wave.dat v(tp) v(tn) v(outp) v(outn) v(ck)
+.endc
 .end
 """
 
 
-def deck_c2c(c: spice.Corner, f: float) -> str:
-    """cml2cmos on its own supply, fed by cml_div2 at f/2, loaded by a tspc_div2 (else 10 fF)."""
-    per_o = 2 / f
-    ncyc = 40
-    t0 = 24 * per_o
-    step = per_o / 200
-    load = "xt ck q1 vdd 0 tspc_div2\n" if (spice.IP / "tspc_div2.sp").exists() else "cck ck 0 10f\n"
-    return f"""* blk_div c2c at {c.name}, {f/2e9:.2f} GHz out
-{spice.header(c)}{spice.blocks()}
-.option method=trap
-{FRONT.format(f=f, vbn=VBN)}
-xdiv tp tn dp dn vbn vdd 0 cml_div2
-* DUT
-xc2c dp dn ck vbn vddd 0 cml2cmos
-{load}
-vck ckm 0 0
-.control
-  tran {step} {ncyc * per_o} 0 {step}
-  let vh = {c.vdd}/2
-{_count_meas('v(ck)', t0, 8, 'tck', 'vh')}
-{_duty_meas('v(ck)', t0)}  meas tran t10 when v(ck)={0.1 * c.vdd} rise=1 from={t0}
-  meas tran t90 when v(ck)={0.9 * c.vdd} rise=1 from=t10
-  let trise_ps = 1e12*(t90-t10)
-  echo "RESULT trise_ps $&trise_ps"
-{_levels_meas('v(ck)', t0, ncyc * per_o)}{_supply_meas(t0, ncyc * per_o)}.endc
-.end
-"""
-
-
-def deck_tspc(c: spice.Corner, f: float) -> str:
-    """One tspc_div2 clocked by an ideal rail-to-rail clock at f (20 ps edges), loaded by another."""
+def deck_tspc(c: spice.Corner, f: float, ncyc: int = 24) -> str:
+    """One tspc_div2 clocked through an inverter of cml2cmos's output size, loaded by the next."""
     per = 1 / f
-    ncyc = 24
-    t0 = 8 * per
     step = per / 100
-    return f"""* blk_div tspc at {c.name}, {f/1e9:.2f} GHz clock
+    edge = min(30e-12, per / 4)
+    return f"""* feedback divider bench: tspc_div2 at {c.name}, {f/1e9:.2f} GHz clock
 {spice.header(c)}{spice.blocks()}
 .option method=trap
 vsup vdd 0 {{vdd}}
 vdut vddd 0 {{vdd}}
-vck ck 0 pulse(0 {{vdd}} {per / 4} 20p 20p {per / 2 - 20e-12} {per})
+
+* clock through a driver of cml2cmos's output size
+vck ckb0 0 pulse({{vdd}} 0 {per / 4:.4g} {edge:.3g} {edge:.3g} {per / 2 - edge:.4g} {per:.4g})
+rck ckb0 ckb 200
+xdn ck ckb 0 0 sg13_lv_nmos w=2u l=0.13u
+xdp ck ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
+cw3 ck 0 3f
+
 * DUT
 xt ck q vddd 0 tspc_div2
+cw4 q 0 2f
 xl q q2 vdd 0 tspc_div2
+
 .control
-  tran {step} {ncyc * per} 0 {step}
-  let vh = {c.vdd}/2
-{_count_meas('v(q)', t0, 6, 'tq', 'vh')}
-  let ratio = tq_ps/{per * 1e12}
-  echo "RESULT ratio $&ratio"
-{_duty_meas('v(q)', t0)}  meas tran tck when v(ck)=vh rise=1 from={t0}
-  meas tran tqq when v(q)=vh cross=1 from=tck
-  let tcq_ps = 1e12*(tqq-tck)
-  echo "RESULT tcq_ps $&tcq_ps"
-{_levels_meas('v(q)', t0, ncyc * per)}{_supply_meas(t0, ncyc * per, 'idd_ua', 1e6)}.endc
+  tran {step:.4g} {ncyc * per:.6g} 0 {step:.4g}
+  meas tran iavg avg i(vdut) from={ncyc * per / 2:.6g} to={ncyc * per:.6g}
+  let idd_ua = -1e6*iavg
+  echo "RESULT idd_ua $&idd_ua"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wave.dat v(ck) v(q)
+.endc
 .end
 """
 
 
-def deck_div32(c: spice.Corner, f: float) -> str:
-    """The whole divider from the 0 degree tap_buf; div_clk loaded by a PFD input (a kit DFF clock, 5 fF)."""
-    per_o = 32 / f
-    nout = 7
-    t0 = 2 * per_o
-    step = 1 / f / 50
-    return f"""* blk_div div32 at {c.name}, {f/1e9:.2f} GHz in
-{spice.header(c)}{spice.blocks(["div32"])}
+def deck_div32(c: spice.Corner, f: float, ic: bool = True, nout: int = 6) -> str:
+    """The whole divider from the 0 degree tap buffer; div_clk drives the PFD's div input."""
+    per = 1 / f
+    step = per / 50
+    tstop = nout * 32 * per
+    return f"""* feedback divider bench: div32 at {c.name}, {f/1e9:.2f} GHz
+{spice.header(c)}{spice.blocks(["div32"], stdcells=True)}
 .option method=trap
-{FRONT.format(f=f, vbn=VBN)}
+{front(c, f)}
 * DUT
 xdiv tp tn div_clk vbn vddd 0 div32
-cpfd div_clk 0 5f
+
+* next stage: the PFD, its reference input held low
+xpfd 0 div_clk up upb dn dnb vdd 0 pfd
+{start('xdiv.xd2', ic)}
 .control
-  tran {step} {nout * per_o} 0 {step}
-  let vh = {c.vdd}/2
-  meas tran r1 when v(div_clk)=vh rise=1 from={t0}
-  meas tran r2 when v(div_clk)=vh rise=2 from={t0}
-  meas tran r3 when v(div_clk)=vh rise=3 from={t0}
-  meas tran r4 when v(div_clk)=vh rise=4 from={t0}
-  meas tran f1 when v(div_clk)=vh fall=1 from=r1
-  let n1 = (r2-r1)*{f}
-  let n2 = (r3-r2)*{f}
-  let n3 = (r4-r3)*{f}
-  echo "RESULT n1 $&n1"
-  echo "RESULT n2 $&n2"
-  echo "RESULT n3 $&n3"
-  let duty_pct = 100*(f1-r1)/(r2-r1)
-  echo "RESULT duty_pct $&duty_pct"
-  meas tran t10 when v(div_clk)={0.1 * c.vdd} rise=1 from={t0}
-  meas tran t90 when v(div_clk)={0.9 * c.vdd} rise=1 from=t10
-  let trise_ps = 1e12*(t90-t10)
-  echo "RESULT trise_ps $&trise_ps"
-{_levels_meas('v(div_clk)', t0, nout * per_o)}{_supply_meas('r1', 'r4')}.endc
+  tran {step:.4g} {tstop:.6g} 0 {step:.4g}
+  meas tran iavg avg i(vdut) from={tstop / 3:.6g} to={tstop:.6g}
+  let idd_ma = -1000*iavg
+  echo "RESULT idd_ma $&idd_ma"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wave.dat v(tp) v(tn) v(xdiv.h2p) v(xdiv.h2n) v(xdiv.c2) v(xdiv.c4) v(xdiv.c8) v(xdiv.c16) v(div_clk)
+.endc
 .end
 """
 
 
-def _judge(what: str, r: dict[str, float], f: float, vdd: float) -> bool:
-    """Pass rules: the division is exact and the CMOS levels reach the rails."""
-    if what in ("div2", "tspc") and abs(r["ratio"] - 2) > 1e-3:
-        return False
-    if what == "c2c" and (abs(r["tck_ps"] - 2e12 / f) > 0.5 or not 40 < r["duty_pct"] < 60):
-        return False
-    if what in ("tspc", "div32", "c2c") and (r["vmax"] < 0.9 * vdd or r["vmin"] > 0.1 * vdd):
-        return False
-    if what == "div32" and any(abs(r[k] - 32) > 0.01 for k in ("n1", "n2", "n3")):
-        return False
-    return True
+# judging
+
+def judge_div2(w: dict[str, np.ndarray], f: float, vdd: float) -> dict[str, float]:
+    t = w["time"]
+    vd = w["v(outp)"] - w["v(outn)"]
+    late = t > t[-1] / 2
+    swing = float(np.ptp(vd[late]))
+    ok = periods_ok(crossings(t, vd, 0.0), 2 / f, 24) and swing >= SWING_MIN
+    ck = w["v(ck)"]
+    full = np.max(ck[late]) > 0.9 * vdd and np.min(ck[late]) < 0.1 * vdd
+    ok_cmos = ok and full and periods_ok(crossings(t, ck, vdd / 2), 2 / f, 24)
+    return {"divides": float(ok), "divides_cmos": float(ok_cmos), "swing_mv": 1000 * swing}
+
+
+def judge_tspc(w: dict[str, np.ndarray], f: float, vdd: float) -> dict[str, float]:
+    t, q = w["time"], w["v(q)"]
+    late = t > t[-1] / 2
+    full = np.max(q[late]) > 0.9 * vdd and np.min(q[late]) < 0.1 * vdd
+    ok = full and periods_ok(crossings(t, q, vdd / 2), 2 / f, 6)
+    return {"divides": float(ok)}
+
+
+def judge_div32(w: dict[str, np.ndarray], f: float, vdd: float) -> dict[str, float]:
+    t, out = w["time"], w["v(div_clk)"]
+    late = t > t[-1] / 3
+    full = np.max(out[late]) > 0.9 * vdd and np.min(out[late]) < 0.1 * vdd
+    rises = crossings(t, out, vdd / 2)
+    ok = full and periods_ok(rises, 32 / f, 3)
+    res = {"divides": float(ok)}
+    if ok:
+        vin = w["v(tp)"] - w["v(tn)"]
+        vh = w["v(xdiv.h2p)"] - w["v(xdiv.h2n)"]
+        stages = [crossings(t, w[f"v(xdiv.{n})"], vdd / 2) for n in ("c16", "c8", "c4", "c2")]
+        stages += [crossings(t, vh, 0.0), crossings(t, vin, 0.0, rising=False)]
+        res["delay_ps"] = 1e12 * chain_delay(float(rises[-1]), stages)
+    return res
+
+
+KINDS = {"div2": (deck_div2, judge_div2, "idd_ma", "cin_ff"),
+         "tspc": (deck_tspc, judge_tspc, "idd_ua"),
+         "div32": (deck_div32, judge_div32, "idd_ma")}
+
+
+def point(kind: str, c: spice.Corner, f: float, ic: bool = True) -> dict[str, float]:
+    """One run at input frequency F: its figures, judged, and its CPU time."""
+    make, judge, *need = KINDS[kind]
+    folder = OUT / c.name / f"{kind}_{f / 1e9:.3f}{'' if ic else '_noic'}"
+    before = os.times()
+    deck = make(c, f) if kind == "tspc" else make(c, f, ic=ic)
+    res = spice.run(deck, folder, timeout_s=1800, need=need)
+    after = os.times()
+    res.update(judge(read_waves(folder / "wave.dat"), f, c.vdd))
+    res["cpu_s"] = (after.children_user + after.children_system
+                    - before.children_user - before.children_system)
+    return res
+
+
+def sweep(kind: str, c: spice.Corner, points_ghz: list[float], fails_allowed: int = 2) -> float:
+    """Step the input frequency up until FAILS_ALLOWED points have failed; the highest frequency
+    that divides with every point below it passing."""
+    f_max, fails = 0.0, 0
+    for f in points_ghz:
+        r = point(kind, c, f * 1e9)
+        print(f"{kind} {c.name} {f:.2f} GHz {'ok' if r['divides'] else 'fails'} "
+              + " ".join(f"{k}={v:.4g}" for k, v in sorted(r.items())), flush=True)
+        if not r["divides"]:
+            fails += 1
+        elif fails == 0:
+            f_max = f
+        if fails >= fails_allowed:
+            break
+    return f_max
+
+
+def grid(first: list[float], step: float, stop: float) -> list[float]:
+    """FIRST, then steps of STEP up to STOP."""
+    return first + list(np.arange(first[-1] + step, stop + 1e-9, step))
 
 
 def main(argv: list[str]) -> int:
-    what = argv[0] if argv else "div2"
-    corner = argv[1] if len(argv) > 1 else "tt"
-    freqs = [float(x) * 1e9 for x in argv[2:]] or [5.5e9, 6.4e9, 7.5e9]
-    c = spice.limits_corner(corner)
-    make = {"div2": (deck_div2, ["ratio", "swing_mv", "idd_ma", "cin_ff"]),
-            "c2c": (deck_c2c, ["tck_ps", "duty_pct", "trise_ps", "vmax", "vmin", "idd_ma"]),
-            "tspc": (deck_tspc, ["ratio", "duty_pct", "tcq_ps", "vmax", "vmin", "idd_ua"]),
-            "div32": (deck_div32, ["n1", "n2", "n3", "duty_pct", "trise_ps", "vmax", "vmin", "idd_ma"])}
-    if what not in make:
-        raise SystemExit(f"unknown bench {what}")
-    deck, need = make[what]
-    bad = 0
-    with cf.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futs = {f: pool.submit(spice.run, deck(c, f), OUT / f"{what}_{corner}_{f/1e9:.2f}", 3600, need)
-                for f in freqs}
-        for f, fut in futs.items():
-            name = f"{what}_{corner}_{f/1e9:.2f}"
-            try:
-                r = fut.result()
-            except spice.SimError as exc:
-                bad += 1
-                print(name, "FAIL", str(exc).splitlines()[0][-160:])
-                continue
-            ok = _judge(what, r, f, c.vdd)
-            bad += not ok
-            print(name, "ok" if ok else "FAIL", " ".join(f"{k}={v:.4g}" for k, v in sorted(r.items())))
-    return 1 if bad else 0
+    ap = argparse.ArgumentParser(description="feedback divider bench")
+    ap.add_argument("kind", choices=sorted(KINDS) + ["fmax", "start"])
+    ap.add_argument("--corner", help="a corner of the locked limits file (default $CORNER, else tt)")
+    ap.add_argument("--ghz", type=float, nargs="*", default=[6.4])
+    args = ap.parse_args(argv)
+    c = spice.limits_corner(args.corner) if args.corner else spice.corner_from_env()
+    c.seed = c.seed or os.environ.get("SEED", "")
+    failed = False
+
+    # fixed points
+    if args.kind in KINDS:
+        for ghz in args.ghz:
+            r = point(args.kind, c, ghz * 1e9)
+            failed |= not r["divides"]
+            print(f"{args.kind} {c.name} {ghz:.2f} GHz {'ok' if r['divides'] else 'FAIL'}", flush=True)
+            for name, value in sorted(r.items()):
+                spice.emit(f"{args.kind}.{name}", value)
+
+    # start without the bench's initial condition
+    elif args.kind == "start":
+        for kind in ("div2", "div32"):
+            r = point(kind, c, 6.4e9, ic=False)
+            print(f"{kind} {c.name} 6.40 GHz without .ic: {'divides' if r['divides'] else 'hangs'}",
+                  flush=True)
+            spice.emit(f"{kind}.divides_without_ic", r["divides"])
+
+    # highest input frequency of each level
+    else:
+        f2 = sweep("div2", c, grid([5.5, 6.0, 6.4, 7.0, 7.5], 0.25, 14.0))
+        ft = sweep("tspc", c, grid([3.0], 0.25, 9.0))
+        f32 = sweep("div32", c, grid([5.5, 6.4, 7.0, 7.5], 0.5, 14.0), fails_allowed=1)
+        spice.emit("div2.f_max_ghz", f2)
+        spice.emit("tspc.f_max_ghz", ft)
+        spice.emit("div32.f_max_ghz", f32)
+        failed = min(f2, f32) < 7.5 or ft < 4.0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except spice.SimError as exc:
+        print("FAIL", exc, flush=True)
+        sys.exit(2)

@@ -117,7 +117,7 @@ cmx0p ck0p 0 {{2*{C_XOR_PORT}}}
 cmx0n ck0n 0 {{2*{C_XOR_PORT}}}
 cmx90p ck90p 0 {{2*{C_XOR_PORT}}}
 cmx90n ck90n 0 {{2*{C_XOR_PORT}}}
-.ic v(vctrl)={vc_ic:.5f} v(xtop.xlpf.nz)={vc1_ic:.5f}
+.ic v(vctrl)={vc_ic:.5f} v(xtop.xlpf.nz)={vc1_ic:.5f}{div_start("xtop.xdiv", behave)}
 * control
 .control
 save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) v(xtop.vmid) i(vdd)
@@ -130,6 +130,11 @@ wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) v
 .endc
 .end
 """
+
+
+def div_start(path: str, behave: set[str]) -> str:
+    """An initial condition on one latch of the divide-by-2 (it has no start-up device)."""
+    return "" if "div32" in behave else f" v({path}.xd2.mn)=0.7"
 
 
 def ref_source(fref: float, t_first: float) -> str:
@@ -233,7 +238,7 @@ vstb cmp_strobe 0 pulse(0 {{vdd}} 5n 20p 20p 2.5n 5n)
 xtop ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en 0 mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6
 + cmp_strobe ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n div_clk clk_q cmp_out dir dir_n
 + vwin_lo vwin_hi vctrl vdd vdd_mon 0 pll_top
-.ic v(vctrl)={vc_start:.4f}
+.ic v(vctrl)={vc_start:.4f}{div_start("xtop.xcore.xdiv", set())}
 .control
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}
 meas tran imon avg i(vddm) from=10n to={tstop:.6g}
