@@ -93,14 +93,34 @@ def fref_grid(points: int = FREF_POINTS) -> np.ndarray:
     return np.linspace(*FREF_RANGE_HZ, points)
 
 
+def searched_bands(params: LoopParams, fref: float, phases=(0.0, 0.25, 0.5, 0.75)) -> set[int]:
+    """Bands the logic's held search picks for FREF, over the divider's starting phase."""
+    from .lock import LogicTiming, Sequence
+
+    picked = set()
+    for phase in phases:
+        sequence = Sequence(params, fref, LogicTiming(), phase)
+        if sequence.search():
+            picked.add(sequence.band)
+    return picked
+
+
 def used_points(params: LoopParams, frefs=None) -> list[tuple[int, float, float]]:
-    """(band, vctrl, fref) for every band that reaches N fref inside the vctrl window."""
+    """(band, vctrl, fref) where the loop locks: the band the logic's search picks, or its
+    neighbour when the target lies outside that band's window (a window trip), at the control
+    voltage where it reaches N fref."""
     points = []
     for fref in fref_grid() if frefs is None else frefs:
-        reached = [(band, float(v), float(fref)) for band in params.bands()
-                   for v in band_crossings(params, band, params.n * fref)]
+        target = params.n * fref
+        reached = []
+        for band in sorted(searched_bands(params, float(fref))):
+            volts = band_crossings(params, band, target)
+            if not volts:
+                band += 1 if params.f_osc(band, params.vwin[1]) < target else -1
+                volts = band_crossings(params, band, target) if band in params.tuning else []
+            reached += [(band, float(v), float(fref)) for v in volts]
         if not reached:
-            raise ValueError(f"no band reaches {params.n * fref / 1e9:.4f} GHz inside vctrl "
+            raise ValueError(f"no searched band reaches {target / 1e9:.4f} GHz inside vctrl "
                              f"{params.vwin[0]}-{params.vwin[1]} V")
         points += reached
     return points

@@ -1,0 +1,240 @@
+"""Model bench readers"""
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model_decks as md  # noqa: E402
+import spice  # noqa: E402
+
+# load the bench script under its own name: `model` is the loop model's package
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def sine_waves(t, f, lag_deg=90.0, amp=0.5):
+    w = 2 * math.pi * f * t
+    return {"time": t, "v(t0p)": 0.6 + amp * np.sin(w), "v(t0n)": 0.6 - amp * np.sin(w),
+            "v(t4p)": 0.6 + amp * np.sin(w - math.radians(lag_deg)),
+            "v(t4n)": 0.6 - amp * np.sin(w - math.radians(lag_deg))}
+
+
+# edges and frequency
+
+def test_frequency_of_a_known_sine():
+    print("frequency of a 6.4 GHz sine")
+    t = np.arange(0, 3e-9, 1e-12)
+    edges = md.crossings(t, np.sin(2 * math.pi * 6.4e9 * t))
+    assert md.frequency(edges, 0, 3e-9) == pytest.approx(6.4e9, rel=1e-4)
+
+
+def test_rising_and_falling_edges_differ():
+    t = np.arange(0, 1e-9, 1e-13)
+    y = np.sin(2 * math.pi * 4e9 * t + 0.3)
+    up, down = md.crossings(t, y), md.crossings(t, y, rising=False)
+    assert up[0] == pytest.approx((2 * math.pi - 0.3) / (2 * math.pi * 4e9), abs=1e-14)
+    assert down[0] == pytest.approx((math.pi - 0.3) / (2 * math.pi * 4e9), abs=1e-14)
+
+
+def test_too_few_edges_fail():
+    t = np.arange(0, 0.5e-9, 1e-12)
+    with pytest.raises(spice.SimError):
+        md.frequency(md.crossings(t, np.sin(2 * math.pi * 6.4e9 * t)), 0, 0.5e-9)
+
+
+# band sweep
+
+def test_sweep_reads_each_slot_and_the_direction():
+    print("two band slots at 6.2 and 6.5 GHz, forward and backward")
+    t0, slot = 1.0, 2.0
+    t = np.arange(0, (t0 + 2 * slot) * 1e-9, 1e-12)
+    first, second = sine_waves(t, 6.2e9, 90), sine_waves(t, 6.5e9, 270)
+    split = t >= (t0 + slot) * 1e-9
+    waves = {k: np.where(split, second[k], first[k]) for k in first}
+    out = md.sweep_frequencies(waves, [4, 5], t0, slot)
+    assert out[4][0] == pytest.approx(6.2e9, rel=2e-4)
+    assert out[5][0] == pytest.approx(6.5e9, rel=2e-4)
+    assert out[4][1] == pytest.approx(90, abs=1)
+    assert out[5][1] == pytest.approx(270, abs=1)
+
+
+def test_used_bands_in_both_orders():
+    low, high = md.WINDOW
+    tuning = {3: {low: 6.10e9, high: 6.20e9}, 4: {low: 6.18e9, high: 6.30e9},
+              5: {low: 6.50e9, high: 6.62e9}, 6: {low: 6.58e9, high: 6.70e9}}
+    assert bench.used_bands(tuning) == [4, 5]
+    assert bench.used_bands({6: tuning[6], 3: tuning[3]}) == []
+
+
+# impulse sensitivity
+
+def synthetic_ring(shifts, period=156e-12, cycles_between=5, quad=0.0):
+    kicks, edges, offset, n = [], [], 0.0, 0
+    t0 = 1e-9
+    for j, shift in enumerate(list(shifts) + [None]):
+        for _ in range(cycles_between):
+            edges.append(t0 + n * period + quad * n * n + offset)
+            n += 1
+        if shift is None:
+            break
+        kicks.append(edges[-1] + (j + 0.5) / (len(shifts) + 1) * period)
+        offset += shift
+    return np.array(edges), kicks, period
+
+
+def test_isf_recovers_known_shifts_with_sign():
+    print("ISF fit of known shifts, positive and negative")
+    shifts = 1e-12 * np.sin(np.linspace(0, 2 * math.pi, 12, endpoint=False))
+    edges, kicks, period = synthetic_ring(shifts, quad=1e-19)
+    phases, got, resid = md.fit_isf(edges, kicks, period)
+    assert np.allclose(got, shifts, atol=1e-16)
+    assert resid < 1e-16
+    assert phases[0] == pytest.approx(0.5 / 13, abs=1e-6)
+    assert np.all(np.diff(phases) > 0)
+
+
+def test_isf_fails_on_a_missing_crossing():
+    edges, kicks, period = synthetic_ring(np.full(6, 0.2e-12))
+    with pytest.raises(spice.SimError):
+        md.fit_isf(np.delete(edges, 9), kicks, period)
+
+
+def test_phase_noise_of_white_noise_matches_the_formula():
+    print("white noise through a flat ISF: L = nodes f0^2 h^2 S / (2 f^2)")
+    f0, h, s_w, nodes = 6.4e9, 2e3, 1e-22, 16
+    phases = np.linspace(0, 1, 20, endpoint=False)
+    pn = md.ring_phase_noise(phases, np.full(20, h), f0, np.full(20, s_w), {}, nodes, 0.0, [1e6])
+    expected = 10 * math.log10(nodes * f0 ** 2 * h ** 2 * s_w / (2 * 1e12))
+    assert pn[0][1] == pytest.approx(expected, abs=1e-9)
+
+
+def test_flicker_follows_the_isf_average_only():
+    f0, phases = 6.4e9, np.linspace(0, 1, 20, endpoint=False)
+    odd = 2e3 * np.sin(2 * math.pi * phases)
+    pn = md.ring_phase_noise(phases, odd, f0, np.zeros(20), {"m1": np.full(20, 1e-15)}, 1, 1e-30, [1e4])
+    flat = md.ring_phase_noise(phases, np.full(20, 2e3), f0, np.zeros(20), {"m1": np.full(20, 1e-15)},
+                               1, 1e-30, [1e4])
+    assert flat[0][1] - pn[0][1] > 60
+
+
+# feed, filter
+
+def test_feed_pole_of_a_high_pass():
+    print("45 degree point of a 3 MHz high-pass")
+    f = np.logspace(3, 9, 121)
+    s = 2j * math.pi * f
+    wp = 2 * math.pi * 3e6
+    h = 0.2 * (s / wp) / (1 + s / wp)
+    assert md.feed_pole(f, h.real, h.imag) == pytest.approx(3e6, rel=0.01)
+
+
+def test_feed_pole_fails_without_a_corner():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(spice.SimError):
+        md.feed_pole(f, np.ones_like(f), np.zeros_like(f))
+
+
+def test_loop_filter_fit():
+    r, c1, c2 = 12e3, 26.5e-12, 80e-15
+    f = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    s = 2j * math.pi * f
+    z = 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+    got = md.lpf_fit(f, z)
+    assert got[0] == pytest.approx(r, rel=0.01)
+    assert got[1] == pytest.approx(c1, rel=0.01)
+    assert got[2] == pytest.approx(c2, rel=0.05)
+
+
+# pump and PFD
+
+def pump_waves(i_up, i_dn, overlap, vdd=1.2):
+    tm = md.pump_timing()
+    t = np.arange(0, tm["stop"], 5e-12)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for r, d in zip(tm["ref"], tm["div"]):
+        late = max(r, d)
+        up[(t >= r) & (t < late + overlap)] = vdd
+        dn[(t >= d) & (t < late + overlap)] = vdd
+    current = i_up * (up > 0) - i_dn * (dn > 0)
+    return {"time": t, "i(vc)": current, "v(up)": up, "v(dn)": dn}
+
+
+@pytest.mark.parametrize("i_up,i_dn", [(370e-6, 350e-6), (350e-6, 370e-6)])
+def test_pump_currents_and_overlap(i_up, i_dn):
+    print(f"pump: up {i_up * 1e6:.0f} uA, down {i_dn * 1e6:.0f} uA, overlap 480 ps")
+    got = md.pump_figures(pump_waves(i_up, i_dn, 480e-12), 1.2)
+    assert got["i_up"] == pytest.approx(i_up, rel=0.01)
+    assert got["i_dn"] == pytest.approx(i_dn, rel=0.01)
+    assert got["overlap_s"] == pytest.approx(480e-12, abs=10e-12)
+    assert got["q_lock"] == pytest.approx((i_up - i_dn) * 480e-12, rel=0.05)
+
+
+def test_pump_fails_without_a_locked_pulse():
+    waves = pump_waves(360e-6, 360e-6, 480e-12)
+    waves["v(up)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spice.SimError):
+        md.pump_figures(waves, 1.2)
+
+
+# divider
+
+def test_chain_delay_follows_each_stage_back():
+    print("divider delay through three stages of known delay")
+    t_in = np.arange(0, 100) * 156e-12
+    stage1 = t_in[::2] + 40e-12
+    stage2 = stage1[::2] + 60e-12
+    out = stage2[5] + 80e-12
+    assert md.chain_delay(out, [stage2, stage1, t_in]) == pytest.approx(180e-12, abs=1e-15)
+
+
+def test_chain_delay_fails_without_an_earlier_edge():
+    with pytest.raises(spice.SimError):
+        md.chain_delay(1e-9, [np.array([2e-9])])
+
+
+# files
+
+def test_truncated_waveform_file_fails():
+    with pytest.raises(spice.SimError):
+        md.read_waves(CASES / "model_truncated.dat")
+
+
+def test_garbled_raw_file_fails():
+    with pytest.raises(spice.SimError):
+        md.read_raw(CASES / "model_garbled.raw")
+
+
+def test_known_raw_file_reads():
+    raw = md.read_raw(CASES / "model_noise.raw")
+    assert raw["frequency"][1] == pytest.approx(1e4)
+    assert raw["onoise_m1"][0] == pytest.approx(2e-11)
+    devices = md.device_noise(raw)
+    assert set(devices) == {"m1", "r2"}
+    total, flicker = devices["m1"]
+    assert total[0] == pytest.approx(4e-22)
+    assert flicker[0] == pytest.approx(1e-22)
+
+
+def test_spice_values_and_parameters():
+    params = {"line_r": "1.35", "r_cond": "{0.6301*line_r}", "l_cond": "156.7p"}
+    assert md.spice_value("{r_cond}", params) == pytest.approx(0.8506, rel=1e-4)
+    assert md.spice_value("{l_cond}", params) == pytest.approx(156.7e-12)
+    assert md.spice_value("2meg", params) == pytest.approx(2e6)
+    with pytest.raises(spice.SimError):
+        md.spice_value("{nokit*2}", params)
+
+
+def test_bias_block_check():
+    deck = "xbias vbn vmid vvar a b vdd 0 bias\nxring t0p vvar 0 rtwo_ring\n"
+    assert md.with_bias_block(deck) == deck
+    with pytest.raises(spice.SimError):
+        md.with_bias_block(deck + "bstub vvar 0 v=1\n")
