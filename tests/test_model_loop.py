@@ -55,16 +55,22 @@ def test_feed_doublet_below_the_crossing_halves_the_gain():
     assert fc == pytest.approx(fc_hand, rel=0.01)
 
 
-def test_used_points_find_the_crossing_voltage():
-    params = linear_params()
-    points = loop.used_points(params, frefs=[199e6, 201e6])
-    assert [(b, round(v, 4)) for b, v, _ in points] == [(0, round(0.6 - 32e6 / KVCO, 4)),
-                                                       (0, round(0.6 + 32e6 / KVCO, 4))]
+def staircase(step_hz: float = 64e6, kvco=lambda band: KVCO) -> dict:
+    """Sixteen straight bands, band 7 through 6.4 GHz at 0.6 V, STEP_HZ apart."""
+    return {band: [(0.0, 6.4e9 + (band - 7) * step_hz - 0.6 * kvco(band)),
+                   (1.2, 6.4e9 + (band - 7) * step_hz + 0.6 * kvco(band))] for band in range(16)}
+
+
+def test_used_points_take_the_searched_band_at_its_crossing_voltage():
+    params = linear_params(tuning=staircase())
+    points = loop.used_points(params, frefs=[199.5e6, 200.5e6])
+    assert [(b, round(v, 4)) for b, v, _ in points] == [(7, round(0.6 - 16e6 / KVCO, 4)),
+                                                       (7, round(0.6 + 16e6 / KVCO, 4))]
 
 
 def test_a_target_no_band_reaches_fails():
-    params = linear_params(tuning={0: [(0.0, 6.0e9), (1.2, 6.3e9)]})
-    with pytest.raises(ValueError, match="no band reaches"):
+    params = linear_params(tuning={band: [(0.0, 6.0e9), (1.2, 6.1e9)] for band in range(16)})
+    with pytest.raises(ValueError, match="band reaches"):
         loop.used_points(params)
 
 
@@ -139,10 +145,8 @@ def test_band_groups_get_currents_that_centre_their_crossings():
     from dataclasses import replace
 
     from model.design import pump_current_by_band
-    # codes 0-7 at 700 MHz/V and 8-15 at 1400 MHz/V, steep enough to cover the range alone
-    tuning = {band: [(0.0, 6.4e9 - 0.6 * k), (1.2, 6.4e9 + 0.6 * k)]
-              for band, k in ((b, 700e6 if b < 8 else 1400e6) for b in range(16))}
-    params = linear_params(tuning=tuning)
+    # codes 0-7 at 700 MHz/V and 8-15 at 1400 MHz/V, 20 MHz apart so the search uses them all
+    params = linear_params(tuning=staircase(20e6, lambda band: 700e6 if band < 8 else 1400e6))
     table = pump_current_by_band([params], groups=2)
     low, high = table[0], table[15]
     print(f"icp {low * 1e6:.0f} uA for codes 0-7, {high * 1e6:.0f} uA for codes 8-15")
