@@ -17,6 +17,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nyarotaryclock.limits.toml"
+LAYOUT_LIMITS = ROOT / "signoff" / "cml_div2.limits.toml"
+# what each bench's figures come from
+SOURCE = {"model": "model", "bist": "model (logic in Icarus)", "logic_flow": "routed logic",
+          "div2": "extracted"}
 PENDING = ROOT / "signoff" / "pending"
 VALUES = ROOT / "build" / "signoff" / "nyarotaryclock" / "spec" / "values.csv"
 README = ROOT / "README.md"
@@ -59,7 +63,8 @@ def table(run: str, values: Path = VALUES) -> str:
                 by_row.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
             except (KeyError, ValueError):
                 continue
-    lines = ["| row | limit | figure (worst) | where | state | run |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | figure (worst) | where | state | from | run |",
+             "|---|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         name = row["name"]
         w = worst(row, by_row.get(name, []))
@@ -75,8 +80,12 @@ def table(run: str, values: Path = VALUES) -> str:
             state = "met" if ok else "pending: " + reasons.get(key, "unmet, not listed")
             if row.get("stretch"):
                 state = ("met" if ok else "not met") + " (stretch)"
+        bench = row["figure"].split(".")[0]
         lines.append(f"| {name} | {limit_text(row)} | {fig} | {where} | {state} | "
-                     f"{row['figure'].split('.')[0]} bench, {run if w else '-'} |")
+                     f"{SOURCE.get(bench, 'schematic')} | {bench} bench, {run if w else '-'} |")
+    for row in tomllib.loads(LAYOUT_LIMITS.read_text())["spec"]:
+        lines.append(f"| {row['name']} (cml_div2) | {limit_text(row)} | not measured |  | pending: "
+                     f"{reasons.get('layout_cml_div2', 'no reason listed')} | extracted | - |")
     return "\n".join(lines)
 
 
