@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -30,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent))
 from benches import spice  # noqa: E402
 
 N_DIV = 32
@@ -300,6 +302,33 @@ def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, h
                      work / "run", timeout_s=3 * 3600, need=["idd"])
 
 
+def model_bench():
+    """The model bench's script as a module (its name would hide the model package)."""
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).with_name("model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_error_pct(phase_csv: Path, held: dict[str, float], params, band: int, cycles: int) -> float:
+    """Largest difference of the transistor loop's divided phase error after the release from
+    the model's, fitted at the same corner, as a share of the step. The model starts from the
+    same 50 ps error at the held vctrl and reference frequency."""
+    from model.loop import static_phase_error_s, step_response
+
+    arr = np.loadtxt(phase_csv, delimiter=",")
+    after = arr[arr[:, 0] > held["t_release"], 1]
+    n = min(len(after), cycles) - 1
+    if n < cycles // 2:
+        raise spice.SimError(f"{phase_csv}: {len(after)} reference edges after the release")
+    offset_ps = static_phase_error_s(params, held["vctrl_held_v"]) * 1e12
+    model = step_response(params, band, held["vctrl_held_v"], PHASE_STEP_PS - offset_ps, n, held["fref_hz"])
+    diff = np.abs(after[:n] - model)
+    print(f"loop: model against transistors, divided phase error (ps) every 4th edge:\n"
+          + "\n".join(f"  {k:3d} {after[k]:8.2f} {model[k]:8.2f}" for k in range(0, n, 4)), flush=True)
+    return float(diff.max() / PHASE_STEP_PS * 100)
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--behave", default="", help="comma list of blocks to swap for stand-ins, or 'all'")
@@ -313,11 +342,12 @@ def main() -> int:
         ap.error(f"no stand-in for {', '.join(sorted(unknown))}")
     corner = spice.corner_from_env()
     work = spice.work_dir("loop")
-    with cf.ThreadPoolExecutor(max_workers=1) as pool:
-        top = None
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        top = fitted = None
         if not args.no_top and not behave:
             top = pool.submit(spice.run, top_deck(corner, args.band, 0.6), work / "top",
                               3600, ["imon", "idd", "vdir", "vdirn"])
+            fitted = pool.submit(model_bench().fit, corner, work / "model", 1)
         print(f"loop: corner {corner.name}, band {args.band}: hold run, {T_HOLD_RUN * 1e9:.0f} ns, "
               f"stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
         held = hold_run(corner, args.band, behave, work)
@@ -336,6 +366,10 @@ def main() -> int:
         spice.emit("lock_time_ns", fig["lock_time_ns"] - held["t_release"] * 1e9)
         spice.emit("vctrl_final_v", fig["vctrl_final_v"])
         spice.emit("power_loop_run_mw", p_core_mw)
+        if fitted is not None:
+            params, _ = fitted.result()
+            err = model_error_pct(work / "run" / "phase_error.csv", held, params, args.band, args.cycles)
+            spice.emit("model_err_pct", err)
         if top is not None:
             top = top.result()
             p_mon_mw = -top["imon"] * corner.vdd * 1e3

@@ -124,11 +124,10 @@ def interpolate_log(table: list[tuple[float, float]], f: float) -> float:
     return float(np.exp(np.interp(math.log(f), xs, ys)))
 
 
-def main() -> int:
-    corner = spice.corner_from_env()
-    base = spice.work_dir("model")
+def fit(corner: spice.Corner, base: Path, workers: int):
+    """Measure every block at CORNER in BASE and fit the loop's parameters: (LoopParams, the
+    bench's own figures)."""
     base.mkdir(parents=True, exist_ok=True)
-    workers = max(1, int(os.environ.get("BENCH_JOBS", "1")))
     cpu0, wall0 = cpu_seconds(), time.time()
     progress(f"corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, {workers} parallel runs, in {base}")
 
@@ -282,29 +281,31 @@ def main() -> int:
         feed_pole_hz=pole, feed_zero_hz=zero,
         tuning={b: sorted(tuning[b].items()) for b in sorted(tuning)},
         icp_noise_a2hz=icp_noise, vco_pn_dbchz=vco_pn, vctrl_noise_v2hz=vctrl_noise,
-        divider_pn_dbchz=DIVIDER_PN_DBCHZ, temp_c=corner.temp, c2_curve=c2_curve)
+        divider_pn_dbchz=DIVIDER_PN_DBCHZ, temp_c=corner.temp, c2_curve=c2_curve,
+        icp_mismatch_curve=[(v, p["q_lock"] / (0.5 * (p["i_up"] + p["i_dn"]) * p["overlap_s"]))
+                            for v, p in sorted(pump.items())])
     params.to_json(base / "loop_params.json")
     progress(f"fitted parameters in {base / 'loop_params.json'}")
 
     cpu = cpu_seconds() - cpu0
     progress(f"ngspice CPU {cpu:.0f} s, wall {time.time() - wall0:.0f} s")
-    spice.emit("kvco_min_mhz_per_v", min(kv) / 1e6)
-    spice.emit("kvco_max_mhz_per_v", max(kv) / 1e6)
-    spice.emit("kvco_step_ratio", ratio)
-    spice.emit("feed_pole_mhz", pole / 1e6)
-    spice.emit("feed_zero_mhz", zero / 1e6)
-    spice.emit("icp_min_ua", min(icp_all) * 1e6)
-    spice.emit("icp_max_ua", max(icp_all) * 1e6)
-    spice.emit("icp_mismatch_pct", mism[worst_v] * 100)
-    spice.emit("pfd_overlap_ps", overlap * 1e12)
-    spice.emit("divider_delay_ps", div_delay * 1e12)
-    spice.emit("r1_kohm", r1 / 1e3)
-    spice.emit("c1_pf", c1 * 1e12)
-    spice.emit("c2_max_pf", max(c for _, c in c2_curve) * 1e12)
-    spice.emit("ring_pn_1mhz_dbchz", float(np.interp(6.0, np.log10([f for f, _ in vco_pn]), [l for _, l in vco_pn])))
-    spice.emit("used_bands", len(used))
-    spice.emit("direction", 1 if forward else 0)
-    spice.emit("cpu_s", cpu)
+    own = {"kvco_min_mhz_per_v": min(kv) / 1e6, "kvco_max_mhz_per_v": max(kv) / 1e6,
+           "kvco_step_ratio": ratio, "feed_pole_mhz": pole / 1e6, "feed_zero_mhz": zero / 1e6,
+           "icp_min_ua": min(icp_all) * 1e6, "icp_max_ua": max(icp_all) * 1e6,
+           "icp_mismatch_pct": mism[worst_v] * 100, "pfd_overlap_ps": overlap * 1e12,
+           "divider_delay_ps": div_delay * 1e12, "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12,
+           "c2_max_pf": max(c for _, c in c2_curve) * 1e12,
+           "ring_pn_1mhz_dbchz": float(np.interp(6.0, np.log10([f for f, _ in vco_pn]), [l for _, l in vco_pn])),
+           "used_bands": len(used), "direction": 1 if forward else 0, "cpu_s": cpu}
+    return params, own
+
+
+def main() -> int:
+    corner = spice.corner_from_env()
+    workers = max(1, int(os.environ.get("BENCH_JOBS", "1")))
+    params, own = fit(corner, spice.work_dir("model"), workers)
+    for name, value in own.items():
+        spice.emit(name, value)
 
     from model.report import report
     figures = report(params)

@@ -3,6 +3,8 @@ from __future__ import annotations
 
 import math
 
+from dataclasses import replace
+
 import numpy as np
 
 from .params import LoopParams
@@ -325,9 +327,11 @@ class Pll:
             pass
 
 
-def static_phase_error_s(params: LoopParams) -> float:
-    """Divided phase error at which the pump's mismatched pulses cancel (div after ref positive)."""
-    m, overlap = params.icp_mismatch, params.pfd_overlap_s
+def static_phase_error_s(params: LoopParams, vctrl: float | None = None) -> float:
+    """Divided phase error at which the pump's mismatched pulses cancel (div after ref positive),
+    at VCTRL where the pump's mismatch curve is known."""
+    m = params.icp_mismatch if vctrl is None else params.mismatch_at(vctrl)
+    overlap = params.pfd_overlap_s
     if m > 0:
         return -m * overlap / (1 - m / 2)
     return -m * overlap / (1 + m / 2)
@@ -341,6 +345,7 @@ def step_response(params: LoopParams, band: int, vctrl: float, step_ps: float, c
     with the oscillator linear in its gain there, and runs WARMUP cycles before the step.
     """
     t_ref = 1 / fref
+    params = replace(params, icp_mismatch=params.mismatch_at(vctrl))
     f_locked, gain = params.n * fref, params.kvco(band, vctrl)
     offset = static_phase_error_s(params)
     plant = Plant(params, vctrl)

@@ -48,6 +48,7 @@ class LoopParams:
     # optional refinements, empty when not measured
     temp_c: float | None = None                                                  # None: the corner's temperature
     c2_curve: list[tuple[float, float]] = field(default_factory=list)           # (vctrl V, C2 F) in place of c2
+    icp_mismatch_curve: list[tuple[float, float]] = field(default_factory=list)  # (vctrl V, mismatch) in place of icp_mismatch
     icp_by_band: dict[int, float] = field(default_factory=dict)                 # pump current set from the band code
 
     def f_osc(self, band: int, vctrl: float) -> float:
@@ -66,6 +67,12 @@ class LoopParams:
     def icp_at(self, band: int) -> float:
         """Pump current while BAND is selected (A)."""
         return self.icp_by_band.get(band, self.icp)
+
+    def mismatch_at(self, vctrl: float) -> float:
+        """Pump mismatch (i_up - i_dn) / icp at VCTRL."""
+        if not self.icp_mismatch_curve:
+            return self.icp_mismatch
+        return _interpolate(self.icp_mismatch_curve, vctrl)
 
     def c2_at(self, vctrl: float) -> float:
         """Capacitance on vctrl at VCTRL (F)."""
@@ -166,7 +173,7 @@ class LoopParams:
         except json.JSONDecodeError as err:
             raise ValueError(f"LoopParams JSON: unreadable ({err})") from err
         names = {f.name for f in fields(cls)}
-        missing, unknown = names - set(data), set(data) - names
+        missing, unknown = names - set(data) - {"icp_mismatch_curve"}, set(data) - names
         if missing or unknown:
             raise ValueError(f"LoopParams JSON: missing {sorted(missing)}, unknown {sorted(unknown)}")
         try:
@@ -174,8 +181,8 @@ class LoopParams:
             data["icp_by_band"] = {int(b): i for b, i in data["icp_by_band"].items()}
             for name in ("vwin", "vctrl_range"):
                 data[name] = tuple(data[name])
-            for name in ("icp_noise_a2hz", "vco_pn_dbchz", "vctrl_noise_v2hz", "c2_curve"):
-                data[name] = [tuple(p) for p in data[name]]
+            for name in ("icp_noise_a2hz", "vco_pn_dbchz", "vctrl_noise_v2hz", "c2_curve", "icp_mismatch_curve"):
+                data[name] = [tuple(p) for p in data.get(name, [])]
         except (TypeError, ValueError, AttributeError) as err:
             raise ValueError(f"LoopParams JSON: garbled field ({err})") from err
         return cls(**data).validate()
