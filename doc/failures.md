@@ -40,18 +40,18 @@ Fix: a 20 um pair and the gates biased at 0.88 vdd (1.05 V at tt) through the 40
 
 ## cml_div2 stuck at balance, then did not latch
 What failed: the perfectly symmetric divider held outp = outn through a noiseless transient; once
-unbalanced, 4 um pairs on 500 Ohm gave a hold gain of 0.94 and 29 mV of swing, and at ss_hot 8 um
+unbalanced, 4 um pairs on 500 Ohm gave a hold gain of 0.94 and 29 mV of swing, and at ss 8 um
 pairs failed from 4.5 to 5.5 GHz.
 Cause: a noiseless simulator never leaves the balanced point; too little latch gain in the
 headroom, with the PMOS mirror of the clock bias out of saturation (125 uA instead of 200).
 Fix: a 100 kOhm rppd from one master output to vss (about 2 % imbalance, the start-up seed);
 16 um pairs, 630 Ohm loads, a 16 um PMOS mirror and clock devices at four times the replica
-(benches/blk_div.py: divides 4.0 to 8.5 GHz at tt and ff_cold, 4.0 to 8.0 GHz at ss_hot).
+(benches/blk_div.py: divides 4.0 to 8.5 GHz at tt and ff, 4.0 to 8.0 GHz at ss).
 
-## cml2cmos too slow at ss_hot
-What failed: the first converter gave 11 % duty at ss_hot and drifted in DC; with a self-biased
-inverter front end the chain stopped at 7.1 GHz at ss_hot.
-Cause: a self-biased 1u/2.5u inverter has unity gain at 3.75 GHz at ss_hot, and the 52 kOhm
+## cml2cmos too slow at ss
+What failed: the first converter gave 11 % duty at ss and drifted in DC; with a self-biased
+inverter front end the chain stopped at 7.1 GHz at ss.
+Cause: a self-biased 1u/2.5u inverter has unity gain at 3.75 GHz at ss, and the 52 kOhm
 feedback resistors added about 5 fF at each end.
 Fix: a CML pre-amplifier (600 uA, 2 kOhm), 20 kOhm feedback and a fourth inverter.
 
@@ -90,12 +90,12 @@ and a 1 ns strobe (benches/blk_mon.py at tt with sine drive: 5 ps read as 5.10 a
 ## Charge pump: switches, op-amp offset and trim range
 What failed: 4u/12u switches at minimum length dropped 0.25 V at 360 uA and pushed the sources
 out of saturation at the window's ends (0.7 % mismatch); the replica op-amp's short loads in weak
-inversion gave a DIBL offset (the dump node 10 to 29 mV off vctrl); at ss_hot and 0.85 V the trim
+inversion gave a DIBL offset (the dump node 10 to 29 mV off vctrl); at ss and 0.85 V the trim
 gate was out of the op-amp's output range (-2.6 % mismatch).
 Cause: switch resistance against headroom; short-channel loads; an output range that follows vctrl.
 Fix: 10u (DN) and 30u (UP) switches; 1u/2u op-amp loads; the trim driven through an NMOS into a
 PMOS mirror diode with the op-amp's inputs swapped (benches/blk_cp.py: mismatch at most 0.18 % at
-tt over 0.35-0.85 V with the edge charge removed, 0.43 % at ff_cold).
+tt over 0.35-0.85 V with the edge charge removed, 0.43 % at ff).
 
 ## PFD complement skew and gate-drive skew
 What failed: the pump read a zero phase error as -4.4 fC a cycle (-12 ps), and then the net charge
@@ -103,7 +103,7 @@ at zero error moved with the skew of the gates driving the switches.
 Cause: the kit flip-flop's Q_N comes about 10 ps after Q; the NAND and NOR gate drivers differ.
 Fix: both complements are taken from Q (an inverter and an always-on transmission gate); the NOR's
 PMOS set to 7.8u for zero net charge at tt, vctrl 0.6 V. Still open: the net charge moves with
-vctrl and corner (-7 / 0 / +13 ps at 0.35 / 0.6 / 0.85 V at tt, up to +16 ps at ss_hot,
+vctrl and corner (-7 / 0 / +13 ps at 0.35 / 0.6 / 0.85 V at tt, up to +16 ps at ss,
 benches/blk_pfd.py), against the 10 ps static phase error row (pending).
 
 ## Icp R spread over corners
@@ -135,15 +135,15 @@ Fix: the osc bench biases the ring with ring_en high at its operating point, pul
 for 0.4 ns and raises it, so the gates start from their settled bias; the loop bench's pre-runs
 run long enough for the same.
 
-## Start-up margin of 2 at ss_hot not reached at L = 0.26 um
-What failed: the plan's start-up margin of 2 at ss_hot (Q about 7.4).
-Cause: the pair's gain per capacitance at ss_hot (about 15 mS/pF) would need the pair to be about
+## Start-up margin of 2 at ss not reached at L = 0.26 um
+What failed: the plan's start-up margin of 2 at ss (Q about 7.4).
+Cause: the pair's gain per capacitance at ss (about 15 mS/pF) would need the pair to be about
 73 % of a section's capacitance at twice the minimum length.
 Fix: not yet; the margin is about 1.6 from the tables. A minimum-length NMOS would about double it,
 against the flicker reason for twice the minimum length. Open.
 
-## Ring dead at ss_hot
-What failed: at ss_hot band 0 swung 5 mV.
+## Ring dead at ss
+What failed: at ss band 0 swung 5 mV.
 Cause: a 40 um head switch starved the cells and the 24 um PMOS was too weak.
 Fix: PMOS 48 um and a 120 um head switch; the added capacitance shortened the line from 3.3 to
 2.25 mm (Z_diff about 21 Ohm instead of 30), and the ring's power rose.
@@ -154,12 +154,12 @@ one point launched equal forward and backward waves.
 Cause: a kit inverter takes about 26 ps; a point kick is symmetric.
 Fix: an RC line for the enables (10 to 28 ps steps at tt) and an RC differentiator for the kick,
 and each cell kicks itself as its enable arrives, so the kick travels forward. Still open: at tt
-bands 0 to 3 and at ff_cold bands 0 to 6 start backward at some control voltages (osc bench,
+bands 0 to 3 and at ff bands 0 to 6 start backward at some control voltages (osc bench,
 direction = 0 at every corner in the last runs; the range figures hold in either direction).
 
-## ff_cold top band short
-What failed: the first cut reached only 6.563 GHz at ff_cold, against 6.56 with no margin.
-Cause: the bench runs 2 to 4 % below the sizing prediction at ff_cold.
+## ff top band short
+What failed: the first cut reached only 6.563 GHz at ff, against 6.56 with no margin.
+Cause: the bench runs 2 to 4 % below the sizing prediction at ff.
 Fix: line shortened from 2.39 to 2.25 mm.
 
 ## The varactors' source/drain is more than all of C2
@@ -169,7 +169,7 @@ tt (benches/osc.py, vctrl capacitance run, band 8).
 Fix: lpf adds no C2 of its own; the pole moves from 19 MHz to 10 to 13 MHz. The phase margin with
 that pole is the model bench's to show (pending).
 
-## Whole transistor loop settled 161 ps off the reference (first step taken, still open)
+## Whole transistor loop settled 161 ps off the reference
 What failed: the loop bench at tt (band 7, 48 reference cycles; CI run of commit 5988180, and
 make loop at tt with the same figures) holds frequency and a steady phase (spread 16 ps over the
 last 32 cycles) but with the divided clock 161 ps after the reference, so loop_lock reads 0 and
@@ -199,8 +199,13 @@ Next: the last pre-run started from the main run's own initial values, a longer 
 pump while the ring starts.
 Also: the ring's start draws about 0.35 pC from vctrl into the varactors' channels (vctrl dips
 from 0.65 to 0.15 V and recovers from C1), which the bench's C1 start compensates.
-Next: a loop run that saves vbn, the pump's dump and trim nodes and the switch currents; a
-filtered copy of vbn for the pump; a trim op-amp that recovers within a few reference cycles.
+Second fix: the loop bench now holds the pump (cp_hold high, vctrl at vmid) while the ring
+starts, runs the reference at the held band's own frequency over N from a 200 Ohm source with
+50 ps edges, and releases cp_hold half a period after a divided edge with the reference 50 ps
+ahead. C1 starts at the held vctrl. The first run of this bench at tt (band 7, 48 cycles after the
+release, ip/ as in commit ff44cfd, run by hand) read locked 1, phase error -7.4 ps and spread 2.9 ps:
+the error falls from 50 ps through zero at 50 ns after the release, undershoots to -10.4 ps and
+rings slowly (about 100 ns) around -7.5 ps, which the first cut's trim loop explains (review D4).
 
 ## Operating point of the loop deck does not always converge
 What failed: two of the loop bench's runs stopped at the transient's operating point ("trouble
@@ -212,3 +217,82 @@ high-impedance nodes.
 Fix so far: the loop decks start as the osc bench does, with ring_en high at the operating point
 (the ring biased and balanced), which converged in every whole-transistor run since; a robust
 start (nodesets from a stored operating point) is still to come.
+
+## Logic: window trip on a correct band after closing
+What failed: at 205 MHz with the target half a band step from the band, the first settling time
+(40 clk_q cycles) ended with vctrl still at its rail, so the band was stepped wrongly (cocotb
+bench around the plant).
+Cause: the tristate PFD, closed with nearly a full cycle of phase error, drives vctrl to the rail
+and unwinds the cycle over up to 317 reference cycles.
+Fix: the settling time is 96 clk_q cycles, set from a sweep of 32 closing phases on the plant
+(tests/test_plant.py checks it), and the lock windows start at the closing.
+
+## Logic: lol one clk_q cycle late
+What failed: lol rose one cycle after lock fell, and cleared one cycle after a relock.
+Cause: lol was set in seq from lock_det's one-cycle pulse.
+Fix: the lol register lives in lock_det, set and cleared on the same edge as lock.
+
+## Pump: replica op-amp starved and trim loop near oscillation (review D3, D4)
+What failed: up and down differed by 3.5-6.6 % at vctrl 0.85 V, and the trim loop had 15-32
+degrees of phase margin, so the closed trim loop rang near the PLL's crossover.
+Cause: the op-amp's 1u/2u mirror loads passed about 5 uA against its tails, and the trim loop was
+two integrators in a row (the trim node and a 2 pF dump).
+Fix: loads sized for the tails, a degenerated trim device (10 kOhm), a 0.3 pF dump and an Rz-Ct
+zero in the op-amp: DC mismatch at most 0.16 % and trim phase margin at least 91 degrees at tt
+and ss (pump bench, schematic).
+
+## Pump: static phase error from edge charge
+What failed: with DC mismatch under 0.2 %, the pump bench still read 14.5 ps (tt) and 41 ps (ss)
+of static phase error at the window's ends.
+Cause: the steering switches break before they make, so at the end of the reset overlap the
+source node's charge goes to the dump instead of vctrl (the UP switch at 0.35 V, the DN switch at
+0.85 V), the DN switch turns on about 25 ps before the UP switch, and at ss the small dump is
+thrown each cycle faster than the slow trim recovers.
+Fix so far: half-size dummy switches on vctrl and the dump (the dip after each reference edge
+fell from 14 to 10 mV, the 200 MHz ripple from 3.0 to 1.7 mV at tt).
+
+## Divider: latches collapsed at ss, then lost state at 5.5 GHz
+What failed: the redesigned tail-less divide-by-2 sat at balance at ss, then at 5.5 GHz it lost
+its state between clocks.
+Cause: a narrow clock replica's narrow-width threshold put the clock devices in triode at ss; a
+hold pair narrower than the sense pair held less than unity gain.
+Fix: the replica is one 1 um finger of the 4-finger clock device, fed 75 uA; equal 4 um sense
+and hold pairs on 1.8 kOhm loads.
+
+## Divider: CML-to-CMOS too slow, then too heavy
+What failed: the old stage's 10 um pre-amplifier loaded the slave so the divide-by-2 stopped at
+8.0-8.5 GHz at ss; a smaller one gave only 0.3 V into the self-biased inverters, whose gain is
+about 1 at 4.25 GHz at ss, and a mirror pair driving inverters directly swallowed pulses.
+Fix: a 400 uA mirror-loaded pair AC-coupled into one self-biased inverter, then two inverters:
+the chain draws 1.99 mW at tt and divides to 9.0 GHz at ss (designer bench, schematic).
+
+## Monitor: gain follows the XOR's switching
+What failed: through the tap buffers the monitor's code-to-ps gain moved -36 % and +34 % over the
+corners (2.74 / 1.75 / 3.67 mV/ps at tt / ss / ff) while the ladder step tracked only I*R.
+Cause: at the buffers' 0.27-0.28 V differential swing the Gilbert XOR switches only partly
+(efficiency 0.4-0.63); a wider or lighter XOR narrows the switching window but slows its internal
+nodes, so resizing alone does not help.
+Fix: two quarter-size replica cores, each driven in phase by one tap, set the ladder's span, so
+the step tracks the XOR's quadrature slope within about 1 % over corners and edge shapes.
+
+## Monitor: ladder too slow for the SAR
+What failed: the ladder's nodes were still settling more than 4 ns after an MSB change, and the
+comparator's strobe kicked them by 20-30 mV.
+Cause: about 13-26 kOhm nodes with 200 fF, recovering at different rates; later a 5 kOhm
+Thevenin against the kick.
+Fix so far: a voltage-fed string with lower segment resistance, matched junction dummies on both
+nodes and smaller StrongARM pairs.
+
+## Model bench: the filter's R fitted below C1's corner
+What failed: the fitted R came out wrong from an AC point at 100 kHz.
+Cause: below 1/(2 pi R C1) the impedance is C1's, not R's.
+Fix: R fitted at 10 MHz.
+
+## Model: the loop judged at points the search never picks
+What failed: the model bench at tt read bandwidth 2.91-6.83 MHz and 53.4 degrees, every band
+whose curve crosses a target anywhere in the window counted.
+Cause: after the search (four held counts, a fine count that moves a band when the target lies
+more than half a step away) the loop only locks near the middle of a band (0.51-0.76 V at tt).
+Fix: the model runs the logic's search for every reference frequency and judges the band it
+picks, or its neighbour after a window trip, at the voltage where it locks: 4.42-6.83 MHz and
+54.8 degrees on the same measurements, which then needs less pump current (about 280 uA).

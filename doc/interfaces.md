@@ -12,7 +12,7 @@ bias block's master current of 100 uA at tt. A block takes its current as a mult
 a reference voltage over an rppd resistor (the reference mixes 0.24 vdd and 0.60 vbn so that Icp R
 stays within 2.2 % over the three corners), so every current moves inversely with rppd R and
 tracks the loop filter's R. As measured (benches/blk_bias.py), a unit carries 89.7 / 100.6 uA at
-vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss_hot and 103 / 114 uA at ff_cold.
+vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss and 103 / 114 uA at ff.
 
 ## Leaf blocks (ip/NAME.sp, one .subckt each)
 
