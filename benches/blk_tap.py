@@ -1,7 +1,8 @@
 """Designer bench of tap_buf and tap_dummy: output swing, delay, duty, input capacitance, current.
 
 The DUT's inputs are driven by an ideal 6.4 GHz differential sine about vdd/2 (the ring's common
-mode), amplitude AMP per side; each output carries 100 fF of distribution load plus 20 fF of ports.
+mode), amplitude AMP per side; each output carries 100 fF of distribution load, 5 fF of port
+wiring and about 60 fF of divider, sampler and XOR ports (benches/blk_ports.py).
 vbn comes from an ideal unit-device diode (sg13_lv_nmos w=2u l=0.5u) fed 100 uA; the DUT has its
 own supply source, so its current is read alone.
 Input capacitance is read two ways: small signal (.ac, differential drive at 6.4 GHz) and large
@@ -21,7 +22,7 @@ import spice  # noqa: E402
 OUT = spice.ROOT / "build" / "cml" / "tap"
 F_HZ = 6.4e9
 AMP = 0.5          # V per side: the ring's conductors swing nearly rail to rail
-C_LOAD = "120f"    # 100 fF distribution + about 20 fF of divider/XOR/sampler ports
+C_LOAD = "165f"    # 100 fF distribution, 5 fF wiring, about 60 fF of ports
 
 VBN = """* bias: ideal unit-device diode fed 100 uA (the bias convention of the interfaces page)
 ibn vdd vbn 100u
