@@ -29,6 +29,9 @@ loop: setup
 osc: setup
 	CORNER=$(CORNER) $(PY) benches/osc.py
 
+osc-sweep: setup
+	$(PY) benches/osc_sweep.py
+
 model: setup
 	CORNER=$(CORNER) $(PY) benches/model.py
 

@@ -1,13 +1,4 @@
-"""Designer bench of dir_sampler: q for both wave directions, port capacitance, current.
-
-Two ideal 6.4 GHz differential sines about vdd/2 stand for the 0 and 90 degree conductors of the
-ring (0.5 V a side); the 90 degree one lags by LAG degrees (forward wave, LAG > 0) or leads
-(backward, LAG < 0). Each drives a tap_buf with 100 fF of distribution load a side. As in the top,
-sampler A is clocked by 90 and samples 0, sampler B the reverse: forward reads qa = 1, qb = 0.
-vbn comes from an ideal unit-device diode fed 100 uA. Both samplers run on their own supply.
-
-    python3 benches/blk_dir.py [CORNER ...]      (default tt; output under build/cml/dir/)
-"""
+"""Direction sampler bench"""
 from __future__ import annotations
 
 import os

@@ -1,8 +1,4 @@
-"""Tuning curves of the ring from benches/osc.py's osc.csv: one line a band, measured (solid)
-and the sizing script's prediction (dotted).
-
-python3 benches/blk_ring_plot.py [CORNER ...]    writes build/ring/tuning_CORNER.png
-"""
+"""Ring tuning curves"""
 from __future__ import annotations
 
 import csv
@@ -17,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def plot(corner: str) -> Path:
-    src = ROOT / "build" / "bench" / "osc" / corner / "osc.csv"
+    src = ROOT / "build" / "bench" / "osc-sweep" / corner / "osc.csv"
+    if not src.exists():
+        src = ROOT / "build" / "bench" / "osc" / corner / "osc.csv"
     rows = list(csv.DictReader(open(src)))
     fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=110)
     for b in sorted({int(r["band"]) for r in rows}):
@@ -31,7 +29,7 @@ def plot(corner: str) -> Path:
     ax.axhline(6.56, color="r", lw=0.6)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"rotary ring, 16 bands, {corner} (benches/osc.py; dotted: ring_sizing)", fontsize=8)
+    ax.set_title(f"rotary ring, 16 bands, {corner}, schematic ({src.parent.parent.name}; dotted: sizing)", fontsize=8)
     fig.tight_layout()
     out = ROOT / "build" / "ring" / f"tuning_{corner}.png"
     out.parent.mkdir(parents=True, exist_ok=True)

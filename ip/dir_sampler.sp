@@ -1,10 +1,6 @@
-* dir_sampler: direction sampler of the rotary ring: a CML master-slave flip-flop clocked by clk that
-* samples d, then a differential-to-CMOS stage. q = 1 when d is high at clk's rising edge; with the
-* ring running steadily the flip-flop's output is static, so the last stage is slow and small.
-* Ports: clkp clkn (CML clock, a tap_buf output: AC-coupled) dp dn (CML data, a tap_buf output)
-*        q (CMOS) vbn (unit-device bias: 100 uA in sg13_lv_nmos w=2u l=0.5u) vdd vss.
-* Supply: vdd 1.2 V +-5 %; about 1.0 mA at tt.
-* Tail-less latches as in cml_div2: each clock device sits on vss, biased by a mirror of vbn.
+* ring direction sampler
+* The flip-flop's output is static while the ring runs, so the CMOS stage after it is slow and
+* small. The latches have no tails, as in cml_div2: each clock device sits on vss.
 .subckt dir_sampler clkp clkn dp dn q vbn vdd vss
 * clock coupling and bias
 xc1 clkp ckp cap_cmim w=6u l=6u           ; 55 fF, about 3x the two clock gates and the feed's C: 75 % of the swing reaches them

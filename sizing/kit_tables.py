@@ -96,17 +96,15 @@ def parts_deck(corner: spice.Corner) -> str:
     line's common mode: the core (cross-coupled pair, head switch on, kick device off) at the
     line's swing and at a small swing (start-up conductance), and the two tap dummies."""
     from ring_sizing import CELL
-    wn, wp = CELL["wn_um"], CELL["wp_um"]
+    wn, wp, wh, wk = CELL["wn_um"], CELL["wp_um"], CELL["wh_um"], CELL["wk_um"]
     cm = corner.vdd * CM_FRAC
-    core = (f"xmh{{s}} vp{{s}} 0 vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30\n"
+    core = (f"xmh{{s}} vp{{s}} 0 vdd vdd sg13_lv_pmos w={wh}u l=0.13u ng={int(wh / 4)}\n"
             f"xmn1{{s}} b{{s}} a{{s}} 0 0 sg13_lv_nmos w={wn}u l=0.26u ng={int(wn / 4)}\n"
             f"xmp1{{s}} b{{s}} a{{s}} vp{{s}} vdd sg13_lv_pmos w={wp}u l=0.26u ng={int(wp / 4)}\n"
             f"xmn2{{s}} a{{s}} b{{s}} 0 0 sg13_lv_nmos w={wn}u l=0.26u ng={int(wn / 4)}\n"
             f"xmp2{{s}} a{{s}} b{{s}} vp{{s}} vdd sg13_lv_pmos w={wp}u l=0.26u ng={int(wp / 4)}\n"
-            f"xmk{{s}} a{{s}} 0 0 0 sg13_lv_nmos w=24u l=0.13u ng=6\n"
-            f"xmkd{{s}} b{{s}} 0 0 0 sg13_lv_nmos w=24u l=0.13u ng=6\n"
-            f"xpk{{s}} b{{s}} vdd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6\n"
-            f"xpkd{{s}} a{{s}} vdd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6\n")
+            f"xmk{{s}} a{{s}} 0 0 0 sg13_lv_nmos w={wk}u l=0.13u ng={int(wk / 4)}\n"
+            f"xmkd{{s}} b{{s}} 0 0 0 sg13_lv_nmos w={wk}u l=0.13u ng={int(wk / 4)}\n")
     lines = [spice.header(corner), spice.blocks(), "vdd vdd 0 {vdd}", "ibn 0 vbn 100u",
              "xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u"]
     for s_, amp in (("L", SWING_V), ("S", A_SMALL)):

@@ -1,0 +1,71 @@
+"""Oscillator bench figures"""
+import csv
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import osc  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load(name: str):
+    f, predicted, lags = {}, {}, []
+    for row in csv.DictReader(open(CASES / name)):
+        band, v = int(row["band"]), float(row["vctrl"])
+        f.setdefault(band, {})[v] = float(row["f_ghz"])
+        predicted.setdefault(band, {})[v] = float(row["predicted"])
+        lags.append(float(row["lag_deg"]))
+    return f, predicted, lags
+
+
+def test_known_tuning():
+    print("known tuning: overlaps 50 and 25 %, range 6.000 to 6.225 GHz")
+    f, predicted, lags = load("osc_tuning_known.csv")
+    out = osc.figures(f, lags, predicted)
+    assert out["overlap_min_pct"] == pytest.approx(25.0)
+    assert out["f_low_ghz"] == pytest.approx(6.000)
+    assert out["f_high_ghz"] == pytest.approx(6.225)
+    assert out["kvco_min_mhz_per_v"] == pytest.approx(200.0)
+    assert out["sizing_err_pct"] == pytest.approx(0.0)
+    assert out["direction"] == 1
+
+
+def test_worst_overlap_in_both_orders():
+    print("worst overlap taken from either pair")
+    f, predicted, lags = load("osc_tuning_known.csv")
+    first = osc.figures(f, lags, predicted)["overlap_min_pct"]
+    f[2] = {0.35: 6.075, 0.85: 6.175}
+    f[0] = {0.35: 5.975, 0.85: 6.075}
+    second = osc.figures(f, lags, predicted)["overlap_min_pct"]
+    assert first == pytest.approx(25.0)
+    assert second == pytest.approx(25.0)
+
+
+def test_worst_sizing_error_in_both_orders():
+    print("largest sizing error, high and low")
+    f, predicted, lags = load("osc_tuning_known.csv")
+    predicted[0][0.35] = 6.000 * 1.02
+    predicted[2][0.85] = 6.225 * 0.95
+    assert osc.figures(f, lags, predicted)["sizing_err_pct"] == pytest.approx(5.0, rel=1e-6)
+    predicted[0][0.35] = 6.000 * 0.95
+    predicted[2][0.85] = 6.225 * 1.02
+    assert osc.figures(f, lags, predicted)["sizing_err_pct"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_one_backward_point_clears_direction():
+    print("one backward start, first or last, clears direction")
+    f, predicted, lags = load("osc_tuning_known.csv")
+    assert osc.figures(f, [270.0] + lags[1:], predicted)["direction"] == 0
+    assert osc.figures(f, lags[:-1] + [270.0], predicted)["direction"] == 0
+    assert osc.figures(f, [], predicted)["direction"] == 0
+    assert osc.forward(90.0) and not osc.forward(270.0) and not osc.forward(float("nan"))
+
+
+def test_missing_point_fails():
+    print("a band without its 0.85 V point must fail")
+    f, predicted, lags = load("osc_tuning_missing.csv")
+    with pytest.raises((ValueError, KeyError)):
+        osc.figures(f, lags, predicted)
