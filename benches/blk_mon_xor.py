@@ -48,7 +48,7 @@ ib vdd vbn 100u
 xmu vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 {src}
 * DUT
-xx ap an bp bn op on en vbn vdd 0 xor_cml
+xx ap an bp bn op on ref_hi ref_lo en vbn vdd 0 xor_cml
 xa op on ap_ an_ 0 rc_avg
 .options method=trap
 .control

@@ -1,12 +1,7 @@
-* strongarm: clocked StrongARM comparator of the monitor, two input pairs on shared drains, with
-* chop switches at its four inputs and a NOR SR latch (behind inverters) that holds the decision as a CMOS level.
-* Decides (ap - an) > (rp - rn): out = 1 when chop = 0; when chop = 1 both pairs' inputs are
-* swapped, so out = 1 when (ap - an) < (rp - rn), and the offset changes sign (the logic inverts
-* the bit in that phase and averages both phases' codes).
-* Ports: ap an (average in)  rp rn (ladder in)  chop  clk (strobe: high evaluates, low resets)
-*        out (CMOS, held until the next decision)  vdd vss
-* Supply: vdd 1.2 V +-5 %; no static current (dynamic only, ~30 fC a strobe).
+* chopped StrongARM comparator
 .subckt strongarm ap an rp rn chop clk out vdd vss
+* With chop high both pairs' inputs are swapped, so out is 1 when (ap - an) < (rp - rn) and the
+* offset changes sign. The logic inverts that phase's bit and averages both codes.
 * chop switches: PMOS passes the ~1.05 V inputs with |Vgs| ~1 V; equal devices on all eight paths
 xci1 chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u       ; chop inverter, minimum logic
 xci2 chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u         ; 2:1 for equal edges
@@ -19,10 +14,10 @@ xs6 ap chopb g2 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
 xs7 rp chopb g3 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
 xs8 rn chopb g4 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
 * StrongARM core: left drains d1 take g1 and g3, right drains d2 take g2 and g4
-xm1 d1 g1 tl vss sg13_lv_nmos w=4u l=0.26u ng=2           ; pair A; L 2x min for matching, offset is chopped anyway
-xm2 d2 g2 tl vss sg13_lv_nmos w=4u l=0.26u ng=2           ; pair A
-xm3 d1 g3 tl vss sg13_lv_nmos w=4u l=0.26u ng=2           ; pair B, the same device, so both see one gm at one common mode
-xm4 d2 g4 tl vss sg13_lv_nmos w=4u l=0.26u ng=2           ; pair B
+xm1 d1 g1 tl vss sg13_lv_nmos w=2u l=0.13u             ; small pairs kick the ladder and the average less; their offset is chopped
+xm2 d2 g2 tl vss sg13_lv_nmos w=2u l=0.13u
+xm3 d1 g3 tl vss sg13_lv_nmos w=2u l=0.13u             ; pair B, the same device, so both pairs have one gm
+xm4 d2 g4 tl vss sg13_lv_nmos w=2u l=0.13u
 xmt tl clk vss vss sg13_lv_nmos w=4u l=0.13u              ; clocked tail, ~0.6 mA peak while evaluating
 xm5 o1 o2 d1 vss sg13_lv_nmos w=2u l=0.13u                ; cross-coupled NMOS, regenerates in ~30 ps
 xm6 o2 o1 d2 vss sg13_lv_nmos w=2u l=0.13u                ; cross-coupled NMOS

@@ -1,0 +1,348 @@
+"""Monitor bench: imposed spacing error read through the chopped SAR."""
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+F_HZ = 6.4e9
+PERIOD_S = 1 / F_HZ
+IMPOSED_PS = 5.0
+BITS = 7
+CODE_ZERO = 64
+# design constant: the ladder's DC step over codes 29 to 99 at the replica's tt levels
+# (0.326 mV, blk_mon_lad) over the average's gain at tt (2.627 mV/ps, run with trtol 1)
+PS_PER_CODE = 0.124
+POINTS = 10
+
+# SAR timing
+# The logic takes four clk_q cycles a bit (SET raises the strobe, EVAL lowers it, WAIT, DECIDE
+# sets the next code), and the chop swap and the return to code 64 come at a DECIDE like any
+# other. The bench keeps that order on a clock compressed five times, from 20 ns to 4 ns,
+# because 56 cycles of 20 ns at the 6.4 GHz time step would take about 9 CPU-minutes a case.
+# A 2 ns clock read the nominal codes within one, but left the ladder short of a 50-code return
+# to 64 in a mismatch sample (MONITOR_CLOCK_S sets the period for such checks).
+CLOCK_S = float(os.environ.get("MONITOR_CLOCK_S", "4e-9"))
+SETTLE_S = 3e-9
+
+# ring stand-in: flattened sines about vdd/2, 0.5 V a side, through the line's impedance
+# The swing ramps up over RAMP_S from the sources' mean, so the AC-coupled inputs start settled.
+SWING_V = 0.5
+RAMP_S = 1e-9
+EDGE_PS = 30.0
+SOURCE_OHM = 20
+LOGIC_OHM = 2000
+LOGIC_F = 10e-15
+
+# stated port loads on every tap output side, as in pll_core
+C_DIST = "100f"
+C_DIV_IN = "15f"
+C_SMP = "10f"
+C_XOR_PORT = "16f"
+
+CASES = {"lag90": (0.0, IMPOSED_PS), "lag0": (IMPOSED_PS, 0.0)}
+TRUTH_PS = {"lag90": IMPOSED_PS, "lag0": -IMPOSED_PS}
+RAW = ["code0", "code1", "avg_v", "ref_last_v", "ripple_v", "idd_mon"]
+
+
+def edge_sharpness(edge_ps: float) -> float:
+    """k of tanh(k sin) whose 10-90 % edge lasts EDGE_PS."""
+    low, high = 0.01, 50.0
+    for _ in range(60):
+        k = (low + high) / 2
+        level = math.atanh(0.8 * math.tanh(k)) / k
+        rise_s = 2 * math.asin(min(level, 1.0)) / (2 * math.pi * F_HZ)
+        low, high = (k, high) if rise_s > edge_ps * 1e-12 else (low, k)
+    return k
+
+
+def ring_sources(delay0_ps: float, delay90_ps: float, edge: str) -> str:
+    """Conductors of cells 0 and 4 as a forward wave leaves them, each through SOURCE_OHM."""
+    k = 1e-3 if edge == "sine" else edge_sharpness(float(edge))
+    lines = []
+    taps = {"t0p": (delay0_ps, 0.0), "t0n": (delay0_ps, 0.5),
+            "t4p": (delay90_ps, 0.25), "t4n": (delay90_ps, 0.75)}
+    for node, (delay_ps, turn) in taps.items():
+        start = turn * PERIOD_S + delay_ps * 1e-12
+        phase = f"2*pi*{F_HZ:.6e}*(time-{start:.6e})"
+        swing = f"{SWING_V}*min(1,time/{RAMP_S:.3e})"
+        lines.append(f"b{node} s{node} 0 V={{vdd/2}}+{swing}*tanh({k:.5g}*sin({phase}))/tanh({k:.5g})")
+        lines.append(f"rs{node} s{node} {node} {SOURCE_OHM}")
+    return "\n".join(lines) + "\n"
+
+
+def tap_loads() -> str:
+    """Distribution load and stated ports on each buffer output, as pll_core carries them."""
+    out = []
+    for tap in ("0", "90", "180", "270"):
+        for side in "pn":
+            node = f"ck{tap}{side}"
+            out.append(f"cd{tap}{side} {node} 0 {C_DIST}")
+            out.append(f"cdv{tap}{side} {node} 0 {C_DIV_IN}")
+            out.append(f"csm{tap}{side} {node} 0 {C_SMP}")
+            if tap in ("180", "270"):
+                out.append(f"cxr{tap}{side} {node} 0 {C_XOR_PORT}")
+    return "\n".join(out) + "\n"
+
+
+def strobe_time(trial: int) -> float:
+    """Rise of the strobe of trial TRIAL (0 to 13), one cycle after the code was set."""
+    return SETTLE_S + 4 * trial * CLOCK_S
+
+
+def decide_time(trial: int) -> float:
+    """The DECIDE edge that ends trial TRIAL and sets the next code."""
+    return strobe_time(trial) + 3 * CLOCK_S
+
+
+def logic_drives(vdd: float) -> str:
+    """The logic's SAR as digital primitives, with CMOS outputs of real edges.
+
+    Every bit is a JK flip-flop clocked at each DECIDE edge: the bit on trial takes the
+    comparator's decision (inverted while chop is high), the next bit is set for its trial, and
+    a one-hot token walks from bit 6 to bit 0. At the last DECIDE of the first phase a load
+    pulse returns the code to 64 and chop rises, as the logic does in one edge.
+    """
+    t_swap = decide_time(BITS - 1)
+    out = [
+        "* decide clock, load pulses and chop phase",
+        f"vclk sclk 0 PULSE(0 {vdd} {decide_time(0) - 50e-12:.6e} 50p 50p {2 * CLOCK_S:.6e} {4 * CLOCK_S:.6e})",
+        f"vload sload 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 {t_swap - 80e-12:.6e} 0 "
+        f"{t_swap - 30e-12:.6e} {vdd} {t_swap + CLOCK_S:.6e} {vdd} {t_swap + CLOCK_S + 50e-12:.6e} 0)",
+        f"vchp schop 0 PWL(0 0 {t_swap - 25e-12:.6e} 0 {t_swap + 25e-12:.6e} {vdd})",
+        f"rchop schop mon_chop {LOGIC_OHM}",
+        f"cchop mon_chop 0 {LOGIC_F:.3g}",
+        "* strobe high for one cycle, one cycle after each DECIDE",
+        f"vstb sstb 0 PULSE(0 {vdd} {strobe_time(0) - 50e-12:.6e} 100p 100p {CLOCK_S - 100e-12:.6e} {4 * CLOCK_S:.6e})",
+        f"rstb sstb cmp_strobe {LOGIC_OHM}",
+        f"cstb cmp_strobe 0 {LOGIC_F:.3g}",
+        "* comparator decision into the logic",
+        "vlow slow 0 0",
+        "aadc [sclk sload mon_chop cmp_out slow] [dclk dload dchop dq zero] adc",
+        f".model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
+        ".model gate d_and(rise_delay=10p fall_delay=10p)",
+        ".model gor d_or(rise_delay=10p fall_delay=10p)",
+        ".model gxor d_xor(rise_delay=10p fall_delay=10p)",
+        ".model ginv d_inverter(rise_delay=10p fall_delay=10p)",
+        ".model ff d_jkff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p)",
+        ".model dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p)",
+        f".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)",
+        "* keep the trial bit when the average is above the ladder",
+        "axk [dq dchop] keep gxor",
+        "anot keep nkeep ginv",
+    ]
+    for bit in range(BITS - 1, -1, -1):
+        above = f"tok{bit + 1}" if bit < BITS - 1 else "zero"
+        set_net, reset_net = ("dload", "zero") if bit == BITS - 1 else ("zero", "dload")
+        out += [
+            f"* bit {bit}",
+            f"ak{bit} [tok{bit} keep] k{bit} gate",
+            f"ac{bit} [tok{bit} nkeep] c{bit} gate",
+            f"aj{bit} [{above} k{bit}] j{bit} gor",
+            f"ab{bit} j{bit} c{bit} dclk {set_net} {reset_net} b{bit} nb{bit} ff",
+            f"at{bit} {above} dclk {set_net} {reset_net} tok{bit} ntok{bit} dff",
+            f"ad{bit} [b{bit}] [slc{bit}] dac",
+            f"rlc{bit} slc{bit} lc{bit} {LOGIC_OHM}",
+            f"clc{bit} lc{bit} 0 {LOGIC_F:.3g}",
+        ]
+    return "\n".join(out) + "\n"
+
+
+def readout() -> str:
+    """Each decision, read as the strobe falls, and the code of each phase's last trial.
+
+    The latch holds cmp_out through the reset, so the DECIDE edge two cycles later takes the same
+    value, and the run can end at the last strobe's fall.
+    """
+    lines = []
+    for chop in (0, 1):
+        last = strobe_time(BITS * (chop + 1) - 1)
+        for bit in range(BITS):
+            name = f"t{chop}_{bit}"
+            lines.append(f"meas tran {name} find v(lc{bit}) at={last:.6e}")
+            lines.append(f"echo \"RESULT {name} $&{name}\"")
+        for step in range(BITS):
+            trial = chop * BITS + step
+            name = f"q{chop}_{BITS - 1 - step}"
+            lines.append(f"meas tran {name} find v(cmp_out) at={strobe_time(trial) + CLOCK_S - 0.05e-9:.6e}")
+            lines.append(f"echo \"RESULT {name} $&{name}\"")
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner: spice.Corner, case: str, edge: str) -> str:
+    delay0, delay90 = CASES[case]
+    t_stop = strobe_time(2 * BITS - 1) + CLOCK_S
+    t_start = strobe_time(0) - CLOCK_S
+    step = PERIOD_S / POINTS
+    t_last = strobe_time(BITS - 1)
+    window = min(1e-9, 2 * CLOCK_S)
+    return f"""* monitor bench, {case}, edge {edge}
+{spice.header(corner)}{spice.blocks(["monitor"])}
+.options method=trap rshunt=1e12
+* Keep the default trtol with the logic's XSPICE gates, which would cut it to 1 and more than
+* double the steps. The logic samples cmp_out long after it settles, so its timing loses nothing.
+.options xtrtol=7
+
+* supplies and bias
+vdd vdd 0 {{vdd}}
+vddm vdd_mon 0 {{vdd}}
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+vmen smen 0 {{vdd}}
+rmen smen mon_en {LOGIC_OHM}
+
+* ring conductors and tap buffers
+{ring_sources(delay0, delay90, edge)}xb0   t0p t0n ck0p   ck0n   vbn vdd 0 tap_buf
+xb180 t0n t0p ck180p ck180n vbn vdd 0 tap_buf
+xb90  t4p t4n ck90p  ck90n  vbn vdd 0 tap_buf
+xb270 t4n t4p ck270p ck270n vbn vdd 0 tap_buf
+{tap_loads()}
+* logic
+{logic_drives(corner.vdd)}
+* monitor
+xmon ck0p ck0n ck90p ck90n mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strobe cmp_out
++ vbn vdd_mon 0 monitor
+
+.control
+tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
+{readout()}let avd = v(xmon.avp) - v(xmon.avn)
+let rfd = v(xmon.rp) - v(xmon.rn)
+meas tran avg_v avg avd from={t_start:.6e} to={t_stop:.6e}
+meas tran ref_last_v avg rfd from={t_last - CLOCK_S / 2:.6e} to={t_last:.6e}
+meas tran ripple_hi max avd from={t_last - window:.6e} to={t_last:.6e}
+meas tran ripple_lo min avd from={t_last - window:.6e} to={t_last:.6e}
+meas tran idd_mon avg i(vddm) from={t_start:.6e} to={t_stop:.6e}
+let span = v(xmon.ref_hi) - v(xmon.ref_lo)
+meas tran span_v avg span from={t_start:.6e} to={t_stop:.6e}
+let ripple_v = ripple_hi - ripple_lo
+echo "RESULT avg_v $&avg_v"
+echo "RESULT ripple_v $&ripple_v"
+echo "RESULT ref_last_v $&ref_last_v"
+echo "RESULT idd_mon $&idd_mon"
+echo "RESULT span_v $&span_v"
+.endc
+.end
+"""
+
+
+def last_trial(code: int) -> int:
+    """The code the ladder held at the last strobe of a phase."""
+    return code | 1
+
+
+def phase_codes(result: dict[str, float], vdd: float) -> tuple[int, int]:
+    """Both phases' codes from the decisions, checked against the ladder's last trial codes."""
+    missing = [f"{kind}{chop}_{bit}" for kind in "qt" for chop in (0, 1) for bit in range(BITS)
+               if f"{kind}{chop}_{bit}" not in result]
+    if missing:
+        raise spice.SimError("decisions missing: " + ", ".join(missing))
+    codes = []
+    for chop in (0, 1):
+        code = 0
+        trial = 0
+        for bit in range(BITS):
+            above = result[f"q{chop}_{bit}"] > vdd / 2
+            code |= (above != bool(chop)) << bit
+            trial |= (result[f"t{chop}_{bit}"] > vdd / 2) << bit
+        if trial != last_trial(code):
+            raise spice.SimError(f"phase {chop}: the ladder held {trial} at the last strobe, "
+                                 f"the decisions give {code}")
+        codes.append(code)
+    return codes[0], codes[1]
+
+
+def logic_mean(code0: int, code1: int) -> int:
+    """The mean of the two chop phases' codes as the logic forms it, rounded half up."""
+    return (code0 + code1 + 1) >> 1
+
+
+def readings(results: dict[str, dict[str, float]]) -> dict[str, float]:
+    """Each case's reading and chopped offset, and the worse error."""
+    missing = [f"{case}.{key}" for case in CASES for key in RAW if key not in results.get(case, {})]
+    if missing:
+        raise spice.SimError("figures missing: " + ", ".join(missing))
+    figures = {}
+    errors = []
+    for case in CASES:
+        code0, code1 = results[case]["code0"], results[case]["code1"]
+        if not all(0 <= code <= 2 ** BITS - 1 and code == int(code) for code in (code0, code1)):
+            raise spice.SimError(f"{case}: codes {code0} and {code1} are not {BITS}-bit codes")
+        reading = (logic_mean(int(code0), int(code1)) - CODE_ZERO) * PS_PER_CODE
+        figures[f"reading_{case}_ps"] = reading
+        figures[f"offset_chopped_{case}_ps"] = (code0 - code1) / 2 * PS_PER_CODE
+        errors.append(abs(reading - TRUTH_PS[case]))
+    figures["read_err_ps"] = max(errors)
+    return figures
+
+
+def gains(results: dict[str, dict[str, float]], vdd: float) -> dict[str, float]:
+    """The average's gain, the ladder's step between the two cases, ripple and power."""
+    lag90, lag0 = results["lag90"], results["lag0"]
+    gain_mv_per_ps = (lag90["avg_v"] - lag0["avg_v"]) / (2 * IMPOSED_PS) * 1e3
+    codes = last_trial(int(lag90["code0"])) - last_trial(int(lag0["code0"]))
+    if codes == 0:
+        raise spice.SimError("both cases ended the first phase on one code")
+    step_mv = (lag90["ref_last_v"] - lag0["ref_last_v"]) / codes * 1e3
+    if gain_mv_per_ps <= 0 or step_mv <= 0:
+        raise spice.SimError(f"gain {gain_mv_per_ps:.3g} mV/ps or step {step_mv:.3g} mV has the wrong sign")
+    ps_per_code = step_mv / gain_mv_per_ps
+    return {
+        "gain_mv_per_ps": gain_mv_per_ps,
+        "step_mv": step_mv,
+        "ps_per_code": ps_per_code,
+        "gain_error_pct": (PS_PER_CODE / ps_per_code - 1) * 100,
+        "ripple_ps": max(results[case]["ripple_v"] for case in CASES) * 1e3 / gain_mv_per_ps,
+        "power_mw": -lag90["idd_mon"] * vdd * 1e3,
+    }
+
+
+def evaluate(results: dict[str, dict[str, float]], vdd: float) -> dict[str, float]:
+    """Readings, errors and gains from the two cases' raw figures."""
+    return {**readings(results), **gains(results, vdd)}
+
+
+def work_folder(corner: spice.Corner) -> Path:
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    name = corner.name + (f"_seed{corner.seed}" if corner.seed else "")
+    return Path(os.environ.get("MONITOR_DIR", spice.ROOT / "build" / "monitor")) / name
+
+
+def main() -> int:
+    corner = spice.corner_from_env()
+    edge = os.environ.get("EDGE", f"{EDGE_PS:g}")
+    base = work_folder(corner) / (f"edge{edge}" if "EDGE" in os.environ else "")
+    need = ([key for key in RAW if not key.startswith("code")]
+            + [f"{kind}{chop}_{bit}" for kind in "qt" for chop in (0, 1) for bit in range(BITS)])
+
+    # run both cases
+    print(f"clock {CLOCK_S * 1e9:g} ns, {20e-9 / CLOCK_S:g} times faster than clk_q", flush=True)
+    results = {}
+    for case in CASES:
+        print(f"running {case} at {corner.name}, seed {corner.seed or 'none'}, edge {edge}", flush=True)
+        results[case] = spice.run(deck(corner, case, edge), base / case, need=need)
+        results[case]["code0"], results[case]["code1"] = phase_codes(results[case], corner.vdd)
+        decisions = "".join(str(int(results[case][f"q{chop}_{bit}"] > corner.vdd / 2))
+                            for chop in (0, 1) for bit in range(BITS - 1, -1, -1))
+        print(f"  decisions {decisions[:BITS]} {decisions[BITS:]}, codes "
+              f"{results[case]['code0']} and {results[case]['code1']}", flush=True)
+
+    # report readings before gains, which need the cases to differ
+    figures = readings(results)
+    for name, value in figures.items():
+        spice.emit(name, value)
+    if results["lag90"]["code0"] == results["lag0"]["code0"]:
+        # a reading pinned at one code is still a reading; the gain needs two codes
+        print("monitor: both cases ended the first phase on one code, so the gain and step are "
+              f"not measured; read_err_ps {figures['read_err_ps']:.3g} stands", file=sys.stderr)
+        return 0
+    for name, value in gains(results, corner.vdd).items():
+        spice.emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
