@@ -18,13 +18,16 @@ vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss and 103 / 114 uA at ff.
 
 | block | ports | what it does |
 |---|---|---|
-| rtwo_cell | a b vctrl vvar bd0 bd1 bd2 bd3 enb kick vdd vss | one ring section: cross-coupled inverter pair between conductors a and b, PMOS head switch (on when enb low), 4-bit binary varactor bank (bdK high = that bit's varactors at vdd on source/drain), analog varactor pair AC-coupled to a/b and biased at vvar, source/drain at vctrl; kick high pulls a low |
-| ring_start | ring_en alt kick enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss | on ring_en rising: a one-shot kick of about half a period (an RC differentiator) and the cells' enables in the order 0 to 7 along an RC line, 10 to 28 ps a step at tt; each cell also kicks itself as its enable arrives |
-| tap_buf | inp inn outp outn vbn vdd vss | NMOS CML buffer, inputs AC-coupled and biased near vdd-0.3 V, rppd loads, 2 mA |
-| tap_dummy | inp inn vbn vdd vss | the input stage of one tap_buf, as a load on a cell that has no buffer |
+| rtwo_cell | a b vctrl vvar bd0 bd1 bd2 bd3 enb kick vdd vss | one ring section: cross-coupled inverter pair between conductors a and b, PMOS head switch (on when enb low), a kick device on a (driven on every cell by ring_start), 4-bit binary varactor bank (bdK high = that bit's varactors at vdd, less C, higher frequency) and one analog varactor pair whose gates are AC-coupled to the line and biased at vvar through 15 kOhm, source and drain on vctrl |
+| ring_start | ring_en alt enb kick0 kick1 kick2 kick3 kick4 kick5 kick6 kick7 vdd vss | on ring_en rising every head switch turns on at once (enb falls), then kick0 to kick7 rise in equal steps near the wave's section delay (9.8 ps at tt) through separate RC branches, so the cells' kicks add into the forward wave; alt high lengthens the steps by about 17 %, the restart's alternate launch |
+| tap_buf | inp inn outp outn vbn vdd vss | NMOS CML buffer, inputs AC-coupled and biased near vdd - 0.3 V, 290 Ohm rppd loads, 1.6 mA tail (16 units); about 0.26 V a side at tt |
+| tap_dummy | inp inn vbn vdd vss | the input load of one tap_buf (its coupling caps and inverted MOS capacitors, no current), on each cell that has no buffer |
+| div_dummy | inp inn vss | the load of one cml_div2 clock port, inverted MOS capacitors sized for equal buffer delay |
+| dir_dummy | inp inn vss | the load of one dir_sampler clock and data port, as above |
+| xor_dummy | inp inn vss | the load of one upper and one lower xor_cml port, as above |
 | dir_sampler | clkp clkn dp dn q vbn vdd vss | CML latch that samples d on clk's rising edge, with a CMOS-level output q (1 when d is high) |
-| cml_div2 | inp inn outp outn vbn vdd vss | CML master-slave divide-by-2, 5.5 to 7.5 GHz at every corner |
-| cml2cmos | inp inn out vbn vdd vss | CML to rail-to-rail CMOS |
+| cml_div2 | inp inn outp outn vbn vdd vss | CML master-slave divide-by-2 with tail-less latches whose clock pair is biased by a one-finger replica, 5.5 to 7.5 GHz at every corner with margin (9.5 GHz at ss on the designer bench); no start-up device, so a deck sets one latch node by .ic (v(PATH.xd2.mn)=0.7 through div32) |
+| cml2cmos | inp inn out vbn vdd vss | CML to rail-to-rail CMOS: a mirror-loaded pair AC-coupled into a self-biased inverter, then two inverters |
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2; q toggles on clk's rising edge |
 | refdiv4 | ref rst_n clk_q vdd vss | ref divided by 4 in kit flip-flops (sg13g2_dfrbp_1) |
 | pfd | ref div up upb dn dnb vdd vss | tristate PFD of two sg13g2_dfrbp_1 and an AND with a short reset delay |
@@ -32,10 +35,10 @@ vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss and 103 / 114 uA at ff.
 | lpf | vctrl vss | R = 12 kOhm rppd in series with C1 = 26.5 pF cap_cmim, and C2 to vss (0.70 pF in all, less what the varactors' source/drain and wiring give) |
 | bias | vbn vmid vvar vref_lo vref_hi vdd vss | rppd-referenced generator with a start-up branch: vbn (above), vmid 0.6 V, vvar = 0.6 V + Vth of a diode-connected sg13_lv_nmos replica, window thresholds 0.35 and 0.85 V |
 | vwin | vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd vss | window comparator: vwin_lo = 1 when vctrl < vref_lo, vwin_hi = 1 when vctrl > vref_hi |
-| xor_cml | ap an bp bn outp outn en vbn vdd vss | symmetric CML Gilbert XOR: two half-current cores on one pair of loads with the ports swapped; en low turns its tails off |
+| xor_cml | ap an bp bn outp outn ref_hi ref_lo en vbn vdd vss | symmetric CML Gilbert XOR: two half-current cores on one pair of loads with the ports swapped, and two quarter-size replica cores, each driven in phase by one tap, whose outputs ref_hi and ref_lo set the ladder's span; en low turns its tails off |
 | rc_avg | inp inn outp outn vss | two-pole rppd/cap_cmim average of the XOR output |
 | strongarm | ap an rp rn chop clk out vdd vss | clocked StrongARM with chop switches at its inputs and a NOR latch: out = 1 when (ap-an) > (rp-rn) with chop low |
-| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn en vbn vdd vss | rppd ladder: rp - rn = step x (code - 64), the step from a replica of the XOR's current and load |
+| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss | rppd string between ref_hi and ref_lo: rp - rn = step x (code - 63.5), so the step follows the XOR's switching and the code-to-ps gain is about 0.124 ps a code |
 
 ## Levels (ip/NAME.sp, .included by decks; only instances and stated wire loads)
 
