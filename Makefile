@@ -4,7 +4,7 @@
 #   make test             Python tests, then `signoff run` of the whole configuration
 #   make model CORNER=ss  fit the sampled loop model to the block benches at a corner
 #   make bist             the logic's cocotb bench in Icarus around the model
-#   make pump|taps|monitor CORNER=...   the other command benches, by hand
+#   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
 #   make plots            the committed PNGs, from the last bench runs in build/
 CORNER ?= tt
@@ -14,7 +14,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup loop osc osc-sweep model bist pump taps monitor sizing tables test pytest signoff plots clean
+.PHONY: setup loop osc osc-sweep model lock bist pump taps monitor sizing tables test pytest signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -37,6 +37,9 @@ model: setup
 
 bist: setup
 	$(PY) benches/bist.py
+
+lock: setup
+	CORNER=$(CORNER) $(PY) benches/lock.py
 
 pump: setup
 	CORNER=$(CORNER) $(PY) benches/pump.py

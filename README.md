@@ -26,25 +26,11 @@ ladder monitor the quadrature spacing. Every block at oscillator rate is transis
 ## Results
 
 The table is written by `doc/results_table.py` from the figures of a `signoff run`
-(build/signoff/nyarotaryclock/spec/values.csv); each figure names its bench, its corner and the
-run. Rows not met are on signoff/pending with their reason; "not measured" rows wait for benches
-of later issues. This is a first cut: every block is transistors, none is drawn.
+(build/signoff/nyarotaryclock/spec/values.csv). Each figure gives its worst corner, the bench and
+run that made it, and whether it comes from the model, the schematic or an extracted layout. Rows
+not met are on signoff/pending with their reason. Nothing is drawn yet, so no figure is extracted.
 
-What the first cut shows (CI runs of commits 5988180, 3c9598d and da7bfe5):
-- The transistor ring covers 6.24 to 6.56 GHz at all three corners with at least 34 % overlap of
-  adjacent bands inside the loop's usable control window (0.35 to 0.85 V), and the sizing script
-  predicts every band within 4.2 %.
-- The whole transistor loop from band 7 at tt held frequency and a steady phase, but 161 ps
-  from the reference (CI run of commit 3c9598d). The pump's replica op-amp
-  was too slow to follow the ring's start-up pull on vctrl; with its tail raised (ip/cp.sp as committed)
-  the loop bench at tt (CI run of commit da7bfe5, the table's figures; the lock plot shows the
-  same run made by hand) has the loop settling as a type-II loop should (-512, +63, -20, -1 ps
-  at 17, 122, 197, 227 ns), but still ringing inside the 48-cycle run's lock window: lock 0,
-  mean phase error 14.7 ps. loop_lock and loop_phase_error stay open (doc/failures.md).
-- Power at tt with every block on is 37.0 mW (1.1 of it the monitor; CI run of commit da7bfe5)
-  against 36 mW.
-- The osc bench reads the wave running backward in some low bands at tt and ff_cold (design
-  review R1, still open); band 7 at tt runs forward.
+RESULTS_SUMMARY
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -93,10 +79,11 @@ What the first cut shows (CI runs of commits 5988180, 3c9598d and da7bfe5):
 | rst_n | in | vdd | reset of the reference divider, low active |
 | bd0..bd3 | in | vdd | band code (bd3 most significant); a higher code is a higher frequency |
 | cp_hold | in | vdd | high: the pump is parked and vctrl held at vmid (0.6 V) for the band search |
-| ring_en | in | vdd | rising edge starts the ring: a kick and the cells' staged enables |
+| ring_en | in | vdd | rising edge starts the ring: every head switch on, then a kick on each cell in turn |
+| ring_alt | in | vdd | alternate launch (longer kick steps), toggled by the logic at each restart |
 | mon_en, mon_chop | in | vdd_mon | monitor on; chop phase of the comparator inputs |
-| lc0..lc6, cmp_strobe | in | vdd_mon | ladder code (64 is zero spacing error); comparator strobe, high evaluates |
-| ck0p/n, ck90p/n, ck180p/n, ck270p/n | out | vdd | CML quadrature clocks, about vdd - 0.2 V common mode, 0.33 V a side, for 100 fF a side |
+| lc0..lc6, cmp_strobe | in | vdd_mon | ladder code (zero spacing error between 63 and 64, the SAR rounds); comparator strobe, high evaluates |
+| ck0p/n, ck90p/n, ck180p/n, ck270p/n | out | vdd | CML quadrature clocks, about vdd - 0.23 V common mode, 0.26 V a side at tt, for 100 fF a side |
 | div_clk | out | vdd | oscillator divided by 32 (CMOS) |
 | clk_q | out | vdd | ref_clk divided by 4: the logic's clock |
 | cmp_out | out | vdd_mon | comparator decision: 1 when the XOR average is above the ladder (chop low) |
@@ -112,22 +99,37 @@ Two commands do everything on a fresh machine (each sets up the Python environme
     make loop CORNER=tt     # main job: the whole transistor PLL from a preset band; prints lock and the divided phase error
     make test               # the tests: Python tests, then `signoff run signoff/nyarotaryclock.toml`
 
-Others: `make osc CORNER=ss_hot` (every band at seven control voltages), `make sizing` (the ring's
-sizing script), `make tables` (regenerate the kit tables), `make plots`.
+Each command bench also runs by hand at a corner (tt, ss or ff; `SEED=N` draws a mismatch
+sample where the bench has one):
 
-The project needs the sign-off command `signoff` (on this kind of machine), ngspice 45 and the
-ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the specification's locked
-limits file (signoff/nyarotaryclock.limits.toml, an equal copy of the specification's); its last
-line is the verdict, and only **SIGNOFF PASS** is signed off. Until every row is met it ends in
-SIGNOFF OPEN, with the open rows listed in signoff/pending.
+| command | what it runs |
+|---|---|
+| `make osc CORNER=ss` | every band at the points the range, overlap and sizing rows need |
+| `make osc-sweep` | every band at seven control voltages at every corner, recorded in doc/osc_sweep.md |
+| `make model CORNER=ss` | every block measured at the corner, the sampled model fitted and run |
+| `make lock CORNER=ss` | the settling run around the fitted oscillator and divider, then ten transistor cycles |
+| `make pump CORNER=ss` | PFD, pump, filter and bias locked at vctrl 0.35, 0.6 and 0.85 V |
+| `make taps CORNER=ss` | the ring, buffers and loads, read by the product reader (`python -m reader`) |
+| `make monitor CORNER=ss` | the monitor through tap buffers, 5 ps imposed on 90 and then 0 degrees |
+| `make bist` | the logic's cocotb bench in Icarus around the plant model |
+| `make sizing`, `make tables`, `make plots` | the ring's sizing script, the kit tables, the committed PNGs |
+
+The project needs the sign-off command `signoff` (on this kind of machine), ngspice 45, Icarus
+Verilog and the ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the
+specification's locked limits file (signoff/nyarotaryclock.limits.toml, an equal copy of the
+specification's); its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until
+every row is met it ends in SIGNOFF OPEN, with the open rows listed in signoff/pending.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | ip/ | one SPICE subcircuit a block (leaf blocks), and the levels rtwo_ring, div32, monitor, pll_core, pll_top |
+| rtl/ | the logic in SystemVerilog, one module a file (doc/logic.md) |
+| model/ | the sampled z-domain loop model, and the plant the logic's bench closes around |
+| reader/ | the product reader of tap spacing and duty cycle from waveforms |
 | sizing/ | the ring's sizing script and the kit tables it reads, with their generator |
-| benches/ | the command benches (osc, loop), the bench runner, the behavioural stand-ins, designer benches of each block |
-| signoff/ | the sign-off configuration, the locked limits file, the pending list |
-| doc/ | interfaces, review table, design failures, plots and their scripts |
-| tests/ | Python tests of the benches' own code |
+| benches/ | the command benches, the bench runner, the behavioural stand-ins, designer benches of each block |
+| signoff/ | the sign-off configuration, the locked limits files, the pending list |
+| doc/ | interfaces, the logic, the review table, design failures, the osc sweep, plots and their scripts |
+| tests/ | Python tests, the cocotb bench (tests/bist), test inputs (tests/cases) and planted faults (tests/faults) |
