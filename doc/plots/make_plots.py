@@ -73,12 +73,17 @@ def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--osc", type=Path)
     ap.add_argument("--loop", type=Path)
-    ap.add_argument("--run", default="signoff run, tt")
+    ap.add_argument("--run", default="signoff run, tt", help="the run, for both captions")
+    ap.add_argument("--osc-run", help="the osc run, for the tuning plot's caption")
+    ap.add_argument("--loop-run", help="the loop run, for the lock plot's caption")
+    ap.add_argument("--only", choices=["tuning", "lock"], help="make one plot")
     args = ap.parse_args()
-    osc_dir = args.osc or first_existing(SIGNOFF_SPEC / "osc" / "tt", ROOT / "build" / "bench" / "osc" / "tt")
-    tuning(osc_dir.resolve(), args.run)
-    loop_dir = args.loop or first_existing(SIGNOFF_SPEC / "loop" / "tt", ROOT / "build" / "bench" / "loop" / "tt")
-    lock(loop_dir.resolve(), args.run)
+    if args.only != "lock":
+        osc_dir = args.osc or first_existing(SIGNOFF_SPEC / "osc" / "tt", ROOT / "build" / "bench" / "osc" / "tt")
+        tuning(osc_dir.resolve(), args.osc_run or args.run)
+    if args.only != "tuning":
+        loop_dir = args.loop or first_existing(SIGNOFF_SPEC / "loop" / "tt", ROOT / "build" / "bench" / "loop" / "tt")
+        lock(loop_dir.resolve(), args.loop_run or args.run)
 
 
 if __name__ == "__main__":
