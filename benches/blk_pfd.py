@@ -22,6 +22,8 @@ xdut ref div up upb dn dnb vdd 0 pfd
 vhold hold 0 0
 vc vctrl 0 {vc}
 xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+* clear both flip-flops at the operating point
+.ic v(xdut.rstb)=0
 .tran 5p 32n
 .options method=trap
 .control

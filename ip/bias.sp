@@ -37,4 +37,8 @@ xl1 vdd vref_hi vss rppd w=1u l=33.65u   ; 8.75 k: 0.35 V at 40 uA
 xl2 vref_hi vmid vss rppd w=1u l=24.04u  ; 6.25 k: 0.25 V at 40 uA
 xl3 vmid vref_lo vss rppd w=1u l=23.15u  ; 6.02 k: 0.25 V at 41.5 uA (ladder + replica current)
 xl4 vref_lo vss vss rppd w=1u l=32.4u    ; 8.43 k: 0.35 V at 41.5 uA
+* vmid decoupling: the hold switch parks vctrl here while the ring starts and pulls charge
+* through the varactors' channels; 10 pF keeps that to about 10 mV instead of a ladder tap's 90
+xcm1 vmid vss cap_cmim w=58u l=58u       ; 5 pF
+xcm2 vmid vss cap_cmim w=58u l=58u       ; 5 pF
 .ends bias

@@ -1,0 +1,424 @@
+"""Pump bench: the transistor PFD, pump, filter and bias locked around the fitted oscillator gain."""
+from __future__ import annotations
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import spice  # noqa: E402
+import osc  # noqa: E402
+
+N_DIV = 32
+FREF_HZ = 200e6
+BAND = 7                       # the loop bench's preset band
+LOCK_VCTRL = [0.35, 0.60, 0.85]
+KVCO_STEP_V = 0.05             # Kvco from the ring at the lock voltage +- this
+KVCO_CYCLES = 8
+TRIM_VCTRL = [0.35, 0.45, 0.60, 0.75, 0.85]
+R_SOURCE = 200                 # source impedance of the reference and the divided clock (ohm)
+T_EDGE = 50e-12                # the reference's 0-100 % edges
+CYCLES = 120                   # reference cycles a locked case runs
+WINDOW = 20                    # the last cycles, where every figure is read
+SETTLED_PS = 1.0               # largest change of the phase error between the window's halves
+T_STEP_MAX = 20e-12
+
+# bias stand-ins of the osc bench's deck, replaced here by the bias block
+STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
+             r"bvar vvar 0 .*"]
+BIAS_BLOCK = "xbias vbn vmid vvar vref_lo vref_hi vddr 0 bias\n"
+
+
+# --- measurements ---
+
+def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times where V rises through LEVEL, interpolated linearly."""
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def falling_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    return rising_edges(t, -v, -level)
+
+
+def phase_errors(t_ref: np.ndarray, t_div: np.ndarray) -> np.ndarray:
+    """Each reference edge against the nearest divided edge: div after ref is positive."""
+    if len(t_ref) < 2 or len(t_div) < 2:
+        raise spice.SimError(f"too few edges to compare (ref {len(t_ref)}, div {len(t_div)})")
+    k = np.clip(np.searchsorted(t_div, t_ref), 1, len(t_div) - 1)
+    near = np.where(np.abs(t_div[k - 1] - t_ref) < np.abs(t_div[k] - t_ref), k - 1, k)
+    return t_div[near] - t_ref
+
+
+def overlaps(t: np.ndarray, up: np.ndarray, dn: np.ndarray, level: float) -> np.ndarray:
+    """Time that UP and DN are both high, one value per UP pulse that a DN pulse meets."""
+    ur, uf = rising_edges(t, up, level), falling_edges(t, up, level)
+    dr, df = rising_edges(t, dn, level), falling_edges(t, dn, level)
+    out = []
+    for rise in ur:
+        fall = uf[uf > rise]
+        drise = dr[dr < (fall[0] if len(fall) else -1)]
+        if not len(fall) or not len(drise):
+            continue
+        dfall = df[df > drise[-1]]
+        if not len(dfall):
+            continue
+        both = min(fall[0], dfall[0]) - max(rise, drise[-1])
+        if both > 0:
+            out.append(both)
+    if not out:
+        raise spice.SimError("no reset overlap found: UP and DN are never high together")
+    return np.array(out)
+
+
+def tone(t: np.ndarray, v: np.ndarray, freq: float, t0: float, cycles: int) -> float:
+    """Peak amplitude of V's component at FREQ over CYCLES whole periods from T0, trend removed."""
+    t1 = t0 + cycles / freq
+    if t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise spice.SimError(f"the waveform ({t[0]:.4g}-{t[-1]:.4g} s) does not cover {t0:.4g}-{t1:.4g} s")
+    grid = t0 + np.arange(64 * cycles) / (64 * freq)
+    x = np.interp(grid, t, v)
+    x = x - np.polyval(np.polyfit(grid - t0, x, 1), grid - t0)
+    return float(2 * abs(np.mean(x * np.exp(-2j * np.pi * freq * grid))))
+
+
+def sideband_dbc(kvco_hz_per_v: float, amplitude_v: float, fref_hz: float) -> float:
+    """Narrowband FM: a tone of AMPLITUDE on vctrl gives sidebands Kvco A / (2 fref) each."""
+    if amplitude_v <= 0:
+        raise spice.SimError("the ripple tone is zero or negative: nothing was measured")
+    return 20 * np.log10(kvco_hz_per_v * amplitude_v / (2 * fref_hz))
+
+
+def worst(values: dict[float, float]) -> tuple[float, float]:
+    """(key, value) of the largest magnitude."""
+    if not values:
+        raise spice.SimError("no values to pick the worst from")
+    key = max(values, key=lambda k: abs(values[k]))
+    return key, values[key]
+
+
+def read_wave(path: Path, columns: int) -> np.ndarray:
+    """A wrdata file of COLUMNS vectors on one time scale; anything short or garbled fails."""
+    try:
+        arr = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise spice.SimError(f"{path}: unreadable waveform ({exc})") from exc
+    if arr.shape[1] != columns + 1 or len(arr) < 100 or np.any(np.diff(arr[:, 0]) < 0):
+        raise spice.SimError(f"{path}: expected {columns} vectors on a rising time scale, got {arr.shape}")
+    return arr
+
+
+def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
+    """Figures of one locked run over its last WINDOW reference cycles."""
+    arr = read_wave(path, 7)
+    t, ref, div, up, dn, vctrl, dump = (arr[:, k] for k in range(7))
+    t_ref = rising_edges(t, ref, vdd / 2)
+    if len(t_ref) < WINDOW + 2:
+        raise spice.SimError(f"{path}: {len(t_ref)} reference edges, fewer than {WINDOW + 2}")
+    t_ref = t_ref[-(WINDOW + 1):]
+    err = phase_errors(t_ref[:-1], rising_edges(t, div, vdd / 2))
+    sel = (t >= t_ref[0]) & (t < t_ref[-1])
+    half = WINDOW // 2
+    both = overlaps(t[sel], up[sel], dn[sel], vdd / 2)
+    return {"spe_ps": float(err.mean() * 1e12),
+            "spe_drift_ps": float((err[half:].mean() - err[:half].mean()) * 1e12),
+            "spe_spread_ps": float(np.ptp(err) * 1e12),
+            "overlap_ns": float(both.mean() * 1e9),
+            "ripple_v": tone(t, vctrl, fref, t_ref[0], WINDOW),
+            "vctrl_v": float(vctrl[sel].mean()),
+            "dump_offset_mv": float((dump[sel] - vctrl[sel]).mean() * 1e3),
+            "i_vdd": float(arr[sel, 7].mean())}
+
+
+def check_settled(figures: dict[float, dict[str, float]]) -> None:
+    """Fail when any locked case's phase error still moves between the halves of the window."""
+    moving = [f"{v:.2f} V ({f['spe_drift_ps']:+.2f} ps)" for v, f in figures.items()
+              if not abs(f["spe_drift_ps"]) <= SETTLED_PS]
+    if moving:
+        raise spice.SimError(f"phase error not settled within {SETTLED_PS} ps at " + ", ".join(moving))
+
+
+# --- decks ---
+
+def ring_deck_from(text: str) -> str:
+    """An osc bench deck with its bias stand-ins replaced by the bias block."""
+    found = [bool(re.search(rf"(?m)^{pattern}$", text)) for pattern in STAND_INS]
+    if not any(found) and re.search(r"(?m)^x\S+ .* bias$", text):
+        return text
+    if not all(found) or "* --- DUT ---\n" not in text:
+        raise spice.SimError("the osc bench's deck no longer has the bias stand-ins this bench replaces")
+    for pattern in STAND_INS:
+        text = re.sub(rf"(?m)^{pattern}\n", "", text)
+    return text.replace("* --- DUT ---\n", "* --- DUT ---\n" + BIAS_BLOCK)
+
+
+osc_deck = osc.deck
+
+
+def biased_osc_deck(*args, **kw) -> str:
+    return ring_deck_from(osc_deck(*args, **kw))
+
+
+def cp_variant(netlist: str) -> str:
+    """The pump subcircuit as cp_brk, its trim loop broken at the trim device's gate for AC (a 1 GH
+    choke carries the DC, a 1 F cap the injection) or forced for DC (rb/rf, set by alter)."""
+    m = re.search(r"(?ms)^\.subckt cp\s.*?^\.ends cp\b", netlist)
+    if not m:
+        raise spice.SimError("no .subckt cp in the netlist")
+    body = m.group(0).replace(".subckt cp ", ".subckt cp_brk ", 1)
+    body, n = re.subn(r"(?m)^(xtc\s+\S+\s+)vtr(\s)", r"\1gbrk\2", body)
+    if n != 1:
+        raise spice.SimError("the pump has no trim device xtc driven by vtr")
+    extra = ("lbrk vtr gac 1e9\ncbrk gac inj 1\nvinj inj 0 dc 0 ac 1\n"
+             "rb gac gbrk 1\nrf gbrk fx 1e12\nvfx fx 0 0\n")
+    return re.sub(r"(?m)^\.ends cp\b.*$", extra + ".ends cp_brk", body)
+
+
+def netlist_text() -> str:
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (spice.IP / "cp.sp").read_text()
+
+
+def trim_deck(corner: spice.Corner) -> str:
+    """Trim loop gain broken at the trim node (AC) and the DC currents at vctrl, both sources parked
+    in the dump as they are for all of a locked cycle but the reset overlap."""
+    vdd = corner.vdd
+    ctl, names = [], []
+
+    def keep(name: str, vector: str) -> None:
+        ctl.append(f"set {name} = $&{vector}")
+        names.append(name)
+
+    for k, vc in enumerate(LOCK_VCTRL):
+        ctl += [f"alter vc dc={vc}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12",
+                "ac dec 40 1k 1g",
+                "let loop = -v(xdut.vtr)/v(xdut.gbrk)", "let mag = db(loop)", "let ph = 180/pi*cph(loop)",
+                "meas ac fc when mag=0 fall=1", "meas ac phc find ph at=fc", "let pm = phc + 180",
+                "meas ac gdc find mag at=1k"]
+        keep(f"ac_fc_{k}", "fc")
+        keep(f"ac_pm_{k}", "pm")
+        keep(f"ac_gdc_{k}", "gdc")
+        ctl.append("destroy all")
+    for k, vc in enumerate(TRIM_VCTRL):
+        ctl += [f"alter vc dc={vc}", "alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0",
+                f"alter vdnb dc={vdd}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12", "op",
+                "let vt = v(xdut.vtr)", "let vd = 1000*(v(xdut.dump)-v(vctrl))"]
+        keep(f"dc_vtr_{k}", "vt")
+        keep(f"dc_dump_mv_{k}", "vd")
+        ctl += ["alter r.xdut.rb r=1e12", "alter r.xdut.rf r=1", "alter v.xdut.vfx dc=$&vt",
+                f"alter vup dc={vdd}", "alter vupb dc=0", "op", "let iu = 1e6*i(vc)"]
+        keep(f"dc_iup_{k}", "iu")
+        ctl += [f"alter vdn dc={vdd}", "alter vdnb dc=0", "op", "let inet = 1e6*i(vc)"]
+        keep(f"dc_inet_{k}", "inet")
+        ctl.append("destroy all")
+    # report at the end, so that no solver note lands inside a result line
+    ctl += [f"echo \"RESULT {name} ${name}\"" for name in names]
+    return f"""* pump bench: trim loop and DC currents, corner {corner.name}
+{spice.header(corner)}{spice.blocks()}
+{cp_variant(netlist_text())}
+* force
+vdd vdd 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vhold hold 0 0
+vc vctrl 0 0.6
+* DUT
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp_brk
+.control
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+
+
+def trim_need() -> list[str]:
+    return ([f"ac_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("fc", "pm", "gdc")] +
+            [f"dc_{q}_{k}" for k in range(len(TRIM_VCTRL)) for q in ("vtr", "dump_mv", "iup", "inet")])
+
+
+def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float) -> str:
+    """The locked loop at VLOCK: the divided clock is the oscillator's phase over N, with
+    its gain KVCO from the ring, free-running at fref when vctrl sits at VLOCK."""
+    tref = 1 / FREF_HZ
+    t0 = 1e-9
+    tstop = t0 + CYCLES * tref
+    edge = T_EDGE * FREF_HZ
+    return f"""* pump bench: locked at vctrl {vlock} V, corner {corner.name}
+{spice.header(corner)}{spice.blocks(stdcells=True)}
+.options method=trap
+* force
+vdd vdd 0 {{vdd}}
+vhold hold 0 0
+vrefs refs 0 pulse(0 {{vdd}} {t0 - T_EDGE / 2:.6g} {T_EDGE:.3g} {T_EDGE:.3g} {tref / 2 - T_EDGE:.6g} {tref:.6g})
+rref refs ref {R_SOURCE}
+* oscillator and divider: phase in divided cycles on 1 F, edges the same as the reference's
+bph 0 ph i = {FREF_HZ:.6g} + {kvco / N_DIV:.6g}*(v(vctrl)-{vlock})
+cph ph 0 1
+bx x 0 v = v(ph) - floor(v(ph)) - (v(ph) - floor(v(ph)) > 0.75 ? 1 : 0)
+bdiv divs 0 v = {{vdd}}*max(0, min(1, min((v(x) + {edge / 2:.6g})/{edge:.6g}, ({0.5 + edge / 2:.6g} - v(x))/{edge:.6g})))
+rdiv divs div {R_SOURCE}
+* ring's load on vctrl: the analog varactors' source and drain, measured in this bench
+cvar vctrl 0 {c_var:.4g}
+* DUT
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+xpfd ref div up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xlpf vctrl 0 lpf
+xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
+* start with both flip-flops cleared, as after a reset, so the first cycle is no full-period DN pulse
+.ic v(vctrl)={vlock} v(xlpf.nz)={vlock} v(ph)={1 - t0 * FREF_HZ % 1:.6g} v(xpfd.rstb)=0
+.control
+tran {T_STEP_MAX / 4:.3g} {tstop:.6g} 0 {T_STEP_MAX:.3g}
+set wr_singlescale
+set wr_vecnames
+wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd)
+echo "RESULT done 1"
+.endc
+.end
+"""
+
+
+RAMP = (0.30, 0.90, 3.0)        # vctrl from, to (V) and its ramp time (ns) in the capacitance run
+
+
+def ramp_deck(corner: spice.Corner) -> str:
+    """The osc bench's deck with vctrl held, then ramped while the ring runs."""
+    v0, v1, t_ramp = RAMP
+    settle = osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS)
+    t0 = osc.T_EN_NS + settle
+    text = ring_deck_from(osc_deck(corner, BAND, [v0], settle, 1))
+    head, control = text.split(".control", 1)
+    if "vctl vctrl 0 0.6\n" not in head:
+        raise spice.SimError("the osc bench's deck has no vctrl source to ramp")
+    head = head.replace("vctl vctrl 0 0.6\n", f"vctl vctrl 0 pwl(0 {v0} {t0:.3f}n {v0} {t0 + t_ramp:.3f}n {v1})\n")
+    return head + f""".control
+save v(t0p) v(t0n) i(vctl)
+tran {osc.T_STEP_PS}p {t0 + t_ramp:.3f}n 0 {osc.T_STEP_PS}p
+wrdata cv.dat v(t0p) v(t0n) i(vctl)
+echo "RESULT done 1"
+.endc
+.end
+"""
+
+
+def ramp_capacitance(corner: spice.Corner, folder: Path) -> list[tuple[float, float]]:
+    """(vctrl, C in fF) that the ring's varactors put on vctrl, each over four whole periods."""
+    v0, v1, t_ramp = RAMP
+    t0 = (osc.T_EN_NS + osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS)) * 1e-9
+    spice.run(ramp_deck(corner), folder, need=["done"])
+    arr = read_wave(folder / "cv.dat", 5)
+    t, diff, cur = arr[:, 0], arr[:, 1] - arr[:, 3], arr[:, 5]
+    cross = rising_edges(t, diff, 0.0)
+    cross = cross[cross > t0 + 0.1e-9]
+    slope = (v1 - v0) / (t_ramp * 1e-9)
+    out = []
+    for a, b in zip(cross[:-4:4], cross[4::4]):
+        m = (t >= a) & (t <= b)
+        out.append((v0 + slope * ((a + b) / 2 - t0), abs(np.trapezoid(cur[m], t[m]) / (b - a)) / slope * 1e15))
+    return out
+
+
+# --- bench ---
+
+def kvco_at(freqs: dict[float, float]) -> dict[float, float]:
+    """Kvco at each lock voltage, a central difference over the ring's points either side."""
+    step = {round(v, 3): f for v, f in freqs.items()}
+    try:
+        return {v: (step[round(v + KVCO_STEP_V, 3)] - step[round(v - KVCO_STEP_V, 3)]) / (2 * KVCO_STEP_V)
+                for v in LOCK_VCTRL}
+    except KeyError as exc:
+        raise spice.SimError(f"the ring was not run at {exc.args[0]} V") from exc
+
+
+def main() -> int:
+    corner = spice.corner_from_env()
+    work = spice.work_dir("pump")
+    workers = max(1, int(os.environ.get("BENCH_JOBS", "1")))
+    c0 = os.times()
+    start = time.time()
+    osc.deck = biased_osc_deck
+
+    # ring: Kvco at each lock voltage
+    points = sorted({round(v + s * KVCO_STEP_V, 3) for v in LOCK_VCTRL for s in (-1, 1)})
+    print(f"pump: corner {corner.name}, band {BAND}: ring at vctrl {', '.join(f'{v:.2f}' for v in points)}",
+          flush=True)
+    jobs = {"ring": (osc.deck(corner, BAND, points, osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS),
+                              KVCO_CYCLES), osc.need(len(points))),
+            "trim": (trim_deck(corner), trim_need())}
+    res = spice.run_many(jobs, work, workers=workers)
+    freqs = {v: res["ring"][f"f_{k}"] * 1e9 for k, v in enumerate(points)}
+    kvco = kvco_at(freqs)
+    for v in LOCK_VCTRL:
+        print(f"pump: Kvco at {v:.2f} V = {kvco[v] / 1e6:.1f} MHz/V", flush=True)
+    if min(kvco.values()) <= 0:
+        raise spice.SimError("the ring's gain is not positive at every lock voltage")
+
+    # ring: the varactors' capacitance on vctrl
+    print("pump: ring with vctrl ramped, for its capacitance", flush=True)
+    cv = ramp_capacitance(corner, work / "cvctrl")
+    if len(cv) < 4:
+        raise spice.SimError("too few points in the vctrl capacitance run")
+    vs, cs = np.array([p[0] for p in cv]), np.array([p[1] for p in cv])
+    c_var = {v: float(np.interp(v, vs, cs)) * 1e-15 for v in LOCK_VCTRL}
+    print("pump: C on vctrl " + ", ".join(f"{v:.2f} V {c * 1e15:.0f} fF" for v, c in c_var.items()), flush=True)
+
+    # trim loop and DC currents
+    trim = res["trim"]
+    pm = {v: trim[f"ac_pm_{k}"] for k, v in enumerate(LOCK_VCTRL)}
+    for k, v in enumerate(LOCK_VCTRL):
+        print(f"pump: trim loop at {v:.2f} V crosses {trim[f'ac_fc_{k}'] / 1e6:.2f} MHz, "
+              f"phase margin {pm[v]:.1f} deg, gain at 1 kHz {trim[f'ac_gdc_{k}']:.1f} dB", flush=True)
+    mism = {}
+    for k, v in enumerate(TRIM_VCTRL):
+        iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
+        idn = iup - inet
+        mism[v] = 100 * inet / (0.5 * (iup + idn))
+        print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {idn:.1f} uA, mismatch {mism[v]:+.3f} %, "
+              f"dump - vctrl {trim[f'dc_dump_mv_{k}']:+.2f} mV", flush=True)
+
+    # locked runs
+    print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}", flush=True)
+    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v]), ["done"])
+            for v in LOCK_VCTRL}
+    spice.run_many(jobs, work, workers=workers)
+    fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ)
+           for v in LOCK_VCTRL}
+    spur = {v: sideband_dbc(kvco[v], fig[v]["ripple_v"], FREF_HZ) for v in LOCK_VCTRL}
+    for v in LOCK_VCTRL:
+        f = fig[v]
+        print(f"pump: locked at {v:.2f} V: phase error {f['spe_ps']:+.2f} ps (drift {f['spe_drift_ps']:+.2f}, "
+              f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
+              f"{f['ripple_v'] * 1e3:.3f} mV, spur {spur[v]:.1f} dBc, vctrl {f['vctrl_v']:.4f} V, "
+              f"dump - vctrl {f['dump_offset_mv']:+.2f} mV, supply {-f['i_vdd'] * corner.vdd * 1e3:.3f} mW"
+              + ("" if abs(f["spe_drift_ps"]) <= SETTLED_PS else ", NOT SETTLED"), flush=True)
+    check_settled(fig)
+
+    c1 = os.times()
+    cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
+    print(f"pump: ngspice CPU {cpu:.0f} s, wall {time.time() - start:.0f} s", flush=True)
+    spice.emit("spe_ps", abs(worst({v: f["spe_ps"] for v, f in fig.items()})[1]))
+    spice.emit("spur_dbc", max(spur.values()))
+    spice.emit("trim_pm_min_deg", min(pm.values()))
+    spice.emit("overlap_ns", max(f["overlap_ns"] for f in fig.values()))
+    spice.emit("dump_offset_mv", abs(worst({v: f["dump_offset_mv"] for v, f in fig.items()})[1]))
+    spice.emit("mismatch_pct", abs(worst(mism)[1]))
+    spice.emit("power_mw", max(-f["i_vdd"] * corner.vdd * 1e3 for f in fig.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimError as exc:
+        print(f"pump bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,111 @@
+"""The pump bench's measurements on synthetic waveforms of known answer."""
+import numpy as np
+import pytest
+
+from benches import pump
+
+VDD, TREF = 1.2, 5e-9
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+
+
+def pulse_train(t, t_rise, width, edge=20e-12):
+    """Pulses rising at T_RISE + k TREF, WIDTH long, linear edges of EDGE."""
+    phase = np.mod(t - t_rise + edge / 2, TREF)
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - width) / edge, 0, 1))
+
+
+def locked_file(path, skew_ps, up_width, dn_width, tone_v, drift_ps_per_cycle=0.0):
+    print(f"writing a locked run: div {skew_ps} ps late, moving {drift_ps_per_cycle} ps a cycle, "
+          f"ripple {tone_v * 1e3} mV")
+    t = np.arange(0, (pump.WINDOW + 4) * TREF, 2e-12)
+    ref = pulse_train(t, 1e-9, TREF / 2)
+    late = (skew_ps + drift_ps_per_cycle * (t - 1e-9) / TREF) * 1e-12
+    div = pulse_train(t - late, 1e-9, TREF / 2)
+    up = pulse_train(t, 1.05e-9, up_width)
+    dn = pulse_train(t, 1.05e-9 + skew_ps * 1e-12, dn_width)
+    vctrl = 0.6 + tone_v * np.sin(2 * np.pi * t / TREF) + 1e-3 * t / t[-1]
+    dump = vctrl + 2e-3
+    cols = [t, ref, div, up, dn, vctrl, dump, np.full_like(t, -5e-4)]
+    np.savetxt(path, np.column_stack(cols), header="time ref div up dn vctrl dump ivdd", comments="")
+    return path
+
+
+@pytest.mark.parametrize("skew_ps", [6.0, -6.0])
+def test_static_phase_error_has_its_sign(tmp_path, skew_ps):
+    fig = pump.locked_figures(locked_file(tmp_path / "lock.dat", skew_ps, 0.5e-9, 0.5e-9, 1e-3), VDD, 1 / TREF)
+    print(f"skew {skew_ps} ps reads {fig['spe_ps']:.3f} ps")
+    assert fig["spe_ps"] == pytest.approx(skew_ps, abs=0.05)
+
+
+def test_overlap_ripple_and_dump_offset(tmp_path):
+    fig = pump.locked_figures(locked_file(tmp_path / "lock.dat", 0.0, 0.5e-9, 0.3e-9, 2e-3), VDD, 1 / TREF)
+    print(f"overlap {fig['overlap_ns']:.4f} ns, tone {fig['ripple_v'] * 1e3:.4f} mV, dump {fig['dump_offset_mv']:.3f} mV")
+    assert fig["overlap_ns"] == pytest.approx(0.3, abs=0.005)
+    assert fig["ripple_v"] == pytest.approx(2e-3, rel=0.01)
+    assert fig["dump_offset_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_overlap_is_the_shorter_pulse_in_either_order():
+    t = np.arange(0, 3 * TREF, 2e-12)
+    for up_w, dn_w in [(0.6e-9, 0.4e-9), (0.4e-9, 0.6e-9)]:
+        both = pump.overlaps(t, pulse_train(t, 1e-9, up_w), pulse_train(t, 1e-9, dn_w), VDD / 2)
+        print(f"up {up_w * 1e9} ns, dn {dn_w * 1e9} ns: overlap {both.mean() * 1e9:.4f} ns")
+        assert both.mean() == pytest.approx(0.4e-9, abs=5e-12)
+
+
+def test_sideband_follows_narrowband_fm():
+    # 1 mV at 200 MHz with 200 MHz/V: beta/2 = 5e-4, -66.0 dBc
+    assert pump.sideband_dbc(200e6, 1e-3, 200e6) == pytest.approx(-66.02, abs=0.01)
+    assert pump.sideband_dbc(200e6, 2e-3, 200e6) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    assert pump.worst({0.35: -3.0, 0.85: 2.0}) == (0.35, -3.0)
+    assert pump.worst({0.35: 2.0, 0.85: -3.0}) == (0.85, -3.0)
+    with pytest.raises(pump.spice.SimError):
+        pump.worst({})
+
+
+def test_kvco_is_the_central_difference():
+    freqs = {round(v + s * pump.KVCO_STEP_V, 3): 6.4e9 + 200e6 * (v + s * pump.KVCO_STEP_V) + (1e8 if v > 0.7 else 0)
+             for v in pump.LOCK_VCTRL for s in (-1, 1)}
+    kvco = pump.kvco_at(freqs)
+    assert kvco[0.35] == pytest.approx(200e6, rel=1e-6)
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(pump.spice.SimError):
+        pump.locked_figures(CASES / "pump_truncated.dat", VDD, 1 / TREF)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(pump.spice.SimError):
+        pump.locked_figures(tmp_path / "none.dat", VDD, 1 / TREF)
+
+
+def test_zero_tone_fails():
+    with pytest.raises(pump.spice.SimError):
+        pump.sideband_dbc(200e6, 0.0, 200e6)
+
+
+@pytest.mark.parametrize("rate", [0.3, -0.3])
+def test_drift_is_read_with_its_sign(tmp_path, rate):
+    fig = pump.locked_figures(locked_file(tmp_path / "lock.dat", 4.0, 0.5e-9, 0.5e-9, 1e-3, rate), VDD, 1 / TREF)
+    expected = rate * pump.WINDOW / 2
+    print(f"{rate} ps a cycle reads a drift of {fig['spe_drift_ps']:.3f} ps (expected {expected})")
+    assert fig["spe_drift_ps"] == pytest.approx(expected, abs=0.1)
+
+
+def test_a_drifting_case_fails_in_either_order():
+    still = {"spe_ps": 4.0, "spe_drift_ps": 0.2}
+    moving = {"spe_ps": 4.0, "spe_drift_ps": -3.0}
+    for cases in ({0.35: still, 0.85: moving}, {0.35: moving, 0.85: still}):
+        with pytest.raises(pump.spice.SimError, match="not settled"):
+            pump.check_settled(cases)
+    print("a drift of -3 ps fails with the settled case first or last")
+    pump.check_settled({0.35: still, 0.6: still, 0.85: still})
+
+
+def test_a_missing_drift_fails():
+    with pytest.raises(pump.spice.SimError):
+        pump.check_settled({0.6: {"spe_ps": 1.0, "spe_drift_ps": float("nan")}})

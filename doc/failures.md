@@ -102,9 +102,8 @@ What failed: the pump read a zero phase error as -4.4 fC a cycle (-12 ps), and t
 at zero error moved with the skew of the gates driving the switches.
 Cause: the kit flip-flop's Q_N comes about 10 ps after Q; the NAND and NOR gate drivers differ.
 Fix: both complements are taken from Q (an inverter and an always-on transmission gate); the NOR's
-PMOS set to 7.8u for zero net charge at tt, vctrl 0.6 V. Still open: the net charge moves with
-vctrl and corner (-7 / 0 / +13 ps at 0.35 / 0.6 / 0.85 V at tt, up to +16 ps at ss,
-benches/blk_pfd.py), against the 10 ps static phase error row (pending).
+PMOS set to 7.8u for zero net charge at tt, vctrl 0.6 V. That NAND/NOR drive has since been
+replaced by make-before-break drive (see "Pump: break-before-make steering" below).
 
 ## Icp R spread over corners
 What failed: with the master current a share of vdd over rppd, Icp R spread -8.6 % / +7.7 % over
@@ -296,3 +295,76 @@ more than half a step away) the loop only locks near the middle of a band (0.51-
 Fix: the model runs the logic's search for every reference frequency and judges the band it
 picks, or its neighbour after a window trip, at the voltage where it locks: 4.42-6.83 MHz and
 54.8 degrees on the same measurements, which then needs less pump current (about 280 uA).
+
+## Pump bench: locked runs started with a full-period DN pulse
+What failed: the pump bench's 0.6 V case at ss never settled (41 ps, dump 142 mV off vctrl).
+Cause: at the operating point the DN flip-flop came up set, so vctrl fell from 0.6 to 0.11 V in
+the first nanosecond and threw the dump about 0.5 V, which the slow trim recovered at 1.5 mV a
+cycle.
+Fix: the locked deck clears both flip-flops at the operating point, and the bench fails on any case
+whose phase error still drifts by more than 1 ps across its read window.
+
+## Pump: break-before-make steering
+What failed: the static phase error spread 26 ps across vctrl at tt.
+Cause: with NAND/NOR drive each switch let go before its twin closed, so the source node floated
+and the switching instants followed the switch thresholds, which move with vctrl; the delayed
+copies came from the opposite signal, so the PFD's 30 ps up/upb skew made the gaps unequal.
+Fix: make-before-break gates, identical for each pair, each driven by a three-inverter delay from
+the same edge, and a two-stage DN side: the tt spread fell to about 6 ps (-11.0 / -5.3 / -7.7 ps at
+0.35 / 0.6 / 0.85 V, pump bench, schematic). Still open: -44 ps at ss 0.85 V and -24 ps at ss 0.35 V,
+an excess of UP charge whose mechanism is not yet identified (listed as static_phase_error).
+
+## Pump: op-amp tails doubled without wider loads
+What failed: DC mismatch -0.62 % at ss 0.85 V.
+Cause: the op-amp's output node fell and its NMOS pair lost headroom, the fault of review D3 again.
+Fix: the mirror loads widened to 8u with the tails: 0.12 % at ss 0.85 V.
+
+## Monitor: bench strobed faster than the logic
+What failed: 2.75-3.8 ps readings, with the first decision after the chop swap wrong at every
+corner.
+Cause: the bench strobed every 2.5 ns, while the logic takes four clk_q cycles a bit, and the ladder
+needed 8-14 ns to settle a 30-code change.
+Fix: the bench steps the SAR in the logic's order on a 4 ns clock (five times faster than clk_q),
+and the ladder has 2 um segments and 4 um switches.
+
+## Monitor: strobe kick on the ladder
+What failed: +45/-29 codes at tt, about 1 ps of offset that chopping did not remove.
+Cause: the strobe pulls the comparator's gates down by about 50 mV, and the ladder's nodes (15-40 fF)
+followed before the latch decided, while the average's nodes behind 150 fF held.
+Fix: 150 fF cap_cmim on rp and rn.
+
+## Monitor: comparator offset clips a chop phase (open)
+What failed: mismatch sample 1 at tt reads 1.9 ps.
+Cause: the StrongARM's offset (about 38 codes, 12.6 mV) drives one chop phase to the rail in each
+case, so chopping cannot cancel it; the ladder spans only about 21 mV each way.
+Fix still to come: a smaller offset (more input pair area) or a wider ladder range.
+
+## Ring: over its power share (review D6)
+What failed: the ring drew 18-22 mW at tt against 13-15.
+Cause: its 21 Ohm line, whose loss goes as 1/Z.
+Fix: a 33 Ohm line (TopMetal2 6 um wide, 24 um apart, 2.80 mm) and cells about 0.56 of their old
+size: 10.1-12.7 mW at tt (osc bench).
+
+## Ring: the launch did not set the direction (review D1)
+What failed: low bands started backward at tt and ff.
+Cause: the single kick on cell 0 was symmetric and dominated, and the enable-edge kicks were weak
+and grew 10-25 ps a step along a series RC line.
+Fix: every head switch turns on at once, then each cell gets its own kick, timed by separate RC
+branches in equal steps near T/16; the first version's 60 fF kick coupling gave kicks of a few mV,
+so it is 150 fF with a 24 um driver (kicks of 50-80 mV). Every start of the osc bench and of the
+margin runs (launch R and C at 0.7 and 1.3, the alternate launch, a cold start) runs forward, and
+reversing the kick order starts the ring backward.
+
+## Ring: band overlap 29.5 % at ff
+What failed: with a 9.4 um analog varactor the least overlap at ff was 29.5 %.
+Cause: Kvco falls in the high bands at ff.
+Fix: a 10.8 um varactor with a 270 fF coupling cap: 38.7 % at ff.
+
+## Taps: unequal loads, then dummies matched on capacitance
+What failed: the real ports on the 0 degree tap came to 59-64 fF a side against 20-41 fF stated
+elsewhere (2.9 ps of spacing error); dummies matched on the ports' capacitance then left the
+dummy-loaded buffers 0.5-0.8 ps late.
+Cause: the stated values were guesses, and the real ports hold back their buffers' edges less
+than their capacitance at the fundamental suggests.
+Fix: three port-dummy cells on every tap that lacks a real port, sized for equal buffer delay:
+0.13 ps at tt (taps bench).
