@@ -361,7 +361,8 @@ def main() -> int:
         fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / held["fref_hz"])
         p_core_mw = -res["idd"] * corner.vdd * 1e3
         spice.emit("locked", fig["locked"])
-        spice.emit("phase_err_ps", fig["phase_err_ps"])
+        spice.emit("phase_err_ps", abs(fig["phase_err_ps"]))
+        spice.emit("phase_err_signed_ps", fig["phase_err_ps"])
         spice.emit("phase_spread_ps", fig["phase_spread_ps"])
         spice.emit("lock_time_ns", fig["lock_time_ns"] - held["t_release"] * 1e9)
         spice.emit("vctrl_final_v", fig["vctrl_final_v"])

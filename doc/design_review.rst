@@ -35,14 +35,18 @@ Review of the plan
        imposed 5 ps reads 2 or 8 ps in every sample.
      - high
      - The symmetric XOR: two half-current cores on shared loads, ports swapped.
-     - Monitor bench, 5 ps on the 90 and then on the 0 degree path. The planted fault
-       xor_ports_unswapped (the second core wired like the first) moves read_err_ps from 1.6
-       to 11.6 ps at tt (monitor bench, schematic).
+     - Monitor bench, 5 ps on the 90 and then on the 0 degree path: 0.41 / 0.95 / 0.78 ps at
+       tt / ss / ff (CI run of commit 6c71b27, schematic). Open over mismatch: 10 of 30
+       samples read 5 ps, the comparator's offset clipping one chop phase
+       (monitor_accuracy_mismatch). The planted fault xor_ports_unswapped (the second core
+       wired like the first) is a fault entry of the sign-off configuration.
    * - R3
      - The plan's filter crosses at 3.67 MHz, 2.65 MHz at low Kvco and supply.
      - high
      - Icp 360 uA, R 12 kOhm, C1 26.5 pF, C2 0.70 pF in all, from the exact filter impedance.
-     - Model bench: bandwidth_low, bandwidth_high and phase_margin at every corner.
+     - Model bench, CI run of commit 6c71b27: 3.30-5.18 MHz and 60.2 degrees at tt, 2.58-3.21
+       MHz and 65.7 degrees at ss, no figure at ff (the bench failed there). Open: the bench's
+       pump and feed runs are to be mended first (signoff/pending).
    * - R4
      - One count over 128 cycles is 50 MHz against 64 MHz band steps, so a miscount leaves the
        loop a band low at its rail while it reads locked.
@@ -57,7 +61,9 @@ Review of the plan
        so 2 % pump mismatch gives 13 to 17 ps of static phase error.
      - high
      - Overlap budgeted from Liberty, pump mismatch at most 0.5 %, a short added reset delay.
-     - Pump bench: overlap_ns and spe_ps at vctrl 0.35, 0.6 and 0.85 V at every corner.
+     - Pump bench, CI run of commit 6c71b27: overlap 0.44 / 0.62 / 0.32 ns and static phase
+       error 11.0 / 44.3 / 6.9 ps at tt / ss / ff. Open (static_phase_error): the error is
+       edge charge that depends on vctrl and corner.
    * - R6
      - With the gates on the line the analog varactor stops tuning above vctrl 0.7 V.
      - high
@@ -123,38 +129,53 @@ Review of the first cut
      - high
      - A launch that favours the forward wave with margin, and an alternate launch for the
        restart.
-     - Osc bench direction (1 only when every point runs forward), the taps bench's direction
-       in every sample, a margin run with the launch timing moved by 30 %, and the bench that
-       forces the backward wave and reads dir.
+     - Fixed: every head switch turns on at once, then each cell gets its own kick in equal
+       steps near T/16, and ring_alt lengthens the steps for a restart. The osc bench reads
+       direction 1 at tt, ss and ff (every point forward); the taps bench reads 1 at every
+       corner and in 30 samples at tt; benches/direction.py margin ran 24 starts a corner
+       (launch R and C at 0.7 and 1.3, the alternate launch, a cold start, bands 0 and 15 at
+       0.35 and 0.85 V), all forward; benches/direction.py samplers forces each wave with bench
+       kicks and reads dir 1 / dir_n 0 forward and 0 / 1 backward at every corner (designer
+       runs, schematic). Open: the kick steps track the passives' corner rather than the wave's
+       speed (+38 % at ss band 15, -29 % at ff band 0), inside the margin run's range.
    * - D2
      - Kvco over the window spreads 147 to 374 MHz/V, so the loop crosses at 2.85 to 7.3 MHz.
      - high
      - Judge over the bands and control voltages the loop uses; if the spread stays above about
        2:1, set the pump current from the band code or linearise the varactor.
-     - Model bench: bandwidth_low, bandwidth_high and phase_margin at every corner.
+     - Fixed in the model: the used points are the band the logic's search picks (or its
+       neighbour after a window trip) at the voltage where it locks, 0.51-0.76 V at tt, not
+       the whole window. Model bench, CI run of commit 6c71b27: see R3.
    * - D3
      - The replica op-amp's loads starve its tails, so up and down differ by 3.5 to 6.6 %.
      - high
      - Op-amp loads sized for the tails.
-     - Pump bench mismatch_pct and dump_offset_mv: 0.065 % (tt) and 0.156 % (ss) DC
-       mismatch, schematic.
+     - Fixed: pump bench mismatch_pct at most 0.161 % over 0.35-0.85 V at every corner, dump
+       within 3.4 mV of vctrl (schematic).
    * - D4
      - The trim loop has 15 to 32 degrees of phase margin.
      - high
      - A degenerated trim device, a small dump capacitor and a zero in the op-amp's
        compensation.
-     - Pump bench trim_pm_min_deg: 91 degrees (tt), 93.5 (ss), schematic.
+     - Fixed: pump bench trim_pm_min_deg 87.0 / 93.1 / 89.6 degrees at tt / ss / ff over
+       vctrl 0.35, 0.6 and 0.85 V (schematic).
    * - D5
      - The varactor gate feed puts a doublet at 1.6 to 2 MHz, under the crossover.
      - medium
      - A smaller feed, its noise carried by the model.
-     - Model bench: static and stepped Kvco, bandwidth_low from the dynamic gain;
-       model_agreement on the phase step.
+     - Fixed: the feed is 15 kOhm with a 270 fF coupling cap (sizing script: zero 35-44 MHz,
+       pole 29-41 MHz over corners, -0.5 % of Kvco and -1.6 degrees at 6 MHz; the gate bias
+       settles in about 4 ns). The model bench measures Kvco static and with vctrl stepped and
+       the feed's pole by an AC run, and carries the doublet in the loop gain; the loop bench
+       compares the model with the transistors on the phase step (model_agreement).
    * - D6
      - 37.0 mW at tt with every block on and no logic.
      - high
      - Raise the line's impedance, trim the buffers and the divider.
-     - Loop bench power_analog with the logic's power (goal total_power_mw).
+     - Ring on a 33 Ohm line (10.1-12.7 mW at tt), tap buffers at 1.6 mA (7.6 mW), the
+       divider at 2.0 mW, the monitor at 0.8 mW. Loop bench power_analog (see the README's
+       table: 25.0 mW at tt in the CI run of commit 6c71b27); the goal total_power_mw waits
+       for the logic's flow.
    * - D7
      - The loop bench starts off frequency from a floating vctrl and a reference without source
        impedance.
@@ -162,11 +183,16 @@ Review of the first cut
      - The loop is held (cp_hold) through the ring's start, the reference runs at the held
        band's own frequency over N with a 200 Ohm source and 50 ps edges, and is released
        with a 50 ps phase step; every bench is biased by the bias block.
-     - Loop bench at tt: locked 1, phase error -7.4 ps, spread 2.9 ps (run of commit
-       ff44cfd by hand, before the repairs of the other blocks).
+     - Loop bench at tt, CI run of commit 6c71b27: locked 1 (loop_lock met), mean phase
+       error -21.2 ps over the last 32 of 48 cycles (loop_phase_error open), model_err_pct 26.2
+       (model_agreement open). The same bench on the first-cut blocks read -7.4 ps (run by hand
+       at commit ff44cfd).
    * - D8
      - The osc bench alone takes 46 to 53 CPU-minutes a corner.
      - low
      - The osc bench in CI takes only the points its rows need; make osc-sweep runs the full
        sweep and records it.
-     - The CI log's time, in the README.
+     - The osc bench takes 7 to 9 CPU-minutes a corner. The whole CI run of commit 6c71b27 took
+       99 minutes on 8 cores, over the 45 asked for: the loop's run (about 40 minutes) starts
+       only after the other benches, and the monitor's 30 samples take about 3 CPU-minutes each
+       (open, signoff/pending monitor_cpu).

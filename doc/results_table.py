@@ -71,7 +71,7 @@ def table(run: str, values: Path = VALUES) -> str:
         key = f"nyarotaryclock:spec:{name}"
         if w is None:
             fig, where = "not measured", ""
-            state = ("stretch row, gates nothing: its bench is not built yet" if row.get("stretch")
+            state = ("stretch row, gates nothing: no figure at every corner in this run" if row.get("stretch")
                      else "pending: " + reasons.get(key, "no reason listed"))
         else:
             where, value = w

@@ -58,11 +58,14 @@ def lock(loop_dir: Path, run: str) -> None:
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
     a1.plot(arr[keep, 0] * 1e9, arr[keep, 1], lw=0.5)
     a1.set_ylabel("vctrl (V)")
+    # drop the reference edges that came before the divider ran (no divided edge near them)
+    pe = pe[np.abs(pe[:, 1]) < 1000]
     a2.plot(pe[:, 0] * 1e9, pe[:, 1], marker=".", ms=2, lw=0.6)
     a2.axhline(0, color="0.6", lw=0.5)
     a2.set_ylabel("div - ref (ps)")
+    a1.set_title("Closed transistor loop: held start, released with the reference 50 ps ahead",
+                 fontsize=10)
     a2.set_xlabel("time (ns)")
-    a1.set_title("Closed transistor loop from a preset band: lock transient", fontsize=10)
     fig.text(0.01, 0.01, f"run: {run} (its folder {'/'.join(loop_dir.parts[-5:])})",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))

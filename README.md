@@ -30,45 +30,63 @@ The table is written by `doc/results_table.py` from the figures of a `signoff ru
 run that made it, and whether it comes from the model, the schematic or an extracted layout. Rows
 not met are on signoff/pending with their reason. Nothing is drawn yet, so no figure is extracted.
 
-RESULTS_SUMMARY
+What the CI run of commit 6c71b27 shows (a clean clone with an empty HOME, `bash .ci/run`,
+99 minutes on 8 cores; SIGNOFF OPEN with one failed check, the faults entry lpf_r_quarter, which
+has since been taken out and listed as pending):
+- The whole transistor loop at tt locks (loop_lock met). It is held through the ring's start,
+  released with the reference 50 ps ahead, and settles with an undershoot to -31 ps; the mean over
+  the last 32 of 48 cycles is -21.2 ps, against the 10 ps of loop_phase_error (lock plot below).
+- Power at tt with every block on is 25.0 mW, the monitor 0.78 mW of it (power_analog met).
+- The ring covers 5.95 to 6.81 GHz at its worst corners with at least 38.7 % band overlap, starts
+  forward at every point of every corner, and the sizing script predicts every band within 3.6 %.
+- Tap spacing at most 1.07 ps and duty 49.2 to 50.9 % over 30 mismatch samples; the monitor reads
+  5 ps within 0.95 ps at every corner but not over mismatch.
+- The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset.
+- Open: the pump's static phase error at ss (44 ps), the model bench at ff and its pump
+  measurement, lock at ff, the monitor over mismatch, the logic's flow (signoff/pending).
 
 ![tuning curves](doc/plots/tuning.png)
 
 ![lock transient](doc/plots/lock.png)
 
 <!-- results:begin -->
-| row | limit | figure (worst) | where | state | run |
-|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.193 | ss_hot | met | osc bench, CI run of commit da7bfe5 |
-| range_high | >= 6.56 GHz | 6.775 | ff_cold | met | osc bench, CI run of commit da7bfe5 |
-| band_overlap | >= 30 % | 34.41 | ff_cold | met | osc bench, CI run of commit da7bfe5 |
-| sizing_prediction | <= 10 % | 4.16 | ff_cold | met | osc bench, CI run of commit da7bfe5 |
-| bandwidth_low | >= 3 MHz | not measured |  | pending: not built yet: the model bench (sampled z-domain model fitted to the block benches) is a later issue | model bench, - |
-| bandwidth_high | <= 6 MHz | not measured |  | pending: not built yet: the model bench is a later issue | model bench, - |
-| phase_margin | >= 55 deg | not measured |  | pending: not built yet: the model bench is a later issue | model bench, - |
-| jitter | <= 1.5 ps | not measured |  | pending: not built yet: the model bench (.noise and the ring's impulse sensitivity function) is a later issue | model bench, - |
-| jitter_stretch | <= 1.2 ps | not measured |  | stretch row, gates nothing: its bench is not built yet | model bench, - |
-| lock_time_stretch | <= 10 us | not measured |  | stretch row, gates nothing: its bench is not built yet | model bench, - |
-| reference_spur | <= -40 dBc | not measured |  | pending: not built yet: the pump bench (transistor PFD, pump and filter around the fitted oscillator gain) is a later issue | pump bench, - |
-| static_phase_error | <= 10 ps | not measured |  | pending: not built yet: the pump bench is a later issue | pump bench, - |
-| tap_spacing | <= 3 ps | not measured |  | pending: not built yet: the taps bench (ring, buffers, distribution loads; spacing and duty reader) is a later issue | taps bench, - |
-| tap_spacing_mismatch | <= 3 ps | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
-| duty_low | >= 47 % | not measured |  | pending: not built yet: the taps bench is a later issue | taps bench, - |
-| duty_high | <= 53 % | not measured |  | pending: not built yet: the taps bench is a later issue | taps bench, - |
-| duty_low_mismatch | >= 47 % | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
-| duty_high_mismatch | <= 53 % | not measured |  | pending: not built yet: the taps bench, 30 mismatch samples, is a later issue | taps bench, - |
-| monitor_accuracy | <= 1.5 ps | not measured |  | pending: not built yet: the monitor bench (imposed 5 ps on the 90 and then the 0 degree path, chopped SAR reading) is a later issue | monitor bench, - |
-| monitor_accuracy_mismatch | <= 1.5 ps | not measured |  | pending: not built yet: the monitor bench, 30 mismatch samples, is a later issue | monitor bench, - |
-| loop_lock | >= 1 | 0 | tt | pending: 0 at tt (CI run of commit da7bfe5, the faster replica op-amp in ip/cp.sp; the CI run of commit 3c9598d read 0 with 161 ps before it): the loop now settles as a type-II loop should (divided phase error -512, +63, -20, -1 ps at 17, 122, 197 and 227 ns) but is still ringing inside the last 32 of 48 reference cycles (spread 50 ps against the bench's 20 ps); a longer run (about 96 cycles) is the next attempt | loop bench, CI run of commit da7bfe5 |
-| loop_phase_error | <= 10 ps | 14.72 | tt | pending: 14.7 ps against 10 at tt (CI run of commit da7bfe5): the mean over a window that still holds the loop's settling; see loop_lock | loop bench, CI run of commit da7bfe5 |
-| model_agreement | <= 20 % | not measured |  | pending: not built yet: the model it is compared with is a later issue (the loop bench starts with a 20 ps reference phase step; the 50 ps step comes with the model) | loop bench, - |
-| power_analog | <= 36 mW | 37.04 | tt | pending: 37.0 mW against 36 (CI run of commit da7bfe5, whole-top run at tt; 1.1 mW of it the monitor): the first-cut ring (head switch 120 um, 2.25 mm line), four 2 mA buffers (9.3 mW) and the divider (3.85 mW) are over the plan's shares and are still to be trimmed | loop bench, CI run of commit da7bfe5 |
-| bist | <= 0 | not measured |  | pending: not built yet: the logic (SystemVerilog) and its cocotb bench around the model are a later issue | bist bench, - |
-| bist_ran | >= 1 | not measured |  | pending: not built yet: the logic and its cocotb bench are a later issue | bist bench, - |
-| logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
-| logic_hold | >= 0 ns | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
-| logic_drc | <= 0 | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
-| logic_power | <= 36 mW | not measured |  | pending: not built yet: the logic and its OpenROAD flow are a later issue | logic_flow bench, - |
+| row | limit | figure (worst) | where | state | from | run |
+|---|---|---|---|---|---|---|
+| range_low | <= 6.24 GHz | 5.953 | ss | met | schematic | osc bench, CI run of commit 6c71b27 |
+| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit 6c71b27 |
+| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit 6c71b27 |
+| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit 6c71b27 |
+| bandwidth_low | >= 3 MHz | not measured |  | pending: 2.58 MHz at ss (3.30 at tt); the model bench failed at ff ("gate feed: no 45 degree point"): its feed run sweeps too low for the 15 kOhm feed's 30-40 MHz pole, and its pump run reads 240-286 uA at tt and 51-132 uA at ss where the pump bench reads about 360 uA, so the fitted gain is suspect; both measurements are to be mended before the bandwidth is judged | model | model bench, - |
+| bandwidth_high | <= 6 MHz | not measured |  | pending: 5.18 MHz at tt, 3.21 at ss; no figure at ff, where the model bench failed (see bandwidth_low) | model | model bench, - |
+| phase_margin | >= 55 deg | not measured |  | pending: 60.2 deg at tt, 65.7 at ss; no figure at ff, where the model bench failed (see bandwidth_low) | model | model bench, - |
+| jitter | <= 1.5 ps | not measured |  | pending: 1.91 ps at ss (1.18 at tt), almost all of it the pump's share from the pump run that reads 51-132 uA at ss (see bandwidth_low); no figure at ff | model | model bench, - |
+| jitter_stretch | <= 1.2 ps | not measured |  | stretch row, gates nothing: no figure at every corner in this run | model | model bench, - |
+| lock_time_stretch | <= 10 us | not measured |  | stretch row, gates nothing: no figure at every corner in this run | model | model bench, - |
+| reference_spur | <= -40 dBc | -45.35 | ss | met | schematic | pump bench, CI run of commit 6c71b27 |
+| static_phase_error | <= 10 ps | 44.33 | ss | pending: 44.3 ps at ss (vctrl 0.85 V; -24.1 at 0.35 V), 11.0 at tt (0.35 V), 6.9 at ff: DC mismatch is under 0.2 % at every corner, so the error is edge charge that depends on vctrl and corner; make-before-break steering brought the tt spread from 26 to 6 ps, the excess UP charge at ss is not yet explained (candidates: a constant-gm replica op-amp, a stiffer dump, equal make-before-break gaps) | schematic | pump bench, CI run of commit 6c71b27 |
+| tap_spacing | <= 3 ps | 0.145 | ff | met | schematic | taps bench, CI run of commit 6c71b27 |
+| tap_spacing_mismatch | <= 3 ps | 1.073 | tt sample 9 | met | schematic | taps bench, CI run of commit 6c71b27 |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 6c71b27 |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 6c71b27 |
+| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit 6c71b27 |
+| duty_high_mismatch | <= 53 % | 50.86 | tt sample 22 | met | schematic | taps bench, CI run of commit 6c71b27 |
+| monitor_accuracy | <= 1.5 ps | 0.952 | ss | met | schematic | monitor bench, CI run of commit 6c71b27 |
+| monitor_accuracy_mismatch | <= 1.5 ps | 5 | tt sample 4 | pending: 5 ps at worst (sample 4), 19 of 30 samples at tt outside 1.5 ps (0.16 to 5 ps; 0.41 / 0.95 / 0.78 ps at tt / ss / ff): the StrongARM's offset (about 38 codes, 12.6 mV in sample 1) drives a chop phase to the ladder's end, so chopping cannot cancel it; needs a smaller comparator offset (input pair area) or a wider ladder range | schematic | monitor bench, CI run of commit 6c71b27 |
+| loop_lock | >= 1 | 1 | tt | met | schematic | loop bench, CI run of commit 6c71b27 |
+| loop_phase_error | <= 10 ps | not measured |  | pending: 21.2 ps at tt (mean of the last 32 of 48 cycles after the release, spread 10.0 ps): the error undershoots from the 50 ps step to -31 ps at 100 ns and is still recovering (-14 ps at 240 ns) toward the pump's own static error (about -20 ps in the model fitted in the same bench, -29.5 ps in the lock bench's settling run with this pump at tt); the window holds the end of the settling and the pump's edge charge (static_phase_error) | schematic | loop bench, - |
+| lock_corners | >= 1 | not measured |  | pending: 1 at tt and ss (settling run locked at -29.5 and -40.1 ps, ten transistor cycles with 10 divided edges and the error falling from 48.6 to -6.5 ps at tt, 52.1 to -12.0 ps at ss, vctrl rising); at ff the bench stopped before its runs: it sweeps only the band the sizing script puts nearest 6.4 GHz and one each side, and at ff those reach 6.223 GHz at most at vmid (band 9), so it must sweep wider | schematic | lock bench, - |
+| model_agreement | <= 20 % | 26.23 | tt | pending: 26.2 % at tt: the transistor loop undershoots to -31 ps where the model, fitted in the same bench, undershoots to -21 ps and settles flat; the model bench's pump run reads 240-286 uA where the pump bench reads about 360 uA (see bandwidth_low), which slows the model, so the fit is to be mended first | schematic | loop bench, CI run of commit 6c71b27 |
+| power_analog | <= 36 mW | 25 | tt | met | schematic | loop bench, CI run of commit 6c71b27 |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
+| logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
+| logic_hold | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
+| logic_route | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
+| logic_drc | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
+| logic_power | <= 36 mW | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
+| div2_max_input (cml_div2) | >= 7.5 GHz | not measured |  | pending: not built yet: the drawn CML divide-by-2 and its configuration of kind analog (make layout), which judges the row div2_max_input of the locked cml_div2 limits file; schematic f_max 9.5 GHz at ss, 10.75 at tt, 11.75 at ff (designer bench) | extracted | - |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
