@@ -210,11 +210,11 @@ def test_truncated_waveform_file_fails():
 
 def test_garbled_raw_file_fails():
     with pytest.raises(spice.SimError):
-        md.read_raw(CASES / "model_garbled.raw")
+        md.read_raw(CASES / "model_garbled_raw.txt")
 
 
 def test_known_raw_file_reads():
-    raw = md.read_raw(CASES / "model_noise.raw")
+    raw = md.read_raw(CASES / "model_noise_raw.txt")
     assert raw["frequency"][1] == pytest.approx(1e4)
     assert raw["onoise_m1"][0] == pytest.approx(2e-11)
     devices = md.device_noise(raw)
