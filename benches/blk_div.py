@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice  # noqa: E402
+from benches.waves import read_waves  # noqa: E402
 
 OUT = spice.ROOT / "build" / "div"
 
@@ -45,25 +46,7 @@ ctn tn 0 {ctap}
 """
 
 
-# waveform reading
-
-def read_waves(path: Path) -> dict[str, np.ndarray]:
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise spice.SimError(f"{path}: waveform file is empty")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
-    except ValueError as exc:
-        raise spice.SimError(f"{path}: unreadable waveform line") from exc
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise spice.SimError(f"{path}: ragged waveform file")
-    return {name.lower(): data[:, k] for k, name in enumerate(names)}
-
+# edges
 
 def crossings(t: np.ndarray, y: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
     """Times at which Y crosses LEVEL upward (or downward), by linear interpolation."""

@@ -34,6 +34,10 @@ def cpu_seconds() -> float:
     return t.children_user + t.children_system
 
 
+def spent(cpu0: float, wall0: float) -> None:
+    progress(f"so far ngspice CPU {cpu_seconds() - cpu0:.0f} s, wall {time.time() - wall0:.0f} s")
+
+
 def predicted_bands(corner: spice.Corner) -> list[int]:
     """Bands the sizing script expects to reach 6.24-6.56 GHz in the window, one more each side."""
     from ring_sizing import predict_ghz
@@ -73,7 +77,10 @@ def step_figures(base: Path, corner: spice.Corner) -> dict[str, float]:
     windows = [(t_a * 1e-9, (t_step - 0.05) * 1e-9), ((t_step + 0.4) * 1e-9, stop * 1e-9)]
 
     def freqs(w):
-        edges = md.crossings(w["time"], w["v(t0p)"] - w["v(t0n)"])
+        diff = w["v(t0p)"] - w["v(t0n)"]
+        for a, b in windows:
+            md.check_settled(w["time"], diff, a, b, "vctrl step run")
+        edges = md.crossings(w["time"], diff)
         return [md.frequency(edges, a, b) for a, b in windows], edges
 
     (f_held_1, f_held_2), _ = freqs(held)
@@ -150,6 +157,7 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     progress(f"round 1: {len(jobs)} runs (every band at vctrl {', '.join(str(v) for v in outer)}; "
              f"vctrl step, feed and ramp in band {mid}; pump; filter)")
     results = spice.run_many(jobs, base, workers=workers)
+    spent(cpu0, wall0)
 
     tuning: dict[int, dict[float, float]] = {}
     lags: list[float] = []
@@ -176,13 +184,15 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     c_pump = {v: -results[f"pump_{int(round(v * 1000))}"]["y_out_imag"] / (2 * math.pi * 10e6)
               for v in md.PUMP_VCTRL}
     icp_all = [0.5 * (p["i_up"] + p["i_dn"]) for p in pump.values()]
+    gain_all = [p["i_gain"] for p in pump.values()]
     mism = {v: (p["i_up"] - p["i_dn"]) / (0.5 * (p["i_up"] + p["i_dn"])) for v, p in pump.items()}
     worst_v = max(mism, key=lambda v: abs(mism[v]))
     overlap = max(p["overlap_s"] for p in pump.values())
     for v, p in pump.items():
         progress(f"pump at {v:.2f} V: up {p['i_up'] * 1e6:.1f} uA, down {p['i_dn'] * 1e6:.1f} uA, "
-                 f"mismatch {mism[v] * 100:+.2f} %, overlap {p['overlap_s'] * 1e12:.0f} ps, "
-                 f"locked-cycle charge {p['q_lock'] * 1e15:+.2f} fC, output C {c_pump[v] * 1e15:.0f} fF")
+                 f"mismatch {mism[v] * 100:+.2f} %, gain near lock {p['i_gain'] * 1e6:.1f} uA, "
+                 f"overlap {p['overlap_s'] * 1e12:.0f} ps, locked-cycle charge {p['q_lock'] * 1e15:+.2f} fC "
+                 f"(spread {p['q_lock_spread'] * 1e15:.2f}), output C {c_pump[v] * 1e15:.0f} fF")
     lpf = md.read_waves(base / "lpf" / "lpf.dat")
     r1, c1, c2_lpf = md.lpf_fit(lpf["frequency"], lpf["zr"] + 1j * lpf["zi"])
     cv = ramp_capacitance(base / "ramp", *ramp_timing)
@@ -208,6 +218,7 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     progress(f"round 2: bands {used[0]}-{used[-1]} at vctrl {', '.join(str(v) for v in inner)}; "
              f"impulse sensitivity ({md.KICKS} kicks) and divider delay at {f_mid / 1e9:.3f} GHz")
     spice.run_many(jobs, base, workers=workers)
+    spent(cpu0, wall0)
     read_sweeps(base, corner, used, inner, tuning, lags)
     for b in sorted(tuning):
         progress(f"band {b:2d}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in sorted(tuning[b].items()))
@@ -238,6 +249,7 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     jobs = {"cell_noise": (md.cell_noise_deck(corner, mid, md.STEP_FROM, bias), ["done"])}
     progress(f"round: device noise of one cell at {len(bias)} points of its cycle")
     spice.run_many(jobs, base, workers=workers)
+    spent(cpu0, wall0)
     white, flick = [], {}
     for k in range(len(bias)):
         raw = md.read_raw(base / "cell_noise" / f"cell_noise_{k}.raw")
@@ -282,8 +294,8 @@ def fit(corner: spice.Corner, base: Path, workers: int):
         tuning={b: sorted(tuning[b].items()) for b in sorted(tuning)},
         icp_noise_a2hz=icp_noise, vco_pn_dbchz=vco_pn, vctrl_noise_v2hz=vctrl_noise,
         divider_pn_dbchz=DIVIDER_PN_DBCHZ, temp_c=corner.temp, c2_curve=c2_curve,
-        icp_mismatch_curve=[(v, p["q_lock"] / (0.5 * (p["i_up"] + p["i_dn"]) * p["overlap_s"]))
-                            for v, p in sorted(pump.items())])
+        icp_mismatch_curve=[(v, p["q_lock"] / (p["i_gain"] * p["overlap_s"])) for v, p in sorted(pump.items())],
+        icp_lock_ratio=[(v, p["i_gain"] / float(np.mean(icp_all))) for v, p in sorted(pump.items())])
     params.to_json(base / "loop_params.json")
     progress(f"fitted parameters in {base / 'loop_params.json'}")
 
@@ -292,6 +304,7 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     own = {"kvco_min_mhz_per_v": min(kv) / 1e6, "kvco_max_mhz_per_v": max(kv) / 1e6,
            "kvco_step_ratio": ratio, "feed_pole_mhz": pole / 1e6, "feed_zero_mhz": zero / 1e6,
            "icp_min_ua": min(icp_all) * 1e6, "icp_max_ua": max(icp_all) * 1e6,
+           "icp_lock_min_ua": min(gain_all) * 1e6, "icp_lock_max_ua": max(gain_all) * 1e6,
            "icp_mismatch_pct": mism[worst_v] * 100, "pfd_overlap_ps": overlap * 1e12,
            "divider_delay_ps": div_delay * 1e12, "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12,
            "c2_max_pf": max(c for _, c in c2_curve) * 1e12,

@@ -12,6 +12,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import osc  # noqa: E402
 import spice  # noqa: E402
+# read_waves is served from here to the model and lock benches
+from waves import crossings, read_waves  # noqa: E402,F401
 
 K_BOLTZMANN = 1.380649e-23
 F_LOW, F_HIGH = 6.24e9, 6.56e9
@@ -20,17 +22,22 @@ GRID = [0.35, 0.45, 0.60, 0.75, 0.85]
 T_STEP_PS = osc.T_STEP_PS
 T_EN_NS = osc.T_EN_NS
 
+# Read the ring only at full swing. From ring_en it takes about 2.5 ns at tt and ff but 8 to 9 ns
+# at ss, where the cells' small-signal margin over the line is only about 1.4.
+SETTLE_NS = {"tt": 3.6, "ff": 3.6, "ss": 9.5}
+
 # band slots of the sweep: settle after the switch, then the periods read
-SLOT_SETTLE_NS = 0.6
-SLOT_CYCLES = 6
+SLOT_SETTLE_NS = 0.5
+SLOT_CYCLES = 5
+SLOT_GROWTH = 0.02
 
 # dynamic step of vctrl
 STEP_FROM, STEP_TO = 0.60, 0.75
 STEP_RAMP_PS = 40.0
 
 # impulse sensitivity run
-KICKS = 24
-KICK_SPACING_CYCLES = 5
+KICKS = 20
+KICK_SPACING_CYCLES = 4
 KICK_CHARGE_C = 10e-15
 KICK_WIDTH_PS = 4.0
 ISF_STEP_PS = 1.5
@@ -41,7 +48,11 @@ F_REF = 200e6
 R_SOURCE = 200.0
 T_EDGE = 50e-12
 PUMP_VCTRL = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
-PUMP_OFFSET_S = 1.5e-9
+PUMP_SHORT_S = 0.1e-9
+PUMP_LONG_S = 1.5e-9
+PUMP_BEFORE_S = 2.0e-9
+PUMP_SWITCH_S = 0.6e-9
+PUMP_STEP_PS = 20.0
 R_TAP_SOURCE = 10.0
 C_TAP_LOAD = "126f"
 NOISE_FREQS = [10.0 ** (k / 2) for k in range(6, 19)]
@@ -99,7 +110,7 @@ def band_pwl(bands: list[int], t0_ns: float, slot_ns: float, bit: int) -> str:
 
 
 def settle_ns(corner: spice.Corner) -> float:
-    return osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS)
+    return SETTLE_NS.get(corner.name, max(SETTLE_NS.values()))
 
 
 def sweep_timing(corner: spice.Corner, n_bands: int) -> tuple[float, float, float]:
@@ -284,13 +295,20 @@ def clock_pwl(edges: list[float], period: float, stop: float) -> str:
 
 
 def pump_timing() -> dict[str, object]:
-    """Reference and divided edges of the pump run: locked, div late, locked, div early."""
+    """Reference and divided edges of the pump run: locked cycles, three with div late by
+    PUMP_SHORT_S, locked, three with div early, locked, one with div late by PUMP_LONG_S, locked,
+    one with div early, locked.
+
+    Each cycle's charge is read over its own window, from PUMP_BEFORE_S before its reference
+    edge to the next window. The third of three equal short cycles is read, because the trim
+    loop carries part of each pulse into the next cycles."""
     per = 1 / F_REF
-    offsets = [0, 0, PUMP_OFFSET_S, PUMP_OFFSET_S, 0, 0, 0, -PUMP_OFFSET_S, -PUMP_OFFSET_S, 0]
-    ref = [2e-9 + k * per for k in range(len(offsets))]
+    short, long = PUMP_SHORT_S, PUMP_LONG_S
+    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, 0, 0, -long, 0, 0]
+    ref = [PUMP_BEFORE_S + 0.5e-9 + k * per for k in range(len(offsets))]
     div = [r + o for r, o in zip(ref, offsets)]
-    return {"per": per, "ref": ref, "div": div, "stop": ref[-1] + per,
-            "up_cycle": 3, "lock_cycle": 6, "dn_cycle": 8}
+    return {"per": per, "ref": ref, "div": div, "stop": ref[-1] + per - PUMP_BEFORE_S,
+            "lock": [1, 6, 11], "up_short": 4, "dn_short": 9, "up_long": 12, "dn_long": 15}
 
 
 def pump_deck(corner: spice.Corner, vctrl: float) -> str:
@@ -316,7 +334,7 @@ save v(ref) v(div) v(up) v(dn) i(vc)
 ac lin 1 10meg 10meg
 let yi = imag(i(vc))
 echo "RESULT y_out_imag $&yi"
-tran 10p {stop:.6e} 0 10p
+tran {PUMP_STEP_PS / 4:.3g}p {stop:.6e} 0 {PUMP_STEP_PS:.3g}p
 set wr_singlescale
 set wr_vecnames
 wrdata pump.dat v(ref) v(div) v(up) v(dn) i(vc)
@@ -418,27 +436,6 @@ echo "RESULT done 1"
 
 # readers
 
-def read_waves(path: Path) -> dict[str, np.ndarray]:
-    """Columns of an ngspice wrdata file (one scale, vector names) by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise spice.SimError(f"{path}: waveform file is empty")
-    names = [n.lower() for n in lines[0].split()]
-    try:
-        rows = [[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()]
-        data = np.array(rows)
-    except ValueError as exc:
-        raise spice.SimError(f"{path}: unreadable waveform line") from exc
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise spice.SimError(f"{path}: ragged waveform file")
-    if not np.all(np.isfinite(data)):
-        raise spice.SimError(f"{path}: waveform holds a non-number")
-    return {name: data[:, k] for k, name in enumerate(names)}
-
-
 def read_raw(path: Path) -> dict[str, np.ndarray]:
     """Vectors of an ngspice ASCII raw file (real or complex), by name."""
     path = Path(path)
@@ -466,14 +463,6 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     return {name: values[:, k] for k, name in enumerate(names)}
 
 
-def crossings(t: np.ndarray, y: np.ndarray, level: float = 0.0, rising: bool = True) -> np.ndarray:
-    """Times at which Y crosses LEVEL upward (or downward), interpolated linearly."""
-    a, b = y[:-1] - level, y[1:] - level
-    hit = (a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0)
-    k = np.nonzero(hit)[0]
-    return t[k] + (t[k + 1] - t[k]) * a[k] / (a[k] - b[k])
-
-
 def frequency(edges: np.ndarray, t_from: float, t_to: float, least: int = 4) -> float:
     """Mean frequency of the rising EDGES between T_FROM and T_TO."""
     inside = edges[(edges >= t_from) & (edges <= t_to)]
@@ -495,10 +484,24 @@ def sweep_frequencies(waves: dict[str, np.ndarray], bands: list[int], t0_ns: flo
         a = (t0_ns + k * slot_ns + SLOT_SETTLE_NS) * 1e-9
         b = (t0_ns + (k + 1) * slot_ns - 0.02) * 1e-9
         f = frequency(e0, a, b)
+        check_settled(t, d0, a, b, f"band {band}")
         first = e0[e0 >= a][0]
         lag_t = e4[e4 >= first][0] - first
         out[band] = (f, (360 * lag_t * f) % 360)
     return out
+
+
+def check_settled(t: np.ndarray, y: np.ndarray, t_from: float, t_to: float, what: str) -> None:
+    """Fail when the swing of Y in the last third of T_FROM-T_TO differs from the first third's by
+    more than SLOT_GROWTH."""
+    third = (t_to - t_from) / 3
+    first = np.abs(y[(t >= t_from) & (t < t_from + third)])
+    last = np.abs(y[(t > t_to - third) & (t <= t_to)])
+    if len(first) < 3 or len(last) < 3:
+        raise spice.SimError(f"{what}: too few points to judge the swing")
+    growth = last.max() / first.max() - 1
+    if abs(growth) > SLOT_GROWTH:
+        raise spice.SimError(f"{what}: the swing still moves by {growth * 100:+.1f} % while it is read")
 
 
 def fit_isf(edges: np.ndarray, kicks: list[float], period: float, skip: int = 2
@@ -563,13 +566,19 @@ def ring_phase_noise(phases: np.ndarray, shifts_per_c: np.ndarray, f0: float,
 
 
 def feed_pole(freqs: np.ndarray, real: np.ndarray, imag: np.ndarray) -> float:
-    """Frequency where the gate's response to vctrl falls through 45 degrees of phase (the
-    high-pass corner of the AC-coupled gate and its feed)."""
-    phase = np.degrees(np.arctan2(imag, real))
-    below = np.nonzero((phase[:-1] >= 45) & (phase[1:] < 45))[0]
-    if not len(below) or phase[0] < 60:
-        raise spice.SimError(f"gate feed: no 45 degree point (phase {phase[0]:.0f} to {phase[-1]:.0f})")
-    k = below[0]
+    """Frequency where the gate's response to vctrl, a high-pass, falls through 45 degrees of
+    phase after its peak (the corner of the AC-coupled gates, their feeds and vvar).
+
+    The phase is unwrapped and its peak must reach 60 degrees. Below the peak a slower corner
+    (the bias block's own loop on vvar) can pull the phase down again, so the search starts there."""
+    phase = np.degrees(np.unwrap(np.arctan2(imag, real)))
+    top = int(np.argmax(phase))
+    after = phase[top:]
+    below = np.nonzero((after[:-1] >= 45) & (after[1:] < 45))[0]
+    if phase[top] < 60 or not len(below):
+        raise spice.SimError(f"gate feed: no 45 degree point (phase {phase[0]:.0f}, peak {phase[top]:.0f}, "
+                             f"end {phase[-1]:.0f} degrees)")
+    k = top + int(below[0])
     x0, x1 = math.log(freqs[k]), math.log(freqs[k + 1])
     return math.exp(x0 + (45 - phase[k]) * (x1 - x0) / (phase[k + 1] - phase[k]))
 
@@ -606,28 +615,56 @@ def pulse_widths(t: np.ndarray, v: np.ndarray, level: float) -> list[tuple[float
 
 
 def pump_figures(waves: dict[str, np.ndarray], vdd: float) -> dict[str, float]:
-    """Up and down currents, the PFD's reset overlap and the net charge of a locked cycle."""
+    """Up and down currents, the detector's gain near lock, the reset overlap and the net charge
+    of a locked cycle.
+
+    The steady currents are read inside the long pulses, once the switch has settled. The gain
+    near lock is the difference of charge between the short pulses of either sign over their
+    difference of width: it holds the switching edges and the trim loop's share, as the loop
+    sees them in lock."""
     tm = pump_timing()
     t, i = waves["time"], waves["i(vc)"]
-    per = tm["per"]
+    per, ref = tm["per"], tm["ref"]
+    if t[0] > ref[0] - PUMP_BEFORE_S or t[-1] < ref[-1] + per - PUMP_BEFORE_S - 1e-12:
+        raise spice.SimError(f"pump run: the waveform ({t[0]:.3g}-{t[-1]:.3g} s) does not cover every cycle")
 
-    def mean_current(t_start: float) -> float:
-        m = (t >= t_start + 0.5e-9) & (t <= t_start + PUMP_OFFSET_S - 0.3e-9)
-        if np.count_nonzero(m) < 5:
-            raise spice.SimError("pump run: too few points in a current window")
+    def charge(k: int) -> float:
+        a = ref[k] - PUMP_BEFORE_S
+        m = (t >= a) & (t <= a + per)
+        if np.count_nonzero(m) < 50:
+            raise spice.SimError(f"pump run: too few points in cycle {k}")
+        return float(np.trapezoid(i[m], t[m]))
+
+    def steady(k: int, first: str, second: str) -> float:
+        """Mean current while only FIRST's source drives vctrl, after its switch has settled."""
+        ones = crossings(t, waves[first], vdd / 2)
+        twos = crossings(t, waves[second], vdd / 2)
+        start = ones[(ones > ref[k] - PUMP_BEFORE_S) & (ones < ref[k] + per - PUMP_BEFORE_S)]
+        if len(start) != 1:
+            raise spice.SimError(f"pump run: cycle {k} shows {len(start)} rising edges of {first}")
+        a = start[0] + PUMP_SWITCH_S
+        end = twos[twos > a]
+        if not len(end) or end[0] - a < 0.3e-9:
+            raise spice.SimError(f"pump run: cycle {k} leaves no steady part of its {first} pulse")
+        m = (t >= a) & (t <= end[0] - 0.05e-9)
         return float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
 
-    i_up = mean_current(tm["ref"][tm["up_cycle"]])
-    i_dn = -mean_current(tm["div"][tm["dn_cycle"]])
-    k = tm["lock_cycle"]
-    t_lock = tm["ref"][k]
+    i_up = steady(tm["up_long"], "v(up)", "v(dn)")
+    i_dn = -steady(tm["dn_long"], "v(dn)", "v(up)")
+    i_gain = (charge(tm["up_short"]) - charge(tm["dn_short"])) / (2 * PUMP_SHORT_S)
+    if not (i_up > 0 and i_dn > 0 and i_gain > 0):
+        raise spice.SimError(f"pump run: up {i_up * 1e6:.1f} uA, down {i_dn * 1e6:.1f} uA, "
+                             f"gain {i_gain * 1e6:.1f} uA: a current has the wrong sign")
+    locked = [charge(k) for k in tm["lock"]]
+
+    # overlap of the pulses in the last locked cycle
+    t_lock = ref[tm["lock"][-1]]
     ups = [w for r, w in pulse_widths(t, waves["v(up)"], vdd / 2) if abs(r - t_lock) < 1e-9]
     dns = [w for r, w in pulse_widths(t, waves["v(dn)"], vdd / 2) if abs(r - t_lock) < 1e-9]
     if len(ups) != 1 or len(dns) != 1:
         raise spice.SimError(f"pump run: locked cycle shows {len(ups)} up and {len(dns)} down pulses")
-    m = (t >= t_lock - 0.3e-9) & (t <= t_lock + 2e-9)
-    q = float(np.trapezoid(i[m], t[m]))
-    return {"i_up": i_up, "i_dn": i_dn, "overlap_s": 0.5 * (ups[0] + dns[0]), "q_lock": q}
+    return {"i_up": i_up, "i_dn": i_dn, "i_gain": i_gain, "overlap_s": 0.5 * (ups[0] + dns[0]),
+            "q_lock": float(np.mean(locked)), "q_lock_spread": float(np.ptp(locked))}
 
 
 def chain_delay(t_out: float, stages: list[np.ndarray]) -> float:

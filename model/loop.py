@@ -15,9 +15,9 @@ FREF_POINTS = 21
 
 # open-loop transfers, s in rad/s
 
-def pfd_cp(params: LoopParams, band: int, fref: float, s):
+def pfd_cp(params: LoopParams, band: int, fref: float, s, vctrl: float | None = None):
     """Average pump current per radian of phase error, sampled once a reference period (A/rad)."""
-    return params.icp_at(band) / (2 * math.pi) * np.exp(-s / (2 * fref))
+    return params.icp_at(band, vctrl) / (2 * math.pi) * np.exp(-s / (2 * fref))
 
 
 def filter_z(params: LoopParams, vctrl: float, s):
@@ -43,7 +43,7 @@ def divider(params: LoopParams, s):
 
 def open_loop(params: LoopParams, band: int, vctrl: float, fref: float, f_hz):
     s = 2j * math.pi * np.asarray(f_hz, dtype=float)
-    return (pfd_cp(params, band, fref, s) * filter_z(params, vctrl, s)
+    return (pfd_cp(params, band, fref, s, vctrl) * filter_z(params, vctrl, s)
             * vco(params, band, vctrl, s) * divider(params, s))
 
 
@@ -160,6 +160,7 @@ class Plant:
 
     def __init__(self, params: LoopParams, vctrl: float):
         r1, c1, c2 = params.r1, params.c1, params.c2_at(vctrl)
+        self.v0 = vctrl
         wp = 2 * math.pi * params.feed_pole_hz
         self.a = wp / (2 * math.pi * params.feed_zero_hz)
 
@@ -222,7 +223,7 @@ class Pll:
         self.ref_edge = ref_edge              # k -> time of reference edge k
         self.oscillator = oscillator          # v_eff -> (f Hz, df/dv Hz/V)
         self.max_pulse_s = max_pulse_s        # relinearise a nonlinear oscillator this often while pumping
-        icp = params.icp_at(band)
+        icp = params.icp_at(band, plant.v0)
         self.i_up = icp * (1 + params.icp_mismatch / 2)
         self.i_dn = icp * (1 - params.icp_mismatch / 2)
         self.t, self.theta, self.z = t, theta, z
@@ -237,7 +238,7 @@ class Pll:
 
     def retune(self, band: int, oscillator) -> None:
         """Switch the band under a running loop."""
-        icp = self.params.icp_at(band)
+        icp = self.params.icp_at(band, self.plant.v0)
         self.band, self.oscillator = band, oscillator
         self.i_up = icp * (1 + self.params.icp_mismatch / 2)
         self.i_dn = icp * (1 - self.params.icp_mismatch / 2)

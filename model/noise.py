@@ -47,7 +47,7 @@ def output_phase_noise(params: LoopParams, band: int, vctrl: float, fref: float,
     forward = filter_z(params, vctrl, s) * vco(params, band, vctrl, s) * correction
 
     # transfers to the output phase
-    from_ref = np.abs(pfd_cp(params, band, fref, s) * forward) ** 2                 # = |N G / (1 + G)|^2
+    from_ref = np.abs(pfd_cp(params, band, fref, s, vctrl) * forward) ** 2                 # = |N G / (1 + G)|^2
     from_pump = np.abs(forward) ** 2                                                # (rad/A)^2
     c1, c2, r1 = params.c1, params.c2_at(vctrl), params.r1
     r1_to_vctrl = 1 / (1 + s * r1 * c2 + c2 / c1)

@@ -50,6 +50,7 @@ class LoopParams:
     c2_curve: list[tuple[float, float]] = field(default_factory=list)           # (vctrl V, C2 F) in place of c2
     icp_mismatch_curve: list[tuple[float, float]] = field(default_factory=list)  # (vctrl V, mismatch) in place of icp_mismatch
     icp_by_band: dict[int, float] = field(default_factory=dict)                 # pump current set from the band code
+    icp_lock_ratio: list[tuple[float, float]] = field(default_factory=list)     # (vctrl V, gain near lock / steady current)
 
     def f_osc(self, band: int, vctrl: float) -> float:
         """Static tuning curve of BAND, linear between the measured control voltages."""
@@ -64,9 +65,12 @@ class LoopParams:
         """Static gain of BAND at VCTRL (Hz/V)."""
         return (self.f_osc(band, vctrl + dv) - self.f_osc(band, vctrl - dv)) / (2 * dv)
 
-    def icp_at(self, band: int) -> float:
-        """Pump current while BAND is selected (A)."""
-        return self.icp_by_band.get(band, self.icp)
+    def icp_at(self, band: int, vctrl: float | None = None) -> float:
+        """Pump current while BAND is selected (A), as the loop sees it near lock at VCTRL."""
+        steady = self.icp_by_band.get(band, self.icp)
+        if vctrl is None or not self.icp_lock_ratio:
+            return steady
+        return steady * _interpolate(self.icp_lock_ratio, vctrl)
 
     def mismatch_at(self, vctrl: float) -> float:
         """Pump mismatch (i_up - i_dn) / icp at VCTRL."""
@@ -147,6 +151,8 @@ class LoopParams:
         self.kelvin()
         if self.c2_curve:
             spectrum("c2_curve", True)
+        if self.icp_lock_ratio:
+            spectrum("icp_lock_ratio", True)
         for band, icp in self.icp_by_band.items():
             if not isinstance(band, int) or not _is_number(icp) or icp <= 0:
                 fail("icp_by_band", f"garbled entry {band!r}: {icp!r}")
@@ -173,7 +179,7 @@ class LoopParams:
         except json.JSONDecodeError as err:
             raise ValueError(f"LoopParams JSON: unreadable ({err})") from err
         names = {f.name for f in fields(cls)}
-        missing, unknown = names - set(data) - {"icp_mismatch_curve"}, set(data) - names
+        missing, unknown = names - set(data) - {"icp_mismatch_curve", "icp_lock_ratio"}, set(data) - names
         if missing or unknown:
             raise ValueError(f"LoopParams JSON: missing {sorted(missing)}, unknown {sorted(unknown)}")
         try:
@@ -181,7 +187,7 @@ class LoopParams:
             data["icp_by_band"] = {int(b): i for b, i in data["icp_by_band"].items()}
             for name in ("vwin", "vctrl_range"):
                 data[name] = tuple(data[name])
-            for name in ("icp_noise_a2hz", "vco_pn_dbchz", "vctrl_noise_v2hz", "c2_curve", "icp_mismatch_curve"):
+            for name in ("icp_noise_a2hz", "vco_pn_dbchz", "vctrl_noise_v2hz", "c2_curve", "icp_mismatch_curve", "icp_lock_ratio"):
                 data[name] = [tuple(p) for p in data.get(name, [])]
         except (TypeError, ValueError, AttributeError) as err:
             raise ValueError(f"LoopParams JSON: garbled field ({err})") from err

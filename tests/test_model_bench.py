@@ -66,6 +66,16 @@ def test_sweep_reads_each_slot_and_the_direction():
     assert out[5][1] == pytest.approx(270, abs=1)
 
 
+def test_sweep_fails_while_the_swing_grows():
+    print("a slot whose swing still grows from 0.3 to 0.6 V must fail")
+    t0, slot = 1.0, 2.0
+    t = np.arange(0, (t0 + slot) * 1e-9, 1e-12)
+    growing = 0.3 + 0.3 * np.clip((t - 1.6e-9) / 1.4e-9, 0, 1)
+    waves = sine_waves(t, 6.2e9, 90, amp=growing)
+    with pytest.raises(spice.SimError, match="band 4"):
+        md.sweep_frequencies(waves, [4], t0, slot)
+
+
 def test_used_bands_in_both_orders():
     low, high = md.WINDOW
     tuning = {3: {low: 6.10e9, high: 6.20e9}, 4: {low: 6.18e9, high: 6.30e9},
@@ -136,6 +146,24 @@ def test_feed_pole_of_a_high_pass():
     assert md.feed_pole(f, h.real, h.imag) == pytest.approx(3e6, rel=0.01)
 
 
+def test_feed_pole_below_a_slower_corner():
+    print("45 degree point of a 1 MHz high-pass behind a 2 kHz one (the bias loop on vvar)")
+    f = np.logspace(3, 9, 121)
+    s = 2j * math.pi * f
+    wp, wb = 2 * math.pi * 1e6, 2 * math.pi * 2e3
+    h = 0.15 * (s / wp) / (1 + s / wp) * (s / wb) / (1 + s / wb)
+    assert md.feed_pole(f, h.real, h.imag) == pytest.approx(1e6, rel=0.02)
+
+
+def test_feed_pole_of_the_wrong_sign_fails():
+    f = np.logspace(3, 9, 121)
+    s = 2j * math.pi * f
+    wp = 2 * math.pi * 3e6
+    h = -0.2 * (s / wp) / (1 + s / wp)
+    with pytest.raises(spice.SimError):
+        md.feed_pole(f, h.real, h.imag)
+
+
 def test_feed_pole_fails_without_a_corner():
     f = np.logspace(3, 9, 61)
     with pytest.raises(spice.SimError):
@@ -155,16 +183,20 @@ def test_loop_filter_fit():
 
 # pump and PFD
 
-def pump_waves(i_up, i_dn, overlap, vdd=1.2):
+def pump_waves(i_up, i_dn, overlap, vdd=1.2, edge_charge=0.0, delay=0.45e-9, step=5e-12):
+    """The pump's output current for the run's edges, each pulse DELAY after its clock edge,
+    with EDGE_CHARGE (C) drawn in the 40 ps after every up pulse starts."""
     tm = md.pump_timing()
-    t = np.arange(0, tm["stop"], 5e-12)
+    t = np.arange(0, tm["stop"] + 1e-9, step)
     up = np.zeros_like(t)
     dn = np.zeros_like(t)
+    kick = np.zeros_like(t)
     for r, d in zip(tm["ref"], tm["div"]):
-        late = max(r, d)
-        up[(t >= r) & (t < late + overlap)] = vdd
-        dn[(t >= d) & (t < late + overlap)] = vdd
-    current = i_up * (up > 0) - i_dn * (dn > 0)
+        late = max(r, d) + delay
+        up[(t >= r + delay) & (t < late + overlap)] = vdd
+        dn[(t >= d + delay) & (t < late + overlap)] = vdd
+        kick[(t >= r + delay) & (t < r + delay + 40e-12)] = edge_charge / 40e-12
+    current = i_up * (up > 0) - i_dn * (dn > 0) - kick
     return {"time": t, "i(vc)": current, "v(up)": up, "v(dn)": dn}
 
 
@@ -174,8 +206,25 @@ def test_pump_currents_and_overlap(i_up, i_dn):
     got = md.pump_figures(pump_waves(i_up, i_dn, 480e-12), 1.2)
     assert got["i_up"] == pytest.approx(i_up, rel=0.01)
     assert got["i_dn"] == pytest.approx(i_dn, rel=0.01)
+    assert got["i_gain"] == pytest.approx(0.5 * (i_up + i_dn), rel=0.01)
     assert got["overlap_s"] == pytest.approx(480e-12, abs=10e-12)
     assert got["q_lock"] == pytest.approx((i_up - i_dn) * 480e-12, rel=0.05)
+
+
+def test_pump_edge_charge_stays_out_of_the_currents():
+    print("pump: 360 uA both ways, 20 fC drawn at the start of every up pulse")
+    got = md.pump_figures(pump_waves(360e-6, 360e-6, 450e-12, edge_charge=20e-15, step=1e-12), 1.2)
+    assert got["i_up"] == pytest.approx(360e-6, rel=0.01)
+    assert got["i_dn"] == pytest.approx(360e-6, rel=0.01)
+    assert got["i_gain"] == pytest.approx(360e-6, rel=0.01)
+    assert got["q_lock"] == pytest.approx(-20e-15, rel=0.05)
+
+
+def test_pump_late_pulses_are_not_read_as_current():
+    print("pump: pulses 0.9 ns after the clock edge, as at ss, must read the same currents")
+    got = md.pump_figures(pump_waves(320e-6, 330e-6, 640e-12, delay=0.9e-9), 1.14)
+    assert got["i_up"] == pytest.approx(320e-6, rel=0.01)
+    assert got["i_dn"] == pytest.approx(330e-6, rel=0.01)
 
 
 def test_pump_fails_without_a_locked_pulse():
@@ -206,6 +255,21 @@ def test_chain_delay_fails_without_an_earlier_edge():
 def test_truncated_waveform_file_fails():
     with pytest.raises(spice.SimError):
         md.read_waves(CASES / "model_truncated.dat")
+
+
+def test_waveform_names_are_lower_case_and_blank_lines_skipped():
+    print("wrdata file with upper-case names and blank lines")
+    w = md.read_waves(CASES / "model_wave_blank_lines.dat")
+    assert list(w) == ["time", "v(t0p)", "i(vctl)"]
+    assert w["time"] == pytest.approx([0.0, 2.8e-12, 5.6e-12])
+    assert w["i(vctl)"] == pytest.approx([1e-6, -2e-6, 3e-6])
+
+
+def test_waveform_with_a_time_going_back_fails(tmp_path):
+    path = tmp_path / "back.dat"
+    path.write_text(" time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n")
+    with pytest.raises(spice.SimError, match="does not rise"):
+        md.read_waves(path)
 
 
 def test_garbled_raw_file_fails():

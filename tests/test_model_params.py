@@ -21,6 +21,18 @@ def test_json_round_trip_keeps_every_field(tmp_path):
     assert again.c2_at(0.6) == pytest.approx(0.85e-12)
 
 
+def test_pump_gain_near_lock_scales_the_current(tmp_path):
+    print("pump gain near lock: 0.8 of the steady current at 0.35 V, 0.4 at 0.85 V")
+    params = typical()
+    params.icp_lock_ratio = [(0.35, 0.8), (0.85, 0.4)]
+    params.icp_by_band = {3: 300e-6}
+    again = LoopParams.from_json(params.to_json(tmp_path / "p.json"))
+    assert again.icp_at(4, 0.35) == pytest.approx(0.8 * params.icp)
+    assert again.icp_at(4, 0.6) == pytest.approx(0.6 * params.icp)
+    assert again.icp_at(3, 0.85) == pytest.approx(0.4 * 300e-6)
+    assert again.icp_at(4) == params.icp
+
+
 def test_missing_field_fails():
     with pytest.raises(ValueError, match="missing \\['c1'\\]"):
         LoopParams.from_json(CASES / "model_params_missing_c1.json")
