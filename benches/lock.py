@@ -1,60 +1,199 @@
-"""Lock bench: the loop reaches and holds lock at one corner"""
+"""Lock bench"""
 from __future__ import annotations
 
+import csv
+import math
+import os
+import re
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE.parent / "sizing"))
+# import the model package first, since benches/model.py hides it once benches leads the path
+from model.lock import LogicTiming, Sequence  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+
+sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
 import model_decks as md  # noqa: E402
 import spice  # noqa: E402
-from ring_sizing import predict_ghz  # noqa: E402
 
-F_TARGET = 6.4e9
-TUNE_VCTRL = [0.45, 0.60, 0.75]
+BANDS = list(range(16))
+BAND_RUNS = [BANDS[:8], BANDS[8:]]     # every band at vmid, in two runs side by side
+VMID = 0.60                 # nominal; the bench searches at the bias block's own
+CURVE_ENDS = (0.45, 0.75)   # the chosen band's curve, with its point at vmid
 SETTLE_CYCLES = 150         # reference cycles of the settling run
 SETTLE_STEP_PS = 20.0       # its largest time step
 SETTLE_PHASE_PS = 100.0     # the reference's lead at the start of the settling run
-SHORT_CYCLES = 10            # transistor cycles after the release
+SWING_DIVIDE = 8            # the conductors' stand-in swing runs at f_osc / 8
+SHORT_CYCLES = 10           # transistor cycles after the release
+# The transistor run pauses here, with the held reference low, and reads the ring over the 8.5 ns
+# before. The ring reaches full swing only 10 ns after ring_en at ss, and its frequency settles
+# within 2 MHz by 12 ns.
+T_STOP = 21.25e-9
+T_READ = 8.5e-9
+HELD_DRIFT = 1e-3           # largest change of the held ring's frequency between the reading's halves
+HELD_MATCH = 5e-3           # largest difference from the band's sweep
+WORKERS = 2
+ERRORS = (spice.SimError, loop.spice.SimError)
 
 
 def progress(text: str) -> None:
     print(f"# lock: {text}", flush=True)
 
 
-def tuning(corner: spice.Corner, base: Path) -> dict[int, dict[float, float]]:
-    """Frequency of the bands near 6.4 GHz at TUNE_VCTRL, from the model bench's ring sweeps."""
-    near = min(range(16), key=lambda b: abs(predict_ghz(b, 0.60, corner.name) * 1e9 - F_TARGET))
-    bands = list(range(max(near - 1, 0), min(near + 1, 15) + 1))
-    jobs = {f"sweep_{int(v * 1000)}": (md.sweep_deck(corner, bands, v), ["done"]) for v in TUNE_VCTRL}
-    spice.run_many(jobs, base, workers=len(jobs))
-    t0, slot, _ = md.sweep_timing(corner, len(bands))
+# band pick
+
+def pick_band(curves: dict[int, dict[float, float]], vmid: float = VMID, fref: float = loop.FREF_HZ) -> int:
+    """The band that the logic's search settles on, each count taken from the band's frequency at
+    vmid; the search must stay inside the bank and its band must put vmid inside 6.24-6.56 GHz."""
+    missing = [b for b in BANDS if vmid not in curves.get(b, {})]
+    if missing:
+        raise spice.SimError(f"band search: no frequency at vmid for band(s) {missing}")
+    f_vmid = {b: float(curves[b][vmid]) for b in BANDS}
+    bad = [b for b, f in f_vmid.items() if not (math.isfinite(f) and f > 0)]
+    if bad:
+        raise spice.SimError(f"band search: garbled frequency for band(s) {bad}")
+
+    params = LoopParams(vmid=vmid, tuning={b: [(vmid, f_vmid[b])] for b in BANDS})
+    search = Sequence(params, fref, LogicTiming(), 0.0)
+    if not search.search():
+        raise spice.SimError(f"band search ran off the bank at band {search.band} "
+                             f"({f_vmid[search.band] / 1e9:.3f} GHz at vmid, target "
+                             f"{loop.N_DIV * fref / 1e9:.3f} GHz)")
+    band = search.band
+    if not md.F_LOW <= f_vmid[band] <= md.F_HIGH:
+        raise spice.SimError(f"no band puts vmid inside 6.24-6.56 GHz (the search's choice: band {band}, "
+                             f"{f_vmid[band] / 1e9:.3f} GHz)")
+    return band
+
+
+def write_curves(path: Path, curves: dict[int, dict[float, float]]) -> None:
+    with open(path, "w", newline="") as fh:
+        out = csv.writer(fh)
+        out.writerow(["band", "vctrl_v", "f_hz"])
+        for band in sorted(curves):
+            for v in sorted(curves[band]):
+                out.writerow([band, f"{v:.3f}", f"{curves[band][v]:.6e}"])
+
+
+def read_curves(path: Path) -> dict[int, dict[float, float]]:
+    """Band -> {vctrl: f} from a table of band, vctrl_v and f_hz; a short or garbled row fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError(f"{path}: no tuning table")
+    curves: dict[int, dict[float, float]] = {}
+    with open(path, newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows:
+        raise spice.SimError(f"{path}: tuning table is empty")
+    for k, row in enumerate(rows, start=2):
+        try:
+            band, v, f = int(row["band"]), float(row["vctrl_v"]), float(row["f_hz"])
+        except (KeyError, TypeError, ValueError) as exc:
+            raise spice.SimError(f"{path}: line {k} is garbled: {row}") from exc
+        curves.setdefault(band, {})[v] = f
+    return curves
+
+
+# ring sweeps
+
+def sweep(corner: spice.Corner, base: Path, runs: dict[str, tuple[list[int], float]]
+          ) -> dict[int, dict[float, float]]:
+    """Frequency of each band at each control voltage of RUNS (name -> bands, vctrl)."""
+    jobs = {name: (md.sweep_deck(corner, bands, v), ["done"]) for name, (bands, v) in runs.items()}
+    spice.run_many(jobs, base, workers=WORKERS)
     out: dict[int, dict[float, float]] = {}
-    for v in TUNE_VCTRL:
-        waves = md.read_waves(base / f"sweep_{int(v * 1000)}" / "sweep.dat")
+    for name, (bands, v) in runs.items():
+        t0, slot, _ = md.sweep_timing(corner, len(bands))
+        waves = md.read_waves(base / name / "sweep.dat")
         for band, (f, _lag) in md.sweep_frequencies(waves, bands, t0, slot).items():
             out.setdefault(band, {})[v] = f
     return out
 
 
-def pick_band(curves: dict[int, dict[float, float]]) -> int:
-    """The band whose frequency at vmid lies nearest 6.4 GHz, inside 6.24-6.56 GHz."""
-    band = min(curves, key=lambda b: abs(curves[b][0.60] - F_TARGET))
-    if not md.F_LOW <= curves[band][0.60] <= md.F_HIGH:
-        raise spice.SimError(f"no band puts vmid inside 6.24-6.56 GHz (nearest: band {band}, "
-                             f"{curves[band][0.60] / 1e9:.3f} GHz)")
-    return band
+def conductor_swing(waves: dict[str, np.ndarray], corner: spice.Corner, bands: list[int],
+                    band: int) -> tuple[float, float]:
+    """Middle and half the span of conductor a of cell 0 in BAND's slot of a sweep."""
+    t0, slot, _ = md.sweep_timing(corner, len(bands))
+    k = bands.index(band)
+    a = (t0 + k * slot + md.SLOT_SETTLE_NS) * 1e-9
+    b = (t0 + (k + 1) * slot - 0.02) * 1e-9
+    inside = (waves["time"] >= a) & (waves["time"] <= b)
+    v = waves["v(t0p)"][inside]
+    if len(v) < 50:
+        raise spice.SimError(f"band {band}: too few points in its sweep slot")
+    return float(0.5 * (v.max() + v.min())), float(0.5 * (v.max() - v.min()))
 
 
-def settle_deck(corner: spice.Corner, curve: dict[float, float], div_delay: float) -> str:
+# settling run
+
+def cell_netlist() -> str:
+    """The rtwo_cell subcircuit as simulated: from signoff's netlist, else from ip/."""
+    source = os.environ.get("SIGNOFF_NETLIST") or str(spice.IP / "rtwo_cell.sp")
+    text = Path(source).read_text()
+    found = re.search(r"(?ms)^\.subckt\s+rtwo_cell\s+(.*?)$(.*?)^\.ends", text)
+    if not found:
+        raise spice.SimError(f"{source}: no .subckt rtwo_cell")
+    return found.group(0)
+
+
+def vctrl_load_cell(cell: str) -> tuple[str, list[str]]:
+    """The part of a ring cell that hangs on vctrl, as drawn: every element on vctrl, and every
+    element on the nodes those reach other than the conductors, supplies and vvar."""
+    lines = re.sub(r"\n\+", " ", cell).splitlines()
+    cell_ports = lines[0].split()[2:]
+    elements = [ln.split(";")[0].split() for ln in lines[1:] if ln.strip() and ln[0] not in "*.;"]
+    stop = {"a", "b", "vvar", "vdd", "vss", "0"}
+
+    def nodes(words: list[str]) -> set[str]:
+        if words[0][0] not in "xX":
+            return set(words[1:3])
+        return set([w for w in words[1:] if "=" not in w][:-1])
+
+    inner = {"vctrl"}
+    chosen: list[list[str]] = []
+    while True:
+        more = [e for e in elements if e not in chosen and nodes(e) & inner]
+        if not more:
+            break
+        chosen += more
+        for e in more:
+            inner |= nodes(e) - stop
+    if not chosen or {"a", "b"} - set().union(*(nodes(e) for e in chosen)):
+        raise spice.SimError("rtwo_cell: no varactor on vctrl coupled to both conductors")
+    outer = sorted(set().union(*(nodes(e) for e in chosen)) - inner)
+    if not set(outer) <= set(cell_ports):
+        raise spice.SimError(f"rtwo_cell: the vctrl load reaches inner nodes {outer}")
+    body = "\n".join(" ".join(e) for e in chosen)
+    ports = [p for p in outer if p not in ("a", "b")]
+    return f".subckt vctrl_load a b vctrl {' '.join(ports)}\n{body}\n.ends vctrl_load\n", ports
+
+
+def ring_load(vcm: float, amp: float, f_swing: float) -> str:
+    """The eight cells' vctrl load, each pair driven by a stand-in swing of the conductors."""
+    subckt, ports = vctrl_load_cell(cell_netlist())
+    net = {"vctrl": "vctrl", "vvar": "vvar", "vdd": "vdd", "vss": "0", "0": "0"}
+    lines = [subckt.rstrip()]
+    for k in range(8):
+        phase = 22.5 * k
+        for side, shift in (("a", 0.0), ("b", 180.0)):
+            lines.append(f"vs{side}{k} s{side}{k} 0 sin({vcm:.4f} {amp:.4f} {f_swing:.6g} 0 0 {phase + shift:.1f})")
+            lines.append(f"rs{side}{k} s{side}{k} c{side}{k} {md.R_TAP_SOURCE}")
+        lines.append(f"xload{k} ca{k} cb{k} vctrl {' '.join(net[p] for p in ports)} vctrl_load")
+    return "\n".join(lines) + "\n"
+
+
+def settle_deck(corner: spice.Corner, curve: dict[float, float], div_delay: float, load: str,
+                v_start: float) -> str:
     """Transistor PFD, pump, filter, bias and window around an oscillator and divider fitted at the
-    corner: the divided phase integrates f(vctrl)/N, less the divider's delay.
-    vctrl starts at vmid (where the band search leaves it) with the reference SETTLE_PHASE_PS ahead."""
+    corner, with the ring's own load on vctrl."""
     tref = 1 / loop.FREF_HZ
     t0 = 1e-9
     tstop = t0 + (SETTLE_CYCLES + 0.5) * tref
@@ -69,24 +208,35 @@ def settle_deck(corner: spice.Corner, curve: dict[float, float], div_delay: floa
     return f"""* lock bench: settling run with the oscillator and divider fitted at {corner.name}
 {spice.header(corner)}{spice.blocks(stdcells=True)}
 .options method=trap
+
 * force
 vdd vdd 0 {{vdd}}
 vhold hold 0 0
-{loop.ref_source(loop.FREF_HZ, t0)}* oscillator over N: divided cycles on 1 F
+{loop.ref_source(loop.FREF_HZ, t0)}
+* oscillator over N, divided cycles on 1 F
 bph 0 ph i = {fv}
 cph ph 0 1
-* the divider's delay taken off the phase at the present frequency
+
+* divider delay taken off the phase at the present frequency
 bpd pd 0 v = v(ph) - {div_delay:.4g}*{fv}
 bx x 0 v = v(pd) - floor(v(pd)) - (v(pd) - floor(v(pd)) > 0.75 ? 1 : 0)
 bdiv divs 0 v = {{vdd}}*max(0, min(1, min((v(x) + {edge / 2:.6g})/{edge:.6g}, ({0.5 + edge / 2:.6g} - v(x))/{edge:.6g})))
 rdiv divs div_clk {loop.R_REF}
+
+* ring load on vctrl
+* The varactor pairs and gate feeds of the eight cells are copied from rtwo_cell as simulated, and
+* their conductors swing as cell 0 does in this band's sweep at vmid, 22.5 degrees a cell. The swing
+* is slowed to f_osc/{SWING_DIVIDE} to keep the time step, which leaves the varactors' mean charge as
+* it is, since the gates follow the conductors at any rate well above the feed's 40 MHz corner.
+{load}
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 xpfd ref_clk div_clk up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
 xlpf vctrl 0 lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
-.ic v(vctrl)=0.6 v(xlpf.nz)=0.6 v(ph)={phase0:.6g}
+.ic v(vctrl)={v_start:.5f} v(xlpf.nz)={v_start:.5f} v(ph)={phase0:.6g}
+
 .control
 tran {SETTLE_STEP_PS / 4:.3g}p {tstop:.6g} 0 {SETTLE_STEP_PS:.3g}p
 set wr_singlescale
@@ -98,68 +248,275 @@ echo "RESULT done 1"
 """
 
 
-def short_figures(data: Path, vdd: float, held: dict[str, float]) -> dict[str, float]:
-    """Of the ten transistor cycles after the release: divided edges against reference edges, the
-    phase error at the first and last reference edge, and vctrl's move."""
-    arr = np.loadtxt(data, skiprows=1)
+def lock_vctrl(curve: dict[float, float], f_target: float) -> float:
+    """Control voltage at which the fitted curve meets F_TARGET, extended past its ends."""
+    v = sorted(curve)
+    f = [curve[x] for x in v]
+    k = 0 if f_target < f[1] else 1
+    if f[k + 1] <= f[k]:
+        raise spice.SimError(f"the fitted curve does not rise between {v[k]} and {v[k + 1]} V")
+    return v[k] + (f_target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
+
+
+# ten transistor cycles
+
+FATAL = re.compile(r"^\s*(Error|ERROR)|error:|Fatal|doAnalyses|simulation\(s\) aborted|Timestep too small|"
+                   r"no such vector|could not find")
+
+
+def stop_lines(lines: list[str]) -> set[int]:
+    """Indices of the lines that a stop prints: the doAnalyses line (whose text may be a stale
+    message of an earlier rejected step) between the stop's own line and "simulation interrupted"."""
+    out = set()
+    for k in range(1, len(lines) - 1):
+        if (lines[k].startswith("doAnalyses:") and "condition met: stop" in lines[k - 1]
+                and lines[k + 1].strip().endswith("simulation interrupted")):
+            out.add(k)
+    return out
+
+
+def run_paused(deck: str, folder: Path, pauses: int, need: list[str]) -> dict[str, float]:
+    """spice.run for a deck that stops its transient PAUSES times on purpose; the lines that each
+    stop prints are the only failure lines let through."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=spice.OSDI))
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2")
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=3600,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired as exc:
+        raise spice.SimError(f"{folder}: ngspice ran past 3600 s") from exc
+    log = proc.stdout
+    (folder / "ngspice.log").write_text(log)
+    return paused_figures(log, folder, pauses, need, proc.returncode)
+
+
+def paused_figures(log: str, folder: Path, pauses: int, need: list[str], code: int = 0) -> dict[str, float]:
+    """RESULT figures of a paused run's log; any failure line but the stops' fails."""
+    lines = [ln.strip() for ln in log.splitlines() if ln.strip()]
+    stops = stop_lines(lines)
+    fatal = [ln for k, ln in enumerate(lines) if k not in stops and FATAL.search(ln)]
+    if code != 0 or fatal or len(stops) != pauses:
+        raise spice.SimError(f"{folder}: ngspice failed (exit {code}, {len(stops)} of {pauses} stops): "
+                             + "; ".join(fatal[:5]))
+    out = {}
+    for name, value in spice.RESULT.findall(log):
+        try:
+            out[name] = float(value)
+        except ValueError as exc:
+            raise spice.SimError(f"{folder}: figure {name} is not a number: {value!r}") from exc
+    missing = [n for n in need if n not in out]
+    if missing:
+        raise spice.SimError(f"{folder}: measures failed or missing: {', '.join(missing)}")
+    return out
+
+
+def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: float) -> str:
+    """The lean transistor loop, held while the ring starts; at T_STOP the run pauses, measures the
+    ring, sets the reference to its frequency over N with its edges PHASE_STEP_PS ahead of the next
+    divided edge, releases cp_hold half a period after that edge and runs SHORT_CYCLES cycles."""
+    t_stop = T_STOP
+    t_from = t_stop - T_READ
+    half = int(0.5 * (T_READ - 1e-9) * f_ring)
+    tref = loop.N_DIV / f_ring
+    edge = loop.T_EDGE_REF
+    vdd = corner.vdd
+    hold = f"vhold cp_hold 0 pulse({vdd} 0 1 40p 40p 1 2)"
+    deck = loop.loop_deck(corner, band, set(), t_stop + (SHORT_CYCLES + 3) * tref,
+                          loop.ref_source(loop.FREF_HZ, 2.5e-9), hold, v_held, v_held)
+    head, _ = deck.split(".control", 1)
+    step = re.search(r"(?m)^tran (\S+) ", deck).group(1)
+    lead = loop.PHASE_STEP_PS * 1e-12
+    return head + f""".control
+save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz)
+stop when time > {t_stop:.6g}
+tran {step} {t_stop + (SHORT_CYCLES + 3) * tref:.6g} 0 {step}
+
+* measure the held ring and the last divided edge
+let ckd = v(ck0p) - v(ck0n)
+meas tran tfirst trig ckd val=0 rise=1 td={t_from:.6g} targ ckd val=0 rise={half + 1} td={t_from:.6g}
+meas tran tsecond trig ckd val=0 rise={half + 1} td={t_from:.6g} targ ckd val=0 rise={2 * half + 1} td={t_from:.6g}
+meas tran dlast when v(div_clk)={vdd / 2} rise=last
+let fring = {2 * half} / (tfirst + tsecond)
+let fdrift = {half} / tsecond - {half} / tfirst
+let tref = {loop.N_DIV} / fring
+let dnext = dlast + tref
+if dnext - {lead + edge / 2:.6g} < {t_stop + 0.1e-9:.6g}
+  let dnext = dnext + tref
+end
+
+* reference at the ring's frequency over N, ahead of the next divided edge
+let tdref = dnext - {lead + edge / 2:.6g}
+let pwref = tref / 2 - {edge:.6g}
+let trel = dnext + tref / 2
+let tdhold = trel - 20p
+let tend = trel + {SHORT_CYCLES} * tref
+alter @vrefs[pulse] = [ 0 {vdd} $&tdref {edge:.6g} {edge:.6g} $&pwref $&tref ]
+alter @vhold[pulse] = [ {vdd} 0 $&tdhold 40p 40p 1 2 ]
+
+* release and run the cycles
+delete all
+stop when time > $&tend
+resume
+echo "RESULT f_ring $&fring"
+echo "RESULT f_drift $&fdrift"
+echo "RESULT t_release $&trel"
+echo "RESULT t_end $&tend"
+echo "RESULT t_ref $&tref"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz)
+.endc
+.end
+"""
+
+
+def short_figures(data: Path, vdd: float, t_release: float, t_end: float) -> dict[str, float]:
+    """Of the transistor cycles between T_RELEASE and T_END: divided edges against reference edges,
+    the phase error at the first and last reference edge, and vctrl's move."""
+    arr = np.loadtxt(data, skiprows=1, ndmin=2)
+    if arr.shape[1] < 4 or len(arr) < 100 or arr[-1, 0] < t_end - 1e-11:
+        raise spice.SimError(f"{data}: waveform short of {t_end * 1e9:.3f} ns or garbled")
     t, ref, div, vctrl = arr[:, 0], arr[:, 1], arr[:, 2], arr[:, 3]
-    t_rel = held["t_release"]
     t_ref = loop.rising_edges(t, ref, vdd / 2)
     t_div = loop.rising_edges(t, div, vdd / 2)
-    t_ref, t_div = t_ref[t_ref > t_rel], t_div[t_div > t_rel]
-    if len(t_ref) < SHORT_CYCLES - 1:
-        raise spice.SimError(f"{data}: {len(t_ref)} reference edges after the release")
+    t_ref = t_ref[(t_ref > t_release) & (t_ref <= t_end)]
+    t_div = t_div[(t_div > t_release) & (t_div <= t_end)]
+    if len(t_ref) < 2 or len(t_div) < 2:
+        raise spice.SimError(f"{data}: {len(t_ref)} reference and {len(t_div)} divided edges after the release")
     n = min(len(t_ref), len(t_div))
     err = (t_div[:n] - t_ref[:n]) * 1e12
-    v_rel = float(np.interp(t_rel, t, vctrl))
+    v_rel = float(np.interp(t_release, t, vctrl))
+    v_end = float(np.interp(t_end, t, vctrl))
     return {"ref_edges": float(len(t_ref)), "div_edges": float(len(t_div)),
             "err_first_ps": float(err[0]), "err_last_ps": float(err[-1]),
-            "vctrl_move_mv": (float(vctrl[-1]) - v_rel) * 1e3}
+            "vctrl_move_mv": (v_end - v_rel) * 1e3}
 
+
+def transistor_cycles(corner: spice.Corner, band: int, f_ring: float, v_held: float, work: Path
+                      ) -> dict[str, float]:
+    res = run_paused(transistor_deck(corner, band, f_ring, v_held), work, 2,
+                     ["f_ring", "f_drift", "t_release", "t_end", "t_ref"])
+    fref = 1 / res["t_ref"]
+    progress(f"held in the loop, band {band} runs {res['f_ring'] / 1e9:.5f} GHz (drift "
+             f"{res['f_drift'] / 1e6:+.2f} MHz between the reading's halves): reference {fref / 1e6:.4f} MHz")
+    if (abs(res["f_drift"]) > HELD_DRIFT * res["f_ring"] or abs(res["f_ring"] / f_ring - 1) > HELD_MATCH
+            or not loop.FREF_RANGE_HZ[0] <= fref <= loop.FREF_RANGE_HZ[1]):
+        raise spice.SimError(f"band {band} runs {res['f_ring'] / 1e9:.4f} GHz held in the loop (drift "
+                             f"{res['f_drift'] / 1e6:+.2f} MHz) against {f_ring / 1e9:.4f} GHz in its sweep: "
+                             f"no steady reference to start in lock")
+    short = short_figures(work / "loop.dat", corner.vdd, res["t_release"], res["t_end"])
+    short["fref_hz"] = fref
+    short["f_ring_hz"] = res["f_ring"]
+    short["f_drift_hz"] = res["f_drift"]
+    return short
+
+
+def held_vctrl(corner: spice.Corner, folder: Path) -> tuple[float, float]:
+    """vmid of the bias block, and vctrl as the pump's hold sets it on the filter."""
+    deck = f"""* lock bench: pump held, operating point
+{spice.header(corner)}{spice.blocks()}
+vdd vdd 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vhold hold 0 {{vdd}}
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xlpf vctrl 0 lpf
+.control
+op
+let vm = v(vmid)
+let vc = v(vctrl)
+echo "RESULT vmid $&vm"
+echo "RESULT vctrl $&vc"
+.endc
+.end
+"""
+    res = spice.run(deck, folder, need=["vmid", "vctrl"])
+    return res["vmid"], res["vctrl"]
+
+
+# bench
 
 def main() -> int:
     corner = spice.corner_from_env()
     work = spice.work_dir("lock")
+    c0 = os.times()
+    start = time.time()
 
-    progress(f"corner {corner.name}: ring sweeps at {TUNE_VCTRL} V and the divider's delay")
-    curves = tuning(corner, work / "tune")
-    band = pick_band(curves)
-    curve = curves[band]
-    kvco = (curve[0.75] - curve[0.45]) / 0.30
+    # vmid as the held pump leaves it
+    vmid, v_held = held_vctrl(corner, work / "held")
+    v_search = round(v_held, 3)
+    spice.emit("vmid_v", vmid)
+    spice.emit("vctrl_held_v", v_held)
+
+    # every band there, and the logic's search
+    progress(f"corner {corner.name}: every band at vctrl {v_search} V, in {len(BAND_RUNS)} runs")
+    runs = {f"bands_{bands[0]}_{bands[-1]}": (bands, v_search) for bands in BAND_RUNS}
+    curves = sweep(corner, work / "tune", runs)
+    write_curves(work / "tune" / "bands.csv", curves)
+    band = pick_band(curves, v_search)
+    f_search = curves[band][v_search]
     spice.emit("band", band)
-    spice.emit("f_vmid_ghz", curve[0.60] / 1e9)
-    spice.emit("kvco_mhz_per_v", kvco / 1e6)
-    t = curve[0.60]
-    w0 = md.read_waves(work / "tune" / "sweep_600" / "sweep.dat")
-    vt = w0["v(t0p)"][w0["time"] > w0["time"][-1] - 1e-9]
-    spice.run(md.div_deck(corner, t, float(vt.mean()), float(0.5 * (vt.max() - vt.min()))),
-              work / "divider", need=["done"])
-    div_delay = md.divider_delay(md.read_waves(work / "divider" / "div.dat"), corner.vdd)
-    spice.emit("divider_delay_ps", div_delay * 1e12)
+    spice.emit("f_search_ghz", f_search / 1e9)
+    name, (bands, _) = next((n, r) for n, r in runs.items() if band in r[0])
+    vcm, amp = conductor_swing(md.read_waves(work / "tune" / name / "sweep.dat"), corner, bands, band)
+    progress(f"the search picks band {band}, {f_search / 1e9:.4f} GHz at {v_search} V; "
+             f"conductor a of cell 0 at {vcm:.3f} V +- {amp:.3f} V")
 
-    progress(f"settling run: band {band}, {SETTLE_CYCLES} reference cycles from vmid, "
-             f"the reference {SETTLE_PHASE_PS:.0f} ps ahead")
-    spice.run(settle_deck(corner, curve, div_delay), work / "settle", need=["done"])
-    settled = loop.judge_lock(work / "settle" / "loop.dat", corner.vdd, 1 / loop.FREF_HZ)
-    spice.emit("settle_locked", settled["locked"])
-    spice.emit("settle_phase_err_ps", settled["phase_err_ps"])
-    spice.emit("settle_spread_ps", settled["phase_spread_ps"])
-    spice.emit("settle_time_ns", settled["lock_time_ns"])
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # transistor loop alongside
+        progress(f"transistor loop in band {band}: held start, then {SHORT_CYCLES} reference cycles "
+                 f"after a {loop.PHASE_STEP_PS:.0f} ps step, alongside the runs below")
+        short_job = pool.submit(transistor_cycles, corner, band, f_search, v_held,
+                                work / "transistor")
 
-    progress(f"transistor loop: held start in band {band}, then {SHORT_CYCLES} reference cycles "
-             f"after a {loop.PHASE_STEP_PS:.0f} ps step")
-    held = loop.hold_run(corner, band, set(), work / "transistor")
-    loop.stepped_run(corner, band, set(), work / "transistor", held, SHORT_CYCLES)
-    short = short_figures(work / "transistor" / "run" / "loop.dat", corner.vdd, held)
-    right_count = short["div_edges"] == short["ref_edges"]
+        # chosen band's curve and the divider's delay
+        for v in CURVE_ENDS:
+            progress(f"band {band} at {v} V")
+            curves[band].update(sweep(corner, work / "tune", {f"band_{band}_{int(v * 1000)}": ([band], v)})[band])
+        write_curves(work / "tune" / "bands.csv", curves)
+        curve = curves[band]
+        kvco = (curve[CURVE_ENDS[1]] - curve[CURVE_ENDS[0]]) / (CURVE_ENDS[1] - CURVE_ENDS[0])
+        spice.emit("kvco_mhz_per_v", kvco / 1e6)
+        spice.emit("vctrl_lock_fitted_v", lock_vctrl(curve, loop.N_DIV * loop.FREF_HZ))
+        progress("divider's delay")
+        spice.run(md.div_deck(corner, f_search, vcm, amp), work / "divider", need=["done"])
+        div_delay = md.divider_delay(md.read_waves(work / "divider" / "div.dat"), corner.vdd)
+        spice.emit("divider_delay_ps", div_delay * 1e12)
+
+        # settling run
+        progress(f"settling run: band {band}, {SETTLE_CYCLES} reference cycles from vmid, "
+                 f"the reference {SETTLE_PHASE_PS:.0f} ps ahead")
+        load = ring_load(vcm, amp, f_search / SWING_DIVIDE)
+        spice.run(settle_deck(corner, curve, div_delay, load, v_held), work / "settle", need=["done"])
+        settled = loop.judge_lock(work / "settle" / "loop.dat", corner.vdd, 1 / loop.FREF_HZ)
+        spice.emit("settle_locked", settled["locked"])
+        spice.emit("settle_phase_err_ps", settled["phase_err_ps"])
+        spice.emit("settle_spread_ps", settled["phase_spread_ps"])
+        spice.emit("settle_time_ns", settled["lock_time_ns"])
+        spice.emit("settle_vctrl_v", settled["vctrl_final_v"])
+
+        progress("waiting for the transistor loop")
+        short = short_job.result()
+
+    right_count = short["div_edges"] == short["ref_edges"] == SHORT_CYCLES
     right_sign = short["vctrl_move_mv"] > 0 and abs(short["err_last_ps"]) < abs(short["err_first_ps"])
-    spice.emit("fref_mhz", held["fref_hz"] / 1e6)
+    spice.emit("f_held_ghz", short["f_ring_hz"] / 1e9)
+    spice.emit("f_drift_held_mhz", short["f_drift_hz"] / 1e6)
+    spice.emit("fref_mhz", short["fref_hz"] / 1e6)
     spice.emit("short_ref_edges", short["ref_edges"])
     spice.emit("short_div_edges", short["div_edges"])
     spice.emit("short_err_first_ps", short["err_first_ps"])
     spice.emit("short_err_last_ps", short["err_last_ps"])
     spice.emit("short_vctrl_move_mv", short["vctrl_move_mv"])
 
+    c1 = os.times()
+    cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
+    progress(f"ngspice CPU {cpu:.0f} s, wall {time.time() - start:.0f} s")
     spice.emit("locked", 1.0 if settled["locked"] and right_count and right_sign else 0.0)
     return 0
 
@@ -167,6 +524,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimError as exc:
+    except ERRORS as exc:
         print(f"lock bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
