@@ -1,29 +1,17 @@
-"""Designer bench of the monitor level (ip/monitor.sp) on transistors, at one corner.
-
-Drives p0 and p90 with ideal 6.4 GHz sines (common mode vdd-0.2 V, 0.2 V peak a side), at
-quadrature, then with 5 ps more lag on the 90 degree path, then 5 ps on the 0 degree path, and
-runs the monitor's SAR here in Python: per chop phase seven runs, each settling the XOR and its
-average for SETTLE_CYCLES and strobing the comparator once at the trial code (the code is DC in
-each run). Prints per case the average's differential voltage at the strobe, the ladder's step,
-each decision against the sign it should have, both chop phases' codes and the reading in ps,
-then the gain in mV/ps, the reading errors, the supply current with mon_en high and low and the
-device count.
-Run: python3 benches/blk_mon.py [corner [shape [cases]]]   shape: sine (default) or the edge
-time in ps of CML-like trapezoids; cases: comma list of quad,lag90_5ps,lag0_5ps.
-One ngspice at a time; output in build/mon/sar/CORNER/SHAPE.
-"""
+"""Monitor level with its SAR stepped in Python, one run a trial."""
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
+from blk_mon_xor import through_source  # noqa: E402
+from monitor import PS_PER_CODE  # noqa: E402
 
 F_HZ = 6.4e9
 T_S = 1 / F_HZ
 SETTLE_CYCLES = 64        # 10 ns: the two-pole average is within 0.1 mV of its final value
 PTS = 64                  # points a cycle (the XOR bench checks gain at 100)
-PS_PER_CODE = 0.30        # design constant at 6.4 GHz (ladder step / design gain of 4.47 mV/ps)
 CODE_ZERO = 64
 
 
@@ -57,9 +45,8 @@ def deck(corner, d0_ps, d90_ps, code, chop, en=1, shape="sine"):
 vdd vdd 0 {{vdd}}
 ven mon_en 0 {{{'vdd' if en else 0}}}
 vch mon_chop 0 {{{'vdd' if chop else 0}}}
-ib vdd vbn 100u
-xmu vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
-{sources(d0_ps, d90_ps, shape)}{bits}vclk cmp_strobe 0 PULSE(0 {{vdd}} {t_strobe} 20p 20p 1n 10n)
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+{through_source(sources(d0_ps, d90_ps, shape), ["p0p", "p0n", "p90p", "p90n"])}{bits}vclk cmp_strobe 0 PULSE(0 {{vdd}} {t_strobe} 20p 20p 1n 10n)
 * DUT
 xmon p0p p0n p90p p90n mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strobe cmp_out vbn vdd 0 monitor
 .options method=trap rshunt=1e12   ; rshunt: the ladder's op start can meet a singular matrix before gmin stepping
@@ -131,7 +118,7 @@ def main():
     if len(sys.argv) > 3:
         return
     roff = spice.run(deck(corner, 0, 0, 64, 0, en=0), base / "off", need=["idd"])
-    print(f"idd_off_ua = {-roff['idd']*1e6:.4f}   (incl. the bench's 100 uA vbn feed)")
+    print(f"idd_off_ua = {-roff['idd']*1e6:.4f}   (with the bias block)")
     text = "".join((spice.IP / f"{b}.sp").read_text() for b in ["xor_cml", "rc_avg", "ladder", "strongarm"])
     mos = len(re.findall(r"^x\w+ .*sg13_lv_[np]mos", text, re.M))
     res = len(re.findall(r"^x\w+ .*rppd", text, re.M))

@@ -36,7 +36,9 @@ ban an 0 V={CM}-v(h)
 vrp rp 0 {CM}
 vrn rn 0 {CM}
 vclk clk 0 PULSE(0 {{vdd}} 0.5n 20p 20p 1n {PERIOD})
-xc ap an rp rn chop clk out vdd 0 strongarm
+ven en 0 {{vdd}}
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
+xc ap an rp rn chop clk out en vbn vdd 0 strongarm
 .options method=trap
 .control
 tran 5p {n * PERIOD} 0 5p

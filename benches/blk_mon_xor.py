@@ -1,10 +1,4 @@
-"""Designer bench of the monitor's XOR and average (xor_cml + rc_avg), at one corner.
-
-Drives a (0 deg) and b (90 deg) with ideal 6.4 GHz sines, common mode vdd-0.2 V, 0.2 V peak a
-side, with b lagging by a quarter period plus d90 and a delayed by d0, and prints the XOR's mean
-differential output over the last cycles, the averaged output, its ripple and the gain in mV/ps.
-Run: python3 benches/blk_mon_xor.py [corner]   (writes under build/mon/xor/CORNER)
-"""
+"""Monitor XOR and average."""
 import sys
 from pathlib import Path
 
@@ -15,6 +9,15 @@ F_HZ = 6.4e9
 T_S = 1 / F_HZ
 CYCLES = 80            # 12.5 ns: the average settles to 0.1 % in ~9 ns
 PTS = 100              # points a cycle
+SOURCE_OHM = 290       # the tap buffer's load resistor
+
+
+def through_source(src, nodes):
+    """Each source behind the tap buffer's load resistance, as the XOR sees it."""
+    for node in nodes:
+        src = src.replace(f" {node} 0 ", f" s{node} 0 ")
+        src += f"rs{node} s{node} {node} {SOURCE_OHM}\n"
+    return src
 
 
 def deck(corner, d0_ps, d90_ps, shape="sine"):
@@ -34,6 +37,7 @@ def deck(corner, d0_ps, d90_ps, shape="sine"):
                f"van an 0 PULSE({hi} {lo} {da - tr/2} {tr} {tr} {pw} {T_S})\n"
                f"vbp bp 0 PULSE({lo} {hi} {db - tr/2} {tr} {tr} {pw} {T_S})\n"
                f"vbn_ bn 0 PULSE({hi} {lo} {db - tr/2} {tr} {tr} {pw} {T_S})\n")
+    src = through_source(src, ["ap", "an", "bp", "bn"])
     tstop = CYCLES * T_S
     step = T_S / PTS
     t1 = tstop - 20 * T_S
@@ -43,9 +47,8 @@ def deck(corner, d0_ps, d90_ps, shape="sine"):
 * force
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-* bias: vbn from a unit device fed 100 uA (as the bias block will)
-ib vdd vbn 100u
-xmu vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
+* bias
+xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 {src}
 * DUT
 xx ap an bp bn op on ref_hi ref_lo en vbn vdd 0 xor_cml

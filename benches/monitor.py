@@ -14,20 +14,32 @@ PERIOD_S = 1 / F_HZ
 IMPOSED_PS = 5.0
 BITS = 7
 CODE_ZERO = 64
-# design constant: the ladder's DC step over codes 29 to 99 at the replica's tt levels
-# (0.326 mV, blk_mon_lad) over the average's gain at tt (2.627 mV/ps, run with trtol 1)
-PS_PER_CODE = 0.124
+# The comparator's ladder pair has twice the average pair's gm, so a code is worth twice the
+# ladder's step at the average.
+LADDER_WEIGHT = 2
+# design constant: twice the ladder's step over the average's gain, between the monitor bench's
+# figures at tt (0.297), ss (0.275) and ff (0.305) and over mismatch samples 1 to 7 at tt (0.249
+# to 0.324, mean 0.291)
+PS_PER_CODE = 0.293
 POINTS = 10
 
 # SAR timing
 # The logic takes four clk_q cycles a bit (SET raises the strobe, EVAL lowers it, WAIT, DECIDE
 # sets the next code), and the chop swap and the return to code 64 come at a DECIDE like any
-# other. The bench keeps that order on a clock compressed five times, from 20 ns to 4 ns,
-# because 56 cycles of 20 ns at the 6.4 GHz time step would take about 9 CPU-minutes a case.
-# A 2 ns clock read the nominal codes within one, but left the ladder short of a 50-code return
-# to 64 in a mismatch sample (MONITOR_CLOCK_S sets the period for such checks).
-CLOCK_S = float(os.environ.get("MONITOR_CLOCK_S", "4e-9"))
-SETTLE_S = 3e-9
+# other. The bench keeps that order but shortens each step to what it needs, because 56 cycles
+# of 20 ns at the 6.4 GHz time step would take about 9 CPU-minutes a case. A code step
+# settles with a time constant of about 1 ns at the comparator's input, and a close decision
+# regenerates within 1 ns of the strobe. MONITOR_CLOCK_S runs the logic's even clock instead,
+# and MONITOR_SETTLE_S a longer settling, for comparison.
+CLOCK_S = float(os.environ.get("MONITOR_CLOCK_S", "0"))
+CODE_SETTLE_S = CLOCK_S or float(os.environ.get("MONITOR_SETTLE_S", "4.5e-9"))
+STROBE_S = CLOCK_S or 1.0e-9
+WAIT_S = 2 * CLOCK_S or 0.5e-9
+TRIAL_S = CODE_SETTLE_S + STROBE_S + WAIT_S
+# The first strobe waits for the average and the replica's levels, whose AC-coupled inputs settle
+# with 1.5 ns time constants. At 3 ns the average was still 2 mV short, which turned the first
+# decision of a phase just below code 64.
+SETTLE_S = 6e-9
 
 # ring stand-in: flattened sines about vdd/2, 0.5 V a side, through the line's impedance
 # The swing ramps up over RAMP_S from the sources' mean, so the AC-coupled inputs start settled.
@@ -90,13 +102,13 @@ def tap_loads() -> str:
 
 
 def strobe_time(trial: int) -> float:
-    """Rise of the strobe of trial TRIAL (0 to 13), one cycle after the code was set."""
-    return SETTLE_S + 4 * trial * CLOCK_S
+    """Rise of the strobe of trial TRIAL (0 to 13), CODE_SETTLE_S after the code was set."""
+    return SETTLE_S + trial * TRIAL_S
 
 
 def decide_time(trial: int) -> float:
     """The DECIDE edge that ends trial TRIAL and sets the next code."""
-    return strobe_time(trial) + 3 * CLOCK_S
+    return strobe_time(trial) + STROBE_S + WAIT_S
 
 
 def logic_drives(vdd: float) -> str:
@@ -110,14 +122,14 @@ def logic_drives(vdd: float) -> str:
     t_swap = decide_time(BITS - 1)
     out = [
         "* decide clock, load pulses and chop phase",
-        f"vclk sclk 0 PULSE(0 {vdd} {decide_time(0) - 50e-12:.6e} 50p 50p {2 * CLOCK_S:.6e} {4 * CLOCK_S:.6e})",
+        f"vclk sclk 0 PULSE(0 {vdd} {decide_time(0) - 50e-12:.6e} 50p 50p {TRIAL_S / 2:.6e} {TRIAL_S:.6e})",
         f"vload sload 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 {t_swap - 80e-12:.6e} 0 "
-        f"{t_swap - 30e-12:.6e} {vdd} {t_swap + CLOCK_S:.6e} {vdd} {t_swap + CLOCK_S + 50e-12:.6e} 0)",
+        f"{t_swap - 30e-12:.6e} {vdd} {t_swap + CODE_SETTLE_S / 2:.6e} {vdd} {t_swap + CODE_SETTLE_S / 2 + 50e-12:.6e} 0)",
         f"vchp schop 0 PWL(0 0 {t_swap - 25e-12:.6e} 0 {t_swap + 25e-12:.6e} {vdd})",
         f"rchop schop mon_chop {LOGIC_OHM}",
         f"cchop mon_chop 0 {LOGIC_F:.3g}",
-        "* strobe high for one cycle, one cycle after each DECIDE",
-        f"vstb sstb 0 PULSE(0 {vdd} {strobe_time(0) - 50e-12:.6e} 100p 100p {CLOCK_S - 100e-12:.6e} {4 * CLOCK_S:.6e})",
+        "* strobe high after each code settles",
+        f"vstb sstb 0 PULSE(0 {vdd} {strobe_time(0) - 50e-12:.6e} 100p 100p {STROBE_S - 100e-12:.6e} {TRIAL_S:.6e})",
         f"rstb sstb cmp_strobe {LOGIC_OHM}",
         f"cstb cmp_strobe 0 {LOGIC_F:.3g}",
         "* comparator decision into the logic",
@@ -155,7 +167,7 @@ def logic_drives(vdd: float) -> str:
 def readout() -> str:
     """Each decision, read as the strobe falls, and the code of each phase's last trial.
 
-    The latch holds cmp_out through the reset, so the DECIDE edge two cycles later takes the same
+    The latch holds cmp_out through the reset, so the later DECIDE edge takes the same
     value, and the run can end at the last strobe's fall.
     """
     lines = []
@@ -168,18 +180,18 @@ def readout() -> str:
         for step in range(BITS):
             trial = chop * BITS + step
             name = f"q{chop}_{BITS - 1 - step}"
-            lines.append(f"meas tran {name} find v(cmp_out) at={strobe_time(trial) + CLOCK_S - 0.05e-9:.6e}")
+            lines.append(f"meas tran {name} find v(cmp_out) at={strobe_time(trial) + STROBE_S - 0.05e-9:.6e}")
             lines.append(f"echo \"RESULT {name} $&{name}\"")
     return "\n".join(lines) + "\n"
 
 
 def deck(corner: spice.Corner, case: str, edge: str) -> str:
     delay0, delay90 = CASES[case]
-    t_stop = strobe_time(2 * BITS - 1) + CLOCK_S
-    t_start = strobe_time(0) - CLOCK_S
+    t_stop = strobe_time(2 * BITS - 1) + STROBE_S
+    t_start = strobe_time(0) - 1e-9
     step = PERIOD_S / POINTS
     t_last = strobe_time(BITS - 1)
-    window = min(1e-9, 2 * CLOCK_S)
+    window = 1e-9
     return f"""* monitor bench, {case}, edge {edge}
 {spice.header(corner)}{spice.blocks(["monitor"])}
 .options method=trap rshunt=1e12
@@ -211,7 +223,7 @@ tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
 {readout()}let avd = v(xmon.avp) - v(xmon.avn)
 let rfd = v(xmon.rp) - v(xmon.rn)
 meas tran avg_v avg avd from={t_start:.6e} to={t_stop:.6e}
-meas tran ref_last_v avg rfd from={t_last - CLOCK_S / 2:.6e} to={t_last:.6e}
+meas tran ref_last_v avg rfd from={t_last - 0.5e-9:.6e} to={t_last:.6e}
 meas tran ripple_hi max avd from={t_last - window:.6e} to={t_last:.6e}
 meas tran ripple_lo min avd from={t_last - window:.6e} to={t_last:.6e}
 meas tran idd_mon avg i(vddm) from={t_start:.6e} to={t_stop:.6e}
@@ -288,7 +300,7 @@ def gains(results: dict[str, dict[str, float]], vdd: float) -> dict[str, float]:
     step_mv = (lag90["ref_last_v"] - lag0["ref_last_v"]) / codes * 1e3
     if gain_mv_per_ps <= 0 or step_mv <= 0:
         raise spice.SimError(f"gain {gain_mv_per_ps:.3g} mV/ps or step {step_mv:.3g} mV has the wrong sign")
-    ps_per_code = step_mv / gain_mv_per_ps
+    ps_per_code = LADDER_WEIGHT * step_mv / gain_mv_per_ps
     return {
         "gain_mv_per_ps": gain_mv_per_ps,
         "step_mv": step_mv,
@@ -319,7 +331,8 @@ def main() -> int:
             + [f"{kind}{chop}_{bit}" for kind in "qt" for chop in (0, 1) for bit in range(BITS)])
 
     # run both cases
-    print(f"clock {CLOCK_S * 1e9:g} ns, {20e-9 / CLOCK_S:g} times faster than clk_q", flush=True)
+    print(f"SAR trial {TRIAL_S * 1e9:g} ns: code settles {CODE_SETTLE_S * 1e9:g} ns, strobe {STROBE_S * 1e9:g} ns, "
+          f"decide {WAIT_S * 1e9:g} ns later", flush=True)
     results = {}
     for case in CASES:
         print(f"running {case} at {corner.name}, seed {corner.seed or 'none'}, edge {edge}", flush=True)

@@ -18,10 +18,9 @@ xp6 lcb6 lc6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * upper string from ref_hi to rn, segment k in the path when bit k is 1
 * Every path holds one switch a bit, so the switches add a constant and no code error.
-* Segments are 2 um wide and switches 4 um, so a 30-code change settles several times faster
-* than with 4 um segments and 12 um switches, which leaves room for the output capacitors.
-* The switches' on-resistance then takes about a fifth of each string and shrinks the step,
-* which the monitor's design constant includes.
+* Segments are 2 um wide and switches 4 um, so a code step settles with a time constant of about
+* 1 ns into the comparator. The switches' on-resistance then takes about a fifth of each string
+* and shrinks the step. The XOR's replica loads carry a matching switch, so the span grows with it.
 xsua0 ref_hi lcb0 ua0 vdd sg13_lv_pmos w=4u l=0.13u
 xrua0 ua0 u1 vss rppd w=2u l=0.887u                      ; Ru = 150 Ohm with both 17.5 Ohm ends
 xsub0 ref_hi lc0 u1 vdd sg13_lv_pmos w=4u l=0.13u
@@ -72,16 +71,9 @@ xslb6 l6 lcb6 ref_lo vdd sg13_lv_pmos w=4u l=0.13u
 xrh1 ref_hi rp vss rppd w=1u l=36.87u                     ; 9.6 kOhm, half the string
 xrh2 rp ref_lo vss rppd w=1u l=36.87u
 
-* output capacitors
-* The strobe drags the comparator's gates down by some 50 mV. With only a few tens of fF the
-* ladder followed and lost about a quarter of rp - rn before the latch decided, while the
-* average held behind its 150 fF, so the ladder gets the same capacitance to lose the same share.
-xcrp rp vss cap_cmim w=10u l=10u
-xcrn rn vss cap_cmim w=10u l=10u
-
 * junction match of rp to rn
-* The strobe kicks rp and rn alike only if both carry the same capacitance, so rp gets the
-* junctions of the three string switches that meet at rn, as off devices.
+* The chop switches inject alike into rp and rn only if both carry the same capacitance, so rp
+* gets the junctions of the three string switches that meet at rn, as off devices.
 xdrp1 rp vdd rp vdd sg13_lv_pmos w=4u l=0.13u
 xdrp2 rp vdd rp vdd sg13_lv_pmos w=4u l=0.13u
 xdrp3 rp vdd rp vdd sg13_lv_pmos w=4u l=0.13u

@@ -4,7 +4,7 @@
 xxor p0p p0n p90p p90n xp xn ref_hi ref_lo mon_en vbn vdd vss xor_cml
 xavg xp xn avp avn vss rc_avg
 xlad lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss ladder
-xcmp avp avn rp rn mon_chop cmp_strobe cmp_out vdd vss strongarm
+xcmp avp avn rp rn mon_chop cmp_strobe cmp_out mon_en vbn vdd vss strongarm
 
 * stated wire loads until the monitor is drawn, about 0.1 fF/um
 cwxp xp vss 5f                                            ; XOR to the average, 50 um a side

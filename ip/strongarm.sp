@@ -1,50 +1,77 @@
-* chopped StrongARM comparator
-.subckt strongarm ap an rp rn chop clk out vdd vss
+* chopped comparator with preamp
+.subckt strongarm ap an rp rn chop clk out en vbn vdd vss
 * With chop high both pairs' inputs are swapped, so out is 1 when (ap - an) < (rp - rn) and the
 * offset changes sign. The logic inverts that phase's bit and averages both codes.
-* chop switches: PMOS passes the ~1.05 V inputs with |Vgs| ~1 V; equal devices on all eight paths
-xci1 chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u       ; chop inverter, minimum logic
-xci2 chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u         ; 2:1 for equal edges
-xs1 ap chop g1 vdd sg13_lv_pmos w=2u l=0.13u              ; chop 0: ap to pair A left gate; ~1 kOhm into a few fF of gate
-xs2 an chop g2 vdd sg13_lv_pmos w=2u l=0.13u              ; chop 0: an to pair A's right gate
-xs3 rn chop g3 vdd sg13_lv_pmos w=2u l=0.13u              ; chop 0: rn to pair B's left gate
-xs4 rp chop g4 vdd sg13_lv_pmos w=2u l=0.13u              ; chop 0: rp to pair B's right gate
-xs5 an chopb g1 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
-xs6 ap chopb g2 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
-xs7 rp chopb g3 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
-xs8 rn chopb g4 vdd sg13_lv_pmos w=2u l=0.13u             ; chop 1: swapped
-* StrongARM core: left drains d1 take g1 and g3, right drains d2 take g2 and g4
-xm1 d1 g1 tl vss sg13_lv_nmos w=2u l=0.13u             ; small pairs kick the ladder and the average less; their offset is chopped
-xm2 d2 g2 tl vss sg13_lv_nmos w=2u l=0.13u
-xm3 d1 g3 tl vss sg13_lv_nmos w=2u l=0.13u             ; pair B, the same device, so both pairs have one gm
-xm4 d2 g4 tl vss sg13_lv_nmos w=2u l=0.13u
-xmt tl clk vss vss sg13_lv_nmos w=4u l=0.13u              ; clocked tail, ~0.6 mA peak while evaluating
-xm5 o1 o2 d1 vss sg13_lv_nmos w=2u l=0.13u                ; cross-coupled NMOS, regenerates in ~30 ps
-xm6 o2 o1 d2 vss sg13_lv_nmos w=2u l=0.13u                ; cross-coupled NMOS
-xm7 o1 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u               ; cross-coupled PMOS
-xm8 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u               ; cross-coupled PMOS
-xp1 o1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u              ; reset of o1 while clk is low
-xp2 o2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u              ; reset of o2
-xp3 d1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u              ; reset of d1: no memory of the last decision
-xp4 d2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u              ; reset of d2
-* o1/o2 buffers: the latch's gates load o1 and o2 by its state (a held 0 leaves one NMOS's channel
-* on), which skews the common-mode fall and flips close decisions; inverters load both equally
-xb1 s1 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; s1 = not o1: rises when the left side wins
-xb2 s1 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u               ; 2:1
-xb3 s2 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; s2 = not o2
-xb4 s2 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u               ; 2:1
-* NOR SR latch: s1 high sets q, s2 high resets it; both low (reset phase) holds
-xl1 nq1 s2 vdd vdd sg13_lv_pmos w=2u l=0.13u              ; q = NOR(s2, qb): series pull-up, 2x for the stack
-xl2 q qb nq1 vdd sg13_lv_pmos w=2u l=0.13u                ; same
-xl3 q s2 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; parallel pull-down
-xl4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u              ; parallel pull-down
-xl5 nq2 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u              ; qb = NOR(s1, q): series pull-up
-xl6 qb q nq2 vdd sg13_lv_pmos w=2u l=0.13u                ; same
-xl7 qb s1 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; parallel pull-down
-xl8 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u              ; parallel pull-down
-* output inverters, one on each latch node so both carry the same load
-xo1 out qb vss vss sg13_lv_nmos w=0.5u l=0.13u            ; out = q, minimum logic
-xo2 out qb vdd vdd sg13_lv_pmos w=1u l=0.13u              ; 2:1
-xo3 qd q vss vss sg13_lv_nmos w=0.5u l=0.13u              ; dummy load on q
-xo4 qd q vdd vdd sg13_lv_pmos w=1u l=0.13u                ; dummy load on q
+
+* chop switches
+* PMOS pass the ~1.05 V inputs with |Vgs| ~1 V. Equal devices on all eight paths.
+xci1 chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u
+xci2 chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs1 ap chop g1 vdd sg13_lv_pmos w=2u l=0.13u
+xs2 an chop g2 vdd sg13_lv_pmos w=2u l=0.13u
+xs3 rn chop g3 vdd sg13_lv_pmos w=2u l=0.13u
+xs4 rp chop g4 vdd sg13_lv_pmos w=2u l=0.13u
+xs5 an chopb g1 vdd sg13_lv_pmos w=2u l=0.13u
+xs6 ap chopb g2 vdd sg13_lv_pmos w=2u l=0.13u
+xs7 rp chopb g3 vdd sg13_lv_pmos w=2u l=0.13u
+xs8 rn chopb g4 vdd sg13_lv_pmos w=2u l=0.13u
+
+* preamp enable
+xmi1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpass vbn en vbg vss sg13_lv_nmos w=1u l=0.13u
+xmgnd vbg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* preamp: average pair and ladder pair on shared loads
+* The ladder pair is two units to the average pair's one, each pair with its own tail units,
+* so a ladder code counts twice and the ladder spans twice the spacing error. The offset left
+* after the preamp then stays clear of the ladder's ends in both chop phases.
+xpa1 p1 g1 sa vss sg13_lv_nmos w=6u l=0.5u                ; unit: 3 um2 for Vth match, about 15 uA
+xpa2 p2 g2 sa vss sg13_lv_nmos w=6u l=0.5u
+xpb1 p1 g3 sb vss sg13_lv_nmos w=6u l=0.5u m=2
+xpb2 p2 g4 sb vss sg13_lv_nmos w=6u l=0.5u m=2
+xta sa vbg vss vss sg13_lv_nmos w=1u l=1.25u              ; tail unit, about 29 uA at tt
+xtb sb vbg vss vss sg13_lv_nmos w=1u l=1.25u m=2
+xrl1 vdd p1 vss rppd w=1u l=31.5u                         ; 8 kOhm: 0.31 V drop, gain 1.3 from the average
+xrl2 vdd p2 vss rppd w=1u l=31.5u
+
+* StrongARM core: p2 rises with ap, so it drives the left side
+xm1 d1 p2 tl vss sg13_lv_nmos w=4u l=0.26u                ; input pair, twice the minimum length for match
+xm2 d2 p1 tl vss sg13_lv_nmos w=4u l=0.26u
+xmt tl clk vss vss sg13_lv_nmos w=4u l=0.13u
+xm5 o1 o2 d1 vss sg13_lv_nmos w=2u l=0.13u
+xm6 o2 o1 d2 vss sg13_lv_nmos w=2u l=0.13u
+xm7 o1 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm8 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* reset while clk is low
+* d1 and d2 are reset too, so no decision remembers the last one.
+xp1 o1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2 o2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp3 d1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp4 d2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* o1 and o2 buffers
+* The latch's gates would load o1 and o2 by its held state and flip close decisions, so each
+* side drives an inverter of equal size.
+xb1 s1 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xb2 s1 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xb3 s2 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xb4 s2 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* NOR SR latch, held while both inputs are low
+xl1 nq1 s2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xl2 q qb nq1 vdd sg13_lv_pmos w=2u l=0.13u
+xl3 q s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xl4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xl5 nq2 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xl6 qb q nq2 vdd sg13_lv_pmos w=2u l=0.13u
+xl7 qb s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xl8 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* output, with a dummy on q for equal loads
+xo1 out qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xo2 out qb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xo3 qd q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xo4 qd q vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends strongarm

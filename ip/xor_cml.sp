@@ -53,8 +53,12 @@ xmtb tb vbg vss vss sg13_lv_nmos w=2u l=0.5u m=3
 * The replica cores take one tap on both ports, so their mean output is the XOR's in-phase level.
 * That level and the quadrature slope fall together as the cores switch less fully, so the ladder
 * spans this voltage and the code-to-ps gain holds.
-xrrh vdd ref_hi vss rppd w=2u l=14.5u                     ; 1.92 kOhm: the main outputs' common mode at a third of the current
-xrrl vdd ref_lo vss rppd w=2u l=14.5u
+xrrh vdd rh vss rppd w=2u l=11u                           ; 1.46 kOhm: with its switch, 25 mV under the main outputs' common mode at tt
+xrrl vdd rl vss rppd w=2u l=11u
+* The ladder's switches shrink its step as they slow at ss. A switch of the same kind and bias in
+* each replica load widens the span by the same share, so the step holds over corners.
+xsrh rh vss ref_hi vdd sg13_lv_pmos w=3u l=0.13u          ; 750-870 Ohm in the monitor bench at tt
+xsrl rl vss ref_lo vdd sg13_lv_pmos w=3u l=0.13u
 xcrh ref_hi vss cap_cmim w=14u l=14u                      ; 290 fF: the in-phase output dips at 12.8 GHz
 xcrl ref_lo vss cap_cmim w=14u l=14u
 

@@ -24,7 +24,7 @@ def test_known_codes_give_known_readings():
     assert figures["offset_chopped_lag0_ps"] == pytest.approx(1 * step)
     assert figures["gain_mv_per_ps"] == pytest.approx(2.8)
     assert figures["step_mv"] == pytest.approx(1.2)
-    assert figures["ps_per_code"] == pytest.approx(1.2 / 2.8)
+    assert figures["ps_per_code"] == pytest.approx(2 * 1.2 / 2.8)
     assert figures["power_mw"] == pytest.approx(1.08)
 
 
@@ -128,15 +128,17 @@ def test_missing_decision_fails():
 
 
 def test_sar_keeps_the_logic_order():
-    clock = monitor.CLOCK_S
     for trial in range(2 * monitor.BITS - 1):
-        assert monitor.strobe_time(trial + 1) - monitor.decide_time(trial) == pytest.approx(clock)
-        assert monitor.decide_time(trial) - monitor.strobe_time(trial) == pytest.approx(3 * clock)
+        strobe = monitor.strobe_time(trial)
+        decide = monitor.decide_time(trial)
+        assert strobe + monitor.STROBE_S < decide < monitor.strobe_time(trial + 1)
+        assert monitor.strobe_time(trial + 1) - decide == pytest.approx(monitor.CODE_SETTLE_S)
+    assert monitor.CODE_SETTLE_S >= 4.5e-9
     text = monitor.deck(monitor.spice.limits_corner("tt"), "lag90", "30")
     swap = monitor.decide_time(monitor.BITS - 1)
     chop = next(line for line in text.splitlines() if line.startswith("vchp "))
     times = [float(value) for value in re.findall(r"[-\d.]+e[-+]\d+", chop)]
-    assert min(abs(value - swap) for value in times) < 0.05 * clock
+    assert min(abs(value - swap) for value in times) < 0.05e-9
 
 
 def test_a_reading_pinned_at_the_rail_is_reported_before_the_gain_fails():
