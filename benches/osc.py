@@ -20,7 +20,8 @@ WINDOW = (0.35, 0.85)
 T_OFF_NS = 0.05
 T_EN_NS = 0.65
 T_SETTLE_NS = 3.6
-SETTLE_NS = {"ss": 4.6}
+# the ring needs 8 to 9 ns to reach its full swing with ss devices
+SETTLE_NS = {"ss": 9.5}
 N_CYC = 6
 T_STEP_PS = 2.8
 C_DIST_F = 100e-15
@@ -109,7 +110,7 @@ def vctrl_for(f_target_hz: float, band: int, corner: spice.Corner | None = None,
     """Control voltage that puts BAND at F_TARGET_HZ, by secant steps of short runs."""
     corner = corner or spice.corner_from_env()
     folder = Path(folder or spice.work_dir("osc") / "vctrl_for")
-    settle = SETTLE_NS.get(corner.name, T_SETTLE_NS)
+    settle = SETTLE_NS.get(corner.process, T_SETTLE_NS)
     pts = []
     for v in (0.35, 0.85):
         r = spice.run(deck(corner, band, [v], settle, 6), folder / f"v{v:.3f}", need=need(1))
@@ -162,7 +163,7 @@ def main() -> int:
     corner = spice.corner_from_env()
     base = spice.work_dir("osc-sweep" if args.sweep else "osc")
     base.mkdir(parents=True, exist_ok=True)
-    settle = SETTLE_NS.get(corner.name, T_SETTLE_NS)
+    settle = SETTLE_NS.get(corner.process, T_SETTLE_NS)
 
     # run every band
     print(f"osc {corner.name}: {len(BANDS)} bands at {', '.join(f'{v:.2f}' for v in vctrls)} V",

@@ -333,11 +333,36 @@ Cause: the strobe pulls the comparator's gates down by about 50 mV, and the ladd
 followed before the latch decided, while the average's nodes behind 150 fF held.
 Fix: 150 fF cap_cmim on rp and rn.
 
-## Monitor: comparator offset clips a chop phase (open)
-What failed: mismatch sample 1 at tt reads 1.9 ps.
-Cause: the StrongARM's offset (about 38 codes, 12.6 mV) drives one chop phase to the rail in each
-case, so chopping cannot cancel it; the ladder spans only about 21 mV each way.
-Fix still to come: a smaller offset (more input pair area) or a wider ladder range.
+## Monitor: comparator offset clips a chop phase
+What failed: 19 of 30 mismatch samples at tt read beyond 1.5 ps, the worst 5 ps.
+Cause: the four-input StrongARM with 2u/0.13u pairs had about 15 mV sigma of offset against a
+ladder of about 21 mV each way, so one chop phase ran to the ladder's end and chopping could not
+cancel it.
+Fix: a static preamp after the chop switches (two pairs on shared rppd loads, biased from vbn),
+with the ladder pair at twice the average pair's gm, ahead of a two-input StrongARM. No sample's
+phases reach the ladder's ends now (chopped offset at most 24 codes), and 7 of 30 samples still
+miss (worst 2.33 ps), from the XOR and buffers' own offset and the gain's spread over mismatch
+(monitor_accuracy_mismatch, open).
+
+## Monitor: first strobe before the average settled
+What failed: in samples 2, 6 and 7 the first phase of lag0 ended exactly at code 64.
+Cause: the bench strobed 3 ns after the swing started, with the average still about 2 mV short
+behind its 1.5 ns AC couplings.
+Fix: the first strobe at 6 ns.
+
+## Monitor: bench clock shortened too far
+What failed: an even 2 ns bench clock read 79/48 where the 4 ns clock read 83/44 at tt.
+Cause: a code step settles at the comparator's input with about a 1 ns time constant, and a 0.6 ns
+strobe let close decisions resolve after it fell.
+Fix: trials of 4.5 ns settle, 1 ns strobe and 0.5 ns decide, in the logic's order, which read the
+same codes as the even 4 ns clock and as a 10 ns settle at a third of the CPU.
+
+## Monitor: gain moved with corners through the ladder's switches
+What failed: 0.224 / 0.252 ps a code at ss / tt against the replica-set design value.
+Cause: the ladder's PMOS switches, about a fifth of each string, slow down at ss and shrink the
+step.
+Fix: a matching PMOS switch in each replica load: 0.273 / 0.295 / 0.305 ps a code at ss / tt / ff
+against 0.293 (within the 10 % gain budget).
 
 ## Ring: over its power share (review D6)
 What failed: the ring drew 18-22 mW at tt against 13-15.
@@ -368,3 +393,61 @@ Cause: the stated values were guesses, and the real ports hold back their buffer
 than their capacitance at the fundamental suggests.
 Fix: three port-dummy cells on every tap that lacks a real port, sized for equal buffer delay:
 0.13 ps at tt (taps bench).
+
+## Model bench: pump current read low
+What failed: the model bench read 240-286 uA at tt and 51-132 uA at ss where the pump bench read
+about 360 uA.
+Cause: its window began 0.5 ns after the reference edge, but UP turns on 0.45 ns (tt) to 0.65 ns
+(ss) after it and settles near 1 ns, so the window averaged the switch's turn-on dip.
+Fix: the steady currents are read inside 1.5 ns pulses from 0.6 ns after the switch edge (within
+about 5 % of the pump bench), and the gain near lock is read apart, from the whole-cycle charge at
++0.1 and -0.1 ns offsets.
+
+## Model bench: feed run failed at ff
+What failed: the search for the varactor feed's 45 degree point stopped at ff.
+Cause: it expected a high phase at 1 kHz, and at ff a slow corner of the bias loop pulls it to 38
+degrees.
+Fix: the search starts after the phase peak, on the unwrapped phase, and fails on a wrong sign.
+
+## Model and osc benches: ss bands read before the ring settled
+What failed: at ss bands 0 to 3 were read at 0.19-0.64 V of swing against 0.8 V settled.
+Cause: with ss devices the ring needs 8 to 9 ns to reach full swing, and the benches read it from
+about 5 ns.
+Fix: both wait 9.5 ns at ss, and the model bench fails if the swing still moves by more than 2 %
+while it is read.
+
+## Varactor feed corner far below its design value
+What failed: the feed's corner is at 0.58-0.96 MHz (model bench), not near 40 MHz.
+Cause: the gates return to vvar, which the bias block drives from a replica of about 1.5 uA with
+1 pF, so vvar is a high impedance below a few MHz. With vvar held for AC the corner is 33 MHz at
+tt and 39 MHz at ff.
+Fix: none yet in the circuit. The dip in gain is 4-11 %, and the model carries it through the
+stepped Kvco.
+
+## Pump: gain near lock below its steady current
+What failed: bandwidth_low at tt and ff (model bench).
+Cause: near lock the pump delivers 0.33-0.79 of its steady current per unit of phase error, and
+the share falls toward vctrl 0.35 and 0.85 V, which spreads the loop's crossing beyond the 2:1
+that 3-6 MHz allows. None of 210 combinations of current, R and C (model/design.py) meets every
+row at every corner with this pump.
+Fix: open. A pump whose gain near lock equals its steady current, with its current set from the
+band code, meets every row in the model with 2 % margin.
+
+## Lock bench: band pick too narrow at ff
+What failed: the lock bench stopped at ff with no band inside 6.24-6.56 GHz at vmid.
+Cause: it swept only the band the sizing script put nearest 6.4 GHz and its neighbours, and the
+right band at ff was two bands away.
+Fix: every band is swept at the bias block's vmid and the band is picked by the logic's own search.
+
+## Lock bench: settling run with no ring load on vctrl
+What failed: the settling run locked at -29.5 ps (tt) and -40.1 ps (ss).
+Cause: the filter block has no C2 of its own because the ring's varactors provide it, and the
+settling deck left them out, so every pump pulse threw vctrl far off.
+Fix: the cells' varactor pairs and feeds sit on vctrl as drawn: -3.6 ps at tt, -3.7 ps at ff.
+
+## Lock bench: wrong held frequency at ss
+What failed: the first ss run slid 275 ps in ten transistor cycles.
+Cause: it read the ring from 5.75 ns, before the ring reached full swing at ss, and set the
+reference from that low reading.
+Fix: the run pauses at 21.25 ns and reads from 12.75 ns, and fails on drift or a mismatch with
+its sweep.
