@@ -12,8 +12,8 @@ from model.params import LoopParams
 class Monitor:
     """XOR average against the ladder at the chopped StrongARM."""
     gain_v_per_ps: float = 7e-3
-    ps_per_code: float = 0.3
-    offset_v: float = 2e-3
+    ps_per_code: float = 0.293
+    offset_v: float = 50e-3     # about 24 codes, the worst chopped offset of the 30 samples
     spacing_err_ps: float = 0.0
 
     def decide(self, code: int, chop: int) -> int:
