@@ -6,6 +6,7 @@
 #   make bist             the logic's cocotb bench in Icarus around the model
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
+#   make crossings        each block's shortest bench at the crossings of the ranges (recorded)
 #   make plots            the committed PNGs, from the last bench runs in build/
 CORNER ?= tt
 PYTHON_BASE ?= /usr/bin/python3
@@ -14,7 +15,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup loop osc osc-sweep model lock bist pump taps monitor sizing tables test pytest signoff plots clean
+.PHONY: setup loop osc osc-sweep model lock bist pump taps monitor crossings sizing tables test pytest signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -50,6 +51,9 @@ taps: setup
 monitor: setup
 	CORNER=$(CORNER) $(PY) benches/monitor.py
 
+crossings: setup
+	$(PY) benches/crossings.py
+
 sizing: setup
 	CORNER=$(CORNER) $(PY) sizing/ring_sizing.py
 
@@ -59,8 +63,9 @@ tables: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# -j 80 starts every run at once (see signoff/nyarotaryclock.toml)
 signoff: setup
-	signoff run signoff/nyarotaryclock.toml
+	signoff run -j 80 signoff/nyarotaryclock.toml
 
 test: pytest signoff
 

@@ -21,7 +21,7 @@ def sampler_deck(corner: spice.Corner, band: int, vctrl: float, backward: bool) 
     """The ring held enabled and balanced, started by two bench kicks phased for one direction."""
     f_hz = 6.5e9
     quarter_ns = 0.25e9 / f_hz
-    t_stop = T_KICK_NS + SETTLE_NS[corner.name] + 0.6
+    t_stop = T_KICK_NS + SETTLE_NS[corner.process] + 0.6
     bits = "\n".join(f"vbd{k} bd{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
 
     # kick a0, then a4 a quarter period later (forward) or b4 (backward, across the crossover)
@@ -127,7 +127,7 @@ def margin(corner: spice.Corner, bands: list[int], vctrls: list[float]) -> int:
     cases = [("r0.7", 0.7, 1.0, 0, False), ("r1.3", 1.3, 1.0, 0, False),
              ("c0.7", 1.0, 0.7, 0, False), ("c1.3", 1.0, 1.3, 0, False),
              ("alt", 1.0, 1.0, 1, False), ("cold", 1.0, 1.0, 0, True)]
-    settle = SETTLE_NS[corner.name]
+    settle = SETTLE_NS[corner.process]
     backward = []
     count = 0
     for name, scale_r, scale_c, alt, cold in cases:

@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 IP = ROOT / "ip"
 LIMITS = ROOT / "signoff" / "nyarotaryclock.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -66,9 +67,16 @@ def corner_from_env(default: str = "tt") -> Corner:
 
 
 def limits_corner(name: str) -> Corner:
+    """A corner of the locked limits file, else a crossing of the project's own table."""
     with open(LIMITS, "rb") as fh:
         table = tomllib.load(fh)
-    for c in table["corner"]:
+
+    # look a crossing up only for a name the locked file does not have
+    corners = list(table["corner"])
+    if name not in {c["name"] for c in corners} and CROSSINGS.exists():
+        with open(CROSSINGS, "rb") as fh:
+            corners += tomllib.load(fh).get("corner", [])
+    for c in corners:
         if c["name"] == name:
             p = c.get("params", {})
             typ = "typ" if c["process"] == "tt" else None
@@ -76,7 +84,7 @@ def limits_corner(name: str) -> Corner:
                           res=c.get("res", typ or "typ"), cap=c.get("cap", typ or "typ"),
                           hbt=c.get("hbt", typ or "typ"),
                           line_r=p.get("line_r", 1.0), line_c=p.get("line_c", 1.0))
-    raise SimError(f"corner {name!r} is not in {LIMITS.name}")
+    raise SimError(f"corner {name!r} is in neither {LIMITS.name} nor {CROSSINGS.name}")
 
 
 def header(corner: Corner) -> str:
