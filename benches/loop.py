@@ -102,7 +102,8 @@ def loop_deck(corner: spice.Corner, band: int, behave: set[str], tstop: float, r
     return f"""* nyarotaryclock loop bench: closed loop from preset band {band}
 {spice.header(corner)}{includes(behave)}
 {core_netlist(behave)}
-.options method=trap
+* KLU runs this size a third faster than the default solver, with the same waveforms
+.options method=trap klu
 * force
 vdd vdd 0 {{vdd}}
 {ref}vrst rst_n 0 {{vdd}}
@@ -227,6 +228,7 @@ def top_deck(corner: spice.Corner, band: int, vc_start: float) -> str:
     return f"""* nyarotaryclock whole top, short run: monitor supply current
 {spice.header(corner)}{includes(set(), top=True)}.include {spice.IP / 'pll_core.sp'}
 .include {spice.IP / 'pll_top.sp'}
+* the default solver: KLU finds no operating point for the whole top
 .options method=trap
 vdd vdd 0 {{vdd}}
 vddm vdd_mon 0 {{vdd}}
