@@ -1,33 +1,35 @@
-"""PFD bench: reset overlap (up and dn pulse width at zero phase error), delays, and dead zone check.
-
-ref and div are 200 MHz clocks with 30 ps edges; the pfd drives the cp's switch gates (the load it
-sees in the loop).  Runs at zero phase error (vctrl 0.35, 0.6, 0.85 V) and at div 100 ps late (0.6 V).  Widths at
-vdd/2.  q_cycle_fc is the pump's net charge in one cycle: at zero error, over Icp, it is the
-static phase error this PFD and pump would lock at.
-Run: python3 benches/blk_pfd.py [corner ...]; output in build/pump/pfd/CORNER/.
-"""
+"""PFD bench"""
 import sys
 from pathlib import Path
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice
 
-DECK = """* pfd bench, div late by {dly} ps
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+from pump import R_SOURCE, T_EDGE  # noqa: E402
+
+TREF_NS = 5.0
+CASES = [(0, 0.6), (100, 0.6), (0, 0.35), (0, 0.85)]   # (div late ps, vctrl V)
+NEED = ["w_up_ps", "w_dn_ps", "t_ref_up_ps", "t_div_dn_ps", "w_upb_ps", "q_cycle_fc"]
+
+DECK = """* pfd bench, div late by {late} ps, vctrl {vc} V
 {hdr}
 {blk}
+.options method=trap
+* force
 vdd vdd 0 {{vdd}}
-xb vbn vmid vvar vlo vhi vdd 0 bias
-vref ref 0 pulse(0 {{vdd}} 1n 30p 30p 2.47n 5n)
-vdiv div 0 pulse(0 {{vdd}} {{1n+{dly}p}} 30p 30p 2.47n 5n)
-xdut ref div up upb dn dnb vdd 0 pfd
+vrefs refs 0 pulse(0 {{vdd}} 1n {edge} {edge} {high} {period})
+rref refs ref {rsrc}
+vdivs divs 0 pulse(0 {{vdd}} {{1n+{late}p}} {edge} {edge} {high} {period})
+rdiv divs div {rsrc}
 vhold hold 0 0
 vc vctrl 0 {vc}
+* DUT, loaded by the pump
+xb vbn vmid vvar vlo vhi vdd 0 bias
+xdut ref div up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
 * clear both flip-flops at the operating point
 .ic v(xdut.rstb)=0
-.tran 5p 32n
-.options method=trap
 .control
-run
+tran 5p 32n
 meas tran wup trig v(up) val={vh} rise=5 targ v(up) val={vh} fall=5
 meas tran wdn trig v(dn) val={vh} rise=5 targ v(dn) val={vh} fall=5
 meas tran tup trig v(ref) val={vh} rise=5 targ v(up) val={vh} rise=5
@@ -52,25 +54,28 @@ echo "RESULT q_cycle_fc $&qf"
 .endc
 .end
 """
-NEED = ["w_up_ps", "w_dn_ps", "t_ref_up_ps", "t_div_dn_ps", "w_upb_ps", "q_cycle_fc"]
 
 
-CASES = [(0, 0.6), (100, 0.6), (0, 0.35), (0, 0.85)]   # (div late ps, vctrl V)
+def deck(corner: spice.Corner, late_ps: float, vctrl: float) -> str:
+    edge = T_EDGE * 1e9
+    return DECK.format(hdr=spice.header(corner), blk=spice.blocks(stdcells=True), late=late_ps, vc=vctrl,
+                       edge=f"{edge:.3g}n", high=f"{TREF_NS / 2 - edge:.4g}n", period=f"{TREF_NS}n",
+                       rsrc=R_SOURCE, vh=corner.vdd / 2)
 
 
 def main(corners, cases=CASES):
-    res = {}
-    for c in corners:
-        cn = spice.limits_corner(c)
-        hdr, blk = spice.header(cn), spice.blocks(stdcells=True)
-        jobs = {f"d{d}_v{int(vc * 100)}": (DECK.format(hdr=hdr, blk=blk, dly=d, vc=vc, vh=cn.vdd / 2), NEED)
-                for d, vc in cases}
-        r = spice.run_many(jobs, spice.ROOT / "build" / "pump" / "pfd" / c, workers=1)
-        res[c] = r
-        for d, vc in cases:
-            x = r[f"d{d}_v{int(vc * 100)}"]
-            print(f"{c} div late {d} ps, vctrl {vc} V: " + " ".join(f"{k}={v:.1f}" for k, v in x.items()), flush=True)
-    return res
+    results = {}
+    for name in corners:
+        corner = spice.limits_corner(name)
+        print(f"pfd: corner {name}, {len(cases)} cases", flush=True)
+        jobs = {f"d{late}_v{int(vc * 100)}": (deck(corner, late, vc), NEED) for late, vc in cases}
+        res = spice.run_many(jobs, spice.ROOT / "build" / "bench" / "pump" / "pfd" / name, workers=1)
+        results[name] = res
+        for late, vc in cases:
+            figures = res[f"d{late}_v{int(vc * 100)}"]
+            print(f"pfd: {name}, div late {late} ps, vctrl {vc} V: "
+                  + " ".join(f"{k} = {v:.1f}" for k, v in figures.items()), flush=True)
+    return results
 
 
 if __name__ == "__main__":

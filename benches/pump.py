@@ -116,7 +116,7 @@ def read_wave(path: Path, columns: int) -> np.ndarray:
 
 def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
     """Figures of one locked run over its last WINDOW reference cycles."""
-    arr = read_wave(path, 7)
+    arr = read_wave(path, 9)
     t, ref, div, up, dn, vctrl, dump = (arr[:, k] for k in range(7))
     t_ref = rising_edges(t, ref, vdd / 2)
     if len(t_ref) < WINDOW + 2:
@@ -126,6 +126,8 @@ def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
     sel = (t >= t_ref[0]) & (t < t_ref[-1])
     half = WINDOW // 2
     both = overlaps(t[sel], up[sel], dn[sel], vdd / 2)
+    q_up = -np.trapezoid(arr[sel, 8], t[sel]) / WINDOW
+    q_dn = np.trapezoid(arr[sel, 9], t[sel]) / WINDOW
     return {"spe_ps": float(err.mean() * 1e12),
             "spe_drift_ps": float((err[half:].mean() - err[:half].mean()) * 1e12),
             "spe_spread_ps": float(np.ptp(err) * 1e12),
@@ -133,7 +135,9 @@ def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
             "ripple_v": tone(t, vctrl, fref, t_ref[0], WINDOW),
             "vctrl_v": float(vctrl[sel].mean()),
             "dump_offset_mv": float((dump[sel] - vctrl[sel]).mean() * 1e3),
-            "i_vdd": float(arr[sel, 7].mean())}
+            "i_vdd": float(arr[sel, 7].mean()),
+            "q_up_fc": float(q_up * 1e15),
+            "q_dn_fc": float(q_dn * 1e15)}
 
 
 def check_settled(figures: dict[float, dict[str, float]]) -> None:
@@ -178,6 +182,21 @@ def cp_variant(netlist: str) -> str:
     extra = ("lbrk vtr gac 1e9\ncbrk gac inj 1\nvinj inj 0 dc 0 ac 1\n"
              "rb gac gbrk 1\nrf gbrk fx 1e12\nvfx fx 0 0\n")
     return re.sub(r"(?m)^\.ends cp\b.*$", extra + ".ends cp_brk", body)
+
+
+def cp_split(netlist: str) -> str:
+    """The pump subcircuit as cp_split, with a 0 V source in the vctrl leg of the UP and of the DN
+    steering switch, so that the charge of each path can be read apart."""
+    m = re.search(r"(?ms)^\.subckt cp\s.*?^\.ends cp\b", netlist)
+    if not m:
+        raise spice.SimError("no .subckt cp in the netlist")
+    body = m.group(0).replace(".subckt cp ", ".subckt cp_split ", 1)
+    for device, leg in (("xsu", "leg_up"), ("xsd", "leg_dn")):
+        body, n = re.subn(rf"(?m)^({device}\s+)vctrl(\s)", rf"\g<1>{leg}\2", body)
+        if n != 1:
+            raise spice.SimError(f"the pump has no steering switch {device} on vctrl")
+    extra = "vleg_up vctrl leg_up 0\nvleg_dn vctrl leg_dn 0\n"
+    return re.sub(r"(?m)^\.ends cp\b.*$", extra + ".ends cp_split", body)
 
 
 def netlist_text() -> str:
@@ -255,6 +274,7 @@ def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float) -> 
     edge = T_EDGE * FREF_HZ
     return f"""* pump bench: locked at vctrl {vlock} V, corner {corner.name}
 {spice.header(corner)}{spice.blocks(stdcells=True)}
+{cp_split(netlist_text())}
 .options method=trap
 * force
 vdd vdd 0 {{vdd}}
@@ -272,7 +292,7 @@ cvar vctrl 0 {c_var:.4g}
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp_split
 xlpf vctrl 0 lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 * start with both flip-flops cleared, as after a reset, so the first cycle is no full-period DN pulse
@@ -281,7 +301,7 @@ xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 tran {T_STEP_MAX / 4:.3g} {tstop:.6g} 0 {T_STEP_MAX:.3g}
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd)
+wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd) i(v.xcp.vleg_up) i(v.xcp.vleg_dn)
 echo "RESULT done 1"
 .endc
 .end
@@ -399,7 +419,8 @@ def main() -> int:
         print(f"pump: locked at {v:.2f} V: phase error {f['spe_ps']:+.2f} ps (drift {f['spe_drift_ps']:+.2f}, "
               f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
               f"{f['ripple_v'] * 1e3:.3f} mV, spur {spur[v]:.1f} dBc, vctrl {f['vctrl_v']:.4f} V, "
-              f"dump - vctrl {f['dump_offset_mv']:+.2f} mV, supply {-f['i_vdd'] * corner.vdd * 1e3:.3f} mW"
+              f"dump - vctrl {f['dump_offset_mv']:+.2f} mV, supply {-f['i_vdd'] * corner.vdd * 1e3:.3f} mW, "
+              f"charge a cycle UP {f['q_up_fc']:.2f} fC, DN {f['q_dn_fc']:.2f} fC"
               + ("" if abs(f["spe_drift_ps"]) <= SETTLED_PS else ", NOT SETTLED"), flush=True)
     check_settled(fig)
 

@@ -25,83 +25,98 @@ xdu vctrl gsud vctrl vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xdd vctrl gsdd vctrl vss sg13_lv_nmos w=5u l=0.13u
 xdud dump gsu dump vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xddd dump gsd dump vss sg13_lv_nmos w=5u l=0.13u
-xcd dump vss cap_cmim w=14u l=14u                         ; 0.3 pF only: a larger dump capacitance is the trim loop's second pole
+
+* dump coupling
+* The dump is coupled to vctrl rather than to ground, so it follows vctrl through every switching
+* edge. A grounded dump moves against vctrl whenever one source switches before the other, and the
+* switch pair in triode then splits its current unevenly for the whole make-before-break overlap.
+xcv dump vctrl cap_cmim w=26u l=26u                       ; 1 pF
 
 * hold inverter
 xhp holdb hold vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xhn holdb hold vss vss sg13_lv_nmos w=1.25u l=0.13u
 
+* DN input delay
+* The PMOS switches need one inversion more than the NMOS ones. Always-on transmission gates give
+* the DN side about that delay, so both sources leave and rejoin the dump together.
+xi1a dni vss dn vdd sg13_lv_pmos w=4u l=0.13u
+xi1b dni vdd dn vss sg13_lv_nmos w=2u l=0.13u
+xi2a dnbi vss dnb vdd sg13_lv_pmos w=4u l=0.13u
+xi2b dnbi vdd dnb vss sg13_lv_nmos w=2u l=0.13u
+
 * delayed complements
 * Each is three inverters from the edge that starts its own transition, so both edges of a
-* switch pair see the same make-before-break gap whatever the PFD's up/upb skew.
-xe0a e0a upb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe0b e0a upb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe0c e0b e0a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe0d e0b e0a vss vss sg13_lv_nmos w=0.5u l=0.13u
+* switch pair see the same make-before-break gap whatever the PFD's up/upb skew. The chains that
+* end a vctrl switch's conduction (upd, dnd) are the slower pair, because a dump switch's first
+* stage lets go through three PMOS in series: both overlaps then last 65-95 ps at ss.
+xe0a e0a upb vdd vdd sg13_lv_pmos w=2u l=0.2u
+xe0b e0a upb vss vss sg13_lv_nmos w=1u l=0.2u
+xe0c e0b e0a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xe0d e0b e0a vss vss sg13_lv_nmos w=1u l=0.13u
 xe0e upd e0b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xe0f upd e0b vss vss sg13_lv_nmos w=2u l=0.13u
-xe1a e1a up vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe1b e1a up vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe1c e1b e1a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe1d e1b e1a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe1e upbd e1b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xe1f upbd e1b vss vss sg13_lv_nmos w=2u l=0.13u
-xe2a e2a dnb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe2b e2a dnb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe2c e2b e2a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe2d e2b e2a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xe1a e1a up vdd vdd sg13_lv_pmos w=6u l=0.13u
+xe1b e1a up vss vss sg13_lv_nmos w=3u l=0.13u
+xe1c e1b e1a vdd vdd sg13_lv_pmos w=6u l=0.13u
+xe1d e1b e1a vss vss sg13_lv_nmos w=3u l=0.13u
+xe1e upbd e1b vdd vdd sg13_lv_pmos w=8u l=0.13u
+xe1f upbd e1b vss vss sg13_lv_nmos w=4u l=0.13u
+xe2a e2a dnbi vdd vdd sg13_lv_pmos w=2u l=0.2u
+xe2b e2a dnbi vss vss sg13_lv_nmos w=1u l=0.2u
+xe2c e2b e2a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xe2d e2b e2a vss vss sg13_lv_nmos w=1u l=0.13u
 xe2e dnd e2b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xe2f dnd e2b vss vss sg13_lv_nmos w=2u l=0.13u
-xe3a e3a dn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe3b e3a dn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe3c e3b e3a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe3d e3b e3a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe3e dnbd e3b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xe3f dnbd e3b vss vss sg13_lv_nmos w=2u l=0.13u
+xe3a e3a dni vdd vdd sg13_lv_pmos w=6u l=0.13u
+xe3b e3a dni vss vss sg13_lv_nmos w=3u l=0.13u
+xe3c e3b e3a vdd vdd sg13_lv_pmos w=6u l=0.13u
+xe3d e3b e3a vss vss sg13_lv_nmos w=3u l=0.13u
+xe3e dnbd e3b vdd vdd sg13_lv_pmos w=8u l=0.13u
+xe3f dnbd e3b vss vss sg13_lv_nmos w=4u l=0.13u
 
-* UP gates: gsu = nor(up, upd), gsud = nor(upb, upbd)
-* The switch turning on is driven by the direct input, the one turning off waits for the delayed
-* complement, so both UP switches conduct through every transition and sp never floats.
-* Both gates are built alike, the hold devices included, so that their edges match and the
-* pulse's width does not move with vctrl; the pull-downs are sized to match the three-high pull-ups.
-xg1n gsu up g1m vss sg13_lv_nmos w=4u l=0.13u
-xg1o gsu upd g1m vss sg13_lv_nmos w=4u l=0.13u
-xg1m g1m holdb vss vss sg13_lv_nmos w=8u l=0.13u
-xg1p g1a up vdd vdd sg13_lv_pmos w=24u l=0.13u
-xg1q g1b upd g1a vdd sg13_lv_pmos w=24u l=0.13u
-xg1r gsu hold g1b vdd sg13_lv_pmos w=24u l=0.13u
-xg1h gsu holdb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; holds gsu high
-xg2n gsud upb g2m vss sg13_lv_nmos w=4u l=0.13u
-xg2o gsud upbd g2m vss sg13_lv_nmos w=4u l=0.13u
-xg2m g2m holdb vss vss sg13_lv_nmos w=8u l=0.13u
-xg2p g2a upb vdd vdd sg13_lv_pmos w=24u l=0.13u
-xg2q g2b upbd g2a vdd sg13_lv_pmos w=24u l=0.13u
-xg2r gsud hold g2b vdd sg13_lv_pmos w=24u l=0.13u
-xg2h gsud hold vss vss sg13_lv_nmos w=1u l=0.13u          ; holds gsud low
+* first stages, vctrl switches: not((x | xd) & holdb)
+xa1a a1n up a1c vss sg13_lv_nmos w=2u l=0.13u
+xa1b a1n upd a1c vss sg13_lv_nmos w=2u l=0.13u
+xa1c a1c holdb vss vss sg13_lv_nmos w=8u l=0.13u
+xa1d a1s up vdd vdd sg13_lv_pmos w=10u l=0.13u
+xa1e a1n upd a1s vdd sg13_lv_pmos w=10u l=0.13u
+xa1f a1n holdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xa3a a3n dni a3c vss sg13_lv_nmos w=2u l=0.13u
+xa3b a3n dnd a3c vss sg13_lv_nmos w=2u l=0.13u
+xa3c a3c holdb vss vss sg13_lv_nmos w=8u l=0.13u
+xa3d a3s dni vdd vdd sg13_lv_pmos w=10u l=0.13u
+xa3e a3n dnd a3s vdd sg13_lv_pmos w=10u l=0.13u
+xa3f a3n holdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* DN gates, first stage: n1 = nor(dn, dnd), m1 = nor(dnb, dnbd)
-* Two stages on the DN side, so that its transitions start on dn and dnb rising as the UP side's
-* start on up and upb rising; the PFD's output skew then shifts both pulses alike.
-xf1a f1a dn vdd vdd sg13_lv_pmos w=8u l=0.13u
-xf1b n1 dnd f1a vdd sg13_lv_pmos w=8u l=0.13u
-xf1c n1 dn vss vss sg13_lv_nmos w=2u l=0.13u
-xf1d n1 dnd vss vss sg13_lv_nmos w=2u l=0.13u
-xf2a f2a dnb vdd vdd sg13_lv_pmos w=8u l=0.13u
-xf2b m1 dnbd f2a vdd sg13_lv_pmos w=8u l=0.13u
-xf2c m1 dnb vss vss sg13_lv_nmos w=2u l=0.13u
-xf2d m1 dnbd vss vss sg13_lv_nmos w=2u l=0.13u
+* first stages, dump switches: not(xb | xbd | hold)
+xa2a a2n upb vss vss sg13_lv_nmos w=2u l=0.13u
+xa2b a2n upbd vss vss sg13_lv_nmos w=2u l=0.13u
+xa2c a2n hold vss vss sg13_lv_nmos w=1u l=0.13u
+xa2d a2s upb vdd vdd sg13_lv_pmos w=12u l=0.13u
+xa2e a2t upbd a2s vdd sg13_lv_pmos w=12u l=0.13u
+xa2f a2n hold a2t vdd sg13_lv_pmos w=12u l=0.13u
+xa4a a4n dnbi vss vss sg13_lv_nmos w=2u l=0.13u
+xa4b a4n dnbd vss vss sg13_lv_nmos w=2u l=0.13u
+xa4c a4n hold vss vss sg13_lv_nmos w=1u l=0.13u
+xa4d a4s dnbi vdd vdd sg13_lv_pmos w=12u l=0.13u
+xa4e a4t dnbd a4s vdd sg13_lv_pmos w=12u l=0.13u
+xa4f a4n hold a4t vdd sg13_lv_pmos w=12u l=0.13u
 
-* DN gates, second stage: gsd = not(n1), gsdd = not(m1)
-xg3p g3a n1 vdd vdd sg13_lv_pmos w=16u l=0.13u
-xg3r gsd hold g3a vdd sg13_lv_pmos w=16u l=0.13u
-xg3n gsd n1 g3m vss sg13_lv_nmos w=8u l=0.13u
-xg3m g3m holdb vss vss sg13_lv_nmos w=8u l=0.13u
-xg3h gsd hold vss vss sg13_lv_nmos w=1u l=0.13u           ; holds gsd low
-xg4p g4a m1 vdd vdd sg13_lv_pmos w=16u l=0.13u
-xg4r gsdd hold g4a vdd sg13_lv_pmos w=16u l=0.13u
-xg4n gsdd m1 g4m vss sg13_lv_nmos w=8u l=0.13u
-xg4m g4m holdb vss vss sg13_lv_nmos w=8u l=0.13u
-xg4h gsdd holdb vdd vdd sg13_lv_pmos w=1u l=0.13u         ; holds gsdd high
+* switch drivers
+* Every first stage drives a 12u/6u inverter and every switch gate an inverter of its own, so the
+* gate edges stay short against the overlap. Both sides start on x rising and end on xb rising.
+xb1a b1n a1n vdd vdd sg13_lv_pmos w=12u l=0.13u
+xb1b b1n a1n vss vss sg13_lv_nmos w=6u l=0.13u
+xb1c gsu b1n vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4     ; 45u of PMOS gates
+xb1d gsu b1n vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xb2a b2n a2n vdd vdd sg13_lv_pmos w=12u l=0.13u
+xb2b b2n a2n vss vss sg13_lv_nmos w=6u l=0.13u
+xb2c gsud b2n vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xb2d gsud b2n vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xb3a gsd a3n vdd vdd sg13_lv_pmos w=12u l=0.13u
+xb3b gsd a3n vss vss sg13_lv_nmos w=6u l=0.13u
+xb4a gsdd a4n vdd vdd sg13_lv_pmos w=12u l=0.13u
+xb4b gsdd a4n vss vss sg13_lv_nmos w=6u l=0.13u
 
 * hold switch to vmid
 xtn vctrl hold vmid vss sg13_lv_nmos w=6u l=0.13u          ; about 0.5 kOhm with the PMOS

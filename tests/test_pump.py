@@ -14,6 +14,9 @@ def pulse_train(t, t_rise, width, edge=20e-12):
     return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - width) / edge, 0, 1))
 
 
+ICP = 360e-6
+
+
 def locked_file(path, skew_ps, up_width, dn_width, tone_v, drift_ps_per_cycle=0.0):
     print(f"writing a locked run: div {skew_ps} ps late, moving {drift_ps_per_cycle} ps a cycle, "
           f"ripple {tone_v * 1e3} mV")
@@ -25,8 +28,11 @@ def locked_file(path, skew_ps, up_width, dn_width, tone_v, drift_ps_per_cycle=0.
     dn = pulse_train(t, 1.05e-9 + skew_ps * 1e-12, dn_width)
     vctrl = 0.6 + tone_v * np.sin(2 * np.pi * t / TREF) + 1e-3 * t / t[-1]
     dump = vctrl + 2e-3
-    cols = [t, ref, div, up, dn, vctrl, dump, np.full_like(t, -5e-4)]
-    np.savetxt(path, np.column_stack(cols), header="time ref div up dn vctrl dump ivdd", comments="")
+    # each leg's current as the bench's 0 V sources read it: UP flows into vctrl, DN out of it
+    i_up = -ICP * up / VDD
+    i_dn = ICP * dn / VDD
+    cols = [t, ref, div, up, dn, vctrl, dump, np.full_like(t, -5e-4), i_up, i_dn]
+    np.savetxt(path, np.column_stack(cols), header="time ref div up dn vctrl dump ivdd i_up i_dn", comments="")
     return path
 
 
@@ -109,3 +115,21 @@ def test_a_drifting_case_fails_in_either_order():
 def test_a_missing_drift_fails():
     with pytest.raises(pump.spice.SimError):
         pump.check_settled({0.6: {"spe_ps": 1.0, "spe_drift_ps": float("nan")}})
+
+
+@pytest.mark.parametrize("up_width, dn_width", [(0.5e-9, 0.3e-9), (0.3e-9, 0.5e-9)])
+def test_each_path_charge_in_either_order(tmp_path, up_width, dn_width):
+    fig = pump.locked_figures(locked_file(tmp_path / "lock.dat", 0.0, up_width, dn_width, 1e-3), VDD, 1 / TREF)
+    print(f"UP {up_width * 1e9} ns, DN {dn_width * 1e9} ns at {ICP * 1e6:.0f} uA: "
+          f"UP {fig['q_up_fc']:.2f} fC, DN {fig['q_dn_fc']:.2f} fC a cycle")
+    assert fig["q_up_fc"] == pytest.approx(ICP * up_width * 1e15, rel=0.02)
+    assert fig["q_dn_fc"] == pytest.approx(ICP * dn_width * 1e15, rel=0.02)
+
+
+def test_split_pump_has_both_legs():
+    text = (pump.spice.IP / "cp.sp").read_text()
+    split = pump.cp_split(text)
+    print("the split pump carries vleg_up and vleg_dn")
+    assert ".subckt cp_split " in split and "vleg_up vctrl leg_up 0" in split and "vleg_dn vctrl leg_dn 0" in split
+    with pytest.raises(pump.spice.SimError):
+        pump.cp_split(text.replace("xsd vctrl", "xsd vdump"))

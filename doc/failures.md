@@ -311,8 +311,22 @@ and the switching instants followed the switch thresholds, which move with vctrl
 copies came from the opposite signal, so the PFD's 30 ps up/upb skew made the gaps unequal.
 Fix: make-before-break gates, identical for each pair, each driven by a three-inverter delay from
 the same edge, and a two-stage DN side: the tt spread fell to about 6 ps (-11.0 / -5.3 / -7.7 ps at
-0.35 / 0.6 / 0.85 V, pump bench, schematic). Still open: -44 ps at ss 0.85 V and -24 ps at ss 0.35 V,
-an excess of UP charge whose mechanism is not yet identified (listed as static_phase_error).
+0.35 / 0.6 / 0.85 V, pump bench, schematic). It left -44 ps at ss 0.85 V and -24 ps at ss 0.35 V
+(next note).
+
+## Pump: static phase error from the dump moving against vctrl
+What failed: -44.3 ps at ss and 0.85 V, and -24.1 ps at ss and 0.35 V, with DC mismatch under 0.2 %.
+Cause: with a 0 V source in each switch leg, a locked cycle at ss and 0.85 V reads 205.8 fC from
+UP and 206.3 fC from DN, so the charges are equal but the DN input has to be 58 ps longer. The UP
+gates were driven by single NOR stages with 150-250 ps edges against about 80 ps on the DN side,
+so the two sources left the dump at different instants; the 0.3 pF dump then moved 35 mV against
+vctrl, and the switch pair in triode split its current unevenly over the make-before-break
+overlap.
+Fix: an inverter driver on every switch gate fed by identical first stages, transmission gates
+that give the DN side the UP side's extra inverter delay, overlaps of 65-95 ps, and the dump
+coupled to vctrl by 1 pF instead of 0.3 pF to ground: at most 6.98 / 4.99 / 6.27 ps at ss / tt /
+ff (pump bench, schematic). Fast drivers alone read -76 ps at ss 0.85 V, and the coupling without
+the DN delay -12.7 ps at ss 0.35 V.
 
 ## Pump: op-amp tails doubled without wider loads
 What failed: DC mismatch -0.62 % at ss 0.85 V.
