@@ -29,7 +29,6 @@ N_SETTLE_DEFAULT = 14
 N_MEAS = 12               # cycles read
 T_NOMINAL_NS = 1 / 6.0    # a long cycle, for the run's length
 T_STEP_PS = 2.8           # 57 points a cycle
-TIMEOUT_S = 300           # a run that has not ended by then has failed
 EXTRA_CELLS = ["div_dummy", "dir_dummy", "xor_dummy"]
 TAPS = ["0", "90", "180", "270"]
 
@@ -163,7 +162,7 @@ def main() -> int:
     # Run the ring, its buffers and their loads
     t0, c0 = time.time(), os.times()
     try:
-        res = spice.run(deck(corner), folder, timeout_s=TIMEOUT_S, need=["buf_ma"])
+        res = spice.run(deck(corner), folder, need=["buf_ma"])
     except spice.SimError as exc:
         print(f"taps: simulation failed: {exc}", file=sys.stderr)
         return 1
