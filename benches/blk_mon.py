@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
 from blk_mon_xor import through_source  # noqa: E402
-from monitor import PS_PER_CODE  # noqa: E402
+from monitor import LADDER_WEIGHT, PS_PER_CODE  # noqa: E402
 
 F_HZ = 6.4e9
 T_S = 1 / F_HZ
@@ -74,7 +74,7 @@ def sar(corner, base, d0, d90, chop, log, shape="sine"):
         r = spice.run(deck(corner, d0, d90, trial, chop, shape=shape), base / f"c{chop}_b{bit}",
                       need=["avg_diff", "ref_diff", "out", "idd"])
         high = r["out"] > 0.6
-        should = (r["avg_diff"] > r["ref_diff"]) != bool(chop)
+        should = r["avg_diff"] > LADDER_WEIGHT * r["ref_diff"]
         keep = high != bool(chop)
         if keep:
             code = trial
@@ -113,7 +113,7 @@ def main():
         g90 = (avg["lag90_5ps"] - avg["quad"]) / 5 * 1e3
         g0 = (avg["quad"] - avg["lag0_5ps"]) / 5 * 1e3
         print(f"gain_90_mv_per_ps = {g90:.4f}\ngain_0_mv_per_ps = {g0:.4f}")
-    print(f"wrong_decisions = {wrong}  (decision against the 2-cycle mean of the average at the strobe)")
+    print(f"wrong_decisions = {wrong}  (decision against the 2-cycle mean of the average at the strobe, ladder weighted)")
     print(f"read_err_ps = {worst:.4f}")
     if len(sys.argv) > 3:
         return

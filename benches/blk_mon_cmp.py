@@ -2,8 +2,8 @@
 
 DC inputs at the monitor's levels (average pair and ladder pair at ~1.09 V common mode); the
 average's differential steps through +-V values in alternating signs, one strobe each (period
-2 ns, 1 ns high), in both chop phases; every decision is checked against the sign it should
-have, so a held state that biases the next decision (hysteresis) shows as a wrong answer.
+2 ns, 1 ns high); every decision is checked against the sign it should have, so a held state
+that biases the next decision (hysteresis) shows as a wrong answer.
 Run: python3 benches/blk_mon_cmp.py [corner]   (output in build/mon/cmp/CORNER)
 """
 import sys
@@ -17,7 +17,7 @@ PERIOD = 2e-9
 CM = 1.09
 
 
-def deck(corner, chop):
+def deck(corner):
     n = len(LEVELS_MV)
     pwl = []
     for i, mv in enumerate(LEVELS_MV):
@@ -26,10 +26,9 @@ def deck(corner, chop):
     pwl = " ".join(["0 0"] + pwl)
     meas = "".join(f"meas tran o{i} find v(out) at={(i + 1) * PERIOD - 0.05e-9:.4e}\n"
                    f"echo \"RESULT o{i} $&o{i}\"\n" for i in range(n))
-    return f"""* blk_mon_cmp chop={chop}
+    return f"""* blk_mon_cmp
 {spice.header(corner)}{spice.blocks()}
 vdd vdd 0 {{vdd}}
-vch chop 0 {{{'vdd' if chop else 0}}}
 vhalf h 0 PWL({pwl})
 bap ap 0 V={CM}+v(h)
 ban an 0 V={CM}-v(h)
@@ -38,7 +37,7 @@ vrn rn 0 {CM}
 vclk clk 0 PULSE(0 {{vdd}} 0.5n 20p 20p 1n {PERIOD})
 ven en 0 {{vdd}}
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
-xc ap an rp rn chop clk out en vbn vdd 0 strongarm
+xc ap an rp rn clk out en vbn vdd 0 strongarm
 .options method=trap
 .control
 tran 5p {n * PERIOD} 0 5p
@@ -53,13 +52,12 @@ def main():
     base = spice.ROOT / "build" / "mon" / "cmp" / name
     n = len(LEVELS_MV)
     wrong = 0
-    for chop in (0, 1):
-        r = spice.run(deck(corner, chop), base / f"chop{chop}", need=[f"o{i}" for i in range(n)])
-        for i, mv in enumerate(LEVELS_MV):
-            high = r[f"o{i}"] > 0.6
-            should = (mv > 0) != bool(chop)
-            wrong += high != should
-            print(f"chop={chop} diff={mv:+6.2f} mV out={int(high)} {'right' if high == should else 'WRONG'}")
+    r = spice.run(deck(corner), base, need=[f"o{i}" for i in range(n)])
+    for i, mv in enumerate(LEVELS_MV):
+        high = r[f"o{i}"] > 0.6
+        should = mv > 0
+        wrong += high != should
+        print(f"diff={mv:+6.2f} mV out={int(high)} {'right' if high == should else 'WRONG'}", flush=True)
     print(f"wrong_decisions = {wrong}")
 
 

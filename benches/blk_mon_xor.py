@@ -20,7 +20,7 @@ def through_source(src, nodes):
     return src
 
 
-def deck(corner, d0_ps, d90_ps, shape="sine"):
+def deck(corner, d0_ps, d90_ps, shape="sine", chop=0):
     ph_a = -360 * F_HZ * d0_ps * 1e-12
     ph_b = -90 - 360 * F_HZ * d90_ps * 1e-12
     if shape == "sine":
@@ -41,17 +41,18 @@ def deck(corner, d0_ps, d90_ps, shape="sine"):
     tstop = CYCLES * T_S
     step = T_S / PTS
     t1 = tstop - 20 * T_S
-    return f"""* blk_mon_xor d0={d0_ps} ps d90={d90_ps} ps
+    return f"""* blk_mon_xor d0={d0_ps} ps d90={d90_ps} ps chop={chop}
 {spice.header(corner)}{spice.blocks()}
 .param vbias=0
 * force
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
+vch chop 0 {{{"vdd" if chop else 0}}}
 * bias
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 {src}
 * DUT
-xx ap an bp bn op on ref_hi ref_lo en vbn vdd 0 xor_cml
+xx ap an bp bn op on ref_hi ref_lo en chop vbn vdd 0 xor_cml
 xa op on ap_ an_ 0 rc_avg
 .options method=trap
 .control
@@ -64,6 +65,8 @@ meas tran avg_end avg ad from={tstop - 2*T_S} to={tstop}
 meas tran avg_max max ad from={t1} to={tstop}
 meas tran avg_min min ad from={t1} to={tstop}
 meas tran cm_out avg xc from={t1} to={tstop}
+let span = v(ref_hi)-v(ref_lo)
+meas tran span avg span from={t1} to={tstop}
 meas tran idd avg i(vdd) from={t1} to={tstop}
 meas tran out_min min v(op) from={t1} to={tstop}
 echo "RESULT xor_mean $&xor_mean"
@@ -71,6 +74,7 @@ echo "RESULT avg_end $&avg_end"
 let rpp = avg_max - avg_min
 echo "RESULT ripple_pp $&rpp"
 echo "RESULT cm_out $&cm_out"
+echo "RESULT span $&span"
 echo "RESULT idd $&idd"
 echo "RESULT out_min $&out_min"
 .endc
@@ -84,14 +88,21 @@ def main():
     shape = sys.argv[2] if len(sys.argv) > 2 else "sine"
     base = spice.ROOT / "build" / "mon" / "xor" / name / shape
     cases = {"q": (0, 0), "d90p5": (0, 5), "d0p5": (5, 0)}
-    need = ["xor_mean", "avg_end", "ripple_pp", "cm_out", "idd"]
-    res = spice.run_many({k: (deck(corner, *v, shape), need) for k, v in cases.items()}, base, workers=1)
-    for k in cases:
+    need = ["xor_mean", "avg_end", "ripple_pp", "cm_out", "idd", "span"]
+
+    # both chop phases: the average and the replica's span change sign together
+    jobs = {f"{k}_chop{chop}": (deck(corner, *v, shape, chop), need) for k, v in cases.items() for chop in (0, 1)}
+    res = spice.run_many(jobs, base, workers=1)
+    for k in sorted(res):
         print(k, res[k])
-    g90 = (res["d90p5"]["avg_end"] - res["q"]["avg_end"]) / 5 * 1e3
-    g0 = (res["d0p5"]["avg_end"] - res["q"]["avg_end"]) / 5 * 1e3
-    print(f"gain_90_mv_per_ps = {g90:.4f}\ngain_0_mv_per_ps = {g0:.4f}")
-    print(f"offset_mv = {res['q']['avg_end']*1e3:.4f}")
+    for chop in (0, 1):
+        q = res[f"q_chop{chop}"]["avg_end"]
+        g90 = (res[f"d90p5_chop{chop}"]["avg_end"] - q) / 5 * 1e3
+        g0 = (res[f"d0p5_chop{chop}"]["avg_end"] - q) / 5 * 1e3
+        print(f"chop {chop}: gain_90_mv_per_ps = {g90:.4f}  gain_0_mv_per_ps = {g0:.4f}  "
+              f"offset_mv = {q * 1e3:.4f}  span_mv = {res[f'q_chop{chop}']['span'] * 1e3:.3f}")
+    offset = (res["q_chop0"]["avg_end"] + res["q_chop1"]["avg_end"]) / 2
+    print(f"offset_common_mv = {offset * 1e3:.4f}   (cancelled by the chop)")
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ LOCK_MEAN_PS = 100.0     # and the mean within this
 BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp", "lpf", "bias", "vwin"]
 # stated loads of the monitor's real XOR ports on the 0 and 90 degree taps, when the
 # monitor itself is left out of the long run (pll_core states the same on 180 and 270)
-C_XOR_PORT = "18f"
+C_XOR_PORT = "21f"
 
 
 # Blocks whose outputs go only to the logic are left out of the long run; the

@@ -18,8 +18,8 @@ CODE_ZERO = 64
 # ladder's step at the average.
 LADDER_WEIGHT = 2
 # design constant: twice the ladder's step over the average's gain, between the monitor bench's
-# figures at tt (0.297), ss (0.275) and ff (0.305) and over mismatch samples 1 to 7 at tt (0.249
-# to 0.324, mean 0.291)
+# figures at tt (0.291), ss (0.270) and ff (0.303), and the codes' own span over the 30 mismatch
+# samples at tt (0.300)
 PS_PER_CODE = 0.293
 POINTS = 10
 
@@ -222,13 +222,14 @@ xmon ck0p ck0n ck90p ck90n mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strob
 tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
 {readout()}let avd = v(xmon.avp) - v(xmon.avn)
 let rfd = v(xmon.rp) - v(xmon.rn)
-meas tran avg_v avg avd from={t_start:.6e} to={t_stop:.6e}
+* gain and span from the first chop phase, because both change sign with the chop
+meas tran avg_v avg avd from={t_start:.6e} to={t_last + STROBE_S:.6e}
 meas tran ref_last_v avg rfd from={t_last - 0.5e-9:.6e} to={t_last:.6e}
 meas tran ripple_hi max avd from={t_last - window:.6e} to={t_last:.6e}
 meas tran ripple_lo min avd from={t_last - window:.6e} to={t_last:.6e}
 meas tran idd_mon avg i(vddm) from={t_start:.6e} to={t_stop:.6e}
 let span = v(xmon.ref_hi) - v(xmon.ref_lo)
-meas tran span_v avg span from={t_start:.6e} to={t_stop:.6e}
+meas tran span_v avg span from={t_start:.6e} to={t_last + STROBE_S:.6e}
 let ripple_v = ripple_hi - ripple_lo
 echo "RESULT avg_v $&avg_v"
 echo "RESULT ripple_v $&ripple_v"

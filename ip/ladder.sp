@@ -67,12 +67,14 @@ xrla6 la6 ref_lo vss rppd w=2u l=73.798u
 xslb6 l6 lcb6 ref_lo vdd sg13_lv_pmos w=4u l=0.13u
 
 * shunt and midpoint
-* With equal strings rp - rn is zero at code 63.5, so the SAR's code is the nearest one.
-xrh1 ref_hi rp vss rppd w=1u l=36.87u                     ; 9.6 kOhm, half the string
-xrh2 rp ref_lo vss rppd w=1u l=36.87u
+* The SAR keeps the highest code whose ladder lies below the average, so rp is tapped one code
+* past the strings' midpoint. rp - rn is then zero at code 64.5, and an exact quadrature reads 64
+* in both chop phases.
+xrh1 ref_hi rp vss rppd w=1u l=37.33u                     ; 9.7 kOhm: (64.5 Ru + switches) to (62.5 Ru + switches)
+xrh2 rp ref_lo vss rppd w=1u l=36.41u
 
 * junction match of rp to rn
-* The chop switches inject alike into rp and rn only if both carry the same capacitance, so rp
+* The comparator's strobe kicks rp and rn alike only if both carry the same capacitance, so rp
 * gets the junctions of the three string switches that meet at rn, as off devices.
 xdrp1 rp vdd rp vdd sg13_lv_pmos w=4u l=0.13u
 xdrp2 rp vdd rp vdd sg13_lv_pmos w=4u l=0.13u

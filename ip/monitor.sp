@@ -1,10 +1,10 @@
 * quadrature monitor
 .subckt monitor p0p p0n p90p p90n mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strobe cmp_out
 + vbn vdd vss
-xxor p0p p0n p90p p90n xp xn ref_hi ref_lo mon_en vbn vdd vss xor_cml
+xxor p0p p0n p90p p90n xp xn ref_hi ref_lo mon_en mon_chop vbn vdd vss xor_cml
 xavg xp xn avp avn vss rc_avg
 xlad lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss ladder
-xcmp avp avn rp rn mon_chop cmp_strobe cmp_out mon_en vbn vdd vss strongarm
+xcmp avp avn rp rn cmp_strobe cmp_out mon_en vbn vdd vss strongarm
 
 * stated wire loads until the monitor is drawn, about 0.1 fF/um
 cwxp xp vss 5f                                            ; XOR to the average, 50 um a side

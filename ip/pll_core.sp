@@ -4,7 +4,7 @@
 + div_clk clk_q dir dir_n vwin_lo vwin_hi vctrl vbn vdd vss
 * Benches that leave a port's block out state its load with these values, the large-signal
 * port capacitances a side at 6.4 GHz and tt (benches/blk_ports.py).
-+ params: c_div_in=10f c_smp_clk=13f c_smp_d=4f c_xor_port=18f
++ params: c_div_in=10f c_smp_clk=13f c_smp_d=4f c_xor_port=21f
 xbias vbn vmid vvar vref_lo vref_hi vdd vss bias
 xring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en ring_alt vbn vdd vss rtwo_ring
 

@@ -1,21 +1,5 @@
-* chopped comparator with preamp
-.subckt strongarm ap an rp rn chop clk out en vbn vdd vss
-* With chop high both pairs' inputs are swapped, so out is 1 when (ap - an) < (rp - rn) and the
-* offset changes sign. The logic inverts that phase's bit and averages both codes.
-
-* chop switches
-* PMOS pass the ~1.05 V inputs with |Vgs| ~1 V. Equal devices on all eight paths.
-xci1 chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u
-xci2 chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs1 ap chop g1 vdd sg13_lv_pmos w=2u l=0.13u
-xs2 an chop g2 vdd sg13_lv_pmos w=2u l=0.13u
-xs3 rn chop g3 vdd sg13_lv_pmos w=2u l=0.13u
-xs4 rp chop g4 vdd sg13_lv_pmos w=2u l=0.13u
-xs5 an chopb g1 vdd sg13_lv_pmos w=2u l=0.13u
-xs6 ap chopb g2 vdd sg13_lv_pmos w=2u l=0.13u
-xs7 rp chopb g3 vdd sg13_lv_pmos w=2u l=0.13u
-xs8 rn chopb g4 vdd sg13_lv_pmos w=2u l=0.13u
-
+* comparator with preamp
+.subckt strongarm ap an rp rn clk out en vbn vdd vss
 * preamp enable
 xmi1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmi2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -26,10 +10,10 @@ xmgnd vbg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * The ladder pair is two units to the average pair's one, each pair with its own tail units,
 * so a ladder code counts twice and the ladder spans twice the spacing error. The offset left
 * after the preamp then stays clear of the ladder's ends in both chop phases.
-xpa1 p1 g1 sa vss sg13_lv_nmos w=6u l=0.5u                ; unit: 3 um2 for Vth match, about 15 uA
-xpa2 p2 g2 sa vss sg13_lv_nmos w=6u l=0.5u
-xpb1 p1 g3 sb vss sg13_lv_nmos w=6u l=0.5u m=2
-xpb2 p2 g4 sb vss sg13_lv_nmos w=6u l=0.5u m=2
+xpa1 p1 ap sa vss sg13_lv_nmos w=6u l=0.5u                ; unit: 3 um2 for Vth match, about 15 uA
+xpa2 p2 an sa vss sg13_lv_nmos w=6u l=0.5u
+xpb1 p1 rn sb vss sg13_lv_nmos w=6u l=0.5u m=2
+xpb2 p2 rp sb vss sg13_lv_nmos w=6u l=0.5u m=2
 xta sa vbg vss vss sg13_lv_nmos w=1u l=1.25u              ; tail unit, about 29 uA at tt
 xtb sb vbg vss vss sg13_lv_nmos w=1u l=1.25u m=2
 xrl1 vdd p1 vss rppd w=1u l=31.5u                         ; 8 kOhm: 0.31 V drop, gain 1.3 from the average

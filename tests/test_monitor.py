@@ -148,3 +148,12 @@ def test_a_reading_pinned_at_the_rail_is_reported_before_the_gain_fails():
     assert monitor.readings(results)["read_err_ps"] == pytest.approx(64 * monitor.PS_PER_CODE + 5)
     with pytest.raises(monitor.spice.SimError):
         monitor.gains(results, 1.2)
+
+
+def test_gain_is_read_in_the_first_chop_phase():
+    # The average changes sign with the chop, so a window over both phases would read no gain.
+    text = monitor.deck(monitor.spice.limits_corner("tt"), "lag90", "30")
+    line = next(line for line in text.splitlines() if line.startswith("meas tran avg_v "))
+    start, stop = (float(value) for value in re.findall(r"=([-\d.]+e[-+]\d+)", line))
+    swap = monitor.decide_time(monitor.BITS - 1)
+    assert start < monitor.strobe_time(0) < stop < swap
