@@ -358,6 +358,28 @@ phases reach the ladder's ends now (chopped offset at most 24 codes), and 7 of 3
 miss (worst 2.33 ps), from the XOR and buffers' own offset and the gain's spread over mismatch
 (monitor_accuracy_mismatch, open).
 
+## Monitor: XOR and replica offsets ahead of the comparator's chop
+What failed: with the preamp, 7 of 30 mismatch samples still read beyond 1.5 ps (worst 2.33).
+Cause: the XOR average's own offset (0.77 ps spread) and the quarter-size replica cores' offset,
+large against their in-phase level of about 0.2 I R (span spread 10.4 %), both sit before the
+comparator, so its chop could not remove them.
+Fix: a crossed lower pair in every XOR core, the tail steered to it by mon_chop, so the average
+and the span change sign with the chop and every offset after the lower pairs cancels in the
+logic's two readings; the comparator's own swap removed. All 30 samples read within 0.9 ps
+(monitor bench, by hand), and the gain spreads 2.7 % over mismatch.
+
+## Monitor: ladder zero half a code low
+What failed: once the chop moved into the XOR, readings sat about 0.75 code (0.22 ps) low.
+Cause: the SAR keeps the highest code below the input, so a zero at 63.5 reads 63; the old chop
+had left the ladder's own offset of about one code in the reading, which hid it.
+Fix: rp tapped one code past the midpoint, so exact quadrature reads 64 in both phases.
+
+## Monitor: crossed pairs load the taps
+What failed: each XOR port on a tap grew from 36.7 to 42.1 fF, which gave 0.59 ps of spacing error
+in the port bench.
+Fix: xor_dummy widened to 23.2 um (0.17 ps), and the benches that leave the monitor out state 21
+fF a port.
+
 ## Monitor: first strobe before the average settled
 What failed: in samples 2, 6 and 7 the first phase of lag0 ended exactly at code 64.
 Cause: the bench strobed 3 ns after the swing started, with the average still about 2 mV short

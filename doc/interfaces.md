@@ -35,10 +35,10 @@ vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss and 103 / 114 uA at ff.
 | lpf | vctrl vss | R = 12 kOhm rppd in series with C1 = 26.5 pF cap_cmim, and C2 to vss (0.70 pF in all, less what the varactors' source/drain and wiring give) |
 | bias | vbn vmid vvar vref_lo vref_hi vdd vss | rppd-referenced generator with a start-up branch: vbn (above), vmid 0.6 V, vvar = 0.6 V + Vth of a diode-connected sg13_lv_nmos replica, window thresholds 0.35 and 0.85 V |
 | vwin | vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd vss | window comparator: vwin_lo = 1 when vctrl < vref_lo, vwin_hi = 1 when vctrl > vref_hi |
-| xor_cml | ap an bp bn outp outn ref_hi ref_lo en vbn vdd vss | symmetric CML Gilbert XOR: two half-current cores on one pair of loads with the ports swapped, and two quarter-size replica cores, each driven in phase by one tap, whose outputs ref_hi and ref_lo set the ladder's span (their loads carry a PMOS switch like the ladder's); en low turns its tails off |
+| xor_cml | ap an bp bn chop outp outn ref_hi ref_lo en vbn vdd vss | symmetric CML Gilbert XOR: two half-current cores on one pair of loads with the ports swapped, and two quarter-size replica cores, each driven in phase by one tap, whose outputs ref_hi and ref_lo set the ladder's span (their loads carry a PMOS switch like the ladder's); every core has a second, crossed lower pair, and chop steers each tail to the crossed pairs, which inverts the average and the span; en low turns its tails off |
 | rc_avg | inp inn outp outn vss | two-pole rppd/cap_cmim average of the XOR output |
-| strongarm | ap an rp rn chop clk out en vbn vdd vss | chop switches, a static preamp biased from vbn (the ladder pair at twice the average pair's gm) and a clocked StrongARM with a NOR latch: out = 1 when (ap-an) > 2(rp-rn) with chop low; en low turns the preamp's tails off |
-| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss | rppd string between ref_hi and ref_lo: rp - rn = step x (code - 63.5), so the step follows the XOR's switching; with the preamp's weight of 2 the code-to-ps gain is about 0.293 ps a code |
+| strongarm | ap an rp rn clk out en vbn vdd vss | static preamp biased from vbn (the ladder pair at twice the average pair's gm) and a clocked StrongARM with a NOR latch: out = 1 when (ap-an) > 2(rp-rn); en low turns the preamp's tails off |
+| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss | rppd string between ref_hi and ref_lo: rp - rn = step x (code - 64.5), so the step follows the XOR's switching; with the preamp's weight of 2 the code-to-ps gain is about 0.293 ps a code |
 
 ## Levels (ip/NAME.sp, .included by decks; only instances and stated wire loads)
 
