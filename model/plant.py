@@ -21,7 +21,7 @@ class Monitor:
         signal = self.gain_v_per_ps * self.spacing_err_ps
         ladder = self.gain_v_per_ps * self.ps_per_code * (code - 64)
 
-        # chop swaps both input pairs ahead of the comparator, not its offset
+        # chop inverts the XOR average and the ladder span, not the offsets after them
         core = signal - ladder if chop == 0 else ladder - signal
         return int(core + self.offset_v > 0)
 

@@ -6,8 +6,8 @@ rotary traveling-wave ring of eight cross-coupled inverter pairs on a lumped RLC
 4-bit band bank and an AC-coupled analog varactor in every pair, on IHP SG13G2 1.2 V CMOS
 (ihp-sg13g2). CML tap buffers give 0, 90, 180 and 270 degrees; a CML divide-by-2 and a TSPC
 divide-by-16 close the loop through a tristate PFD, a replica-fed charge pump and a second-order
-rppd/cap_cmim filter; a symmetric Gilbert XOR, an RC average, a chopped StrongARM and an rppd
-ladder monitor the quadrature spacing. Every block at oscillator rate is transistors.
+rppd/cap_cmim filter; a symmetric, chopped Gilbert XOR, an RC average, a StrongARM behind a
+preamp and an rppd ladder monitor the quadrature spacing. Every block at oscillator rate is transistors.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ ladder monitor the quadrature spacing. Every block at oscillator rate is transis
    TSPC ÷16 ◄─ CML→CMOS ◄─ CML ÷2 ◄── 0° ◄─ tap_buf ×4 ◄──────────────────┘
                                       │ 0 90 180 270 ─► distribution loads (100 fF a side)
                                       ├ 0, 90 ─► dir_sampler ×2 ─► dir
-                                      └ 0, 90 ─► xor_cml ─► rc_avg ─► chop ─► strongarm ◄─ ladder(code)
+                                      └ 0, 90 ─► xor_cml (chopped) ─► rc_avg ─► strongarm ◄─ ladder(code)
  bias: vbn (unit 100 uA), vmid 0.6 V, vvar, window 0.35 / 0.85 V ─► vwin ─► vwin_lo / vwin_hi
 ```
 
@@ -99,12 +99,12 @@ has since been taken out and listed as pending):
 | cp_hold | in | vdd | high: the pump is parked and vctrl held at vmid (0.6 V) for the band search |
 | ring_en | in | vdd | rising edge starts the ring: every head switch on, then a kick on each cell in turn |
 | ring_alt | in | vdd | alternate launch (longer kick steps), toggled by the logic at each restart |
-| mon_en, mon_chop | in | vdd_mon | monitor on; chop phase of the comparator inputs |
-| lc0..lc6, cmp_strobe | in | vdd_mon | ladder code (zero spacing error between 63 and 64, the SAR rounds); comparator strobe, high evaluates |
+| mon_en, mon_chop | in | vdd_mon | monitor on; chop phase of the XOR's lower pairs (inverts the average and the ladder's span) |
+| lc0..lc6, cmp_strobe | in | vdd_mon | ladder code (zero spacing error reads 64: the ladder's zero lies at 64.5 and the SAR keeps the highest code below the average); comparator strobe, high evaluates |
 | ck0p/n, ck90p/n, ck180p/n, ck270p/n | out | vdd | CML quadrature clocks, about vdd - 0.23 V common mode, 0.26 V a side at tt, for 100 fF a side |
 | div_clk | out | vdd | oscillator divided by 32 (CMOS) |
 | clk_q | out | vdd | ref_clk divided by 4: the logic's clock |
-| cmp_out | out | vdd_mon | comparator decision: 1 when the XOR average is above the ladder (chop low) |
+| cmp_out | out | vdd_mon | comparator decision: 1 when the average exceeds twice the ladder's difference, in both chop phases |
 | dir, dir_n | out | vdd | direction samplers: dir = 1 and dir_n = 0 when the wave runs forward |
 | vwin_lo, vwin_hi | out | vdd | vctrl below 0.35 V / above 0.85 V |
 | vctrl | inout | vdd | the loop filter node (for test) |
