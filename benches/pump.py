@@ -26,6 +26,10 @@ T_EDGE = 50e-12                # the reference's 0-100 % edges
 CYCLES = 120                   # reference cycles a locked case runs
 WINDOW = 20                    # the last cycles, where every figure is read
 SETTLED_PS = 1.0               # largest change of the phase error between the window's halves
+STEP_VCTRL = 0.60              # the stepped run's lock voltage
+STEP_PS = 20.0                 # the divided clock's phase step in the stepped run
+STEP_CYCLES = 40               # reference cycles of the stepped run, the step half a cycle before the last four
+BASE_CYCLES = 4                # cycles before the step that give the stepped run's baseline charge
 T_STEP_MAX = 20e-12
 
 # bias stand-ins of the osc bench's deck, replaced here by the bias block
@@ -138,6 +142,32 @@ def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
             "i_vdd": float(arr[sel, 7].mean()),
             "q_up_fc": float(q_up * 1e15),
             "q_dn_fc": float(q_dn * 1e15)}
+
+
+def step_gain(path: Path, vdd: float, fref: float, icp: float, t_step: float) -> dict[str, float]:
+    """Charge that the pump hands the filter in the first cycle after a phase step at T_STEP, over
+    ICP times the step, each cycle's charge taken from half a period before its reference edge to
+    half a period after, and the cycles before the step as the baseline."""
+    arr = read_wave(path, 3)
+    t, ref, div, cur = (arr[:, k] for k in range(4))
+    t_ref = rising_edges(t, ref, vdd / 2)
+    err = phase_errors(t_ref, rising_edges(t, div, vdd / 2))
+    before = np.nonzero(t_ref < t_step)[0][-BASE_CYCLES:]
+    after = np.nonzero(t_ref > t_step)[0]
+    half = 0.5 / fref
+    if len(before) < BASE_CYCLES or not len(after) or t_ref[before[0]] - half < t[0] or t_ref[after[0]] + half > t[-1]:
+        raise spice.SimError(f"{path}: the run does not cover {BASE_CYCLES} cycles before the step and one after")
+
+    def charge(k: int) -> float:
+        sel = (t >= t_ref[k] - half) & (t <= t_ref[k] + half)
+        return float(np.trapezoid(cur[sel], t[sel]))
+
+    q_base = np.mean([charge(k) for k in before])
+    step = err[after[0]] - err[before].mean()
+    if not abs(step) > 0.25 * STEP_PS * 1e-12:
+        raise spice.SimError(f"{path}: the phase error moved {step * 1e12:.2f} ps at the step, too little to read a gain")
+    return {"gain": (charge(after[0]) - q_base) / (icp * step), "step_ps": float(step * 1e12),
+            "q_base_fc": float(q_base * 1e15)}
 
 
 def check_settled(figures: dict[float, dict[str, float]]) -> None:
@@ -265,12 +295,12 @@ def trim_need() -> list[str]:
             [f"dc_{q}_{k}" for k in range(len(TRIM_VCTRL)) for q in ("vtr", "dump_mv", "iup", "inet")])
 
 
-def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float) -> str:
+def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cycles: int = CYCLES) -> str:
     """The locked loop at VLOCK: the divided clock is the oscillator's phase over N, with
     its gain KVCO from the ring, free-running at fref when vctrl sits at VLOCK."""
     tref = 1 / FREF_HZ
     t0 = 1e-9
-    tstop = t0 + CYCLES * tref
+    tstop = t0 + cycles * tref
     edge = T_EDGE * FREF_HZ
     return f"""* pump bench: locked at vctrl {vlock} V, corner {corner.name}
 {spice.header(corner)}{spice.blocks(stdcells=True)}
@@ -306,6 +336,26 @@ echo "RESULT done 1"
 .endc
 .end
 """
+
+
+def step_time() -> float:
+    """When the stepped run's phase step is made, half a period before its last four reference edges."""
+    return 1e-9 + (STEP_CYCLES - 4.5) / FREF_HZ
+
+
+def step_deck(corner: spice.Corner, kvco: float, c_var: float) -> str:
+    """The locked loop at STEP_VCTRL with the divided clock moved STEP_PS late between two
+    reference edges, and the current that the pump hands the filter and the ring's load."""
+    text = lock_deck(corner, STEP_VCTRL, kvco, c_var, STEP_CYCLES)
+    dut = "xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp_split\n"
+    if dut not in text or "\nwrdata lock.dat " not in text:
+        raise spice.SimError("the locked deck no longer has the pump line or the wrdata this run changes")
+    width = 100e-12
+    kick = (f"* phase step: the divided clock's phase held back by {STEP_PS} ps over {width * 1e12:.0f} ps\n"
+            f"istep ph 0 pulse(0 {STEP_PS * 1e-12 * FREF_HZ / width:.6g} {step_time():.6g} 10p 10p {width:.3g} 1)\n")
+    text = text.replace(dut, "xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" + kick)
+    text = re.sub(r"(?m)^wrdata lock\.dat .*$", "wrdata step.dat v(ref) v(div) i(vsense)", text)
+    return text.replace("pump bench: locked at", "pump bench: phase step, locked at", 1)
 
 
 RAMP = (0.30, 0.90, 3.0)        # vctrl from, to (V) and its ramp time (ns) in the capacitance run
@@ -410,6 +460,7 @@ def main() -> int:
     print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}", flush=True)
     jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v]), ["done"])
             for v in LOCK_VCTRL}
+    jobs["step"] = (step_deck(corner, kvco[STEP_VCTRL], c_var[STEP_VCTRL]), ["done"])
     spice.run_many(jobs, work, workers=workers)
     fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ)
            for v in LOCK_VCTRL}
@@ -424,12 +475,21 @@ def main() -> int:
               + ("" if abs(f["spe_drift_ps"]) <= SETTLED_PS else ", NOT SETTLED"), flush=True)
     check_settled(fig)
 
+    # small-signal gain at lock
+    k_step = TRIM_VCTRL.index(STEP_VCTRL)
+    icp = 0.5 * (2 * trim[f"dc_iup_{k_step}"] - trim[f"dc_inet_{k_step}"]) * 1e-6
+    gain = step_gain(work / "step" / "step.dat", corner.vdd, FREF_HZ, icp, step_time())
+    print(f"pump: phase step of {gain['step_ps']:+.2f} ps at {STEP_VCTRL:.2f} V: the filter gets "
+          f"{gain['gain']:.3f} of Icp ({icp * 1e6:.1f} uA) times the step in the first cycle, "
+          f"baseline {gain['q_base_fc']:+.2f} fC a cycle", flush=True)
+
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
     print(f"pump: ngspice CPU {cpu:.0f} s, wall {time.time() - start:.0f} s", flush=True)
     spice.emit("spe_ps", abs(worst({v: f["spe_ps"] for v, f in fig.items()})[1]))
     spice.emit("spur_dbc", max(spur.values()))
     spice.emit("trim_pm_min_deg", min(pm.values()))
+    spice.emit("step_gain", gain["gain"])
     spice.emit("overlap_ns", max(f["overlap_ns"] for f in fig.values()))
     spice.emit("dump_offset_mv", abs(worst({v: f["dump_offset_mv"] for v, f in fig.items()})[1]))
     spice.emit("mismatch_pct", abs(worst(mism)[1]))

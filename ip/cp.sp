@@ -26,11 +26,11 @@ xdd vctrl gsdd vctrl vss sg13_lv_nmos w=5u l=0.13u
 xdud dump gsu dump vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xddd dump gsd dump vss sg13_lv_nmos w=5u l=0.13u
 
-* dump coupling
-* The dump is coupled to vctrl rather than to ground, so it follows vctrl through every switching
-* edge. A grounded dump moves against vctrl whenever one source switches before the other, and the
-* switch pair in triode then splits its current unevenly for the whole make-before-break overlap.
-xcv dump vctrl cap_cmim w=26u l=26u                       ; 1 pF
+* dump capacitance
+* Tie the dump to ground, never to vctrl. Coupled to vctrl, the source parked in the dump draws
+* most of each phase error's charge back out of the filter, which then gets it only as the trim
+* loop rebalances the dump, so the trim loop's lag sits inside the PLL.
+xcd dump vss cap_cmim w=26u l=26u                         ; 1 pF
 
 * hold inverter
 xhp holdb hold vdd vdd sg13_lv_pmos w=2.5u l=0.13u
@@ -61,8 +61,8 @@ xe1c e1b e1a vdd vdd sg13_lv_pmos w=6u l=0.13u
 xe1d e1b e1a vss vss sg13_lv_nmos w=3u l=0.13u
 xe1e upbd e1b vdd vdd sg13_lv_pmos w=8u l=0.13u
 xe1f upbd e1b vss vss sg13_lv_nmos w=4u l=0.13u
-xe2a e2a dnbi vdd vdd sg13_lv_pmos w=2u l=0.2u
-xe2b e2a dnbi vss vss sg13_lv_nmos w=1u l=0.2u
+xe2a e2a dnbi vdd vdd sg13_lv_pmos w=2u l=0.25u           ; longer than the UP chain's, so both sides hand vctrl equal charge
+xe2b e2a dnbi vss vss sg13_lv_nmos w=1u l=0.25u
 xe2c e2b e2a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xe2d e2b e2a vss vss sg13_lv_nmos w=1u l=0.13u
 xe2e dnd e2b vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -133,3 +133,68 @@ def test_split_pump_has_both_legs():
     assert ".subckt cp_split " in split and "vleg_up vctrl leg_up 0" in split and "vleg_dn vctrl leg_dn 0" in split
     with pytest.raises(pump.spice.SimError):
         pump.cp_split(text.replace("xsd vctrl", "xsd vdump"))
+
+
+def step_file(path, before_ps, after_ps, share, sign=1.0, base_amps=2e-6):
+    """A stepped run: the divided clock BEFORE_PS late, then AFTER_PS late from half a period before
+    the fifth-last reference edge; the pump hands on SHARE of ICP for each error, a steady
+    BASE_AMPS beside it."""
+    print(f"writing a stepped run: {before_ps} ps then {after_ps} ps, share {share}, sign {sign}")
+    cycles = 12
+    t = np.arange(0, (cycles + 0.5) * TREF, 1e-12)
+    t_step = 1e-9 + (cycles - 4.5) * TREF
+    ref = pulse_train(t, 1e-9, TREF / 2)
+    late = np.where(t < t_step, before_ps, after_ps) * 1e-12
+    div = pulse_train(t - late, 1e-9, TREF / 2)
+    # count the phase in whole picoseconds, so every pulse spans the same number of samples
+    phase = np.mod(np.rint((t - 1e-9) * 1e12).astype(int) + 2500, 5000) - 2500
+    late_ps = np.rint(late * 1e12)
+    pulse = np.where(late_ps >= 0, (phase >= 0) & (phase < late_ps), (phase >= late_ps) & (phase < 0))
+    cur = sign * np.sign(late) * share * ICP * pulse + base_amps
+    np.savetxt(path, np.column_stack([t, ref, div, cur]), header="time ref div i", comments="")
+    return path, t_step
+
+
+@pytest.mark.parametrize("before_ps, after_ps", [(2.0, 22.0), (-2.0, -22.0)])
+def test_step_gain_is_the_share_in_either_direction(tmp_path, before_ps, after_ps):
+    for share in (1.0, 0.5):
+        path, t_step = step_file(tmp_path / "step.dat", before_ps, after_ps, share)
+        gain = pump.step_gain(path, VDD, 1 / TREF, ICP, t_step)
+        print(f"share {share}: gain {gain['gain']:.3f}, step {gain['step_ps']:+.2f} ps, "
+              f"baseline {gain['q_base_fc']:.2f} fC")
+        assert gain["gain"] == pytest.approx(share, abs=0.03)
+        assert gain["step_ps"] == pytest.approx(after_ps - before_ps, abs=0.1)
+
+
+def test_step_gain_keeps_its_sign(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 0.0, 20.0, 1.0, sign=-1.0)
+    gain = pump.step_gain(path, VDD, 1 / TREF, ICP, t_step)
+    print(f"a pump that answers the wrong way reads {gain['gain']:.3f}")
+    assert gain["gain"] == pytest.approx(-1.0, abs=0.03)
+
+
+def test_step_gain_needs_a_step(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 2.0, 2.5, 1.0)
+    with pytest.raises(pump.spice.SimError, match="too little"):
+        pump.step_gain(path, VDD, 1 / TREF, ICP, t_step)
+
+
+def test_step_gain_fails_on_a_bad_file(tmp_path):
+    for bad in (CASES / "pump_truncated.dat", CASES / "pump_step_garbled.dat", tmp_path / "none.dat"):
+        with pytest.raises(pump.spice.SimError):
+            pump.step_gain(bad, VDD, 1 / TREF, ICP, 40e-9)
+        print(f"{bad.name} fails")
+
+
+def test_step_gain_fails_when_the_step_is_outside_the_run(tmp_path):
+    path, _ = step_file(tmp_path / "step.dat", 0.0, 20.0, 1.0)
+    with pytest.raises(pump.spice.SimError, match="does not cover"):
+        pump.step_gain(path, VDD, 1 / TREF, ICP, 10e-9)
+
+
+def test_step_deck_senses_the_pump_port_and_steps_the_phase():
+    deck = pump.step_deck(pump.spice.corner_from_env(), 330e6, 0.65e-12)
+    print("the stepped deck carries vsense, istep and step.dat")
+    assert "xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" in deck
+    assert "\nistep ph 0 pulse(0 " in deck and "wrdata step.dat v(ref) v(div) i(vsense)" in deck
+    assert f"{pump.step_time():.6g}" in deck

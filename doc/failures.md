@@ -323,10 +323,23 @@ so the two sources left the dump at different instants; the 0.3 pF dump then mov
 vctrl, and the switch pair in triode split its current unevenly over the make-before-break
 overlap.
 Fix: an inverter driver on every switch gate fed by identical first stages, transmission gates
-that give the DN side the UP side's extra inverter delay, overlaps of 65-95 ps, and the dump
-coupled to vctrl by 1 pF instead of 0.3 pF to ground: at most 6.98 / 4.99 / 6.27 ps at ss / tt /
-ff (pump bench, schematic). Fast drivers alone read -76 ps at ss 0.85 V, and the coupling without
-the DN delay -12.7 ps at ss 0.35 V.
+that give the DN side the UP side's extra inverter delay, and overlaps of 65-95 ps. A first
+version coupled the dump to vctrl by 1 pF (at most 6.98 / 4.99 / 6.27 ps at ss / tt / ff) and made
+the closed loop ring (next note). Fast drivers alone read -76 ps at ss 0.85 V.
+
+## Pump: closed loop rang with the dump coupled to vctrl
+What failed: the whole transistor loop at tt rang and did not lock (spread 28.7 ps, loop bench,
+schematic, CI dry run of commit a5778b6); a 50 ps step of the lock bench's settling deck at tt
+undershot to -22.7 ps and rang.
+Cause: with 1 pF from the dump to vctrl, the source left in the dump drew most of each phase
+error's charge back out of the filter, which got it only as the trim loop rebalanced the dump.
+The trim loop crosses at 3.7-9.7 MHz, at the PLL's own crossover. The first cycle after a 22 ps
+step delivered 0.21 of Icp times the step, against 0.71 with the dump on ground, and with the
+trim frozen the same step did not ring.
+Fix: the dump on 1 pF to ground, and the first stage of the DN chain that ends a vctrl switch's
+conduction at 0.25 um (the dump on ground alone read -11.0 ps at ss 0.35 V). Static phase error
+at most 6.84 / 7.86 / 7.89 ps at tt / ss / ff, the gain near lock 0.69-0.82 of Icp (pump bench,
+schematic), and the settling deck's step undershoots to -12.1 ps without ringing.
 
 ## Pump: op-amp tails doubled without wider loads
 What failed: DC mismatch -0.62 % at ss 0.85 V.
