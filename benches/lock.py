@@ -5,7 +5,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -260,58 +259,6 @@ def lock_vctrl(curve: dict[float, float], f_target: float) -> float:
 
 # ten transistor cycles
 
-FATAL = re.compile(r"^\s*(Error|ERROR)|error:|Fatal|doAnalyses|simulation\(s\) aborted|Timestep too small|"
-                   r"no such vector|could not find")
-
-
-def stop_lines(lines: list[str]) -> set[int]:
-    """Indices of the lines that a stop prints: the doAnalyses line (whose text may be a stale
-    message of an earlier rejected step) between the stop's own line and "simulation interrupted"."""
-    out = set()
-    for k in range(1, len(lines) - 1):
-        if (lines[k].startswith("doAnalyses:") and "condition met: stop" in lines[k - 1]
-                and lines[k + 1].strip().endswith("simulation interrupted")):
-            out.add(k)
-    return out
-
-
-def run_paused(deck: str, folder: Path, pauses: int, need: list[str]) -> dict[str, float]:
-    """spice.run for a deck that stops its transient PAUSES times on purpose; the lines that each
-    stop prints are the only failure lines let through."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=spice.OSDI))
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2")
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=3600,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired as exc:
-        raise spice.SimError(f"{folder}: ngspice ran past 3600 s") from exc
-    log = proc.stdout
-    (folder / "ngspice.log").write_text(log)
-    return paused_figures(log, folder, pauses, need, proc.returncode)
-
-
-def paused_figures(log: str, folder: Path, pauses: int, need: list[str], code: int = 0) -> dict[str, float]:
-    """RESULT figures of a paused run's log; any failure line but the stops' fails."""
-    lines = [ln.strip() for ln in log.splitlines() if ln.strip()]
-    stops = stop_lines(lines)
-    fatal = [ln for k, ln in enumerate(lines) if k not in stops and FATAL.search(ln)]
-    if code != 0 or fatal or len(stops) != pauses:
-        raise spice.SimError(f"{folder}: ngspice failed (exit {code}, {len(stops)} of {pauses} stops): "
-                             + "; ".join(fatal[:5]))
-    out = {}
-    for name, value in spice.RESULT.findall(log):
-        try:
-            out[name] = float(value)
-        except ValueError as exc:
-            raise spice.SimError(f"{folder}: figure {name} is not a number: {value!r}") from exc
-    missing = [n for n in need if n not in out]
-    if missing:
-        raise spice.SimError(f"{folder}: measures failed or missing: {', '.join(missing)}")
-    return out
-
-
 def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: float) -> str:
     """The lean transistor loop, held while the ring starts; at T_STOP the run pauses, measures the
     ring, sets the reference to its frequency over N with its edges PHASE_STEP_PS ahead of the next
@@ -396,8 +343,8 @@ def short_figures(data: Path, vdd: float, t_release: float, t_end: float) -> dic
 
 def transistor_cycles(corner: spice.Corner, band: int, f_ring: float, v_held: float, work: Path
                       ) -> dict[str, float]:
-    res = run_paused(transistor_deck(corner, band, f_ring, v_held), work, 2,
-                     ["f_ring", "f_drift", "t_release", "t_end", "t_ref"])
+    res = spice.run(transistor_deck(corner, band, f_ring, v_held), work, need=["f_ring", "f_drift", "t_release",
+                    "t_end", "t_ref"], stops=2)
     fref = 1 / res["t_ref"]
     progress(f"held in the loop, band {band} runs {res['f_ring'] / 1e9:.5f} GHz (drift "
              f"{res['f_drift'] / 1e6:+.2f} MHz between the reading's halves): reference {fref / 1e6:.4f} MHz")

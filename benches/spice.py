@@ -136,11 +136,51 @@ osdi {osdi}/r3_cmc.osdi
 RESULT = re.compile(r"^RESULT\s+(\w+)\s*=?\s*(\S+)", re.M)
 
 
-def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None = None) -> dict[str, float]:
+FATAL = re.compile(r"^\s*(Error|ERROR)|error:|Fatal|doAnalyses|simulation\(s\) aborted|Timestep too small|"
+                   r"no such vector|could not find")
+
+
+def stop_lines(lines: list[str]) -> set[int]:
+    """Indices of the lines that a deliberate stop prints: the doAnalyses line (whose text may be a
+    stale message of an earlier rejected step) between the stop's own line and "simulation
+    interrupted"."""
+    out = set()
+    for k in range(1, len(lines) - 1):
+        if (lines[k].startswith("doAnalyses:") and "condition met: stop" in lines[k - 1]
+                and lines[k + 1].endswith("simulation interrupted")):
+            out.add(k)
+    return out
+
+
+def figures(log: str, folder: Path, need: list[str] | None = None, code: int = 0, stops: int = 0
+            ) -> dict[str, float]:
+    """The RESULT figures of one ngspice log. Any failure line fails, except the lines of exactly
+    STOPS deliberate stops of the transient."""
+    lines = [ln.strip() for ln in log.splitlines() if ln.strip()]
+    stopped = stop_lines(lines)
+    fatal = [ln for k, ln in enumerate(lines) if k not in stopped and FATAL.search(ln)]
+    if code != 0 or fatal or len(stopped) != stops:
+        raise SimError(f"{folder}: ngspice failed (exit {code}, {len(stopped)} of {stops} stops): "
+                       + "; ".join(fatal[:5]))
+    out: dict[str, float] = {}
+    for name, value in RESULT.findall(log):
+        try:
+            out[name] = float(value)
+        except ValueError as exc:
+            raise SimError(f"{folder}: figure {name} is not a number: {value!r}") from exc
+    missing = [n for n in (need or []) if n not in out]
+    if missing:
+        raise SimError(f"{folder}: measures failed or missing: {', '.join(missing)}")
+    return out
+
+
+def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None = None,
+        stops: int = 0) -> dict[str, float]:
     """Write DECK in FOLDER (with its own .spiceinit), run ngspice once, on one thread.
 
     The deck reports figures as lines `RESULT name value` (echo in .control).
-    Every name in NEED must be there and be a number, else SimError.
+    Every name in NEED must be there and be a number, else SimError. A deck that stops its
+    transient on purpose (stop when, then resume) names the number of its STOPS.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -152,24 +192,8 @@ def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None =
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except subprocess.TimeoutExpired as exc:
         raise SimError(f"{folder}: ngspice ran past {timeout_s} s") from exc
-    log = proc.stdout
-    (folder / "ngspice.log").write_text(log)
-    fatal = [ln for ln in log.splitlines()
-             if re.search(r"^\s*(Error|ERROR)|error:|Fatal|doAnalyses|simulation\(s\) aborted|"
-                          r"Timestep too small|no such vector|could not find",
-                          ln)]
-    if proc.returncode != 0 or fatal:
-        raise SimError(f"{folder}: ngspice failed (exit {proc.returncode}): " + "; ".join(fatal[:5]))
-    out: dict[str, float] = {}
-    for name, value in RESULT.findall(log):
-        try:
-            out[name] = float(value)
-        except ValueError as exc:
-            raise SimError(f"{folder}: figure {name} is not a number: {value!r}") from exc
-    missing = [n for n in (need or []) if n not in out]
-    if missing:
-        raise SimError(f"{folder}: measures failed or missing: {', '.join(missing)}")
-    return out
+    (folder / "ngspice.log").write_text(proc.stdout)
+    return figures(proc.stdout, folder, need, proc.returncode, stops)
 
 
 def run_many(jobs: dict[str, tuple[str, list[str]]], base: Path, workers: int | None = None,

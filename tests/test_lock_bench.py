@@ -164,7 +164,7 @@ NEED = ["f_ring", "f_drift", "t_release", "t_end", "t_ref"]
 
 def test_two_stops_pass_even_with_a_stale_message():
     log = (CASES / "lock_paused_ok.log").read_text()
-    res = lock.paused_figures(log, CASES, 2, NEED)
+    res = spice.figures(log, CASES, NEED, stops=2)
     assert res["t_release"] == pytest.approx(22.8469e-9)
     assert res["f_ring"] == pytest.approx(6.38206e9)
 
@@ -173,10 +173,10 @@ def test_two_stops_pass_even_with_a_stale_message():
 def test_an_aborted_run_or_a_missing_stop_fails(name):
     log = (CASES / name).read_text()
     with pytest.raises(ERRORS, match="ngspice failed"):
-        lock.paused_figures(log, CASES, 2, NEED)
+        spice.figures(log, CASES, NEED, stops=2)
 
 
 def test_a_missing_figure_fails():
     log = (CASES / "lock_paused_ok.log").read_text().replace("RESULT t_end", "RESULT t_nd")
     with pytest.raises(ERRORS, match="t_end"):
-        lock.paused_figures(log, CASES, 2, NEED)
+        spice.figures(log, CASES, NEED, stops=2)
