@@ -35,18 +35,21 @@ Review of the plan
        imposed 5 ps reads 2 or 8 ps in every sample.
      - high
      - The symmetric XOR: two half-current cores on shared loads, ports swapped.
-     - Monitor bench, 5 ps on the 90 and then on the 0 degree path: 0.41 / 0.95 / 0.78 ps at
-       tt / ss / ff (CI run of commit 6c71b27, schematic). Open over mismatch: 10 of 30
-       samples read 5 ps, the comparator's offset clipping one chop phase
-       (monitor_accuracy_mismatch). The planted fault xor_ports_unswapped (the second core
-       wired like the first) is a fault entry of the sign-off configuration.
+     - Monitor bench, 5 ps on the 90 and then on the 0 degree path, read by the SAR as the
+       logic steps it: see the README's table for monitor_accuracy and
+       monitor_accuracy_mismatch (30 samples at tt). The comparator's offset and the XOR's
+       own offset are removed by the chop in the XOR's lower pairs (doc/failures.md). The
+       planted fault xor_ports_unswapped (the second core wired like the first) is a fault
+       entry of the sign-off configuration; on a patched copy the bench read 12.6 ps at tt.
    * - R3
      - The plan's filter crosses at 3.67 MHz, 2.65 MHz at low Kvco and supply.
      - high
      - Icp 360 uA, R 12 kOhm, C1 26.5 pF, C2 0.70 pF in all, from the exact filter impedance.
-     - Model bench, CI run of commit 6c71b27: 3.30-5.18 MHz and 60.2 degrees at tt, 2.58-3.21
-       MHz and 65.7 degrees at ss, no figure at ff (the bench failed there). Open: the bench's
-       pump and feed runs are to be mended first (signoff/pending).
+     - Model bench at tt, ss and ff (README's table): bandwidth_low and jitter met;
+       bandwidth_high and phase_margin open. With the pump's gain near lock now 0.8-0.97 of
+       its current, one pump current spreads the crossing 3.05-7.25 MHz over the corners; the
+       model meets every row with the current set from the band code, the next design change
+       (signoff/pending).
    * - R4
      - One count over 128 cycles is 50 MHz against 64 MHz band steps, so a miscount leaves the
        loop a band low at its rail while it reads locked.
@@ -61,9 +64,9 @@ Review of the plan
        so 2 % pump mismatch gives 13 to 17 ps of static phase error.
      - high
      - Overlap budgeted from Liberty, pump mismatch at most 0.5 %, a short added reset delay.
-     - Pump bench, CI run of commit 6c71b27: overlap 0.44 / 0.62 / 0.32 ns and static phase
-       error 11.0 / 44.3 / 6.9 ps at tt / ss / ff. Open (static_phase_error): the error is
-       edge charge that depends on vctrl and corner.
+     - Pump bench at tt, ss and ff, 0.35, 0.6 and 0.85 V (README's table): static_phase_error
+       met after the switch drivers were matched and the dump kept on ground; overlap 0.45 /
+       0.64 / 0.33 ns at tt / ss / ff (benches/blk_pfd.py).
    * - R6
      - With the gates on the line the analog varactor stops tuning above vctrl 0.7 V.
      - high
@@ -74,7 +77,9 @@ Review of the plan
      - The ladder's dispersion and the series R pull the top band short of 6.56 GHz.
      - medium
      - Both factors in the sizing script; the band plan re-centred with 2 % margins.
-     - Osc bench: range_low, range_high and sizing_prediction at every corner.
+     - Osc bench: range_low, range_high and sizing_prediction at every corner. At the
+       crossing ss_cold (doc/crossings.md) band 0 reaches down to 6.290 GHz only, above the
+       6.24 GHz limit (listed as crossing_ss_cold_range_low).
 
 Second review of the plan
 -------------------------
@@ -137,7 +142,9 @@ Review of the first cut
        0.35 and 0.85 V), all forward; benches/direction.py samplers forces each wave with bench
        kicks and reads dir 1 / dir_n 0 forward and 0 / 1 backward at every corner (designer
        runs, schematic). Open: the kick steps track the passives' corner rather than the wave's
-       speed (+38 % at ss band 15, -29 % at ff band 0), inside the margin run's range.
+       speed (+38 % at ss band 15, -29 % at ff band 0), inside the margin run's range; at the
+       crossing ss_cold the steps are 1.35 times the section delay and band 0 beats between the
+       two waves for 27 ns before it runs forward (listed).
    * - D2
      - Kvco over the window spreads 147 to 374 MHz/V, so the loop crosses at 2.85 to 7.3 MHz.
      - high
@@ -145,20 +152,24 @@ Review of the first cut
        2:1, set the pump current from the band code or linearise the varactor.
      - Fixed in the model: the used points are the band the logic's search picks (or its
        neighbour after a window trip) at the voltage where it locks, 0.51-0.76 V at tt, not
-       the whole window. Model bench, CI run of commit 6c71b27: see R3.
+       the whole window. Open: the spread still exceeds 2:1 over the corners (see R3), and
+       the pump current set from the band code is the remedy the model supports.
    * - D3
      - The replica op-amp's loads starve its tails, so up and down differ by 3.5 to 6.6 %.
      - high
      - Op-amp loads sized for the tails.
-     - Fixed: pump bench mismatch_pct at most 0.161 % over 0.35-0.85 V at every corner, dump
-       within 3.4 mV of vctrl (schematic).
+     - Fixed: pump bench mismatch_pct at most 0.161 % over 0.35-0.85 V at every corner
+       (schematic). At the crossing ff_hot the old pump read 5.2 % at 0.85 V (listed).
    * - D4
      - The trim loop has 15 to 32 degrees of phase margin.
      - high
      - A degenerated trim device, a small dump capacitor and a zero in the op-amp's
        compensation.
-     - Fixed: pump bench trim_pm_min_deg 87.0 / 93.1 / 89.6 degrees at tt / ss / ff over
-       vctrl 0.35, 0.6 and 0.85 V (schematic).
+     - Fixed: pump bench trim_pm_min_deg at least 70.8 degrees at every corner over vctrl
+       0.35, 0.6 and 0.85 V (row pump_trim_margin). The trim loop crosses at 3.7-9.7 MHz, so
+       the dump stays on ground: coupled to vctrl it handed each error's charge to the trim
+       loop and the closed loop rang (doc/failures.md); the pump bench prints the gain near
+       lock from a stepped run (0.69-0.82 of Icp in the first cycle).
    * - D5
      - The varactor gate feed puts a doublet at 1.6 to 2 MHz, under the crossover.
      - medium
@@ -167,15 +178,17 @@ Review of the first cut
        pole 29-41 MHz over corners, -0.5 % of Kvco and -1.6 degrees at 6 MHz; the gate bias
        settles in about 4 ns). The model bench measures Kvco static and with vctrl stepped and
        the feed's pole by an AC run, and carries the doublet in the loop gain; the loop bench
-       compares the model with the transistors on the phase step (model_agreement).
+       compares the model with the transistors on the phase step (model_agreement). The
+       model bench's AC run puts the feed's corner at 0.58-0.96 MHz, not 29-41 MHz, because
+       the gates return to vvar, a high-impedance replica node; the dip in gain is 4-11 % and
+       the model carries it through the stepped Kvco (listed as varactor_feed_corner).
    * - D6
      - 37.0 mW at tt with every block on and no logic.
      - high
      - Raise the line's impedance, trim the buffers and the divider.
      - Ring on a 33 Ohm line (10.1-12.7 mW at tt), tap buffers at 1.6 mA (7.6 mW), the
-       divider at 2.0 mW, the monitor at 0.8 mW. Loop bench power_analog (see the README's
-       table: 25.0 mW at tt in the CI run of commit 6c71b27); the goal total_power_mw waits
-       for the logic's flow.
+       divider at 2.0 mW, the monitor at 0.94 mW. Loop bench power_analog (README's table);
+       the goal total_power_mw waits for the logic's flow.
    * - D7
      - The loop bench starts off frequency from a floating vctrl and a reference without source
        impedance.
@@ -183,16 +196,16 @@ Review of the first cut
      - The loop is held (cp_hold) through the ring's start, the reference runs at the held
        band's own frequency over N with a 200 Ohm source and 50 ps edges, and is released
        with a 50 ps phase step; every bench is biased by the bias block.
-     - Loop bench at tt, CI run of commit 6c71b27: locked 1 (loop_lock met), mean phase
-       error -21.2 ps over the last 32 of 48 cycles (loop_phase_error open), model_err_pct 26.2
-       (model_agreement open). The same bench on the first-cut blocks read -7.4 ps (run by hand
-       at commit ff44cfd).
+     - Loop bench at tt (README's table): loop_lock met; loop_phase_error and
+       model_agreement open. The lock bench starts its ten transistor cycles the same way at
+       every corner (lock_corners). The same bench on the first-cut blocks read -7.4 ps (run
+       by hand at commit ff44cfd).
    * - D8
      - The osc bench alone takes 46 to 53 CPU-minutes a corner.
      - low
      - The osc bench in CI takes only the points its rows need; make osc-sweep runs the full
        sweep and records it.
-     - The osc bench takes 7 to 9 CPU-minutes a corner. The whole CI run of commit 6c71b27 took
-       99 minutes on 8 cores, over the 45 asked for: the loop's run (about 40 minutes) starts
-       only after the other benches, and the monitor's 30 samples take about 3 CPU-minutes each
-       (open, signoff/pending monitor_cpu).
+     - The osc bench takes 8 to 12 CPU-minutes a corner. make signoff starts every run at once
+       with every bench but the loop at the lowest priority, the loop's transient runs on KLU
+       (24 minutes), and a monitor run takes about 70 CPU-seconds; the README names the whole
+       CI run's time.

@@ -30,60 +30,70 @@ The table is written by `doc/results_table.py` from the figures of a `signoff ru
 run that made it, and whether it comes from the model, the schematic or an extracted layout. Rows
 not met are on signoff/pending with their reason. Nothing is drawn yet, so no figure is extracted.
 
-What the CI run of commit 6c71b27 shows (a clean clone with an empty HOME, `bash .ci/run`,
-99 minutes on 8 cores; SIGNOFF OPEN with one failed check, the faults entry lpf_r_quarter, which
-has since been taken out and listed as pending):
-- The whole transistor loop at tt locks (loop_lock met). It is held through the ring's start,
-  released with the reference 50 ps ahead, and settles with an undershoot to -31 ps; the mean over
-  the last 32 of 48 cycles is -21.2 ps, against the 10 ps of loop_phase_error (lock plot below).
-- Power at tt with every block on is 25.0 mW, the monitor 0.78 mW of it (power_analog met).
-- The ring covers 5.95 to 6.81 GHz at its worst corners with at least 38.7 % band overlap, starts
-  forward at every point of every corner, and the sizing script predicts every band within 3.6 %.
-- Tap spacing at most 1.07 ps and duty 49.2 to 50.9 % over 30 mismatch samples; the monitor reads
-  5 ps within 0.95 ps at every corner but not over mismatch.
+What the CI run of commit 843d84d shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 43 minutes on 8 cores, pytest 221 passed, SIGNOFF OPEN with every
+failed item on signoff/pending, and all three planted faults caught):
+- The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
+  released with the reference 50 ps ahead, it undershoots to -26 ps and settles toward -11 ps; the
+  mean over the last 32 of 48 cycles is -17.2 ps, against the 10 ps of loop_phase_error (lock plot
+  below). The lock bench locks at tt, ss and ff (lock_corners met).
+- The pump's static phase error is at most 7.9 ps at every corner and control voltage, and the
+  reference spur at most -64.5 dBc.
+- Power at tt with every block on is 25.2 mW, the monitor 0.94 mW of it (power_analog met).
+- The ring covers 5.64 to 7.32 GHz over the corners (6.073 GHz at the bottom at ss, 6.807 at the
+  top at ff) with at least 38.7 % band overlap, starts forward at every point of every corner,
+  and the sizing script predicts every band within 3.6 %.
+- Tap spacing at most 1.11 ps and duty 49.2 to 50.9 % over 30 mismatch samples; the monitor reads
+  5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
+- The model, fitted at each corner, gives jitter 0.94 ps at worst and a crossing of 3.05 to 7.25
+  MHz with 50.9 degrees of phase margin at worst: bandwidth_high and phase_margin stay open, with
+  the pump current set from the band code as the next change. loop_phase_error and
+  model_agreement (37.4 %) are open too.
 - The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset.
-- Open: the pump's static phase error at ss (44 ps), the model bench at ff and its pump
-  measurement, lock at ff, the monitor over mismatch, the logic's flow (signoff/pending).
+- Each block's shortest bench was run at the four crossings of the ranges (doc/crossings.md);
+  its misses are listed on signoff/pending.
 
 ![tuning curves](doc/plots/tuning.png)
 
 ![lock transient](doc/plots/lock.png)
 
+![phase noise by source](doc/plots/phase_noise.png)
+
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 5.953 | ss | met | schematic | osc bench, CI run of commit 6c71b27 |
-| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit 6c71b27 |
-| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit 6c71b27 |
-| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit 6c71b27 |
-| bandwidth_low | >= 3 MHz | not measured |  | pending: 2.58 MHz at ss (3.30 at tt); the model bench failed at ff ("gate feed: no 45 degree point"): its feed run sweeps too low for the 15 kOhm feed's 30-40 MHz pole, and its pump run reads 240-286 uA at tt and 51-132 uA at ss where the pump bench reads about 360 uA, so the fitted gain is suspect; both measurements are to be mended before the bandwidth is judged | model | model bench, - |
-| bandwidth_high | <= 6 MHz | not measured |  | pending: 5.18 MHz at tt, 3.21 at ss; no figure at ff, where the model bench failed (see bandwidth_low) | model | model bench, - |
-| phase_margin | >= 55 deg | not measured |  | pending: 60.2 deg at tt, 65.7 at ss; no figure at ff, where the model bench failed (see bandwidth_low) | model | model bench, - |
-| jitter | <= 1.5 ps | not measured |  | pending: 1.91 ps at ss (1.18 at tt), almost all of it the pump's share from the pump run that reads 51-132 uA at ss (see bandwidth_low); no figure at ff | model | model bench, - |
-| jitter_stretch | <= 1.2 ps | not measured |  | stretch row, gates nothing: no figure at every corner in this run | model | model bench, - |
-| lock_time_stretch | <= 10 us | not measured |  | stretch row, gates nothing: no figure at every corner in this run | model | model bench, - |
-| reference_spur | <= -40 dBc | -45.35 | ss | met | schematic | pump bench, CI run of commit 6c71b27 |
-| static_phase_error | <= 10 ps | 44.33 | ss | pending: 44.3 ps at ss (vctrl 0.85 V; -24.1 at 0.35 V), 11.0 at tt (0.35 V), 6.9 at ff: DC mismatch is under 0.2 % at every corner, so the error is edge charge that depends on vctrl and corner; make-before-break steering brought the tt spread from 26 to 6 ps, the excess UP charge at ss is not yet explained (candidates: a constant-gm replica op-amp, a stiffer dump, equal make-before-break gaps) | schematic | pump bench, CI run of commit 6c71b27 |
-| tap_spacing | <= 3 ps | 0.145 | ff | met | schematic | taps bench, CI run of commit 6c71b27 |
-| tap_spacing_mismatch | <= 3 ps | 1.073 | tt sample 9 | met | schematic | taps bench, CI run of commit 6c71b27 |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 6c71b27 |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 6c71b27 |
-| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit 6c71b27 |
-| duty_high_mismatch | <= 53 % | 50.86 | tt sample 22 | met | schematic | taps bench, CI run of commit 6c71b27 |
-| monitor_accuracy | <= 1.5 ps | 0.952 | ss | met | schematic | monitor bench, CI run of commit 6c71b27 |
-| monitor_accuracy_mismatch | <= 1.5 ps | 5 | tt sample 4 | pending: 5 ps at worst (sample 4), 19 of 30 samples at tt outside 1.5 ps (0.16 to 5 ps; 0.41 / 0.95 / 0.78 ps at tt / ss / ff): the StrongARM's offset (about 38 codes, 12.6 mV in sample 1) drives a chop phase to the ladder's end, so chopping cannot cancel it; needs a smaller comparator offset (input pair area) or a wider ladder range | schematic | monitor bench, CI run of commit 6c71b27 |
-| loop_lock | >= 1 | 1 | tt | met | schematic | loop bench, CI run of commit 6c71b27 |
-| loop_phase_error | <= 10 ps | not measured |  | pending: 21.2 ps at tt (mean of the last 32 of 48 cycles after the release, spread 10.0 ps): the error undershoots from the 50 ps step to -31 ps at 100 ns and is still recovering (-14 ps at 240 ns) toward the pump's own static error (about -20 ps in the model fitted in the same bench, -29.5 ps in the lock bench's settling run with this pump at tt); the window holds the end of the settling and the pump's edge charge (static_phase_error) | schematic | loop bench, - |
-| lock_corners | >= 1 | not measured |  | pending: 1 at tt and ss (settling run locked at -29.5 and -40.1 ps, ten transistor cycles with 10 divided edges and the error falling from 48.6 to -6.5 ps at tt, 52.1 to -12.0 ps at ss, vctrl rising); at ff the bench stopped before its runs: it sweeps only the band the sizing script puts nearest 6.4 GHz and one each side, and at ff those reach 6.223 GHz at most at vmid (band 9), so it must sweep wider | schematic | lock bench, - |
-| model_agreement | <= 20 % | 26.23 | tt | pending: 26.2 % at tt: the transistor loop undershoots to -31 ps where the model, fitted in the same bench, undershoots to -21 ps and settles flat; the model bench's pump run reads 240-286 uA where the pump bench reads about 360 uA (see bandwidth_low), which slows the model, so the fit is to be mended first | schematic | loop bench, CI run of commit 6c71b27 |
-| power_analog | <= 36 mW | 25 | tt | met | schematic | loop bench, CI run of commit 6c71b27 |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
+| range_low | <= 6.24 GHz | 6.073 | ss | met | schematic | osc bench, CI run of commit 843d84d |
+| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit 843d84d |
+| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit 843d84d |
+| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit 843d84d |
+| bandwidth_low | >= 3 MHz | 3.046 | ff | met | model | model bench, CI run of commit 843d84d |
+| bandwidth_high | <= 6 MHz | 7.249 | ss | pending: 6.71 MHz at tt and 7.25 at ss (5.74 at ff), model bench, CI run of commit 843d84d: the pump's gain near lock is now 0.8-0.97 of its current (0.33-0.79 before), and with one pump current the crossing spreads 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; the model finds every row met with the current set from the band code (177 / 243 / 260 / 388 uA for codes 0-3 / 4-7 / 8-11 / 12-15), which is the next design change (attempt 1: one current, 2.43-5.61 MHz at tt on the old pump; attempt 2: the new pump, these figures) | model | model bench, CI run of commit 843d84d |
+| phase_margin | >= 55 deg | 50.88 | ss | pending: 50.9 deg at ss and 54.9 at tt (58.5 at ff), model bench, CI run of commit 843d84d: the crossing sits at 6.3-7.3 MHz at ss, near the pole of the filter and the ring's capacitance; it follows bandwidth_high | model | model bench, CI run of commit 843d84d |
+| jitter | <= 1.5 ps | 0.9425 | tt | met | model | model bench, CI run of commit 843d84d |
+| jitter_stretch | <= 1.2 ps | 0.9425 | tt | met (stretch) | model | model bench, CI run of commit 843d84d |
+| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model | model bench, CI run of commit 843d84d |
+| reference_spur | <= -40 dBc | -64.5 | ss | met | schematic | pump bench, CI run of commit 843d84d |
+| static_phase_error | <= 10 ps | 7.89 | ff | met | schematic | pump bench, CI run of commit 843d84d |
+| tap_spacing | <= 3 ps | 0.1186 | ss | met | schematic | taps bench, CI run of commit 843d84d |
+| tap_spacing_mismatch | <= 3 ps | 1.114 | tt sample 2 | met | schematic | taps bench, CI run of commit 843d84d |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 843d84d |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 843d84d |
+| duty_low_mismatch | >= 47 % | 49.22 | tt sample 9 | met | schematic | taps bench, CI run of commit 843d84d |
+| duty_high_mismatch | <= 53 % | 50.89 | tt sample 22 | met | schematic | taps bench, CI run of commit 843d84d |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 843d84d |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 28 | met | schematic | monitor bench, CI run of commit 843d84d |
+| loop_lock | >= 1 | 1 | tt | met | schematic | loop bench, CI run of commit 843d84d |
+| loop_phase_error | <= 10 ps | 17.18 | tt | pending: 17.2 ps at tt (loop bench, CI run of commit 843d84d, mean of the last 32 of 48 cycles): the loop undershoots the 50 ps step to -26 ps and is still recovering at the end (-11.4 ps), where the pump bench reads -1.6 ps of static error at 0.6 V; the window holds the end of the settling | schematic | loop bench, CI run of commit 843d84d |
+| lock_corners | >= 1 | 1 | tt | met | schematic | lock bench, CI run of commit 843d84d |
+| model_agreement | <= 20 % | 37.41 | tt | pending: 37.4 % at tt (loop bench, CI run of commit 843d84d): the transistor loop undershoots to -26 ps where the model fitted in the same bench undershoots to -7.6 ps; the model's filter and pump agree with their benches, so the difference lies in the closed loop (candidates: the varactor feed's corner near 0.6-1 MHz from the high-impedance vvar, the pump's charge carried into later cycles) | schematic | loop bench, CI run of commit 843d84d |
+| power_analog | <= 36 mW | 25.23 | tt | met | schematic | loop bench, CI run of commit 843d84d |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
 | logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | logic_hold | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | logic_route | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 6c71b27 |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
 | logic_drc | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | logic_power | <= 36 mW | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | div2_max_input (cml_div2) | >= 7.5 GHz | not measured |  | pending: not built yet: the drawn CML divide-by-2 and its configuration of kind analog (make layout), which judges the row div2_max_input of the locked cml_div2 limits file; schematic f_max 9.5 GHz at ss, 10.75 at tt, 11.75 at ff (designer bench) | extracted | - |
@@ -130,13 +140,17 @@ sample where the bench has one):
 | `make taps CORNER=ss` | the ring, buffers and loads, read by the product reader (`python -m reader`) |
 | `make monitor CORNER=ss` | the monitor through tap buffers, 5 ps imposed on 90 and then 0 degrees |
 | `make bist` | the logic's cocotb bench in Icarus around the plant model |
-| `make sizing`, `make tables`, `make plots` | the ring's sizing script, the kit tables, the committed PNGs |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md |
+| `make sizing`, `make tables`, `make plots` | the ring's sizing script, the kit tables, the committed PNGs (the phase noise plot: `doc/plots/phase_noise.py` on a model run's loop_params.json) |
 
 The project needs the sign-off command `signoff` (on this kind of machine), ngspice 45, Icarus
 Verilog and the ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the
 specification's locked limits file (signoff/nyarotaryclock.limits.toml, an equal copy of the
 specification's); its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until
 every row is met it ends in SIGNOFF OPEN, with the open rows listed in signoff/pending.
+`make signoff` starts every bench run at once (`signoff run -j 80`); every bench but the loop runs
+at the lowest priority, so the loop's 24-minute transient keeps a core of its own, and the whole
+CI run takes about 43 minutes on 8 cores.
 
 ## Layout of the repository
 

@@ -500,3 +500,13 @@ Cause: it read the ring from 5.75 ns, before the ring reached full swing at ss, 
 reference from that low reading.
 Fix: the run pauses at 21.25 ns and reads from 12.75 ns, and fails on drift or a mismatch with
 its sweep.
+
+## CI: the loop bench started last (review D8)
+What failed: the CI run of commit 6c71b27 took 99 minutes on 8 cores against 45.
+Cause: signoff starts the runs in the order of the limits file's rows, so the loop bench's
+40-minute transient started after the 75 runs of the osc, model, pump, taps and monitor benches.
+Fix: make signoff starts every run at once (-j 80) with every bench but the loop at the lowest
+priority, so the loop's transient keeps a core from the start; the transient runs on KLU (24
+instead of 40 minutes, the same waveforms); the monitor's runs take about 70 instead of 190
+CPU-seconds. The taps bench's own five-minute limit on a run then failed every run at the lowest
+priority, and was removed (signoff's time-out governs).
