@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice  # noqa: E402
-from benches.waves import read_waves  # noqa: E402
+from benches.waves import crossings, read_waves  # noqa: E402
 
 OUT = spice.ROOT / "build" / "div"
 
@@ -47,14 +47,6 @@ ctn tn 0 {ctap}
 
 
 # edges
-
-def crossings(t: np.ndarray, y: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
-    """Times at which Y crosses LEVEL upward (or downward), by linear interpolation."""
-    a, b = y[:-1] - level, y[1:] - level
-    hit = (a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0)
-    k = np.nonzero(hit)[0]
-    return t[k] + (t[k + 1] - t[k]) * a[k] / (a[k] - b[k])
-
 
 def periods_ok(edges: np.ndarray, period: float, count: int, tol: float = PERIOD_TOL) -> bool:
     """The last COUNT periods between EDGES all lie within TOL of PERIOD."""
