@@ -149,8 +149,9 @@ specification's locked limits file (signoff/nyarotaryclock.limits.toml, an equal
 specification's); its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until
 every row is met it ends in SIGNOFF OPEN, with the open rows listed in signoff/pending.
 `make signoff` starts every bench run at once (`signoff run -j 80`); every bench but the loop runs
-at the lowest priority, so the loop's 24-minute transient keeps a core of its own, and the whole
-CI run takes about 43 minutes on 8 cores.
+at the lowest priority, so the loop's 24-minute transient keeps a core of its own. The whole CI
+run took 43.1 minutes on 8 cores for commit 843d84d and 45.6 minutes for commit 6eba522 (the same
+benches), at the edge of the 45 minutes asked for.
 
 ## Layout of the repository
 
