@@ -7,6 +7,7 @@
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
 #   make crossings        each block's shortest bench at the crossings of the ranges (recorded)
+#   make layout           draw the CML divide-by-2, check DRC and LVS, extract it, judge its row
 #   make plots            the committed PNGs, from the last bench runs in build/
 CORNER ?= tt
 PYTHON_BASE ?= /usr/bin/python3
@@ -14,8 +15,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/cml_div2.gds
 
-.PHONY: setup loop osc osc-sweep model lock bist pump taps monitor crossings sizing tables test pytest signoff plots clean
+.PHONY: setup gds extract layout loop osc osc-sweep model lock bist pump taps monitor crossings sizing tables test pytest signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -24,34 +27,51 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-loop: setup
+# the divider's layout, drawn with the kit's PCells
+gds: $(GDS)
+
+$(GDS): layout/cml_div2.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@ -r layout/cml_div2.py
+
+# the netlist extracted from it, which the benches run by hand simulate (SCHEMATIC=1: the schematic)
+extract: build/extracted/cml_div2.spice
+
+build/extracted/cml_div2.spice: $(GDS) ip/cml_div2.sp
+	signoff extract signoff/cml_div2.toml
+
+# DRC, LVS, extraction and the divider's row at every corner
+layout: setup extract
+	signoff run -j 8 signoff/cml_div2.toml
+
+loop: setup extract
 	CORNER=$(CORNER) $(PY) benches/loop.py
 
-osc: setup
+osc: setup extract
 	CORNER=$(CORNER) $(PY) benches/osc.py
 
-osc-sweep: setup
+osc-sweep: setup extract
 	$(PY) benches/osc_sweep.py
 
-model: setup
+model: setup extract
 	CORNER=$(CORNER) $(PY) benches/model.py
 
 bist: setup
 	$(PY) benches/bist.py
 
-lock: setup
+lock: setup extract
 	CORNER=$(CORNER) $(PY) benches/lock.py
 
-pump: setup
+pump: setup extract
 	CORNER=$(CORNER) $(PY) benches/pump.py
 
-taps: setup
+taps: setup extract
 	CORNER=$(CORNER) $(PY) benches/taps.py
 
-monitor: setup
+monitor: setup extract
 	CORNER=$(CORNER) $(PY) benches/monitor.py
 
-crossings: setup
+crossings: setup extract
 	$(PY) benches/crossings.py
 
 sizing: setup
@@ -63,14 +83,20 @@ tables: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-# -j 80 starts every run at once (see signoff/nyarotaryclock.toml)
-signoff: setup
-	signoff run -j 80 signoff/nyarotaryclock.toml
+# -j 80 starts every run at once (see signoff/nyarotaryclock.toml); the divider's own
+# configuration runs beside it, its log printed after
+signoff: setup gds
+	signoff run -j 8 signoff/cml_div2.toml > build/cml_div2.signoff.log 2>&1 & divider=$$!; \
+	signoff run -j 80 signoff/nyarotaryclock.toml; models=$$?; \
+	wait $$divider; drawn=$$?; \
+	cat build/cml_div2.signoff.log; \
+	exit $$(( models || drawn ))
 
 test: pytest signoff
 
-plots: setup
+plots: setup gds
 	$(PY) doc/plots/make_plots.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/plots/layout.png -r layout/cml_div2.py
 
 clean:
 	rm -rf build

@@ -26,6 +26,9 @@ SWING_MIN = 0.2      # V, least peak-to-peak differential swing of the divide-by
 IC_NODE = "mn"
 IC_VOLTS = 0.7       # below the load's low level: the master latch starts with mn low
 
+# blocks around the drawn divider, from ip/
+DRAWN_NEIGHBOURS = ["tap_buf", "cml2cmos", "tspc_div2", "bias"]
+
 FRONT = """* bias through the bias block
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 
@@ -86,11 +89,15 @@ def start(path: str, ic: bool) -> str:
     return f".ic v({path}.{IC_NODE})={IC_VOLTS}\n" if ic else "* no initial condition on the divider\n"
 
 
-def deck_div2(c: spice.Corner, f: float, ic: bool = True, ncyc: int = 128) -> str:
+def deck_div2(c: spice.Corner, f: float, ic: bool = True, ncyc: int = 128, drawn: bool = False) -> str:
+    """DRAWN: the drawn divider's outputs abut cml2cmos with no stated wire load, and the blocks
+    around it come from ip/ where signoff's netlist holds the divider alone."""
     per = 1 / f
     step = per / STEPS
+    blocks = spice.blocks(own=DRAWN_NEIGHBOURS) if drawn else spice.blocks()
+    wires = "" if drawn else "cw1 outp 0 3f\ncw2 outn 0 3f\n"
     return f"""* feedback divider bench: cml_div2 at {c.name}, {f/1e9:.2f} GHz
-{spice.header(c)}{spice.blocks()}
+{spice.header(c)}{blocks}
 .option method=trap
 {front(c, f)}
 * DUT, its input current read through vcin
@@ -98,9 +105,7 @@ vcin tp tpd 0
 xdiv tpd tn outp outn vbn vddd 0 cml_div2
 
 * next stage: cml2cmos into a TSPC stage, with div32's stated wire loads
-cw1 outp 0 3f
-cw2 outn 0 3f
-xc2c outp outn ck vbn vdd 0 cml2cmos
+{wires}xc2c outp outn ck vbn vdd 0 cml2cmos
 cw3 ck 0 3f
 xt1 ck q1 vdd 0 tspc_div2
 cw4 q1 0 2f

@@ -32,6 +32,11 @@ LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "div_dummy", "dir_d
           "xor_cml", "rc_avg", "strongarm", "ladder", "refdiv4"]
 LEVELS = ["rtwo_ring", "div32", "monitor", "pll_top"]
 
+# Drawn leaves: run by hand, a bench takes their netlist extracted from the layout (make extract),
+# as signoff does; SCHEMATIC=1 takes their schematic instead.
+DRAWN = ["cml_div2"]
+EXTRACTED = ROOT / "build" / "extracted"
+
 
 class SimError(RuntimeError):
     """A simulation that failed: ngspice error, missing measure, time-out."""
@@ -110,13 +115,40 @@ def header(corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
-def blocks(levels: list[str] | None = None, stdcells: bool = False) -> str:
-    """The leaf blocks (signoff's netlist, else ip/) and the named levels above them."""
+def subckt_names(path: Path) -> set[str]:
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise SimError(f"{path}: netlist cannot be read") from exc
+    return {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def leaf_file(leaf: str) -> Path:
+    """A leaf's netlist for a run by hand: the extracted one of a drawn leaf, else its schematic."""
+    if leaf not in DRAWN or os.environ.get("SCHEMATIC") == "1":
+        return IP / (leaf + ".sp")
+    path = EXTRACTED / (leaf + ".spice")
+    if not path.exists():
+        raise SimError(f"{path} is missing: run make extract, or set SCHEMATIC=1 for the schematic")
+    return path
+
+
+def blocks(levels: list[str] | None = None, stdcells: bool = False, own: list[str] | None = None) -> str:
+    """The leaf blocks (signoff's netlist, else ip/) and the named levels above them.
+
+    OWN names leaves taken from ip/ beside signoff's netlist, each only where the netlist does not
+    define it: the netlist of a drawn block's own configuration holds that block alone.
+    """
     out = []
     if os.environ.get("SIGNOFF_NETLIST"):
-        out.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        out.append(f".include {netlist}")
+        if own:
+            defined = subckt_names(Path(netlist))
+            out += [f".include {IP / (leaf + '.sp')}" for leaf in own if leaf.lower() not in defined]
     else:
-        out += [f".include {IP / (leaf + '.sp')}" for leaf in LEAVES if (IP / (leaf + ".sp")).exists()]
+        out += [f".include {leaf_file(leaf)}" for leaf in LEAVES if (IP / (leaf + ".sp")).exists()]
     if stdcells:
         out.append(f".include {STDCELL_SPICE}")
     out += [f".include {IP / (lvl + '.sp')}" for lvl in (levels or [])]

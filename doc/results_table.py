@@ -18,11 +18,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nyarotaryclock.limits.toml"
 LAYOUT_LIMITS = ROOT / "signoff" / "cml_div2.limits.toml"
-# what each bench's figures come from
-SOURCE = {"model": "model", "bist": "model (logic in Icarus)", "logic_flow": "routed logic",
-          "div2": "extracted"}
+# what each bench's figures come from: the benches that hold the divider simulate the drawn one
+SOURCE = {"model": "model (divider extracted)", "bist": "model (logic in Icarus)", "logic_flow": "routed logic",
+          "div2": "extracted", "loop": "schematic (divider extracted)", "lock": "schematic (divider extracted)"}
 PENDING = ROOT / "signoff" / "pending"
 VALUES = ROOT / "build" / "signoff" / "nyarotaryclock" / "spec" / "values.csv"
+LAYOUT_VALUES = ROOT / "build" / "signoff" / "cml_div2" / "spec" / "values.csv"
 README = ROOT / "README.md"
 
 
@@ -53,9 +54,8 @@ def limit_text(row: dict) -> str:
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def table(run: str, values: Path = VALUES) -> str:
-    limits = tomllib.loads(LIMITS.read_text())
-    reasons = pending_reasons()
+def figures(values: Path) -> dict[str, list[tuple[str, float]]]:
+    """Each row's figures of one run: (where, value)."""
     by_row: dict[str, list[tuple[str, float]]] = {}
     if values.exists():
         for rec in csv.DictReader(open(values)):
@@ -63,12 +63,26 @@ def table(run: str, values: Path = VALUES) -> str:
                 by_row.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
             except (KeyError, ValueError):
                 continue
+    return by_row
+
+
+def table(run: str, values: Path = VALUES, layout_values: Path = LAYOUT_VALUES) -> str:
+    reasons = pending_reasons()
     lines = ["| row | limit | figure (worst) | where | state | from | run |",
              "|---|---|---|---|---|---|---|"]
+    for config, limits_file, run_values in (("nyarotaryclock", LIMITS, values),
+                                            ("cml_div2", LAYOUT_LIMITS, layout_values)):
+        lines += rows(config, tomllib.loads(limits_file.read_text()), figures(run_values), reasons, run)
+    return "\n".join(lines)
+
+
+def rows(config: str, limits: dict, by_row: dict[str, list[tuple[str, float]]], reasons: dict[str, str],
+         run: str) -> list[str]:
+    lines = []
     for row in limits["spec"]:
         name = row["name"]
         w = worst(row, by_row.get(name, []))
-        key = f"nyarotaryclock:spec:{name}"
+        key = f"{config}:spec:{name}"
         if w is None:
             fig, where = "not measured", ""
             state = ("stretch row, gates nothing: no figure at every corner in this run" if row.get("stretch")
@@ -81,22 +95,23 @@ def table(run: str, values: Path = VALUES) -> str:
             if row.get("stretch"):
                 state = ("met" if ok else "not met") + " (stretch)"
         bench = row["figure"].split(".")[0]
-        lines.append(f"| {name} | {limit_text(row)} | {fig} | {where} | {state} | "
+        label = name if config == "nyarotaryclock" else f"{name} ({config})"
+        lines.append(f"| {label} | {limit_text(row)} | {fig} | {where} | {state} | "
                      f"{SOURCE.get(bench, 'schematic')} | {bench} bench, {run if w else '-'} |")
-    for row in tomllib.loads(LAYOUT_LIMITS.read_text())["spec"]:
-        lines.append(f"| {row['name']} (cml_div2) | {limit_text(row)} | not measured |  | pending: "
-                     f"{reasons.get('layout_cml_div2', 'no reason listed')} | extracted | - |")
-    return "\n".join(lines)
+    return lines
 
 
 def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--run", default="last signoff run")
     ap.add_argument("--values", type=Path, default=VALUES, help="signoff's values.csv of the run")
+    ap.add_argument("--layout-values", type=Path, default=LAYOUT_VALUES,
+                    help="signoff's values.csv of the divider's own configuration")
     args = ap.parse_args()
     text = README.read_text()
     new = re.sub(r"(<!-- results:begin -->\n).*?(\n<!-- results:end -->)",
-                 lambda m: m.group(1) + table(args.run, args.values) + m.group(2), text, flags=re.S)
+                 lambda m: m.group(1) + table(args.run, args.values, args.layout_values) + m.group(2),
+                 text, flags=re.S)
     README.write_text(new)
 
 

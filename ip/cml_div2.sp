@@ -10,7 +10,7 @@ xr1 vcb ckp vss rppd w=0.5u l=38u b=0     ; 19 k: high-pass near 200 MHz
 xr2 vcb ckn vss rppd w=0.5u l=38u b=0
 xm20 pb vbn vss vss sg13_lv_nmos w=0.5u l=0.5u    ; quarter unit, 25 uA
 xm21 pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u
-xm22 vcb pb vdd vdd sg13_lv_pmos w=12u l=0.5u     ; 3x: 75 uA into the replica
+xm22 vcb pb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 ; 3x: 75 uA into the replica
 xm23 vcb vcb vss vss sg13_lv_nmos w=1u l=0.13u    ; one finger of a clock device: 300 uA each at the crossing
 
 * master latch, transparent while inp is high
@@ -20,8 +20,8 @@ xm3 mp mn msh vss sg13_lv_nmos w=4u l=0.13u ng=2  ; hold pair as wide as the sen
 xm4 mn mp msh vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm5 msd ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xm6 msh ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xr3 vdd mp vss rppd w=0.4u l=2.6u b=0     ; 1.8 k
-xr4 vdd mn vss rppd w=0.4u l=2.6u b=0
+xr3 vdd mp vss rppd w=0.5u l=3.3u b=0     ; 1.8 k at the kit's least rppd width
+xr4 vdd mn vss rppd w=0.5u l=3.3u b=0
 
 * slave latch, transparent while inn is high
 xm7 outp mn ssd vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -30,6 +30,6 @@ xm9 outp outn ssh vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm10 outn outp ssh vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm11 ssd ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xm12 ssh ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xr5 vdd outp vss rppd w=0.4u l=2.6u b=0
-xr6 vdd outn vss rppd w=0.4u l=2.6u b=0
+xr5 vdd outp vss rppd w=0.5u l=3.3u b=0
+xr6 vdd outn vss rppd w=0.5u l=3.3u b=0
 .ends cml_div2

@@ -11,8 +11,7 @@ xt4 c16 div_clk vdd vss tspc_div2
 
 * stated wire loads until drawn
 * The blocks abut with about 20 um of metal a hop, and div_clk runs about 150 um to the PFD.
-cw1 h2p vss 3f
-cw2 h2n vss 3f
+* The drawn cml_div2 carries its own output wiring up to its port labels.
 cw3 c2 vss 3f
 cw4 c4 vss 2f
 cw5 c8 vss 2f

@@ -45,3 +45,30 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimError):
         spice.run(deck, tmp_path / "err")
+
+
+# drawn leaves by hand
+
+def test_a_drawn_leaf_by_hand_needs_its_extraction(monkeypatch, tmp_path):
+    print("drawn leaf with no extracted netlist")
+    monkeypatch.delenv("SCHEMATIC", raising=False)
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
+    with pytest.raises(spice.SimError):
+        spice.leaf_file("cml_div2")
+
+
+def test_a_drawn_leaf_by_hand_takes_its_extraction(monkeypatch, tmp_path):
+    print("drawn leaf with its extracted netlist")
+    monkeypatch.delenv("SCHEMATIC", raising=False)
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
+    (tmp_path / "cml_div2.spice").write_text(".subckt cml_div2 inp inn outp outn vbn vdd vss\n.ends\n")
+    assert spice.leaf_file("cml_div2") == tmp_path / "cml_div2.spice"
+    assert spice.leaf_file("tap_buf") == spice.IP / "tap_buf.sp"
+    assert str(tmp_path / "cml_div2.spice") in spice.blocks()
+
+
+def test_schematic_takes_the_drawn_leaf_from_ip(monkeypatch, tmp_path):
+    print("drawn leaf by its schematic")
+    monkeypatch.setenv("SCHEMATIC", "1")
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
+    assert spice.leaf_file("cml_div2") == spice.IP / "cml_div2.sp"

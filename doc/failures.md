@@ -510,3 +510,20 @@ priority, so the loop's transient keeps a core from the start; the transient run
 instead of 40 minutes, the same waveforms); the monitor's runs take about 70 instead of 190
 CPU-seconds. The taps bench's own five-minute limit on a run then failed every run at the lowest
 priority, and was removed (signoff's time-out governs).
+
+## Divide-by-2: load resistors under the kit's least rppd width
+What failed: the first placement of the divider's four load resistors (w = 0.4 um, l = 2.6 um) came
+back from the kit's PCell at 0.5 um wide.
+Cause: the schematic was sized from the resistor model alone, which accepts any width, while the
+kit's least rppd width is 0.5 um (Rppd.a).
+Fix: the loads are 0.5 um by 3.3 um, the same 1.82 kOhm at tt. The replica's 12 um pmos is drawn in
+three fingers (ng = 3) to keep the bias column 4 um tall, and the schematic says so.
+
+## Divide-by-2: differential tracks side by side
+What failed: the first extraction gave each output 10.4 to 10.9 fF of wiring, 3.5 to 3.7 fF of it
+between the two nets of one pair.
+Cause: the gate tracks of mp and mn (and of outp and outn) ran next to each other along the whole
+row, since each latch's hold pair sat at the far end from the other latch's sense pair.
+Fix: each latch's clock pair moved to the row's outer end and its hold pair inside its sense
+pair, so the cross-coupled gate nets span four to six devices; no net runs beside its
+complement and the tracks are 0.7 um apart. Each output now carries 6.1 to 7.2 fF.
