@@ -527,3 +527,10 @@ row, since each latch's hold pair sat at the far end from the other latch's sens
 Fix: each latch's clock pair moved to the row's outer end and its hold pair inside its sense
 pair, so the cross-coupled gate nets span four to six devices; no net runs beside its
 complement and the tracks are 0.7 um apart. Each output now carries 6.1 to 7.2 fF.
+
+## Tap skew after the divider was drawn
+What failed: with the extracted divider on the 0 degree tap, blk_ports at tt read a worst spacing
+error of 0.46 ps, against 0.17 ps on the schematic.
+Cause: the drawn divider's clock port is 13.5 fF, 3.8 fF more than its schematic's, from the clock
+wiring behind its coupling caps, while the dummies on the other taps still copied the old port.
+Fix: div_dummy grew from 4.1 to 6.8 um a side (12.0 fF): 0.19 ps.

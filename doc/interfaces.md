@@ -26,7 +26,7 @@ vds 0.3 / 0.6 V at tt, 76.9 / 90.1 uA at ss and 103 / 114 uA at ff.
 | dir_dummy | inp inn vss | the load of one dir_sampler clock and data port, as above |
 | xor_dummy | inp inn vss | the load of one upper and one lower xor_cml port, as above |
 | dir_sampler | clkp clkn dp dn q vbn vdd vss | CML latch that samples d on clk's rising edge, with a CMOS-level output q (1 when d is high) |
-| cml_div2 | inp inn outp outn vbn vdd vss | CML master-slave divide-by-2 with tail-less latches whose clock pair is biased by a one-finger replica, 5.5 to 7.5 GHz at every corner with margin (9.5 GHz at ss on the designer bench); no start-up device, so a deck sets one latch node by .ic (v(PATH.xd2.mn)=0.7 through div32) |
+| cml_div2 | inp inn outp outn vbn vdd vss | CML master-slave divide-by-2 with tail-less latches whose clock pair is biased by a one-finger replica; drawn (layout/cml_div2.py), and simulated from its extracted netlist; divides 5.5 GHz up to 7.75 GHz at ss (9.0 at tt, 10 and above at ff); no start-up device, so a deck sets one latch node by .ic (v(PATH.xd2.mn)=0.7 through div32) |
 | cml2cmos | inp inn out vbn vdd vss | CML to rail-to-rail CMOS: a mirror-loaded pair AC-coupled into a self-biased inverter, then two inverters |
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2; q toggles on clk's rising edge |
 | refdiv4 | ref rst_n clk_q vdd vss | ref divided by 4 in kit flip-flops (sg13g2_dfrbp_1) |

@@ -26,12 +26,15 @@ by benches/blk_ports.py (p side, 6.4 GHz).
 
 | port | real port | dummy | dummy device a side |
 |---|---|---|---|
-| cml_div2 clock | 9.6 fF | 7.2 fF | sg13_lv_nmos 4.1 um x 0.13 um |
+| cml_div2 clock (drawn, extracted) | 13.5 fF | 12.0 fF | sg13_lv_nmos 6.8 um x 0.13 um |
 | dir_sampler clock and data | 17.2 fF | 14.7 fF | sg13_lv_nmos 8.8 um x 0.13 um |
 | xor_cml upper and lower | 36.7 fF | 30.7 fF | sg13_lv_nmos 19 um x 0.13 um |
 
 When cml_div2, dir_sampler or xor_cml change their inputs, you must resize the dummies with
-benches/blk_ports.py and then check the result with the taps bench.
+benches/blk_ports.py and then check the result with the taps bench. The drawn divider's port is
+3.8 fF above its schematic's (the clock wiring behind the coupling caps), so its dummy grew from
+4.1 to 6.8 um: the reader's worst spacing error in blk_ports at tt is 0.19 ps with the extracted
+divider and the new dummy, 0.46 ps with the old dummy, and 0.17 ps on the schematic.
 
 The XOR dummies match the monitor's ports with mon_en high. With mon_en low the real XOR ports
 on 0 and 90 degrees load their buffers differently, and the largest spacing error at tt grows
