@@ -349,7 +349,7 @@ def main() -> int:
         if not args.no_top and not behave:
             top = pool.submit(spice.run, top_deck(corner, args.band, 0.6), work / "top",
                               3600, ["imon", "idd", "vdir", "vdirn"])
-            fitted = pool.submit(model_bench().fit, corner, work / "model", 1)
+            fitted = pool.submit(model_bench().fit, corner, work / "model", 1, bands=[args.band], noise=False)
         print(f"loop: corner {corner.name}, band {args.band}: hold run, {T_HOLD_RUN * 1e9:.0f} ns, "
               f"stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
         held = hold_run(corner, args.band, behave, work)

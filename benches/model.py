@@ -131,9 +131,77 @@ def interpolate_log(table: list[tuple[float, float]], f: float) -> float:
     return float(np.exp(np.interp(math.log(f), xs, ys)))
 
 
-def fit(corner: spice.Corner, base: Path, workers: int):
+def noise_sources(base: Path, corner: spice.Corner, mid: int, f_mid: float, kicks, overlap: float,
+                  workers: int, cpu0: float, wall0: float):
+    """The ring's phase noise from its impulse sensitivity and device noise, the pump's current
+    noise over a locked cycle and the noise at vctrl, from the runs in BASE (CPU and wall time
+    reported from CPU0 and WALL0)."""
+    waves = md.read_waves(base / "isf" / "isf.dat")
+    t = waves["time"]
+    d4 = waves["v(t4p)"] - waves["v(t4n)"]
+    edges = md.crossings(t, d4)
+    per = 1 / f_mid
+    edges = edges[edges > kicks[0] - 2.5 * per]
+    phases, shifts, resid = md.fit_isf(edges, kicks, per)
+    h = shifts / md.KICK_CHARGE_C
+    progress(f"ISF: {len(kicks)} kicks of {md.KICK_CHARGE_C * 1e15:.0f} fC, shifts "
+             f"{shifts.min() * 1e15:+.0f} to {shifts.max() * 1e15:+.0f} fs, fit residual {resid * 1e15:.1f} fs")
+
+    # bias points of one cycle before the first kick, for the cell's device noise
+    c0 = edges[0]
+    bias = []
+    for x in phases:
+        tx = c0 + x * per
+        bias.append((float(np.interp(tx, t, waves["v(t4p)"])), float(np.interp(tx, t, waves["v(t4n)"]))))
+    jobs = {"cell_noise": (md.cell_noise_deck(corner, mid, md.STEP_FROM, bias), ["done"])}
+    progress(f"round: device noise of one cell at {len(bias)} points of its cycle")
+    spice.run_many(jobs, base, workers=workers)
+    spent(cpu0, wall0)
+    white, flick = [], {}
+    for k in range(len(bias)):
+        raw = md.read_raw(base / "cell_noise" / f"cell_noise_{k}.raw")
+        freqs = raw["frequency"]
+        at_white, at_flicker = np.argmin(abs(freqs - 1e8)), np.argmin(abs(freqs - 1e6))
+        devices = md.device_noise(raw)
+        white.append(float(raw["onoise_spectrum"][at_white] ** 2
+                           - sum(fl[at_white] for _, fl in devices.values())))
+        for dev, (_, fl) in devices.items():
+            flick.setdefault(dev, []).append(float(fl[at_flicker] * freqs[at_flicker]))
+    l_seg, r_seg, segments = md.ladder_elements(corner)
+    kelvin = corner.temp + 273.15
+    line_white = 4 * md.K_BOLTZMANN * kelvin * r_seg / (2 * math.pi * f_mid * l_seg) ** 2
+    nodes = 2 * segments
+    vco_pn = md.ring_phase_noise(phases, h, f_mid, np.array(white), {k: np.array(v) for k, v in flick.items()},
+                                 nodes, line_white, PN_OFFSETS)
+    progress("ring phase noise (estimate from the ISF and .noise): "
+             + ", ".join(f"{f:.0e} Hz {l:.1f}" for f, l in vco_pn[::2]) + " dBc/Hz")
+
+    # pump noise, averaged over a locked cycle
+    on = noise_table(md.read_raw(base / "pump_noise" / "pump_on.raw"))
+    off = noise_table(md.read_raw(base / "pump_noise" / "pump_off.raw"))
+    duty = overlap * md.F_REF
+    icp_noise = [(f, duty * s_on + (1 - duty) * interpolate_log(off, f)) for f, s_on in on]
+
+    # varactor feed and bias, referred to vctrl
+    gate = md.read_raw(base / "feed" / "gate_noise.raw")
+    total = gate["onoise_spectrum"] ** 2
+    own = sum(tot for dev, (tot, _) in md.device_noise(gate).items() if "xring.xc2.xra" in dev)
+    if isinstance(own, int):
+        raise spice.SimError("feed noise: the gate feed resistor's own contribution is missing")
+    cells = 8
+    vctrl_noise = [(float(f), float(tot - o + o / (2 * cells)))
+                   for f, tot, o in zip(gate["frequency"], total, own)]
+
+    return vco_pn, icp_noise, vctrl_noise
+
+
+def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None = None, noise: bool = True):
     """Measure every block at CORNER in BASE and fit the loop's parameters: (LoopParams, the
-    bench's own figures)."""
+    bench's own figures).
+
+    BANDS limits the band sweeps to those bands and the middle band of the sizing script's
+    prediction, and NOISE False leaves out the impulse sensitivity and every noise run: what is
+    left serves a step response in one of those bands, at a fraction of the CPU."""
     base.mkdir(parents=True, exist_ok=True)
     cpu0, wall0 = cpu_seconds(), time.time()
     progress(f"corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, {workers} parallel runs, in {base}")
@@ -141,7 +209,7 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     # first round: every band at the window's ends and middle, vctrl step, feed, ramp, pump, filter
     predicted = predicted_bands(corner)
     mid = predicted[len(predicted) // 2]
-    every = list(range(16))
+    every = sorted(set(bands) | {mid}) if bands else list(range(16))
     outer = [md.WINDOW[0], md.STEP_FROM, md.WINDOW[1]]
     inner = [v for v in md.GRID if v not in outer]
     jobs = sweep_jobs(corner, every, outer)
@@ -152,7 +220,8 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     jobs["ramp"] = (ramp, ["done"])
     for v in md.PUMP_VCTRL:
         jobs[f"pump_{int(round(v * 1000))}"] = (md.pump_deck(corner, v), ["done", "y_out_imag"])
-    jobs["pump_noise"] = (md.pump_noise_deck(corner, md.STEP_FROM), ["done"])
+    if noise:
+        jobs["pump_noise"] = (md.pump_noise_deck(corner, md.STEP_FROM), ["done"])
     jobs["lpf"] = (md.lpf_deck(corner), ["done"])
     progress(f"round 1: {len(jobs)} runs (every band at vctrl {', '.join(str(v) for v in outer)}; "
              f"vctrl step, feed and ramp in band {mid}; pump; filter)")
@@ -213,10 +282,13 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     moved = md.read_waves(base / "step_moved" / "step.dat")
     vt = moved["v(t0p)"][(moved["time"] > t_a * 1e-9) & (moved["time"] < t_step * 1e-9)]
     vcm, amp = float(vt.mean()), float(0.5 * (vt.max() - vt.min()))
-    jobs = {"isf": (isf, ["done"]), "divider": (md.div_deck(corner, f_mid, vcm, amp), ["done"])}
+    jobs = {"divider": (md.div_deck(corner, f_mid, vcm, amp), ["done"])}
+    if noise:
+        jobs["isf"] = (isf, ["done"])
     jobs.update(sweep_jobs(corner, used, inner))
     progress(f"round 2: bands {used[0]}-{used[-1]} at vctrl {', '.join(str(v) for v in inner)}; "
-             f"impulse sensitivity ({md.KICKS} kicks) and divider delay at {f_mid / 1e9:.3f} GHz")
+             + (f"impulse sensitivity ({md.KICKS} kicks) and " if noise else "")
+             + f"divider delay at {f_mid / 1e9:.3f} GHz")
     spice.run_many(jobs, base, workers=workers)
     spent(cpu0, wall0)
     read_sweeps(base, corner, used, inner, tuning, lags)
@@ -229,61 +301,8 @@ def fit(corner: spice.Corner, base: Path, workers: int):
     divw = md.read_waves(base / "divider" / "div.dat")
     div_delay = md.divider_delay(divw, corner.vdd)
 
-    waves = md.read_waves(base / "isf" / "isf.dat")
-    t = waves["time"]
-    d4 = waves["v(t4p)"] - waves["v(t4n)"]
-    edges = md.crossings(t, d4)
-    per = 1 / f_mid
-    edges = edges[edges > kicks[0] - 2.5 * per]
-    phases, shifts, resid = md.fit_isf(edges, kicks, per)
-    h = shifts / md.KICK_CHARGE_C
-    progress(f"ISF: {len(kicks)} kicks of {md.KICK_CHARGE_C * 1e15:.0f} fC, shifts "
-             f"{shifts.min() * 1e15:+.0f} to {shifts.max() * 1e15:+.0f} fs, fit residual {resid * 1e15:.1f} fs")
-
-    # bias points of one cycle before the first kick, for the cell's device noise
-    c0 = edges[0]
-    bias = []
-    for x in phases:
-        tx = c0 + x * per
-        bias.append((float(np.interp(tx, t, waves["v(t4p)"])), float(np.interp(tx, t, waves["v(t4n)"]))))
-    jobs = {"cell_noise": (md.cell_noise_deck(corner, mid, md.STEP_FROM, bias), ["done"])}
-    progress(f"round: device noise of one cell at {len(bias)} points of its cycle")
-    spice.run_many(jobs, base, workers=workers)
-    spent(cpu0, wall0)
-    white, flick = [], {}
-    for k in range(len(bias)):
-        raw = md.read_raw(base / "cell_noise" / f"cell_noise_{k}.raw")
-        freqs = raw["frequency"]
-        at_white, at_flicker = np.argmin(abs(freqs - 1e8)), np.argmin(abs(freqs - 1e6))
-        devices = md.device_noise(raw)
-        white.append(float(raw["onoise_spectrum"][at_white] ** 2
-                           - sum(fl[at_white] for _, fl in devices.values())))
-        for dev, (_, fl) in devices.items():
-            flick.setdefault(dev, []).append(float(fl[at_flicker] * freqs[at_flicker]))
-    l_seg, r_seg, segments = md.ladder_elements(corner)
-    kelvin = corner.temp + 273.15
-    line_white = 4 * md.K_BOLTZMANN * kelvin * r_seg / (2 * math.pi * f_mid * l_seg) ** 2
-    nodes = 2 * segments
-    vco_pn = md.ring_phase_noise(phases, h, f_mid, np.array(white), {k: np.array(v) for k, v in flick.items()},
-                                 nodes, line_white, PN_OFFSETS)
-    progress("ring phase noise (estimate from the ISF and .noise): "
-             + ", ".join(f"{f:.0e} Hz {l:.1f}" for f, l in vco_pn[::2]) + " dBc/Hz")
-
-    # pump noise, averaged over a locked cycle
-    on = noise_table(md.read_raw(base / "pump_noise" / "pump_on.raw"))
-    off = noise_table(md.read_raw(base / "pump_noise" / "pump_off.raw"))
-    duty = overlap * md.F_REF
-    icp_noise = [(f, duty * s_on + (1 - duty) * interpolate_log(off, f)) for f, s_on in on]
-
-    # varactor feed and bias, referred to vctrl
-    gate = md.read_raw(base / "feed" / "gate_noise.raw")
-    total = gate["onoise_spectrum"] ** 2
-    own = sum(tot for dev, (tot, _) in md.device_noise(gate).items() if "xring.xc2.xra" in dev)
-    if isinstance(own, int):
-        raise spice.SimError("feed noise: the gate feed resistor's own contribution is missing")
-    cells = 8
-    vctrl_noise = [(float(f), float(tot - o + o / (2 * cells)))
-                   for f, tot, o in zip(gate["frequency"], total, own)]
+    vco_pn, icp_noise, vctrl_noise = ([], [], []) if not noise else \
+        noise_sources(base, corner, mid, f_mid, kicks, overlap, workers, cpu0, wall0)
 
     from model.params import LoopParams
     params = LoopParams(
@@ -308,8 +327,9 @@ def fit(corner: spice.Corner, base: Path, workers: int):
            "icp_mismatch_pct": mism[worst_v] * 100, "pfd_overlap_ps": overlap * 1e12,
            "divider_delay_ps": div_delay * 1e12, "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12,
            "c2_max_pf": max(c for _, c in c2_curve) * 1e12,
-           "ring_pn_1mhz_dbchz": float(np.interp(6.0, np.log10([f for f, _ in vco_pn]), [l for _, l in vco_pn])),
            "used_bands": len(used), "direction": 1 if forward else 0, "cpu_s": cpu}
+    if noise:
+        own["ring_pn_1mhz_dbchz"] = float(np.interp(6.0, np.log10([f for f, _ in vco_pn]), [l for _, l in vco_pn]))
     return params, own
 
 

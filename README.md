@@ -28,7 +28,9 @@ preamp and an rppd ladder monitor the quadrature spacing. Every block at oscilla
 The table is written by `doc/results_table.py` from the figures of a `signoff run`
 (build/signoff/nyarotaryclock/spec/values.csv). Each figure gives its worst corner, the bench and
 run that made it, and whether it comes from the model, the schematic or an extracted layout. Rows
-not met are on signoff/pending with their reason. Nothing is drawn yet, so no figure is extracted.
+not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: its own row is
+judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
+simulate the extracted divider beside every other block's schematic.
 
 What the CI run of commit 843d84d shows (a clean clone beside the specification's folder, an
 empty HOME, `bash .ci/run`: 43 minutes on 8 cores, pytest 221 passed, SIGNOFF OPEN with every
@@ -58,6 +60,45 @@ failed item on signoff/pending, and all three planted faults caught):
 ![lock transient](doc/plots/lock.png)
 
 ![phase noise by source](doc/plots/phase_noise.png)
+
+### The drawn divide-by-2
+
+![layout of cml_div2](doc/plots/layout.png)
+
+The CML divide-by-2 is drawn by layout/cml_div2.py with the kit's PCells (`make layout` draws,
+checks and extracts it). The twelve latch and clock devices sit in one row inside a substrate
+ring, the slave latch the mirror image of the master. Each latch's clock pair is drawn in halves
+as ABBA at the row's outer end, and its hold pair sits inside its sense pair, so the cross-coupled
+gate nets span four to six devices and no net runs beside its complement. Gates leave the row
+downward to Metal2 tracks, sources and drains upward to a second set, and Metal3 spines join them
+to the loads above and to the coupling caps and bias resistors at the left and below. The
+replica's pmos pair sits in its own well at the top right.
+
+In the CI run of commit aefe505, signoff/cml_div2.toml passed DRC (the kit's KLayout deck), LVS
+(Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is 52.9 um by 24.0 um
+(1270 um2) and carries 71.7 fF of wiring capacitance in all: 6.7 to 7.2 fF on each output, 6.1 to
+6.8 fF on each master latch node and 8.0 to 9.0 fF on each clock gate net.
+
+The figures before and after extraction are compared below. The schematic figures of the div2
+bench come from `signoff sim signoff/cml_div2.toml div2 --schematic` at each corner on commit
+f01c2f7, and the other schematic figures from the CI run of commit 6eba522. The extracted
+figures come from the CI run of commit aefe505. The div2 bench stops its search at 10 GHz.
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| div2.f_max_ghz (row div2_max_input, at least 7.5 GHz) | tt / ss / ff | 10 / 9.75 / 10 GHz | 9.0 / 7.75 / 10 GHz |
+| divide-by-2 swing at 6.4 GHz | tt / ss / ff | 1065 / 863 / 1257 mV | 949 / 748 / 1139 mV |
+| divide-by-2 input capacitance at 6.4 GHz | tt / ss / ff | 9.7 / 9.8 / 9.8 fF | 13.6 / 14.3 / 13.1 fF |
+| divide-by-32 delay (model bench) | tt / ss / ff | 530.3 / 562.9 / 401.3 ps | 537.3 / 578.5 / 405.2 ps |
+| lock_corners (lock bench) | tt / ss / ff | 1 / 1 / 1 | 1 / 1 / 1 |
+| bandwidth_high, phase_margin (model bench) | ss | 7.25 MHz, 50.9 deg | 7.25 MHz, 50.8 deg |
+| loop_phase_error, model_agreement (loop bench) | tt | 17.18 ps, 37.41 % | 17.21 ps, 37.52 % |
+| power_analog (loop bench) | tt | 25.23 mW | 25.24 mW |
+
+The drawn divider loses 2 GHz of its reach at ss, mostly to the wiring on its four latch nodes,
+and still divides 0.43 GHz above the ring's top band there (7.32 GHz). The ring's range does not
+move: the tap buffer stands between the ring and the divider, and the osc bench holds no divider.
+The dummy on the other taps was resized to the drawn divider's clock port (doc/taps.md).
 
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
@@ -125,10 +166,11 @@ failed item on signoff/pending, and all three planted faults caught):
 Two commands do everything on a fresh machine (each sets up the Python environment it needs):
 
     make loop CORNER=tt     # main job: the whole transistor PLL from a preset band; prints lock and the divided phase error
-    make test               # the tests: Python tests, then `signoff run signoff/nyarotaryclock.toml`
+    make test               # the tests: Python tests, then `signoff run` of signoff/nyarotaryclock.toml and signoff/cml_div2.toml
 
 Each command bench also runs by hand at a corner (tt, ss or ff; `SEED=N` draws a mismatch
-sample where the bench has one):
+sample where the bench has one). Run by hand, a bench simulates the drawn divider's extracted
+netlist, as signoff does; `SCHEMATIC=1` takes its schematic instead:
 
 | command | what it runs |
 |---|---|
@@ -141,13 +183,17 @@ sample where the bench has one):
 | `make monitor CORNER=ss` | the monitor through tap buffers, 5 ps imposed on 90 and then 0 degrees |
 | `make bist` | the logic's cocotb bench in Icarus around the plant model |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md |
+| `make layout` | draws the divide-by-2 (`make gds`), extracts it (`make extract`) and runs `signoff run signoff/cml_div2.toml`: DRC, LVS and its row at every corner |
 | `make sizing`, `make tables`, `make plots` | the ring's sizing script, the kit tables, the committed PNGs (the phase noise plot: `doc/plots/phase_noise.py` on a model run's loop_params.json) |
 
 The project needs the sign-off command `signoff` (on this kind of machine), ngspice 45, Icarus
-Verilog and the ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the
+Verilog, KLayout, Magic, netgen and the ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the
 specification's locked limits file (signoff/nyarotaryclock.limits.toml, an equal copy of the
-specification's); its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until
-every row is met it ends in SIGNOFF OPEN, with the open rows listed in signoff/pending.
+specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divider alone
+(signoff/cml_div2.limits.toml); the last line of each is the verdict, and only **SIGNOFF PASS** is
+signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
+listed in signoff/pending. `make test` runs the two configurations side by side and prints the
+divider's after the other.
 `make signoff` starts every bench run at once (`signoff run -j 80`); every bench but the loop runs
 at the lowest priority, so the loop's 24-minute transient keeps a core of its own. The whole CI
 run took 43.1 minutes on 8 cores for commit 843d84d and 45.6 minutes for commit 6eba522 (the same
@@ -162,7 +208,8 @@ benches), at the edge of the 45 minutes asked for.
 | model/ | the sampled z-domain loop model, and the plant the logic's bench closes around |
 | reader/ | the product reader of tap spacing and duty cycle from waveforms |
 | sizing/ | the ring's sizing script and the kit tables it reads, with their generator |
+| layout/ | the divide-by-2's layout script (the GDS is built, never committed) |
 | benches/ | the command benches, the bench runner, the behavioural stand-ins, designer benches of each block |
-| signoff/ | the sign-off configuration, the locked limits files, the pending list |
+| signoff/ | the sign-off configurations (the whole IP, and the drawn divider alone), the locked limits files, the pending list |
 | doc/ | interfaces, the logic, the review table, design failures, the osc sweep, plots and their scripts |
 | tests/ | Python tests, the cocotb bench (tests/bist), test inputs (tests/cases) and planted faults (tests/faults) |
