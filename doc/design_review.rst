@@ -206,6 +206,7 @@ Review of the first cut
      - The osc bench in CI takes only the points its rows need; make osc-sweep runs the full
        sweep and records it.
      - The osc bench takes 8 to 12 CPU-minutes a corner. make signoff starts every run at once
-       with every bench but the loop at the lowest priority, the loop's transient runs on KLU
-       (24 minutes), and a monitor run takes about 70 CPU-seconds; the README names the whole
-       CI run's time.
+       with the loop and lock benches at normal priority and every other bench at the lowest, the
+       loop's transient runs on KLU (24 minutes), and a monitor run takes about 70 CPU-seconds.
+       The CI run of commit fcf62da, with the drawn divider's own configuration beside the whole
+       IP's, took 40.3 minutes on 8 cores (README).

@@ -1,3 +1,4 @@
+"""Test set-up"""
 import os
 import sys
 from pathlib import Path

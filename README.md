@@ -32,9 +32,12 @@ not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: 
 judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
 simulate the extracted divider beside every other block's schematic.
 
-What the CI run of commit 843d84d shows (a clean clone beside the specification's folder, an
-empty HOME, `bash .ci/run`: 43 minutes on 8 cores, pytest 221 passed, SIGNOFF OPEN with every
-failed item on signoff/pending, and all three planted faults caught):
+What the CI run of commit fcf62da shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 40.3 minutes on 8 cores, pytest 248 passed; the whole IP's run ends
+SIGNOFF OPEN with every failed item on signoff/pending and all three of its planted faults caught,
+and the drawn divider's own run ends SIGNOFF PASS with its planted layout fault caught):
+- The drawn CML divide-by-2 passes DRC and LVS and divides up to 9.0 / 7.75 / 10 GHz at tt / ss /
+  ff on its extracted netlist (div2_max_input met, at least 7.5 GHz).
 - The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
   released with the reference 50 ps ahead, it undershoots to -26 ps and settles toward -11 ps; the
   mean over the last 32 of 48 cycles is -17.2 ps, against the 10 ps of loop_phase_error (lock plot
@@ -49,8 +52,8 @@ failed item on signoff/pending, and all three planted faults caught):
   5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
 - The model, fitted at each corner, gives jitter 0.94 ps at worst and a crossing of 3.05 to 7.25
   MHz with 50.9 degrees of phase margin at worst: bandwidth_high and phase_margin stay open, with
-  the pump current set from the band code as the next change. loop_phase_error and
-  model_agreement (37.4 %) are open too.
+  the pump current set from the band code as the next change. loop_phase_error (17.2 ps) and
+  model_agreement (37.5 %) are open too.
 - The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset.
 - Each block's shortest bench was run at the four crossings of the ranges (doc/crossings.md);
   its misses are listed on signoff/pending.
@@ -74,7 +77,7 @@ downward to Metal2 tracks, sources and drains upward to a second set, and Metal3
 to the loads above and to the coupling caps and bias resistors at the left and below. The
 replica's pmos pair sits in its own well at the top right.
 
-In the CI run of commit aefe505, signoff/cml_div2.toml passed DRC (the kit's KLayout deck), LVS
+In the CI run of commit fcf62da, signoff/cml_div2.toml passed DRC (the kit's KLayout deck), LVS
 (Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is 52.9 um by 24.0 um
 (1270 um2) and carries 71.7 fF of wiring capacitance in all: 6.7 to 7.2 fF on each output, 6.1 to
 6.8 fF on each master latch node and 8.0 to 9.0 fF on each clock gate net.
@@ -82,7 +85,7 @@ In the CI run of commit aefe505, signoff/cml_div2.toml passed DRC (the kit's KLa
 The figures before and after extraction are compared below. The schematic figures of the div2
 bench come from `signoff sim signoff/cml_div2.toml div2 --schematic` at each corner on commit
 f01c2f7, and the other schematic figures from the CI run of commit 6eba522. The extracted
-figures come from the CI run of commit aefe505. The div2 bench stops its search at 10 GHz.
+figures come from the CI run of commit fcf62da. The div2 bench stops its search at 10 GHz.
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|
@@ -103,41 +106,41 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.073 | ss | met | schematic | osc bench, CI run of commit 843d84d |
-| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit 843d84d |
-| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit 843d84d |
-| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit 843d84d |
-| bandwidth_low | >= 3 MHz | 3.046 | ff | met | model | model bench, CI run of commit 843d84d |
-| bandwidth_high | <= 6 MHz | 7.249 | ss | pending: 6.71 MHz at tt and 7.25 at ss (5.74 at ff), model bench, CI run of commit 843d84d: the pump's gain near lock is now 0.8-0.97 of its current (0.33-0.79 before), and with one pump current the crossing spreads 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; the model finds every row met with the current set from the band code (177 / 243 / 260 / 388 uA for codes 0-3 / 4-7 / 8-11 / 12-15), which is the next design change (attempt 1: one current, 2.43-5.61 MHz at tt on the old pump; attempt 2: the new pump, these figures) | model | model bench, CI run of commit 843d84d |
-| phase_margin | >= 55 deg | 50.88 | ss | pending: 50.9 deg at ss and 54.9 at tt (58.5 at ff), model bench, CI run of commit 843d84d: the crossing sits at 6.3-7.3 MHz at ss, near the pole of the filter and the ring's capacitance; it follows bandwidth_high | model | model bench, CI run of commit 843d84d |
-| jitter | <= 1.5 ps | 0.9425 | tt | met | model | model bench, CI run of commit 843d84d |
-| jitter_stretch | <= 1.2 ps | 0.9425 | tt | met (stretch) | model | model bench, CI run of commit 843d84d |
-| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model | model bench, CI run of commit 843d84d |
-| reference_spur | <= -40 dBc | -64.5 | ss | met | schematic | pump bench, CI run of commit 843d84d |
-| static_phase_error | <= 10 ps | 7.89 | ff | met | schematic | pump bench, CI run of commit 843d84d |
-| tap_spacing | <= 3 ps | 0.1186 | ss | met | schematic | taps bench, CI run of commit 843d84d |
-| tap_spacing_mismatch | <= 3 ps | 1.114 | tt sample 2 | met | schematic | taps bench, CI run of commit 843d84d |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 843d84d |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 843d84d |
-| duty_low_mismatch | >= 47 % | 49.22 | tt sample 9 | met | schematic | taps bench, CI run of commit 843d84d |
-| duty_high_mismatch | <= 53 % | 50.89 | tt sample 22 | met | schematic | taps bench, CI run of commit 843d84d |
-| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 843d84d |
-| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 28 | met | schematic | monitor bench, CI run of commit 843d84d |
-| loop_lock | >= 1 | 1 | tt | met | schematic | loop bench, CI run of commit 843d84d |
-| loop_phase_error | <= 10 ps | 17.18 | tt | pending: 17.2 ps at tt (loop bench, CI run of commit 843d84d, mean of the last 32 of 48 cycles): the loop undershoots the 50 ps step to -26 ps and is still recovering at the end (-11.4 ps), where the pump bench reads -1.6 ps of static error at 0.6 V; the window holds the end of the settling | schematic | loop bench, CI run of commit 843d84d |
-| lock_corners | >= 1 | 1 | tt | met | schematic | lock bench, CI run of commit 843d84d |
-| model_agreement | <= 20 % | 37.41 | tt | pending: 37.4 % at tt (loop bench, CI run of commit 843d84d): the transistor loop undershoots to -26 ps where the model fitted in the same bench undershoots to -7.6 ps; the model's filter and pump agree with their benches, so the difference lies in the closed loop (candidates: the varactor feed's corner near 0.6-1 MHz from the high-impedance vvar, the pump's charge carried into later cycles) | schematic | loop bench, CI run of commit 843d84d |
-| power_analog | <= 36 mW | 25.23 | tt | met | schematic | loop bench, CI run of commit 843d84d |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
+| range_low | <= 6.24 GHz | 6.073 | ss | met | schematic | osc bench, CI run of commit fcf62da |
+| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit fcf62da |
+| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit fcf62da |
+| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit fcf62da |
+| bandwidth_low | >= 3 MHz | 3.046 | ff | met | model (divider extracted) | model bench, CI run of commit fcf62da |
+| bandwidth_high | <= 6 MHz | 7.249 | ss | pending: 6.71 MHz at tt and 7.25 at ss (5.74 at ff), model bench, CI runs of commits 843d84d and fcf62da (the latter with the drawn divider): the pump's gain near lock is now 0.8-0.97 of its current (0.33-0.79 before), and with one pump current the crossing spreads 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; the model finds every row met with the current set from the band code (177 / 243 / 260 / 388 uA for codes 0-3 / 4-7 / 8-11 / 12-15), which is the next design change (attempt 1: one current, 2.43-5.61 MHz at tt on the old pump; attempt 2: the new pump, these figures) | model (divider extracted) | model bench, CI run of commit fcf62da |
+| phase_margin | >= 55 deg | 50.84 | ss | pending: 50.8 deg at ss and 54.8 at tt (58.5 at ff), model bench, CI run of commit fcf62da (50.9 at ss in that of 843d84d, before the divider was drawn): the crossing sits at 6.3-7.3 MHz at ss, near the pole of the filter and the ring's capacitance; it follows bandwidth_high | model (divider extracted) | model bench, CI run of commit fcf62da |
+| jitter | <= 1.5 ps | 0.9425 | tt | met | model (divider extracted) | model bench, CI run of commit fcf62da |
+| jitter_stretch | <= 1.2 ps | 0.9425 | tt | met (stretch) | model (divider extracted) | model bench, CI run of commit fcf62da |
+| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit fcf62da |
+| reference_spur | <= -40 dBc | -64.5 | ss | met | schematic | pump bench, CI run of commit fcf62da |
+| static_phase_error | <= 10 ps | 7.89 | ff | met | schematic | pump bench, CI run of commit fcf62da |
+| tap_spacing | <= 3 ps | 0.1058 | ss | met | schematic | taps bench, CI run of commit fcf62da |
+| tap_spacing_mismatch | <= 3 ps | 1.141 | tt sample 2 | met | schematic | taps bench, CI run of commit fcf62da |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit fcf62da |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit fcf62da |
+| duty_low_mismatch | >= 47 % | 49.2 | tt sample 9 | met | schematic | taps bench, CI run of commit fcf62da |
+| duty_high_mismatch | <= 53 % | 50.91 | tt sample 22 | met | schematic | taps bench, CI run of commit fcf62da |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit fcf62da |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 28 | met | schematic | monitor bench, CI run of commit fcf62da |
+| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
+| loop_phase_error | <= 10 ps | 17.21 | tt | pending: 17.2 ps at tt (loop bench, CI runs of commits 843d84d and fcf62da, mean of the last 32 of 48 cycles): the loop undershoots the 50 ps step to -26 ps and is still recovering at the end (-11.4 ps), where the pump bench reads -1.6 ps of static error at 0.6 V; the window holds the end of the settling | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
+| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit fcf62da |
+| model_agreement | <= 20 % | 37.52 | tt | pending: 37.5 % at tt (loop bench, CI run of commit fcf62da; 37.4 % in that of 843d84d): the transistor loop undershoots to -26 ps where the model fitted in the same bench undershoots to -7.6 ps; the model's filter and pump agree with their benches, so the difference lies in the closed loop (candidates: the varactor feed's corner near 0.6-1 MHz from the high-impedance vvar, the pump's charge carried into later cycles) | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
+| power_analog | <= 36 mW | 25.24 | tt | met | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
 | logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | logic_hold | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | logic_route | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 843d84d |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
 | logic_drc | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
 | logic_power | <= 36 mW | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| div2_max_input (cml_div2) | >= 7.5 GHz | not measured |  | pending: not built yet: the drawn CML divide-by-2 and its configuration of kind analog (make layout), which judges the row div2_max_input of the locked cml_div2 limits file; schematic f_max 9.5 GHz at ss, 10.75 at tt, 11.75 at ff (designer bench) | extracted | - |
+| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit fcf62da |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
@@ -194,10 +197,10 @@ specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divid
 signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
 listed in signoff/pending. `make test` runs the two configurations side by side and prints the
 divider's after the other.
-`make signoff` starts every bench run at once (`signoff run -j 80`); every bench but the loop runs
-at the lowest priority, so the loop's 24-minute transient keeps a core of its own. The whole CI
-run took 43.1 minutes on 8 cores for commit 843d84d and 45.6 minutes for commit 6eba522 (the same
-benches), at the edge of the 45 minutes asked for.
+`make signoff` starts every bench run at once (`signoff run -j 80`). The loop and lock benches
+run at normal priority and every other bench at the lowest, so their long transistor transients
+keep a core each from the start. The whole CI run took 40.3 minutes on 8 cores for commit fcf62da
+(35 minutes of benches, 5 of planted faults).
 
 ## Layout of the repository
 

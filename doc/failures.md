@@ -534,3 +534,15 @@ error of 0.46 ps, against 0.17 ps on the schematic.
 Cause: the drawn divider's clock port is 13.5 fF, 3.8 fF more than its schematic's, from the clock
 wiring behind its coupling caps, while the dummies on the other taps still copied the old port.
 Fix: div_dummy grew from 4.1 to 6.8 um a side (12.0 fF): 0.19 ps.
+
+## CI: the lock bench's transistor run starved (review D8)
+What failed: with the drawn divider in place, the CI runs of commits aefe505 and 6c1da0c took 46.3
+and 48.5 minutes on 8 cores against 45.
+Cause: the lock bench ran at the lowest priority among about 110 runs, so its band search took 17
+minutes instead of one or two, and its transistor run, which waits on the search, ended the run on
+cores that were otherwise idle. Four decks at a time in the osc and pump benches added runs and
+raised every run's CPU time.
+Fix: the lock bench runs at normal priority like the loop, osc and pump run two decks at a time,
+the loop bench's own model fit measures only what its step comparison needs (357 instead of about
+1000 CPU-seconds) and the lock bench's settling run is 100 reference cycles: the CI run of commit
+fcf62da took 40.3 minutes.
