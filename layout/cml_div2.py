@@ -155,20 +155,23 @@ def gate_contact(d, fingers, x, top):
     return y
 
 
+def middle(box):
+    return (box[0] + box[2]) / 2
+
+
 def mos(d, kind, params, x, y):
     """Place a MOS PCell with its active's lower left at (X, Y); strips and poly fingers."""
     cell, trans = d.pcell(kind, params, x, y)
-    strips = [b for b in d.shapes(cell, trans, "Metal1")]
-    fingers = [b for b in d.shapes(cell, trans, "GatPoly")]
-    return strips, fingers
+    return d.shapes(cell, trans, "Metal1"), d.shapes(cell, trans, "GatPoly")
 
 
-def strip_to_track(d, strip, y_track, upward):
-    x = (strip[0] + strip[2]) / 2
+def strip_to_track(d, strip, tracks, net, upward):
+    """Take a source or drain strip up or down to NET's track."""
+    x = middle(strip)
     y_end = strip[3] - 0.1 if upward else strip[1] + 0.1
+    y_track = tracks.join(net, x)
     d.vwire("Metal1", x, y_end, y_track, width=strip[2] - strip[0])
     d.via(1, x, y_track)
-    return x
 
 
 def gate_to_track(d, x, y_pad, y_track):
@@ -187,10 +190,9 @@ def draw_row(d, upper, lower):
         left, right = strips[0][0] - 0.07, strips[-1][2] + 0.07
         centres[name] = (left + right) / 2
         for k, strip in enumerate(strips):
-            net = source if k % 2 == 0 else drain
             if k % 2:
-                drains[name] = (strip[0] + strip[2]) / 2
-            strip_to_track(d, strip, upper.join(net, (strip[0] + strip[2]) / 2), True)
+                drains[name] = middle(strip)
+            strip_to_track(d, strip, upper, drain if k % 2 else source, True)
         gx = left - 0.5 if beside else centres[name]
         y_pad = gate_contact(d, fingers, gx, fingers[0][1])
         gate_to_track(d, gx, y_pad, lower.join(gate, gx))
@@ -226,7 +228,7 @@ def contacts(d, x1, y1, x2, y2, step=0.36):
             d.square("Cont", (x1 + x2) / 2, y1 + along, 0.16)
 
 
-def draw_loads(d, centres, spines):
+def draw_loads(d, spines):
     """The four load resistors over their spines, tops on the supply rail."""
     for net in ("mp", "mn", "outn", "outp"):
         x = spines[net]
@@ -240,7 +242,8 @@ def draw_loads(d, centres, spines):
 
 
 def draw_pmos(d, spines, x0):
-    """The replica's pmos pair in its well, sources on the rail, drains and gates to two tracks."""
+    """The replica's pmos pair in its well, sources on the rail, drains and gates to two tracks;
+    the well and the tracks' heights."""
     tracks = Tracks(PMOS_Y - 1.1, -0.55, {"pb": 0, "vcb": 1})
     x = x0
     right = x0
@@ -250,15 +253,14 @@ def draw_pmos(d, spines, x0):
         left, right = strips[0][0] - 0.07, strips[-1][2] + 0.07
         for k, strip in enumerate(strips):
             if k % 2 == 0:
-                xs = (strip[0] + strip[2]) / 2
                 d.box("Metal1", strip[0], strip[3] - 0.1, strip[2], RAIL_Y[1])
-                d.via(1, xs, (RAIL_Y[0] + RAIL_Y[1]) / 2)
+                d.via(1, middle(strip), (RAIL_Y[0] + RAIL_Y[1]) / 2)
             else:
-                strip_to_track(d, strip, tracks.join(drain, (strip[0] + strip[2]) / 2), False)
+                strip_to_track(d, strip, tracks, drain, False)
         gx = (left + right) / 2
         y_pad = gate_contact(d, fingers, gx, fingers[0][1])
         if drain == "pb":
-            d.box("Metal1", gx, y_pad - 0.08, (strips[1][0] + strips[1][2]) / 2, y_pad + 0.08)
+            d.box("Metal1", gx, y_pad - 0.08, middle(strips[1]), y_pad + 0.08)
         else:
             gate_to_track(d, gx, y_pad, tracks.join("pb", gx))
         x = right + 1.2
@@ -274,7 +276,7 @@ def draw_pmos(d, spines, x0):
     d.box("Activ", *tie)
     d.box("Metal1", *tie)
     contacts(d, *tie)
-    return well
+    return well, tracks.y
 
 
 def draw_bias_resistors(d, x_vcb):
@@ -284,11 +286,11 @@ def draw_bias_resistors(d, x_vcb):
     turned = pya.DCplxTrans(1, 90, False, 0, 0)
     right = d.shapes(variant, turned, "Metal1")[-1]
     for net, y in BIAS_R_Y.items():
-        dx = x_vcb - (right[0] + right[2]) / 2
+        dx = x_vcb - middle(right)
         dy = y - (right[1] + right[3]) / 2
         cell, trans = d.pcell("rppd", params, dx, dy, rotation=90)
         left = d.shapes(cell, trans, "Metal1")[0]
-        x_left = (left[0] + left[2]) / 2
+        x_left = middle(left)
         d.via(1, x_left, y)
         d.hwire("Metal2", y, x_left, CLOCK_X[net])
         d.via(2, CLOCK_X[net], y)
@@ -335,8 +337,8 @@ def main():
     vbn_y = lower.join("vbn", ring[2] + 0.6)
 
     # loads, replica pmos and rail
-    draw_loads(d, centres, spines)
-    well = draw_pmos(d, spines, row_right - 3.0)
+    draw_loads(d, spines)
+    well, pmos_tracks = draw_pmos(d, spines, row_right - 3.0)
     rail_left = spines["mp"] - 1.0
     d.box("Metal2", rail_left, RAIL_Y[0], well[2] - 0.4, RAIL_Y[1])
 
@@ -351,8 +353,8 @@ def main():
         d.vwire("Metal3", spines[net], lower.y[net], LOAD_Y - 0.28)
     for net in ("outp", "outn"):
         d.vwire("Metal3", spines[net], lower.y[net], TOP_Y)
-    d.vwire("Metal3", spines["vcb"], bottom, PMOS_Y - 1.65)
-    d.vwire("Metal3", spines["pb"], upper.y["pb"], PMOS_Y - 1.1)
+    d.vwire("Metal3", spines["vcb"], bottom, pmos_tracks["vcb"])
+    d.vwire("Metal3", spines["pb"], upper.y["pb"], pmos_tracks["pb"])
 
     # ports
     for net in ("outp", "outn"):
