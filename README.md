@@ -200,7 +200,8 @@ divider's after the other.
 `make signoff` starts every bench run at once (`signoff run -j 80`). The loop and lock benches
 run at normal priority and every other bench at the lowest, so their long transistor transients
 keep a core each from the start. The whole CI run took 40.3 minutes on 8 cores for commit fcf62da
-(35 minutes of benches, 5 of planted faults).
+(35 minutes of benches, 5 of planted faults) and 43.0 minutes for commit 2db6381 (the same
+benches; its planted faults took 7 minutes).
 
 ## Layout of the repository
 
