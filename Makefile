@@ -83,13 +83,12 @@ tables: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-# -j 80 starts every run at once (see signoff/nyarotaryclock.toml); the divider's own
-# configuration runs beside it, its log printed after
+# The drawn divider's configuration runs first and alone (a few minutes): started beside the
+# whole IP's eighty runs at low priority, its bench starved past its time-out. Then -j 80
+# starts every run of the whole IP at once (see signoff/nyarotaryclock.toml).
 signoff: setup gds
-	signoff run -j 8 signoff/cml_div2.toml > build/cml_div2.signoff.log 2>&1 & divider=$$!; \
+	signoff run -j 8 signoff/cml_div2.toml; drawn=$$?; \
 	signoff run -j 80 signoff/nyarotaryclock.toml; models=$$?; \
-	wait $$divider; drawn=$$?; \
-	cat build/cml_div2.signoff.log; \
 	exit $$(( models || drawn ))
 
 test: pytest signoff
