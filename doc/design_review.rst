@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (R1 to R7), read again as cases by a second
-review (cases 1 to 4), and the first cut was reviewed after its loop landed (D1 to D8). Each
+review (cases 1 to 4), the first cut was reviewed after its loop landed (D1 to D8), and the
+second landing and its revision were reviewed after that (D9 to D16, E1 to E6). Each
 finding is listed here with its failing case, its severity, the fix or the reason there is none,
 and the test or run that answers it. A state of "open" means the run that answers the finding
 does not yet show it met; the figure it shows is given.
@@ -210,3 +211,149 @@ Review of the first cut
        loop's transient runs on KLU (24 minutes), and a monitor run takes about 70 CPU-seconds.
        The CI run of commit fcf62da, with the drawn divider's own configuration beside the whole
        IP's, took 40.3 minutes on 8 cores (README).
+
+Review of the second landing
+----------------------------
+
+The landed logic, model, corners and drawn divider were run on a clean clone and read again
+(D9 to D14), a second reading broke the revision that answers them (E1 to E6), and runs at points
+no bench covered found D15 and D16. Rows marked open are answered by the design steps named in
+the fix column; until then their rows stay on signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - D9
+     - The pump's dump and trim loop act as a hidden integrator inside the loop: after a 21.9 ps
+       step the pump still delivers charge in cycles 11 to 14, and the trim loop crosses at
+       1.6 to 6.8 MHz, inside the PLL's crossover. The model holds one scalar per vctrl.
+     - high
+     - A replica-fed pump: the dump follows vctrl through a unity-gain buffer crossing at least
+       ten times above the loop, and an always-on replica branch trimmed by a slow op-amp
+       (crossing at most 0.3 MHz) sets the match.
+     - Open. The pump bench's step run (charge ratio of cycles 1-3 and 13-15 within 5 %, dump
+       minus vctrl printed) and model_agreement answer it. loop_phase_error (17.2 ps) and
+       model_agreement (37.5 %) stay on signoff/pending.
+   * - D10
+     - vvar is a replica node of about 25 kOhm shared by sixteen gate feeds, so the feed's
+       corner sits at 0.58 to 0.96 MHz, and vvar follows vmid through the ring's start.
+     - high
+     - Buffer vvar well below 300 Ohm up to 50 MHz from a reference the pump's hold does not
+       disturb, with the buffer's noise in the model (see E6).
+     - Open. The model bench's feed zero and pole at each corner, above five times the largest
+       crossing, and model_agreement answer it (listed as varactor_feed_corner).
+   * - D11
+     - Kvco inside one band spreads 1.4 to 1.8 to 1 over the window, and the model judges only
+       the voltage where the search lands.
+     - high
+     - Stepped-bias varactor sections for a flat Kvco, vctrl's wire load counted in C2, the
+       filter sized again, and the loop-gain calibration of E1.
+     - Open. The model bench's bandwidth and phase margin over every band the search can pick
+       and every vctrl of the window answer it. bandwidth_high (7.25 MHz) and phase_margin
+       (50.8 degrees) stay on signoff/pending.
+   * - D12
+     - A die that warms after lock walks vctrl out of its window, the logic drops lock and
+       searches again from band 8, and at ss devices and -40 C band 0 reaches only 6.290 GHz.
+     - high
+     - A band plan moved down to cover ss_cold (E3), tracking without an abrupt band step while
+       locked (E4), and the full search only on a count error.
+     - Open. The range rows at ff_hot now run in CI (osc bench); the temperature ramp cases in
+       the model and the cocotb bench, and the osc bench at ss_cold, answer the rest
+       (crossing_ss_cold_range_low is listed).
+   * - D13
+     - At ff devices, 125 C and 1.14 V the pump runs out of trim: mismatch up to 4.3 % at 0.85 V
+       and a trim loop that never crosses unity.
+     - high
+     - Headroom for the UP source and its switch at vctrl 0.85 V and 1.14 V, in the pump of D9.
+     - Open. ff_hot is now a corner of the pump's rows in CI, and the pump bench runs there to
+       its end, printing the trim loop's low-frequency gain where it has no unity crossing.
+       The figures it prints and the rows it misses are on signoff/pending.
+   * - D14
+     - CI on a clean clone took 70.5 minutes and 507 CPU-minutes, and the drawn divider's bench,
+       started at the lowest priority beside about 80 runs, timed out at every corner.
+     - high
+     - The whole run within 45 minutes and 300 CPU-minutes on 8 cores, no bench time-out under
+       CI's load, each bench measuring only what its rows need.
+     - Partly fixed: .ci/run prints its wall and CPU time, and the divider's configuration now
+       runs first and alone. The README records the CI run's times; the CPU budget is open
+       (ci_cpu on signoff/pending) until the benches are cut.
+   * - D15
+     - At ss_cold the ring started at the logic's own start point settles into a standing wave,
+       and the direction check, which reads dir alone, takes it for forward.
+     - high
+     - Launch steps that follow the wave's section delay at every corner; a start accepted only
+       with dir = 1 and dir_n = 0, with the monitor's coarse quadrature reading as a witness.
+     - Open. The osc bench's direction row at the logic's start point at all five corners, and
+       a cocotb case with dir = dir_n = 1 that must restart, answer it (listed as
+       launch_corner_tracking and crossing_ss_cold_launch).
+   * - D16
+     - The model's crossing function uses a continuous loop with half a period of delay while
+       its event loop behaves as impulse sampling, and the event loop ignores the divider's
+       delay: 4 to 6 degrees of phase margin apart.
+     - medium
+     - Bandwidth and phase margin from the impulse-invariant sampled loop the model simulates,
+       with the divider's delay in both.
+     - Open. A model test that checks the crossing function against the event loop's step
+       response within 1 degree answers it.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - E1
+     - Kvco goes as the cube of frequency at a fixed varactor slope and its mean differs between
+       corners, so a flat Kvco alone spans 1.93 to 1 inside one corner.
+     - high
+     - A loop-gain calibration by the logic: divided edges counted with vctrl parked at the
+       window's two ends, and a pump current code set from them.
+     - Open. The model's bandwidth over the window with the calibration's code, and cocotb
+       cases of the calibration, answer it.
+   * - E2
+     - The dump buffer's offset carries dump minus vctrl into vctrl every cycle, about 1 to
+       1.8 ps per mV.
+     - high
+     - dump minus vctrl within 1 mV at vctrl 0.35, 0.6 and 0.85 V at every corner and over
+       mismatch, and a short make-before-break overlap.
+     - Open, with the pump of D9. The pump bench prints dump_offset_mv at each corner.
+   * - E3
+     - Widening the 4-bit bank by 3.5 % leaves 13 to 17 % of band overlap.
+     - high
+     - Shift the plan down about 50 MHz and widen it by at most 1 to 1.5 %; the sizing script
+       checks the 30 % overlap at all five corners.
+     - Open. range_low, range_high and band_overlap at the four locked corners in CI, and at
+       ss_cold by hand, answer it.
+   * - E4
+     - A band step while locked moves the output 0.9 to 1.13 % within a nanosecond and can trip
+       the window again.
+     - high
+     - No abrupt band step while locked: a ramped tracking varactor or a slow second path.
+     - Open. The model's and the cocotb bench's temperature ramp cases answer it.
+   * - E5
+     - At today's per-run costs the CPU floor with five corners is about 447 CPU-minutes.
+     - medium
+     - The pump rows at ff_hot but not ss_cold, a per-bench CPU table in the README, the runs
+       cut to the points the rows need, and a total still over 300 CPU-minutes recorded as unmet.
+     - Partly answered: .ci/run prints its CPU time and the README records it for the CI run it
+       names; ci_cpu stays on signoff/pending until the benches are cut.
+   * - E6
+     - A follower at tens of uA is 1.5 to 2 kOhm, and even 300 Ohm leaves the doublet at 25 to
+       30 MHz, because the sixteen feeds draw in phase.
+     - high
+     - A flipped-voltage follower or about 150 uA (under 100 Ohm), or smaller gate feeds
+       weighed against their noise.
+     - Open, with D10. The model bench's feed zero and pole above five times the largest
+       crossing answer it.
