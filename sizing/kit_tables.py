@@ -1,6 +1,7 @@
 """Kit tables for sizing the rotary ring, taken from ihp-sg13g2 with ngspice.
 
-python3 sizing/kit_tables.py            writes sizing/tables/*.csv (runs in build/ring/tables)
+python3 sizing/kit_tables.py            writes sizing/tables/*.csv (runs in build/ring/tables,
+                                        or in the folder named by --work)
 
 mos.csv       sg13_lv_nmos / sg13_lv_pmos at L = 0.13, 0.26, 0.5 um, each corner:
               current density, gm/ID, gm/gds, Cgg per um of width, fT, Vth against |Vgs|
@@ -16,7 +17,9 @@ Each file starts with a line saying it is generated and by what.
 """
 from __future__ import annotations
 
+import argparse
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -29,7 +32,7 @@ import spice  # noqa: E402
 
 TABLES = HERE / "tables"
 BUILD = HERE.parent / "build" / "ring" / "tables"
-CORNERS = ["tt", "ss", "ff"]
+CORNERS = ["tt", "ss", "ff", "ff_hot"]
 LENGTHS_UM = [0.13, 0.26, 0.5]
 F_LINE_HZ = 6.4e9
 SWING_V = 0.575           # line amplitude per conductor (benches/osc.py at tt, band 8: 1.15 V peak to peak)
@@ -149,6 +152,10 @@ def c_eff(dat: Path, amp: float) -> list[float]:
 
 
 def main() -> None:
+    global BUILD
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--work", type=Path, default=BUILD, help="folder of the ngspice runs")
+    BUILD = ap.parse_args().work
     TABLES.mkdir(parents=True, exist_ok=True)
     jobs = {}
     for cn in CORNERS:
@@ -158,7 +165,7 @@ def main() -> None:
                 jobs[f"mos_{cn}_{dev}_{l}"] = (mos_deck(c, dev, l), ["done"])
         jobs[f"var_{cn}"] = (var_deck(c), ["done", "vvar"])
         jobs[f"parts_{cn}"] = (parts_deck(c), ["done"])
-    res = spice.run_many(jobs, BUILD, workers=int(__import__("os").environ.get("BENCH_JOBS", 3)))
+    res = spice.run_many(jobs, BUILD, workers=int(os.environ.get("BENCH_JOBS", 3)))
 
     with open(TABLES / "mos.csv", "w", newline="") as fh:
         fh.write(STAMP + "\n")

@@ -110,10 +110,13 @@ def cell_c_ff(band: int, vctrl: float, corner: str = "tt") -> dict[str, float]:
     return dict(bank=bank, analog=analog, fixed=fixed, total=bank + analog + fixed)
 
 
-LINE_RC = {"tt": (1.0, 1.0), "ss": (1.35, 1.05), "ff": (0.77, 0.95)}
+# line R and C scales and temperature of each corner of the locked limits file
+LINE_RC = {"tt": (1.0, 1.0), "ss": (1.35, 1.05), "ff": (0.77, 0.95), "ff_hot": (1.30, 0.95)}
+TEMP_C = {"tt": 27, "ss": 125, "ff": -40, "ff_hot": 125}
 
 # rppd sheet resistance at the corner (260, 286, 234 ohm/sq) and its tempco of 170 ppm/K
-RPPD_CORNER = {"tt": 1.0, "ss": 286 / 260 * (1 + 170e-6 * 98), "ff": 234 / 260 * (1 - 170e-6 * 67)}
+RPPD_CORNER = {"tt": 1.0, "ss": 286 / 260 * (1 + 170e-6 * 98), "ff": 234 / 260 * (1 - 170e-6 * 67),
+               "ff_hot": 234 / 260 * (1 + 170e-6 * 98)}
 
 
 def predict_ghz(band: int, vctrl: float, corner: str = "tt") -> float:
@@ -143,7 +146,7 @@ def startup_margin(corner: str, band: int = 0, vctrl: float = 0.35) -> float:
 
 def feed(corner: str = "tt", vctrl: float = 0.6, kvco_hz_per_v: float = 250e6) -> dict[str, float]:
     """Pole and zero of the analog varactor's gate feed, and its noise referred to vctrl."""
-    temp_k = {"tt": 300.15, "ss": 398.15, "ff": 233.15}[corner]
+    temp_k = TEMP_C[corner] + 273.15
     r = CELL["r_feed_ohm"] * RPPD_CORNER[corner]
     cc = CELL["c_couple_ff"] * 1e-15
     cv = CELL["w_an_um"] * _interp(_var(corner)["analog"], vctrl) * 1e-15
