@@ -28,6 +28,8 @@ C_DIST_F = 100e-15
 C_PORTS_F = 20e-15
 R_EN_OHM = 200
 T_EDGE_NS = 0.03
+POWER_BAND = 8
+POWER_VCTRL = 0.60
 
 
 def deck(corner: spice.Corner, band: int, vctrls: list[float], t_settle_ns: float = T_SETTLE_NS,
@@ -155,6 +157,20 @@ def figures(f: dict[int, dict[float, float]], lags: list[float], predicted: dict
                 direction=1 if lags and all(forward(lg) for lg in lags) else 0)
 
 
+def ring_power_mw(idd_ma: dict[float, float], vdd: float, vctrl: float = POWER_VCTRL) -> float:
+    """The ring's own supply power at VCTRL from one band's ring currents (mA by control voltage):
+    the run at VCTRL, else a straight line between the nearest runs either side."""
+    points = sorted(idd_ma.items())
+    if not all(0 < i < float("inf") for _, i in points) or not vdd > 0:
+        raise ValueError(f"ring currents {points} or supply {vdd} V are not all positive numbers")
+    for (v0, i0), (v1, i1) in zip(points, points[1:]):
+        if v0 <= vctrl <= v1:
+            return vdd * (i0 + (i1 - i0) * (vctrl - v0) / (v1 - v0))
+    if points and points[-1][0] == vctrl:
+        return vdd * points[-1][1]
+    raise ValueError(f"no ring run at or either side of {vctrl} V (runs at {[v for v, _ in points]})")
+
+
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--sweep", action="store_true", help="seven control voltages a band")
@@ -210,6 +226,19 @@ def main() -> int:
           f"{max(lags):.0f} deg; backward at {backward or 'no point'}", flush=True)
     for name, value in figures(f, lags, predicted).items():
         spice.emit(name, value)
+
+    # report the ring's power at band 8 and 0.6 V
+    # The CI run has no 0.6 V point, so band 8's ring supply is read on a straight line between its
+    # runs at 0.35 and 0.85 V (vctrl draws no DC current). The sweep takes its own 0.6 V run.
+    r = res[f"band{POWER_BAND:02d}"]
+    idd_band = {v: r[f"idd_{k}"] for k, v in enumerate(vctrls)}
+    print(f"osc {corner.name}: ring supply of band {POWER_BAND}: "
+          + ", ".join(f"{i:.3f} mA at {v:.2f} V" for v, i in idd_band.items()), flush=True)
+    try:
+        spice.emit("ring_mw", ring_power_mw(idd_band, corner.vdd))
+    except ValueError as exc:
+        print(f"osc: ring power not read: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 
