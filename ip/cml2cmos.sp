@@ -1,4 +1,4 @@
-* cml2cmos: CML to CMOS clock
+* CML to CMOS converter
 .subckt cml2cmos inp inn out vbn vdd vss
 
 * mirror-loaded pair

@@ -1,4 +1,4 @@
-* cml_div2: CML divide-by-2
+* CML divide-by-2
 .subckt cml_div2 inp inn outp outn vbn vdd vss
 
 * clock coupling and bias

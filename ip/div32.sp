@@ -1,4 +1,4 @@
-* div32: feedback divider, N = 32
+* feedback divider
 .subckt div32 inp inn div_clk vbn vdd vss
 
 * stages

@@ -1,15 +1,12 @@
-* pll_top: the whole nyarotaryclock, core and monitor (level: instances only).
-* Ports: ref_clk rst_n bd0..bd3 cp_hold ring_en ring_alt mon_en mon_chop lc0..lc6 cmp_strobe
-*        ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n div_clk clk_q cmp_out
-*        dir dir_n vwin_lo vwin_hi vctrl vdd vdd_mon vss
-* Supply: vdd 1.2 V +-5 %; the monitor has its own supply pin vdd_mon (tied to vdd
-* in use) so that it can be powered down and its share of power read apart.
+* nyarotaryclock top level
 .subckt pll_top ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en ring_alt mon_en mon_chop
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strobe
 + ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n
 + div_clk clk_q cmp_out dir dir_n vwin_lo vwin_hi vctrl vdd vdd_mon vss
 xcore ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en ring_alt ck0p ck0n ck90p ck90n
 + ck180p ck180n ck270p ck270n div_clk clk_q dir dir_n vwin_lo vwin_hi vctrl vbn vdd vss pll_core
+
+* monitor on its own supply pin
 xmon ck0p ck0n ck90p ck90n mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6 cmp_strobe cmp_out
 + vbn vdd_mon vss monitor
 .ends pll_top

@@ -1,4 +1,4 @@
-* tspc_div2: TSPC divide-by-2
+* TSPC divide-by-2
 .subckt tspc_div2 clk q vdd vss
 
 * first stage: x follows qb while clk is low
