@@ -21,6 +21,7 @@ LOCK_VCTRL = [0.35, 0.60, 0.85]
 KVCO_STEP_V = 0.05             # Kvco from the ring at the lock voltage +- this
 KVCO_CYCLES = 8
 TRIM_VCTRL = [0.35, 0.45, 0.60, 0.75, 0.85]
+TRIM_F_LOW = 1e3               # lowest frequency of the trim loop's AC sweep (Hz)
 R_SOURCE = 200                 # source impedance of the reference and the divided clock (ohm)
 T_EDGE = 50e-12                # the reference's 0-100 % edges
 CYCLES = 120                   # reference cycles a locked case runs
@@ -247,14 +248,17 @@ def trim_deck(corner: spice.Corner) -> str:
 
     for k, vc in enumerate(LOCK_VCTRL):
         ctl += [f"alter vc dc={vc}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12",
-                "ac dec 40 1k 1g",
+                f"ac dec 40 {TRIM_F_LOW:g} 1g",
                 "let loop = -v(xdut.vtr)/v(xdut.gbrk)", "let mag = db(loop)", "let ph = 180/pi*cph(loop)",
-                "meas ac fc when mag=0 fall=1", "meas ac phc find ph at=fc", "let pm = phc + 180",
-                "meas ac gdc find mag at=1k"]
-        keep(f"ac_fc_{k}", "fc")
-        keep(f"ac_pm_{k}", "pm")
+                f"meas ac gdc find mag at={TRIM_F_LOW:g}"]
         keep(f"ac_gdc_{k}", "gdc")
-        ctl.append("destroy all")
+
+        # measure the crossing only where the gain reaches unity, since the measure fails otherwise
+        ctl += ["let gmax = vecmax(mag)", "if gmax > 0",
+                "meas ac fc when mag=0 fall=1", "meas ac phc find ph at=fc", "let pm = phc + 180",
+                f"set ac_fc_{k} = $&fc", f"set ac_pm_{k} = $&pm", f"set ac_cross_{k} = 1",
+                "else", f"set ac_cross_{k} = 0", "end", "destroy all"]
+        names.append(f"ac_cross_{k}")
     for k, vc in enumerate(TRIM_VCTRL):
         ctl += [f"alter vc dc={vc}", "alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0",
                 f"alter vdnb dc={vdd}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12", "op",
@@ -269,6 +273,9 @@ def trim_deck(corner: spice.Corner) -> str:
         ctl.append("destroy all")
     # report at the end, so that no solver note lands inside a result line
     ctl += [f"echo \"RESULT {name} ${name}\"" for name in names]
+    for k in range(len(LOCK_VCTRL)):
+        ctl += [f"if $ac_cross_{k} > 0", f"echo \"RESULT ac_fc_{k} $ac_fc_{k}\"",
+                f"echo \"RESULT ac_pm_{k} $ac_pm_{k}\"", "end"]
     return f"""* pump bench: trim loop and DC currents, corner {corner.name}
 {spice.header(corner)}{spice.blocks()}
 {cp_variant(netlist_text())}
@@ -291,8 +298,49 @@ xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp_brk
 
 
 def trim_need() -> list[str]:
-    return ([f"ac_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("fc", "pm", "gdc")] +
+    return ([f"ac_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("cross", "gdc")] +
             [f"dc_{q}_{k}" for k in range(len(TRIM_VCTRL)) for q in ("vtr", "dump_mv", "iup", "inet")])
+
+
+def trim_loops(trim: dict[str, float], vctrls: list[float]) -> dict[float, dict[str, float | None]]:
+    """Each lock voltage's trim loop from the trim run's figures: its unity crossing (Hz) and phase
+    margin (deg), both None where the gain never reaches unity, and its gain at the sweep's lowest
+    frequency (dB)."""
+    out = {}
+    for k, v in enumerate(vctrls):
+        try:
+            cross, low = trim[f"ac_cross_{k}"], trim[f"ac_gdc_{k}"]
+        except KeyError as exc:
+            raise spice.SimError(f"the trim run has no figure {exc.args[0]}") from exc
+        if cross not in (0, 1) or not np.isfinite(low):
+            raise spice.SimError(f"the trim run's figures at {v:.2f} V are garbled (crossing flag {cross}, "
+                                 f"gain {low} dB)")
+        loop = {"fc": None, "pm": None, "gain_low_db": float(low)}
+        if cross:
+            try:
+                loop["fc"], loop["pm"] = float(trim[f"ac_fc_{k}"]), float(trim[f"ac_pm_{k}"])
+            except KeyError as exc:
+                raise spice.SimError(f"the trim loop crosses unity at {v:.2f} V but the run has no "
+                                     f"{exc.args[0]}") from exc
+            if not (loop["fc"] > 0 and np.isfinite(loop["pm"])):
+                raise spice.SimError(f"the trim loop's crossing at {v:.2f} V is garbled "
+                                     f"({loop['fc']} Hz, {loop['pm']} deg)")
+        elif low > 0:
+            raise spice.SimError(f"the trim run reports no unity crossing at {v:.2f} V with "
+                                 f"{low:.1f} dB of gain at {TRIM_F_LOW:g} Hz")
+        out[v] = loop
+    return out
+
+
+def trim_figure(loops: dict[float, dict[str, float | None]]) -> tuple[str, float]:
+    """The least phase margin where every trim loop crosses unity, else the least gain at the lowest
+    frequency among the loops that never reach it, which then have no margin to give."""
+    if not loops:
+        raise spice.SimError("no trim loops to judge")
+    flat = [loop["gain_low_db"] for loop in loops.values() if loop["pm"] is None]
+    if flat:
+        return "trim_gain_low_db", min(flat)
+    return "trim_pm_min_deg", min(loop["pm"] for loop in loops.values())
 
 
 def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cycles: int = CYCLES) -> str:
@@ -444,10 +492,15 @@ def main() -> int:
 
     # trim loop and DC currents
     trim = res["trim"]
-    pm = {v: trim[f"ac_pm_{k}"] for k, v in enumerate(LOCK_VCTRL)}
-    for k, v in enumerate(LOCK_VCTRL):
-        print(f"pump: trim loop at {v:.2f} V crosses {trim[f'ac_fc_{k}'] / 1e6:.2f} MHz, "
-              f"phase margin {pm[v]:.1f} deg, gain at 1 kHz {trim[f'ac_gdc_{k}']:.1f} dB", flush=True)
+    loops = trim_loops(trim, LOCK_VCTRL)
+    for v, loop in loops.items():
+        if loop["pm"] is None:
+            print(f"pump: trim loop at {v:.2f} V has no unity crossing, so no phase margin: "
+                  f"gain at {TRIM_F_LOW / 1e3:g} kHz {loop['gain_low_db']:.1f} dB", flush=True)
+        else:
+            print(f"pump: trim loop at {v:.2f} V crosses {loop['fc'] / 1e6:.2f} MHz, "
+                  f"phase margin {loop['pm']:.1f} deg, gain at {TRIM_F_LOW / 1e3:g} kHz "
+                  f"{loop['gain_low_db']:.1f} dB", flush=True)
     mism = {}
     for k, v in enumerate(TRIM_VCTRL):
         iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
@@ -488,7 +541,7 @@ def main() -> int:
     print(f"pump: ngspice CPU {cpu:.0f} s, wall {time.time() - start:.0f} s", flush=True)
     spice.emit("spe_ps", abs(worst({v: f["spe_ps"] for v, f in fig.items()})[1]))
     spice.emit("spur_dbc", max(spur.values()))
-    spice.emit("trim_pm_min_deg", min(pm.values()))
+    spice.emit(*trim_figure(loops))
     spice.emit("step_gain", gain["gain"])
     spice.emit("overlap_ns", max(f["overlap_ns"] for f in fig.values()))
     spice.emit("dump_offset_mv", abs(worst({v: f["dump_offset_mv"] for v, f in fig.items()})[1]))
