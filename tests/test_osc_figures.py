@@ -69,3 +69,21 @@ def test_missing_point_fails():
     f, predicted, lags = load("osc_tuning_missing.csv")
     with pytest.raises((ValueError, KeyError)):
         osc.figures(f, lags, predicted)
+
+
+def test_ring_power_known():
+    print("ring power: 10 and 12 mA at 0.35 and 0.85 V read 11 mA at 0.6 V, 13.2 mW at 1.2 V")
+    assert osc.ring_power_mw({0.35: 10.0, 0.85: 12.0}, 1.2) == pytest.approx(13.2)
+    assert osc.ring_power_mw({0.85: 12.0, 0.35: 10.0}, 1.2) == pytest.approx(13.2)
+    assert osc.ring_power_mw({0.35: 10.0, 0.6: 11.5, 0.85: 12.0}, 1.2) == pytest.approx(13.8)
+    assert osc.ring_power_mw({0.35: 10.0, 0.85: 12.0}, 1.14, vctrl=0.85) == pytest.approx(13.68)
+
+
+def test_ring_power_missing_or_garbled_fails():
+    print("no run either side of 0.6 V, no run, a negative or missing current each fail")
+    for bad in ({0.85: 12.0}, {0.30: 9.0, 0.35: 10.0}, {}, {0.35: -10.0, 0.85: 12.0},
+                {0.35: float("nan"), 0.85: 12.0}):
+        with pytest.raises(ValueError):
+            osc.ring_power_mw(bad, 1.2)
+    with pytest.raises(ValueError):
+        osc.ring_power_mw({0.35: 10.0, 0.85: 12.0}, 0.0)

@@ -198,3 +198,58 @@ def test_step_deck_senses_the_pump_port_and_steps_the_phase():
     assert "xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" in deck
     assert "\nistep ph 0 pulse(0 " in deck and "wrdata step.dat v(ref) v(div) i(vsense)" in deck
     assert f"{pump.step_time():.6g}" in deck
+
+
+def trim_run(name):
+    return pump.spice.figures((CASES / name).read_text(), CASES / name)
+
+
+def test_trim_margin_where_every_loop_crosses():
+    loops = pump.trim_loops(trim_run("pump_trim_crossing.log"), pump.LOCK_VCTRL)
+    print("trim run at tt: " + ", ".join(f"{v} V {loop['pm']} deg" for v, loop in loops.items()))
+    assert loops[0.60]["fc"] == pytest.approx(6.7621e6)
+    assert pump.trim_figure(loops) == ("trim_pm_min_deg", pytest.approx(70.7606))
+
+
+def test_trim_gain_where_a_loop_never_crosses():
+    loops = pump.trim_loops(trim_run("pump_trim_no_crossing.log"), pump.LOCK_VCTRL)
+    print(f"trim run at ff_hot: 0.85 V has no crossing, {loops[0.85]['gain_low_db']} dB at 1 kHz")
+    assert loops[0.85]["pm"] is None and loops[0.85]["fc"] is None
+    assert loops[0.35]["pm"] == pytest.approx(99.2498)
+    assert pump.trim_figure(loops) == ("trim_gain_low_db", pytest.approx(-10.653))
+
+
+def test_trim_figure_picks_the_worst_in_either_order():
+    crossing = {"fc": 1e6, "pm": 80.0, "gain_low_db": 30.0}
+    for low, high in ((-12.0, -3.0), (-3.0, -12.0)):
+        loops = {0.35: {"fc": None, "pm": None, "gain_low_db": low}, 0.6: crossing,
+                 0.85: {"fc": None, "pm": None, "gain_low_db": high}}
+        print(f"no crossing with {low} and {high} dB: {pump.trim_figure(loops)}")
+        assert pump.trim_figure(loops) == ("trim_gain_low_db", -12.0)
+    for first, last in ((60.0, 75.0), (75.0, 60.0)):
+        loops = {0.35: dict(crossing, pm=first), 0.85: dict(crossing, pm=last)}
+        assert pump.trim_figure(loops) == ("trim_pm_min_deg", 60.0)
+
+
+def test_trim_run_missing_or_garbled_fails():
+    with pytest.raises(pump.spice.SimError, match="not a number"):
+        trim_run("pump_trim_garbled.log")
+    with pytest.raises(pump.spice.SimError, match="has no ac_fc_2"):
+        pump.trim_loops(trim_run("pump_trim_missing.log"), pump.LOCK_VCTRL)
+    figures = trim_run("pump_trim_crossing.log")
+    del figures["ac_cross_1"]
+    with pytest.raises(pump.spice.SimError, match="no figure ac_cross_1"):
+        pump.trim_loops(figures, pump.LOCK_VCTRL)
+    for flag in (0.5, float("nan")):
+        with pytest.raises(pump.spice.SimError, match="garbled"):
+            pump.trim_loops(dict(trim_run("pump_trim_crossing.log"), ac_cross_0=flag), pump.LOCK_VCTRL)
+    with pytest.raises(pump.spice.SimError):
+        pump.trim_figure({})
+    print("a lost crossing, a lost flag, a garbled flag and no loops each fail")
+
+
+def test_trim_deck_measures_the_crossing_only_above_unity():
+    deck = pump.trim_deck(pump.spice.limits_corner("tt"))
+    print("the trim deck guards its crossing measure and reports each flag")
+    assert deck.count("if gmax > 0\nmeas ac fc when mag=0 fall=1\n") == len(pump.LOCK_VCTRL)
+    assert all(f'echo "RESULT ac_cross_{k} $ac_cross_{k}"' in deck for k in range(len(pump.LOCK_VCTRL)))
