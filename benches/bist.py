@@ -1,4 +1,4 @@
-"""Logic bench: pll_logic in Icarus, its loops closed around the sampled model"""
+"""Logic bench"""
 from __future__ import annotations
 
 import json

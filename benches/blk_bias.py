@@ -1,7 +1,4 @@
-"""Bias generator bench: DC outputs, unit current under a 60-gate load, supply current, at a corner.
-
-Run: python3 benches/blk_bias.py [corner ...]   (default tt ss ff); output in build/pump/bias/.
-"""
+"""Bias generator bench"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))

@@ -1,16 +1,4 @@
-"""Charge pump bench: UP and DN currents and their mismatch against vctrl, with the bias block.
-
-vctrl is an ideal source.  The pump idles (both sources in the dump branch, the replica loop settled
-at the DC operating point), then gets a 5 ns pulse of both (net charge = mismatch), a 0.5 ns pulse
-of both (a locked cycle's reset overlap), a 5 ns UP pulse and a 5 ns DN pulse, 300-500 ns apart
-(a lone 5 ns pulse throws the dump node far; the replica loop takes about 1 us to recover).
-Iup, Idn: mean current 1.5-4.5 ns into the pulse; mism_pct = net charge of the 5 ns pulse of both
-over (Icp x 5 ns); q_ovl_fc = net charge of the 0.5 ns overlap pulse (edge charge: the switches'
-injection and drive skew with ideal edges); mism_dc_pct = the two pulses' difference over
-(Icp x 4.5 ns), the current mismatch without the edge charge.  Then hold: vctrl source is
-removed and hold parks it at vmid (hold bench).
-Run: python3 benches/blk_cp.py [corner ...]; output in build/pump/cp/CORNER/.
-"""
+"""Charge pump bench"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))

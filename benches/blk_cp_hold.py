@@ -1,4 +1,4 @@
-"""Hold through the ring's start: the transistor ring, bias, pump and filter with cp_hold high."""
+"""Pump hold bench"""
 import sys
 from pathlib import Path
 

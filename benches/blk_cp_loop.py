@@ -1,14 +1,4 @@
-"""Short closed loop of the transistor PFD, pump, filter and bias around an ideal oscillator.
-
-The oscillator is a B-source phase integrator: f = 6.4 GHz + Kvco (vctrl - 0.6 V), Kvco = 210 MHz/V,
-divided by 32 as a phase, and turned into an edge by a steep tanh of its sine (about 17 ps 10-90 %, like ref: a slow div edge delays the DN flop and reads as phase error).  The reference runs
-at 201 MHz, 1 MHz above the divided free-running 200 MHz, so vctrl must sit at
-0.6 + 32 MHz / 210 MHz/V = 0.752 V.  vctrl starts there (START = "near") or at 0.6 V ("far").
-Prints vctrl at the end, its expected value, the divided phase error at mid-run and at the end
-(ps, positive when div lags ref: the pump's net charge per locked cycle, over Icp) and the last
-cycles' vctrl ripple.
-Run: python3 benches/blk_cp_loop.py [corner ...]; output in build/pump/cp_loop/CORNER/.
-"""
+"""Pump loop around an ideal oscillator"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))

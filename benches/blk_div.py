@@ -1,4 +1,4 @@
-"""Feedback divider bench."""
+"""Feedback divider bench"""
 from __future__ import annotations
 
 import argparse

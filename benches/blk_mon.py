@@ -1,4 +1,4 @@
-"""Monitor level with its SAR stepped in Python, one run a trial."""
+"""Monitor level bench"""
 import re
 import sys
 from pathlib import Path

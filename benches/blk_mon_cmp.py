@@ -1,11 +1,4 @@
-"""Designer bench of the monitor's comparator (ip/strongarm.sp) alone, at one corner.
-
-DC inputs at the monitor's levels (average pair and ladder pair at ~1.09 V common mode); the
-average's differential steps through +-V values in alternating signs, one strobe each (period
-2 ns, 1 ns high); every decision is checked against the sign it should have, so a held state
-that biases the next decision (hysteresis) shows as a wrong answer.
-Run: python3 benches/blk_mon_cmp.py [corner]   (output in build/mon/cmp/CORNER)
-"""
+"""Monitor comparator bench"""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Monitor ladder at DC."""
+"""Monitor ladder bench"""
 import os
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Monitor XOR and average."""
+"""Monitor XOR bench"""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Tap load bench: real ports against their dummies."""
+"""Tap port bench"""
 from __future__ import annotations
 
 import os

@@ -1,9 +1,4 @@
-"""Reference divider bench: clk_q = ref/4, held low in reset, and its supply current.
-
-ref: 205 MHz (the top of the range) with 50 ps edges; rst_n low until 12 ns.  Checks that clk_q is
-low in reset, then measures clk_q's period (expect 4/fref = 19.51 ns), duty, ref-to-clk_q delay.
-Run: python3 benches/blk_refdiv4.py [corner ...]; output in build/pump/refdiv4/CORNER/.
-"""
+"""Reference divider bench"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))

@@ -1,15 +1,4 @@
-"""Designer bench of tap_buf and tap_dummy: output swing, delay, duty, input capacitance, current.
-
-The DUT's inputs are driven by an ideal 6.4 GHz differential sine about vdd/2 (the ring's common
-mode), amplitude AMP per side; each output carries 100 fF of distribution load, 5 fF of port
-wiring and about 60 fF of divider, sampler and XOR ports (benches/blk_ports.py).
-vbn comes from an ideal unit-device diode (sg13_lv_nmos w=2u l=0.5u) fed 100 uA; the DUT has its
-own supply source, so its current is read alone.
-Input capacitance is read two ways: small signal (.ac, differential drive at 6.4 GHz) and large
-signal (the fundamental of the input current in the transient, in quadrature with the drive).
-
-    python3 benches/blk_tap.py [CORNER ...]        (default tt; output under build/cml/tap/)
-"""
+"""Tap buffer bench"""
 from __future__ import annotations
 
 import os

@@ -1,10 +1,4 @@
-"""Window comparator bench: thresholds and hysteresis of vwin_lo and vwin_hi, with the bias block.
-
-vctrl ramps 0.2 -> 1.0 V and back over 20 us each (40 mV/us, 10 ns steps: 0.4 mV resolution).
-Prints the vctrl at which each output switches on the way up and down, the hysteresis, the
-thresholds against the bias block's vref_lo / vref_hi, and the block's supply current.
-Run: python3 benches/blk_vwin.py [corner ...]; output in build/pump/vwin/CORNER/.
-"""
+"""Window comparator bench"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))

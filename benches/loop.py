@@ -1,24 +1,4 @@
-"""Loop bench: the whole transistor PLL at one corner, from a preset band code.
-
-A command bench (`signoff` runs it at tt; `make loop CORNER=tt` by hand).  It
-1. runs the loop held (cp_hold high: the pump parked, vctrl at vmid) while the
-   ring starts through ring_en and the divider settles, and reads the ring's
-   frequency and the divided clock's edges there;
-2. runs the same deck again with the reference at that frequency over N (the
-   locked state of the preset band, vctrl at vmid), its edges PHASE_STEP_PS
-   ahead of the divided clock, and releases cp_hold half a reference period
-   after a divided edge: the loop's response to a reference phase step, run for
-   a fixed count of reference cycles at 50 time steps an oscillator cycle (the
-   direction samplers, reference divider and window comparator, whose outputs go
-   only to the logic, are left out and their input loads stated);
-3. runs the whole top, every block on and the monitor stepped by the deck, for
-   a short while: supply power and the direction samplers' reading;
-and prints locked, phase_err_ps (mean divided phase error once locked, div
-after ref positive), power_mw and direction (1 forward).
-
-Development: --behave ring,div32,... swaps named blocks for the behavioural
-stand-ins of benches/behave.sp, to close the loop one block at a time.
-"""
+"""Loop bench"""
 from __future__ import annotations
 
 import argparse

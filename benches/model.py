@@ -1,4 +1,4 @@
-"""Model bench: the sampled loop model fitted to the blocks at one corner"""
+"""Model bench"""
 from __future__ import annotations
 
 import math

@@ -1,4 +1,4 @@
-"""Monitor bench: imposed spacing error read through the chopped SAR."""
+"""Monitor bench"""
 from __future__ import annotations
 
 import math

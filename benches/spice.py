@@ -1,11 +1,4 @@
-"""Run plain ngspice decks for the project's benches.
-
-One ngspice run has one thread and one folder.  Under `signoff` a command bench
-finds the corner's model header in $SIGNOFF_HEADER and the leaf blocks in
-$SIGNOFF_NETLIST; run by hand (make loop, a designer's bench) the same header
-is written here from the corner table of the locked limits file, and the leaf
-blocks are included from ip/.
-"""
+"""ngspice runner"""
 from __future__ import annotations
 
 import concurrent.futures as cf

@@ -1,4 +1,4 @@
-"""Taps bench."""
+"""Taps bench"""
 from __future__ import annotations
 
 import os

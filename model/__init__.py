@@ -1,1 +1,1 @@
-"""Sampled z-domain model of the nyarotaryclock loop."""
+"""Sampled loop model"""

@@ -1,4 +1,4 @@
-"""Spacing and duty cycle of the quadrature taps, read from waveforms."""
+"""Quadrature tap reader"""
 from .taps import ReaderError, TapReading, load_wrdata, read_signals, read_taps
 
 __all__ = ["ReaderError", "TapReading", "load_wrdata", "read_signals", "read_taps"]

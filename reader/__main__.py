@@ -1,4 +1,4 @@
-"""Print the tap reading of a wrdata file."""
+"""Tap reader command"""
 import argparse
 import sys
 

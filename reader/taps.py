@@ -1,4 +1,4 @@
-"""Quadrature tap reader."""
+"""Tap edges and spacing"""
 from __future__ import annotations
 
 import math

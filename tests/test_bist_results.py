@@ -1,4 +1,4 @@
-"""The logic bench's reading of cocotb's results file."""
+"""Logic bench results file"""
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,4 @@
-"""Feedback divider bench: edge reading, division and delay on synthetic waveforms."""
+"""Feedback divider bench readings"""
 import numpy as np
 import pytest
 

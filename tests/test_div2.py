@@ -1,4 +1,4 @@
-"""The drawn divider's bench: its frequency search, its blocks and its failures."""
+"""Drawn divider bench"""
 import os
 import re
 import subprocess

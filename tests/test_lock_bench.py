@@ -1,4 +1,4 @@
-"""Lock bench: band pick, fitted curve, ring load and the transistor cycles' figures"""
+"""Lock bench"""
 from pathlib import Path
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""The loop bench's lock judgement on synthetic waveforms of known phase error."""
+"""Loop bench lock judgement"""
 import numpy as np
 import pytest
 

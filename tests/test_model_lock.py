@@ -1,4 +1,4 @@
-"""Lock from reset: the search's choice, the sequence's time and cycle slips."""
+"""Lock from reset"""
 import math
 
 import pytest

@@ -1,4 +1,4 @@
-"""Loop model: crossings, used points and the phase-step response against known answers."""
+"""Loop model"""
 import math
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""Jitter by source: integration, transfers and the worst point against closed forms."""
+"""Jitter by source"""
 import math
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""Loop parameters: the JSON round trip, and missing or garbled fields that must fail."""
+"""Loop parameters file"""
 from pathlib import Path
 
 import pytest

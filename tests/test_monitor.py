@@ -1,4 +1,4 @@
-"""Monitor bench: readings, gains and the SAR's wiring."""
+"""Monitor bench"""
 import json
 import math
 import re

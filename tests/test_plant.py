@@ -1,4 +1,4 @@
-"""The sampled plant that the logic's bench closes its loops around."""
+"""Sampled plant"""
 import re
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""The bench runner: corners from the locked limits file, headers, figures."""
+"""Bench runner"""
 import pytest
 
 from benches import spice

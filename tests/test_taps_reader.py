@@ -1,4 +1,4 @@
-"""Tap reader on synthetic edges of known skew and duty, and on broken files."""
+"""Tap reader"""
 from pathlib import Path
 
 import numpy as np

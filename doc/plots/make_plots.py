@@ -1,12 +1,4 @@
-"""Make the committed plots from bench runs.
-
-    python doc/plots/make_plots.py [--osc DIR] [--loop DIR] [--run NAME]
-
-tuning.png  every band's frequency against vctrl, from an osc bench run (osc.csv)
-lock.png    vctrl and the divided phase error against time, from a loop bench run
-            (run/loop.dat and run/phase_error.csv)
-Each caption names the run folder it was made from (--run names the run in words).
-"""
+"""Committed plots"""
 from __future__ import annotations
 
 import argparse

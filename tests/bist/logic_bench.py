@@ -1,4 +1,4 @@
-"""pll_logic closed around the sampled loop model"""
+"""Logic bench tests"""
 from __future__ import annotations
 
 import cocotb

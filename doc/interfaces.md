@@ -74,3 +74,44 @@ The taps t0p and t0n are conductors a and b of cell 0 (0 and 180 degrees). t4p a
 of cell 4, at 90 and 270 degrees when the wave runs forward (0 to 7). Cells 0 and 4 each carry two
 tap_buf in pll_core, one per sense. pll_top adds the monitor on its own supply pin vdd_mon, so that
 you can power it down and read its share of the power apart.
+
+## Block benches
+
+Each block has a designer bench of its own in benches/, a script that writes a plain ngspice deck,
+runs it and prints its figures. You run one by hand with the corners as arguments, for example
+`build/venv/bin/python benches/blk_cp.py tt ss`, and it keeps its decks and waveforms under
+build/. Under `signoff`, a command bench finds the corner's model header in $SIGNOFF_HEADER and
+the leaf blocks in $SIGNOFF_NETLIST. Run by hand, the same header is written from the corner
+table of the locked limits file and the leaf blocks are included from ip/. Every ngspice run has
+one thread and one folder.
+
+| bench | default corners | what it drives and prints |
+|---|---|---|
+| blk_bias | tt ss ff | The bias block's DC outputs, the unit current under a 60-gate load and the supply current. |
+| blk_cp | tt | The pump with the bias block, vctrl from an ideal source. After idling it gets a 5 ns pulse of both UP and DN, a 0.5 ns pulse of both (a locked cycle's reset overlap), a 5 ns UP pulse and a 5 ns DN pulse, 300 to 500 ns apart. It prints Iup and Idn (the mean from 1.5 to 4.5 ns into a pulse), `mism_pct` (the net charge of the 5 ns pulse of both over Icp x 5 ns), `q_ovl_fc` (the net charge of the overlap pulse) and `mism_dc_pct` (the two pulses' difference over Icp x 4.5 ns, the mismatch without the edge charge). Then the vctrl source is removed and hold parks vctrl at vmid. |
+| blk_cp_loop | tt | The transistor PFD, pump, filter and bias around an ideal oscillator (6.4 GHz + 210 MHz/V x (vctrl - 0.6 V), divided by 32). The reference runs at 201 MHz, so vctrl must settle at 0.752 V. It prints vctrl at the end and its expected value, the divided phase error at mid-run and at the end (div lagging ref positive) and the last cycles' vctrl ripple. |
+| blk_cp_hold | tt | The transistor ring, bias, pump and filter with cp_hold high through the ring's start. It prints the range vctrl moves over. |
+| blk_vwin | tt ss ff | vctrl ramps from 0.2 to 1.0 V and back at 40 mV/us. It prints the vctrl at which each window output switches each way, the hysteresis, the thresholds against the bias block's vref_lo and vref_hi, and the supply current. |
+| blk_refdiv4 | tt ss ff | A 205 MHz reference with rst_n low until 12 ns. It checks that clk_q is low in reset and prints clk_q's period (4/fref = 19.51 ns), duty cycle and delay from ref. |
+| blk_pfd | tt ss | The PFD loaded by the pump, div late by 0 or 100 ps, at vctrl 0.35, 0.6 and 0.85 V. It prints the pulse widths, the delays from ref and div and the charge a cycle. |
+| blk_tap | tt | tap_buf and tap_dummy driven by an ideal 6.4 GHz differential sine about vdd/2, each output loaded as in pll_core. It prints swing, delay, duty cycle, current, and the input capacitance read both small-signal (.ac) and large-signal (the fundamental of the input current). |
+| blk_ports | tt | Every real tap port against its dummy, as the port table of the taps page gives them. |
+| blk_dir | tt | Two direction samplers with the 90 degree tap lagging by 90, -90, 45 and 135 degrees, from 5.5 to 7.5 GHz. It prints their outputs, the supply current and the port capacitances. |
+| blk_div | tt | The feedback divider, its highest dividing frequency and its start without the .ic. |
+| blk_ring_start | tt | The launch's timing, with its branch resistors and capacitors scaled for margin runs. |
+| blk_ring_plot | tt | The ring's tuning curves. |
+| blk_mon_xor | tt | The XOR and the average, with the gain in mV/ps on each tap in each chop phase and the common offset. |
+| blk_mon_lad | tt | The ladder at DC. |
+| blk_mon_cmp | tt | The comparator alone at the monitor's DC levels. The average steps through values of alternating sign with one strobe each, so a held state that biases the next decision shows as a wrong answer. |
+| blk_mon | tt | The monitor level with its SAR stepped in Python, one run a trial. It prints each chop phase's code, the reading in ps and the wrong decisions. |
+
+The loop bench (benches/loop.py, `make loop CORNER=tt`) runs the whole transistor PLL from a preset
+band code in three runs. First the loop is held (cp_hold high, vctrl at vmid) while the ring
+starts and the divider settles, and the ring's frequency is read. Then the same deck runs with the
+reference at that frequency over N, its edges PHASE_STEP_PS ahead of the divided clock, and
+cp_hold is released half a reference period after a divided edge. The direction samplers,
+reference divider and window comparator are left out of this run and their input loads are
+stated. Last, the whole top runs for a short while with every block on. The bench prints
+`locked`, `phase_err_ps` (the mean divided phase error once locked, div after ref positive),
+`power_mw` and `direction` (1 forward). For development, `--behave ring,div32` swaps the named
+blocks for the behavioural stand-ins of benches/behave.sp.
