@@ -1,9 +1,7 @@
-* Behavioural stand-ins for the loop bench (benches only, never part of the IP).
-* Each has the ports of the transistor block it stands in for; the loop bench
-* swaps them in one at a time (beh_NAME for NAME) to close the loop step by step.
-* XSPICE digital parts carry explicit 1 ps delays (their default is 1 ns).
+* behavioural stand-ins
+* XSPICE digital parts carry explicit 1 ps delays, because their default is 1 ns.
 
-* oscillator: phase deviation integrated on 1 F, f = f0 + kvco (vctrl - vc0)
+* oscillator, phase integrated on 1 F
 .subckt beh_rtwo_ring t0p t0n t4p t4n vctrl vvar bd0 bd1 bd2 bd3 ring_en ring_alt vbn vdd vss
 + params: f0=6.4e9 kvco=210e6 vc0=0.6 amp=0.45
 bphi 0 phid i = {kvco}*(v(vctrl)-{vc0})
@@ -15,7 +13,7 @@ bt4p t4p 0 v = 0.6 + {amp}*tanh(3*sin(2*pi*({f0}*time + v(phid)) - pi/2))
 bt4n t4n 0 v = 0.6 - {amp}*tanh(3*sin(2*pi*({f0}*time + v(phid)) - pi/2))
 .ends beh_rtwo_ring
 
-* CML buffer: limiting, common mode vdd-0.2 V, 0.2 V a side, 10 ps
+* limiting CML buffer
 .subckt beh_tap_buf inp inn outp outn vbn vdd vss
 bp op 0 v = v(vdd) - 0.2 + 0.2*tanh(8*(v(inp)-v(inn)))
 bn on 0 v = v(vdd) - 0.2 - 0.2*tanh(8*(v(inp)-v(inn)))
@@ -53,7 +51,7 @@ adac [qup qupb qdn qdnb] [up upb dn dnb] dac_vdd
 .model dac_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
 .ends beh_pfd
 
-* ideal pump: +-icp steered by up/dn, hold parks vctrl at vmid
+* ideal pump
 .subckt beh_cp up upb dn dnb hold vctrl vmid vbn vdd vss params: icp=360u
 bcp 0 vctrl i = (v(hold) < 0.6) * {icp} * (0.5*(1+tanh(40*(v(up)-0.6))) - 0.5*(1+tanh(40*(v(dn)-0.6))))
 shold vctrl vmid hold 0 sw_hold
@@ -67,7 +65,7 @@ c1 nz vss 26.5p
 c2 vctrl vss 0.70p
 .ends beh_lpf
 
-* ideal bias: the unit device fed 100 uA, and ideal voltages
+* ideal bias
 .subckt beh_bias vbn vmid vvar vref_lo vref_hi vdd vss
 ib vdd vbn 100u
 xu vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u
@@ -83,7 +81,7 @@ bl vwin_lo 0 v = v(vdd)*(v(vctrl) < v(vref_lo))
 bh vwin_hi 0 v = v(vdd)*(v(vctrl) > v(vref_hi))
 .ends beh_vwin
 
-* ideal direction sampler: reads forward
+* ideal direction sampler, forward
 .subckt beh_dir_sampler clkp clkn dp dn q vbn vdd vss
 bq q 0 v = v(vdd)
 .ends beh_dir_sampler

@@ -9,16 +9,16 @@ DECK = """* bias bench
 {blocks}
 vdd vdd 0 {{vdd}}
 xdut vbn vmid vvar vlo vhi vdd 0 bias
-* load: 60 unit gates on vbn (as the other blocks hang them)
+* 60 unit gates on vbn
 xload nl vbn 0 0 sg13_lv_nmos w=2u l=0.5u m=60
 vnl nl 0 {{vdd}}
-* a unit device at vds 0.3 V and one at 0.6 V, the convention's test
+* unit devices at vds 0.3 and 0.6 V
 xu1 d1 vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 vu1 d1 0 0.3
-* (load and test devices have their own drain sources: i(vdd) is the bias block's own current)
+* Every load has its own drain source, so i(vdd) is the bias block's alone.
 xu2 d2 vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 vu2 d2 0 0.6
-* rppd 12 kOhm like the filter's R, to report Icp*R (Icp = 3.6 units)
+* filter's R, for Icp R at 3.6 units
 xrf rf 0 0 rppd w=1u l=46.15u
 vrf vdd rf 0
 .control

@@ -37,8 +37,8 @@ def deck(c: spice.Corner, lag_deg: float, f: float = 6.4e9) -> str:
     return f"""* blk_dir at {c.name}, {f/1e9:.2f} GHz, 90 degree tap lags by {lag_deg} degrees
 {spice.header(c)}{spice.blocks()}
 .option method=trap
-* force: the 0 and 90 degree conductors, each into a tap_buf with its distribution load
-* (the later tap starts by a delay, not a phase: no step at t = 0 on the AC-coupled inputs)
+* force 0 and 90 degree taps
+* Start the later tap by a delay rather than a phase, so the AC-coupled inputs see no step at t = 0.
 v0p r0p 0 sin({{vdd/2}} 0.5 {f} {td0} 0 0)
 v0n r0n 0 sin({{vdd/2}} -0.5 {f} {td0} 0 0)
 v9p r9p 0 sin({{vdd/2}} 0.5 {f} {td9} 0 0)
@@ -51,7 +51,7 @@ c0p t0p 0 100f
 c0n t0n 0 100f
 c9p t9p 0 100f
 c9n t9n 0 100f
-* DUT: A clocked by 90 sampling 0 (ports metered), B clocked by 0 sampling 90
+* DUT, A metered
 vcka t9p t9pa 0
 vda t0p t0pa 0
 xa t9pa t9n t0pa t0n qa vbn vddd 0 dir_sampler

@@ -8,7 +8,7 @@ import spice  # noqa: E402
 
 CODES = [0, 1, 29, 63, 64, 65, 99, 126, 127]
 
-# The replica's levels in the monitor bench at tt, with the ladder loading it
+# replica levels, monitor bench at tt
 REF_HI_V = float(os.environ.get("REF_HI_V", "1.0880"))
 REF_LO_V = float(os.environ.get("REF_LO_V", "1.0274"))
 

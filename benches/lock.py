@@ -14,7 +14,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-# import the model package first, since benches/model.py hides it once benches leads the path
+# Import the model package first, because benches/model.py hides it once benches leads the path.
 from model.lock import LogicTiming, Sequence  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
@@ -32,9 +32,8 @@ SETTLE_STEP_PS = 20.0       # its largest time step
 SETTLE_PHASE_PS = 100.0     # the reference's lead at the start of the settling run
 SWING_DIVIDE = 8            # the conductors' stand-in swing runs at f_osc / 8
 SHORT_CYCLES = 10           # transistor cycles after the release
-# The transistor run pauses here, with the held reference low, and reads the ring over the 8.5 ns
-# before. The ring reaches full swing only 10 ns after ring_en at ss, and its frequency settles
-# within 2 MHz by 12 ns.
+# Read the held ring over the last 8.5 ns before the pause. At ss it reaches full swing only
+# 10 ns after ring_en and settles within 2 MHz by 12 ns.
 T_STOP = 21.25e-9
 T_READ = 8.5e-9
 HELD_DRIFT = 1e-3           # largest change of the held ring's frequency between the reading's halves
@@ -223,10 +222,8 @@ bdiv divs 0 v = {{vdd}}*max(0, min(1, min((v(x) + {edge / 2:.6g})/{edge:.6g}, ({
 rdiv divs div_clk {loop.R_REF}
 
 * ring load on vctrl
-* The varactor pairs and gate feeds of the eight cells are copied from rtwo_cell as simulated, and
-* their conductors swing as cell 0 does in this band's sweep at vmid, 22.5 degrees a cell. The swing
-* is slowed to f_osc/{SWING_DIVIDE} to keep the time step, which leaves the varactors' mean charge as
-* it is, since the gates follow the conductors at any rate well above the feed's 40 MHz corner.
+* The swing is slowed to f_osc/{SWING_DIVIDE} to keep the time step. The varactors' mean charge
+* holds, because the gates follow the conductors at any rate well above the feed's 40 MHz corner.
 {load}
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias

@@ -28,15 +28,11 @@ LOCK_WINDOW = 32         # reference cycles judged for lock at the end of the ru
 LOCK_SPREAD_PS = 20.0    # each cycle's divided phase error within this of the window mean
 LOCK_MEAN_PS = 100.0     # and the mean within this
 BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp", "lpf", "bias", "vwin"]
-# stated loads of the monitor's real XOR ports on the 0 and 90 degree taps, when the
-# monitor itself is left out of the long run (pll_core states the same on 180 and 270)
+# XOR port load on 0 and 90 degrees
 C_XOR_PORT = "21f"
 
 
-# Blocks whose outputs go only to the logic are left out of the long run; the
-# direction samplers' ports stay as stated loads on the 0 and 90 degree taps
-# (pll_core states the same for the dummies on 180 and 270). The whole-top run
-# has them all, and gives the power and the direction.
+# blocks left out of the long run
 LEAN_OUT = {"xdir": "dir_sampler", "xdirn": "dir_sampler", "xrdiv": "refdiv4", "xwin": "vwin"}
 LEAN_LOADS = """* stated loads of the direction samplers' ports, left out of the long run
 csm0p ck0p vss {c_smp_clk+c_smp_d}

@@ -14,35 +14,28 @@ PERIOD_S = 1 / F_HZ
 IMPOSED_PS = 5.0
 BITS = 7
 CODE_ZERO = 64
-# The comparator's ladder pair has twice the average pair's gm, so a code is worth twice the
-# ladder's step at the average.
+# ladder pair at twice the average pair's gm
 LADDER_WEIGHT = 2
-# design constant: twice the ladder's step over the average's gain, between the monitor bench's
-# figures at tt (0.291), ss (0.270) and ff (0.303), and the codes' own span over the 30 mismatch
-# samples at tt (0.300)
+# Twice the ladder's step over the average's gain, set between the bench's tt (0.291), ss (0.270)
+# and ff (0.303) figures and the codes' span over 30 mismatch samples at tt (0.300).
 PS_PER_CODE = 0.293
 POINTS = 10
 
 # SAR timing
-# The logic takes four clk_q cycles a bit (SET raises the strobe, EVAL lowers it, WAIT, DECIDE
-# sets the next code), and the chop swap and the return to code 64 come at a DECIDE like any
-# other. The bench keeps that order but shortens each step to what it needs, because 56 cycles
-# of 20 ns at the 6.4 GHz time step would take about 9 CPU-minutes a case. A code step
-# settles with a time constant of about 1 ns at the comparator's input, and a close decision
-# regenerates within 1 ns of the strobe. MONITOR_CLOCK_S runs the logic's even clock instead,
-# and MONITOR_SETTLE_S a longer settling, for comparison.
+# Keep the logic's order of steps but shorten each to what it needs, because 56 clk_q cycles at
+# the 6.4 GHz time step cost about 9 CPU-minutes a case. A code settles with a 1 ns time constant
+# and a close decision regenerates within 1 ns. MONITOR_CLOCK_S runs the logic's even clock.
 CLOCK_S = float(os.environ.get("MONITOR_CLOCK_S", "0"))
 CODE_SETTLE_S = CLOCK_S or float(os.environ.get("MONITOR_SETTLE_S", "4.5e-9"))
 STROBE_S = CLOCK_S or 1.0e-9
 WAIT_S = 2 * CLOCK_S or 0.5e-9
 TRIAL_S = CODE_SETTLE_S + STROBE_S + WAIT_S
-# The first strobe waits for the average and the replica's levels, whose AC-coupled inputs settle
-# with 1.5 ns time constants. At 3 ns the average was still 2 mV short, which turned the first
-# decision of a phase just below code 64.
+# Wait 6 ns for the AC-coupled average and replica levels (1.5 ns time constants). At 3 ns the
+# average was 2 mV short and turned a phase's first decision just below code 64.
 SETTLE_S = 6e-9
 
-# ring stand-in: flattened sines about vdd/2, 0.5 V a side, through the line's impedance
-# The swing ramps up over RAMP_S from the sources' mean, so the AC-coupled inputs start settled.
+# ring stand-in
+# Ramp the swing up from the sources' mean, so the AC-coupled inputs start settled.
 SWING_V = 0.5
 RAMP_S = 1e-9
 EDGE_PS = 30.0
@@ -50,7 +43,7 @@ SOURCE_OHM = 20
 LOGIC_OHM = 2000
 LOGIC_F = 10e-15
 
-# stated port loads on every tap output side, as in pll_core
+# stated port loads
 C_DIST = "100f"
 C_DIV_IN = "15f"
 C_SMP = "10f"
@@ -349,7 +342,7 @@ def main() -> int:
     for name, value in figures.items():
         spice.emit(name, value)
     if results["lag90"]["code0"] == results["lag0"]["code0"]:
-        # a reading pinned at one code is still a reading; the gain needs two codes
+        # keep a reading pinned at one code, since only the gain needs two
         print("monitor: both cases ended the first phase on one code, so the gain and step are "
               f"not measured; read_err_ps {figures['read_err_ps']:.3g} stands", file=sys.stderr)
         return 0

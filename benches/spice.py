@@ -19,14 +19,13 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# Leaf blocks, one .subckt a file in ip/ (the levels above are .included by decks).
+# leaf blocks and levels
 LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "div_dummy", "dir_dummy", "xor_dummy", "dir_sampler",
           "cml_div2", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "vwin",
           "xor_cml", "rc_avg", "strongarm", "ladder", "refdiv4"]
 LEVELS = ["rtwo_ring", "div32", "monitor", "pll_top"]
 
-# Drawn leaves: run by hand, a bench takes their netlist extracted from the layout (make extract),
-# as signoff does; SCHEMATIC=1 takes their schematic instead.
+# drawn leaves
 DRAWN = ["cml_div2"]
 EXTRACTED = ROOT / "build" / "extracted"
 

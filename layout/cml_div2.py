@@ -23,7 +23,7 @@ GAP = 0.9           # between neighbouring devices in the row
 LATCH = {"w": "4u", "l": "0.13u", "ng": 2}
 HALF = {"w": "2u", "l": "0.13u", "ng": 2}   # half a clock device
 
-# the row: name, sizes, source, drain, gate, gate contact beside the device
+# device row
 # Each latch has its clock pair at the outer end, drawn in halves as ABBA, and its hold pair
 # inside its sense pair, so the cross-coupled gate nets span four to six devices, not the row.
 ROW = [("xm5", HALF, "vss", "msd", "ckp", False), ("xm6", HALF, "vss", "msh", "ckn", False),
@@ -37,24 +37,24 @@ ROW = [("xm5", HALF, "vss", "msd", "ckp", False), ("xm6", HALF, "vss", "msh", "c
        ("xm23", {"w": "1u", "l": "0.13u", "ng": 1}, "vss", "vcb", "vcb", True),
        ("xm20", {"w": "0.5u", "l": "0.5u", "ng": 1}, "vss", "pb", "vbn", False)]
 
-# track of each net above the row (drains, sources) and below it (gates); nets on one track
-# never overlap, and no net runs beside its complement
+# net tracks above and below the row
+# No two nets on one track overlap, and no net runs beside its complement.
 UPPER = {"msd": 0, "ssd": 0, "vcb": 0, "mp": 1, "outp": 1, "msh": 2, "ssh": 2, "pb": 2,
          "mn": 3, "outn": 3, "vss": 4}
 LOWER = {"ckp": 0, "mn": 1, "vcb": 1, "outp": 2, "vbn": 2, "mp": 3, "outn": 4, "ckn": 5}
 UPPER_Y0 = 2.8      # first track above the row (the row is 2 um tall)
 LOWER_Y0 = -1.1     # first track below it
 
-# the spine of each net and the device it runs over (pb: over its drain)
+# spines and the devices they run over
 SPINES = {"mp": "xm4", "mn": "xm1", "outn": "xm7", "outp": "xm10", "vcb": "xm23", "pb": "xm20"}
 
-# loads and the bias pair above the row
+# loads and bias pair
 LOAD_Y = 9.8        # rppd body bottom
 PMOS_Y = 9.2        # pmos active bottom
 RAIL_Y = (13.7, 14.4)
 TOP_Y = 15.2        # outputs end here
 
-# coupling network left of and below the row
+# coupling network
 CAP_X = -10.0
 CAPS = {"ckp": 0.9, "ckn": -5.2}           # MIM bottom edge of xc1, xc2
 CAP_TAB_Y = {"ckp": 3.3, "ckn": -3.0}
