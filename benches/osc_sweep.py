@@ -64,10 +64,11 @@ def main() -> int:
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             stdout=subprocess.PIPE, text=True).stdout.strip() or "unknown"
     lines = ["# Oscillator sweep", "",
-             "This record is written by `make osc-sweep` (benches/osc_sweep.py), which runs "
-             "`benches/osc.py --sweep` at every corner: all 16 bands at seven control voltages, each "
-             "point a fresh start through ring_en. The figures are from the transistor schematic "
-             "(no extracted layout).", "",
+             "The ring covers its range in 16 bands. This record gives every band's frequency at "
+             "seven control voltages at each corner, each point a fresh start through ring_en. You "
+             "regenerate it with `make osc-sweep` (benches/osc_sweep.py), which runs "
+             "`benches/osc.py --sweep` at every corner and rewrites this page. The figures are from "
+             "the transistor schematic (no extracted layout).", "",
              f"Run of tree {commit}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}.", "",
              "## Figures", "",
              "| corner | exit | f_low_ghz | f_high_ghz | overlap_min_pct | sizing_err_pct | "

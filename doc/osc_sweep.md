@@ -1,6 +1,6 @@
 # Oscillator sweep
 
-This record is written by `make osc-sweep` (benches/osc_sweep.py), which runs `benches/osc.py --sweep` at every corner: all 16 bands at seven control voltages, each point a fresh start through ring_en. The figures are from the transistor schematic (no extracted layout).
+The ring covers its range in 16 bands. This record gives every band's frequency at seven control voltages at each corner, each point a fresh start through ring_en. You regenerate it with `make osc-sweep` (benches/osc_sweep.py), which runs `benches/osc.py --sweep` at every corner and rewrites this page. The figures are from the transistor schematic (no extracted layout).
 
 Run of tree 7261c83-dirty, 2026-12-20 14:41 UTC.
 
