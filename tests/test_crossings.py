@@ -1,4 +1,6 @@
 """Crossings: their table, the ring's figures and the judging."""
+import tomllib
+
 import pytest
 
 from benches import spice
@@ -6,19 +8,40 @@ from benches import crossings
 
 
 def test_every_crossing_is_a_named_corner():
-    expected = {"ss_cold": ("ss", 1.14, -40, "wcs", 1.35), "ff_hot": ("ff", 1.14, 125, "bcs", 0.77),
-                "ss_bcs": ("ss", 1.14, 125, "bcs", 0.77), "ff_wcs": ("ff", 1.26, -40, "wcs", 1.35)}
+    expected = {"ss_cold": ("ss", 1.14, -40, "wcs", 0.80, 1.05), "ff_hot": ("ff", 1.14, 125, "bcs", 1.30, 0.95),
+                "ss_bcs": ("ss", 1.14, 125, "bcs", 1.30, 0.95), "ff_wcs": ("ff", 1.26, -40, "wcs", 0.80, 1.05)}
     assert set(crossings.CROSSINGS) == set(expected)
-    for name, (process, vdd, temp, passives, line_r) in expected.items():
+    for name, (process, vdd, temp, passives, line_r, line_c) in expected.items():
         corner = spice.limits_corner(name)
-        assert (corner.process, corner.vdd, corner.temp, corner.res, corner.line_r) == \
-            (process, vdd, temp, passives, line_r)
+        print(f"{name}: {corner}")
+        assert (corner.process, corner.vdd, corner.temp, corner.res, corner.line_r, corner.line_c) == \
+            (process, vdd, temp, passives, line_r, line_c)
         assert f"res_{passives}" in spice.header(corner)
 
 
 def test_locked_corners_are_not_shadowed():
     corner = spice.limits_corner("ss")
     assert (corner.temp, corner.res) == (125, "wcs")
+    with open(spice.LIMITS, "rb") as fh:
+        locked = {c["name"] for c in tomllib.load(fh)["corner"]}
+    with open(spice.CROSSINGS, "rb") as fh:
+        own = {c["name"] for c in tomllib.load(fh)["corner"]}
+    print(f"locked corners {sorted(locked)}, the project's crossings {sorted(own)}")
+    assert "ff_hot" in locked and not locked & own
+
+
+def test_crossings_line_follows_the_locked_rule():
+    with open(spice.LIMITS, "rb") as fh:
+        table = tomllib.load(fh)["corner"]
+    with open(spice.CROSSINGS, "rb") as fh:
+        table += tomllib.load(fh)["corner"]
+    for corner in table:
+        line_r, line_c = corner["params"]["line_r"], corner["params"]["line_c"]
+        thickness = {"wcs": 1.023, "bcs": 0.985}.get(corner.get("res"), 1.0)
+        rule = thickness * (1 + 0.00326 * (corner["temp"] - 27))
+        print(f"{corner['name']}: line_r {line_r} against {rule:.3f}, line_c {line_c}")
+        assert line_r == pytest.approx(rule, abs=0.01)
+        assert line_c == {"wcs": 1.05, "bcs": 0.95}.get(corner.get("cap"), 1.0)
 
 
 def points(f_low, f_high, lag=90.0):
