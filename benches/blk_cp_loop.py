@@ -19,7 +19,7 @@ vhold hold 0 0
 xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp
 vm vcp vctrl 0
 xlpf vctrl 0 lpf
-* ideal oscillator: phase of the divided clock in cycles on a 1 F node
+* ideal oscillator, divided phase in cycles on 1 F
 bph 0 ph i = {f0n:.6g} + {kn:.6g}*(v(vctrl)-{v0})
 cph ph 0 1
 bdiv div 0 v = {{vdd}}*0.5*(1+tanh(100*sin(6.283185307*v(ph)-1.5707963)))

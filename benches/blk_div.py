@@ -38,7 +38,7 @@ vsn sn 0 sin({{vdd/2}} {amp} {f} 0 0 180)
 rsp sp rp {rsrc}
 rsn sn rn {rsrc}
 
-* supplies: the DUT on its own source
+* supplies, the DUT on its own
 vsup vdd 0 {{vdd}}
 vdut vddd 0 {{vdd}}
 
@@ -104,7 +104,7 @@ def deck_div2(c: spice.Corner, f: float, ic: bool = True, ncyc: int = 128, drawn
 vcin tp tpd 0
 xdiv tpd tn outp outn vbn vddd 0 cml_div2
 
-* next stage: cml2cmos into a TSPC stage, with div32's stated wire loads
+* next stage and div32's stated wire loads
 {wires}xc2c outp outn ck vbn vdd 0 cml2cmos
 cw3 ck 0 3f
 xt1 ck q1 vdd 0 tspc_div2
@@ -116,7 +116,7 @@ cw4 q1 0 2f
   let idd_ma = -1000*iavg
   echo "RESULT idd_ma $&idd_ma"
 
-  * input capacitance: the fundamental of the input current in quadrature with v(tp)
+  * input capacitance from the quadrature fundamental
   let vc = v(tp)*cos(2*pi*{f}*time)
   let vs = v(tp)*sin(2*pi*{f}*time)
   let ic = i(vcin)*cos(2*pi*{f}*time)
@@ -184,7 +184,7 @@ def deck_div32(c: spice.Corner, f: float, ic: bool = True, nout: int = 6) -> str
 * DUT
 xdiv tp tn div_clk vbn vddd 0 div32
 
-* next stage: the PFD, its reference input held low
+* next stage, the PFD with ref held low
 xpfd 0 div_clk up upb dn dnb vdd 0 pfd
 {start('xdiv.xd2', ic)}
 .control

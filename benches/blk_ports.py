@@ -59,7 +59,7 @@ def deck(c: spice.Corner, mon_en: bool = True) -> str:
                       ["0p", "0n", "90p", "90n", "180p", "180n", "270p", "270n"])
     return f"""* blk_ports at {c.name}: tap loads, real ports and dummies, XOR {'on' if mon_en else 'off'}
 {spice.header(c)}{spice.blocks(['div32', 'monitor'])}.option method=trap
-* force: the ring's two tap cells as ideal sines, the buffers' supply and bias
+* force tap cells, supply and bias
 {chr(10).join(sources)}
 vdd vdd 0 {{vdd}}
 vmon mon_en 0 {'{vdd}' if mon_en else '0'}

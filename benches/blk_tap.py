@@ -54,7 +54,7 @@ def deck(corner: spice.Corner, dut: str = "tap_buf", amp: float = AMP, f_hz: flo
     return f"""* blk_tap: {dut} at {corner.name}, {f_hz/1e9:.2f} GHz, {amp} V per side
 {spice.header(corner)}{spice.blocks()}
 .option method=trap
-* force: differential sine about vdd/2
+* force
 vsp inp 0 dc {{vdd/2}} ac 0.5 sin({{vdd/2}} {amp} {f_hz} 0 0 0)
 vsn inn 0 dc {{vdd/2}} ac 0.5 180 sin({{vdd/2}} {amp} {f_hz} 0 0 180)
 vsup vdd 0 {{vdd}}

@@ -41,7 +41,8 @@ def sampler_deck(corner: spice.Corner, band: int, vctrl: float, backward: bool) 
 {spice.header(corner)}{spice.blocks(['rtwo_ring'])}
 .options method=trap
 
-* supplies, bits, control; ring_en stays high, so the ring's own kicks never fire
+* supplies, bits and control
+* Hold ring_en high, so the ring's own kicks never fire.
 vdd vdd 0 {{vdd}}
 {bits}
 vctl vctrl 0 {vctrl}

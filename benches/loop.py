@@ -84,8 +84,8 @@ def loop_deck(corner: spice.Corner, band: int, behave: set[str], tstop: float, r
 vdd vdd 0 {{vdd}}
 {ref}vrst rst_n 0 {{vdd}}
 {hold}
-* ring_en high at the operating point (the ring biased and balanced, its varactor gates settled),
-* low for 0.4 ns, then rising: the start, as in the osc bench
+* ring start, as in the osc bench
+* Hold ring_en high for the operating point, so the varactor gates settle, then pulse it low.
 ven ring_en 0 pwl(0 {{vdd}} 0.05n {{vdd}} 0.07n 0 0.43n 0 0.45n {{vdd}})
 {band_sources(band)}
 * DUT
@@ -204,7 +204,7 @@ def top_deck(corner: spice.Corner, band: int, vc_start: float) -> str:
     return f"""* nyarotaryclock whole top, short run: monitor supply current
 {spice.header(corner)}{includes(set(), top=True)}.include {spice.IP / 'pll_core.sp'}
 .include {spice.IP / 'pll_top.sp'}
-* the default solver: KLU finds no operating point for the whole top
+* Keep the default solver, because KLU finds no operating point for the whole top.
 .options method=trap
 vdd vdd 0 {{vdd}}
 vddm vdd_mon 0 {{vdd}}

@@ -418,8 +418,9 @@ xb0 rp rn ck0p ck0n vbn vdd 0 tap_buf
 ctp ck0p 0 {C_TAP_LOAD}
 ctn ck0n 0 {C_TAP_LOAD}
 xdiv ck0p ck0n div_clk vbn vdd 0 div32
-* next stage: the PFD flop's clock pin, 2.8 fF in the kit's typical Liberty (with the PFD itself
-* in this deck the operating point fails at the last TSPC stage)
+* next stage, the PFD flop's clock pin (2.8 fF in the kit's typical Liberty)
+* A capacitor stands in for the PFD, because with the PFD itself the operating point fails at
+* the last TSPC stage.
 cpfd div_clk 0 2.8f
 .ic v(xdiv.xd2.mn)=0.7
 .control

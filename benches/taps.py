@@ -90,7 +90,8 @@ vddb vddb 0 {{vdd}}
 vctl vset 0 {VCTRL}
 rctl vset vctrl {R_CTRL}
 
-* ring_en high at the operating point, then low, then the start; ring_alt low
+* ring start, ring_alt low
+* Hold ring_en high for the operating point, then pulse it low.
 ven ren 0 pwl(0 {{vdd}} {T_OFF_NS}n {{vdd}} {T_OFF_NS + EDGE_NS}n 0 {T_EN_NS - EDGE_NS}n 0 {T_EN_NS}n {{vdd}})
 rren ren ring_en {R_LOGIC}
 vmon mset 0 {{vdd}}
@@ -120,7 +121,7 @@ xsd270 ck270p ck270n 0 dir_dummy
 xxd180 ck180p ck180n 0 xor_dummy
 xxd270 ck270p ck270n 0 xor_dummy
 
-* logic inputs: synchronisers
+* logic inputs
 cdir dir 0 2f
 cdirn dir_n 0 2f
 ccmp cmp_out 0 2f
