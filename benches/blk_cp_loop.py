@@ -6,7 +6,7 @@ import spice
 
 F0, KVCO, N, V0, FREF = 6.4e9, 210e6, 32, 0.6, 201e6
 T_END = 1.2e-6
-START = "near"   # "near": vctrl starts at its locked value (static phase error); "far": at 0.6 V (acquisition)
+START = "near"   # "near" starts vctrl at its locked value, "far" at 0.6 V
 
 DECK = """* pfd + cp + lpf loop around an ideal oscillator
 {hdr}

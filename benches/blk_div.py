@@ -14,9 +14,9 @@ from benches.waves import crossings, read_waves  # noqa: E402
 
 OUT = spice.ROOT / "build" / "div"
 
-AMP = 0.5            # V a side: the ring's conductors swing nearly rail to rail
+AMP = 0.5            # V a side, nearly rail to rail as on the ring
 R_SRC = 25           # ohm a side, the ring conductor's source impedance
-C_TAP = "138f"       # the 0 degree tap's other loads: distribution 100, wiring 5, sampler ports 17, XOR port 16 fF
+C_TAP = "138f"       # distribution 100, wiring 5, samplers 17, XOR 16 fF
 STEPS = 60           # time steps an input cycle
 PERIOD_TOL = 0.05    # every output period within 5 % of N input periods
 SWING_MIN = 0.2      # V, least peak-to-peak differential swing of the divide-by-2
@@ -24,7 +24,7 @@ SWING_MIN = 0.2      # V, least peak-to-peak differential swing of the divide-by
 # Start the divider off its balanced state: a noiseless simulator holds a symmetric latch pair
 # at balance forever. The node is the master latch's inverted output.
 IC_NODE = "mn"
-IC_VOLTS = 0.7       # below the load's low level: the master latch starts with mn low
+IC_VOLTS = 0.7       # below the load's low level, so the master starts with mn low
 
 # blocks around the drawn divider, from ip/
 DRAWN_NEIGHBOURS = ["tap_buf", "cml2cmos", "tspc_div2", "bias"]
@@ -70,8 +70,8 @@ def preceding(edges: np.ndarray, t: float) -> float:
 def chain_delay(t_out: float, stages: list[np.ndarray]) -> float:
     """Delay from the input edge that starts an output edge at T_OUT to that edge.
 
-    STAGES lists each stage's triggering edges from the output back to the input; each stage's
-    edge is the last edge of the stage before it that precedes it.
+    STAGES lists each stage's triggering edges from the output back to the input, and each
+    stage's edge is the last edge of the stage before it that precedes it.
     """
     t = t_out
     for edges in stages:
@@ -90,8 +90,10 @@ def start(path: str, ic: bool) -> str:
 
 
 def deck_div2(c: spice.Corner, f: float, ic: bool = True, ncyc: int = 128, drawn: bool = False) -> str:
-    """DRAWN: the drawn divider's outputs abut cml2cmos with no stated wire load, and the blocks
-    around it come from ip/ where signoff's netlist holds the divider alone."""
+    """Deck of the divide-by-2 and its next stage.
+
+    With DRAWN the divider's outputs abut cml2cmos with no stated wire load, and the blocks
+    around it come from ip/, because signoff's netlist holds the divider alone."""
     per = 1 / f
     step = per / STEPS
     blocks = spice.blocks(own=DRAWN_NEIGHBOURS) if drawn else spice.blocks()

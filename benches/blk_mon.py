@@ -10,7 +10,7 @@ from monitor import LADDER_WEIGHT, PS_PER_CODE  # noqa: E402
 
 F_HZ = 6.4e9
 T_S = 1 / F_HZ
-SETTLE_CYCLES = 64        # 10 ns: the two-pole average is within 0.1 mV of its final value
+SETTLE_CYCLES = 64        # 10 ns, the average within 0.1 mV of its final value
 PTS = 64                  # points a cycle (the XOR bench checks gain at 100)
 CODE_ZERO = 64
 

@@ -10,7 +10,7 @@ import spice  # noqa: E402
 
 OUT = spice.ROOT / "build" / "cml" / "tap"
 F_HZ = 6.4e9
-AMP = 0.5          # V per side: the ring's conductors swing nearly rail to rail
+AMP = 0.5          # V a side, nearly rail to rail as on the ring
 C_LOAD = "165f"    # 100 fF distribution, 5 fF wiring, about 60 fF of ports
 
 VBN = """* bias: ideal unit-device diode fed 100 uA (the bias convention of the interfaces page)

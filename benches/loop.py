@@ -15,12 +15,12 @@ sys.path.insert(1, str(Path(__file__).resolve().parent))
 from benches import spice  # noqa: E402
 
 N_DIV = 32
-FREF_HZ = 200e6          # the hold run's reference (its phase is arbitrary: the pump is parked)
+FREF_HZ = 200e6          # the hold run's reference, its phase free while the pump is parked
 FREF_RANGE_HZ = (195e6, 205e6)
-PRESET_BAND = 7          # band code for the loop run: 6.4 GHz at vctrl 0.57 V at tt (osc bench at tt)
-STEPS_PER_OSC = 50       # time steps an oscillator cycle (tool notes: 50 for frequency)
+PRESET_BAND = 7          # 6.4 GHz at vctrl 0.57 V at tt
+STEPS_PER_OSC = 50       # time steps an oscillator cycle
 PHASE_STEP_PS = 50.0     # the reference leads the divided clock by this much at the release
-T_HOLD = 20e-9           # hold at least this long: the ring starts and vctrl recovers from its pull
+T_HOLD = 20e-9           # the ring starts and vctrl recovers from its pull
 T_HOLD_RUN = 30e-9       # the hold run's length
 R_REF = 200              # the reference's source impedance (ohm)
 T_EDGE_REF = 50e-12      # and its 0-100 % edges

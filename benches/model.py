@@ -196,11 +196,10 @@ def noise_sources(base: Path, corner: spice.Corner, mid: int, f_mid: float, kick
 
 
 def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None = None, noise: bool = True):
-    """Measure every block at CORNER in BASE and fit the loop's parameters: (LoopParams, the
-    bench's own figures).
+    """Measure every block at CORNER in BASE and fit the loop's parameters and the bench's figures.
 
     BANDS limits the band sweeps to those bands and the middle band of the sizing script's
-    prediction, and NOISE False leaves out the impulse sensitivity and every noise run: what is
+    prediction, and NOISE False leaves out the impulse sensitivity and every noise run. What is
     left serves a step response in one of those bands, at a fraction of the CPU."""
     base.mkdir(parents=True, exist_ok=True)
     cpu0, wall0 = cpu_seconds(), time.time()

@@ -173,8 +173,9 @@ echo "RESULT done 1"
 
 
 def ramp_deck(corner: spice.Corner, band: int) -> tuple[str, tuple[float, float, float, float]]:
-    """The ring running, vctrl held at V0 and then ramped to V1 faster than the gate feed follows:
-    the current into vctrl over the ramp is the capacitance the loop sees there."""
+    """The running ring with vctrl held at V0, then ramped to V1 faster than the gate feed follows.
+
+    The current into vctrl over the ramp gives the capacitance the loop sees there."""
     t_hold, t_ramp, v0, v1 = settle_ns(corner), 3.0, 0.30, 0.90
     t0 = T_EN_NS + t_hold
     net = ring_netlist(corner, band)
@@ -195,8 +196,7 @@ echo "RESULT done 1"
 
 
 def feed_deck(corner: spice.Corner, band: int, vctrl: float) -> str:
-    """The ring at its balanced operating point (heads on): AC from vctrl to a varactor gate, and
-    .noise at that gate and at vvar."""
+    """AC from vctrl to a varactor gate and .noise at that gate and vvar, the ring balanced with its heads on."""
     net = ring_netlist(corner, band)
     net = set_source(net, "vctl", "vctrl", f"dc {vctrl} ac 1")
     net = set_source(net, "ven", "ring_en_src", "{vdd}")
@@ -257,8 +257,7 @@ echo "RESULT done 1"
 
 def cell_noise_deck(corner: spice.Corner, band: int, vctrl: float,
                     points: list[tuple[float, float]]) -> str:
-    """One rtwo_cell with its conductors held at each (a, b) of POINTS: .noise of the current
-    into a, device by device."""
+    """Noise of the current into a, device by device, of one rtwo_cell held at each (a, b) of POINTS."""
     bits = "".join(f"vbd{k} bd{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}\n" for k in range(4))
     runs = []
     for k, (va, vb) in enumerate(points):
@@ -295,9 +294,10 @@ def clock_pwl(edges: list[float], period: float, stop: float) -> str:
 
 
 def pump_timing() -> dict[str, object]:
-    """Reference and divided edges of the pump run: locked cycles, three with div late by
-    PUMP_SHORT_S, locked, three with div early, locked, one with div late by PUMP_LONG_S, locked,
-    one with div early, locked.
+    """Reference and divided edges of the pump run.
+
+    Locked cycles alternate with three cycles of div late by PUMP_SHORT_S, three of div early,
+    one of div late by PUMP_LONG_S and one of div early.
 
     Each cycle's charge is read over its own window, from PUMP_BEFORE_S before its reference
     edge to the next window. The third of three equal short cycles is read, because the trim
@@ -312,8 +312,7 @@ def pump_timing() -> dict[str, object]:
 
 
 def pump_deck(corner: spice.Corner, vctrl: float) -> str:
-    """PFD and pump, biased by the bias block, at VCTRL: the reference and the divided clock
-    through their source impedance, and an AC run of the pump's output."""
+    """PFD, pump and bias block at VCTRL, with an AC run of the pump's output."""
     tm = pump_timing()
     per, stop = tm["per"], tm["stop"]
     return f"""* model bench: PFD and pump at vctrl {vctrl}
@@ -345,8 +344,8 @@ echo "RESULT done 1"
 
 
 def pump_noise_deck(corner: spice.Corner, vctrl: float) -> str:
-    """The pump with both sources on vctrl, then both in the dump branch: .noise of its output
-    current into a source held at VCTRL."""
+    """Noise of the pump's output current into a source held at VCTRL, with both sources on vctrl
+    and then both in the dump branch."""
     return f"""* model bench: pump noise at vctrl {vctrl}
 {spice.header(corner)}{spice.blocks()}
 vdd vdd 0 {{vdd}}
@@ -621,7 +620,7 @@ def pump_figures(waves: dict[str, np.ndarray], vdd: float) -> dict[str, float]:
 
     The steady currents are read inside the long pulses, once the switch has settled. The gain
     near lock is the difference of charge between the short pulses of either sign over their
-    difference of width: it holds the switching edges and the trim loop's share, as the loop
+    difference of width, so it holds the switching edges and the trim loop's share as the loop
     sees them in lock."""
     tm = pump_timing()
     t, i = waves["time"], waves["i(vc)"]
@@ -669,9 +668,10 @@ def pump_figures(waves: dict[str, np.ndarray], vdd: float) -> dict[str, float]:
 
 
 def chain_delay(t_out: float, stages: list[np.ndarray]) -> float:
-    """Time from the input edge that starts the output edge at T_OUT to that edge: STAGES lists
-    each stage's triggering edges from the output back to the input, and every stage's edge is
-    the last edge of the stage before it that comes earlier."""
+    """Time from the input edge that starts the output edge at T_OUT to that edge.
+
+    STAGES lists each stage's triggering edges from the output back to the input, and every
+    stage's edge is the last edge of the stage before it that comes earlier."""
     t = t_out
     for edges in stages:
         before = edges[edges < t]

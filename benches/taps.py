@@ -14,7 +14,7 @@ import spice  # noqa: E402
 from reader import ReaderError, read_taps  # noqa: E402
 from reader.taps import crossings, load_wrdata  # noqa: E402
 
-BANDS = {"tt": 7, "ss": 4, "ff": 11}     # about 6.4 GHz at vctrl 0.6 V (osc bench's deck, band 7 at tt)
+BANDS = {"tt": 7, "ss": 4, "ff": 11}     # about 6.4 GHz at vctrl 0.6 V
 F_RANGE_GHZ = (6.24, 6.56)
 VCTRL = 0.6
 R_CTRL = 200              # the control source's impedance, ohm
@@ -51,11 +51,7 @@ def settle(corner: spice.Corner) -> int:
 
 
 def divider() -> str:
-    """The divider on 0 degrees, or its dummy by default.
-
-    The dummy is used because div32 took three quarters of the run's CPU time and its operating
-    point failed to converge in one mismatch sample; benches/blk_ports.py holds the real divider
-    against its dummy, and TAPS_DIVIDER=1 puts div32 back for a run by hand."""
+    """The divider on 0 degrees, or its dummy by default."""
     if os.environ.get("TAPS_DIVIDER") == "1":
         return "xdiv ck0p ck0n div_clk vbn vdd 0 div32\ncdiv div_clk 0 5f"
     return "xdd0 ck0p ck0n 0 div_dummy"

@@ -108,9 +108,10 @@ def searched_bands(params: LoopParams, fref: float, phases=(0.0, 0.25, 0.5, 0.75
 
 
 def used_points(params: LoopParams, frefs=None) -> list[tuple[int, float, float]]:
-    """(band, vctrl, fref) where the loop locks: the band the logic's search picks, or its
-    neighbour when the target lies outside that band's window (a window trip), at the control
-    voltage where it reaches N fref."""
+    """(band, vctrl, fref) where the loop locks, at the control voltage where it reaches N fref.
+
+    The band is the one the logic's search picks, or its neighbour when the target lies outside
+    that band's window (a window trip)."""
     points = []
     for fref in fref_grid() if frefs is None else frefs:
         target = params.n * fref

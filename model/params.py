@@ -33,7 +33,7 @@ class LoopParams:
     vmid: float = 0.6
     vwin: tuple[float, float] = (0.35, 0.85)
     vctrl_range: tuple[float, float] = (0.1, 1.1)
-    feed_pole_hz: float = 1.8e6          # varactor gate feed: Kvco(s) = Kvco (1 + s/wz) / (1 + s/wp)
+    feed_pole_hz: float = 1.8e6          # Kvco(s) = Kvco (1 + s/wz) / (1 + s/wp)
     feed_zero_hz: float = 2.0e6
     ring_start_s: float = 50e-9
     tuning: dict[int, list[tuple[float, float]]] = field(default_factory=_typical_tuning)
