@@ -80,6 +80,13 @@ def search(divides: Callable[[list[float]], dict[float, bool]], jobs: int = 1) -
     return passed
 
 
+def supply_power_mw(idd_ma: float, vdd: float) -> float:
+    """The divider's supply power from its mean supply current, which must flow out of the supply."""
+    if not idd_ma > 0:
+        raise spice.SimError(f"the divider's supply current is {idd_ma} mA, not a current drawn from vdd")
+    return idd_ma * vdd
+
+
 def run_points(corner: spice.Corner, ghz: list[float], base: Path, jobs: int) -> dict[float, dict[str, float]]:
     """Simulate and judge each frequency in GHZ, JOBS decks at a time."""
     decks = {f"{f:.3f}ghz": (blk_div.deck_div2(corner, f * 1e9, drawn=True), ["idd_ma", "cin_ff"])
@@ -127,6 +134,7 @@ def main() -> int:
     print(f"div2 {corner.name}: {len(seen)} points, {cpu:.1f} s of CPU", flush=True)
     spice.emit("div2.f_max_ghz", f_max)
     spice.emit("div2.swing_mv", seen[SWING_GHZ]["swing_mv"])
+    spice.emit("div2.power_mw", supply_power_mw(seen[SWING_GHZ]["idd_ma"], corner.vdd))
     spice.emit("div2.cpu_s", cpu)
     return 0
 
