@@ -18,18 +18,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nyarotaryclock.limits.toml"
 LAYOUT_LIMITS = ROOT / "signoff" / "cml_div2.limits.toml"
-# what each bench's figures come from: the benches that hold the divider simulate the drawn one
-SOURCE = {"model": "model (divider extracted)", "bist": "model (logic in Icarus)", "logic_flow": "routed logic",
-          "div2": "extracted", "loop": "schematic (divider extracted)", "lock": "schematic (divider extracted)"}
+# What each bench's figures come from: the tag (model, schematic or extracted) and the words
+# for it. The benches that hold the divider simulate the drawn one.
+ORIGIN = {"model": ("model", "model (divider extracted)"), "bist": ("model", "model (logic in Icarus)"),
+          "logic_flow": ("extracted", "routed logic"), "div2": ("extracted", "extracted"),
+          "loop": ("schematic", "schematic (divider extracted)"), "lock": ("schematic", "schematic (divider extracted)")}
+SCHEMATIC = ("schematic", "schematic")
 PENDING = ROOT / "signoff" / "pending"
 VALUES = ROOT / "build" / "signoff" / "nyarotaryclock" / "spec" / "values.csv"
 LAYOUT_VALUES = ROOT / "build" / "signoff" / "cml_div2" / "spec" / "values.csv"
 README = ROOT / "README.md"
 
 
-def pending_reasons() -> dict[str, str]:
+def pending_reasons(pending: Path = PENDING) -> dict[str, str]:
     out = {}
-    for line in PENDING.read_text().splitlines():
+    for line in pending.read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
             out[key] = reason.strip()
@@ -54,16 +57,38 @@ def limit_text(row: dict) -> str:
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def figures(values: Path) -> dict[str, list[tuple[str, float]]]:
-    """Each row's figures of one run: (where, value)."""
+class RunError(Exception):
+    """A run's figures are missing or garbled."""
+
+
+def origin(bench: str) -> tuple[str, str]:
+    """(tag, words) of a bench's figures."""
+    return ORIGIN.get(bench, SCHEMATIC)
+
+
+def read_values(values: Path) -> dict[str, list[tuple[str, float]]]:
+    """Each row's figures of one run, (where, value), from signoff's values.csv."""
+    if not values.is_file():
+        raise RunError(f"{values}: no such file")
     by_row: dict[str, list[tuple[str, float]]] = {}
-    if values.exists():
-        for rec in csv.DictReader(open(values)):
+    with open(values, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise RunError(f"{values}: no header with row, where and value")
+        for line, rec in enumerate(reader, start=2):
             try:
-                by_row.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
-            except (KeyError, ValueError):
-                continue
+                value = float(rec["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{values}, line {line}: no number in {rec['value']!r}") from None
+            if not rec["row"] or not rec["where"] or value != value:
+                raise RunError(f"{values}, line {line}: a row, where or value is missing")
+            by_row.setdefault(rec["row"], []).append((rec["where"], value))
     return by_row
+
+
+def figures(values: Path) -> dict[str, list[tuple[str, float]]]:
+    """As read_values, and no figure at all when the run left no values.csv."""
+    return read_values(values) if values.exists() else {}
 
 
 def table(run: str, values: Path = VALUES, layout_values: Path = LAYOUT_VALUES) -> str:
@@ -97,7 +122,7 @@ def rows(config: str, limits: dict, by_row: dict[str, list[tuple[str, float]]], 
         bench = row["figure"].split(".")[0]
         label = name if config == "nyarotaryclock" else f"{name} ({config})"
         lines.append(f"| {label} | {limit_text(row)} | {fig} | {where} | {state} | "
-                     f"{SOURCE.get(bench, 'schematic')} | {bench} bench, {run if w else '-'} |")
+                     f"{origin(bench)[1]} | {bench} bench, {run if w else '-'} |")
     return lines
 
 
