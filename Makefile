@@ -9,6 +9,8 @@
 #   make crossings        each block's shortest bench at the crossings of the ranges (recorded)
 #   make layout           draw the CML divide-by-2, check DRC and LVS, extract it, judge its row
 #   make plots            the committed PNGs, from the last bench runs in build/
+#   make record           copy the figures of the last signoff runs (build/signoff) into doc/runs/signoff.json
+#   make datasheet        write doc/datasheet.md from that record
 CORNER ?= tt
 PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
@@ -18,7 +20,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/cml_div2.gds
 
-.PHONY: setup gds extract layout loop osc osc-sweep model lock bist pump taps monitor crossings sizing tables test pytest signoff plots clean
+.PHONY: setup gds extract layout loop osc osc-sweep model lock bist pump taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
 
 setup: $(VENV)/.done
 
@@ -96,6 +98,13 @@ test: pytest signoff
 plots: setup gds
 	$(PY) doc/plots/make_plots.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/plots/layout.png -r layout/cml_div2.py
+
+# FROM=DIR reads the runs of another tree's build/signoff, such as a CI clone's
+record: setup
+	$(PY) doc/datasheet.py record $(if $(FROM),--from $(FROM))
+
+datasheet: setup
+	$(PY) doc/datasheet.py
 
 clean:
 	rm -rf build
