@@ -58,7 +58,7 @@ shold vctrl vmid hold 0 sw_hold
 .model sw_hold sw(vt=0.6 vh=0.05 ron=1k roff=1e12)
 .ends beh_cp
 
-* ideal second-order filter of the architecture
+* ideal second-order filter
 .subckt beh_lpf vctrl vss
 r1 vctrl nz 12k
 c1 nz vss 26.5p

@@ -19,17 +19,16 @@ xsud dump gsud sp vdd sg13_lv_pmos w=30u l=0.13u ng=4
 xsd vctrl gsd sn vss sg13_lv_nmos w=10u l=0.13u ng=2
 xsdd dump gsdd sn vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* dummy switches: half a switch on each side, driven by the opposite gate, takes back the
-* charge and feedthrough of every switching edge
+* dummy switches
+* Half a switch on each side, driven by the opposite gate, takes back each edge's charge.
 xdu vctrl gsud vctrl vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xdd vctrl gsdd vctrl vss sg13_lv_nmos w=5u l=0.13u
 xdud dump gsu dump vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xddd dump gsd dump vss sg13_lv_nmos w=5u l=0.13u
 
 * dump capacitance
-* Tie the dump to ground, never to vctrl. Coupled to vctrl, the source parked in the dump draws
-* most of each phase error's charge back out of the filter, which then gets it only as the trim
-* loop rebalances the dump, so the trim loop's lag sits inside the PLL.
+* Tie the dump to ground, never to vctrl. Coupled to vctrl, it pulls each phase error's charge
+* back out of the filter until the trim loop rebalances it, which puts the trim loop inside the PLL.
 xcd dump vss cap_cmim w=26u l=26u                         ; 1 pF
 
 * hold inverter
@@ -46,9 +45,8 @@ xi2b dnbi vdd dnb vss sg13_lv_nmos w=2u l=0.13u
 
 * delayed complements
 * Each is three inverters from the edge that starts its own transition, so both edges of a
-* switch pair see the same make-before-break gap whatever the PFD's up/upb skew. The chains that
-* end a vctrl switch's conduction (upd, dnd) are the slower pair, because a dump switch's first
-* stage lets go through three PMOS in series: both overlaps then last 65-95 ps at ss.
+* switch pair see the same make-before-break gap whatever the PFD's skew. upd and dnd are the
+* slower pair, because a dump switch's first stage lets go through three PMOS in series.
 xe0a e0a upb vdd vdd sg13_lv_pmos w=2u l=0.2u
 xe0b e0a upb vss vss sg13_lv_nmos w=1u l=0.2u
 xe0c e0b e0a vdd vdd sg13_lv_pmos w=2u l=0.13u

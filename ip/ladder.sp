@@ -16,12 +16,10 @@ xp5 lcb5 lc5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn6 lcb6 lc6 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp6 lcb6 lc6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* upper string from ref_hi to rn, segment k in the path when bit k is 1
-* Every path holds one switch a bit, so the switches add a constant and no code error.
-* Segments are 2 um wide and switches 4 um, so a code step settles with a time constant of about
-* 1 ns into the comparator. The switches' on-resistance then takes about a fifth of each string
-* and shrinks the step. The XOR's replica loads carry a matching switch, so the span grows with it.
-xsua0 ref_hi lcb0 ua0 vdd sg13_lv_pmos w=4u l=0.13u
+* upper string, segment k in the path when bit k is 1
+* Every path holds one switch a bit, so the switches add a constant and no code error. Their
+* on-resistance takes about a fifth of each string, and the XOR's replica loads carry a matching switch.
+xsua0 ref_hi lcb0 ua0 vdd sg13_lv_pmos w=4u l=0.13u       ; 4 um, so a code settles in about 1 ns
 xrua0 ua0 u1 vss rppd w=2u l=0.887u                      ; Ru = 150 Ohm with both 17.5 Ohm ends
 xsub0 ref_hi lc0 u1 vdd sg13_lv_pmos w=4u l=0.13u
 xsua1 u1 lcb1 ua1 vdd sg13_lv_pmos w=4u l=0.13u
@@ -43,7 +41,7 @@ xsua6 u6 lcb6 ua6 vdd sg13_lv_pmos w=4u l=0.13u
 xrua6 ua6 rn vss rppd w=2u l=73.798u
 xsub6 u6 lc6 rn vdd sg13_lv_pmos w=4u l=0.13u
 
-* lower string from rn to ref_lo, segment k in the path when bit k is 0
+* lower string, segment k in the path when bit k is 0
 xsla0 rn lc0 la0 vdd sg13_lv_pmos w=4u l=0.13u
 xrla0 la0 l1 vss rppd w=2u l=0.887u
 xslb0 rn lcb0 l1 vdd sg13_lv_pmos w=4u l=0.13u

@@ -27,11 +27,11 @@ def report(params: LoopParams, timing: LogicTiming | None = None) -> dict[str, f
 
 
 def typical() -> LoopParams:
-    """The architecture's loop with the skeleton's tuning and placeholder noise for a quick look.
+    """The typical loop with placeholder tuning and noise for a quick look.
 
-    The noise entries are not measurements. They are set near the architecture's jitter budget
-    (ring 0.3, pump and filter 0.4, divider 0.3, reference 0.15 ps) so that every path of the
-    model runs; the model bench replaces each with its measured value.
+    The noise entries are not measurements. They sit near the jitter budget (ring 0.3, pump and
+    filter 0.4, divider 0.3, reference 0.15 ps) so that every path of the model runs, and the
+    model bench replaces each with its measured value.
     """
     offsets = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
     return LoopParams(
