@@ -1,4 +1,4 @@
-# CML divide-by-2 layout
+"""CML divide-by-2 layout"""
 import os
 
 import pya
