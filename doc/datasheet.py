@@ -24,7 +24,7 @@ LOGIC = ROOT / "doc" / "logic.md"
 CONFIGS = {"nyarotaryclock": LIMITS, "cml_div2": LAYOUT_LIMITS}
 GENERATED = "make record (python doc/datasheet.py record)"
 
-# Power figures that no row uses: block, figure, configuration
+# power figures no row uses
 BLOCK_POWER = [
     ("rotary ring", "osc.ring_mw", "nyarotaryclock"),
     ("PFD, charge pump, bias and window comparator", "pump.power_mw", "nyarotaryclock"),
@@ -59,7 +59,7 @@ def tag_text(bench: str) -> str:
     return words if words.startswith(tag) else f"{tag} ({words})"
 
 
-# --- the record: the figures of one run, from build/signoff ---
+# run record
 
 def git(root: Path, *args: str, data: bytes | None = None) -> bytes:
     done = subprocess.run(["git", "-C", str(root), *args], input=data, capture_output=True)
@@ -115,7 +115,7 @@ def record_config(out: Path, config: str, extra: list[str]) -> dict:
     values = read_values(out / config / "spec" / "values.csv")
     limits = limits_of(config)
 
-    # record each row, or why it has no figure
+    # record every row
     rows = {}
     for row in limits["spec"]:
         name = row["name"]
@@ -126,7 +126,7 @@ def record_config(out: Path, config: str, extra: list[str]) -> dict:
         else:
             rows[name] = {"not_measured": "the run judged no item of this row"}
 
-    # record the figures that no row uses, from each corner's command log
+    # read other figures from command logs
     figures = {}
     for figure in extra:
         bench, _, name = figure.partition(".")
@@ -168,7 +168,7 @@ def make_record(out: Path) -> dict:
     }
 
 
-# --- the datasheet ---
+# datasheet
 
 def checked(record: dict) -> dict:
     """The record, with every entry the datasheet needs present and well formed."""
@@ -305,7 +305,7 @@ def power_table(record: dict, pending: dict[str, str], run: str) -> tuple[list[s
         lines.append(f"| {block} | {figure} | {power} | | {shown} | {tag_text(bench_of(figure))} | "
                      f"{run if 'tt' in at else '-'} |")
 
-    # the specification's rows of power and its goal
+    # add the power rows and goal
     limits = limits_of("nyarotaryclock")
     by_name = {row["name"]: row for row in limits["spec"]}
     rows = configs["nyarotaryclock"]["rows"]
@@ -459,7 +459,8 @@ def main() -> int:
             record = make_record(args.source)
             checked(record)
             args.record.parent.mkdir(parents=True, exist_ok=True)
-            args.record.write_text(json.dumps(record, indent=1) + "\n")
+            text = json.dumps(record, indent=1)
+            args.record.write_text(re.sub(r'\[\s+("[^"\n]*"),\s+([-+.\deE]+)\s+\]', r"[\1, \2]", text) + "\n")
             unmeasured = [f"{config}: {name}" for config, body in record["configurations"].items()
                           for part in ("rows", "figures") for name, entry in body[part].items()
                           if "not_measured" in entry]
