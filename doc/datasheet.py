@@ -336,8 +336,9 @@ def power_table(record: dict, pending: dict[str, str], run: str) -> tuple[list[s
     else:
         value = sum(worst_of[name] for name in names)
         signoff_value = configs["nyarotaryclock"].get("signoff_figures", {}).get(GOAL)
-        if isinstance(signoff_value, (int, float)) and abs(signoff_value - value) > 1e-6 * max(1.0, abs(value)):
-            raise RunError(f"{GOAL} is {value:.6g} from the rows and {signoff_value:.6g} in signoff's report")
+        if signoff_value is not None and (not isinstance(signoff_value, (int, float))
+                                          or abs(signoff_value - value) > 1e-6 * max(1.0, abs(value))):
+            raise RunError(f"{GOAL} is {value:.6g} from the rows and {signoff_value!r} in signoff's report")
         total = number(value)
         met = value <= goal.get("max", float("inf")) and value >= goal.get("min", float("-inf"))
         text = "met" if met else ("pending: " + pending[key] if key in pending else "not met")
