@@ -26,10 +26,11 @@ GENERATED = "make record (python doc/datasheet.py record)"
 
 # power figures no row uses
 BLOCK_POWER = [
-    ("rotary ring", "osc.ring_mw", "nyarotaryclock"),
-    ("PFD, charge pump, bias and window comparator", "pump.power_mw", "nyarotaryclock"),
-    ("CML divide-by-2", "div2.power_mw", "cml_div2"),
-    ("monitor, running", "loop.power_monitor_mw", "nyarotaryclock"),
+    ("rotary ring, band 8 at vctrl 0.6 V", "osc.ring_mw", "nyarotaryclock"),
+    ("PFD, charge pump, bias and window comparator, locked (highest of three vctrl)", "pump.power_mw",
+     "nyarotaryclock"),
+    ("CML divide-by-2 at 6.4 GHz", "div2.power_mw", "cml_div2"),
+    ("monitor, running in the whole top", "loop.power_monitor_mw", "nyarotaryclock"),
 ]
 POWER_ROWS = {"power_analog": "every analog block, buffers and monitor on", "logic_power": "logic, routed"}
 GOAL = "total_power_mw"

@@ -113,9 +113,9 @@ def test_power_total_met():
     rows = table_rows(render(known()), "## Power")
     assert rows["**total**"][2] == "28.5"
     assert rows["**total**"][4] == "met"
-    assert rows["CML divide-by-2"][2] == "1.14"
-    assert rows["CML divide-by-2"][5] == "extracted"
-    assert rows["monitor, running"][2] == "0.94"
+    assert rows["CML divide-by-2 at 6.4 GHz"][2] == "1.14"
+    assert rows["CML divide-by-2 at 6.4 GHz"][5] == "extracted"
+    assert rows["monitor, running in the whole top"][2] == "0.94"
 
 
 def test_power_total_not_met(tmp_path):
@@ -301,3 +301,16 @@ def test_cases_are_unchanged_copies():
     del expected["configurations"]["nyarotaryclock"]["figures"]["loop.power_monitor_mw"]
     expected["generated"] = missing["generated"]
     assert missing == expected
+
+
+# Check the results table through the shared reader
+
+def test_results_table_reads_the_same_values():
+    import results_table
+    values = CASES / "signoff" / "nyarotaryclock" / "spec" / "values.csv"
+    layout = CASES / "signoff" / "cml_div2" / "spec" / "values.csv"
+    assert results_table.figures(values)["range_low"] == [("tt", 6.1), ("ss", 6.2), ("ff", 5.9), ("ff_hot", 6.0)]
+    assert results_table.figures(CASES / "no_such_values.csv") == {}
+    lines = results_table.table("RUN", values, layout).splitlines()
+    assert "| range_low | <= 6.24 GHz | 6.2 | ss | met | schematic | osc bench, RUN |" in lines
+    assert "| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, RUN |" in lines
