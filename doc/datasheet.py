@@ -303,7 +303,7 @@ def power_table(record: dict, pending: dict[str, str], run: str) -> tuple[list[s
             raise RunError(f"{config}.figures.{figure} has no figure at tt")
         power = number(at["tt"]) if "tt" in at else "not measured"
         shown = "measured" if "tt" in at else f"not measured: {entry['not_measured']}"
-        lines.append(f"| {block} | {figure} | {power} | | {shown} | {tag_text(bench_of(figure))} | "
+        lines.append(f"| {block} | {figure} | {power} | no limit | {shown} | {tag_text(bench_of(figure))} | "
                      f"{run if 'tt' in at else '-'} |")
 
     # add the power rows and goal
@@ -430,9 +430,10 @@ def render(record: dict, source: Path = RECORD, pending_file: Path = PENDING) ->
             "other block.", ""]
     out += parameters + [""]
     out += ["## Power", "",
-            "Power is given at tt. The block rows come from the benches that measure each block alone, so "
-            "their sum is not the total. The goal total_power_mw adds the power of every analog block, "
-            f"measured together in the loop bench, to the routed logic's. Its state is {power_state}.", ""]
+            "Power is given at tt. Each block row is read by the bench named in its figure, at the point "
+            "given, so the block rows do not add up to the total. The goal total_power_mw adds the power "
+            "of every analog block, measured together in the loop bench, to that of the routed logic. "
+            f"Its state is {power_state}.", ""]
     out += power + [""]
     out += ["## Plots", "",
             "Each plot's caption names the run it was made from (`make plots`).", "",
