@@ -86,13 +86,14 @@ peak to peak at the buffer outputs.
 The dummies are sized for equal buffer delay on the taps bench, not for equal capacitance at the
 fundamental. Dummies matched to their ports' large-signal capacitance left the dummy-loaded
 buffers 0.5 to 0.8 ps late. The table gives the ports and their dummies as last measured at tt
-by benches/blk_ports.py (p side, 6.4 GHz).
+by benches/blk_ports.py (p side, 6.4 GHz, schematic with the divider extracted; run by hand at tt on commit b03b2a5,
+where the reader gave a worst adjacent spacing error of 0.19 ps and duty of 49.9 to 50.1 %).
 
 | port | real port | dummy | dummy device a side |
 |---|---|---|---|
 | cml_div2 clock (drawn, extracted) | 13.5 fF | 12.0 fF | sg13_lv_nmos 6.8 um x 0.13 um |
 | dir_sampler clock and data | 17.2 fF | 14.7 fF | sg13_lv_nmos 8.8 um x 0.13 um |
-| xor_cml upper and lower | 36.7 fF | 30.7 fF | sg13_lv_nmos 19 um x 0.13 um |
+| xor_cml upper and lower | 42.2 fF | 37.5 fF | sg13_lv_nmos 23.2 um x 0.13 um |
 
 When cml_div2, dir_sampler or xor_cml change their inputs, you must resize the dummies with
 benches/blk_ports.py and then check the result with the taps bench.
