@@ -25,6 +25,7 @@ TRIM_F_LOW = 1e3               # lowest frequency of the trim loop's AC sweep (H
 R_SOURCE = 200                 # source impedance of the reference and the divided clock (ohm)
 T_EDGE = 50e-12                # the reference's 0-100 % edges
 CYCLES = 120                   # reference cycles a locked case runs
+LONG_CYCLES = 480              # reference cycles of a locked case run again because it had not settled
 WINDOW = 20                    # the last cycles, where every figure is read
 SETTLED_PS = 1.0               # largest change of the phase error between the window's halves
 STEP_VCTRL = 0.60              # the stepped run's lock voltage
@@ -171,10 +172,14 @@ def step_gain(path: Path, vdd: float, fref: float, icp: float, t_step: float) ->
             "q_base_fc": float(q_base * 1e15)}
 
 
+def unsettled(figures: dict[float, dict[str, float]]) -> list[float]:
+    """The lock voltages whose phase error still moves between the halves of the window."""
+    return [v for v, f in figures.items() if not abs(f["spe_drift_ps"]) <= SETTLED_PS]
+
+
 def check_settled(figures: dict[float, dict[str, float]]) -> None:
     """Fail when any locked case's phase error still moves between the halves of the window."""
-    moving = [f"{v:.2f} V ({f['spe_drift_ps']:+.2f} ps)" for v, f in figures.items()
-              if not abs(f["spe_drift_ps"]) <= SETTLED_PS]
+    moving = [f"{v:.2f} V ({figures[v]['spe_drift_ps']:+.2f} ps)" for v in unsettled(figures)]
     if moving:
         raise spice.SimError(f"phase error not settled within {SETTLED_PS} ps at " + ", ".join(moving))
 
@@ -517,10 +522,25 @@ def main() -> int:
     spice.run_many(jobs, work, workers=workers)
     fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ)
            for v in LOCK_VCTRL}
+
+    # run again, longer, each case whose phase error still moves
+    # At ff_hot and 0.85 V the phase error swings out to -138 ps and settles only after about 300
+    # cycles, so such a case is read at the end of a 480-cycle run.
+    moving = unsettled(fig)
+    if moving:
+        print(f"pump: phase error still moving at {', '.join(f'{v:.2f} V' for v in moving)} after {CYCLES} "
+              f"cycles, run again for {LONG_CYCLES}", flush=True)
+        jobs = {f"lock_{int(round(v * 100))}_long": (lock_deck(corner, v, kvco[v], c_var[v], LONG_CYCLES), ["done"])
+                for v in moving}
+        spice.run_many(jobs, work, workers=workers)
+        for v in moving:
+            fig[v] = locked_figures(work / f"lock_{int(round(v * 100))}_long" / "lock.dat", corner.vdd, FREF_HZ)
     spur = {v: sideband_dbc(kvco[v], fig[v]["ripple_v"], FREF_HZ) for v in LOCK_VCTRL}
     for v in LOCK_VCTRL:
         f = fig[v]
-        print(f"pump: locked at {v:.2f} V: phase error {f['spe_ps']:+.2f} ps (drift {f['spe_drift_ps']:+.2f}, "
+        cycles = LONG_CYCLES if v in moving else CYCLES
+        print(f"pump: locked at {v:.2f} V ({cycles} cycles): phase error {f['spe_ps']:+.2f} ps "
+              f"(drift {f['spe_drift_ps']:+.2f}, "
               f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
               f"{f['ripple_v'] * 1e3:.3f} mV, spur {spur[v]:.1f} dBc, vctrl {f['vctrl_v']:.4f} V, "
               f"dump - vctrl {f['dump_offset_mv']:+.2f} mV, supply {-f['i_vdd'] * corner.vdd * 1e3:.3f} mW, "

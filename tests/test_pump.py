@@ -253,3 +253,13 @@ def test_trim_deck_measures_the_crossing_only_above_unity():
     print("the trim deck guards its crossing measure and reports each flag")
     assert deck.count("if gmax > 0\nmeas ac fc when mag=0 fall=1\n") == len(pump.LOCK_VCTRL)
     assert all(f'echo "RESULT ac_cross_{k} $ac_cross_{k}"' in deck for k in range(len(pump.LOCK_VCTRL)))
+
+
+def test_unsettled_cases_in_either_order():
+    still = {"spe_ps": -5.0, "spe_drift_ps": 0.03}
+    moving = {"spe_ps": -123.3, "spe_drift_ps": 5.31}
+    print("the moving case is picked first or last, and a missing drift counts as moving")
+    assert pump.unsettled({0.35: still, 0.6: still, 0.85: moving}) == [0.85]
+    assert pump.unsettled({0.35: moving, 0.6: still, 0.85: still}) == [0.35]
+    assert pump.unsettled({0.6: {"spe_ps": 1.0, "spe_drift_ps": float("nan")}}) == [0.6]
+    assert pump.unsettled({0.35: still, 0.85: still}) == []
