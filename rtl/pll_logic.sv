@@ -84,6 +84,8 @@ module pll_logic #(
     logic [6:0]       mon_low;
     logic [6:0]       mon_high;
     logic [6:0]       mon_mean;
+    logic             status_lock;
+    logic             status_lol;
 
     reset_sync u_rst_q (
         .clk       (clk_q),
@@ -227,8 +229,8 @@ module pll_logic #(
         .override_band(override_band),
         .restart      (restart),
         .mon_start    (mon_start),
-        .lock         (lock),
-        .lol          (lol),
+        .lock         (status_lock),
+        .lol          (status_lol),
         .ref_lost     (ref_lost_s),
         .dir_fault    (dir_fault),
         .cal_fail     (cal_fail),
@@ -250,5 +252,9 @@ module pll_logic #(
     // a stopped reference clears lock at once, from the div_clk domain
     assign lock = lock_q && !ref_lost;
     assign lol  = lol_q || ref_lost;
+
+    // the STATUS register reads them through the synchronised ref_lost, since it is clocked by clk_q
+    assign status_lock = lock_q && !ref_lost_s;
+    assign status_lol  = lol_q || ref_lost_s;
 
 endmodule
