@@ -20,7 +20,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/cml_div2.gds
 
-.PHONY: setup gds extract layout loop osc osc-sweep model lock bist pump taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
+.PHONY: setup gds extract layout loop osc osc-sweep model lock bist flow pump taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
 
 setup: $(VENV)/.done
 
@@ -60,6 +60,10 @@ model: setup extract
 
 bist: setup
 	$(PY) benches/bist.py
+
+# the logic through the kit's stock OpenROAD flow, in build/flow, on two cores
+flow: setup
+	NUM_CORES=2 $(PY) flow/logic_flow.py
 
 lock: setup extract
 	CORNER=$(CORNER) $(PY) benches/lock.py
