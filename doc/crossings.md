@@ -7,15 +7,22 @@ crossings of those ranges. The corners count as closed only when these runs are 
 
 | crossing | devices | supply | temperature | passives | line_r | line_c |
 |---|---|---|---|---|---|---|
-| ss_cold | ss | 1.14 V | -40 C | wcs | 1.35 | 1.05 |
-| ff_hot | ff | 1.14 V | 125 C | bcs | 0.77 | 0.95 |
-| ss_bcs | ss | 1.14 V | 125 C | bcs | 0.77 | 0.95 |
-| ff_wcs | ff | 1.26 V | -40 C | wcs | 1.35 | 1.05 |
+| ss_cold | ss | 1.14 V | -40 C | wcs | 0.80 | 1.05 |
+| ff_hot | ff | 1.14 V | 125 C | bcs | 1.30 | 0.95 |
+| ss_bcs | ss | 1.14 V | 125 C | bcs | 1.30 | 0.95 |
+| ff_wcs | ff | 1.26 V | -40 C | wcs | 0.80 | 1.05 |
 
-The line's R and C follow the passives, as they do in the locked corners. The crossings are kept
-in benches/crossings.toml, not in the locked limits file. The bench runner looks a name up there
-only when the locked file does not have it, so every bench that takes its corner by name also
-runs at a crossing (for example `CORNER=ss_cold make osc`).
+The line follows the same rule as in the locked corners. Its C follows the passives' thickness,
+and its R follows the thickness and the temperature (about 0.33 %/K from 27 C).
+
+ff_hot is a corner of the locked limits file, where the ring's range rows and the pump's rows are
+judged at it beside tt, ss and ff. The project's own ff_hot, whose line R followed the passives
+alone (0.77), was dropped from benches/crossings.toml when the locked file gained it. The line R
+of the other three crossings was set by the locked file's rule at the same time (ss_cold and
+ff_wcs 0.80 instead of 1.35, ss_bcs 1.30 instead of 0.77). The three are kept in
+benches/crossings.toml. The bench runner looks a name up there only when the locked file does not
+have it, so every bench that takes its corner by name also runs at a crossing (for example
+`CORNER=ss_cold make osc`).
 
 ## Running the crossings
 
@@ -68,7 +75,10 @@ bench's static_phase_error, which needs the ring's Kvco runs at that corner.
 ## Results
 
 These are the runs of `benches/crossings.py` on commit 982b6d7 with uncommitted changes in the
-working tree, all from the transistor schematic. The pump and monitor benches ran
+working tree, all from the transistor schematic. They were made with the line R of the earlier
+table (1.35 at ss_cold and ff_wcs, 0.77 at ff_hot and ss_bcs) and have not been repeated with the
+present values. By the sizing script, raising the line R from 0.77 to 1.30 at ff_hot lowers the
+ring's frequency by 0.5 to 0.7 % and its start-up margin from 3.5 to 2.1. The pump and monitor benches ran
 last. Their blocks were those of commit 982b6d7 for the pump (ip/cp.sp and ip/pfd.sp unchanged)
 and the working copy of the monitor's blocks (ip/strongarm.sp, ip/ladder.sp, ip/xor_cml.sp and
 ip/monitor.sp changed against 982b6d7), as each folder's ip_state.txt records. Every run folder
@@ -120,6 +130,64 @@ about 48 minutes more (the held-ring decks at ss_cold, which never left their op
 search, and probes of that search). Reference runs of the pump benches at tt, ss and ff with the
 same script took 6 minutes.
 
+## The osc and pump benches at ff_hot
+
+Since ff_hot became a corner of the locked limits file, the osc and pump benches run there as
+they do at tt, ss and ff. The sizing script's kit tables carry ff_hot rows (ff models at 1.14 V
+and 125 C, bcs passives), and regenerating them left the tt, ss and ff rows unchanged. The runs
+below were made by hand from the transistor schematic, two ngspice runs at a time, each bench in
+its own folder. Neither bench holds the divider, so `SCHEMATIC=1` changes nothing in them.
+
+    SCHEMATIC=1 SIGNOFF_DIR=DIR CORNER=ff_hot BENCH_JOBS=2 build/venv/bin/python benches/osc.py
+    SCHEMATIC=1 SIGNOFF_DIR=DIR CORNER=ff_hot BENCH_JOBS=2 build/venv/bin/python benches/pump.py
+
+The osc bench ran on commit 6694f38 (16 decks, 793 s of ngspice CPU). Every band starts forward
+(lag 90.0 to 90.1 degrees), and the ring draws 9.42 to 10.94 mA.
+
+| figure | ff_hot | row | limit | state |
+|---|---|---|---|---|
+| osc.f_low_ghz | 5.693 GHz | range_low | at most 6.24 GHz | met |
+| osc.f_high_ghz | 6.955 GHz | range_high | at least 6.56 GHz | met |
+| osc.overlap_min_pct | 49.10 % | band_overlap | at least 30 % | met |
+| osc.sizing_err_pct | 0.78 % | sizing_prediction | at most 10 % | met |
+| osc.direction | 1 | osc_direction | at least 1 | met |
+| osc.kvco_min_mhz_per_v, kvco_max_mhz_per_v | 229, 371 MHz/V | | | |
+| osc.ring_mw | 11.65 mW | | | |
+
+The pump bench ran on commit 00aa69d (1966 s of ngspice CPU). Its trim loop crosses unity at
+0.35 and 0.6 V (0.65 and 3.40 MHz, 99.2 and 86.8 degrees) but not at 0.85 V, where its gain at
+1 kHz is -10.7 dB. The bench then prints that gain as trim_gain_low_db and no trim_pm_min_deg,
+so pump_trim_margin fails at ff_hot. At 0.85 V the locked phase error swings out to -138 ps and
+settles after about 300 reference cycles, so that case was read at the end of a 480-cycle run.
+
+| figure | ff_hot | row | limit | state |
+|---|---|---|---|---|
+| pump.spe_ps | 109.8 ps (0.85 V) | static_phase_error | at most 10 ps | not met |
+| pump.spur_dbc | -55.1 dBc (0.85 V) | reference_spur | at most -40 dBc | met |
+| pump.trim_gain_low_db | -10.7 dB (0.85 V) | pump_trim_margin (no margin) | at least 60 degrees | not met |
+| pump.mismatch_pct | 4.30 % (0.85 V) | | | |
+| pump.dump_offset_mv | 64.3 mV (0.85 V) | | | |
+| pump.step_gain | 0.670 | | | |
+| pump.overlap_ns | 0.422 ns | | | |
+| pump.power_mw | 1.355 mW | | | |
+
+| vctrl | Kvco | locked phase error | spur | dump - vctrl, locked | DC mismatch | dump - vctrl, DC |
+|---|---|---|---|---|---|---|
+| 0.35 V | 122.4 MHz/V | -14.22 ps | -75.1 dBc | +9.75 mV | +1.04 % | +8.78 mV |
+| 0.45 V | | | | | +0.31 % | +5.28 mV |
+| 0.60 V | 344.8 MHz/V | -5.11 ps | -76.5 dBc | +6.61 mV | +0.18 % | +6.71 mV |
+| 0.75 V | | | | | +1.01 % | +38.49 mV |
+| 0.85 V | 238.0 MHz/V | -109.80 ps | -55.1 dBc | +64.28 mV | +4.30 % | +60.15 mV |
+
+static_phase_error misses at 0.35 V too (-14.22 ps). The phase error at 0.85 V is six times what
+the DC mismatch alone gives (4.3 % of the 0.40 ns reset overlap, about 17 ps). At lock the
+UP leg delivers a mean of 495 uA over its 403 ps pulse against 414.6 uA at DC, and the DN leg 380
+uA over 525 ps, so the two legs' charges balance only with the DN pulse 122 ps longer. The extra
+UP charge comes with the dump sitting 64 mV above vctrl, which the trim loop no longer corrects,
+but its path was not separated. The same script at tt on commit 00aa69d printed spe_ps 6.836,
+spur_dbc -70.81, trim_pm_min_deg 70.76, step_gain 0.809, overlap_ns 0.447, dump_offset_mv 0.784,
+mismatch_pct 0.015 and power_mw 1.323 (1052 s of ngspice CPU).
+
 ## Cases that miss
 
 **Ring at ss_cold: no operating point with the ring enabled.** The osc bench starts the ring with
@@ -153,7 +221,8 @@ three locked corners, where low supply comes with heat. At ff_hot (fast devices,
 vbn falls to 0.689 V and Icp R lands 8.2 % below typical, against the ±5 % that the loop's
 bandwidth spread assumes.
 
-**Pump at ff_hot and ss_cold.** At ff_hot and vctrl 0.85 V the UP current exceeds DN by 5.2 %
+**Pump at ff_hot and ss_cold.** These runs predate the present pump, whose figures at ff_hot are
+given in the section above. At ff_hot and vctrl 0.85 V the UP current exceeds DN by 5.2 %
 with the edge charge removed, and the PFD bench's net charge reads as +78 ps of static phase
 error. At ss_cold the DC mismatch is 0.59 % at 0.6 V and 0.80 % at 0.85 V. For comparison, the
 same script on the same pump gives at most 0.22 % of DC mismatch and -17.3 ps at 0.85 V at tt,
@@ -171,11 +240,12 @@ ladder sets it.
 
 - The osc bench's own start at ss_cold, for the reason above. Its range, launch and direction at
   ss_cold come from the cold start instead.
-- Band overlap and the sizing script's prediction. The overlap needs all sixteen bands, which is
-  not the shortest bench, and the sizing script has tables only at tt, ss and ff.
-- The pump bench's static_phase_error and reference_spur, the taps bench, the lock, loop and model
-  benches, because they are not the shortest bench of any block. The pump bench also needs the
-  ring's Kvco runs, which cannot start at ss_cold.
+- Band overlap and the sizing script's prediction at ss_cold, ss_bcs and ff_wcs. The overlap needs
+  all sixteen bands, which is not the shortest bench, and the sizing script has tables only at the
+  four locked corners. At ff_hot both come from the osc bench (below).
+- The pump bench's static_phase_error and reference_spur at ss_cold, ss_bcs and ff_wcs, the taps
+  bench, and the lock, loop and model benches, because they are not the shortest bench of any
+  block. The pump bench also needs the ring's Kvco runs, which cannot start at ss_cold.
 - Mismatch samples. Every run here is the nominal device at seed 1.
 - The monitor's blocks were being changed while these runs were made, so its figures hold for the
   state that ip_state.txt records, not for a commit.
