@@ -142,7 +142,10 @@ its own folder. Neither bench holds the divider, so `SCHEMATIC=1` changes nothin
     SCHEMATIC=1 SIGNOFF_DIR=DIR CORNER=ff_hot BENCH_JOBS=2 build/venv/bin/python benches/pump.py
 
 The osc bench ran on commit 6694f38 (16 decks, 793 s of ngspice CPU). Every band starts forward
-(lag 90.0 to 90.1 degrees), and the ring draws 9.42 to 10.94 mA.
+(lag 90.0 to 90.1 degrees), and the ring draws 9.42 to 10.94 mA. ring_mw is band 8's ring supply
+at 0.6 V, read between its runs at 0.35 and 0.85 V (10.295 and 10.149 mA). At tt the same bench
+on the same commit printed the range of doc/osc_sweep.md (5.925 to 7.063 GHz, 55.0 % overlap) and
+ring_mw 11.17 mW.
 
 | figure | ff_hot | row | limit | state |
 |---|---|---|---|---|
