@@ -417,7 +417,7 @@ RAMP = (0.30, 0.90, 3.0)        # vctrl from, to (V) and its ramp time (ns) in t
 def ramp_deck(corner: spice.Corner) -> str:
     """The osc bench's deck with vctrl held, then ramped while the ring runs."""
     v0, v1, t_ramp = RAMP
-    settle = osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS)
+    settle = osc.SETTLE_NS.get(corner.process, osc.T_SETTLE_NS)
     t0 = osc.T_EN_NS + settle
     text = ring_deck_from(osc_deck(corner, BAND, [v0], settle, 1))
     head, control = text.split(".control", 1)
@@ -437,7 +437,7 @@ echo "RESULT done 1"
 def ramp_capacitance(corner: spice.Corner, folder: Path) -> list[tuple[float, float]]:
     """(vctrl, C in fF) that the ring's varactors put on vctrl, each over four whole periods."""
     v0, v1, t_ramp = RAMP
-    t0 = (osc.T_EN_NS + osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS)) * 1e-9
+    t0 = (osc.T_EN_NS + osc.SETTLE_NS.get(corner.process, osc.T_SETTLE_NS)) * 1e-9
     spice.run(ramp_deck(corner), folder, need=["done"])
     arr = read_wave(folder / "cv.dat", 5)
     t, diff, cur = arr[:, 0], arr[:, 1] - arr[:, 3], arr[:, 5]
@@ -475,7 +475,7 @@ def main() -> int:
     points = sorted({round(v + s * KVCO_STEP_V, 3) for v in LOCK_VCTRL for s in (-1, 1)})
     print(f"pump: corner {corner.name}, band {BAND}: ring at vctrl {', '.join(f'{v:.2f}' for v in points)}",
           flush=True)
-    jobs = {"ring": (osc.deck(corner, BAND, points, osc.SETTLE_NS.get(corner.name, osc.T_SETTLE_NS),
+    jobs = {"ring": (osc.deck(corner, BAND, points, osc.SETTLE_NS.get(corner.process, osc.T_SETTLE_NS),
                               KVCO_CYCLES), osc.need(len(points))),
             "trim": (trim_deck(corner), trim_need())}
     res = spice.run_many(jobs, work, workers=workers)

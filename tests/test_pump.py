@@ -263,3 +263,10 @@ def test_unsettled_cases_in_either_order():
     assert pump.unsettled({0.35: moving, 0.6: still, 0.85: still}) == [0.35]
     assert pump.unsettled({0.6: {"spe_ps": 1.0, "spe_drift_ps": float("nan")}}) == [0.6]
     assert pump.unsettled({0.35: still, 0.85: still}) == []
+
+
+def test_ring_settles_as_long_as_in_the_osc_bench_at_a_slow_crossing():
+    corner = pump.spice.limits_corner("ss_bcs")
+    t_stop = pump.osc.T_EN_NS + pump.osc.SETTLE_NS["ss"] + pump.RAMP[2]
+    print(f"ss_bcs: the capacitance run settles {pump.osc.SETTLE_NS['ss']} ns and stops at {t_stop:.3f} ns")
+    assert f" {t_stop:.3f}n 0 " in pump.ramp_deck(corner)
