@@ -157,8 +157,8 @@ reg_we high. Writes to read-only addresses are ignored, and unused addresses rea
 
 | STATUS bit | name | meaning |
 |---|---|---|
-| 0 | lock | as the lock output |
-| 1 | lol | as the lol output |
+| 0 | lock | as the lock output, but cleared through the synchronised ref_lost (bit 2) |
+| 1 | lol | as the lol output, but set through the synchronised ref_lost (bit 2) |
 | 2 | ref_lost | the watchdog has seen the reference stop (synchronised) |
 | 3 | dir_fault | the ring ran backward at every start |
 | 4 | cal_fail | the calibration failed |
@@ -218,3 +218,68 @@ build/bist/run), 26 of 26 passed. They come from the model, not from transistors
 
 The RTL synthesises with `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"`
 to 1118 generic cells, of which 252 are flip-flops, with no latch.
+
+## OpenROAD flow
+
+`make flow` (flow/logic_flow.py, run folder build/flow) takes pll_logic through the kit's stock
+OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on two cores, then measures the routed
+block. `signoff run` runs the same script as the command bench logic_flow, in its own folder
+($SIGNOFF_DIR), for the rows logic_setup, logic_hold, logic_route, logic_drc and logic_power. The
+flow's own files are in flow/:
+
+| file | what it holds |
+|---|---|
+| config.mk | the design for ORFS: read_slang for the SystemVerilog, the slow and fast Liberty corners (CORNERS), hold and setup margins, floorplan, clock tree (clusters of 8 for the Liberty fanout limit), tracks, fill |
+| constraint.sdc | clk_q at 51.25 MHz (a quarter of 205 MHz), div_clk at 250 MHz (the ring's top band divided by 32 is 229 MHz), a 5 % derate on every delay, the register port's delays, and the crossings |
+| post_cts.tcl | after the clock tree: the SDC again with propagated clocks, repair of setup and hold at both corners |
+| make_tracks.tcl, fastroute.tcl | tracks on the cells' grid, and the global router's layer adjustment |
+| fill_die.tcl | the platform's metal fill over the whole die, not only the core |
+| fill.py | the kit's KLayout Activ, GatPoly and metal fill on the final GDS |
+| sta.tcl, power.tcl | timing of the routed design at both corners, power at typical |
+
+The script runs the ORFS make with WORK_HOME in its run folder, so nothing is written in
+$FLOW_HOME or in the tree, and prints each stage as it starts. Then it reads:
+
+| figure | from | how |
+|---|---|---|
+| setup_slack_ns, hold_slack_ns | flow/sta.tcl on 6_final.odb with the flow's extracted 6_final.spef | the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, with the 5 % derate; the worst paths are in sta.rpt.paths |
+| route_violations | the detailed router's report and log, and its last antenna check | router violations plus antenna nets |
+| drc_violations | the kit's run_drc.py (main rules, density rules and extra rules) on the filled GDS | markers in the merged report, listed by rule |
+| power_mw | flow/power.tcl with the typical Liberty (1.2 V, 25 C) and the extracted parasitics | total power with clk_q at 50 MHz and div_clk at 200 MHz, OpenSTA's default activity |
+
+It exits non-zero when a step fails or a figure cannot be read: a missing report, a line it does
+not understand, a DRC deck that did not run to its end or an unconstrained check is never a
+zero. tests/test_logic_flow.py checks the reading on short cases in tests/cases/flow/.
+
+Figures of `signoff sim signoff/nyarotaryclock.toml logic_flow` on commit 3ff5ef5 (run folder
+build/signoff/nyarotaryclock.sim.logic_flow/spec/logic_flow/tt; 784 s wall and 1319 CPU-seconds of
+the tools on two cores of an idle machine: the ORFS make 441 s, the kit's DRC 316 s):
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ns | 1.383 at the slow corner (2.902 at fast): the div_clk counter's carry, 4 ns | logic_setup, met |
+| hold_slack_ns | 0.048 at the fast corner (0.257 at slow) | logic_hold, met |
+| route_violations | 0 (router 0, antenna 0) | logic_route, met |
+| drc_violations | 0 (main, density and extra rules) | logic_drc, met |
+| power_mw | 2.02 at typical | logic_power, met; with power_analog's 25.2 mW, total_power_mw 27.2 of 36 |
+
+The routed block is 435.5 um square around a core of 195 by 193 um, which holds 1,448 cells (252
+flip-flops) at 67 % utilisation besides the fill cells. Its filled GDS holds 42.8 % Activ, 25.3 %
+GatPoly and 39 to 47 % of each of Metal1 to Metal5.
+
+The crossings. clk_q and div_clk are both declared, and OpenSTA finds no common period for them
+(its warning STA-1010), so it tries every phase between their edges: a signal that goes from one clock to a register of
+the other without a synchroniser gets almost no time and fails setup. Only the first stage of a
+synchroniser (u_inputs, u_freq_count.u_gray, u_freq_count.u_toggle) may take such a signal, with
+a bound of one period of the launching clock; the Gray count's bits thus arrive within one
+div_clk cycle of each other. The lock and lol outputs, which the watchdog sets at once from
+div_clk when the reference stops, are false paths from div_clk. The flow found that the STATUS
+register read lock and lol through the raw ref_lost (setup slack -1.1 ns at the slow corner);
+it now reads them through the synchronised one.
+
+Density. The kit's deck holds the whole block to at least 35 % of Activ and of each of Metal1 to
+Metal5. The routed core reaches only 16 to 18 % on Metal2 and Metal3 with fill, so the die has a
+band of fill outside the power ring (CORE_MARGIN 120 um in place of the platform's 17.5): the
+platform's metal fill over the die, then the kit's KLayout fillers. The kit's fillers fill the
+inside of a seal ring; flow/fill.py draws one around the block for the run and removes it, and
+fails if any fill shape lies on a drawn shape or pin of its layer.
