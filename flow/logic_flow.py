@@ -242,9 +242,10 @@ def fill_and_check(work: Path, results: Path, env: dict[str, str]) -> int:
     drc_dir = work / "drc"
     shutil.rmtree(drc_dir, ignore_errors=True)
     drc_dir.mkdir()
-    python = shutil.which("python3", path=env.get("PATH"))
-    if python is None:
-        raise FlowError("no python3 on PATH for the kit's run_drc.py")
+    # the machine's $PYTHON_EXE carries the klayout module that run_drc.py imports
+    python = env.get("PYTHON_EXE") or shutil.which("python3", path=env.get("PATH"))
+    if not python or not Path(python).exists():
+        raise FlowError("no Python for the kit's run_drc.py ($PYTHON_EXE, else python3 on PATH)")
     # two decks at a time, one thread each (--density_thr sets every deck's threads); run_drc.py
     # exits 1 when it finds violations, so its report, not its exit code, decides
     cmd = [python, str(tech / "drc" / "run_drc.py"), f"--path={filled}", f"--topcell={DESIGN}",
