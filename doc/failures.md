@@ -546,3 +546,50 @@ Fix: the lock bench runs at normal priority like the loop, osc and pump run two 
 the loop bench's own model fit measures only what its step comparison needs (357 instead of about
 1000 CPU-seconds) and the lock bench's settling run is 100 reference cycles: the CI run of commit
 fcf62da took 40.3 minutes.
+
+## Pump at ff_hot: static phase error of 110 ps
+What failed: at ff devices, 125 C and 1.14 V the pump bench locked at 0.85 V with -109.8 ps of
+static phase error (14.2 ps at 0.35 V), against 10 ps. The trim loop's gain at 1 kHz is -10.7 dB
+there, so it never crosses unity, and the dump sits 64 mV above vctrl (pump bench by hand on
+commit 00aa69d, schematic).
+Cause: the UP source has about 0.29 V of headroom at 1.14 V and 0.85 V, so the trim runs out. At
+lock the UP leg averages 495 uA over its 403 ps pulse against 414.6 uA at DC, and the DN leg
+380 uA over 525 ps: the charges balance only with DN 122 ps longer. The extra UP charge arrives
+with the dump's 64 mV offset, but the two paths were not separated.
+Fix: none yet. The row is open on signoff/pending, and a replica-fed pump with a buffered dump and
+headroom at 1.14 V is the next design (review D9, D13).
+
+## Benches at ff_hot: the osc and pump benches stopped
+What failed: when the locked file gained ff_hot, the osc bench stopped in the sizing script and
+the pump bench stopped in its trim AC run, then at its settling check.
+Cause: the sizing tables had no ff_hot rows. The trim AC measure assumed a unity crossing, and the
+0.85 V lock at ff_hot needs about 300 reference cycles to settle.
+Fix: sizing/kit_tables.py writes ff_hot rows (the tt, ss and ff rows came out identical). The
+pump bench measures the trim crossing only where the gain rises above 0 dB and prints
+trim_gain_low_db otherwise, and a case not settled after 120 cycles runs again for 480.
+
+## Logic flow: the whole block under the kit's density rules
+What failed: the routed logic had 6 DRC violations, all the kit deck's minimum densities for the
+whole block (Activ 23 %, Metal1-Metal5 16-35 % against 35 %), even with the flow's fill.
+Cause: the stock fill covers only the core, and a core this sparse stays near 16-18 % on Metal2
+and Metal3 even when filled.
+Fix: a 120 um margin around the core filled at 46-50 % with the platform's fill config
+(flow/fill_die.tcl) and the kit's KLayout fillers (flow/fill.py): 0 violations. The first
+die-wide fill put shapes on the edge pins and shorted neighbours together, so fill now keeps 3 um
+off the die edge. The kit's TopMetal filler broke TM2Fil.b beside the flow's own TopMetal fill and
+is left out.
+
+## Logic: STATUS read lock and lol across clock domains
+What failed: the flow's STA gave -1.1 ns of setup slack at the slow corner on the STATUS
+register's lock and lol bits.
+Cause: they were built from the raw ref_lost of the div_clk domain while STATUS is clocked by
+clk_q.
+Fix: STATUS reads them through the synchronised ref_lost; the outputs lock and lol still clear at
+once. make bist passes all 26 tests.
+
+## CI: the divider's bench timed out beside the whole IP's runs (review D14)
+What failed: in a clean-clone CI run of commit 6315172 the drawn divider's div2 bench, started at
+the lowest priority beside about 80 runs, had not finished after 30 minutes at any corner, and its
+configuration ended SIGNOFF FAIL.
+Cause: make signoff started the two configurations side by side.
+Fix: the divider's configuration runs first and alone (a few minutes), then the whole IP's.
