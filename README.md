@@ -169,9 +169,9 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 Two commands do everything on a fresh machine (each sets up the Python environment it needs):
 
     make loop CORNER=tt     # main job: the whole transistor PLL from a preset band; prints lock and the divided phase error
-    make test               # the tests: Python tests, then `signoff run` of signoff/nyarotaryclock.toml and signoff/cml_div2.toml
+    make test               # the tests: Python tests, then `signoff run` of signoff/cml_div2.toml and signoff/nyarotaryclock.toml
 
-Each command bench also runs by hand at a corner (tt, ss or ff; `SEED=N` draws a mismatch
+Each command bench also runs by hand at a corner (tt, ss, ff or ff_hot; `SEED=N` draws a mismatch
 sample where the bench has one). Run by hand, a bench simulates the drawn divider's extracted
 netlist, as signoff does; `SCHEMATIC=1` takes its schematic instead:
 
@@ -185,18 +185,22 @@ netlist, as signoff does; `SCHEMATIC=1` takes its schematic instead:
 | `make taps CORNER=ss` | the ring, buffers and loads, read by the product reader (`python -m reader`) |
 | `make monitor CORNER=ss` | the monitor through tap buffers, 5 ps imposed on 90 and then 0 degrees |
 | `make bist` | the logic's cocotb bench in Icarus around the plant model |
+| `make flow` | the logic through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate), filled and checked with the kit's KLayout DRC deck, in build/flow |
+| `make record` | copies the figures of the last `signoff run` (build/signoff) into doc/runs/signoff.json (`FROM=DIR` reads another tree's runs) |
+| `make datasheet` | writes doc/datasheet.md from that record, every figure tagged model, schematic or extracted and naming its run |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md |
 | `make layout` | draws the divide-by-2 (`make gds`), extracts it (`make extract`) and runs `signoff run signoff/cml_div2.toml`: DRC, LVS and its row at every corner |
 | `make sizing`, `make tables`, `make plots` | the ring's sizing script, the kit tables, the committed PNGs (the phase noise plot: `doc/plots/phase_noise.py` on a model run's loop_params.json) |
 
 The project needs the sign-off command `signoff` (on this kind of machine), ngspice 45, Icarus
-Verilog, KLayout, Magic, netgen and the ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the
+Verilog, KLayout, Magic, netgen, OpenROAD with its flow scripts ($FLOW_HOME), Yosys and the
+ihp-sg13g2 kit under $PDK_ROOT. `signoff run` judges every row of the
 specification's locked limits file (signoff/nyarotaryclock.limits.toml, an equal copy of the
 specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divider alone
 (signoff/cml_div2.limits.toml); the last line of each is the verdict, and only **SIGNOFF PASS** is
 signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
-listed in signoff/pending. `make test` runs the two configurations side by side and prints the
-divider's after the other.
+listed in signoff/pending. `make test` runs the divider's configuration first and alone, then the
+whole IP's.
 `make signoff` starts every bench run at once (`signoff run -j 80`). The loop and lock benches
 run at normal priority and every other bench at the lowest, so their long transistor transients
 keep a core each from the start. The whole CI run took 40.3 minutes on 8 cores for commit fcf62da
@@ -209,6 +213,7 @@ benches; its planted faults took 7 minutes).
 |---|---|
 | ip/ | one SPICE subcircuit a block (leaf blocks), and the levels rtwo_ring, div32, monitor, pll_core, pll_top |
 | rtl/ | the logic in SystemVerilog, one module a file (doc/logic.md) |
+| flow/ | the logic's OpenROAD flow: its configuration, SDC, fill and the script that runs it and prints its figures |
 | model/ | the sampled z-domain loop model, and the plant the logic's bench closes around |
 | reader/ | the product reader of tap spacing and duty cycle from waveforms |
 | sizing/ | the ring's sizing script and the kit tables it reads, with their generator |
