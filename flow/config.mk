@@ -1,5 +1,4 @@
-# The logic (rtl/pll_logic.sv) through the kit's stock OpenROAD flow, ihp-sg13g2.
-# Read by $FLOW_HOME/Makefile as DESIGN_CONFIG; flow/logic_flow.py runs it (make flow).
+# Logic flow configuration
 LOGIC_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 LOGIC_ROOT     := $(patsubst %/,%,$(dir $(LOGIC_FLOW_DIR)))
 

@@ -1,4 +1,4 @@
-# pll_logic: the logic's constraints for the stock OpenROAD flow (ihp-sg13g2, slow and fast corners)
+# Logic constraints
 current_design pll_logic
 
 # clk_q is the reference divided by 4: 51.25 MHz at the reference's top, 205 MHz.

@@ -1,15 +1,8 @@
-"""The kit's KLayout fillers for Activ and GatPoly and for Metal1-Metal5 on a block's GDS. The top
-metals keep the flow's own fill (FILL_CONFIG), which meets their density: the kit's TopMetal
-filler beside it breaks TM2Fil.b.
+"""Block fill with the kit's fillers"""
 
-The kit's fill macros fill the inside of a seal ring (EdgeSeal, 39/0). A block has none, so this
-script draws a ring just outside the block's extent, runs each macro on the loaded layout, then
-removes the ring again: the fill lies inside the block, in its top cell, and nothing else changes.
-
-    klayout -n sg13g2 -zz -r flow/fill.py -rd output_file=FILLED.gds BLOCK.gds
-
-with PDK_ROOT and PDK set, as for the kit's own scripts/filler.py.
-"""
+# The kit's fill macros fill only inside a seal ring (EdgeSeal, 39/0), so a temporary ring is
+# drawn just outside the block and removed after filling. The top metals keep the flow's own fill,
+# because the kit's TopMetal filler beside it breaks TM2Fil.b.
 # pylint: disable=import-error,undefined-variable
 import os
 import sys

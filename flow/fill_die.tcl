@@ -1,8 +1,8 @@
-# After the stock density fill (USE_FILL), which fills the core alone: the same fill (the
-# platform's FILL_CONFIG) over the whole die, since the kit's density rules hold for the whole
-# block and the band outside the power ring is empty. density_fill does not see fill that is
-# already there, so the core's fill is removed first, then the die is filled once. Nor does it
-# see the pins on the die's edge: a strip of EDGE_UM along the edge is left to the kit's filler.
+# Die-wide density fill
+
+# The stock fill covers the core alone, but the kit's density rules hold for the whole block.
+# density_fill ignores fill already there and the pins on the die's edge, so the core's fill is
+# removed first and a 3 um strip along the edge is left to the kit's filler.
 set edge_um 3.0
 set block [ord::get_db_block]
 foreach fill [$block getFills] {

@@ -1,11 +1,4 @@
-"""The logic's flow: pll_logic through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2), then its
-figures: worst setup and hold slack of the routed design over the slow and fast corners, detailed
-route and antenna violations, the kit's KLayout DRC deck on the filled GDS, and power at typical.
-
-A command bench for `signoff run` (no_corners): it works in $SIGNOFF_DIR, or in build/flow when
-run by hand (make flow), prints its progress, then each figure as `name = number`, and exits
-non-zero when a step fails or a figure cannot be read.
-"""
+"""Logic flow bench"""
 from __future__ import annotations
 
 import math

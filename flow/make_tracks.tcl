@@ -1,5 +1,6 @@
-# Routing tracks on the standard cells' grid (0.48 um in x, 0.42 um in y) on Metal1 to Metal5;
-# the top metals keep the platform's tracks.
+# Routing tracks
+
+# Metal1-Metal5 on the standard cells' grid, since the platform's tracks miss it
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

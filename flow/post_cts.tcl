@@ -1,6 +1,7 @@
-# After the clock tree (the flow's own repair is skipped, SKIP_CTS_REPAIR_TIMING): read the
-# constraints again with the tree built, so that clocks are propagated, then repair setup and
-# hold at both corners and legalise.
+# Repair after the clock tree
+
+# The flow's own post-tree repair is skipped (SKIP_CTS_REPAIR_TIMING), so the SDC is read again
+# here with the tree built, which propagates the clocks, before repairing both corners.
 set ::clock_tree_built 1
 source $::env(LOGIC_SDC)
 estimate_parasitics -placement

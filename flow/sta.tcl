@@ -1,6 +1,6 @@
-# Timing of the routed logic at the slow and fast corners, with the flow's own extracted parasitics.
-# openroad -exit flow/sta.tcl, with LOGIC_RESULTS (the flow's results folder), LOGIC_SDC,
-# SLOW_LIB, FAST_LIB and LOGIC_REPORT (the report to write) in the environment.
+# Routed logic timing
+
+# load both corners and the flow's parasitics
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
