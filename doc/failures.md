@@ -593,3 +593,10 @@ the lowest priority beside about 80 runs, had not finished after 30 minutes at a
 configuration ended SIGNOFF FAIL.
 Cause: make signoff started the two configurations side by side.
 Fix: the divider's configuration runs first and alone (a few minutes), then the whole IP's.
+
+## Datasheet tests: inputs left out of the commit
+What failed: the first clean-clone CI run of the datasheet's tests failed five of them, which
+passed in the working tree.
+Cause: the synthetic signoff run folders under tests/cases/datasheet/ hold spec/ folders, and the
+ignore rule for spec/ kept them out of the commit.
+Fix: an exception in .gitignore for those folders; the tests pass on a clean clone (324 passed).
