@@ -39,8 +39,9 @@ PLOTS = [
     ("tuning.png", "Tuning curves", "every band's frequency against vctrl", "osc"),
     ("lock.png", "Lock transient", "vctrl and the divided phase error after a 50 ps reference step", "loop"),
     ("phase_noise.png", "Phase noise by source", "the loop's phase noise, each source apart", "model"),
-    ("layout.png", "Layout of cml_div2", "the drawn CML divide-by-2", "div2"),
+    ("layout.png", "Layout of cml_div2", "the drawn CML divide-by-2", None),
 ]
+LAYOUT_SOURCE = "drawn layout, layout/cml_div2.py (the GDS that the div2 bench extracts)"
 
 
 def limits_of(config: str) -> dict:
@@ -438,7 +439,8 @@ def render(record: dict, source: Path = RECORD, pending_file: Path = PENDING) ->
     out += ["## Plots", "",
             "Each plot's caption names the run it was made from (`make plots`).", "",
             "| plot | shows | from |", "|---|---|---|"]
-    out += [f"| {title} (plots/{file}) | {shows} | {tag_text(bench)}, {bench} bench |"
+    out += [f"| {title} (plots/{file}) | {shows} | "
+            + (f"{tag_text(bench)}, {bench} bench" if bench else LAYOUT_SOURCE) + " |"
             for file, title, shows, bench in PLOTS]
     out.append("")
     for file, title, _, _ in PLOTS:

@@ -272,17 +272,21 @@ the fix column; until then their rows stay on signoff/pending with their figures
      - high
      - Headroom for the UP source and its switch at vctrl 0.85 V and 1.14 V, in the pump of D9.
      - Open. ff_hot is now a corner of the pump's rows in CI, and the pump bench runs there to
-       its end, printing the trim loop's low-frequency gain where it has no unity crossing.
-       The figures it prints and the rows it misses are on signoff/pending.
+       its end, printing the trim loop's low-frequency gain where it has no unity crossing. In
+       the CI run of commit 27377c7 it reads 109.8 ps of static phase error at 0.85 V and a trim
+       gain of -10.7 dB at 1 kHz (static_phase_error and pump_trim_margin_ff_hot on
+       signoff/pending).
    * - D14
      - CI on a clean clone took 70.5 minutes and 507 CPU-minutes, and the drawn divider's bench,
        started at the lowest priority beside about 80 runs, timed out at every corner.
      - high
      - The whole run within 45 minutes and 300 CPU-minutes on 8 cores, no bench time-out under
        CI's load, each bench measuring only what its rows need.
-     - Partly fixed: .ci/run prints its wall and CPU time, and the divider's configuration now
-       runs first and alone. The README records the CI run's times; the CPU budget is open
-       (ci_cpu on signoff/pending) until the benches are cut.
+     - Partly fixed: .ci/run prints its wall and CPU time, the divider's configuration runs
+       first and alone, and every bench's own time-out is 120 minutes. The CI run of commit
+       27377c7 (four corners and the logic's flow) passed with no time-out in 83 minutes and 548
+       CPU-minutes; the README gives its CPU by bench. The budget is open (ci_cpu on
+       signoff/pending) until the benches are cut.
    * - D15
      - At ss_cold the ring started at the logic's own start point settles into a standing wave,
        and the direction check, which reads dir alone, takes it for forward.
@@ -347,8 +351,9 @@ Review of the revision
      - medium
      - The pump rows at ff_hot but not ss_cold, a per-bench CPU table in the README, the runs
        cut to the points the rows need, and a total still over 300 CPU-minutes recorded as unmet.
-     - Partly answered: .ci/run prints its CPU time and the README records it for the CI run it
-       names; ci_cpu stays on signoff/pending until the benches are cut.
+     - Partly answered: .ci/run prints its CPU time, the README records it with the CPU by bench
+       for the CI run of commit 27377c7 (548 CPU-minutes with ff_hot), and ci_cpu stays on
+       signoff/pending until the benches are cut.
    * - E6
      - A follower at tens of uA is 1.5 to 2 kOhm, and even 300 Ohm leaves the doublet at 25 to
        30 MHz, because the sixteen feeds draw in phase.

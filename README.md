@@ -32,31 +32,43 @@ not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: 
 judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
 simulate the extracted divider beside every other block's schematic.
 
-What the CI run of commit fcf62da shows (a clean clone beside the specification's folder, an
-empty HOME, `bash .ci/run`: 40.3 minutes on 8 cores, pytest 248 passed; the whole IP's run ends
-SIGNOFF OPEN with every failed item on signoff/pending and all three of its planted faults caught,
-and the drawn divider's own run ends SIGNOFF PASS with its planted layout fault caught):
+What the CI run of commit 27377c7 shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 83 minutes and 548 CPU-minutes on 8 cores, pytest 324 passed; the
+whole IP's run ends SIGNOFF OPEN with every failed item on signoff/pending and all three of its
+planted faults caught, and the drawn divider's own run ends SIGNOFF PASS with its planted layout
+fault caught):
 - The drawn CML divide-by-2 passes DRC and LVS and divides up to 9.0 / 7.75 / 10 GHz at tt / ss /
   ff on its extracted netlist (div2_max_input met, at least 7.5 GHz).
 - The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
   released with the reference 50 ps ahead, it undershoots to -26 ps and settles toward -11 ps; the
   mean over the last 32 of 48 cycles is -17.2 ps, against the 10 ps of loop_phase_error (lock plot
-  below). The lock bench locks at tt, ss and ff (lock_corners met).
-- The pump's static phase error is at most 7.9 ps at every corner and control voltage, and the
-  reference spur at most -64.5 dBc.
-- Power at tt with every block on is 25.2 mW, the monitor 0.94 mW of it (power_analog met).
-- The ring covers 5.64 to 7.32 GHz over the corners (6.073 GHz at the bottom at ss, 6.807 at the
-  top at ff) with at least 38.7 % band overlap, starts forward at every point of every corner,
+  below, from the CI run of commit fcf62da, whose loop bench printed the same figures). The lock
+  bench locks at tt, ss and ff (lock_corners met).
+- The pump's static phase error is at most 7.9 ps at tt, ss and ff. At ff_hot (ff devices, 125 C,
+  1.14 V) it is 109.8 ps at 0.85 V, where the UP source runs out of headroom and the trim loop has
+  no unity crossing (static_phase_error and pump_trim_margin_ff_hot open). The reference spur is at
+  most -55.1 dBc.
+- Power at tt with every block on is 25.2 mW, the monitor 0.94 mW of it, and the routed logic
+  draws 2.02 mW: 27.3 mW in all (power_analog, logic_power and the goal total_power_mw met).
+- The ring covers 5.64 to 7.32 GHz over the four corners (6.073 GHz at the bottom at ss, 6.807 at
+  the top at ff) with at least 38.7 % band overlap, starts forward at every point of every corner,
   and the sizing script predicts every band within 3.6 %.
-- Tap spacing at most 1.11 ps and duty 49.2 to 50.9 % over 30 mismatch samples; the monitor reads
+- Tap spacing at most 1.14 ps and duty 49.2 to 50.9 % over 30 mismatch samples; the monitor reads
   5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
 - The model, fitted at each corner, gives jitter 0.94 ps at worst and a crossing of 3.05 to 7.25
-  MHz with 50.9 degrees of phase margin at worst: bandwidth_high and phase_margin stay open, with
-  the pump current set from the band code as the next change. loop_phase_error (17.2 ps) and
+  MHz with 50.8 degrees of phase margin at worst: bandwidth_high and phase_margin stay open, with
+  a flat Kvco and a loop-gain calibration as the next design. loop_phase_error (17.2 ps) and
   model_agreement (37.5 %) are open too.
-- The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset.
-- Each block's shortest bench was run at the four crossings of the ranges (doc/crossings.md);
-  its misses are listed on signoff/pending.
+- The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset. The
+  logic goes through the kit's stock OpenROAD flow with 1.38 ns of setup slack (slow corner),
+  0.048 ns of hold slack (fast corner), no routing, antenna or DRC violation (logic_setup,
+  logic_hold, logic_route, logic_drc met).
+- Each block's shortest bench was run at the crossings of the ranges (doc/crossings.md); its
+  misses are listed on signoff/pending.
+
+The datasheet (doc/datasheet.md) is written by `make datasheet` from the figures of this run
+(`make record` copied them into doc/runs/signoff.json), every figure tagged model, schematic or
+extracted.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -106,41 +118,41 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.073 | ss | met | schematic | osc bench, CI run of commit fcf62da |
-| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit fcf62da |
-| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit fcf62da |
-| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit fcf62da |
-| bandwidth_low | >= 3 MHz | 3.046 | ff | met | model (divider extracted) | model bench, CI run of commit fcf62da |
-| bandwidth_high | <= 6 MHz | 7.249 | ss | pending: 6.71 MHz at tt and 7.25 at ss (5.74 at ff), model bench, CI runs of commits 843d84d and fcf62da (the latter with the drawn divider): the pump's gain near lock is now 0.8-0.97 of its current (0.33-0.79 before), and with one pump current the crossing spreads 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; the model finds every row met with the current set from the band code (177 / 243 / 260 / 388 uA for codes 0-3 / 4-7 / 8-11 / 12-15), which is the next design change (attempt 1: one current, 2.43-5.61 MHz at tt on the old pump; attempt 2: the new pump, these figures) | model (divider extracted) | model bench, CI run of commit fcf62da |
-| phase_margin | >= 55 deg | 50.84 | ss | pending: 50.8 deg at ss and 54.8 at tt (58.5 at ff), model bench, CI run of commit fcf62da (50.9 at ss in that of 843d84d, before the divider was drawn): the crossing sits at 6.3-7.3 MHz at ss, near the pole of the filter and the ring's capacitance; it follows bandwidth_high | model (divider extracted) | model bench, CI run of commit fcf62da |
-| jitter | <= 1.5 ps | 0.9425 | tt | met | model (divider extracted) | model bench, CI run of commit fcf62da |
-| jitter_stretch | <= 1.2 ps | 0.9425 | tt | met (stretch) | model (divider extracted) | model bench, CI run of commit fcf62da |
-| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit fcf62da |
-| reference_spur | <= -40 dBc | -64.5 | ss | met | schematic | pump bench, CI run of commit fcf62da |
-| static_phase_error | <= 10 ps | 7.89 | ff | met | schematic | pump bench, CI run of commit fcf62da |
-| tap_spacing | <= 3 ps | 0.1058 | ss | met | schematic | taps bench, CI run of commit fcf62da |
-| tap_spacing_mismatch | <= 3 ps | 1.141 | tt sample 2 | met | schematic | taps bench, CI run of commit fcf62da |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit fcf62da |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit fcf62da |
-| duty_low_mismatch | >= 47 % | 49.2 | tt sample 9 | met | schematic | taps bench, CI run of commit fcf62da |
-| duty_high_mismatch | <= 53 % | 50.91 | tt sample 22 | met | schematic | taps bench, CI run of commit fcf62da |
-| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit fcf62da |
-| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 28 | met | schematic | monitor bench, CI run of commit fcf62da |
-| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
-| loop_phase_error | <= 10 ps | 17.21 | tt | pending: 17.2 ps at tt (loop bench, CI runs of commits 843d84d and fcf62da, mean of the last 32 of 48 cycles): the loop undershoots the 50 ps step to -26 ps and is still recovering at the end (-11.4 ps), where the pump bench reads -1.6 ps of static error at 0.6 V; the window holds the end of the settling | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
-| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit fcf62da |
-| model_agreement | <= 20 % | 37.52 | tt | pending: 37.5 % at tt (loop bench, CI run of commit fcf62da; 37.4 % in that of 843d84d): the transistor loop undershoots to -26 ps where the model fitted in the same bench undershoots to -7.6 ps; the model's filter and pump agree with their benches, so the difference lies in the closed loop (candidates: the varactor feed's corner near 0.6-1 MHz from the high-impedance vvar, the pump's charge carried into later cycles) | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
-| power_analog | <= 36 mW | 25.24 | tt | met | schematic (divider extracted) | loop bench, CI run of commit fcf62da |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
-| logic_setup | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| logic_hold | >= 0 ns | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| logic_route | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit fcf62da |
-| logic_drc | <= 0 | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| logic_power | <= 36 mW | not measured |  | pending: not built yet: the logic's OpenROAD flow | routed logic | logic_flow bench, - |
-| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit fcf62da |
+| range_low | <= 6.24 GHz | 6.073 | ss | met | schematic | osc bench, CI run of commit 27377c7 |
+| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit 27377c7 |
+| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit 27377c7 |
+| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit 27377c7 |
+| bandwidth_low | >= 3 MHz | 3.046 | ff | met | model (divider extracted) | model bench, CI run of commit 27377c7 |
+| bandwidth_high | <= 6 MHz | 7.249 | ss | pending: 7.25 MHz at ss (6.71 at tt, 5.74 at ff), model bench, CI runs of commits 843d84d, fcf62da and 27377c7. Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 27377c7 |
+| phase_margin | >= 55 deg | 50.84 | ss | pending: 50.8 deg at ss (54.8 at tt, 58.5 at ff), model bench, CI runs of commits fcf62da and 27377c7 (50.9 at ss in that of 843d84d); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at 6.3-7.3 MHz at ss, near the pole of the filter and the ring's capacitance, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 27377c7 |
+| jitter | <= 1.5 ps | 0.9425 | tt | met | model (divider extracted) | model bench, CI run of commit 27377c7 |
+| jitter_stretch | <= 1.2 ps | 0.9425 | tt | met (stretch) | model (divider extracted) | model bench, CI run of commit 27377c7 |
+| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 27377c7 |
+| reference_spur | <= -40 dBc | -55.05 | ff_hot | met | schematic | pump bench, CI run of commit 27377c7 |
+| static_phase_error | <= 10 ps | 109.8 | ff_hot | pending: 109.8 ps at ff_hot and 0.85 V (pump bench, CI run of commit 27377c7 and by hand on 00aa69d, schematic; 14.2 ps at 0.35 V, 5.1 ps at 0.6 V); met at tt, ss and ff (7.89 ps worst at ff, CI run of 27377c7), which the project's own row static_phase_error_three_corners keeps gating. At ff devices, 125 C and 1.14 V the UP source loses its headroom at 0.85 V, the trim loop has no unity crossing (-10.7 dB at 1 kHz) and the dump sits 64 mV above vctrl, so the pump delivers unequal charge (design review D13). Attempt 1: the matched pump of 843d84d, these figures; the replica-fed pump with a dump buffer is the next | schematic | pump bench, CI run of commit 27377c7 |
+| tap_spacing | <= 3 ps | 0.1058 | ss | met | schematic | taps bench, CI run of commit 27377c7 |
+| tap_spacing_mismatch | <= 3 ps | 1.141 | tt sample 2 | met | schematic | taps bench, CI run of commit 27377c7 |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 27377c7 |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 27377c7 |
+| duty_low_mismatch | >= 47 % | 49.2 | tt sample 9 | met | schematic | taps bench, CI run of commit 27377c7 |
+| duty_high_mismatch | <= 53 % | 50.91 | tt sample 22 | met | schematic | taps bench, CI run of commit 27377c7 |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 27377c7 |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 28 | met | schematic | monitor bench, CI run of commit 27377c7 |
+| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
+| loop_phase_error | <= 10 ps | 17.21 | tt | pending: 17.2 ps at tt (loop bench, CI runs of commits 843d84d, fcf62da and 27377c7, mean of the last 32 of 48 cycles). Attempts: 1. the first loop (CI run of 6c71b27): 21.2 ps; 2. the matched pump with its dump on 1 pF (843d84d): 17.2 ps, the loop undershooting the 50 ps step to -26 ps and still recovering (-11.4 ps) at the end. Two attempts so far: the pump's dump and trim loop act as an integrator inside the loop (design review D9), and a replica-fed pump is the third | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
+| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 27377c7 |
+| model_agreement | <= 20 % | 37.52 | tt | pending: 37.5 % at tt (loop bench, CI runs of commits fcf62da and 27377c7; 37.4 % in that of 843d84d, 26.2 % on the first loop of 6c71b27). The transistor loop undershoots to -26 ps where the model fitted in the same bench undershoots to -7.6 ps. Two attempts so far (the first loop, the matched pump); the model leaves out the pump's dump and trim dynamics and vvar's corner near 0.6-1 MHz (design review D9, D10), which the next pump and a buffered vvar address | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
+| power_analog | <= 36 mW | 25.24 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
+| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
+| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
+| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
+| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
+| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
+| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit 27377c7 |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
@@ -201,11 +213,28 @@ specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divid
 signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
 listed in signoff/pending. `make test` runs the divider's configuration first and alone, then the
 whole IP's.
-`make signoff` starts every bench run at once (`signoff run -j 80`). The loop and lock benches
-run at normal priority and every other bench at the lowest, so their long transistor transients
-keep a core each from the start. The whole CI run took 40.3 minutes on 8 cores for commit fcf62da
-(35 minutes of benches, 5 of planted faults) and 43.0 minutes for commit 2db6381 (the same
-benches; its planted faults took 7 minutes).
+`make signoff` runs the drawn divider's configuration first and alone, then starts every run of
+the whole IP at once (`signoff run -j 80`). The loop, lock and pump benches run at normal priority
+and every other bench at the lowest, so their long chains of transistor transients keep a core
+each from the start. Every bench's own time-out is 120 minutes, so none can fire under CI's load.
+
+The CI run of commit 27377c7 took 83 minutes of wall time and 548 CPU-minutes (user + sys, as
+.ci/run prints them) on 8 cores: 71 minutes for the whole IP's benches, 9 for its planted faults
+and 2.5 for the divider's configuration. That is over the 45 minutes and 300 CPU-minutes that CI
+aims at, and is listed as ci_cpu on signoff/pending. The pump bench's chain at ff_hot, then still
+at the lowest priority, ended the benches about 20 minutes after every other one; it now runs at
+normal priority (commit dbcccbe, not yet run through CI). The benches' own logs give this
+ngspice CPU (the loop, monitor and bist benches print none of their own yet):
+
+| bench | corners and samples | CPU (s) |
+|---|---|---|
+| pump | tt, ss, ff, ff_hot | 4833 |
+| osc | tt, ss, ff, ff_hot | 4001 |
+| lock | tt, ss, ff | 3764 |
+| model | tt, ss, ff (and again in the planted filter fault) | 3402 |
+| taps | tt, ss, ff and 30 samples at tt | 2280 |
+| logic_flow | one run (OpenROAD, Yosys and the kit's DRC) | 1278 |
+| loop | tt, its own model fit only (the transistor transient prints no CPU) | 1191 |
 
 ## Layout of the repository
 

@@ -600,3 +600,14 @@ passed in the working tree.
 Cause: the synthetic signoff run folders under tests/cases/datasheet/ hold spec/ folders, and the
 ignore rule for spec/ kept them out of the commit.
 Fix: an exception in .gitignore for those folders; the tests pass on a clean clone (324 passed).
+
+## Loop gain: the pump current from the band code (bandwidth_high, attempt 3)
+What failed: with the model fitted at tt, ss and ff in the CI run of commit 27377c7, a pump current
+set from the band code in 4, 8 or 16 groups (python -m model.design --by-band) reaches at best a
+crossing of 2.85 to 6.31 MHz with 54.5 degrees and 1.3 ps of jitter, and none of the 210 filter
+changes judged beside it meets bandwidth and phase margin at every corner. One current with the
+same 210 changes reaches at best 2.71 to 6.19 MHz with 47.4 degrees.
+Cause: Kvco spreads 1.4 to 1.8 to 1 inside one band over the control window, and the band code
+cannot see vctrl. The spread inside a band, not between bands, sets the crossing's range.
+Fix: none in this form. A flat Kvco over the window and a loop-gain calibration by the logic
+(review D11, E1) are the next design.
