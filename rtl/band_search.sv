@@ -2,8 +2,8 @@
 
 module band_search #(
     parameter int WIDTH        = 12,
-    parameter int SHORT_EXPECT = 128,
-    parameter int LONG_EXPECT  = 512,
+    parameter int SHORT_EXPECT = 128,   // counts over 128 reference cycles
+    parameter int LONG_EXPECT  = 512,   // counts over 512 reference cycles
     parameter int FINE_MOVE    = 3      // counts, about half a band step over 512 cycles
 ) (
     input  logic             clk,
@@ -34,6 +34,7 @@ module band_search #(
     logic signed [WIDTH:0] error;
     logic signed [WIDTH:0] move;
 
+    // fine count error
     assign error = $signed({1'b0, win_count}) - $signed((WIDTH + 1)'(LONG_EXPECT));
     assign move  = $signed((WIDTH + 1)'(FINE_MOVE));
 
@@ -50,6 +51,7 @@ module band_search #(
         end else begin
             win_start <= 1'b0;
             done      <= 1'b0;
+            // start from band 8, or take the override
             if (start) begin
                 fail <= 1'b0;
                 if (override_en) begin
@@ -66,6 +68,7 @@ module band_search #(
                 end
             end else begin
                 case (state)
+                    // step one band on the sequencer's request
                     IDLE: begin
                         if (step_up && band != 4'd15)     band <= band + 1'b1;
                         else if (step_down && band != '0) band <= band - 1'b1;
@@ -75,6 +78,7 @@ module band_search #(
                     ARM: state <= WAIT;
 
                     WAIT: begin
+                        // coarse step
                         if (win_done && !fine) begin
                             // keep the trial bit only while the band runs slow
                             if (win_count >= WIDTH'(SHORT_EXPECT)) band[bit_index] <= 1'b0;
@@ -87,6 +91,7 @@ module band_search #(
                             end
                             win_start <= 1'b1;
                             state     <= ARM;
+                        // fine step
                         end else if (win_done) begin
                             // move one band when the target is over half a step away
                             if (error <= -move) begin

@@ -4,7 +4,7 @@ module freq_count #(
     parameter int WIDTH        = 12,
     parameter int SHORT_CYCLES = 32,    // clk_q cycles, 128 reference cycles
     parameter int LONG_CYCLES  = 128,   // clk_q cycles, 512 reference cycles
-    parameter int GAP_CYCLES   = 2,
+    parameter int GAP_CYCLES   = 2,     // clk_q cycles before a window
     parameter int WATCHDOG     = 32,    // div_clk edges with no clk_q activity
     parameter int REARM        = 16     // clk_q toggles before ref_lost clears
 ) (
@@ -65,7 +65,7 @@ module freq_count #(
     );
 
     // flag a stopped reference from the divided clock
-    // ref_lost clears only after REARM toggles, so the clk_q domain has seen it by then.
+    // Clear ref_lost only after REARM toggles, so that the clk_q domain has seen it by then.
     always_ff @(posedge div_clk or negedge rst_div_n) begin
         if (!rst_div_n) begin
             toggle_last <= 1'b0;
@@ -99,6 +99,7 @@ module freq_count #(
         .q    (gray_s)
     );
 
+    // convert Gray to binary
     for (genvar i = 0; i < WIDTH; i++) begin : g_bin
         assign bin_d[i] = ^(gray_s >> i);
     end
@@ -131,6 +132,7 @@ module freq_count #(
             done     <= 1'b0;
         end else begin
             done <= 1'b0;
+            // wait out the gap, then count from a snapshot
             if (start) begin
                 state  <= GAP;
                 timer  <= TIMER_W'(GAP_CYCLES - 1);

@@ -2,10 +2,10 @@
 
 module lock_det #(
     parameter int WIDTH       = 12,
-    parameter int EXPECT      = 512,
-    parameter int LOCK_TOL    = 1,
-    parameter int UNLOCK_TOL  = 2,
-    parameter int MAX_WINDOWS = 8
+    parameter int EXPECT      = 512,   // counts over 512 reference cycles
+    parameter int LOCK_TOL    = 1,     // counts
+    parameter int UNLOCK_TOL  = 2,     // counts
+    parameter int MAX_WINDOWS = 8      // windows without lock
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -34,6 +34,7 @@ module lock_det #(
     logic signed [WIDTH:0] error;
     logic [WIDTH:0]        distance;
 
+    // window error
     assign error    = $signed({1'b0, win_count}) - $signed((WIDTH + 1)'(EXPECT));
     assign distance = error < 0 ? -error : error;
 
@@ -57,11 +58,12 @@ module lock_det #(
             win_start <= 1'b0;
             lost      <= 1'b0;
             stalled   <= 1'b0;
-            // lol rises on the edge that drops lock, and falls on the edge that sets it
+            // drop lock at once when the reference stops
             if (lock && ref_lost) begin
                 lock <= 1'b0;
                 lol  <= 1'b1;
                 lost <= 1'b1;
+            // stand down while the loop is open
             end else if (!enable) begin
                 state    <= IDLE;
                 out_last <= 1'b0;
@@ -88,6 +90,7 @@ module lock_det #(
                                     lost <= 1'b1;
                                 end
                                 out_last <= vwin_out;
+                            // declare lock, or count a window without it
                             end else if (distance <= (WIDTH + 1)'(LOCK_TOL) && !vwin_out) begin
                                 lock     <= 1'b1;
                                 lol      <= 1'b0;

@@ -35,7 +35,7 @@ module mon_ctrl #(
     logic [6:0] decided;
     logic [7:0] sum;        // two codes and a half, for rounding
 
-    // chop high swaps the comparator's inputs, so its decision reads inverted
+    // Invert the decision while mon_chop is high, because the chop swaps the comparator's inputs.
     assign above   = mon_chop ? !cmp : cmp;
     assign decided = above ? ladder_code : ladder_code & ~(7'd1 << bit_index);
     assign sum     = {1'b0, code_low} + {1'b0, decided} + 8'd1;
@@ -56,6 +56,7 @@ module mon_ctrl #(
             mean        <= '0;
         end else begin
             case (state)
+                // warm-up
                 IDLE: if (start) begin
                     busy     <= 1'b1;
                     valid    <= 1'b0;
@@ -74,7 +75,7 @@ module mon_ctrl #(
                     end
                 end
 
-                // one strobe a cycle, then two cycles through the synchroniser
+                // strobe for one cycle, then wait two for the synchroniser
                 SET: begin
                     cmp_strobe <= 1'b1;
                     state      <= EVAL;
@@ -87,6 +88,7 @@ module mon_ctrl #(
 
                 WAIT: state <= DECIDE;
 
+                // next bit, second conversion or result
                 DECIDE: begin
                     state <= SET;
                     if (bit_index != 3'd0) begin

@@ -2,17 +2,17 @@
 
 module pll_logic #(
     parameter int BIAS_WAIT   = 8,      // clk_q cycles
-    parameter int RING_WAIT   = 12,
-    parameter int RING_OFF    = 4,
+    parameter int RING_WAIT   = 12,     // clk_q cycles
+    parameter int RING_OFF    = 4,      // clk_q cycles
     parameter int START_TRIES = 4,
-    parameter int SETTLE      = 96,
+    parameter int SETTLE      = 96,     // clk_q cycles
     parameter int MAX_TRIPS   = 4,
     parameter int FINE_MOVE   = 3,      // counts over 512 reference cycles
     parameter int LOCK_TOL    = 1,
     parameter int UNLOCK_TOL  = 2,
     parameter int MAX_WINDOWS = 8,
     parameter int WATCHDOG    = 32,     // div_clk edges
-    parameter int WARM_CYCLES = 32
+    parameter int WARM_CYCLES = 32      // clk_q cycles
 ) (
     input  logic        clk_q,
     input  logic        div_clk,
@@ -87,6 +87,7 @@ module pll_logic #(
     logic             status_lock;
     logic             status_lol;
 
+    // clk_q reset
     reset_sync u_rst_q (
         .clk       (clk_q),
         .rst_n     (rst_n),
@@ -101,6 +102,7 @@ module pll_logic #(
         .q    ({dir_s, vwin_lo_s, vwin_hi_s, cmp_s, ref_lost_s})
     );
 
+    // one counter for the search and the lock detector
     assign win_start = search_win_start || lock_win_start;
     assign win_long  = track_en || search_win_long;
 
@@ -249,11 +251,12 @@ module pll_logic #(
         .cp_hold      (cp_hold)
     );
 
-    // a stopped reference clears lock at once, from the div_clk domain
+    // outputs
+    // Clear lock from the div_clk domain when the reference stops, because clk_q stops with it.
     assign lock = lock_q && !ref_lost;
     assign lol  = lol_q || ref_lost;
 
-    // the STATUS register reads them through the synchronised ref_lost, since it is clocked by clk_q
+    // Read them into STATUS through the synchronised ref_lost, because the register is clocked by clk_q.
     assign status_lock = lock_q && !ref_lost_s;
     assign status_lol  = lol_q || ref_lost_s;
 

@@ -35,6 +35,7 @@ module regs (
     input  logic        cp_hold
 );
 
+    // addresses
     localparam logic [3:0] CONTROL  = 4'd0;
     localparam logic [3:0] OVERRIDE = 4'd1;
     localparam logic [3:0] STATUS   = 4'd2;
@@ -53,6 +54,7 @@ module regs (
             restart       <= 1'b0;
             mon_start     <= 1'b0;
         end else begin
+            // pulse restart and mon_start for one cycle
             restart   <= we && addr == CONTROL && wdata[8];
             mon_start <= we && addr == CONTROL && wdata[9];
             if (we && addr == CONTROL) begin
@@ -64,7 +66,7 @@ module regs (
         end
     end
 
-    // read one cycle after the address
+    // read back one cycle after the address
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rdata <= '0;

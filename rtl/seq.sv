@@ -2,10 +2,10 @@
 
 module seq #(
     parameter int BIAS_WAIT   = 8,     // clk_q cycles
-    parameter int RING_WAIT   = 12,
-    parameter int RING_OFF    = 4,
+    parameter int RING_WAIT   = 12,    // clk_q cycles
+    parameter int RING_OFF    = 4,     // clk_q cycles
     parameter int START_TRIES = 4,
-    parameter int SETTLE      = 96,    // covers the model's slowest pull-in
+    parameter int SETTLE      = 96,    // clk_q cycles, covers the model's slowest pull-in
     parameter int MAX_TRIPS   = 4
 ) (
     input  logic       clk,
@@ -84,6 +84,7 @@ module seq #(
 
             S_RING: if (timer == '0) next = S_DIR;
 
+            // go on when forward, else restart the ring
             S_DIR: begin
                 if (dir) begin
                     go_search = 1'b1;
@@ -106,7 +107,9 @@ module seq #(
                 else             go_settle = 1'b1;
             end
 
-            // lock windows run from the closing, the vctrl window only counts after SETTLE
+            // settling and tracking
+            // Ignore the vctrl window for SETTLE after each closing, because a closing from an
+            // arbitrary phase can drive vctrl to its rail for a while. The lock windows run throughout.
             S_SETTLE, S_TRACK: begin
                 if (lost) begin
                     if (relock_off) next = S_LOST;
@@ -116,7 +119,7 @@ module seq #(
                 end else if (state == S_SETTLE) begin
                     if (timer == '0) next = S_TRACK;
                 end else if (!lock && (vwin_hi || vwin_lo)) begin
-                    // a trip after the settling time steps the band toward the target
+                    // step the band toward the target on a trip
                     if (trips == 3'(MAX_TRIPS) || (vwin_hi && band == 4'd15)
                             || (!vwin_hi && band == 4'd0)) begin
                         next = S_FAIL;
@@ -131,7 +134,7 @@ module seq #(
             default: ;
         endcase
 
-        // a stopped reference costs lock and the search starts again
+        // search again when the reference stops
         if (closed && ref_lost_rise) begin
             go_search = !(lock && relock_off);
             go_settle = 1'b0;
@@ -164,6 +167,7 @@ module seq #(
             cal_fail      <= 1'b0;
             tries         <= '0;
             trips         <= '0;
+        // start again from the bias wait
         end else if (restart) begin
             state        <= S_BIAS;
             timer        <= 8'(BIAS_WAIT - 1);
