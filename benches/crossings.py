@@ -45,7 +45,7 @@ LAG_TOL_DEG = 5.0
 SECTIONS_PER_PERIOD = 16
 LAUNCH_MARGIN = 0.30
 
-# limits of the corner rows, and the plan's own targets where no row applies
+# limits of the corner rows, and the design's own targets where no row applies
 RANGE_LOW_GHZ = 6.24
 RANGE_HIGH_GHZ = 6.56
 DUTY_PCT = (47.0, 53.0)
@@ -59,7 +59,7 @@ TSPC_FIRST_GHZ = 4.0
 BIAS_START_MV = 5.0
 ICP_UA = 360.0
 
-# bench scripts other changes may be under way on, recorded with the blocks' state
+# bench scripts recorded with the blocks' state
 STATE_BENCHES = ["benches/blk_cp.py", "benches/blk_pfd.py", "benches/monitor.py"]
 
 
@@ -113,7 +113,7 @@ def bias_block(deck: str) -> str:
     return deck.replace(blk_tap.VBN, "* bias block\nxbias vbn vmid vvar vref_lo vref_hi vdd 0 bias\n")
 
 
-# --- ring ---
+# ring
 
 def ring_figures(points: dict[tuple[int, float], dict[str, float]]) -> dict[str, float]:
     """Range ends, launch direction and swing from the ring's points (band, vctrl)."""
@@ -184,7 +184,7 @@ def bench_ring_op(corner: spice.Corner, base: Path, context: dict, workers: int)
             "held_off": op_deck(cold_deck(osc.deck(corner, RING_BANDS[1], RING_VCTRLS[:1])))}
     out = []
 
-    # bound each run, because a failed operating point falls back to a transient that never ends
+    # Bound each run, because a failed operating point falls back to a transient that never ends.
     for name, deck in jobs.items():
         try:
             spice.run(deck, base / name, OP_TIMEOUT_S, need=["op_done"])
@@ -295,7 +295,7 @@ def bench_ring_start(corner: spice.Corner, base: Path, context: dict, workers: i
     return out
 
 
-# --- tap buffer and samplers ---
+# tap buffer and samplers
 
 def bench_tap_buf(corner: spice.Corner, base: Path, context: dict, workers: int) -> list[Figure]:
     jobs = {"buf": (bias_block(blk_tap.deck(corner, "tap_buf")),
@@ -327,7 +327,7 @@ def bench_dir_sampler(corner: spice.Corner, base: Path, context: dict, workers: 
     return failed_runs(errors) + [check("right", right, low=len(cases), row=f"all {len(cases)} cases")]
 
 
-# --- divider ---
+# divider
 
 def bench_divider(corner: spice.Corner, base: Path, context: dict, workers: int) -> list[Figure]:
     out = []
@@ -364,7 +364,7 @@ def bench_divider(corner: spice.Corner, base: Path, context: dict, workers: int)
     return out
 
 
-# --- bias, window, reference divider ---
+# bias, window, reference divider
 
 def bench_bias(corner: spice.Corner, base: Path, context: dict, workers: int) -> list[Figure]:
     hdr, blk = spice.header(corner), spice.blocks()
@@ -414,7 +414,7 @@ def bench_refdiv4(corner: spice.Corner, base: Path, context: dict, workers: int)
             Figure("duty_pct", r["duty_pct"]), Figure("power_uw", r["power_uw"])]
 
 
-# --- pump ---
+# pump
 
 def ip_state(names: list[str]) -> str:
     """The working tree's state of the named files: git's summary and a hash of each."""
@@ -470,7 +470,7 @@ def bench_pfd(corner: spice.Corner, base: Path, context: dict, workers: int) -> 
     return out
 
 
-# --- monitor ---
+# monitor
 
 def bench_monitor(corner: spice.Corner, base: Path, context: dict, workers: int) -> list[Figure]:
     need = ([key for key in monitor.RAW if not key.startswith("code")]
@@ -498,7 +498,7 @@ def bench_monitor(corner: spice.Corner, base: Path, context: dict, workers: int)
     return out
 
 
-# ring first: the divider and the launch take its frequencies
+# Run the ring first, because the divider and the launch take its frequencies.
 BENCHES = {"ring_op": bench_ring_op, "ring": bench_ring, "ring_cold": bench_ring_cold,
            "ring_settle": bench_ring_settle, "ring_long": bench_ring_long, "ring_start": bench_ring_start, "tap_buf": bench_tap_buf,
            "divider": bench_divider, "bias": bench_bias, "vwin": bench_vwin, "dir_sampler": bench_dir_sampler,

@@ -10,11 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import blk_div, spice  # noqa: E402
 from benches.waves import crossings, read_waves  # noqa: E402
 
-LOW_GHZ = [5.5, 6.0]       # the band's low end: a divider failing here scores 0
+LOW_GHZ = [5.5, 6.0]       # the band's low end, where a failing divider scores 0
 SWING_GHZ = 6.4
 LADDER_GHZ = [7.0, 7.5]    # then steps of STEP_GHZ up to TOP_GHZ
 STEP_GHZ = 0.5
-TOP_GHZ = 10.0             # last step: a divider still dividing there reports this figure as a floor
+TOP_GHZ = 10.0             # last step, reported as a floor when the divider still divides there
 RESOLUTION_GHZ = 0.25
 
 # A divider that has lost the input can run free within blk_div's 5 % period window, so a point
@@ -44,8 +44,8 @@ def ladder() -> list[float]:
 def search(divides: Callable[[list[float]], dict[float, bool]], jobs: int = 1) -> float:
     """Highest input frequency (GHz) that divides with every point tried below it passing.
 
-    DIVIDES runs a batch of frequencies and tells which divided. The low end is tried first and a
-    fail there gives 0. The ladder is then climbed JOBS points at a time; the first fail ends it,
+    DIVIDES runs a batch of frequencies and tells which divided. The low end is tried first, and a
+    fail there gives 0. The ladder is then climbed JOBS points at a time. The first fail ends it,
     and no pass above that fail counts. The gap below the first fail is halved until it is at most
     RESOLUTION_GHZ.
     """

@@ -20,7 +20,7 @@ WINDOW = (0.35, 0.85)
 T_OFF_NS = 0.05
 T_EN_NS = 0.65
 T_SETTLE_NS = 3.6
-# the ring needs 8 to 9 ns to reach its full swing with ss devices
+# ns, because the ring needs 8 to 9 ns to reach its full swing with ss devices
 SETTLE_NS = {"ss": 9.5}
 N_CYC = 6
 T_STEP_PS = 2.8
@@ -216,7 +216,7 @@ def main() -> int:
                              f"{r[f'vpp_{k}']:.3f}", f"{r[f'vcm_{k}']:.3f}", f"{r[f'idd_{k}']:.3f}",
                              f"{r[f'idb_{k}']:.3f}"])
 
-    # report
+    # report the run
     idd = [res[f"band{b:02d}"][f"idd_{k}"] for b in BANDS for k in range(len(vctrls))]
     backward = [(b, v) for b in BANDS for k, v in enumerate(vctrls)
                 if not forward(res[f"band{b:02d}"][f"lag_{k}"])]

@@ -93,7 +93,7 @@ def main() -> int:
             tables += [f"## {corner}, frequency in GHz", ""] + band_table(corner) + [""]
         done.append(corner)
 
-        # record after every corner, so an interrupted sweep still says what ran
+        # Record after every corner, so that an interrupted sweep still says what ran.
         waiting = [c for c in CORNERS if c not in done]
         note = [f"Not run yet: {', '.join(waiting)}.", ""] if waiting else []
         footer = ["", "The limits are the specification's rows range_low, range_high, band_overlap "

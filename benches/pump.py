@@ -1,4 +1,4 @@
-"""Pump bench: the transistor PFD, pump, filter and bias locked around the fitted oscillator gain."""
+"""Pump bench"""
 from __future__ import annotations
 
 import os
@@ -18,7 +18,7 @@ N_DIV = 32
 FREF_HZ = 200e6
 BAND = 7                       # the loop bench's preset band
 LOCK_VCTRL = [0.35, 0.60, 0.85]
-KVCO_STEP_V = 0.05             # Kvco from the ring at the lock voltage +- this
+KVCO_STEP_V = 0.05             # V either side of a lock voltage, for Kvco
 KVCO_CYCLES = 8
 TRIM_VCTRL = [0.35, 0.45, 0.60, 0.75, 0.85]
 TRIM_F_LOW = 1e3               # lowest frequency of the trim loop's AC sweep (Hz)
@@ -34,13 +34,13 @@ STEP_CYCLES = 40               # reference cycles of the stepped run, the step h
 BASE_CYCLES = 4                # cycles before the step that give the stepped run's baseline charge
 T_STEP_MAX = 20e-12
 
-# bias stand-ins of the osc bench's deck, replaced here by the bias block
+# osc bench's bias stand-ins, replaced by the bias block
 STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
              r"bvar vvar 0 .*"]
 BIAS_BLOCK = "xbias vbn vmid vvar vref_lo vref_hi vddr 0 bias\n"
 
 
-# --- measurements ---
+# measurements
 
 def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     """Times where V rises through LEVEL, interpolated linearly."""
@@ -184,7 +184,7 @@ def check_settled(figures: dict[float, dict[str, float]]) -> None:
         raise spice.SimError(f"phase error not settled within {SETTLED_PS} ps at " + ", ".join(moving))
 
 
-# --- decks ---
+# decks
 
 def ring_deck_from(text: str) -> str:
     """An osc bench deck with its bias stand-ins replaced by the bias block."""
@@ -258,7 +258,7 @@ def trim_deck(corner: spice.Corner) -> str:
                 f"meas ac gdc find mag at={TRIM_F_LOW:g}"]
         keep(f"ac_gdc_{k}", "gdc")
 
-        # measure the crossing only where the gain reaches unity, since the measure fails otherwise
+        # Measure the crossing only where the gain reaches unity, because the measure fails otherwise.
         ctl += ["let gmax = vecmax(mag)", "if gmax > 0",
                 "meas ac fc when mag=0 fall=1", "meas ac phc find ph at=fc", "let pm = phc + 180",
                 f"set ac_fc_{k} = $&fc", f"set ac_pm_{k} = $&pm", f"set ac_cross_{k} = 1",
@@ -276,7 +276,7 @@ def trim_deck(corner: spice.Corner) -> str:
         ctl += [f"alter vdn dc={vdd}", "alter vdnb dc=0", "op", "let inet = 1e6*i(vc)"]
         keep(f"dc_inet_{k}", "inet")
         ctl.append("destroy all")
-    # report at the end, so that no solver note lands inside a result line
+    # Report at the end, so that no solver note lands inside a result line.
     ctl += [f"echo \"RESULT {name} ${name}\"" for name in names]
     for k in range(len(LOCK_VCTRL)):
         ctl += [f"if $ac_cross_{k} > 0", f"echo \"RESULT ac_fc_{k} $ac_fc_{k}\"",
@@ -451,7 +451,7 @@ def ramp_capacitance(corner: spice.Corner, folder: Path) -> list[tuple[float, fl
     return out
 
 
-# --- bench ---
+# bench
 
 def kvco_at(freqs: dict[float, float]) -> dict[float, float]:
     """Kvco at each lock voltage, a central difference over the ring's points either side."""
