@@ -3,10 +3,11 @@
 The logic of nyarotaryclock is the SystemVerilog top `pll_logic` in rtl/, one module a file. It
 starts the ring in the right direction, finds the band by counting divided edges, closes the
 loop, declares lock and watches for its loss, steps the monitor's chopped SAR, and holds a small
-register block. Every register is clocked by clk_q (the reference divided by 4, 48.75 to
-51.25 MHz) except the divided-edge counter and the reference watchdog, which are clocked by
-div_clk. The two clocks are asynchronous. Every flip-flop has an asynchronous reset from rst_n,
-released through a two-flop synchroniser in each domain, and there are no latches.
+register block through which you control it and read its state. Every register is clocked by
+clk_q (the reference divided by 4, 48.75 to 51.25 MHz) except the divided-edge counter and the
+reference watchdog, which are clocked by div_clk. The two clocks are asynchronous. Every
+flip-flop has an asynchronous reset from rst_n, released through a two-flop synchroniser in each
+domain, and there are no latches.
 
 | module | file | what it does |
 |---|---|---|
@@ -39,8 +40,8 @@ released through a two-flop synchroniser in each domain, and there are no latche
 | ladder_code[6:0] | out | clk_q | ladder code, 64 is zero spacing error |
 | cmp_strobe | out | clk_q | StrongARM strobe, high evaluates |
 | cmp_out | in | async | comparator decision (synchronised) |
-| lock | out | mixed | locked; cleared from the div_clk domain when the reference stops |
-| lol | out | mixed | loss of lock since the last lock; set from the div_clk domain when the reference stops |
+| lock | out | mixed | locked, cleared from the div_clk domain when the reference stops |
+| lol | out | mixed | loss of lock since the last lock, set from the div_clk domain when the reference stops |
 
 ## Start-up and lock
 
@@ -67,9 +68,21 @@ on the same clk_q edge as lock falls, and the search runs again unless relock is
 the control register. lol falls on the edge that sets lock again.
 
 With the constants below, the logic bench sees lock 1734 reference cycles after reset at every
-reference frequency: 8.89 µs at 195 MHz, 8.67 µs at 200 MHz and 8.46 µs at 205 MHz (model, cocotb
-bench `make bist`, run folder build/bist/run). Of this, about 0.5 µs is the bias and ring start,
-2.9 µs the four coarse steps, 2.7 µs the fine count and 2.8 µs the first lock window.
+reference frequency, which is 8.89 µs at 195 MHz, 8.67 µs at 200 MHz and 8.46 µs at 205 MHz
+(model, cocotb bench `make bist`, run folder build/bist/run). Of this, about 0.5 µs is the bias
+and ring start, 2.9 µs the four coarse steps, 2.7 µs the fine count and 2.8 µs the first lock
+window.
+
+## Monitor reading
+
+You start one reading by writing the monitor start bit. mon_en rises and stays high for the
+warm-up and the two SAR conversions (or longer while the monitor-on bit is set). Each conversion
+takes 7 bits of 4 clk_q cycles. The code is set in the first cycle, cmp_strobe is high for the
+second only, and the decision is taken two cycles later through the synchroniser. The first
+conversion runs with mon_chop low and the second with mon_chop high, in which the comparator's
+decision is read inverted because its inputs are swapped. The result is the mean of both codes,
+rounded up at the half code, which cancels the comparator's own offset. A reading takes about 90
+clk_q cycles (1.8 µs).
 
 ## Special cases
 
@@ -81,7 +94,7 @@ direction fault bit is set in the status register with the count of starts.
 Calibration failure. The calibration fails, and the calibration fault bit is set with lock low and
 cp_hold high, when the fine count asks for a band beyond 0 or 15, when a window trip asks for one,
 on the fifth window trip since the search, or when 8 lock windows pass without lock. The logic
-then waits for a restart through the control register.
+then waits until you restart it through the control register.
 
 Stopped reference. clk_q stops with the reference, but div_clk keeps running. A watchdog in the
 div_clk domain is restarted by a toggle of every clk_q cycle, brought in through a synchroniser.
@@ -91,8 +104,8 @@ it by then. When the reference returns, the band search runs again (or, with rel
 lock, the logic stays unlocked).
 
 Band override. With the override enabled in the control register, the search is replaced by the
-band written to the override register. The override takes effect at the next start, so write
-the band, then set the override and the restart bit together.
+band written to the override register. The override takes effect at the next start. You must
+therefore write the band first, then set the override and the restart bit together.
 
 ## Timing constants
 
@@ -117,23 +130,13 @@ Every constant is a parameter of pll_logic. Times are given at 195 and 205 MHz o
 The settling time comes from the sampled loop model (model/plant.py) closed from 32 phases
 spread over a cycle, with vctrl limited at its rails and the tuning curve limited at its ends.
 With the target 0.6 of a band step above vmid, which the fine count can leave, vctrl is back
-inside its window at most 317 reference cycles after the closing (205 MHz). SETTLE is 384
-reference cycles, and tests/test_plant.py checks it against the model.
-
-## Monitor reading
-
-Writing the monitor start bit starts one reading. mon_en rises and stays high for the warm-up and
-the two SAR conversions (or longer while the monitor-on bit is set). Each conversion takes 7 bits
-of 4 clk_q cycles. The code is set in the first cycle, cmp_strobe is high for the second only,
-and the decision is taken two cycles later through the synchroniser. The first conversion runs
-with mon_chop low and the second with mon_chop high, in which the comparator's decision is read
-inverted because its inputs are swapped. The result is the mean of both codes, rounded up at the
-half code, which cancels the comparator's own offset. A reading takes about 90 clk_q cycles
-(1.8 µs).
+inside its window at most 317 reference cycles after the closing (205 MHz, model, as
+tests/test_plant.py runs it). SETTLE is 384 reference cycles, and tests/test_plant.py checks it
+against the model.
 
 ## Registers
 
-Registers are read one clk_q cycle after reg_addr is set, and written on a clk_q edge with
+You read a register one clk_q cycle after you set reg_addr, and write it on a clk_q edge with
 reg_we high. Writes to read-only addresses are ignored, and unused addresses read 0.
 
 | address | name | access | reset | contents |
@@ -183,13 +186,14 @@ reg_we high. Writes to read-only addresses are ignored, and unused addresses rea
 
 ## Verification
 
-`make bist` (benches/bist.py) builds pll_logic in Icarus and runs the cocotb bench in tests/bist/
-around the sampled loop model of model/plant.py. The bench drives clk_q and div_clk from the
-model once a reference cycle, with clk_q 150 ps after the reference edge, and answers each
-cmp_strobe from the model's monitor. It prints `failures`, `passed`, `reset_unknown_bits`,
-`calibration_fail_flagged` and the lock time at 195, 200 and 205 MHz, and exits non-zero when the
-simulator crashes, the results file is missing or garbled, or a test did not run. It takes about
-15 s of one core. Every limit in the tests is a count of reference cycles.
+You verify the logic with `make bist` (benches/bist.py). It builds pll_logic in Icarus and runs
+the cocotb bench in tests/bist/ around the sampled loop model of model/plant.py. The bench drives
+clk_q and div_clk from the model once a reference cycle, with clk_q 150 ps after the reference
+edge, and answers each cmp_strobe from the model's monitor. It prints `failures`, `passed`,
+`reset_unknown_bits`, `calibration_fail_flagged` and the lock time at 195, 200 and 205 MHz, and
+exits non-zero when the simulator crashes, the results file is missing or garbled, or a test did
+not run. It takes about 15 s of one core. Every limit in the tests is a count of reference
+cycles.
 
 | test | case | result |
 |---|---|---|
@@ -217,69 +221,77 @@ The results above are from `make bist` (build/venv/bin/python benches/bist.py, r
 build/bist/run), 26 of 26 passed. They come from the model, not from transistors.
 
 The RTL synthesises with `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"`
-to 1118 generic cells, of which 252 are flip-flops, with no latch.
+to 1118 generic cells, of which 252 are flip-flops, with no latch (the RTL of commit 4df59d3).
+Since the STATUS register reads lock and lol through the synchronised ref_lost, the same command
+gives 1123 generic cells with the same 252 flip-flops (Yosys 0.69, run by hand on commit 6bb50a5).
 
 ## OpenROAD flow
 
-`make flow` (flow/logic_flow.py, run folder build/flow) takes pll_logic through the kit's stock
-OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on two cores, then measures the routed
-block. `signoff run` runs the same script as the command bench logic_flow, in its own folder
-($SIGNOFF_DIR), for the rows logic_setup, logic_hold, logic_route, logic_drc and logic_power. The
-flow's own files are in flow/:
+You place and route the logic with `make flow` (flow/logic_flow.py, run folder build/flow). It
+takes pll_logic through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2)
+on two cores, then measures the routed block. `signoff run` runs the same script as the command
+bench logic_flow, in its own folder ($SIGNOFF_DIR), for the rows logic_setup, logic_hold,
+logic_route, logic_drc and logic_power. The flow's own files are in flow/.
 
 | file | what it holds |
 |---|---|
-| config.mk | the design for ORFS: read_slang for the SystemVerilog, the slow and fast Liberty corners (CORNERS), hold and setup margins, floorplan, clock tree (clusters of 8 for the Liberty fanout limit), tracks, fill |
+| config.mk | the design for ORFS, with read_slang for the SystemVerilog, the slow and fast Liberty corners (CORNERS), hold and setup margins, floorplan, clock tree (clusters of 8 for the Liberty fanout limit), tracks and fill |
 | constraint.sdc | clk_q at 51.25 MHz (a quarter of 205 MHz), div_clk at 250 MHz (the ring's top band divided by 32 is 229 MHz), a 5 % derate on every delay, the register port's delays, and the crossings |
-| post_cts.tcl | after the clock tree: the SDC again with propagated clocks, repair of setup and hold at both corners |
+| post_cts.tcl | the SDC again after the clock tree with propagated clocks, and repair of setup and hold at both corners |
 | make_tracks.tcl, fastroute.tcl | tracks on the cells' grid, and the global router's layer adjustment |
 | fill_die.tcl | the platform's metal fill over the whole die, not only the core |
 | fill.py | the kit's KLayout Activ, GatPoly and metal fill on the final GDS |
 | sta.tcl, power.tcl | timing of the routed design at both corners, power at typical |
 
-The script runs the ORFS make with WORK_HOME in its run folder, so nothing is written in
-$FLOW_HOME or in the tree, and prints each stage as it starts. Then it reads:
+The script runs the ORFS make with WORK_HOME in its run folder, so that nothing is written in
+$FLOW_HOME or in the tree, and prints each stage as it starts. It then reads the figures below.
 
 | figure | from | how |
 |---|---|---|
-| setup_slack_ns, hold_slack_ns | flow/sta.tcl on 6_final.odb with the flow's extracted 6_final.spef | the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, with the 5 % derate; the worst paths are in sta.rpt.paths |
+| setup_slack_ns, hold_slack_ns | flow/sta.tcl on 6_final.odb with the flow's extracted 6_final.spef | the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, with the 5 % derate (the worst paths in sta.rpt.paths) |
 | route_violations | the detailed router's report and log, and its last antenna check | router violations plus antenna nets |
 | drc_violations | the kit's run_drc.py (main rules, density rules and extra rules) on the filled GDS | markers in the merged report, listed by rule |
 | power_mw | flow/power.tcl with the typical Liberty (1.2 V, 25 C) and the extracted parasitics | total power with clk_q at 50 MHz and div_clk at 200 MHz, OpenSTA's default activity |
 
-It exits non-zero when a step fails or a figure cannot be read: a missing report, a line it does
+It exits non-zero when a step fails or a figure cannot be read. A missing report, a line it does
 not understand, a DRC deck that did not run to its end or an unconstrained check is never a
 zero. tests/test_logic_flow.py checks the reading on short cases in tests/cases/flow/.
 
-Figures of `signoff sim signoff/nyarotaryclock.toml logic_flow` on commit 3ff5ef5 (run folder
-build/signoff/nyarotaryclock.sim.logic_flow/spec/logic_flow/tt; 784 s wall and 1319 CPU-seconds of
-the tools on two cores of an idle machine: the ORFS make 441 s, the kit's DRC 316 s):
+The figures below are from the routed and extracted layout, made by `signoff sim
+signoff/nyarotaryclock.toml logic_flow` on commit 3ff5ef5 (run folder
+build/signoff/nyarotaryclock.sim.logic_flow/spec/logic_flow/tt). The run took 784 s wall and 1319
+CPU-seconds of the tools on two cores of an idle machine, of which the ORFS make took 441 s and
+the kit's DRC 316 s.
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ns | 1.383 at the slow corner (2.902 at fast): the div_clk counter's carry, 4 ns | logic_setup, met |
+| setup_slack_ns | 1.383 at the slow corner on the div_clk counter's carry, 4 ns (2.902 at fast) | logic_setup, met |
 | hold_slack_ns | 0.048 at the fast corner (0.257 at slow) | logic_hold, met |
 | route_violations | 0 (router 0, antenna 0) | logic_route, met |
 | drc_violations | 0 (main, density and extra rules) | logic_drc, met |
-| power_mw | 2.02 at typical | logic_power, met; with power_analog's 25.2 mW, total_power_mw 27.2 of 36 |
+| power_mw | 2.02 at typical | logic_power, met (with power_analog's 25.2 mW, total_power_mw 27.2 of 36) |
 
 The routed block is 435.5 um square around a core of 195 by 193 um, which holds 1,448 cells (252
 flip-flops) at 67 % utilisation besides the fill cells. Its filled GDS holds 42.8 % Activ, 25.3 %
 GatPoly and 39 to 47 % of each of Metal1 to Metal5.
 
-The crossings. clk_q and div_clk are both declared, and OpenSTA finds no common period for them
-(its warning STA-1010), so it tries every phase between their edges: a signal that goes from one clock to a register of
-the other without a synchroniser gets almost no time and fails setup. Only the first stage of a
-synchroniser (u_inputs, u_freq_count.u_gray, u_freq_count.u_toggle) may take such a signal, with
-a bound of one period of the launching clock; the Gray count's bits thus arrive within one
-div_clk cycle of each other. The lock and lol outputs, which the watchdog sets at once from
-div_clk when the reference stops, are false paths from div_clk. The flow found that the STATUS
-register read lock and lol through the raw ref_lost (setup slack -1.1 ns at the slow corner);
-it now reads them through the synchronised one.
+### Clock crossings
 
-Density. The kit's deck holds the whole block to at least 35 % of Activ and of each of Metal1 to
-Metal5. The routed core reaches only 16 to 18 % on Metal2 and Metal3 with fill, so the die has a
-band of fill outside the power ring (CORE_MARGIN 120 um in place of the platform's 17.5): the
-platform's metal fill over the die, then the kit's KLayout fillers. The kit's fillers fill the
-inside of a seal ring; flow/fill.py draws one around the block for the run and removes it, and
-fails if any fill shape lies on a drawn shape or pin of its layer.
+clk_q and div_clk are both declared, and OpenSTA finds no common period for them (its warning
+STA-1010), so it tries every phase between their edges. A signal that goes from one clock to a
+register of the other without a synchroniser then gets almost no time and fails setup. Only the
+first stage of a synchroniser (u_inputs, u_freq_count.u_gray, u_freq_count.u_toggle) may take
+such a signal, with a bound of one period of the launching clock. The Gray count's bits thus
+arrive within one div_clk cycle of each other. The lock and lol outputs, which the watchdog sets
+at once from div_clk when the reference stops, are false paths from div_clk. The flow found that
+the STATUS register read lock and lol through the raw ref_lost (setup slack -1.1 ns at the slow
+corner). It now reads them through the synchronised one.
+
+### Density
+
+The kit's deck holds the whole block to at least 35 % of Activ and of each of Metal1 to Metal5.
+The routed core reaches only 16 to 18 % on Metal2 and Metal3 with fill, so the die has a band of
+fill outside the power ring (CORE_MARGIN 120 um in place of the platform's 17.5). The platform's
+metal fill covers the die first, then the kit's KLayout fillers. The kit's fillers fill the
+inside of a seal ring. flow/fill.py therefore draws one around the block for the run and removes
+it afterwards, and fails if any fill shape lies on a drawn shape or pin of its layer.
