@@ -21,17 +21,18 @@ alone (0.77), was dropped from benches/crossings.toml when the locked file gaine
 of the other three crossings was set by the locked file's rule at the same time (ss_cold and
 ff_wcs 0.80 instead of 1.35, ss_bcs 1.30 instead of 0.77). The three are kept in
 benches/crossings.toml. The bench runner looks a name up there only when the locked file does not
-have it, so every bench that takes its corner by name also runs at a crossing (for example
-`CORNER=ss_cold make osc`).
+have it. You can therefore run every bench that takes its corner by name at a crossing (for
+example `CORNER=ss_cold make osc`).
 
 ## Running the crossings
+
+You run every bench at every crossing, two ngspice runs at a time, with `make crossings`. To
+rerun only some of them, you name the crossings and benches:
 
     make crossings
     build/venv/bin/python benches/crossings.py --crossing ss_cold --bench ring_op ring_cold --jobs 2
 
-Without options the script runs every bench at every crossing, two ngspice runs at a time. You
-can name crossings and benches to rerun only those. Each
-run has its own folder, build/crossings/CROSSING/BENCH/RUN. Every figure is printed as
+Each run has its own folder, build/crossings/CROSSING/BENCH/RUN. Every figure is printed as
 `CROSSING.BENCH.FIGURE = value` and appended to build/crossings/results.csv with its limit, its
 state and its folder. Each bench folder also holds ip_state.txt, which records git's summary and a
 hash of every file in ip/ and of the pump and monitor bench scripts when the bench started. The
@@ -41,7 +42,7 @@ as a figure `RUN.ran = 0`, never as a skip.
 ## What runs for each block
 
 Every deck is a transistor schematic with the stated wire loads. No figure here comes from an
-extracted layout or from the model. The designer benches are used as they are, except that the
+extracted layout, and only the sizing script's predictions come from a model. The designer benches are used as they are, except that the
 tap buffer and direction sampler decks take vbn from the bias block instead of their ideal
 100 uA feed.
 
@@ -77,16 +78,16 @@ bench's static_phase_error, which needs the ring's Kvco runs at that corner.
 These are the runs of `benches/crossings.py` on commit 982b6d7 with uncommitted changes in the
 working tree, all from the transistor schematic. They were made with the line R of the earlier
 table (1.35 at ss_cold and ff_wcs, 0.77 at ff_hot and ss_bcs) and have not been repeated with the
-present values. By the sizing script, raising the line R from 0.77 to 1.30 at ff_hot lowers the
-ring's frequency by 0.5 to 0.7 % and its start-up margin from 3.5 to 2.1. The pump and monitor benches ran
-last. Their blocks were those of commit 982b6d7 for the pump (ip/cp.sp and ip/pfd.sp unchanged)
+present values. The sizing script (a model) predicts that raising the line R from 0.77 to 1.30
+at ff_hot lowers the ring's frequency by 0.5 to 0.7 % and its start-up margin from 3.5 to 2.1.
+The pump and monitor benches ran last. Their blocks were those of commit 982b6d7 for the pump (ip/cp.sp and ip/pfd.sp unchanged)
 and the working copy of the monitor's blocks (ip/strongarm.sp, ip/ladder.sp, ip/xor_cml.sp and
 ip/monitor.sp changed against 982b6d7), as each folder's ip_state.txt records. Every run folder
 below is under build/crossings.
 
 | block | bench | crossing | figure | limit | state | run folder |
 |---|---|---|---|---|---|---|
-| ring | ring_op | ss_cold | operating point with ring_en held high: none found | found | misses | ss_cold/ring_op |
+| ring | ring_op | ss_cold | no operating point found with ring_en held high | found | misses | ss_cold/ring_op |
 | ring | ring_op | ff_hot, ss_bcs, ff_wcs | operating point found, ring held on and off | found | works | CROSSING/ring_op |
 | ring | ring | ss_cold | not run (no operating point) | | misses | ss_cold/ring |
 | ring | ring | ff_hot | f_low 5.683 GHz, f_high 6.920 GHz, forward at 6 of 6 points | range_low, range_high | works | ff_hot/ring |
@@ -105,7 +106,7 @@ below is under build/crossings.
 | tap_buf | blk_tap | all four | duty 49.84 to 49.87 %, dummy C within 1.53 %, swing 234 to 251 mV | duty 47 to 53 %, dummy 2 % | works | CROSSING/tap_buf |
 | cml_div2, cml2cmos | blk_div | all four | divides and the CMOS output follows at the ring's top (6.78 to 7.30 GHz) and at 7.5 GHz | divides | works | CROSSING/divider |
 | tspc_div2 | blk_div | all four | divides at half the ring's top and at 4 GHz | divides | works | CROSSING/divider |
-| div32 | blk_div | ss_cold | not run: the operating point failed ("trouble with node xbias.vr") | runs | misses | ss_cold/divider/div32_7.280 |
+| div32 | blk_div | ss_cold | not run, the operating point failed ("trouble with node xbias.vr") | runs | misses | ss_cold/divider/div32_7.280 |
 | div32 | blk_div | ff_hot, ss_bcs, ff_wcs | divides by 32, delay 489, 695, 417 ps | divides | works | CROSSING/divider |
 | bias | blk_bias | ss_cold, ss_bcs, ff_wcs | starts to its DC point, Icp R -0.9, -4.1, +1.2 % against tt | Icp R within 5 % | works | CROSSING/bias |
 | bias | blk_bias | ff_hot | Icp R -8.2 % against tt (vbn 0.689 V, unit 89.7 uA) | within 5 % | misses | ff_hot/bias |
@@ -120,7 +121,7 @@ below is under build/crossings.
 | pfd | blk_pfd | ff_hot | +78.4 ps at 0.85 V (+9.4 at 0.35 V, +1.0 at 0.6 V) | static_phase_error | misses | ff_hot/pfd |
 | pfd | blk_pfd | ss_bcs | -21.3 ps at 0.85 V (+2.5, -4.7) | static_phase_error | misses | ss_bcs/pfd |
 | pfd | blk_pfd | ff_wcs | -15.0 ps at 0.85 V (-4.6, -3.0) | static_phase_error | misses | ff_wcs/pfd |
-| monitor | monitor | ss_cold, ff_hot, ss_bcs, ff_wcs | read error 0.31, 0.61, 0.27, 0.90 ps; gain 1.98, 2.03, 1.77, 2.86 mV/ps | monitor_accuracy (1.5 ps) | works | CROSSING/monitor |
+| monitor | monitor | ss_cold, ff_hot, ss_bcs, ff_wcs | read error 0.31, 0.61, 0.27, 0.90 ps and gain 1.98, 2.03, 1.77, 2.86 mV/ps | monitor_accuracy (1.5 ps) | works | CROSSING/monitor |
 
 The reset overlap of the PFD is 610, 424, 632 and 323 ps at ss_cold, ff_hot, ss_bcs and ff_wcs.
 The lag's settling time is counted from the start of the run (ring_en rises at 0.65 ns).
@@ -136,7 +137,8 @@ Since ff_hot became a corner of the locked limits file, the osc and pump benches
 they do at tt, ss and ff. The sizing script's kit tables carry ff_hot rows (ff models at 1.14 V
 and 125 C, bcs passives), and regenerating them left the tt, ss and ff rows unchanged. The runs
 below were made by hand from the transistor schematic, two ngspice runs at a time, each bench in
-its own folder. Neither bench holds the divider, so `SCHEMATIC=1` changes nothing in them.
+its own folder. Neither bench holds the divider, so `SCHEMATIC=1` changes nothing in them. You
+can repeat them with the commands below, each with a run folder of its own as DIR.
 
     SCHEMATIC=1 SIGNOFF_DIR=DIR CORNER=ff_hot BENCH_JOBS=2 build/venv/bin/python benches/osc.py
     SCHEMATIC=1 SIGNOFF_DIR=DIR CORNER=ff_hot BENCH_JOBS=2 build/venv/bin/python benches/pump.py
@@ -193,51 +195,59 @@ mismatch_pct 0.015 and power_mw 1.323 (1052 s of ngspice CPU).
 
 ## Cases that miss
 
-**Ring at ss_cold: no operating point with the ring enabled.** The osc bench starts the ring with
-ring_en high at the operating point. At ss_cold direct iteration, gmin stepping and source stepping
-all fail, and ngspice falls back to a transient operating-point search. With the ring enabled that
-search never settles, because the ring oscillates, so the run never ends (a band deck was stopped
-after 14 CPU-minutes). With the ring held off the search ends in 3 s. At tt, ss and ff and at the
-other crossings the same operating point is found without that fallback (ring_op, run at each). Nodesets of the bias block's DC
+### Ring at ss_cold without an operating point
+
+The osc bench starts the ring with ring_en high at the operating point. At ss_cold direct
+iteration, gmin stepping and source stepping all fail, and ngspice falls back to a transient
+operating-point search. With the ring enabled that search never settles, because the ring
+oscillates, so the run never ends (a band deck was stopped after 14 CPU-minutes). With the ring
+held off the search ends in 3 s. At tt, ss and ff and at the other crossings the same operating
+point is found without that fallback (ring_op, run at each). Nodesets of the bias block's DC
 solution did not help. The cause was not found. Every deck that holds the ring enabled at its
-operating point (osc, taps, loop and the pump's Kvco runs) cannot run at ss_cold as it stands.
-The ring figures at ss_cold come from the cold start (ring held off, started once).
+operating point (osc, taps, loop and the pump's Kvco runs) cannot run at ss_cold as it stands. The
+ring figures at ss_cold come from the cold start (ring held off, started once).
 
-**Ring at ss_cold: band 0 starts both waves and sits above 6.24 GHz.** From the cold start, band 0
-at vctrl 0.35 V beats between the forward and the backward wave for about 27 ns (the lag of
-cell 4 swings from 45 to 133 degrees, read cycle by cycle from the ring_long run) before the
-forward wave wins. The
-launch's kick steps are 12.55 ps at ss_cold against a 9.33 ps section delay, 35 % long, beyond
-the 30 % the direction bench's margin runs covered. Once settled, band 0 at 0.35 V runs at
-6.290 GHz, so the range's low end misses range_low (6.24 GHz at most) by 50 MHz. Cold is what
-raises it, because ss_bcs, with the smaller passive C, runs the same point at 6.114 GHz at 125 C.
-The MOS capacitance of the cells and varactors at -40 C is the likely cause (not separated here),
-and the band plan's ±8 % corner spread of C did not include it. The 6.5 ns cold-start figure (6.149 GHz) was read before the
-ring had settled and is not the range figure.
+### Ring at ss_cold, band 0 above 6.24 GHz
 
-**div32 at ss_cold.** The whole divider's deck stopped at its operating point ("Timestep too
-small; trouble with node xbias.vr"). The divide-by-2, the CML-to-CMOS stage and the TSPC stage
-each divide at ss_cold on their own decks.
+From the cold start, band 0 at vctrl 0.35 V beats between the forward and the backward wave for
+about 27 ns (the lag of cell 4 swings from 45 to 133 degrees, read cycle by cycle from the
+ring_long run) before the forward wave wins. The launch's kick steps are 12.55 ps at ss_cold
+against a 9.33 ps section delay, 35 % long, beyond the 30 % the direction bench's margin runs
+covered. Once settled, band 0 at 0.35 V runs at 6.290 GHz, so the range's low end misses range_low
+(6.24 GHz at most) by 50 MHz. Cold is what raises it, because ss_bcs, with the smaller passive C,
+runs the same point at 6.114 GHz at 125 C. The MOS capacitance of the cells and varactors at -40 C
+is the likely cause (not separated here), and the band plan's ±8 % corner spread of C did not
+include it. The 6.5 ns cold-start figure (6.149 GHz) was read before the ring had settled and is
+not the range figure.
 
-**Icp R at ff_hot.** The bias block's reference mixes a share of vdd and of vbn, fitted to the
-three locked corners, where low supply comes with heat. At ff_hot (fast devices, low supply, hot)
-vbn falls to 0.689 V and Icp R lands 8.2 % below typical, against the ±5 % that the loop's
-bandwidth spread assumes.
+### div32 at ss_cold
 
-**Pump at ff_hot and ss_cold.** These runs predate the present pump, whose figures at ff_hot are
-given in the section above. At ff_hot and vctrl 0.85 V the UP current exceeds DN by 5.2 %
-with the edge charge removed, and the PFD bench's net charge reads as +78 ps of static phase
-error. At ss_cold the DC mismatch is 0.59 % at 0.6 V and 0.80 % at 0.85 V. For comparison, the
-same script on the same pump gives at most 0.22 % of DC mismatch and -17.3 ps at 0.85 V at tt,
-and at most 0.49 % at ss. The estimate at 0.85 V therefore misses 10 ps at tt already, which the
-pending static_phase_error row covers, and ff_hot is four times worse than tt. The cause at
-ff_hot was not found. The reference runs at ss (PFD) and ff ran on a pump that was being changed
-at the time and are not compared here.
+The whole divider's deck stopped at its operating point with the ngspice message "Timestep too
+small; trouble with node xbias.vr". The divide-by-2, the CML-to-CMOS stage and the TSPC stage each
+divide at ss_cold on their own decks.
 
-**Window comparator at ss_bcs.** No row applies, but the upper threshold trips at 0.890 V rising
-and 0.847 V falling against a 0.808 V reference, 60 mV above it (26 mV at ss, 3 mV at tt in the
-same script). The loss-of-lock and band-step window is then wider at the top than the bias block's
-ladder sets it.
+### Icp R at ff_hot
+
+The bias block's reference mixes a share of vdd and of vbn, fitted to the three locked corners,
+where low supply comes with heat. At ff_hot (fast devices, low supply, hot) vbn falls to 0.689 V
+and Icp R lands 8.2 % below typical, against the ±5 % that the loop's bandwidth spread assumes.
+
+### Pump at ff_hot and ss_cold
+
+These runs predate the present pump, whose figures at ff_hot are given in the section above. At
+ff_hot and vctrl 0.85 V the UP current exceeds DN by 5.2 % with the edge charge removed, and the
+PFD bench's net charge reads as +78 ps of static phase error. At ss_cold the DC mismatch is 0.59 %
+at 0.6 V and 0.80 % at 0.85 V. For comparison, the same script on the same pump gives at most 0.22
+% of DC mismatch and -17.3 ps at 0.85 V at tt, and at most 0.49 % at ss. The estimate at 0.85 V
+therefore misses 10 ps at tt already, which the pending static_phase_error row covers, and ff_hot
+is four times worse than tt. The cause at ff_hot was not found. The reference runs at ss (PFD) and
+ff ran on a pump that was being changed at the time and are not compared here.
+
+### Window comparator at ss_bcs
+
+No row applies, but the upper threshold trips at 0.890 V rising and 0.847 V falling against a 0.808
+V reference, 60 mV above it (26 mV at ss, 3 mV at tt in the same script). The loss-of-lock and
+band-step window is then wider at the top than the bias block's ladder sets it.
 
 ## Runs not made
 
@@ -245,7 +255,7 @@ ladder sets it.
   ss_cold come from the cold start instead.
 - Band overlap and the sizing script's prediction at ss_cold, ss_bcs and ff_wcs. The overlap needs
   all sixteen bands, which is not the shortest bench, and the sizing script has tables only at the
-  four locked corners. At ff_hot both come from the osc bench (below).
+  four locked corners. At ff_hot both come from the osc bench (above).
 - The pump bench's static_phase_error and reference_spur at ss_cold, ss_bcs and ff_wcs, the taps
   bench, and the lock, loop and model benches, because they are not the shortest bench of any
   block. The pump bench also needs the ring's Kvco runs, which cannot start at ss_cold.
