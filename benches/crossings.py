@@ -33,7 +33,7 @@ import monitor  # noqa: E402
 CROSSINGS = ["ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
 OUT = spice.ROOT / "build" / "crossings"
 
-# ring points: the range's ends, and a middle band for the launch
+# ring points, the range's ends and a middle band for the launch
 RING_BANDS = [0, 7, 15]
 RING_VCTRLS = [0.35, 0.85]
 RING_SETTLE_NS = 4.6

@@ -20,7 +20,7 @@ WINDOW = (0.35, 0.85)
 T_OFF_NS = 0.05
 T_EN_NS = 0.65
 T_SETTLE_NS = 3.6
-# ns, because the ring needs 8 to 9 ns to reach its full swing with ss devices
+# Read the bands later at ss, because the ring needs 8 to 9 ns to reach its full swing with ss devices.
 SETTLE_NS = {"ss": 9.5}
 N_CYC = 6
 T_STEP_PS = 2.8

@@ -471,7 +471,7 @@ def main() -> int:
     start = time.time()
     osc.deck = biased_osc_deck
 
-    # ring: Kvco at each lock voltage
+    # ring's Kvco at each lock voltage
     points = sorted({round(v + s * KVCO_STEP_V, 3) for v in LOCK_VCTRL for s in (-1, 1)})
     print(f"pump: corner {corner.name}, band {BAND}: ring at vctrl {', '.join(f'{v:.2f}' for v in points)}",
           flush=True)
@@ -486,7 +486,7 @@ def main() -> int:
     if min(kvco.values()) <= 0:
         raise spice.SimError("the ring's gain is not positive at every lock voltage")
 
-    # ring: the varactors' capacitance on vctrl
+    # varactors' capacitance on vctrl
     print("pump: ring with vctrl ramped, for its capacitance", flush=True)
     cv = ramp_capacitance(corner, work / "cvctrl")
     if len(cv) < 4:
