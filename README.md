@@ -222,8 +222,9 @@ The CI run of commit 27377c7 took 83 minutes of wall time and 548 CPU-minutes (u
 .ci/run prints them) on 8 cores: 71 minutes for the whole IP's benches, 9 for its planted faults
 and 2.5 for the divider's configuration. That is over the 45 minutes and 300 CPU-minutes that CI
 aims at, and is listed as ci_cpu on signoff/pending. The pump bench's chain at ff_hot, then still
-at the lowest priority, ended the benches about 20 minutes after every other one; it now runs at
-normal priority (commit dbcccbe, not yet run through CI). The benches' own logs give this
+at the lowest priority, ended the benches about 20 minutes after every other one. With the pump
+bench at normal priority, the CI run of commit 3187ace (the same benches and figures) took 77
+minutes and 545 CPU-minutes: 64 minutes for the whole IP's benches, the osc bench at ss last. The benches' own logs give this
 ngspice CPU (the loop, monitor and bist benches print none of their own yet):
 
 | bench | corners and samples | CPU (s) |
