@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from results_table import (LAYOUT_LIMITS, LIMITS, PENDING, RunError, limit_text, origin,  # noqa: E402
-                           pending_reasons, read_values, worst)
+                           pending_reasons, read_values, state, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "runs" / "signoff.json"
@@ -255,21 +255,6 @@ def spread(row: dict, corners: list[str], values: list[tuple[str, float]]) -> tu
     if "tt" not in at:
         raise RunError(f"row {row['name']} has no figure at tt for its typical value")
     return min(at.values()), at["tt"], max(at.values()), ", ".join(corners)
-
-
-def state(row: dict, values: list[tuple[str, float]], pending: dict[str, str], key: str, unmeasured: str) -> str:
-    """met, not met, or pending with its reason."""
-    if not values:
-        if row.get("stretch"):
-            return f"not measured (stretch row): {unmeasured}"
-        return "pending: " + pending[key] if key in pending else f"not met: not measured ({unmeasured})"
-    _, value = worst(row, values)
-    ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-    if row.get("stretch"):
-        return ("met" if ok else "not met") + " (stretch)"
-    if ok:
-        return "met"
-    return "pending: " + pending[key] if key in pending else "not met"
 
 
 def parameters_table(record: dict, pending: dict[str, str], run: str) -> list[str]:

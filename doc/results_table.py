@@ -5,7 +5,7 @@
 Reads the locked limits file (every row), signoff's figures of the run
 (build/signoff/nyarotaryclock/spec/values.csv: row, where, value) and the
 pending list, and replaces the part of README.md between the results markers.
-A row with no figure is shown as not measured, with its pending reason.
+A row with no figure is shown as not measured, with its pending reason where it has one.
 """
 from __future__ import annotations
 
@@ -101,27 +101,33 @@ def table(run: str, values: Path = VALUES, layout_values: Path = LAYOUT_VALUES) 
     return "\n".join(lines)
 
 
+def state(row: dict, values: list[tuple[str, float]], pending: dict[str, str], key: str, unmeasured: str) -> str:
+    """met, not met, or pending with its reason."""
+    if not values:
+        if row.get("stretch"):
+            return f"not measured (stretch row): {unmeasured}"
+        return "pending: " + pending[key] if key in pending else f"not met: not measured ({unmeasured})"
+    _, value = worst(row, values)
+    ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    if row.get("stretch"):
+        return ("met" if ok else "not met") + " (stretch)"
+    if ok:
+        return "met"
+    return "pending: " + pending[key] if key in pending else "not met"
+
+
 def rows(config: str, limits: dict, by_row: dict[str, list[tuple[str, float]]], reasons: dict[str, str],
          run: str) -> list[str]:
     lines = []
     for row in limits["spec"]:
         name = row["name"]
-        w = worst(row, by_row.get(name, []))
-        key = f"{config}:spec:{name}"
-        if w is None:
-            fig, where = "not measured", ""
-            state = ("stretch row, gates nothing: no figure at every corner in this run" if row.get("stretch")
-                     else "pending: " + reasons.get(key, "no reason listed"))
-        else:
-            where, value = w
-            ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-            fig = f"{value:.4g}"
-            state = "met" if ok else "pending: " + reasons.get(key, "unmet, not listed")
-            if row.get("stretch"):
-                state = ("met" if ok else "not met") + " (stretch)"
+        values = by_row.get(name, [])
+        w = worst(row, values)
+        fig, where = ("not measured", "") if w is None else (f"{w[1]:.4g}", w[0])
+        text = state(row, values, reasons, f"{config}:spec:{name}", "no figure in this run")
         bench = row["figure"].split(".")[0]
         label = name if config == "nyarotaryclock" else f"{name} ({config})"
-        lines.append(f"| {label} | {limit_text(row)} | {fig} | {where} | {state} | "
+        lines.append(f"| {label} | {limit_text(row)} | {fig} | {where} | {text} | "
                      f"{origin(bench)[1]} | {bench} bench, {run if w else '-'} |")
     return lines
 

@@ -314,3 +314,21 @@ def test_results_table_reads_the_same_values():
     lines = results_table.table("RUN", values, layout).splitlines()
     assert "| range_low | <= 6.24 GHz | 6.2 | ss | met | schematic | osc bench, RUN |" in lines
     assert "| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, RUN |" in lines
+
+
+# README's results table
+def test_readme_rows_share_the_datasheet_states():
+    import results_table
+    limits = {"spec": [{"name": "spur", "figure": "pump.spur_dbc", "max": -40, "unit": "dBc"},
+                       {"name": "spe", "figure": "pump.spe_ps", "max": 10, "unit": "ps"},
+                       {"name": "jit", "figure": "model.jitter_ps", "max": 1, "unit": "ps"},
+                       {"name": "gap", "figure": "osc.f_low_ghz", "max": 6.24, "unit": "GHz"}]}
+    by_row = {"spur": [("tt", -55.0), ("ss", -41.0)], "spe": [("tt", 4.0), ("ff_hot", 110.0)],
+              "jit": [("ss", 1.5), ("tt", 0.9)]}
+    reasons = {"nyarotaryclock:spec:spe": "ff_hot headroom"}
+    lines = results_table.rows("nyarotaryclock", limits, by_row, reasons, "run X")
+    cells = {line.split(" | ")[0].lstrip("| "): line.split(" | ") for line in lines}
+    assert cells["spur"][2:5] == ["-41", "ss", "met"]
+    assert cells["spe"][2:5] == ["110", "ff_hot", "pending: ff_hot headroom"]
+    assert cells["jit"][2:5] == ["1.5", "ss", "not met"]
+    assert cells["gap"][2:5] == ["not measured", "", "not met: not measured (no figure in this run)"]
