@@ -4,8 +4,12 @@ from __future__ import annotations
 import argparse
 import concurrent.futures as cf
 import importlib.util
+import os
 import re
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +31,11 @@ T_EDGE_REF = 50e-12      # and its 0-100 % edges
 LOCK_WINDOW = 32         # reference cycles judged for lock at the end of the run
 LOCK_SPREAD_PS = 20.0    # each cycle's divided phase error within this of the window mean
 LOCK_MEAN_PS = 100.0     # and the mean within this
+FIRST_PIECE = 32         # reference cycles before the first settling test
+PIECE = 8                # and between tests
+MAX_CYCLES = 112         # the step fails unsettled at this count
+SETTLE_EDGES = 9         # edges of the settling test, eight cycles
+SETTLE_SPAN_PS = 1.0     # largest change of the divided error over them
 BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp", "lpf", "bias", "vwin"]
 # XOR port load on 0 and 90 degrees
 C_XOR_PORT = "21f"
@@ -270,14 +279,150 @@ def hold_run(corner: spice.Corner, band: int, behave: set[str], work: Path) -> d
             "vc_ic": vc_ic, "vc1_ic": vc_ic + (vctrl_rel - vc1_rel)}
 
 
-def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, held: dict[str, float],
-                cycles: int) -> dict[str, float]:
+def pump_probes() -> list[str]:
+    """The pump's dump and trim nodes where its netlist has them, saved for the step's charge."""
+    source = os.environ.get("SIGNOFF_NETLIST") or str(spice.IP / "cp.sp")
+    found = re.search(r"(?ms)^\.subckt\s+cp\s.*?^\.ends", Path(source).read_text())
+    if not found:
+        raise spice.SimError(f"{source}: no .subckt cp")
+    words = set(re.findall(r"[\w.]+", found.group(0).lower()))
+    return [f"v(xtop.xcp.{node})" for node in ("dump", "vtr") if node in words]
+
+
+def first_edge_after(held: dict[str, float]) -> float:
+    """The first reference edge after the release, at its source's vdd/2 crossing."""
+    tref = 1 / held["fref_hz"]
+    return held["t_first"] + (np.floor((held["t_release"] - held["t_first"]) / tref) + 1) * tref
+
+
+def settling_control(corner: spice.Corner, saves: str, tedge0: float, tref: float, step: str) -> str:
+    """A transient in pieces: FIRST_PIECE reference cycles after the release, then PIECE more
+    until the divided error moved less than SETTLE_SPAN_PS over its last SETTLE_EDGES edges, or
+    MAX_CYCLES were run. A run of C cycles ends half a period after reference edge C - 1."""
+    half = corner.vdd / 2
+    tmax = tedge0 + (MAX_CYCLES + 2) * tref
+    return f""".control
+save {saves}
+let tref = {tref:.9g}
+let tedge0 = {tedge0:.9g}
+let cycles = {FIRST_PIECE}
+let pieces = 1
+let settled = 0
+let tnext = tedge0 + (cycles - 0.5) * tref
+stop when time > $&tnext
+tran {step} {tmax:.6g} 0 {step}
+
+* test the last edges after each piece
+while 1
+  let lo = 1
+  let hi = -1
+  let j = cycles - {SETTLE_EDGES}
+  while j < cycles
+    let tw = tedge0 + (j - 0.5) * tref
+    meas tran tr when v(ref_clk)={half} rise=1 td=$&tw
+    meas tran tv when v(div_clk)={half} rise=1 td=$&tw
+    let e = tv - tr
+    if e < lo
+      let lo = e
+    end
+    if e > hi
+      let hi = e
+    end
+    let j = j + 1
+  end
+  let span = (hi - lo) * 1e12
+  echo "loop: $&cycles cycles after the release, error spanned $&span ps over the last {SETTLE_EDGES} edges"
+  if span < {SETTLE_SPAN_PS}
+    let settled = 1
+    break
+  end
+  if cycles >= {MAX_CYCLES}
+    break
+  end
+
+  * run the next piece
+  let cycles = cycles + {PIECE}
+  let tnext = tedge0 + (cycles - 0.5) * tref
+  delete all
+  stop when time > $&tnext
+  resume
+  let pieces = pieces + 1
+end
+
+* supply current over the lock window
+let tend = time[length(time) - 1]
+let tfrom = tend - {LOCK_WINDOW} * tref
+meas tran idd avg i(vdd) from=$&tfrom to=$&tend
+echo "RESULT idd $&idd"
+echo "RESULT cycles $&cycles"
+echo "RESULT pieces $&pieces"
+echo "RESULT settled $&settled"
+echo "RESULT span_ps $&span"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat {saves.replace(" i(vdd)", "")}
+.endc
+.end
+"""
+
+
+def run_counted(deck: str, folder: Path, timeout_s: int, need: list[str]) -> tuple[dict[str, float], float]:
+    """Run a deck that stops its transient a number of times it reports as RESULT pieces, and
+    return its figures and its own CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=spice.OSDI))
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2")
+    proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    timer = threading.Timer(timeout_s, proc.kill)
+    timer.start()
+    try:
+        log = proc.stdout.read()
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+        proc.stdout.close()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "ngspice.log").write_text(log)
+    if proc.returncode < 0:
+        raise spice.SimError(f"{folder}: ngspice killed after {timeout_s} s or by signal {-proc.returncode}")
+    pieces = re.findall(r"(?m)^RESULT pieces\s+(\d+)\s*$", log)
+    if len(pieces) != 1:
+        raise spice.SimError(f"{folder}: no count of the transient's pieces in the log")
+    return spice.figures(log, folder, need, proc.returncode, int(pieces[0])), usage.ru_utime + usage.ru_stime
+
+
+def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, held: dict[str, float]
+                ) -> tuple[dict[str, float], float]:
     """The same loop released at the hold run's release time, with the reference PHASE_STEP_PS
-    ahead, for CYCLES reference cycles."""
-    tstop = held["t_release"] + cycles / held["fref_hz"]
-    return spice.run(loop_deck(corner, band, behave, tstop, ref_source(held["fref_hz"], held["t_first"]),
-                               hold_source(held["t_release"]), held["vc_ic"], held["vc1_ic"]),
-                     work / "run", timeout_s=3 * 3600, need=["idd"])
+    ahead, run by count until settled."""
+    tref = 1 / held["fref_hz"]
+    tedge0 = first_edge_after(held)
+    deck = loop_deck(corner, band, behave, tedge0 + (MAX_CYCLES + 2) * tref,
+                     ref_source(held["fref_hz"], held["t_first"]), hold_source(held["t_release"]),
+                     held["vc_ic"], held["vc1_ic"])
+    head, control = deck.split(".control", 1)
+    saves = re.search(r"(?m)^save (.*)$", control).group(1)
+    saves = saves.replace(" i(vdd)", " v(xtop.vvar) " + " ".join(pump_probes() if "cp" not in behave else [])
+                          ).strip() + " i(vdd)"
+    step = re.search(r"(?m)^tran (\S+) ", control).group(1)
+    return run_counted(head + settling_control(corner, saves, tedge0, tref, step), work / "run", 3 * 3600,
+                       ["idd", "cycles", "pieces", "settled", "span_ps"])
+
+
+def settled_figures(phase_csv: Path, t_release: float, cycles: int) -> dict[str, float]:
+    """Of the reference edges after the release: their count, the divided error's span over the
+    last SETTLE_EDGES and its mean there, which is the settled phase error."""
+    arr = np.loadtxt(phase_csv, delimiter=",", ndmin=2)
+    if arr.shape[1] != 2 or not np.all(np.isfinite(arr)):
+        raise spice.SimError(f"{phase_csv}: garbled phase error table")
+    after = arr[arr[:, 0] > t_release, 1]
+    if len(after) != cycles:
+        raise spice.SimError(f"{phase_csv}: {len(after)} reference edges after the release, "
+                             f"{cycles} cycles run")
+    last = after[-SETTLE_EDGES:]
+    return {"edges": float(len(after)), "span_ps": float(last.max() - last.min()), "mean_ps": float(last.mean())}
 
 
 def model_bench():
@@ -289,28 +434,28 @@ def model_bench():
 
 
 def model_error_pct(phase_csv: Path, held: dict[str, float], params, band: int, cycles: int) -> float:
-    """Largest difference of the transistor loop's divided phase error after the release from
-    the model's, fitted at the same corner, as a share of the step. The model starts from the
-    same 50 ps error at the held vctrl and reference frequency."""
+    """Largest difference of the transistor loop's divided phase error at every reference edge
+    after the release from the model's, fitted at the same corner, as a share of the step. The
+    model starts from the same 50 ps error at the held vctrl and reference frequency."""
     from model.loop import static_phase_error_s, step_response
 
-    arr = np.loadtxt(phase_csv, delimiter=",")
+    arr = np.loadtxt(phase_csv, delimiter=",", ndmin=2)
     after = arr[arr[:, 0] > held["t_release"], 1]
-    n = min(len(after), cycles) - 1
-    if n < cycles // 2:
-        raise spice.SimError(f"{phase_csv}: {len(after)} reference edges after the release")
+    if len(after) != cycles:
+        raise spice.SimError(f"{phase_csv}: {len(after)} reference edges after the release, {cycles} cycles run")
     offset_ps = static_phase_error_s(params, held["vctrl_held_v"]) * 1e12
-    model = step_response(params, band, held["vctrl_held_v"], PHASE_STEP_PS - offset_ps, n, held["fref_hz"])
-    diff = np.abs(after[:n] - model)
-    print(f"loop: model against transistors, divided phase error (ps) every 4th edge:\n"
-          + "\n".join(f"  {k:3d} {after[k]:8.2f} {model[k]:8.2f}" for k in range(0, n, 4)), flush=True)
+    model = step_response(params, band, held["vctrl_held_v"], PHASE_STEP_PS - offset_ps, cycles, held["fref_hz"])
+    diff = np.abs(after - model)
+    worst = int(np.argmax(diff))
+    print("loop: model against transistors, divided phase error (ps) every 4th edge:\n"
+          + "\n".join(f"  {k:3d} {after[k]:8.2f} {model[k]:8.2f}" for k in range(0, cycles, 4))
+          + f"\nloop: largest difference {diff[worst]:.2f} ps at edge {worst}", flush=True)
     return float(diff.max() / PHASE_STEP_PS * 100)
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--behave", default="", help="comma list of blocks to swap for stand-ins, or 'all'")
-    ap.add_argument("--cycles", type=int, default=48, help="reference cycles after the release")
     ap.add_argument("--band", type=int, default=PRESET_BAND)
     ap.add_argument("--no-top", action="store_true", help="skip the whole-top run (development)")
     args = ap.parse_args()
@@ -320,11 +465,14 @@ def main() -> int:
         ap.error(f"no stand-in for {', '.join(sorted(unknown))}")
     corner = spice.corner_from_env()
     work = spice.work_dir("loop")
+    cpu0 = os.times()
+    wall0 = time.time()
     with cf.ThreadPoolExecutor(max_workers=2) as pool:
         top = fitted = None
         if not args.no_top and not behave:
             top = pool.submit(spice.run, top_deck(corner, args.band, 0.6), work / "top",
                               3600, ["imon", "idd", "vdir", "vdirn"])
+        if not behave:
             fitted = pool.submit(model_bench().fit, corner, work / "model", 1, bands=[args.band], noise=False)
         print(f"loop: corner {corner.name}, band {args.band}: hold run, {T_HOLD_RUN * 1e9:.0f} ns, "
               f"stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
@@ -334,20 +482,35 @@ def main() -> int:
         spice.emit("fref_mhz", held["fref_hz"] / 1e6)
         spice.emit("vctrl_held_v", held["vctrl_held_v"])
 
-        print(f"loop: released, {args.cycles} reference cycles", flush=True)
-        res = stepped_run(corner, args.band, behave, work, held, args.cycles)
+        # step, run by count until settled
+        print(f"loop: released, run in pieces ({FIRST_PIECE} reference cycles, then {PIECE} at a time) "
+              f"until the divided error moves less than {SETTLE_SPAN_PS:.0f} ps over {SETTLE_EDGES - 1} cycles, "
+              f"at most {MAX_CYCLES} cycles", flush=True)
+        res, cpu_run = stepped_run(corner, args.band, behave, work, held)
+        cycles = int(res["cycles"])
         fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / held["fref_hz"])
+        tail = settled_figures(work / "run" / "phase_error.csv", held["t_release"], cycles)
+        settled = res["settled"] == 1 and tail["span_ps"] < SETTLE_SPAN_PS
+        if (res["settled"] == 1) != (tail["span_ps"] < SETTLE_SPAN_PS):
+            raise spice.SimError(f"the run's settling test ({res['span_ps']:.3f} ps) and the waveform's "
+                                 f"({tail['span_ps']:.3f} ps) disagree")
+        print(f"loop: {cycles} reference cycles run in {int(res['pieces'])} pieces, the divided error's span "
+              f"over the last {SETTLE_EDGES - 1} cycles {tail['span_ps']:.3f} ps "
+              f"({'settled' if settled else 'not settled'}); phase error is their mean", flush=True)
         p_core_mw = -res["idd"] * corner.vdd * 1e3
+        spice.emit("cycles_run", cycles)
+        spice.emit("settle_span_ps", tail["span_ps"])
+        spice.emit("settled", 1.0 if settled else 0.0)
         spice.emit("locked", fig["locked"])
-        spice.emit("phase_err_ps", abs(fig["phase_err_ps"]))
-        spice.emit("phase_err_signed_ps", fig["phase_err_ps"])
+        spice.emit("phase_err_ps", abs(tail["mean_ps"]))
+        spice.emit("phase_err_signed_ps", tail["mean_ps"])
         spice.emit("phase_spread_ps", fig["phase_spread_ps"])
         spice.emit("lock_time_ns", fig["lock_time_ns"] - held["t_release"] * 1e9)
         spice.emit("vctrl_final_v", fig["vctrl_final_v"])
         spice.emit("power_loop_run_mw", p_core_mw)
         if fitted is not None:
             params, _ = fitted.result()
-            err = model_error_pct(work / "run" / "phase_error.csv", held, params, args.band, args.cycles)
+            err = model_error_pct(work / "run" / "phase_error.csv", held, params, args.band, cycles)
             spice.emit("model_err_pct", err)
         if top is not None:
             top = top.result()
@@ -356,6 +519,14 @@ def main() -> int:
             spice.emit("power_mw", -(top["idd"] + top["imon"]) * corner.vdd * 1e3)
             forward = top["vdir"] > corner.vdd / 2 and top["vdirn"] < corner.vdd / 2
             spice.emit("direction", 1.0 if forward else 0.0)
+    cpu1 = os.times()
+    cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
+    print(f"loop: ngspice CPU {cpu:.0f} s in all, {cpu_run:.0f} s of it the stepped run; wall "
+          f"{time.time() - wall0:.0f} s", flush=True)
+    if not settled:
+        print(f"loop bench failed: the step did not settle within {MAX_CYCLES} reference cycles "
+              f"(span {tail['span_ps']:.3f} ps over the last {SETTLE_EDGES - 1})", file=sys.stderr)
+        return 1
     return 0
 
 

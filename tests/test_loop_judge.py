@@ -1,4 +1,6 @@
 """Loop bench lock judgement"""
+import os
+
 import numpy as np
 import pytest
 
@@ -51,3 +53,88 @@ def test_truncated_run_fails(tmp_path):
     path = write(tmp_path / "loop.dat", t, clock(t, 1e-9, TREF), clock(t, 1e-9, TREF), np.full_like(t, 0.6))
     with pytest.raises(spice.SimError):
         loop.judge_lock(path, VDD, TREF)
+
+
+def phase_table(path, t_ref, err_ps):
+    np.savetxt(path, np.column_stack([t_ref, err_ps]), delimiter=",", header="t_ref_s,phase_err_ps")
+    return path
+
+
+def test_settled_tail_reads_its_span_and_mean(tmp_path):
+    t_ref = 1e-9 + TREF * np.arange(60)
+    err = 50 * np.exp(-np.arange(60) / 6.0) - 3.0     # settles on -3 ps
+    release = t_ref[12] - TREF / 2
+    fig = loop.settled_figures(phase_table(tmp_path / "phase_error.csv", t_ref, err), release, 48)
+    last = err[-loop.SETTLE_EDGES:]
+    assert fig["edges"] == 48
+    assert fig["span_ps"] == pytest.approx(last.max() - last.min(), abs=1e-6)
+    assert fig["span_ps"] < loop.SETTLE_SPAN_PS
+    assert fig["mean_ps"] == pytest.approx(-3.0, abs=0.1)
+
+
+def test_ringing_tail_reads_unsettled(tmp_path):
+    t_ref = 1e-9 + TREF * np.arange(40)
+    err = 5 * np.sin(np.arange(40) * 2 * np.pi / 7)   # small mean, large swing
+    fig = loop.settled_figures(phase_table(tmp_path / "phase_error.csv", t_ref, err), 0.0, 40)
+    assert fig["span_ps"] > loop.SETTLE_SPAN_PS
+
+
+def test_edge_count_other_than_the_cycles_run_fails(tmp_path):
+    t_ref = 1e-9 + TREF * np.arange(40)
+    path = phase_table(tmp_path / "phase_error.csv", t_ref, np.zeros(40))
+    with pytest.raises(spice.SimError):
+        loop.settled_figures(path, 0.0, 48)
+
+
+def test_garbled_phase_table_fails(tmp_path):
+    path = tmp_path / "phase_error.csv"
+    path.write_text("# t_ref_s,phase_err_ps\n1e-9,2.0\n6e-9,nan\n")
+    with pytest.raises(spice.SimError):
+        loop.settled_figures(path, 0.0, 2)
+
+
+def test_first_edge_after_the_release():
+    held = {"fref_hz": 1 / TREF, "t_first": 0.3e-9, "t_release": 22.61e-9}
+    edge = loop.first_edge_after(held)
+    assert edge == pytest.approx(25.3e-9, abs=1e-15)
+    assert 0 < edge - held["t_release"] <= TREF
+
+
+def fake_ngspice(tmp_path, monkeypatch, log: str, code: int = 0):
+    """An ngspice on the path that prints LOG and exits with CODE."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "log.txt").write_text(log)
+    script = bin_dir / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {bin_dir / 'log.txt'}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+
+STOP = ("{n} : condition met: stop when time > 1e-07\ndoAnalyses: pause requested\n"
+        "simulation interrupted\n")
+
+
+def test_counted_run_takes_its_stops_from_the_log(tmp_path, monkeypatch):
+    log = STOP.format(n=1) + STOP.format(n=2) + "RESULT idd -0.02\nRESULT pieces 2\n"
+    fake_ngspice(tmp_path, monkeypatch, log)
+    res, cpu = loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
+    assert res["pieces"] == 2 and res["idd"] == -0.02
+    assert cpu >= 0
+
+
+@pytest.mark.parametrize("log", [
+    STOP.format(n=1) + "RESULT idd -0.02\nRESULT pieces 2\n",            # a stop short
+    STOP.format(n=1) + "RESULT idd -0.02\n",                              # no count
+    STOP.format(n=1) + "Error: measure idd failed\nRESULT pieces 1\n",     # a failed measure
+])
+def test_counted_run_with_a_bad_log_fails(tmp_path, monkeypatch, log):
+    fake_ngspice(tmp_path, monkeypatch, log)
+    with pytest.raises(spice.SimError):
+        loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
+
+
+def test_counted_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, STOP.format(n=1) + "RESULT idd -0.02\nRESULT pieces 1\n", code=1)
+    with pytest.raises(spice.SimError):
+        loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
