@@ -377,8 +377,14 @@ def run_counted(deck: str, folder: Path, timeout_s: int, need: list[str]) -> tup
                             stderr=subprocess.STDOUT, text=True)
     timer = threading.Timer(timeout_s, proc.kill)
     timer.start()
+    # pass the settling tests' lines on as they come
+    lines = []
     try:
-        log = proc.stdout.read()
+        for line in proc.stdout:
+            lines.append(line)
+            if line.startswith("loop:"):
+                print(line.rstrip(), flush=True)
+        log = "".join(lines)
         _, status, usage = os.wait4(proc.pid, 0)
     finally:
         timer.cancel()
