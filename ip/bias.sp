@@ -29,16 +29,39 @@ xs1 vbp su vss vss sg13_lv_nmos w=0.5u l=0.5u
 xs2 su vss vdd vdd sg13_lv_pmos w=0.15u l=10u     ; weak pull-up, well under 1 uA
 xs3 su vbn vss vss sg13_lv_nmos w=1u l=0.5u
 
-* varactor bias, vvar = vmid + Vth
-xmp3 vvar vbp vdd vdd sg13_lv_pmos w=0.5u l=1u    ; about 1.5 uA, a constant-current Vth
-xrep vvar vvar vmid vss sg13_lv_nmos w=1u l=0.26u ; replica of the ring's varactor device, body at vss as there
-xcv vvar vss cap_cmim w=25u l=25u                 ; 1 pF under the 200 kOhm varactor feeds
+* quiet midpoint
+* vvar takes its reference from its own divider, because the hold switch parks vctrl on vmid
+* while the ring starts and moves it by several mV.
+xq1 vdd vq vss rppd w=2u l=57.69u         ; 7.5 kOhm
+xq2 vq vss vss rppd w=2u l=55.55u         ; 7.2 kOhm: 0.60 V at tt with the replica's 3 uA
+xcq vq vss cap_cmim w=36u l=36u           ; 2 pF
+
+* varactor bias reference, vr1 = vq + Vth
+* xfr takes its 3 uA out of the replica's leg, so xmp3 supplies both.
+xmp3 vr1 vbp vdd vdd sg13_lv_pmos w=2.5u l=1u      ; about 6 uA at the 0.18 V left above vr1
+xrep vr1 vr1 vq vss sg13_lv_nmos w=2u l=0.26u ng=2 ; two of the ring's varactor device, body at vss as there
+xfr vin vin vr1 vdd sg13_lv_pmos w=0.72u l=0.5u    ; xf1's current density, so vvar = vr1
+xmp4 nd vbp vdd vdd sg13_lv_pmos w=1u l=1u         ; about 3 uA
+xnd nd nd vss vss sg13_lv_nmos w=2u l=2u
+xfs vin nd vss vss sg13_lv_nmos w=2u l=2u
+xcr vr1 vss cap_cmim w=36u l=36u                   ; 2 pF
+xcin1 vin vss cap_cmim w=36u l=36u                 ; 4 pF: the reference's noise rolls off near 3 MHz
+xcin2 vin vss cap_cmim w=36u l=36u
+
+* varactor bias buffer
+* A flipped-voltage follower, because the sixteen gate feeds draw in phase and each sees sixteen
+* times vvar's impedance beside its own 15 kOhm. Its loop holds vvar near 40 Ohm to 50 MHz at tt
+* and 60 Ohm at ss; a plain follower would need several hundred uA for that.
+xf1 fx vin vvar vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; vvar = vin + Vsg
+xf2 vvar fx vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt device, works at the 0.17 V left above vvar
+xfb fx vbn vss vss sg13_lv_nmos w=2u l=0.5u         ; 100 uA, the unit device
+xcv vvar vss cap_cmim w=25u l=25u                  ; 1 pF
 
 * reference ladder
 xl1 vdd vref_hi vss rppd w=1u l=33.65u   ; 8.75 k: 0.35 V at 40 uA
 xl2 vref_hi vmid vss rppd w=1u l=24.04u  ; 6.25 k: 0.25 V at 40 uA
-xl3 vmid vref_lo vss rppd w=1u l=23.15u  ; 6.02 k: 0.25 V at 41.5 uA, ladder and replica
-xl4 vref_lo vss vss rppd w=1u l=32.4u    ; 8.43 k: 0.35 V at 41.5 uA
+xl3 vmid vref_lo vss rppd w=1u l=24.04u  ; 6.25 k
+xl4 vref_lo vss vss rppd w=1u l=33.65u   ; 8.75 k
 
 * vmid decoupling
 * The hold switch parks vctrl on vmid while the ring starts, and the varactors' channels pull
