@@ -24,15 +24,18 @@ TRIM_VCTRL = [0.35, 0.45, 0.60, 0.75, 0.85]
 TRIM_F_LOW = 1e3               # lowest frequency of the trim loop's AC sweep (Hz)
 R_SOURCE = 200                 # source impedance of the reference and the divided clock (ohm)
 T_EDGE = 50e-12                # the reference's 0-100 % edges
-CYCLES = 120                   # reference cycles a locked case runs
-LONG_CYCLES = 480              # reference cycles of a locked case run again because it had not settled
-WINDOW = 20                    # the last cycles, where every figure is read
+CYCLES = 45                    # reference cycles a locked case runs before its figures are read
+LONG_CYCLES = 120              # reference cycles of a locked case run again because it had not settled
+WINDOW = 20                    # the last cycles before the end or the step, where every figure is read
 SETTLED_PS = 1.0               # largest change of the phase error between the window's halves
-STEP_VCTRL = 0.60              # the stepped run's lock voltage
-STEP_PS = 20.0                 # the divided clock's phase step in the stepped run
-STEP_CYCLES = 40               # reference cycles of the stepped run, the step half a cycle before the last four
-BASE_CYCLES = 4                # cycles before the step that give the stepped run's baseline charge
-T_STEP_MAX = 20e-12
+STEP_VCTRL = 0.60              # the lock voltage whose run goes on with the phase step
+STEP_PS = 20.0                 # the divided clock's phase step
+STEP_CYCLES = 20               # reference cycles after the step
+BASE_CYCLES = 4                # cycles before the step that give the baseline charge and error
+EARLY = (1, 3)                 # cycles after the step whose charge ratio is compared
+LATE = (13, 15)
+RATIO_AGREE_PCT = 5.0
+T_STEP_MAX = 40e-12
 
 # osc bench's bias stand-ins, replaced by the bias block
 STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
@@ -120,11 +123,13 @@ def read_wave(path: Path, columns: int) -> np.ndarray:
     return arr
 
 
-def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
-    """Figures of one locked run over its last WINDOW reference cycles."""
-    arr = read_wave(path, 9)
+def locked_figures(path: Path, vdd: float, fref: float, t_end: float | None = None) -> dict[str, float]:
+    """Figures of one locked run over the last WINDOW reference cycles before T_END (else its end)."""
+    arr = read_wave(path, 10)
     t, ref, div, up, dn, vctrl, dump = (arr[:, k] for k in range(7))
     t_ref = rising_edges(t, ref, vdd / 2)
+    if t_end is not None:
+        t_ref = t_ref[t_ref < t_end]
     if len(t_ref) < WINDOW + 2:
         raise spice.SimError(f"{path}: {len(t_ref)} reference edges, fewer than {WINDOW + 2}")
     t_ref = t_ref[-(WINDOW + 1):]
@@ -146,30 +151,52 @@ def locked_figures(path: Path, vdd: float, fref: float) -> dict[str, float]:
             "q_dn_fc": float(q_dn * 1e15)}
 
 
-def step_gain(path: Path, vdd: float, fref: float, icp: float, t_step: float) -> dict[str, float]:
-    """Charge that the pump hands the filter in the first cycle after a phase step at T_STEP, over
-    ICP times the step, each cycle's charge taken from half a period before its reference edge to
-    half a period after, and the cycles before the step as the baseline."""
-    arr = read_wave(path, 3)
-    t, ref, div, cur = (arr[:, k] for k in range(4))
+def step_ratios(path: Path, vdd: float, fref: float, icp: float, t_step: float, legs: bool = False) -> dict:
+    """The charge that the pump hands the filter in each cycle after a phase step at T_STEP, over
+    ICP times that cycle's phase error, both taken against their means over the BASE_CYCLES before
+    the step. Each cycle's charge runs from half a period before its reference edge to half a period
+    after. The ratios of cycles EARLY and LATE are summed over their cycles. The charge is read at
+    the pump's port, or with LEGS in the steering switches' vctrl legs alone, which leaves out what
+    the pump's own capacitance on vctrl takes and gives back."""
+    arr = read_wave(path, 10)
+    t, ref, div = arr[:, 0], arr[:, 1], arr[:, 2]
+    cur = -(arr[:, 8] + arr[:, 9]) if legs else arr[:, 10]
     t_ref = rising_edges(t, ref, vdd / 2)
     err = phase_errors(t_ref, rising_edges(t, div, vdd / 2))
     before = np.nonzero(t_ref < t_step)[0][-BASE_CYCLES:]
-    after = np.nonzero(t_ref > t_step)[0]
+    after = np.nonzero(t_ref > t_step)[0][:LATE[1]]
     half = 0.5 / fref
-    if len(before) < BASE_CYCLES or not len(after) or t_ref[before[0]] - half < t[0] or t_ref[after[0]] + half > t[-1]:
-        raise spice.SimError(f"{path}: the run does not cover {BASE_CYCLES} cycles before the step and one after")
+    if (len(before) < BASE_CYCLES or len(after) < LATE[1] or t_ref[before[0]] - half < t[0]
+            or t_ref[after[-1]] + half > t[-1]):
+        raise spice.SimError(f"{path}: the run does not cover {BASE_CYCLES} cycles before the step and "
+                             f"{LATE[1]} after")
 
     def charge(k: int) -> float:
         sel = (t >= t_ref[k] - half) & (t <= t_ref[k] + half)
         return float(np.trapezoid(cur[sel], t[sel]))
 
     q_base = np.mean([charge(k) for k in before])
-    step = err[after[0]] - err[before].mean()
-    if not abs(step) > 0.25 * STEP_PS * 1e-12:
-        raise spice.SimError(f"{path}: the phase error moved {step * 1e12:.2f} ps at the step, too little to read a gain")
-    return {"gain": (charge(after[0]) - q_base) / (icp * step), "step_ps": float(step * 1e12),
-            "q_base_fc": float(q_base * 1e15)}
+    e_base = float(err[before].mean())
+    q = np.array([charge(k) - q_base for k in after])
+    e = err[after] - e_base
+    if not abs(e[0]) > 0.25 * STEP_PS * 1e-12:
+        raise spice.SimError(f"{path}: the phase error moved {e[0] * 1e12:.2f} ps at the step, too little to read a ratio")
+
+    def ratio(first: int, last: int) -> float | None:
+        err_sum = e[first - 1:last].sum()
+        if not abs(err_sum) > 0.02 * abs(e[0]) * (last - first + 1):
+            return None
+        return float(q[first - 1:last].sum() / (icp * err_sum))
+
+    # A loop that rings through zero near the late cycles leaves too little error there to divide by,
+    # so that ratio is then given as None, and the early one must always be read.
+    early, late = ratio(*EARLY), ratio(*LATE)
+    if early is None or not np.isfinite(early):
+        raise spice.SimError(f"{path}: the phase error in cycles {EARLY[0]}-{EARLY[1]} is too small to read a ratio")
+    return {"early": early, "late": late, "diff_pct": None if late is None else 100 * (late - early) / early,
+            "late_err_ps": float(e[LATE[0] - 1:LATE[1]].sum() * 1e12),
+            "step_ps": float(e[0] * 1e12), "q_base_fc": float(q_base * 1e15), "e_base_ps": e_base * 1e12,
+            "cycles": [(float(ek * 1e12), float(qk * 1e15)) for ek, qk in zip(e, q)]}
 
 
 def unsettled(figures: dict[float, dict[str, float]]) -> list[float]:
@@ -207,7 +234,8 @@ def biased_osc_deck(*args, **kw) -> str:
 
 def cp_variant(netlist: str) -> str:
     """The pump subcircuit as cp_brk, its trim loop broken at the trim device's gate for AC (a 1 GH
-    choke carries the DC, a 1 F cap the injection) or forced for DC (rb/rf, set by alter)."""
+    choke carries the DC, a 1 F cap the injection) or forced for DC (rb/rf, set by alter), and its
+    dump buffer's loop broken the same way at the gate that senses the dump (injection vfinj)."""
     m = re.search(r"(?ms)^\.subckt cp\s.*?^\.ends cp\b", netlist)
     if not m:
         raise spice.SimError("no .subckt cp in the netlist")
@@ -215,8 +243,12 @@ def cp_variant(netlist: str) -> str:
     body, n = re.subn(r"(?m)^(xtc\s+\S+\s+)vtr(\s)", r"\1gbrk\2", body)
     if n != 1:
         raise spice.SimError("the pump has no trim device xtc driven by vtr")
+    body, n = re.subn(r"(?m)^(xf1\s+\S+\s+)dump(\s)", r"\1fbrk\2", body)
+    if n != 1:
+        raise spice.SimError("the pump has no dump buffer input xf1 on the dump")
     extra = ("lbrk vtr gac 1e9\ncbrk gac inj 1\nvinj inj 0 dc 0 ac 1\n"
-             "rb gac gbrk 1\nrf gbrk fx 1e12\nvfx fx 0 0\n")
+             "rb gac gbrk 1\nrf gbrk fx 1e12\nvfx fx 0 0\n"
+             "lfbrk dump fac 1e9\ncfbrk fac finj 1\nvfinj finj 0 dc 0 ac 0\nrfb fac fbrk 1\n")
     return re.sub(r"(?m)^\.ends cp\b.*$", extra + ".ends cp_brk", body)
 
 
@@ -253,6 +285,7 @@ def trim_deck(corner: spice.Corner) -> str:
 
     for k, vc in enumerate(LOCK_VCTRL):
         ctl += [f"alter vc dc={vc}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12",
+                "alter v.xdut.vinj ac=1", "alter v.xdut.vfinj ac=0",
                 f"ac dec 40 {TRIM_F_LOW:g} 1g",
                 "let loop = -v(xdut.vtr)/v(xdut.gbrk)", "let mag = db(loop)", "let ph = 180/pi*cph(loop)",
                 f"meas ac gdc find mag at={TRIM_F_LOW:g}"]
@@ -264,6 +297,17 @@ def trim_deck(corner: spice.Corner) -> str:
                 f"set ac_fc_{k} = $&fc", f"set ac_pm_{k} = $&pm", f"set ac_cross_{k} = 1",
                 "else", f"set ac_cross_{k} = 0", "end", "destroy all"]
         names.append(f"ac_cross_{k}")
+
+        # dump buffer's loop, broken at the gate that senses the dump
+        ctl += ["alter v.xdut.vinj ac=0", "alter v.xdut.vfinj ac=1", "ac dec 40 1e5 1e10",
+                "let loop = -v(xdut.dump)/v(xdut.fbrk)", "let mag = db(loop)", "let ph = 180/pi*cph(loop)",
+                "meas ac bgdc find mag at=1e5"]
+        keep(f"buf_gdc_{k}", "bgdc")
+        ctl += ["let gmax = vecmax(mag)", "if gmax > 0",
+                "meas ac bfc when mag=0 fall=1", "meas ac bphc find ph at=bfc", "let bpm = bphc + 180",
+                f"set buf_fc_{k} = $&bfc", f"set buf_pm_{k} = $&bpm", f"set buf_cross_{k} = 1",
+                "else", f"set buf_cross_{k} = 0", "end", "destroy all", "alter v.xdut.vfinj ac=0"]
+        names.append(f"buf_cross_{k}")
     for k, vc in enumerate(TRIM_VCTRL):
         ctl += [f"alter vc dc={vc}", "alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0",
                 f"alter vdnb dc={vdd}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12", "op",
@@ -280,7 +324,9 @@ def trim_deck(corner: spice.Corner) -> str:
     ctl += [f"echo \"RESULT {name} ${name}\"" for name in names]
     for k in range(len(LOCK_VCTRL)):
         ctl += [f"if $ac_cross_{k} > 0", f"echo \"RESULT ac_fc_{k} $ac_fc_{k}\"",
-                f"echo \"RESULT ac_pm_{k} $ac_pm_{k}\"", "end"]
+                f"echo \"RESULT ac_pm_{k} $ac_pm_{k}\"", "end",
+                f"if $buf_cross_{k} > 0", f"echo \"RESULT buf_fc_{k} $buf_fc_{k}\"",
+                f"echo \"RESULT buf_pm_{k} $buf_pm_{k}\"", "end"]
     return f"""* pump bench: trim loop and DC currents, corner {corner.name}
 {spice.header(corner)}{spice.blocks()}
 {cp_variant(netlist_text())}
@@ -304,17 +350,19 @@ xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp_brk
 
 def trim_need() -> list[str]:
     return ([f"ac_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("cross", "gdc")] +
+            [f"buf_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("cross", "gdc")] +
             [f"dc_{q}_{k}" for k in range(len(TRIM_VCTRL)) for q in ("vtr", "dump_mv", "iup", "inet")])
 
 
-def trim_loops(trim: dict[str, float], vctrls: list[float]) -> dict[float, dict[str, float | None]]:
-    """Each lock voltage's trim loop from the trim run's figures: its unity crossing (Hz) and phase
-    margin (deg), both None where the gain never reaches unity, and its gain at the sweep's lowest
-    frequency (dB)."""
+def trim_loops(trim: dict[str, float], vctrls: list[float], prefix: str = "ac"
+               ) -> dict[float, dict[str, float | None]]:
+    """Each lock voltage's trim loop (PREFIX ac) or dump buffer loop (buf) from the trim run's
+    figures: its unity crossing (Hz) and phase margin (deg), both None where the gain never reaches
+    unity, and its gain at the sweep's lowest frequency (dB)."""
     out = {}
     for k, v in enumerate(vctrls):
         try:
-            cross, low = trim[f"ac_cross_{k}"], trim[f"ac_gdc_{k}"]
+            cross, low = trim[f"{prefix}_cross_{k}"], trim[f"{prefix}_gdc_{k}"]
         except KeyError as exc:
             raise spice.SimError(f"the trim run has no figure {exc.args[0]}") from exc
         if cross not in (0, 1) or not np.isfinite(low):
@@ -323,7 +371,7 @@ def trim_loops(trim: dict[str, float], vctrls: list[float]) -> dict[float, dict[
         loop = {"fc": None, "pm": None, "gain_low_db": float(low)}
         if cross:
             try:
-                loop["fc"], loop["pm"] = float(trim[f"ac_fc_{k}"]), float(trim[f"ac_pm_{k}"])
+                loop["fc"], loop["pm"] = float(trim[f"{prefix}_fc_{k}"]), float(trim[f"{prefix}_pm_{k}"])
             except KeyError as exc:
                 raise spice.SimError(f"the trim loop crosses unity at {v:.2f} V but the run has no "
                                      f"{exc.args[0]}") from exc
@@ -348,13 +396,19 @@ def trim_figure(loops: dict[float, dict[str, float | None]]) -> tuple[str, float
     return "trim_pm_min_deg", min(loop["pm"] for loop in loops.values())
 
 
-def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cycles: int = CYCLES) -> str:
+def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cycles: int = CYCLES,
+              step: bool = False) -> str:
     """The locked loop at VLOCK: the divided clock is the oscillator's phase over N, with
-    its gain KVCO from the ring, free-running at fref when vctrl sits at VLOCK."""
+    its gain KVCO from the ring, free-running at fref when vctrl sits at VLOCK. With STEP the
+    run goes on for STEP_CYCLES after the divided clock is moved STEP_PS late at step_time()."""
     tref = 1 / FREF_HZ
     t0 = 1e-9
-    tstop = t0 + cycles * tref
+    tstop = t0 + (cycles + (STEP_CYCLES if step else 0)) * tref
     edge = T_EDGE * FREF_HZ
+    width = 100e-12
+    kick = (f"* phase step: the divided clock's phase held back by {STEP_PS} ps over {width * 1e12:.0f} ps\n"
+            f"istep ph 0 pulse(0 {STEP_PS * 1e-12 * FREF_HZ / width:.6g} {step_time(cycles):.6g} 10p 10p "
+            f"{width:.3g} 1)\n") if step else ""
     return f"""* pump bench: locked at vctrl {vlock} V, corner {corner.name}
 {spice.header(corner)}{spice.blocks(stdcells=True)}
 {cp_split(netlist_text())}
@@ -375,8 +429,9 @@ cvar vctrl 0 {c_var:.4g}
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp_split
-xlpf vctrl 0 lpf
+xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split
+vsense vcp vctrl 0
+{kick}xlpf vctrl 0 lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 * start with both flip-flops cleared, as after a reset, so the first cycle is no full-period DN pulse
 .ic v(vctrl)={vlock} v(xlpf.nz)={vlock} v(ph)={1 - t0 * FREF_HZ % 1:.6g} v(xpfd.rstb)=0
@@ -384,31 +439,16 @@ xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 tran {T_STEP_MAX / 4:.3g} {tstop:.6g} 0 {T_STEP_MAX:.3g}
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd) i(v.xcp.vleg_up) i(v.xcp.vleg_dn)
+wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd) i(v.xcp.vleg_up) i(v.xcp.vleg_dn) i(vsense)
 echo "RESULT done 1"
 .endc
 .end
 """
 
 
-def step_time() -> float:
-    """When the stepped run's phase step is made, half a period before its last four reference edges."""
-    return 1e-9 + (STEP_CYCLES - 4.5) / FREF_HZ
-
-
-def step_deck(corner: spice.Corner, kvco: float, c_var: float) -> str:
-    """The locked loop at STEP_VCTRL with the divided clock moved STEP_PS late between two
-    reference edges, and the current that the pump hands the filter and the ring's load."""
-    text = lock_deck(corner, STEP_VCTRL, kvco, c_var, STEP_CYCLES)
-    dut = "xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp_split\n"
-    if dut not in text or "\nwrdata lock.dat " not in text:
-        raise spice.SimError("the locked deck no longer has the pump line or the wrdata this run changes")
-    width = 100e-12
-    kick = (f"* phase step: the divided clock's phase held back by {STEP_PS} ps over {width * 1e12:.0f} ps\n"
-            f"istep ph 0 pulse(0 {STEP_PS * 1e-12 * FREF_HZ / width:.6g} {step_time():.6g} 10p 10p {width:.3g} 1)\n")
-    text = text.replace(dut, "xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" + kick)
-    text = re.sub(r"(?m)^wrdata lock\.dat .*$", "wrdata step.dat v(ref) v(div) i(vsense)", text)
-    return text.replace("pump bench: locked at", "pump bench: phase step, locked at", 1)
+def step_time(cycles: int = CYCLES) -> float:
+    """When the phase step is made: half a period before the reference edge that ends a run of CYCLES."""
+    return 1e-9 + (cycles - 0.5) / FREF_HZ
 
 
 RAMP = (0.30, 0.90, 3.0)        # vctrl from, to (V) and its ramp time (ns) in the capacitance run
@@ -471,12 +511,13 @@ def main() -> int:
     start = time.time()
     osc.deck = biased_osc_deck
 
-    # ring's Kvco at each lock voltage
+    # ring's Kvco, its load on vctrl, and the pump's loops and currents
     points = sorted({round(v + s * KVCO_STEP_V, 3) for v in LOCK_VCTRL for s in (-1, 1)})
-    print(f"pump: corner {corner.name}, band {BAND}: ring at vctrl {', '.join(f'{v:.2f}' for v in points)}",
-          flush=True)
+    print(f"pump: corner {corner.name}, band {BAND}: ring at vctrl {', '.join(f'{v:.2f}' for v in points)}, "
+          "ring with vctrl ramped for its capacitance, pump loops and DC currents", flush=True)
     jobs = {"ring": (osc.deck(corner, BAND, points, osc.SETTLE_NS.get(corner.process, osc.T_SETTLE_NS),
                               KVCO_CYCLES), osc.need(len(points))),
+            "cvctrl": (ramp_deck(corner), ["done"]),
             "trim": (trim_deck(corner), trim_need())}
     res = spice.run_many(jobs, work, workers=workers)
     freqs = {v: res["ring"][f"f_{k}"] * 1e9 for k, v in enumerate(points)}
@@ -487,7 +528,6 @@ def main() -> int:
         raise spice.SimError("the ring's gain is not positive at every lock voltage")
 
     # varactors' capacitance on vctrl
-    print("pump: ring with vctrl ramped, for its capacitance", flush=True)
     cv = ramp_capacitance(corner, work / "cvctrl")
     if len(cv) < 4:
         raise spice.SimError("too few points in the vctrl capacitance run")
@@ -495,7 +535,7 @@ def main() -> int:
     c_var = {v: float(np.interp(v, vs, cs)) * 1e-15 for v in LOCK_VCTRL}
     print("pump: C on vctrl " + ", ".join(f"{v:.2f} V {c * 1e15:.0f} fF" for v, c in c_var.items()), flush=True)
 
-    # trim loop and DC currents
+    # trim loop, dump buffer and DC currents
     trim = res["trim"]
     loops = trim_loops(trim, LOCK_VCTRL)
     for v, loop in loops.items():
@@ -503,29 +543,33 @@ def main() -> int:
             print(f"pump: trim loop at {v:.2f} V has no unity crossing, so no phase margin: "
                   f"gain at {TRIM_F_LOW / 1e3:g} kHz {loop['gain_low_db']:.1f} dB", flush=True)
         else:
-            print(f"pump: trim loop at {v:.2f} V crosses {loop['fc'] / 1e6:.2f} MHz, "
+            print(f"pump: trim loop at {v:.2f} V crosses {loop['fc'] / 1e6:.3f} MHz, "
                   f"phase margin {loop['pm']:.1f} deg, gain at {TRIM_F_LOW / 1e3:g} kHz "
                   f"{loop['gain_low_db']:.1f} dB", flush=True)
+    buffers = trim_loops(trim, LOCK_VCTRL, "buf")
+    if any(loop["pm"] is None for loop in buffers.values()):
+        raise spice.SimError("the dump buffer's loop never reaches unity gain")
+    for v, loop in buffers.items():
+        print(f"pump: dump buffer at {v:.2f} V crosses {loop['fc'] / 1e6:.1f} MHz, phase margin "
+              f"{loop['pm']:.1f} deg, gain at 100 kHz {loop['gain_low_db']:.1f} dB", flush=True)
     mism = {}
     for k, v in enumerate(TRIM_VCTRL):
         iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
         idn = iup - inet
         mism[v] = 100 * inet / (0.5 * (iup + idn))
         print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {idn:.1f} uA, mismatch {mism[v]:+.3f} %, "
-              f"dump - vctrl {trim[f'dc_dump_mv_{k}']:+.2f} mV", flush=True)
+              f"dump - vctrl {trim[f'dc_dump_mv_{k}']:+.3f} mV", flush=True)
 
-    # locked runs
-    print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}", flush=True)
-    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v]), ["done"])
-            for v in LOCK_VCTRL}
-    jobs["step"] = (step_deck(corner, kvco[STEP_VCTRL], c_var[STEP_VCTRL]), ["done"])
+    # locked runs, the one at STEP_VCTRL going on with the phase step
+    print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}; at "
+          f"{STEP_VCTRL:.2f} V a {STEP_PS:.0f} ps step follows for {STEP_CYCLES} cycles", flush=True)
+    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v], step=(v == STEP_VCTRL)),
+                                            ["done"]) for v in LOCK_VCTRL}
     spice.run_many(jobs, work, workers=workers)
-    fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ)
-           for v in LOCK_VCTRL}
+    fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ,
+                             step_time() if v == STEP_VCTRL else None) for v in LOCK_VCTRL}
 
     # run again, longer, each case whose phase error still moves
-    # At ff_hot and 0.85 V the phase error swings out to -138 ps and settles only after about 300
-    # cycles, so such a case is read at the end of a 480-cycle run.
     moving = unsettled(fig)
     if moving:
         print(f"pump: phase error still moving at {', '.join(f'{v:.2f} V' for v in moving)} after {CYCLES} "
@@ -543,18 +587,33 @@ def main() -> int:
               f"(drift {f['spe_drift_ps']:+.2f}, "
               f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
               f"{f['ripple_v'] * 1e3:.3f} mV, spur {spur[v]:.1f} dBc, vctrl {f['vctrl_v']:.4f} V, "
-              f"dump - vctrl {f['dump_offset_mv']:+.2f} mV, supply {-f['i_vdd'] * corner.vdd * 1e3:.3f} mW, "
+              f"dump - vctrl {f['dump_offset_mv']:+.3f} mV, supply {-f['i_vdd'] * corner.vdd * 1e3:.3f} mW, "
               f"charge a cycle UP {f['q_up_fc']:.2f} fC, DN {f['q_dn_fc']:.2f} fC"
               + ("" if abs(f["spe_drift_ps"]) <= SETTLED_PS else ", NOT SETTLED"), flush=True)
     check_settled(fig)
+    v_dump, dump_worst = worst({v: f["dump_offset_mv"] for v, f in fig.items()})
+    print(f"pump: worst dump - vctrl while locked {dump_worst:+.3f} mV at {v_dump:.2f} V", flush=True)
 
-    # small-signal gain at lock
+    # charge over Icp times the error after the step
     k_step = TRIM_VCTRL.index(STEP_VCTRL)
     icp = 0.5 * (2 * trim[f"dc_iup_{k_step}"] - trim[f"dc_inet_{k_step}"]) * 1e-6
-    gain = step_gain(work / "step" / "step.dat", corner.vdd, FREF_HZ, icp, step_time())
-    print(f"pump: phase step of {gain['step_ps']:+.2f} ps at {STEP_VCTRL:.2f} V: the filter gets "
-          f"{gain['gain']:.3f} of Icp ({icp * 1e6:.1f} uA) times the step in the first cycle, "
-          f"baseline {gain['q_base_fc']:+.2f} fC a cycle", flush=True)
+    step = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
+                       step_time())
+    print(f"pump: phase step of {step['step_ps']:+.2f} ps at {STEP_VCTRL:.2f} V (Icp {icp * 1e6:.1f} uA, "
+          f"baseline {step['e_base_ps']:+.2f} ps and {step['q_base_fc']:+.2f} fC a cycle)", flush=True)
+    for n, (e, q) in enumerate(step["cycles"], 1):
+        print(f"pump:   cycle {n:2d} after the step: error {e:+7.2f} ps, charge {q:+7.2f} fC", flush=True)
+    legs = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
+                       step_time(), legs=True)
+    for where, r in (("at the pump's port", step), ("in the switches' vctrl legs alone", legs)):
+        if r["late"] is None:
+            late = (f"cycles {LATE[0]}-{LATE[1]} not read, their error sums to only {r['late_err_ps']:+.3f} ps, "
+                    f"so the {RATIO_AGREE_PCT:g} % comparison was not made")
+        else:
+            late = (f"cycles {LATE[0]}-{LATE[1]} {r['late']:.4f}, difference {r['diff_pct']:+.2f} % (within "
+                    f"{RATIO_AGREE_PCT:g} % asked)")
+        print(f"pump: charge over Icp times the error {where}, cycles {EARLY[0]}-{EARLY[1]} {r['early']:.4f}, "
+              + late, flush=True)
 
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
@@ -562,11 +621,22 @@ def main() -> int:
     spice.emit("spe_ps", abs(worst({v: f["spe_ps"] for v, f in fig.items()})[1]))
     spice.emit("spur_dbc", max(spur.values()))
     spice.emit(*trim_figure(loops))
-    spice.emit("step_gain", gain["gain"])
+    crossings = [loop["fc"] for loop in loops.values() if loop["fc"] is not None]
+    if crossings:
+        spice.emit("trim_fc_max_mhz", max(crossings) / 1e6)
+    spice.emit("buffer_fc_min_mhz", min(loop["fc"] for loop in buffers.values()) / 1e6)
+    spice.emit("buffer_pm_min_deg", min(loop["pm"] for loop in buffers.values()))
+    spice.emit("step_gain", step["early"])
+    if step["late"] is not None:
+        spice.emit("step_gain_late", step["late"])
+        spice.emit("step_gain_diff_pct", abs(step["diff_pct"]))
+    if legs["late"] is not None:
+        spice.emit("step_gain_legs_diff_pct", abs(legs["diff_pct"]))
     spice.emit("overlap_ns", max(f["overlap_ns"] for f in fig.values()))
-    spice.emit("dump_offset_mv", abs(worst({v: f["dump_offset_mv"] for v, f in fig.items()})[1]))
+    spice.emit("dump_offset_mv", abs(dump_worst))
     spice.emit("mismatch_pct", abs(worst(mism)[1]))
     spice.emit("power_mw", max(-f["i_vdd"] * corner.vdd * 1e3 for f in fig.values()))
+    spice.emit("cpu_s", cpu)
     return 0
 
 

@@ -1,23 +1,86 @@
-* charge pump with replica trim
+* replica-fed charge pump
 .subckt cp up upb dn dnb hold vctrl vmid vbn vdd vss
 
-* sources
-xmn sn vbn vss vss sg13_lv_nmos w=7.6u l=0.5u ng=4        ; 3.8 units
-xmb vbpf vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; half unit into the PMOS bias diode
-xpd vbpf vbpf vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2      ; Vov about 0.15 V, so the UP source stays saturated at vctrl 0.85 V at ss
-xpf sp vbpf vdd vdd sg13_lv_pmos w=114u l=0.5u ng=8       ; fixed UP share, 5.7x the diode
-xpt sp td vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3          ; trim share, 6x the trim diode
-xtd td td vdd vdd sg13_lv_pmos w=6u l=0.5u
+* bias from vbn
+xmb vbpf vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; half unit, 50 uA into the PMOS diode
+xpd vbpf vbpf vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4      ; 1.25 uA/um, Vdsat near 0.1 V for the UP source's headroom
+xml vbnl vbpa vdd vdd sg13_lv_pmos w=8u l=0.5u            ; 10 uA
+xma vbpa vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; the amplifiers' own PMOS bias, so the dump's swings never reach vbpf
+xpa vbpa vbpa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+xca vdd vbpa cap_cmim w=20u l=20u                         ; 0.6 pF
+xnl vbnl vbnl vss vss sg13_lv_nmos w=40u l=2u ng=4        ; 0.5 uA/sq, so the tails need only about 0.1 V
+xmc vbpc vbn vss vss sg13_lv_nmos w=0.4u l=1u             ; about 10 uA
+xpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=0.5u            ; four times the cascodes' density, so the fold sources keep about 0.2 V
+
+* DN source
+xmn sn vbn vss vss sg13_lv_nmos w=7.6u l=0.5u ng=4        ; 3.8 units, Icp
+
+* UP source, fixed and trimmed shares
+xpf sp vbpf vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20      ; 5x the diode, about 0.7 of Icp
+xpt sp td vdd vdd sg13_lv_pmos w=100u l=0.5u ng=8         ; 5x the trim diode
+xtd td td vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * trim control
-xtc td vtr ts vss sg13_lv_nmos w=2u l=0.5u
+xtc td vtr ts vss sg13_lv_nmos w=4u l=0.5u
 xts ts vss vss rppd w=0.5u l=19u                          ; 10 kOhm sets the trim gain, and with it the trim loop's crossing
 
+* replica branch, a quarter of the pump, always on
+xpfr spr vbpf vdd vdd sg13_lv_pmos w=50u l=0.5u ng=5
+xptr spr td vdd vdd sg13_lv_pmos w=25u l=0.5u ng=2
+xsur vrep vss spr vdd sg13_lv_pmos w=7.5u l=0.13u     ; the UP switch's quarter, gate at its low level
+xsdr vrep vdd snr vss sg13_lv_nmos w=2.5u l=0.13u           ; the DN switch's quarter, gate at its high level
+xmnr snr vbn vss vss sg13_lv_nmos w=1.9u l=0.5u
+
+* trim amplifier, first stage
+* The replica's midpoint drives the diode side, so after the second stage's inversion a high
+* midpoint lowers vtr and takes current out of the UP trim share.
+xtt tn vbnl vss vss sg13_lv_nmos w=0.8u l=2u              ; 0.2 uA, a small gm for a crossing near 0.2 MHz
+xt1 tf1 vrep tn vss sg13_lv_nmos w=4u l=1u
+xt2 tf2 vctrl tn vss sg13_lv_nmos w=4u l=1u
+xt3 tf1 vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u           ; 0.6 uA folds
+xt4 tf2 vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt6 ta vbpc tf1 vdd sg13_lv_pmos w=0.5u l=0.5u
+xt7 to vbpc tf2 vdd sg13_lv_pmos w=0.5u l=0.5u
+xt8 ta ta vss vss sg13_lv_nmos w=1u l=4u
+xt9 to ta vss vss sg13_lv_nmos w=1u l=4u
+
+* trim amplifier, second stage
+xt10 vtr to vss vss sg13_lv_nmos w=4u l=4u                ; four times the mirror
+xt11 vtr vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4      ; four folds
+xt12 vtr vbnl vss vss sg13_lv_nmos w=0.8u l=2u m=2         ; less two half tails, so xt10 runs at the mirror's density
+xtz to tz vss rppd w=0.5u l=38u                           ; 20 kOhm, about 1/gm of the second stage
+xct tz vtr cap_cmim w=73u l=73u                           ; 8 pF Miller, the trim loop's dominant pole
+
+* dump buffer, first stage
+* A folded cascode, because an NMOS pair at vctrl 0.85 V and 1.14 V leaves no room for a PMOS
+* mirror above it. vctrl drives the output side, so the second stage's inversion closes the loop.
+xft ft vbnl vss vss sg13_lv_nmos w=160u l=2u ng=16        ; 40 uA, long for the common-mode rejection
+xf1 ff1 dump ft vss sg13_lv_nmos w=64u l=1u ng=8          ; deep weak inversion, so the tail keeps 0.15 V at vctrl 0.35 V
+xf2 ff2 vctrl ft vss sg13_lv_nmos w=64u l=1u ng=8
+xf3 ff1 vbpa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6       ; 60 uA folds, 40 uA in each cascode for the fold nodes' pole
+xf4 ff2 vbpa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+xf6 fa vbpc ff1 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xf7 fo vbpc ff2 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xf8 fa fa vss vss sg13_lv_nmos w=4u l=0.5u
+xf9 fo fa vss vss sg13_lv_nmos w=4u l=0.5u
+
+* dump buffer, second stage
+xf10 dump fo vss vss sg13_lv_nmos w=40u l=0.5u ng=4       ; the mirror's density at 400 uA, so fo sits where fa does
+xf11 dump vbpa vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 400 uA, the dump's pole above the crossing
+xfz fo fz vss rppd w=1u l=8u                              ; about 2 kOhm, a zero that lifts the phase at ff
+xfc fz dump cap_cmim w=17.4u l=17.4u                      ; 0.45 pF Miller
+
+* dump capacitance
+* The sources never leave the dump at exactly the same instant, and each picosecond between them
+* kicks the dump by 0.36 fC. 1 pF keeps the kick near a millivolt, so the make-before-break
+* overlap at the pulse's end carries little of it into vctrl.
+xcd dump vss cap_cmim w=26u l=26u                         ; 1 pF
+
 * steering switches
-xsu vctrl gsu sp vdd sg13_lv_pmos w=30u l=0.13u ng=4      ; about 80 mV at 360 uA
+xsu vctrl gsu sp vdd sg13_lv_pmos w=30u l=0.13u ng=4
 xsud dump gsud sp vdd sg13_lv_pmos w=30u l=0.13u ng=4
-xsd vctrl gsd sn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xsdd dump gsdd sn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xsd vctrl gsd sn vss sg13_lv_nmos w=10u l=0.13u ng=4
+xsdd dump gsdd sn vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * dummy switches
 * Half a switch on each side, driven by the opposite gate, takes back each edge's charge.
@@ -25,11 +88,6 @@ xdu vctrl gsud vctrl vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xdd vctrl gsdd vctrl vss sg13_lv_nmos w=5u l=0.13u
 xdud dump gsu dump vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xddd dump gsd dump vss sg13_lv_nmos w=5u l=0.13u
-
-* dump capacitance
-* Tie the dump to ground, never to vctrl. Coupled to vctrl, it pulls each phase error's charge
-* back out of the filter until the trim loop rebalances it, which puts the trim loop inside the PLL.
-xcd dump vss cap_cmim w=26u l=26u                         ; 1 pF
 
 * hold inverter
 xhp holdb hold vdd vdd sg13_lv_pmos w=2.5u l=0.13u
@@ -105,7 +163,7 @@ xa4f a4n hold a4t vdd sg13_lv_pmos w=12u l=0.13u
 * gate edges stay short against the overlap. Both sides start on x rising and end on xb rising.
 xb1a b1n a1n vdd vdd sg13_lv_pmos w=12u l=0.13u
 xb1b b1n a1n vss vss sg13_lv_nmos w=6u l=0.13u
-xb1c gsu b1n vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4     ; 45u of PMOS gates
+xb1c gsu b1n vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
 xb1d gsu b1n vss vss sg13_lv_nmos w=12u l=0.13u ng=2
 xb2a b2n a2n vdd vdd sg13_lv_pmos w=12u l=0.13u
 xb2b b2n a2n vss vss sg13_lv_nmos w=6u l=0.13u
@@ -119,22 +177,4 @@ xb4b gsdd a4n vss vss sg13_lv_nmos w=6u l=0.13u
 * hold switch to vmid
 xtn vctrl hold vmid vss sg13_lv_nmos w=6u l=0.13u          ; about 0.5 kOhm with the PMOS
 xtp vctrl holdb vmid vdd sg13_lv_pmos w=12u l=0.13u
-
-* replica op-amp, NMOS pair
-xo1 o1 vctrl on vss sg13_lv_nmos w=4u l=2u
-xo2 vtr dump on vss sg13_lv_nmos w=4u l=2u
-xo3 o1 o1 vdd vdd sg13_lv_pmos w=8u l=4u                  ; W/L 2 at the 2 uA tail keeps o1 near 0.7 V, so the pair has headroom at vctrl 0.85 V
-xo4 vtr o1 vdd vdd sg13_lv_pmos w=8u l=4u
-xo5 on vbn vss vss sg13_lv_nmos w=1u l=12u                ; about 2 uA
-
-* replica op-amp, PMOS pair
-xo6 o2 vctrl op vdd sg13_lv_pmos w=8u l=2u
-xo7 vtr dump op vdd sg13_lv_pmos w=8u l=2u
-xo8 o2 o2 vss vss sg13_lv_nmos w=2u l=4u
-xo9 vtr o2 vss vss sg13_lv_nmos w=2u l=4u
-xo10 op vbpf vdd vdd sg13_lv_pmos w=8u l=2u               ; about 4 uA: the trim at the window's ends settles within the lock time
-
-* trim compensation
-xrz vtr cz vss rppd w=1u l=12u                            ; 3.1 kOhm: zero near 7 MHz lifts the phase where both pairs conduct
-xct cz vss cap_cmim w=70u l=70u                           ; 7.4 pF
 .ends cp

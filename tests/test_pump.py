@@ -1,4 +1,6 @@
 """The pump bench's measurements on synthetic waveforms of known answer."""
+import re
+
 import numpy as np
 import pytest
 
@@ -31,8 +33,9 @@ def locked_file(path, skew_ps, up_width, dn_width, tone_v, drift_ps_per_cycle=0.
     # each leg's current as the bench's 0 V sources read it: UP flows into vctrl, DN out of it
     i_up = -ICP * up / VDD
     i_dn = ICP * dn / VDD
-    cols = [t, ref, div, up, dn, vctrl, dump, np.full_like(t, -5e-4), i_up, i_dn]
-    np.savetxt(path, np.column_stack(cols), header="time ref div up dn vctrl dump ivdd i_up i_dn", comments="")
+    cols = [t, ref, div, up, dn, vctrl, dump, np.full_like(t, -5e-4), i_up, i_dn, -(i_up + i_dn)]
+    np.savetxt(path, np.column_stack(cols), header="time ref div up dn vctrl dump ivdd i_up i_dn i_port",
+               comments="")
     return path
 
 
@@ -135,69 +138,143 @@ def test_split_pump_has_both_legs():
         pump.cp_split(text.replace("xsd vctrl", "xsd vdump"))
 
 
-def step_file(path, before_ps, after_ps, share, sign=1.0, base_amps=2e-6):
-    """A stepped run: the divided clock BEFORE_PS late, then AFTER_PS late from half a period before
-    the fifth-last reference edge; the pump hands on SHARE of ICP for each error, a steady
-    BASE_AMPS beside it."""
-    print(f"writing a stepped run: {before_ps} ps then {after_ps} ps, share {share}, sign {sign}")
-    cycles = 12
-    t = np.arange(0, (cycles + 0.5) * TREF, 1e-12)
-    t_step = 1e-9 + (cycles - 4.5) * TREF
+def step_file(path, before_ps, step_ps, shares, sign=1.0, base_amps=2e-6, decay=0.85, cycles_after=16, base=8):
+    """A run with a phase step half a period before the reference edge of cycle BASE: the divided clock
+    BEFORE_PS late, then BEFORE_PS + STEP_PS decay**(n-1) late in cycle n after the step, rounded to
+    whole picoseconds. The pump hands on SHARES[0] of ICP for each cycle's error in cycles 1-6 and
+    SHARES[1] from then on, a steady BASE_AMPS beside it."""
+    print(f"writing a stepped run: {before_ps} ps, step {step_ps} ps, shares {shares}, sign {sign}")
+    n_cycles = base + cycles_after + 1
+    late_ps = [before_ps] * base + [round(before_ps + step_ps * decay ** n) for n in range(cycles_after)] + [before_ps]
+    t = np.arange(0, int((n_cycles + 0.5) * TREF * 1e12)) * 1e-12
+    t_step = 1e-9 + (base - 0.5) * TREF
     ref = pulse_train(t, 1e-9, TREF / 2)
-    late = np.where(t < t_step, before_ps, after_ps) * 1e-12
+
+    # each cycle's own lateness, from a quarter period before its reference edge
+    cycle = np.clip(np.floor((t - 1e-9 + TREF / 4) / TREF).astype(int), 0, n_cycles - 1)
+    late = np.array(late_ps, dtype=float)[cycle] * 1e-12
     div = pulse_train(t - late, 1e-9, TREF / 2)
-    # count the phase in whole picoseconds, so every pulse spans the same number of samples
-    phase = np.mod(np.rint((t - 1e-9) * 1e12).astype(int) + 2500, 5000) - 2500
-    late_ps = np.rint(late * 1e12)
-    pulse = np.where(late_ps >= 0, (phase >= 0) & (phase < late_ps), (phase >= late_ps) & (phase < 0))
-    cur = sign * np.sign(late) * share * ICP * pulse + base_amps
-    np.savetxt(path, np.column_stack([t, ref, div, cur]), header="time ref div i", comments="")
+
+    # count the phase in whole picoseconds, so every pulse spans exactly its number of samples
+    phase = np.mod(np.arange(len(t)) - 1000 + 2500, 5000) - 2500
+    lp = np.array(late_ps)[cycle]
+    pulse = np.where(lp >= 0, (phase >= 0) & (phase < lp), (phase >= lp) & (phase < 0))
+    share = np.where(cycle < base + 6, shares[0], shares[1])
+    cur = sign * np.sign(lp) * share * ICP * pulse + base_amps
+    zero = np.zeros_like(t)
+    both = pulse_train(t, 1.05e-9, 0.4e-9)
+    cols = [t, ref, div, both, both, zero + 0.6, zero + 0.6, zero, zero, zero, cur]
+    np.savetxt(path, np.column_stack(cols), header="time ref div up dn vctrl dump ivdd i_up i_dn i_port",
+               comments="")
     return path, t_step
 
 
-@pytest.mark.parametrize("before_ps, after_ps", [(2.0, 22.0), (-2.0, -22.0)])
-def test_step_gain_is_the_share_in_either_direction(tmp_path, before_ps, after_ps):
-    for share in (1.0, 0.5):
-        path, t_step = step_file(tmp_path / "step.dat", before_ps, after_ps, share)
-        gain = pump.step_gain(path, VDD, 1 / TREF, ICP, t_step)
-        print(f"share {share}: gain {gain['gain']:.3f}, step {gain['step_ps']:+.2f} ps, "
-              f"baseline {gain['q_base_fc']:.2f} fC")
-        assert gain["gain"] == pytest.approx(share, abs=0.03)
-        assert gain["step_ps"] == pytest.approx(after_ps - before_ps, abs=0.1)
+@pytest.mark.parametrize("before_ps, step_ps", [(2, 20), (-2, -20)])
+def test_step_ratios_are_the_share_in_either_direction(tmp_path, before_ps, step_ps):
+    for shares in ((1.0, 1.0), (0.5, 0.5)):
+        path, t_step = step_file(tmp_path / "step.dat", before_ps, step_ps, shares)
+        r = pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step)
+        print(f"shares {shares}: early {r['early']:.4f}, late {r['late']:.4f}, step {r['step_ps']:+.2f} ps")
+        assert r["early"] == pytest.approx(shares[0], abs=0.01)
+        assert r["late"] == pytest.approx(shares[1], abs=0.01)
+        assert abs(r["diff_pct"]) < 1.0
+        assert r["step_ps"] == pytest.approx(step_ps, abs=0.1)
+        assert r["e_base_ps"] == pytest.approx(before_ps, abs=0.05)
 
 
-def test_step_gain_keeps_its_sign(tmp_path):
-    path, t_step = step_file(tmp_path / "step.dat", 0.0, 20.0, 1.0, sign=-1.0)
-    gain = pump.step_gain(path, VDD, 1 / TREF, ICP, t_step)
-    print(f"a pump that answers the wrong way reads {gain['gain']:.3f}")
-    assert gain["gain"] == pytest.approx(-1.0, abs=0.03)
+@pytest.mark.parametrize("shares, diff", [((1.0, 0.5), -50.0), ((0.5, 1.0), 100.0)])
+def test_step_ratios_tell_early_from_late(tmp_path, shares, diff):
+    path, t_step = step_file(tmp_path / "step.dat", 0, 20, shares)
+    r = pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step)
+    print(f"shares {shares}: early {r['early']:.4f}, late {r['late']:.4f}, difference {r['diff_pct']:+.1f} %")
+    assert r["early"] == pytest.approx(shares[0], abs=0.01)
+    assert r["late"] == pytest.approx(shares[1], abs=0.01)
+    assert r["diff_pct"] == pytest.approx(diff, abs=2.0)
 
 
-def test_step_gain_needs_a_step(tmp_path):
-    path, t_step = step_file(tmp_path / "step.dat", 2.0, 2.5, 1.0)
+def test_step_ratios_keep_their_sign(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 0, 20, (1.0, 1.0), sign=-1.0)
+    r = pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step)
+    print(f"a pump that answers the wrong way reads {r['early']:.3f} and {r['late']:.3f}")
+    assert r["early"] == pytest.approx(-1.0, abs=0.01) and r["late"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_step_ratios_need_a_step(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 2, 3, (1.0, 1.0))
     with pytest.raises(pump.spice.SimError, match="too little"):
-        pump.step_gain(path, VDD, 1 / TREF, ICP, t_step)
+        pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step)
 
 
-def test_step_gain_fails_on_a_bad_file(tmp_path):
+def test_step_ratios_leave_out_a_late_error_too_small_to_divide(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 0, 20, (1.0, 1.0), decay=0.5)
+    r = pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step)
+    print(f"late error {r['late_err_ps']:+.3f} ps: late ratio {r['late']}, early {r['early']:.3f}")
+    assert r["late"] is None and r["diff_pct"] is None and r["early"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_step_ratios_legs_read_the_switch_legs(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 0, 20, (1.0, 1.0))
+    arr = np.loadtxt(path, skiprows=1)
+    arr[:, 8], arr[:, 9] = -0.5 * arr[:, 10], 0.0
+    np.savetxt(path, arr, header="time ref div up dn vctrl dump ivdd i_up i_dn i_port", comments="")
+    r = pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step, legs=True)
+    print(f"legs carrying half the port's current read {r['early']:.3f}")
+    assert r["early"] == pytest.approx(0.5, abs=0.01) and r["late"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_step_ratios_fail_on_a_bad_file(tmp_path):
     for bad in (CASES / "pump_truncated.dat", CASES / "pump_step_garbled.dat", tmp_path / "none.dat"):
         with pytest.raises(pump.spice.SimError):
-            pump.step_gain(bad, VDD, 1 / TREF, ICP, 40e-9)
+            pump.step_ratios(bad, VDD, 1 / TREF, ICP, 40e-9)
         print(f"{bad.name} fails")
 
 
-def test_step_gain_fails_when_the_step_is_outside_the_run(tmp_path):
-    path, _ = step_file(tmp_path / "step.dat", 0.0, 20.0, 1.0)
+def test_step_ratios_fail_when_the_run_is_too_short_after_the_step(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 0, 20, (1.0, 1.0), cycles_after=10)
     with pytest.raises(pump.spice.SimError, match="does not cover"):
-        pump.step_gain(path, VDD, 1 / TREF, ICP, 10e-9)
+        pump.step_ratios(path, VDD, 1 / TREF, ICP, t_step)
+
+
+def test_locked_window_ends_at_the_step(tmp_path):
+    path, t_step = step_file(tmp_path / "step.dat", 3, 20, (1.0, 1.0), base=pump.WINDOW + 3)
+    fig = pump.locked_figures(path, VDD, 1 / TREF, t_step)
+    print(f"the window before the step reads {fig['spe_ps']:.3f} ps")
+    assert fig["spe_ps"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_step_deck_senses_the_pump_port_and_steps_the_phase():
-    deck = pump.step_deck(pump.spice.corner_from_env(), 330e6, 0.65e-12)
-    print("the stepped deck carries vsense, istep and step.dat")
+    corner = pump.spice.corner_from_env()
+    deck = pump.lock_deck(corner, 0.6, 330e6, 0.65e-12, step=True)
+    plain = pump.lock_deck(corner, 0.6, 330e6, 0.65e-12)
+    print("the stepped deck carries vsense, istep and i(vsense) in lock.dat, the plain one no step")
     assert "xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" in deck
-    assert "\nistep ph 0 pulse(0 " in deck and "wrdata step.dat v(ref) v(div) i(vsense)" in deck
+    assert "\nistep ph 0 pulse(0 " in deck and "i(v.xcp.vleg_dn) i(vsense)\n" in deck
     assert f"{pump.step_time():.6g}" in deck
+    assert "istep" not in plain and "vsense vcp vctrl 0" in plain
+    stop = lambda text: float(re.search(r"(?m)^tran \S+ (\S+) ", text).group(1))
+    assert stop(deck) - stop(plain) == pytest.approx(pump.STEP_CYCLES / 200e6, rel=1e-4)
+
+
+def test_buffer_loop_is_broken_at_its_dump_input():
+    text = (pump.spice.IP / "cp.sp").read_text()
+    brk = pump.cp_variant(text)
+    print("the broken pump senses fbrk on xf1 and injects through vfinj")
+    assert re.search(r"(?m)^xf1 \S+ fbrk ", brk) and "vfinj finj 0 dc 0 ac 0" in brk
+    with pytest.raises(pump.spice.SimError, match="xf1"):
+        pump.cp_variant(re.sub(r"(?m)^xf1 (\S+) dump ", r"xf1 \1 dmp ", text))
+
+
+def test_buffer_loops_read_with_their_own_prefix():
+    figures = {"ac_cross_0": 1, "ac_gdc_0": 40.0, "ac_fc_0": 1.5e5, "ac_pm_0": 85.0,
+               "buf_cross_0": 1, "buf_gdc_0": 55.0, "buf_fc_0": 1.2e8, "buf_pm_0": 62.0}
+    trim = pump.trim_loops(figures, [0.6])
+    buffer = pump.trim_loops(figures, [0.6], "buf")
+    print(f"trim {trim[0.6]['fc']:.3g} Hz, buffer {buffer[0.6]['fc']:.3g} Hz")
+    assert trim[0.6]["fc"] == pytest.approx(1.5e5) and buffer[0.6]["fc"] == pytest.approx(1.2e8)
+    assert buffer[0.6]["pm"] == pytest.approx(62.0)
+    del figures["buf_pm_0"]
+    with pytest.raises(pump.spice.SimError, match="buf_pm_0"):
+        pump.trim_loops(figures, [0.6], "buf")
 
 
 def trim_run(name):
@@ -252,6 +329,7 @@ def test_trim_deck_measures_the_crossing_only_above_unity():
     deck = pump.trim_deck(pump.spice.limits_corner("tt"))
     print("the trim deck guards its crossing measure and reports each flag")
     assert deck.count("if gmax > 0\nmeas ac fc when mag=0 fall=1\n") == len(pump.LOCK_VCTRL)
+    assert deck.count("if gmax > 0\nmeas ac bfc when mag=0 fall=1\n") == len(pump.LOCK_VCTRL)
     assert all(f'echo "RESULT ac_cross_{k} $ac_cross_{k}"' in deck for k in range(len(pump.LOCK_VCTRL)))
 
 
