@@ -36,6 +36,7 @@ PIECE = 8                # and between tests
 MAX_CYCLES = 112         # the step fails unsettled at this count
 SETTLE_EDGES = 9         # edges of the settling test, eight cycles
 SETTLE_SPAN_PS = 1.0     # largest change of the divided error over them
+SPAN_AGREE_PS = 0.05     # between the run's own test and the waveform's
 BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp", "lpf", "bias", "vwin"]
 # XOR port load on 0 and 90 degrees
 C_XOR_PORT = "21f"
@@ -496,8 +497,8 @@ def main() -> int:
         cycles = int(res["cycles"])
         fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / held["fref_hz"])
         tail = settled_figures(work / "run" / "phase_error.csv", held["t_release"], cycles)
-        settled = res["settled"] == 1 and tail["span_ps"] < SETTLE_SPAN_PS
-        if (res["settled"] == 1) != (tail["span_ps"] < SETTLE_SPAN_PS):
+        settled = res["settled"] == 1
+        if abs(res["span_ps"] - tail["span_ps"]) > SPAN_AGREE_PS:
             raise spice.SimError(f"the run's settling test ({res['span_ps']:.3f} ps) and the waveform's "
                                  f"({tail['span_ps']:.3f} ps) disagree")
         print(f"loop: {cycles} reference cycles run in {int(res['pieces'])} pieces, the divided error's span "
