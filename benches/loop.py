@@ -443,7 +443,8 @@ def model_bench():
 def model_error_pct(phase_csv: Path, held: dict[str, float], params, band: int, cycles: int) -> float:
     """Largest difference of the transistor loop's divided phase error at every reference edge
     after the release from the model's, fitted at the same corner, as a share of the step. The
-    model starts from the same 50 ps error at the held vctrl and reference frequency."""
+    model starts from the transistors' first error after the release (the 50 ps step less the
+    ring's drift since the hold run) at the held vctrl and reference frequency."""
     from model.loop import static_phase_error_s, step_response
 
     arr = np.loadtxt(phase_csv, delimiter=",", ndmin=2)
@@ -451,13 +452,15 @@ def model_error_pct(phase_csv: Path, held: dict[str, float], params, band: int, 
     if len(after) != cycles:
         raise spice.SimError(f"{phase_csv}: {len(after)} reference edges after the release, {cycles} cycles run")
     offset_ps = static_phase_error_s(params, held["vctrl_held_v"]) * 1e12
-    model = step_response(params, band, held["vctrl_held_v"], PHASE_STEP_PS - offset_ps, cycles, held["fref_hz"])
+    model = step_response(params, band, held["vctrl_held_v"], after[0] - offset_ps, cycles, held["fref_hz"])
     diff = np.abs(after - model)
     worst = int(np.argmax(diff))
     print("loop: model against transistors, divided phase error (ps) every 4th edge:\n"
           + "\n".join(f"  {k:3d} {after[k]:8.2f} {model[k]:8.2f}" for k in range(0, cycles, 4))
-          + f"\nloop: largest difference {diff[worst]:.2f} ps at edge {worst}", flush=True)
-    return float(diff.max() / PHASE_STEP_PS * 100)
+          + f"\nloop: first error {after[0]:.2f} ps, the model's static error {offset_ps:.2f} ps, largest "
+          f"difference {diff[worst]:.2f} ps at edge {worst}", flush=True)
+    # as a share of the step the transistors got, where the ring's drift made it smaller
+    return float(diff.max() / min(PHASE_STEP_PS, abs(after[0])) * 100)
 
 
 def main() -> int:

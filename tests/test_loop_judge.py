@@ -138,3 +138,39 @@ def test_counted_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, STOP.format(n=1) + "RESULT idd -0.02\nRESULT pieces 1\n", code=1)
     with pytest.raises(spice.SimError):
         loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
+
+
+def model_step_table(path, params, held, first_ps, cycles):
+    from model.loop import static_phase_error_s, step_response
+    offset = static_phase_error_s(params, held["vctrl_held_v"]) * 1e12
+    err = step_response(params, 7, held["vctrl_held_v"], first_ps - offset, cycles, held["fref_hz"])
+    t_ref = held["t_release"] + TREF / 2 + TREF * np.arange(cycles)
+    return phase_table(path, t_ref, err)
+
+
+def test_model_against_its_own_step_reads_no_difference(tmp_path):
+    from model.params import LoopParams
+    params = LoopParams(icp_mismatch=0.02)
+    held = {"vctrl_held_v": 0.6, "fref_hz": 1 / TREF, "t_release": 20e-9}
+    path = model_step_table(tmp_path / "phase_error.csv", params, held, 48.0, 40)
+    assert loop.model_error_pct(path, held, params, 7, 40) < 0.1
+
+
+def test_model_against_a_shifted_step_reads_the_shift_over_the_smaller_step(tmp_path):
+    from model.params import LoopParams
+    params = LoopParams()
+    held = {"vctrl_held_v": 0.6, "fref_hz": 1 / TREF, "t_release": 20e-9}
+    path = model_step_table(tmp_path / "phase_error.csv", params, held, 40.0, 40)
+    arr = np.loadtxt(path, delimiter=",")
+    arr[1:, 1] += 4.0                                  # every later edge 4 ps late
+    np.savetxt(path, arr, delimiter=",")
+    assert loop.model_error_pct(path, held, params, 7, 40) == pytest.approx(10.0, abs=0.05)
+
+
+def test_model_against_a_short_run_fails(tmp_path):
+    from model.params import LoopParams
+    params = LoopParams()
+    held = {"vctrl_held_v": 0.6, "fref_hz": 1 / TREF, "t_release": 20e-9}
+    path = model_step_table(tmp_path / "phase_error.csv", params, held, 48.0, 30)
+    with pytest.raises(spice.SimError):
+        loop.model_error_pct(path, held, params, 7, 40)
