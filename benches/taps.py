@@ -22,11 +22,16 @@ R_LOGIC = osc.R_EN_OHM     # ring_en and mon_en as logic outputs
 T_OFF_NS = osc.T_OFF_NS    # the ring's start, as the osc bench makes it
 T_EN_NS = osc.T_EN_NS
 EDGE_NS = osc.T_EDGE_NS
-T_RISE_NS = {"ss": 3.5}    # allowance for the ring's first cycles to grow
+# Read from 12 cycles after the first crossing at tt, which comes 0.54 ns after ring_en. The
+# nominal ring reads the same spacing within 0.003 ps from cycle 8 on, but a mismatch sample
+# still drifts by a few hundredths of a ps over the run. At ss the spacing still falls from 0.2
+# to 0.1 ps over the window, so ss keeps its long run.
+T_RISE_NS = {"tt": 0.8, "ss": 3.5}    # allowance for the ring's first cycles to grow
 T_RISE_DEFAULT_NS = 2.0
-N_SETTLE = {"ss": 28}     # cycles left to the start-up after the first crossing
+N_SETTLE = {"tt": 12, "ss": 28}       # cycles left to the start-up after the first crossing
 N_SETTLE_DEFAULT = 14
-N_MEAS = 12               # cycles read
+N_MEAS = {"tt": 6}                    # cycles read, at least
+N_MEAS_DEFAULT = 12
 T_NOMINAL_NS = 1 / 6.0    # a long cycle, for the run's length
 T_STEP_PS = 2.8           # 57 points a cycle
 EXTRA_CELLS = ["div_dummy", "dir_dummy", "xor_dummy"]
@@ -43,11 +48,15 @@ def extra_blocks() -> str:
 
 def t_stop_ns(corner: spice.Corner) -> float:
     rise = T_RISE_NS.get(corner.name, T_RISE_DEFAULT_NS)
-    return round(T_EN_NS + rise + (settle(corner) + N_MEAS + 2) * T_NOMINAL_NS, 4)
+    return round(T_EN_NS + rise + (settle(corner) + cycles_read(corner) + 2) * T_NOMINAL_NS, 4)
 
 
 def settle(corner: spice.Corner) -> int:
     return N_SETTLE.get(corner.name, N_SETTLE_DEFAULT)
+
+
+def cycles_read(corner: spice.Corner) -> int:
+    return N_MEAS.get(corner.name, N_MEAS_DEFAULT)
 
 
 def divider() -> str:
@@ -127,7 +136,7 @@ save {outs} i(vddb)
 tran {T_STEP_PS}p {t_stop_ns(corner):.4f}n 0 {T_STEP_PS}p
 set wr_singlescale
 wrdata taps.dat {outs}
-meas tran ibuf avg i(vddb) from={t_stop_ns(corner) - (N_MEAS + 2) * T_NOMINAL_NS:.4f}n to={t_stop_ns(corner):.4f}n
+meas tran ibuf avg i(vddb) from={t_stop_ns(corner) - (cycles_read(corner) + 2) * T_NOMINAL_NS:.4f}n to={t_stop_ns(corner):.4f}n
 let buf_ma = -1000 * ibuf
 echo "RESULT buf_ma $&buf_ma"
 .endc
@@ -171,10 +180,11 @@ def main() -> int:
     wave = folder / "taps.dat"
     try:
         start = window_start(wave, settle(corner))
-        r = read_taps(wave, start, t_stop_ns(corner) * 1e-9, min_cycles=N_MEAS)
+        n_read = cycles_read(corner)
+        r = read_taps(wave, start, t_stop_ns(corner) * 1e-9, min_cycles=n_read)
         t, signals = load_wrdata(wave)
-        half = start + (N_MEAS // 2) * r.period_ps * 1e-12
-        late = read_taps(wave, half, min_cycles=N_MEAS // 2 - 1)
+        half = start + (n_read // 2) * r.period_ps * 1e-12
+        late = read_taps(wave, half, min_cycles=n_read // 2 - 1)
     except ReaderError as exc:
         print(f"taps: {exc}", file=sys.stderr)
         return 1
