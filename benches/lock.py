@@ -27,15 +27,18 @@ BANDS = list(range(16))
 BAND_RUNS = [BANDS[:8], BANDS[8:]]     # every band at vmid, in two runs side by side
 VMID = 0.60                 # nominal; the bench searches at the bias block's own
 CURVE_ENDS = (0.45, 0.75)   # the chosen band's curve, with its point at vmid
-SETTLE_CYCLES = 100         # reference cycles, settled within 47 at every corner
+SETTLE_CYCLES = 100         # reference cycles at most, settled within 47 at every corner
+SETTLE_FIRST = 50           # cycles before the first lock test
+SETTLE_PIECE = 10           # and between tests
 SETTLE_STEP_PS = 20.0       # its largest time step
 SETTLE_PHASE_PS = 100.0     # the reference's lead at the start of the settling run
 SWING_DIVIDE = 8            # the conductors' stand-in swing runs at f_osc / 8
 SHORT_CYCLES = 10           # transistor cycles after the release
-# Read the held ring over the last 8.5 ns before the pause. At ss it reaches full swing only
-# 10 ns after ring_en and settles within 2 MHz by 12 ns.
-T_STOP = 21.25e-9
-T_READ = 8.5e-9
+# Read the held ring over 4 ns before the pause, from 4 ns after ring_en at tt and ff. At ss it
+# reaches full swing only 10 ns after ring_en and settles within 2 MHz by 12 ns.
+READ_FROM = {"ss": 12.75e-9}
+READ_FROM_DEFAULT = 4.5e-9
+T_READ = 4e-9
 HELD_DRIFT = 1e-3           # largest change of the held ring's frequency between the reading's halves
 HELD_MATCH = 5e-3           # largest difference from the band's sweep
 WORKERS = 2
@@ -194,7 +197,7 @@ def settle_deck(corner: spice.Corner, curve: dict[float, float], div_delay: floa
     corner, with the ring's own load on vctrl."""
     tref = 1 / loop.FREF_HZ
     t0 = 1e-9
-    tstop = t0 + (SETTLE_CYCLES + 0.5) * tref
+    tstop = t0 + (SETTLE_CYCLES + 1) * tref
     v = sorted(curve)
     f = [curve[x] / loop.N_DIV for x in v]
     slope_lo = (f[1] - f[0]) / (v[1] - v[0])
@@ -233,15 +236,94 @@ xlpf vctrl 0 lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 .ic v(vctrl)={v_start:.5f} v(xlpf.nz)={v_start:.5f} v(ph)={phase0:.6g}
 
-.control
+{settle_control(corner, t0, tref, tstop)}.end
+"""
+
+
+def settle_control(corner: spice.Corner, t0: float, tref: float, tstop: float) -> str:
+    """The settling run in pieces: SETTLE_FIRST reference cycles, then SETTLE_PIECE more until the
+    window before the last reference edge holds lock as judge_lock reads it, or SETTLE_CYCLES
+    were run. A run of C cycles ends half a period after reference edge C."""
+    half = corner.vdd / 2
+    return f""".control
+save v(ref_clk) v(div_clk) v(vctrl)
+let tref = {tref:.9g}
+let t0 = {t0:.9g}
+let cycles = {SETTLE_FIRST}
+let pieces = 1
+let locked = 0
+let tnext = t0 + (cycles + 0.5) * tref
+stop when time > $&tnext
 tran {SETTLE_STEP_PS / 4:.3g}p {tstop:.6g} 0 {SETTLE_STEP_PS:.3g}p
+
+* test the window of edges before the last
+while 1
+  let lo = 1
+  let hi = -1
+  let sum = 0
+  let k = cycles - {loop.LOCK_WINDOW}
+  while k < cycles
+    let tw = t0 + (k - 0.5) * tref
+    meas tran tr when v(ref_clk)={half} rise=1 td=$&tw
+    let tw = tr - 0.5 * tref
+    meas tran tv when v(div_clk)={half} rise=1 td=$&tw
+    let e = tv - tr
+    let sum = sum + e
+    if e < lo
+      let lo = e
+    end
+    if e > hi
+      let hi = e
+    end
+    let k = k + 1
+  end
+  let mean = sum / {loop.LOCK_WINDOW}
+  let spread = (hi - mean) * 1e12
+  if mean - lo > hi - mean
+    let spread = (mean - lo) * 1e12
+  end
+  let mean_ps = mean * 1e12
+  echo "settle: $&cycles cycles, the window within $&spread ps of its mean $&mean_ps ps"
+  if spread < {loop.LOCK_SPREAD_PS}
+    if abs(mean_ps) < {loop.LOCK_MEAN_PS}
+      let locked = 1
+      break
+    end
+  end
+  if cycles >= {SETTLE_CYCLES}
+    break
+  end
+
+  * run the next piece
+  let cycles = cycles + {SETTLE_PIECE}
+  let tnext = t0 + (cycles + 0.5) * tref
+  delete all
+  stop when time > $&tnext
+  resume
+  let pieces = pieces + 1
+end
+echo "RESULT cycles $&cycles"
+echo "RESULT pieces $&pieces"
+echo "RESULT locked $&locked"
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl)
-echo "RESULT done 1"
 .endc
-.end
 """
+
+
+def settling_run(corner: spice.Corner, curve: dict[float, float], div_delay: float, load: str,
+                 v_start: float, folder: Path) -> dict[str, float]:
+    """The settling run, judged on its waveform; a run that stopped early must be judged locked."""
+    deck = settle_deck(corner, curve, div_delay, load, v_start)
+    res, _ = loop.run_counted(deck, folder, 3600, ["cycles", "pieces", "locked"])
+    settled = loop.judge_lock(folder / "loop.dat", corner.vdd, 1 / loop.FREF_HZ)
+    progress(f"settling run stopped after {res['cycles']:.0f} reference cycles in {res['pieces']:.0f} pieces")
+    if res["cycles"] < SETTLE_CYCLES and not settled["locked"]:
+        raise spice.SimError(f"{folder}: the run stopped locked after {res['cycles']:.0f} cycles, "
+                             f"but its waveform is not judged locked")
+    settled["cycles"] = res["cycles"]
+    return settled
 
 
 def lock_vctrl(curve: dict[float, float], f_target: float) -> float:
@@ -257,11 +339,12 @@ def lock_vctrl(curve: dict[float, float], f_target: float) -> float:
 # ten transistor cycles
 
 def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: float) -> str:
-    """The lean transistor loop, held while the ring starts; at T_STOP the run pauses, measures the
-    ring, sets the reference to its frequency over N with its edges PHASE_STEP_PS ahead of the next
-    divided edge, releases cp_hold half a period after that edge and runs SHORT_CYCLES cycles."""
-    t_stop = T_STOP
-    t_from = t_stop - T_READ
+    """The lean transistor loop, held while the ring starts; after T_READ of reading the run pauses,
+    measures the ring, sets the reference to its frequency over N with its edges PHASE_STEP_PS ahead
+    of the next divided edge, releases cp_hold half a period after that edge and runs SHORT_CYCLES
+    cycles."""
+    t_from = READ_FROM.get(corner.process, READ_FROM_DEFAULT)
+    t_stop = t_from + T_READ
     half = int(0.5 * (T_READ - 1e-9) * f_ring)
     tref = loop.N_DIV / f_ring
     edge = loop.T_EDGE_REF
@@ -433,16 +516,16 @@ def main() -> int:
         spice.emit("divider_delay_ps", div_delay * 1e12)
 
         # settling run
-        progress(f"settling run: band {band}, {SETTLE_CYCLES} reference cycles from vmid, "
+        progress(f"settling run: band {band}, {SETTLE_FIRST} to {SETTLE_CYCLES} reference cycles from vmid, "
                  f"the reference {SETTLE_PHASE_PS:.0f} ps ahead")
         load = ring_load(vcm, amp, f_search / SWING_DIVIDE)
-        spice.run(settle_deck(corner, curve, div_delay, load, v_held), work / "settle", need=["done"])
-        settled = loop.judge_lock(work / "settle" / "loop.dat", corner.vdd, 1 / loop.FREF_HZ)
+        settled = settling_run(corner, curve, div_delay, load, v_held, work / "settle")
         spice.emit("settle_locked", settled["locked"])
         spice.emit("settle_phase_err_ps", settled["phase_err_ps"])
         spice.emit("settle_spread_ps", settled["phase_spread_ps"])
         spice.emit("settle_time_ns", settled["lock_time_ns"])
         spice.emit("settle_vctrl_v", settled["vctrl_final_v"])
+        spice.emit("settle_cycles", settled["cycles"])
 
         progress("waiting for the transistor loop")
         short = short_job.result()

@@ -180,3 +180,38 @@ def test_a_missing_figure_fails():
     log = (CASES / "lock_paused_ok.log").read_text().replace("RESULT t_end", "RESULT t_nd")
     with pytest.raises(ERRORS, match="t_end"):
         spice.figures(log, CASES, NEED, stops=2)
+
+
+# settling run in pieces
+
+def test_settling_pieces_end_on_the_longest_run():
+    corner = spice.limits_corner("tt")
+    deck = lock.settle_deck(corner, {0.45: 6.35e9, 0.6: 6.4e9, 0.75: 6.45e9}, 0.5e-9, "", 0.6)
+    tref = 1 / lock.loop.FREF_HZ
+    stop = float(deck.split("\ntran ")[1].split()[1])
+    print(f"tests at {lock.SETTLE_FIRST} cycles, every {lock.SETTLE_PIECE} more up to {lock.SETTLE_CYCLES}; "
+          f"the transient runs to {stop * 1e9:.1f} ns")
+    assert (lock.SETTLE_CYCLES - lock.SETTLE_FIRST) % lock.SETTLE_PIECE == 0
+    assert lock.SETTLE_FIRST >= lock.loop.LOCK_WINDOW + 1
+    assert stop > 1e-9 + (lock.SETTLE_CYCLES + 0.5) * tref
+
+
+def fake_settling(monkeypatch, cycles, locked):
+    monkeypatch.setattr(lock.loop, "run_counted",
+                        lambda deck, folder, timeout_s, need: ({"cycles": cycles, "pieces": 1, "locked": 1}, 0.0))
+    monkeypatch.setattr(lock.loop, "judge_lock", lambda data, vdd, tref: {"locked": locked})
+    return lock.settling_run(spice.limits_corner("tt"), {0.45: 6.35e9, 0.6: 6.4e9, 0.75: 6.45e9},
+                             0.5e-9, "", 0.6, Path("unused"))
+
+
+def test_an_early_stop_judged_locked_passes(monkeypatch):
+    assert fake_settling(monkeypatch, 50, 1.0) == {"locked": 1.0, "cycles": 50}
+
+
+def test_an_early_stop_judged_unlocked_fails(monkeypatch):
+    with pytest.raises(ERRORS, match="not judged locked"):
+        fake_settling(monkeypatch, 50, 0.0)
+
+
+def test_the_longest_run_unlocked_is_a_reading(monkeypatch):
+    assert fake_settling(monkeypatch, lock.SETTLE_CYCLES, 0.0)["locked"] == 0.0
