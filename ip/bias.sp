@@ -40,12 +40,17 @@ xcq vq vss cap_cmim w=36u l=36u           ; 2 pF
 * xfr takes its 3 uA out of the replica's leg, so xmp3 supplies both.
 xmp3 vr1 vbp vdd vdd sg13_lv_pmos w=2.5u l=1u      ; about 6 uA at the 0.18 V left above vr1
 xrep vr1 vr1 vq vss sg13_lv_nmos w=2u l=0.26u ng=2 ; two of the ring's varactor device, body at vss as there
-xfr vin vin vr1 vdd sg13_lv_pmos w=0.72u l=0.5u    ; xf1's current density, so vvar = vr1
+xfr vs vs vr1 vdd sg13_lv_pmos w=0.72u l=0.5u      ; xf1's current density, so vvar = vr1
 xmp4 nd vbp vdd vdd sg13_lv_pmos w=1u l=1u         ; about 3 uA
 xnd nd nd vss vss sg13_lv_nmos w=2u l=2u
-xfs vin nd vss vss sg13_lv_nmos w=2u l=2u
+xfs vs nd vss vss sg13_lv_nmos w=2u l=2u
 xcr vr1 vss cap_cmim w=36u l=36u                   ; 2 pF
-xcin1 vin vss cap_cmim w=36u l=36u                 ; 4 pF: the reference's noise rolls off near 3 MHz
+
+* reference filter
+* The reference chain's 3 uA devices put about 50 nV/rtHz on vs up to 3 MHz, where the loop
+* crosses, so an RC near 0.4 MHz keeps it off xf1's gate. The gate draws no current.
+xrf vs vin vss rppd w=0.5u l=200u b=0              ; about 100 kOhm
+xcin1 vin vss cap_cmim w=36u l=36u                 ; 4 pF
 xcin2 vin vss cap_cmim w=36u l=36u
 
 * varactor bias buffer
@@ -54,7 +59,9 @@ xcin2 vin vss cap_cmim w=36u l=36u
 * and 60 Ohm at ss; a plain follower would need several hundred uA for that.
 xf1 fx vin vvar vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; vvar = vin + Vsg
 xf2 vvar fx vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt device, works at the 0.17 V left above vvar
-xfb fx vbn vss vss sg13_lv_nmos w=2u l=0.5u         ; 100 uA, the unit device
+xfb fx vbf vss vss sg13_lv_nmos w=2u l=0.5u         ; 100 uA, the unit device
+xrbf vbn vbf vss rppd w=0.5u l=200u b=0            ; about 100 kOhm, because vbn's noise reaches vvar as gm(xfb)/gm(xf1)
+xcbf vbf vss cap_cmim w=36u l=36u                  ; 2 pF
 xcv vvar vss cap_cmim w=25u l=25u                  ; 1 pF
 
 * reference ladder
