@@ -4,6 +4,7 @@ from __future__ import annotations
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -328,6 +329,7 @@ def main() -> int:
     print(f"SAR trial {TRIAL_S * 1e9:g} ns: code settles {CODE_SETTLE_S * 1e9:g} ns, strobe {STROBE_S * 1e9:g} ns, "
           f"decide {WAIT_S * 1e9:g} ns later", flush=True)
     results = {}
+    start, times = time.time(), os.times()
     for case in CASES:
         print(f"running {case} at {corner.name}, seed {corner.seed or 'none'}, edge {edge}", flush=True)
         results[case] = spice.run(deck(corner, case, edge), base / case, need=need)
@@ -336,6 +338,10 @@ def main() -> int:
                             for chop in (0, 1) for bit in range(BITS - 1, -1, -1))
         print(f"  decisions {decisions[:BITS]} {decisions[BITS:]}, codes "
               f"{results[case]['code0']} and {results[case]['code1']}", flush=True)
+
+    now = os.times()
+    cpu = (now.children_user + now.children_system) - (times.children_user + times.children_system)
+    print(f"ngspice: wall {time.time() - start:.0f} s, CPU {cpu:.0f} s", flush=True)
 
     # report readings before gains, which need the cases to differ
     figures = readings(results)
