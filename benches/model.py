@@ -55,8 +55,43 @@ def used_bands(tuning: dict[int, dict[float, float]]) -> list[int]:
     return [b for b, pts in sorted(tuning.items()) if pts[high] >= md.F_LOW and pts[low] <= md.F_HIGH]
 
 
-def sweep_jobs(corner: spice.Corner, bands: list[int], volts: list[float]) -> dict:
-    return {f"sweep_{int(round(v * 1000))}": (md.sweep_deck(corner, bands, v), ["done"]) for v in volts}
+def searched(at_vmid: dict[int, float]) -> list[int]:
+    """Bands the logic's search picks over the reference range, from every band's frequency at vmid.
+
+    The search reads each band at vmid alone, so one point a band decides it."""
+    from model.loop import fref_grid, searched_bands
+    from model.params import LoopParams
+    params = LoopParams(tuning={b: [(md.STEP_FROM, f)] for b, f in sorted(at_vmid.items())})
+    if abs(params.vmid - md.STEP_FROM) > 1e-9:
+        raise spice.SimError(f"the search reads vmid {params.vmid} V, the sweep ran at {md.STEP_FROM} V")
+    picked = set()
+    for fref in fref_grid():
+        picked |= searched_bands(params, float(fref))
+    if not picked:
+        raise spice.SimError("the search picks no band over the reference range")
+    return sorted(picked)
+
+
+def reached(tuning: dict[int, dict[float, float]]) -> set[int]:
+    """Bands the loop runs in (the picked bands and the neighbours of a window trip)."""
+    from model.loop import used_points
+    from model.params import LoopParams
+    params = LoopParams(tuning={b: sorted(pts.items()) for b, pts in sorted(tuning.items())})
+    try:
+        return {band for band, _, _ in used_points(params)}
+    except ValueError as exc:
+        raise spice.SimError(str(exc)) from exc
+
+
+def mid_last(bands: list[int], mid: int) -> list[int]:
+    """BANDS in order with MID moved to the end."""
+    return [b for b in bands if b != mid] + [mid]
+
+
+def sweep_jobs(corner: spice.Corner, bands: list[int], volts: list[float], tails: dict[float, str] | None = None
+               ) -> dict:
+    return {f"sweep_{int(round(v * 1000))}": (md.sweep_deck(corner, bands, v, (tails or {}).get(v, "")), ["done"])
+            for v in volts}
 
 
 def read_sweeps(base: Path, corner: spice.Corner, bands: list[int], volts: list[float],
@@ -69,40 +104,35 @@ def read_sweeps(base: Path, corner: spice.Corner, bands: list[int], volts: list[
             lags.append(lag)
 
 
-def step_figures(base: Path, corner: spice.Corner) -> dict[str, float]:
-    """Static and dynamic gain over STEP_FROM-STEP_TO and the charge the step drew from vctrl."""
-    t_a, t_step, stop = md.step_timing(corner)
-    held = md.read_waves(base / "step_held" / "step.dat")
-    moved = md.read_waves(base / "step_moved" / "step.dat")
+def step_figures(waves: dict[str, np.ndarray], timing: tuple[float, float, float], k_static: float
+                 ) -> dict[str, float]:
+    """Dynamic gain over STEP_FROM-STEP_TO against K_STATIC and the charge the step drew from vctrl,
+    from the run WAVES whose step has TIMING (first window, step, stop in ns).
+
+    No held run is made. A ring held at STEP_TO drifted 0.6 kHz between the two windows at tt
+    (the bench's held run on commit bcd856b), against tens of MHz that the step moves it."""
+    t_a, t_step, stop = timing
     windows = [(t_a * 1e-9, (t_step - 0.05) * 1e-9), ((t_step + 0.4) * 1e-9, stop * 1e-9)]
-
-    def freqs(w):
-        diff = w["v(t0p)"] - w["v(t0n)"]
-        for a, b in windows:
-            md.check_settled(w["time"], diff, a, b, "vctrl step run")
-        edges = md.crossings(w["time"], diff)
-        return [md.frequency(edges, a, b) for a, b in windows], edges
-
-    (f_held_1, f_held_2), _ = freqs(held)
-    (f_from, f_moved), edges = freqs(moved)
+    diff = waves["v(t0p)"] - waves["v(t0n)"]
+    for a, b in windows:
+        md.check_settled(waves["time"], diff, a, b, "vctrl step")
+    edges = md.crossings(waves["time"], diff)
+    f_from, f_moved = [md.frequency(edges, a, b) for a, b in windows]
     dv = md.STEP_TO - md.STEP_FROM
-    k_static = (f_held_1 - f_from) / dv
-    k_dynamic = (f_moved - f_from - (f_held_2 - f_held_1)) / dv
+    k_dynamic = (f_moved - f_from) / dv
 
     # charge into vctrl over whole cycles around the step
-    t, i = moved["time"], moved["i(vctl)"]
+    t, i = waves["time"], waves["i(vctl)"]
     a = edges[edges < t_step * 1e-9 - 0.1e-9][-2]
     b = edges[edges > (t_step + md.STEP_RAMP_PS * 1e-3) * 1e-9 + 0.3e-9][2]
     m = (t >= a) & (t <= b)
     charge = -float(np.trapezoid(i[m], t[m]))
-    return {"k_static": k_static, "k_dynamic": k_dynamic, "c_ring": charge / dv,
-            "drift_hz": f_held_2 - f_held_1}
+    return {"k_static": k_static, "k_dynamic": k_dynamic, "c_ring": charge / dv}
 
 
-def ramp_capacitance(folder: Path, t_start_ns: float, t_ramp_ns: float, v0: float, v1: float
+def ramp_capacitance(w: dict[str, np.ndarray], t_start_ns: float, t_ramp_ns: float, v0: float, v1: float
                      ) -> list[tuple[float, float]]:
-    """(vctrl, C) of the ring's control node over a ramp, each over four whole periods."""
-    w = md.read_waves(folder / "cv.dat")
+    """(vctrl, C) of the ring's control node over a ramp in the run W, each over four whole periods."""
     t, d0, i = w["time"], w["v(t0p)"] - w["v(t0n)"], w["i(vctl)"]
     edges = md.crossings(t, d0)
     t0 = t_start_ns * 1e-9
@@ -112,9 +142,10 @@ def ramp_capacitance(folder: Path, t_start_ns: float, t_ramp_ns: float, v0: floa
     for a, b in zip(edges[:-4:4], edges[4::4]):
         m = (t >= a) & (t <= b)
         current = np.trapezoid(i[m], t[m]) / (b - a)
-        out.append((v0 + slope * ((a + b) / 2 - t0), abs(current) / slope))
+        out.append((v0 + slope * ((a + b) / 2 - t0), abs(current / slope)))
+    out.sort()
     if len(out) < 4:
-        raise spice.SimError(f"{folder}: {len(out)} capacitance points over the vctrl ramp")
+        raise spice.SimError(f"{len(out)} capacitance points over the vctrl ramp")
     return out
 
 
@@ -129,6 +160,26 @@ def interpolate_log(table: list[tuple[float, float]], f: float) -> float:
     xs = np.log([p[0] for p in table])
     ys = np.log([p[1] for p in table])
     return float(np.exp(np.interp(math.log(f), xs, ys)))
+
+
+def feed_noise(gate: dict[str, np.ndarray], cells: int = 8
+               ) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
+    """The noise at one varactor gate referred to vctrl (V^2/Hz), and the bias block's part of it.
+
+    Every gate sees vvar's noise in common but only its own feed resistor's, so that one is taken
+    at one in 2 CELLS."""
+    total = gate["onoise_spectrum"] ** 2
+    devices = md.device_noise(gate)
+    own = [tot for dev, (tot, _) in devices.items() if "xring.xc2.xra" in dev]
+    bias = [tot for dev, (tot, _) in devices.items() if "xbias." in dev]
+    if not own:
+        raise spice.SimError("feed noise: the gate feed resistor's own contribution is missing")
+    if not bias:
+        raise spice.SimError("feed noise: the bias block's contribution is missing")
+    own_sum, bias_sum = sum(own), sum(bias)
+    vctrl_noise = [(float(f), float(t - o + o / (2 * cells)))
+                   for f, t, o in zip(gate["frequency"], total, own_sum)]
+    return vctrl_noise, [(float(f), float(b)) for f, b in zip(gate["frequency"], bias_sum)]
 
 
 def noise_sources(base: Path, corner: spice.Corner, mid: int, f_mid: float, kicks, overlap: float,
@@ -183,16 +234,14 @@ def noise_sources(base: Path, corner: spice.Corner, mid: int, f_mid: float, kick
     icp_noise = [(f, duty * s_on + (1 - duty) * interpolate_log(off, f)) for f, s_on in on]
 
     # varactor feed and bias, referred to vctrl
-    gate = md.read_raw(base / "feed" / "gate_noise.raw")
-    total = gate["onoise_spectrum"] ** 2
-    own = sum(tot for dev, (tot, _) in md.device_noise(gate).items() if "xring.xc2.xra" in dev)
-    if isinstance(own, int):
-        raise spice.SimError("feed noise: the gate feed resistor's own contribution is missing")
-    cells = 8
-    vctrl_noise = [(float(f), float(tot - o + o / (2 * cells)))
-                   for f, tot, o in zip(gate["frequency"], total, own)]
+    vctrl_noise, bias_noise = feed_noise(md.read_raw(base / "feed" / "gate_noise.raw"))
+    vvar_noise = noise_table(md.read_raw(base / "feed" / "vvar_noise.raw"))
+    progress("vvar noise: " + ", ".join(f"{f:.0e} Hz {math.sqrt(interpolate_log(vvar_noise, f)) * 1e9:.1f}"
+                                        for f in (1e4, 1e6, 1e7)) + " nV/rtHz; the bias block's share at the gate "
+             + ", ".join(f"{f:.0e} Hz {math.sqrt(interpolate_log(bias_noise, f)) * 1e9:.1f}" for f in (1e6, 1e7))
+             + " nV/rtHz")
 
-    return vco_pn, icp_noise, vctrl_noise
+    return vco_pn, icp_noise, vctrl_noise, bias_noise, vvar_noise
 
 
 def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None = None, noise: bool = True):
@@ -205,44 +254,93 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     cpu0, wall0 = cpu_seconds(), time.time()
     progress(f"corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, {workers} parallel runs, in {base}")
 
-    # first round: every band at the window's ends and middle, vctrl step, feed, ramp, pump, filter
+    # first round: every band at vmid for the search and the vctrl step after it, feed, pump, filter
+    # Each sweep ends in the middle band, so the step and the ramp follow it in the same run.
     predicted = predicted_bands(corner)
     mid = predicted[len(predicted) // 2]
-    every = sorted(set(bands) | {mid}) if bands else list(range(16))
-    outer = [md.WINDOW[0], md.STEP_FROM, md.WINDOW[1]]
-    inner = [v for v in md.GRID if v not in outer]
-    jobs = sweep_jobs(corner, every, outer)
-    jobs["step_held"] = (md.step_deck(corner, mid, stepped=False), ["done"])
-    jobs["step_moved"] = (md.step_deck(corner, mid, stepped=True), ["done"])
+    every = mid_last(sorted(set(bands) | {mid}) if bands else list(range(16)), mid)
+    others = [v for v in md.GRID if v != md.STEP_FROM]
+    ramp_from = md.GRID[0]
+    jobs = sweep_jobs(corner, every, [md.STEP_FROM], {md.STEP_FROM: "step"})
     jobs["feed"] = (md.feed_deck(corner, mid, md.STEP_FROM), ["done"])
-    ramp, ramp_timing = md.ramp_deck(corner, mid)
-    jobs["ramp"] = (ramp, ["done"])
     for v in md.PUMP_VCTRL:
         jobs[f"pump_{int(round(v * 1000))}"] = (md.pump_deck(corner, v), ["done", "y_out_imag"])
     if noise:
         jobs["pump_noise"] = (md.pump_noise_deck(corner, md.STEP_FROM), ["done"])
     jobs["lpf"] = (md.lpf_deck(corner), ["done"])
-    progress(f"round 1: {len(jobs)} runs (every band at vctrl {', '.join(str(v) for v in outer)}; "
-             f"vctrl step, feed and ramp in band {mid}; pump; filter)")
+    progress(f"round 1: {len(jobs)} runs (bands {min(every)}-{max(every)} at vctrl {md.STEP_FROM}, then the "
+             f"vctrl step in band {mid}; feed in band {mid}; pump at {len(md.PUMP_VCTRL)} vctrl; filter)")
     results = spice.run_many(jobs, base, workers=workers)
     spent(cpu0, wall0)
 
     tuning: dict[int, dict[float, float]] = {}
     lags: list[float] = []
-    read_sweeps(base, corner, every, outer, tuning, lags)
-    used = used_bands(tuning)
+    read_sweeps(base, corner, every, [md.STEP_FROM], tuning, lags)
+    picked = every if bands else searched({b: tuning[b][md.STEP_FROM] for b in every})
+    full = mid_last(sorted(set(picked) | {mid}), mid)
+    if not bands:
+        progress(f"the search picks bands {', '.join(str(b) for b in picked)} over the reference range"
+                 + ("" if mid in picked else f", and band {mid} of the step is swept too"))
+
+    # second round: impulse sensitivity, divider, and the picked bands at the other vctrl
+    f_mid = tuning[mid][md.STEP_FROM]
+    isf, kicks = md.isf_deck(corner, mid, md.STEP_FROM, f_mid)
+    step_at = md.step_tail(corner, len(every))
+    t_a, t_step, _ = step_at
+    moved = md.read_waves(base / f"sweep_{int(round(md.STEP_FROM * 1000))}" / "sweep.dat")
+    vt = moved["v(t0p)"][(moved["time"] > t_a * 1e-9) & (moved["time"] < t_step * 1e-9)]
+    vcm, amp = float(vt.mean()), float(0.5 * (vt.max() - vt.min()))
+    jobs = {"divider": (md.div_deck(corner, f_mid, vcm, amp), ["done"])}
+    if noise:
+        jobs["isf"] = (isf, ["done"])
+    jobs.update(sweep_jobs(corner, full, others, {ramp_from: "ramp"}))
+    progress(f"round 2: bands {', '.join(str(b) for b in sorted(full))} at vctrl {', '.join(str(v) for v in others)}, "
+             f"then a vctrl ramp in band {mid}; "
+             + (f"impulse sensitivity ({md.KICKS} kicks) and " if noise else "")
+             + f"divider delay at {f_mid / 1e9:.3f} GHz")
+    spice.run_many(jobs, base, workers=workers)
+    spent(cpu0, wall0)
+    read_sweeps(base, corner, full, others, tuning, lags)
+    full_first = list(full)
+
+    # sweep any band a window trip reaches that the search does not pick
+    for extra in range(1, 3):
+        if bands:
+            break
+        missing = sorted(reached(tuning) - set(full))
+        if not missing:
+            break
+        progress(f"round 2.{extra}: window trips reach bands {', '.join(str(b) for b in missing)}, swept too")
+        sub = base / f"trips_{extra}"
+        spice.run_many(sweep_jobs(corner, missing, others), sub, workers=workers)
+        spent(cpu0, wall0)
+        read_sweeps(sub, corner, missing, others, tuning, lags)
+        full = full + missing
+    else:
+        if not bands and reached(tuning) - set(full):
+            raise spice.SimError("window trips still reach bands that were not swept")
+
+    swept = {b: pts for b, pts in tuning.items() if b in full}
+    used = used_bands(swept)
     if not used:
         raise spice.SimError("no band reaches 6.24-6.56 GHz inside the window")
     if mid not in used:
         raise spice.SimError(f"band {mid}, chosen from the sizing script, is not used")
+    for b in sorted(tuning):
+        progress(f"band {b:2d}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in sorted(tuning[b].items()))
+                 + " GHz" + ("" if b in used else " (not used)"))
+    kv = [(tuning[b][v1] - tuning[b][v0]) / (v1 - v0) for b in used
+          for v0, v1 in zip(md.GRID, md.GRID[1:])]
+    forward = all(45 < lag < 135 for lag in lags)
 
     # oscillator gain, static and stepped, and the feed's doublet
-    step = step_figures(base, corner)
+    k_static = (tuning[mid][md.STEP_TO] - tuning[mid][md.STEP_FROM]) / (md.STEP_TO - md.STEP_FROM)
+    step = step_figures(moved, step_at, k_static)
     ratio = step["k_dynamic"] / step["k_static"]
     feed = md.read_waves(base / "feed" / "feed_ac.dat")
     pole = md.feed_pole(feed["frequency"], feed["gr"], feed["gi"])
     zero = pole / ratio
-    progress(f"step {md.STEP_FROM}-{md.STEP_TO} V in band {mid}: static {step['k_static'] / 1e6:.1f}, "
+    progress(f"step {md.STEP_FROM}-{md.STEP_TO} V in band {mid}: static {step['k_static'] / 1e6:.1f} (sweeps), "
              f"stepped {step['k_dynamic'] / 1e6:.1f} MHz/V (ratio {ratio:.3f}); feed pole "
              f"{pole / 1e6:.2f} MHz from the AC run, zero {zero / 1e6:.2f} MHz")
 
@@ -263,44 +361,32 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
                  f"(spread {p['q_lock_spread'] * 1e15:.2f}), output C {c_pump[v] * 1e15:.0f} fF")
     lpf = md.read_waves(base / "lpf" / "lpf.dat")
     r1, c1, c2_lpf = md.lpf_fit(lpf["frequency"], lpf["zr"] + 1j * lpf["zi"])
-    cv = ramp_capacitance(base / "ramp", *ramp_timing)
+
+    # ring capacitance from the ramp, scaled to the loop's band
+    # The ramp reads the ring above the gate feed's corner. The loop crosses below that corner
+    # once vvar is buffered, where the varactor gates hold still and the ring shows more capacitance.
+    c_loop = md.vctrl_capacitance(feed["frequency"], feed["yi"], md.LOOP_HZ)
+    c_fast = md.vctrl_capacitance(feed["frequency"], feed["yi"], md.RAMP_HZ)
+    scale = c_loop / c_fast
+    t_ramp0, t_ramp, ramp_to = md.ramp_tail(corner, len(full_first), ramp_from)
+    cv = ramp_capacitance(md.read_waves(base / f"sweep_{int(round(ramp_from * 1000))}" / "sweep.dat"),
+                          t_ramp0, t_ramp, ramp_from, ramp_to)
     c2_curve = []
     for v, c_ring in cv:
         if md.WINDOW[0] - 0.05 <= v <= md.WINDOW[1] + 0.05:
             c_cp = float(np.interp(v, md.PUMP_VCTRL, [c_pump[x] for x in md.PUMP_VCTRL]))
-            c2_curve.append((v, c_ring + c_cp + c2_lpf))
+            c2_curve.append((v, c_ring * scale + c_cp + c2_lpf))
+    progress(f"ring on vctrl in the AC run: {c_loop * 1e12:.3f} pF at {md.LOOP_HZ / 1e6:.0f} MHz, "
+             f"{c_fast * 1e12:.3f} pF at {md.RAMP_HZ / 1e6:.0f} MHz, so the ramp's curve is scaled by {scale:.3f}")
     progress(f"filter: R {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, own shunt {c2_lpf * 1e15:.0f} fF; "
              f"C2 on vctrl {min(c for _, c in c2_curve) * 1e12:.3f}-{max(c for _, c in c2_curve) * 1e12:.3f} pF "
              f"(ring from the ramp, pump, filter); the step's charge gives the ring "
              f"{step['c_ring'] * 1e12:.3f} pF at {md.STEP_FROM}-{md.STEP_TO} V")
 
-    # second round: impulse sensitivity and divider, at the middle band
-    f_mid = tuning[mid][md.STEP_FROM]
-    isf, kicks = md.isf_deck(corner, mid, md.STEP_FROM, f_mid)
-    t_a, t_step, _ = md.step_timing(corner)
-    moved = md.read_waves(base / "step_moved" / "step.dat")
-    vt = moved["v(t0p)"][(moved["time"] > t_a * 1e-9) & (moved["time"] < t_step * 1e-9)]
-    vcm, amp = float(vt.mean()), float(0.5 * (vt.max() - vt.min()))
-    jobs = {"divider": (md.div_deck(corner, f_mid, vcm, amp), ["done"])}
-    if noise:
-        jobs["isf"] = (isf, ["done"])
-    jobs.update(sweep_jobs(corner, used, inner))
-    progress(f"round 2: bands {used[0]}-{used[-1]} at vctrl {', '.join(str(v) for v in inner)}; "
-             + (f"impulse sensitivity ({md.KICKS} kicks) and " if noise else "")
-             + f"divider delay at {f_mid / 1e9:.3f} GHz")
-    spice.run_many(jobs, base, workers=workers)
-    spent(cpu0, wall0)
-    read_sweeps(base, corner, used, inner, tuning, lags)
-    for b in sorted(tuning):
-        progress(f"band {b:2d}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in sorted(tuning[b].items()))
-                 + " GHz" + ("" if b in used else " (not used)"))
-    kv = [(tuning[b][v1] - tuning[b][v0]) / (v1 - v0) for b in used
-          for v0, v1 in zip(md.GRID, md.GRID[1:])]
-    forward = all(45 < lag < 135 for lag in lags)
     divw = md.read_waves(base / "divider" / "div.dat")
     div_delay = md.divider_delay(divw, corner.vdd)
 
-    vco_pn, icp_noise, vctrl_noise = ([], [], []) if not noise else \
+    vco_pn, icp_noise, vctrl_noise, bias_noise, vvar_noise = ([], [], [], [], []) if not noise else \
         noise_sources(base, corner, mid, f_mid, kicks, overlap, workers, cpu0, wall0)
 
     from model.params import LoopParams
@@ -321,6 +407,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     progress(f"ngspice CPU {cpu:.0f} s, wall {time.time() - wall0:.0f} s")
     own = {"kvco_min_mhz_per_v": min(kv) / 1e6, "kvco_max_mhz_per_v": max(kv) / 1e6,
            "kvco_step_ratio": ratio, "feed_pole_mhz": pole / 1e6, "feed_zero_mhz": zero / 1e6,
+           "c2_scale": scale,
            "icp_min_ua": min(icp_all) * 1e6, "icp_max_ua": max(icp_all) * 1e6,
            "icp_lock_min_ua": min(gain_all) * 1e6, "icp_lock_max_ua": max(gain_all) * 1e6,
            "icp_mismatch_pct": mism[worst_v] * 100, "pfd_overlap_ps": overlap * 1e12,
@@ -329,6 +416,9 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
            "used_bands": len(used), "direction": 1 if forward else 0, "cpu_s": cpu}
     if noise:
         own["ring_pn_1mhz_dbchz"] = float(np.interp(6.0, np.log10([f for f, _ in vco_pn]), [l for _, l in vco_pn]))
+        for f_hz, name in ((1e6, "1mhz"), (10e6, "10mhz")):
+            own[f"vvar_noise_{name}_nv"] = math.sqrt(interpolate_log(vvar_noise, f_hz)) * 1e9
+        own["bias_noise_table"] = bias_noise
     return params, own
 
 
@@ -336,15 +426,18 @@ def main() -> int:
     corner = spice.corner_from_env()
     workers = max(1, int(os.environ.get("BENCH_JOBS", "1")))
     params, own = fit(corner, spice.work_dir("model"), workers)
+    bias_noise = own.pop("bias_noise_table")
     for name, value in own.items():
         spice.emit(name, value)
 
     from model.report import report
-    figures = report(params)
+    figures = report(params, bias_noise=bias_noise)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "lock_time_us"):
         if name not in figures or not math.isfinite(figures[name]):
             raise spice.SimError(f"the model gave no {name}")
     progress(f"the divider's floor is not measured: {DIVIDER_PN_DBCHZ} dBc/Hz is assumed for it")
+
+    progress("jitter_bias_ps is the bias block's part of jitter_vctrl_ps, at the same worst point")
     for name, value in figures.items():
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             spice.emit(name, value)

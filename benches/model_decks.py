@@ -36,7 +36,7 @@ STEP_FROM, STEP_TO = 0.60, 0.75
 STEP_RAMP_PS = 40.0
 
 # impulse sensitivity run
-KICKS = 20
+KICKS = 10
 KICK_SPACING_CYCLES = 4
 KICK_CHARGE_C = 10e-15
 KICK_WIDTH_PS = 4.0
@@ -47,7 +47,7 @@ BIAS_POINTS = 16
 F_REF = 200e6
 R_SOURCE = 200.0
 T_EDGE = 50e-12
-PUMP_VCTRL = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
+PUMP_VCTRL = [0.35, 0.55, 0.75, 0.85]
 PUMP_SHORT_S = 0.1e-9
 PUMP_LONG_S = 1.5e-9
 PUMP_BEFORE_S = 2.0e-9
@@ -56,6 +56,10 @@ PUMP_STEP_PS = 20.0
 R_TAP_SOURCE = 10.0
 C_TAP_LOAD = "126f"
 NOISE_FREQS = [10.0 ** (k / 2) for k in range(6, 19)]
+
+# capacitance on vctrl, the loop's band and the ramp's
+LOOP_HZ = 5e6
+RAMP_HZ = 100e6
 
 BIAS_STANDINS = ("ibn", "xbn", "irep", "xrep", "bvar")
 
@@ -120,79 +124,59 @@ def sweep_timing(corner: spice.Corner, n_bands: int) -> tuple[float, float, floa
     return t0, slot, t0 + n_bands * slot
 
 
-def sweep_deck(corner: spice.Corner, bands: list[int], vctrl: float) -> str:
-    """The ring from a DC start at VCTRL, stepping through BANDS, one slot each."""
+def sweep_deck(corner: spice.Corner, bands: list[int], vctrl: float, tail: str = "") -> str:
+    """The ring from a DC start at VCTRL, stepping through BANDS, one slot each.
+
+    TAIL "step" or "ramp" holds the last band after its slot while vctrl steps (step_tail) or
+    ramps (ramp_tail), and the current into vctrl is kept as well."""
     t0, slot, stop = sweep_timing(corner, len(bands))
     net = ring_netlist(corner, bands[0])
     for k in range(4):
         net = set_source(net, f"vbd{k}", f"bd{k}", band_pwl(bands, t0, slot, k))
-    net = set_source(net, "vctl", "vctrl", f"{vctrl}")
-    return f"""* model bench: ring sweep of bands {bands[0]}-{bands[-1]} at vctrl {vctrl}
+    source, vectors = f"{vctrl}", "v(t0p) v(t0n) v(t4p) v(t4n)"
+    if tail == "step":
+        _, t_step, stop = step_tail(corner, len(bands))
+        ramp = STEP_RAMP_PS * 1e-3
+        source = f"pwl(0 {vctrl} {t_step:.4f}n {vctrl} {t_step + ramp:.4f}n {vctrl + STEP_TO - STEP_FROM:.4f})"
+    elif tail == "ramp":
+        t_ramp0, t_ramp, v1 = ramp_tail(corner, len(bands), vctrl)
+        stop = t_ramp0 + t_ramp
+        source = f"pwl(0 {vctrl} {t_ramp0:.4f}n {vctrl} {stop:.4f}n {v1})"
+    elif tail:
+        raise spice.SimError(f"sweep deck: unknown tail {tail!r}")
+    if tail:
+        vectors += " i(vctl)"
+    net = set_source(net, "vctl", "vctrl", source)
+    return f"""* model bench: ring sweep of bands {min(bands)}-{max(bands)} at vctrl {vctrl}{f', then a {tail}' if tail else ''}
 {net}
 .control
-save v(t0p) v(t0n) v(t4p) v(t4n)
+save {vectors}
 tran {T_STEP_PS}p {stop:.4f}n 0 {T_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.dat v(t0p) v(t0n) v(t4p) v(t4n)
+wrdata sweep.dat {vectors}
 echo "RESULT done 1"
 .endc
 .end
 """
 
 
-def step_timing(corner: spice.Corner) -> tuple[float, float, float]:
-    """Start of the first window, the step and the stop (ns)."""
-    t_a = T_EN_NS + settle_ns(corner)
+def step_tail(corner: spice.Corner, n_bands: int) -> tuple[float, float, float]:
+    """Start of the first window, the step and the stop (ns) of a step after a sweep's last slot."""
+    t0, slot, _ = sweep_timing(corner, n_bands)
+    t_a = t0 + (n_bands - 1) * slot + SLOT_SETTLE_NS
     t_step = t_a + 1.3
     return t_a, t_step, t_step + 0.4 + 1.3
 
 
-def step_deck(corner: spice.Corner, band: int, stepped: bool) -> str:
-    """The ring at STEP_FROM (stepped to STEP_TO mid-run) or held at STEP_TO."""
-    t_a, t_step, stop = step_timing(corner)
-    net = ring_netlist(corner, band)
-    if stepped:
-        ramp = STEP_RAMP_PS * 1e-3
-        src = f"pwl(0 {STEP_FROM} {t_step:.4f}n {STEP_FROM} {t_step + ramp:.4f}n {STEP_TO})"
-    else:
-        src = f"{STEP_TO}"
-    net = set_source(net, "vctl", "vctrl", src)
-    return f"""* model bench: vctrl {'stepped' if stepped else 'held'}, band {band}
-{net}
-.control
-save v(t0p) v(t0n) i(vctl)
-tran {T_STEP_PS}p {stop:.4f}n 0 {T_STEP_PS}p
-set wr_singlescale
-set wr_vecnames
-wrdata step.dat v(t0p) v(t0n) i(vctl)
-echo "RESULT done 1"
-.endc
-.end
-"""
+def ramp_tail(corner: spice.Corner, n_bands: int, v0: float) -> tuple[float, float, float]:
+    """Start and length (ns) and end voltage of a ramp after a sweep's last slot, 0.6 V up in 3 ns.
 
-
-def ramp_deck(corner: spice.Corner, band: int) -> tuple[str, tuple[float, float, float, float]]:
-    """The running ring with vctrl held at V0, then ramped to V1 faster than the gate feed follows.
-
-    The current into vctrl over the ramp gives the capacitance the loop sees there."""
-    t_hold, t_ramp, v0, v1 = settle_ns(corner), 3.0, 0.30, 0.90
-    t0 = T_EN_NS + t_hold
-    net = ring_netlist(corner, band)
-    net = set_source(net, "vctl", "vctrl", f"pwl(0 {v0} {t0:.3f}n {v0} {t0 + t_ramp:.3f}n {v1})")
-    deck = f"""* model bench: vctrl ramp, band {band}
-{net}
-.control
-save v(t0p) v(t0n) i(vctl)
-tran {T_STEP_PS}p {t0 + t_ramp:.3f}n 0 {T_STEP_PS}p
-set wr_singlescale
-set wr_vecnames
-wrdata cv.dat v(t0p) v(t0n) i(vctl)
-echo "RESULT done 1"
-.endc
-.end
-"""
-    return deck, (t0, t_ramp, v0, v1)
+    From the window's foot the ramp gives four capacitance points of four periods each, at about
+    0.43, 0.56, 0.68 and 0.81 V. A falling ramp reads about 5 % less at the same vctrl (old
+    bias, tt), so the ramp rises as the separate ramp run before it did."""
+    _, _, end = sweep_timing(corner, n_bands)
+    return end, 3.0, v0 + 0.6
 
 
 def feed_deck(corner: spice.Corner, band: int, vctrl: float) -> str:
@@ -209,7 +193,9 @@ set wr_singlescale
 set wr_vecnames
 let gr = real(v({gate}))
 let gi = imag(v({gate}))
-wrdata feed_ac.dat gr gi
+let yr = real(i(vctl))
+let yi = imag(i(vctl))
+wrdata feed_ac.dat gr gi yr yi
 noise v({gate}) vctl dec 5 1k 1g 1
 setplot noise1
 set filetype=ascii
@@ -297,14 +283,14 @@ def pump_timing() -> dict[str, object]:
     """Reference and divided edges of the pump run.
 
     Locked cycles alternate with three cycles of div late by PUMP_SHORT_S, three of div early,
-    one of div late by PUMP_LONG_S and one of div early.
+    one of div late by PUMP_LONG_S and one of div early, which ends the run.
 
     Each cycle's charge is read over its own window, from PUMP_BEFORE_S before its reference
     edge to the next window. The third of three equal short cycles is read, because the trim
     loop carries part of each pulse into the next cycles."""
     per = 1 / F_REF
     short, long = PUMP_SHORT_S, PUMP_LONG_S
-    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, 0, 0, -long, 0, 0]
+    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, 0, 0, -long]
     ref = [PUMP_BEFORE_S + 0.5e-9 + k * per for k in range(len(offsets))]
     div = [r + o for r, o in zip(ref, offsets)]
     return {"per": per, "ref": ref, "div": div, "stop": ref[-1] + per - PUMP_BEFORE_S,
@@ -581,6 +567,17 @@ def feed_pole(freqs: np.ndarray, real: np.ndarray, imag: np.ndarray) -> float:
     k = top + int(below[0])
     x0, x1 = math.log(freqs[k]), math.log(freqs[k + 1])
     return math.exp(x0 + (45 - phase[k]) * (x1 - x0) / (phase[k + 1] - phase[k]))
+
+
+def vctrl_capacitance(freqs: np.ndarray, current_imag: np.ndarray, f_hz: float) -> float:
+    """Capacitance on vctrl at F_HZ from the AC current of the source that drives it with 1 V."""
+    freqs, current_imag = np.asarray(freqs, float), np.asarray(current_imag, float)
+    if not freqs[0] <= f_hz <= freqs[-1]:
+        raise spice.SimError(f"vctrl capacitance: {f_hz:.3g} Hz outside the AC run's {freqs[0]:.3g}-{freqs[-1]:.3g} Hz")
+    c = -current_imag / (2 * math.pi * freqs)
+    if not np.all(np.isfinite(c)) or np.any(c <= 0):
+        raise spice.SimError("vctrl capacitance: the source does not see a capacitive load")
+    return float(np.exp(np.interp(math.log(f_hz), np.log(freqs), np.log(c))))
 
 
 def lpf_fit(freqs: np.ndarray, z: np.ndarray) -> tuple[float, float, float]:

@@ -36,7 +36,7 @@ class LoopParams:
     feed_pole_hz: float = 1.8e6          # Kvco(s) = Kvco (1 + s/wz) / (1 + s/wp)
     feed_zero_hz: float = 2.0e6
     ring_start_s: float = 50e-9
-    tuning: dict[int, list[tuple[float, float]]] = field(default_factory=_typical_tuning)
+    tuning: dict[int, list[tuple[float, float]]] = field(default_factory=_typical_tuning)  # a band only the search reads has its vmid point alone
 
     # noise sources, one-sided
     icp_noise_a2hz: list[tuple[float, float]] = field(default_factory=list)     # (f Hz, A^2/Hz) at vctrl, cycle-averaged
@@ -53,7 +53,8 @@ class LoopParams:
     icp_lock_ratio: list[tuple[float, float]] = field(default_factory=list)     # (vctrl V, gain near lock / steady current)
 
     def f_osc(self, band: int, vctrl: float) -> float:
-        """Static tuning curve of BAND, linear between the measured control voltages."""
+        """Static tuning curve of BAND, linear between the measured control voltages (flat for a
+        band measured at one voltage)."""
         pts = self.tuning[band]
         v = min(max(vctrl, pts[0][0]), pts[-1][0])
         for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
@@ -134,7 +135,7 @@ class LoopParams:
         for band, pts in self.tuning.items():
             if not isinstance(band, int):
                 fail("tuning", f"band {band!r} is not an integer")
-            if len(pts) < 2 or any(len(p) != 2 or not all(_is_number(x) for x in p) for p in pts):
+            if not pts or any(len(p) != 2 or not all(_is_number(x) for x in p) for p in pts):
                 fail("tuning", f"band {band} holds garbled points {pts!r}")
             if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])) or any(p[1] <= 0 for p in pts):
                 fail("tuning", f"band {band} needs rising vctrl and positive frequencies")

@@ -2,20 +2,29 @@
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 
 from .design import pump_current_by_band
 from .lock import LogicTiming, lock_time
 from .loop import dynamics, used_points
-from .noise import jitter
+from .noise import jitter, jitter_at
 from .params import LoopParams
 
 
-def report(params: LoopParams, timing: LogicTiming | None = None) -> dict[str, float]:
-    """Every figure of the model bench, each from the sampled model at PARAMS' corner."""
+def report(params: LoopParams, timing: LogicTiming | None = None,
+           bias_noise: list[tuple[float, float]] | None = None) -> dict[str, float]:
+    """Every figure of the model bench, each from the sampled model at PARAMS' corner.
+
+    BIAS_NOISE, the bias block's part of the varactor feed's noise (V^2/Hz at vctrl), adds its
+    jitter at the worst point as jitter_bias_ps."""
     params.validate()
     points = used_points(params)
     figures = {key: value for key, value in dynamics(params, points).items() if key.endswith(("_mhz", "_deg"))}
-    figures.update({key: value for key, value in jitter(params, points).items() if key.endswith("_ps")})
+    noisiest = jitter(params, points)
+    figures.update({key: value for key, value in noisiest.items() if key.endswith("_ps")})
+    if bias_noise is not None:
+        alone = replace(params, vctrl_noise_v2hz=bias_noise)
+        figures["jitter_bias_ps"] = jitter_at(alone, *noisiest["jitter_at"])["jitter_vctrl_ps"]
     locking = lock_time(params, timing=timing)
     figures["lock_time_us"] = locking["lock_time_us"]
     figures["lock_failures"] = locking["lock_failures"]

@@ -1,6 +1,7 @@
 """Model bench readers"""
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -170,6 +171,35 @@ def test_feed_pole_fails_without_a_corner():
         md.feed_pole(f, np.ones_like(f), np.zeros_like(f))
 
 
+def varactor_feed_current(f, c_direct=0.3e-12, c_var=0.8e-12, c_couple=4.3e-12, r=15e3 / 16):
+    """Imaginary part of the current a 1 V source on vctrl drives into sixteen varactors whose
+    gates hang on their feeds and couplings, with C_DIRECT straight to ground."""
+    s = 2j * math.pi * f
+    gate = 1 / (s * c_couple + 1 / r)
+    y = s * c_direct + 1 / (1 / (s * c_var) + gate)
+    return -y.imag
+
+
+def test_vctrl_capacitance_below_and_above_the_feed():
+    print("capacitance on vctrl: the whole varactor below the feed's corner, in series with the coupling above")
+    f = np.logspace(3, 9, 121)
+    yi = varactor_feed_current(f)
+    assert md.vctrl_capacitance(f, yi, 1e4) == pytest.approx(1.1e-12, rel=0.01)
+    assert md.vctrl_capacitance(f, yi, 1e9) == pytest.approx(0.3e-12 + 0.8 * 4.3 / 5.1 * 1e-12, rel=0.01)
+
+
+def test_vctrl_capacitance_of_an_inductive_load_fails():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(spice.SimError, match="capacitive"):
+        md.vctrl_capacitance(f, -varactor_feed_current(f), 5e6)
+
+
+def test_vctrl_capacitance_outside_the_run_fails():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(spice.SimError, match="outside"):
+        md.vctrl_capacitance(f, varactor_feed_current(f), 2e9)
+
+
 def test_loop_filter_fit():
     r, c1, c2 = 12e3, 26.5e-12, 80e-15
     f = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
@@ -302,3 +332,107 @@ def test_bias_block_check():
     assert md.with_bias_block(deck) == deck
     with pytest.raises(spice.SimError):
         md.with_bias_block(deck + "bstub vvar 0 v=1\n")
+
+
+# bands the fit sweeps
+
+def ladder_of_bands(first_ghz=5.93, step_mhz=58.0):
+    return {b: first_ghz * 1e9 + b * step_mhz * 1e6 for b in range(16)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_search_picks_the_bands_around_the_reference_range(reverse):
+    print("bands 58 MHz apart from 5.93 GHz: the search over 195-205 MHz picks those near 6.24-6.56 GHz")
+    at_vmid = ladder_of_bands()
+    if reverse:
+        at_vmid = dict(reversed(list(at_vmid.items())))
+    picked = bench.searched(at_vmid)
+    assert picked == sorted(picked)
+    assert min(picked) in (5, 6) and max(picked) in (10, 11)
+    assert all(6.15e9 < at_vmid[b] < 6.62e9 for b in picked)
+
+
+def test_search_over_a_garbled_band_fails():
+    at_vmid = ladder_of_bands()
+    at_vmid.pop(3)
+    with pytest.raises(ValueError, match="band codes"):
+        bench.searched(at_vmid)
+
+
+def test_a_window_trip_reaches_the_next_band():
+    print("bands that gain 300 MHz/V below vmid but 20 MHz/V above it: targets above a band's top trip into the next")
+    at_vmid = ladder_of_bands(step_mhz=62.0)
+    tuning = {b: {v: f + (300e6 if v < md.STEP_FROM else 20e6) * (v - md.STEP_FROM) for v in md.GRID}
+              for b, f in at_vmid.items()}
+    picked, reached = set(bench.searched(at_vmid)), bench.reached(tuning)
+    extra = reached - picked
+    assert extra
+    assert all(b - 1 in picked or b + 1 in picked for b in extra)
+
+
+def test_no_band_reaching_the_target_fails():
+    at_vmid = ladder_of_bands(step_mhz=62.0)
+    flat = {b: {v: f for v in md.GRID} for b, f in at_vmid.items()}
+    with pytest.raises(spice.SimError, match="no searched band"):
+        bench.reached(flat)
+
+
+def test_feed_noise_takes_one_sixteenth_of_the_own_resistor():
+    print("gate noise of 3 units: 1 from the own feed resistor, 2 from the bias block")
+    f = np.array([1e4, 1e6])
+    raw = {"frequency": f, "onoise_spectrum": np.sqrt([3.0, 3.0]) * 1e-9,
+           "onoise_r.xring.xc2.xra.r1": np.full(2, 1e-9),
+           "onoise_n.xbias.xf1.nsg13_lv_pmos": np.full(2, 1e-9),
+           "onoise_n.xbias.xfb.nsg13_lv_nmos": np.full(2, 1e-9)}
+    vctrl, bias = bench.feed_noise(raw)
+    assert [n for _, n in vctrl] == pytest.approx([2.0625e-18] * 2)
+    assert [n for _, n in bias] == pytest.approx([2e-18] * 2)
+
+
+def test_feed_noise_without_the_bias_block_fails():
+    f = np.array([1e4, 1e6])
+    raw = {"frequency": f, "onoise_spectrum": np.full(2, 1e-9), "onoise_r.xring.xc2.xra.r1": np.full(2, 1e-9)}
+    with pytest.raises(spice.SimError, match="bias block"):
+        bench.feed_noise(raw)
+
+
+@pytest.mark.parametrize("tail", ["step", "ramp"])
+def test_sweep_tail_follows_the_last_slot(tail):
+    corner = spice.limits_corner("tt")
+    bands = [3, 4, 6]
+    t0, slot, end = md.sweep_timing(corner, len(bands))
+    deck = md.sweep_deck(corner, bands, 0.6 if tail == "step" else 0.35, tail)
+    source = next(line for line in deck.splitlines() if line.startswith("vctl "))
+    knees = [float(x[:-1]) for x in re.findall(r"(\d+\.\d+n)", source)]
+    print(f"{tail}: {source}")
+    assert "i(vctl)" in deck
+    assert min(knees) >= t0 + (len(bands) - 1) * slot + md.SLOT_SETTLE_NS
+    assert min(knees) >= end - 1e-4
+
+
+def test_sweep_with_an_unknown_tail_fails():
+    with pytest.raises(spice.SimError, match="tail"):
+        md.sweep_deck(spice.limits_corner("tt"), [3, 4], 0.6, "hold")
+
+
+@pytest.mark.parametrize("v0,v1", [(0.85, 0.25), (0.25, 0.85)])
+def test_ramp_capacitance_either_way(v0, v1):
+    print(f"ramp {v0} to {v1} V in 3 ns into 0.6 pF + 0.2 pF/V (vctrl - 0.25 V)")
+    t0, t_ramp = 1.0, 3.0
+    t = np.arange(0, (t0 + t_ramp) * 1e-9, 1e-12)
+    w = sine_waves(t, 6.4e9)
+    slope = (v1 - v0) / (t_ramp * 1e-9)
+    v = np.where(t < t0 * 1e-9, v0, v0 + slope * (t - t0 * 1e-9))
+    w["i(vctl)"] = np.where(t < t0 * 1e-9, 0.0, -(0.6e-12 + 0.2e-12 * (v - 0.25)) * slope)
+    points = bench.ramp_capacitance(w, t0, t_ramp, v0, v1)
+    assert [p[0] for p in points] == sorted(p[0] for p in points)
+    for vc, c in points:
+        assert c == pytest.approx(0.6e-12 + 0.2e-12 * (vc - 0.25), rel=0.01)
+
+
+def test_ramp_too_short_for_four_points_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    w = sine_waves(t, 6.4e9)
+    w["i(vctl)"] = np.full_like(t, -1e-4)
+    with pytest.raises(spice.SimError, match="capacitance points"):
+        bench.ramp_capacitance(w, 1.0, 1.0, 0.85, 0.65)

@@ -85,3 +85,14 @@ def test_unmeasured_noise_fails():
     params.vco_pn_dbchz = []
     with pytest.raises(ValueError, match="vco_pn_dbchz"):
         noise.jitter(params)
+
+
+def test_bias_share_of_the_feed_jitter():
+    from model.report import report
+    params = typical()
+    print("the whole varactor feed's noise as the bias block's, then a hundredth of it")
+    whole = report(params, bias_noise=params.vctrl_noise_v2hz)
+    assert whole["jitter_bias_ps"] == pytest.approx(whole["jitter_vctrl_ps"], rel=1e-9)
+    tenth = report(params, bias_noise=[(f, n / 100) for f, n in params.vctrl_noise_v2hz])
+    assert tenth["jitter_bias_ps"] == pytest.approx(whole["jitter_vctrl_ps"] / 10, rel=1e-6)
+    assert "jitter_bias_ps" not in report(params)

@@ -80,3 +80,19 @@ def test_report_gives_every_figure():
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "jitter_ring_ps", "lock_time_us"):
         assert 0 < figures[name] < 1e3
     assert figures["bw_min_mhz"] < figures["bw_max_mhz"]
+
+
+def test_a_band_read_at_vmid_alone_is_flat():
+    print("a band the search alone reads carries its vmid point only")
+    params = typical()
+    params.tuning[2] = [(0.6, 6.05e9)]
+    params.validate()
+    assert params.f_osc(2, 0.35) == params.f_osc(2, 0.85) == 6.05e9
+    assert params.kvco(2, 0.6) == 0
+
+
+def test_a_band_without_points_fails():
+    params = typical()
+    params.tuning[2] = []
+    with pytest.raises(ValueError, match="band 2"):
+        params.validate()
