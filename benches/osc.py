@@ -24,6 +24,13 @@ T_SETTLE_NS = 3.6
 SETTLE_NS = {"ss": 9.5}
 N_CYC = 6
 T_STEP_PS = 2.8
+# Read 3 cycles in the CI run once the frequency has settled within 0.02 % (about 2.6 ns after
+# ring_en at tt and ff_hot, 8.6 ns at ss), at a 4 ps step. Against the sweep's 2.8 ps the step
+# lowers every frequency by 0.05 to 0.1 %, far inside the range, overlap and sizing margins.
+CI_STEP_PS = 4.0
+CI_SETTLE_NS = {"ss": 8.6}
+CI_SETTLE_DEFAULT_NS = 2.8
+CI_CYCLES = 3
 C_DIST_F = 100e-15
 C_PORTS_F = 20e-15
 R_EN_OHM = 200
@@ -34,7 +41,7 @@ POWER_VCTRL = 0.60
 
 def deck(corner: spice.Corner, band: int, vctrls: list[float], t_settle_ns: float = T_SETTLE_NS,
          n_cyc: int = N_CYC, extra: str = "", wave: bool = False, blocks: str | None = None,
-         alt: int = 0) -> str:
+         alt: int = 0, step_ps: float = T_STEP_PS) -> str:
     """One band, one transient a control voltage, figures f_K lag_K vpp_K vcm_K idd_K idb_K."""
     t_stop = T_EN_NS + t_settle_ns + (n_cyc + 2) / 5.8
     bits = "\n".join(f"vbd{k} bd{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
@@ -44,7 +51,7 @@ def deck(corner: spice.Corner, band: int, vctrls: list[float], t_settle_ns: floa
     td = f"{(T_EN_NS + t_settle_ns) * 1e-9:.4g}"
     for k, v in enumerate(vctrls):
         ctl += [f"alter vctl dc = {v}",
-                f"tran {T_STEP_PS}p {t_stop:.4g}n 0 {T_STEP_PS}p",
+                f"tran {step_ps}p {t_stop:.4g}n 0 {step_ps}p",
                 "let d0 = v(t0p) - v(t0n)", "let d4 = v(t4p) - v(t4n)",
                 f"meas tran ta when d0=0 rise=1 td={td}",
                 f"meas tran tb when d0=0 rise={n_cyc + 1} td={td}",
@@ -179,12 +186,16 @@ def main() -> int:
     corner = spice.corner_from_env()
     base = spice.work_dir("osc-sweep" if args.sweep else "osc")
     base.mkdir(parents=True, exist_ok=True)
-    settle = SETTLE_NS.get(corner.process, T_SETTLE_NS)
+    if args.sweep:
+        settle, cycles, step = SETTLE_NS.get(corner.process, T_SETTLE_NS), N_CYC, T_STEP_PS
+    else:
+        settle, cycles, step = CI_SETTLE_NS.get(corner.process, CI_SETTLE_DEFAULT_NS), CI_CYCLES, CI_STEP_PS
 
     # run every band
-    print(f"osc {corner.name}: {len(BANDS)} bands at {', '.join(f'{v:.2f}' for v in vctrls)} V",
-          flush=True)
-    jobs = {f"band{b:02d}": (deck(corner, b, vctrls, settle), need(len(vctrls))) for b in BANDS}
+    print(f"osc {corner.name}: {len(BANDS)} bands at {', '.join(f'{v:.2f}' for v in vctrls)} V, read "
+          f"{cycles} cycles from {settle} ns after ring_en at a {step} ps step", flush=True)
+    jobs = {f"band{b:02d}": (deck(corner, b, vctrls, settle, cycles, step_ps=step), need(len(vctrls)))
+            for b in BANDS}
     t0, c0 = time.time(), os.times()
     try:
         res = spice.run_many(jobs, base)
