@@ -31,7 +31,9 @@ T_EDGE_REF = 50e-12      # and its 0-100 % edges
 LOCK_WINDOW = 32         # reference cycles judged for lock at the end of the run
 LOCK_SPREAD_PS = 20.0    # each cycle's divided phase error within this of the window mean
 LOCK_MEAN_PS = 100.0     # and the mean within this
-FIRST_PIECE = 32         # reference cycles before the first settling test
+# Run 40 reference cycles before the first settling test, so the lock window of the last 32
+# starts after the step has crossed zero (edge 8 or 9 at tt).
+FIRST_PIECE = LOCK_WINDOW + 8
 PIECE = 8                # and between tests
 MAX_CYCLES = 112         # the step fails unsettled at this count
 SETTLE_EDGES = 9         # edges of the settling test, eight cycles
