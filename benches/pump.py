@@ -25,7 +25,7 @@ TRIM_F_LOW = 1e3               # lowest frequency of the trim loop's AC sweep (H
 R_SOURCE = 200                 # source impedance of the reference and the divided clock (ohm)
 T_EDGE = 50e-12                # the reference's 0-100 % edges
 CYCLES = 45                    # reference cycles a locked case runs before its figures are read
-LONG_CYCLES = 120              # reference cycles of a locked case run again because it had not settled
+LONG_CYCLES = 100              # reference cycles of a locked case run again because it had not settled
 WINDOW = 20                    # the last cycles before the end or the step, where every figure is read
 SETTLED_PS = 1.0               # largest change of the phase error between the window's halves
 STEP_VCTRL = 0.60              # the lock voltage whose run goes on with the phase step
@@ -36,6 +36,7 @@ EARLY = (1, 3)                 # cycles after the step whose charge ratio is com
 LATE = (13, 15)
 RATIO_AGREE_PCT = 5.0
 T_STEP_MAX = 40e-12
+T_STEP_MAX_STEP = 20e-12       # finer in the stepped run, whose charge is read cycle by cycle
 
 # osc bench's bias stand-ins, replaced by the bias block
 STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
@@ -405,6 +406,7 @@ def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cyc
     t0 = 1e-9
     tstop = t0 + (cycles + (STEP_CYCLES if step else 0)) * tref
     edge = T_EDGE * FREF_HZ
+    t_max = T_STEP_MAX_STEP if step else T_STEP_MAX
     width = 100e-12
     kick = (f"* phase step: the divided clock's phase held back by {STEP_PS} ps over {width * 1e12:.0f} ps\n"
             f"istep ph 0 pulse(0 {STEP_PS * 1e-12 * FREF_HZ / width:.6g} {step_time(cycles):.6g} 10p 10p "
@@ -436,7 +438,7 @@ xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 * start with both flip-flops cleared, as after a reset, so the first cycle is no full-period DN pulse
 .ic v(vctrl)={vlock} v(xlpf.nz)={vlock} v(ph)={1 - t0 * FREF_HZ % 1:.6g} v(xpfd.rstb)=0
 .control
-tran {T_STEP_MAX / 4:.3g} {tstop:.6g} 0 {T_STEP_MAX:.3g}
+tran {t_max / 4:.3g} {tstop:.6g} 0 {t_max:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd) i(v.xcp.vleg_up) i(v.xcp.vleg_dn) i(vsense)

@@ -4,6 +4,7 @@
 * bias from vbn
 xmb vbpf vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; half unit, 50 uA into the PMOS diode
 xpd vbpf vbpf vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4      ; 1.25 uA/um, Vdsat near 0.1 V for the UP source's headroom
+xcbf vdd vbpf cap_cmim w=64u l=64u                        ; 6 pF against the kick of sp through the UP source's Cgd
 xml vbnl vbpa vdd vdd sg13_lv_pmos w=8u l=0.5u            ; 10 uA
 xma vbpa vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; the amplifiers' own PMOS bias, so the dump's swings never reach vbpf
 xpa vbpa vbpa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
@@ -19,6 +20,7 @@ xmn sn vbn vss vss sg13_lv_nmos w=7.6u l=0.5u ng=4        ; 3.8 units, Icp
 xpf sp vbpf vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20      ; 5x the diode, about 0.7 of Icp
 xpt sp td vdd vdd sg13_lv_pmos w=100u l=0.5u ng=8         ; 5x the trim diode
 xtd td td vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+xcbt vdd td cap_cmim w=64u l=64u                          ; 6 pF, the same for the trim share
 
 * trim control
 xtc td vtr ts vss sg13_lv_nmos w=4u l=0.5u
@@ -27,8 +29,8 @@ xts ts vss vss rppd w=0.5u l=19u                          ; 10 kOhm sets the tri
 * replica branch, a quarter of the pump, always on
 xpfr spr vbpf vdd vdd sg13_lv_pmos w=50u l=0.5u ng=5
 xptr spr td vdd vdd sg13_lv_pmos w=25u l=0.5u ng=2
-xsur vrep vss spr vdd sg13_lv_pmos w=7.5u l=0.13u     ; the UP switch's quarter, gate at its low level
-xsdr vrep vdd snr vss sg13_lv_nmos w=2.5u l=0.13u           ; the DN switch's quarter, gate at its high level
+xsur vrep vss spr vdd sg13_lv_pmos w=7.5u l=0.13u         ; the UP switch's quarter, gate at its low level
+xsdr vrep vdd snr vss sg13_lv_nmos w=2.5u l=0.13u         ; the DN switch's quarter, gate at its high level
 xmnr snr vbn vss vss sg13_lv_nmos w=1.9u l=0.5u
 
 * trim amplifier, first stage
@@ -47,7 +49,7 @@ xt9 to ta vss vss sg13_lv_nmos w=1u l=4u
 * trim amplifier, second stage
 xt10 vtr to vss vss sg13_lv_nmos w=4u l=4u                ; four times the mirror
 xt11 vtr vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4      ; four folds
-xt12 vtr vbnl vss vss sg13_lv_nmos w=0.8u l=2u m=2         ; less two half tails, so xt10 runs at the mirror's density
+xt12 vtr vbnl vss vss sg13_lv_nmos w=0.8u l=2u m=2        ; less two half tails, so xt10 runs at the mirror's density
 xtz to tz vss rppd w=0.5u l=38u                           ; 20 kOhm, about 1/gm of the second stage
 xct tz vtr cap_cmim w=73u l=73u                           ; 8 pF Miller, the trim loop's dominant pole
 
@@ -72,20 +74,20 @@ xfc fz dump cap_cmim w=17.4u l=17.4u                      ; 0.45 pF Miller
 
 * dump capacitance
 * The sources never leave the dump at exactly the same instant, and each picosecond between them
-* kicks the dump by 0.36 fC. 1 pF keeps the kick near a millivolt, so the make-before-break
-* overlap at the pulse's end carries little of it into vctrl.
+* kicks the dump by 0.36 fC. 1 pF turns that into about 0.4 mV, so the make-before-break overlap
+* at the pulse's end carries little of it into vctrl.
 xcd dump vss cap_cmim w=26u l=26u                         ; 1 pF
 
 * steering switches
-xsu vctrl gsu sp vdd sg13_lv_pmos w=30u l=0.13u ng=4
+xsu vctrl gsu sp vdd sg13_lv_pmos w=30u l=0.13u ng=4       ; about 80 mV at 360 uA, sized with its drivers for the edge timing
 xsud dump gsud sp vdd sg13_lv_pmos w=30u l=0.13u ng=4
-xsd vctrl gsd sn vss sg13_lv_nmos w=10u l=0.13u ng=4
+xsd vctrl gsd sn vss sg13_lv_nmos w=10u l=0.13u ng=4       ; four fingers, so the replica's quarter is one of them
 xsdd dump gsdd sn vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * dummy switches
 * Half a switch on each side, driven by the opposite gate, takes back each edge's charge.
 xdu vctrl gsud vctrl vdd sg13_lv_pmos w=15u l=0.13u ng=2
-xdd vctrl gsdd vctrl vss sg13_lv_nmos w=5u l=0.13u
+xdd vctrl gsdd vctrl vss sg13_lv_nmos w=3.5u l=0.13u       ; under half, from the locked runs at ff, where 5u left -10 ps at 0.35 V
 xdud dump gsu dump vdd sg13_lv_pmos w=15u l=0.13u ng=2
 xddd dump gsd dump vss sg13_lv_nmos w=5u l=0.13u
 
