@@ -1,18 +1,16 @@
 # Oscillator sweep
 
-The ring covers its range in 16 bands. This record gives every band's frequency at seven control voltages at each corner, each point a fresh start through ring_en. You regenerate it with `make osc-sweep` (benches/osc_sweep.py), which runs `benches/osc.py --sweep` at every corner and rewrites this page. The figures are from the transistor schematic (no extracted layout).
-
-Run of tree 7261c83-dirty, 2026-12-20 14:41 UTC.
+The ring covers its range in 16 bands. This record gives every band's frequency at seven control voltages at each corner, each point a fresh start through ring_en. You regenerate it with `make osc-sweep` (benches/osc_sweep.py), which runs `benches/osc.py --sweep` at every corner and rewrites this page; `benches/osc_sweep.py ss ff` runs only the corners named and keeps the others' figures with their runs. The figures are from the transistor schematic (no extracted layout).
 
 ## Figures
 
-| corner | exit | f_low_ghz | f_high_ghz | overlap_min_pct | sizing_err_pct | kvco_min_mhz_per_v | kvco_max_mhz_per_v | direction | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 5.925 (met) | 7.063 (met) | 55 (met) | 1.639 (met) | 198.6 | 416.1 | 1 (met) | 1595 |
+| corner | exit | f_low_ghz | f_high_ghz | overlap_min_pct | sizing_err_pct | kvco_min_mhz_per_v | kvco_max_mhz_per_v | direction | CPU s | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 5.925 (met) | 7.063 (met) | 55 (met) | 1.639 (met) | 198.6 | 416.1 | 1 (met) | 1595 | 7261c83-dirty, 2026-12-20 14:41 UTC |
+| ss | 0 | 6.073 (met) | 7.32 (met) | 60.21 (met) | 1.409 (met) | 175.1 | 483.8 | 1 (met) | 3805 | 64b4177, 2026-12-21 14:34 UTC |
+| ff | 0 | 5.644 (met) | 6.807 (met) | 38.73 (met) | 3.587 (met) | 169.4 | 348.3 | 1 (met) | 2100 | 64b4177, 2026-12-21 14:34 UTC |
 
 The limits are the specification's rows range_low, range_high, band_overlap and sizing_prediction. Direction is 1 only when every point ran forward.
-
-Not run yet: ss, ff.
 
 ## tt, frequency in GHz
 
@@ -34,3 +32,45 @@ Not run yet: ss, ff.
 | 13 | 6.704 | 6.710 | 6.739 | 6.799 | 6.856 | 6.890 | 6.906 |
 | 14 | 6.783 | 6.790 | 6.817 | 6.879 | 6.939 | 6.974 | 6.992 |
 | 15 | 6.866 | 6.873 | 6.901 | 6.964 | 7.025 | 7.063 | 7.081 |
+
+## ss, frequency in GHz
+
+| band | 0.30 V | 0.35 V | 0.45 V | 0.60 V | 0.75 V | 0.85 V | 0.90 V |
+|---|---|---|---|---|---|---|---|
+| 0 | 6.068 | 6.073 | 6.091 | 6.151 | 6.214 | 6.240 | 6.246 |
+| 1 | 6.133 | 6.139 | 6.158 | 6.218 | 6.278 | 6.303 | 6.310 |
+| 2 | 6.197 | 6.203 | 6.223 | 6.282 | 6.341 | 6.366 | 6.374 |
+| 3 | 6.260 | 6.265 | 6.286 | 6.346 | 6.404 | 6.430 | 6.438 |
+| 4 | 6.322 | 6.328 | 6.350 | 6.411 | 6.468 | 6.494 | 6.502 |
+| 5 | 6.385 | 6.391 | 6.414 | 6.476 | 6.533 | 6.559 | 6.568 |
+| 6 | 6.449 | 6.456 | 6.479 | 6.542 | 6.598 | 6.625 | 6.635 |
+| 7 | 6.513 | 6.520 | 6.545 | 6.609 | 6.665 | 6.693 | 6.704 |
+| 8 | 6.580 | 6.587 | 6.613 | 6.677 | 6.734 | 6.763 | 6.774 |
+| 9 | 6.648 | 6.655 | 6.682 | 6.747 | 6.805 | 6.835 | 6.847 |
+| 10 | 6.717 | 6.725 | 6.753 | 6.819 | 6.878 | 6.909 | 6.921 |
+| 11 | 6.789 | 6.797 | 6.826 | 6.894 | 6.954 | 6.986 | 6.998 |
+| 12 | 6.863 | 6.872 | 6.902 | 6.970 | 7.032 | 7.065 | 7.079 |
+| 13 | 6.940 | 6.949 | 6.979 | 7.049 | 7.112 | 7.147 | 7.161 |
+| 14 | 7.018 | 7.027 | 7.060 | 7.131 | 7.196 | 7.232 | 7.247 |
+| 15 | 7.099 | 7.109 | 7.143 | 7.215 | 7.282 | 7.320 | 7.335 |
+
+## ff, frequency in GHz
+
+| band | 0.30 V | 0.35 V | 0.45 V | 0.60 V | 0.75 V | 0.85 V | 0.90 V |
+|---|---|---|---|---|---|---|---|
+| 0 | 5.639 | 5.644 | 5.661 | 5.701 | 5.732 | 5.749 | 5.757 |
+| 1 | 5.688 | 5.692 | 5.710 | 5.751 | 5.783 | 5.801 | 5.810 |
+| 2 | 5.738 | 5.742 | 5.760 | 5.802 | 5.837 | 5.855 | 5.865 |
+| 3 | 5.790 | 5.794 | 5.812 | 5.856 | 5.892 | 5.911 | 5.920 |
+| 4 | 5.844 | 5.849 | 5.866 | 5.911 | 5.948 | 5.969 | 5.979 |
+| 5 | 5.901 | 5.905 | 5.923 | 5.968 | 6.007 | 6.029 | 6.039 |
+| 6 | 5.960 | 5.964 | 5.982 | 6.027 | 6.068 | 6.091 | 6.102 |
+| 7 | 6.022 | 6.026 | 6.044 | 6.089 | 6.132 | 6.156 | 6.168 |
+| 8 | 6.088 | 6.092 | 6.109 | 6.154 | 6.198 | 6.224 | 6.236 |
+| 9 | 6.157 | 6.161 | 6.178 | 6.223 | 6.268 | 6.295 | 6.308 |
+| 10 | 6.230 | 6.234 | 6.251 | 6.295 | 6.342 | 6.370 | 6.383 |
+| 11 | 6.306 | 6.310 | 6.328 | 6.372 | 6.420 | 6.449 | 6.463 |
+| 12 | 6.386 | 6.390 | 6.408 | 6.453 | 6.502 | 6.532 | 6.547 |
+| 13 | 6.470 | 6.474 | 6.493 | 6.538 | 6.587 | 6.619 | 6.635 |
+| 14 | 6.558 | 6.562 | 6.581 | 6.627 | 6.678 | 6.711 | 6.727 |
+| 15 | 6.649 | 6.653 | 6.673 | 6.720 | 6.772 | 6.807 | 6.824 |
