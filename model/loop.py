@@ -340,11 +340,13 @@ def static_phase_error_s(params: LoopParams, vctrl: float | None = None) -> floa
 
 
 def step_response(params: LoopParams, band: int, vctrl: float, step_ps: float, cycles: int,
-                  fref: float, warmup: int = 16) -> np.ndarray:
+                  fref: float, warmup: int = 16, pfd_skew_s: float = 0.0) -> np.ndarray:
     """Divided phase error (div after ref positive, ps) at each reference edge after a step.
 
     The reference edges move step_ps earlier from edge 0 on. The loop starts locked at vctrl,
     with the oscillator linear in its gain there, and runs WARMUP cycles before the step.
+    PFD_SKEW_S is how much later the detector's DN path answers the divided clock's mid-swing
+    crossing than its UP path answers the reference's, so the loop settles that much lower.
     """
     t_ref = 1 / fref
     params = replace(params, icp_mismatch=params.mismatch_at(vctrl))
@@ -352,17 +354,18 @@ def step_response(params: LoopParams, band: int, vctrl: float, step_ps: float, c
     offset = static_phase_error_s(params)
     plant = Plant(params, vctrl)
 
+    # the detector sees each reference edge the skew early
     def ref_edge(k: int) -> float:
-        return k * t_ref - (step_ps * 1e-12 if k >= 0 else 0.0)
+        return k * t_ref - (step_ps * 1e-12 if k >= 0 else 0.0) - pfd_skew_s
 
     def oscillator(v: float) -> tuple[float, float]:
         return f_locked + gain * (v - vctrl), gain
 
     t0 = -(warmup + 0.5) * t_ref
-    pll = Pll(params, band, plant, ref_edge, -warmup, oscillator, t0, (t0 - offset) / t_ref,
+    pll = Pll(params, band, plant, ref_edge, -warmup, oscillator, t0, (t0 - offset + pfd_skew_s) / t_ref,
               plant.settled(vctrl))
     pll.run_until((cycles - 0.5) * t_ref + abs(step_ps) * 1e-12)
     missing = [k for k in range(cycles) if k not in pll.div_times or k not in pll.ref_times]
     if missing:
         raise RuntimeError(f"step response lost edges {missing[:5]}")
-    return np.array([(pll.div_times[k] - pll.ref_times[k]) * 1e12 for k in range(cycles)])
+    return np.array([(pll.div_times[k] - pll.ref_times[k] - pfd_skew_s) * 1e12 for k in range(cycles)])

@@ -155,3 +155,18 @@ def test_band_groups_get_currents_that_centre_their_crossings():
     for band in (0, 15):
         fc, _ = loop.crossing(tuned, band, 0.6, FREF)
         assert fc == pytest.approx(math.sqrt(3e6 * 6e6), rel=0.02)
+
+
+def test_detector_skew_lowers_the_settled_error_by_the_skew():
+    params = LoopParams(icp_mismatch=0.02, pfd_overlap_s=0.5e-9)
+    plain = loop.step_response(params, 7, 0.6, 50.0, 800, FREF)
+    skewed = loop.step_response(params, 7, 0.6, 50.0 + 12.0, 800, FREF, pfd_skew_s=12e-12)
+    print(f"settled at {plain[-1]:.3f} ps, with a 12 ps skew at {skewed[-1]:.3f} ps")
+    assert skewed[0] == pytest.approx(plain[0], abs=0.05)
+    assert skewed[-1] == pytest.approx(plain[-1] - 12.0, abs=0.05)
+
+
+def test_zero_skew_is_the_plain_step():
+    params = LoopParams()
+    assert np.array_equal(loop.step_response(params, 7, 0.6, 50.0, 60, FREF),
+                          loop.step_response(params, 7, 0.6, 50.0, 60, FREF, pfd_skew_s=0.0))
