@@ -413,8 +413,8 @@ def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, h
                      held["vc_ic"], held["vc1_ic"])
     head, control = deck.split(".control", 1)
     saves = re.search(r"(?m)^save (.*)$", control).group(1)
-    saves = saves.replace(" i(vdd)", " v(xtop.vvar) " + " ".join(pump_probes() if "cp" not in behave else [])
-                          ).strip() + " i(vdd)"
+    probes = ["v(xtop.vvar)", "v(xtop.up)", "v(xtop.dn)"] + (pump_probes() if "cp" not in behave else [])
+    saves = saves.replace(" i(vdd)", "") + " " + " ".join(probes) + " i(vdd)"
     step = re.search(r"(?m)^tran (\S+) ", control).group(1)
     return run_counted(head + settling_control(corner, saves, tedge0, tref, step), work / "run", 3 * 3600,
                        ["idd", "cycles", "pieces", "settled", "span_ps"])
