@@ -55,7 +55,7 @@ xcin2 vin vss cap_cmim w=36u l=36u
 
 * varactor bias buffer
 * A flipped-voltage follower, because the sixteen gate feeds draw in phase and each sees sixteen
-* times vvar's impedance beside its own 15 kOhm. Its loop holds vvar near 40 Ohm to 50 MHz at tt
+* times vvar's impedance beside its own 10 kOhm. Its loop holds vvar near 40 Ohm to 50 MHz at tt
 * and 60 Ohm at ss; a plain follower would need several hundred uA for that.
 xf1 fx vin vvar vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; vvar = vin + Vsg
 xf2 vvar fx vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt device, works at the 0.17 V left above vvar

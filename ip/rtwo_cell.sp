@@ -30,8 +30,8 @@ xb3b bd3 b bd3 vss sg13_lv_nmos w=31.6u l=0.5u ng=8
 * analog varactor pair, gates biased at vvar
 xca a ga cap_cmim w=13.4u l=13.4u                    ; 270 fF, about five times the varactor's largest C
 xcb b gb cap_cmim w=13.4u l=13.4u
-xra vvar ga vss rppd w=0.5u l=29u b=0                ; 15 kOhm: the feed's doublet sits near 40 MHz, far above the loop
-xrb vvar gb vss rppd w=0.5u l=29u b=0
+xra vvar ga vss rppd w=0.5u l=19.3u b=0              ; 10 kOhm: with the sixteen feeds in phase on the buffered vvar the doublet sits at 40-50 MHz
+xrb vvar gb vss rppd w=0.5u l=19.3u b=0
 xva vctrl ga vctrl vss sg13_lv_nmos w=10.8u l=0.5u ng=2
 xvb vctrl gb vctrl vss sg13_lv_nmos w=10.8u l=0.5u ng=2
 .ends rtwo_cell

@@ -28,7 +28,7 @@ CELL = dict(
     w_lsb_um=3.95,
     w_an_um=10.8,
     c_couple_ff=13.4 * 13.4 * 1.5,
-    r_feed_ohm=15.0e3,
+    r_feed_ohm=10.0e3,
 )
 VCTRL_POINTS = [0.30, 0.35, 0.45, 0.60, 0.75, 0.85, 0.90]
 BOLTZMANN = 1.380649e-23

@@ -28,7 +28,7 @@ measures a unit's current as follows.
 
 | block | ports | what it does |
 |---|---|---|
-| rtwo_cell | a b vctrl vvar bd0 bd1 bd2 bd3 enb kick vdd vss | One ring section. A cross-coupled inverter pair sits between conductors a and b behind a PMOS head switch (on when enb is low). A kick device on a is driven by ring_start. The 4-bit binary varactor bank puts a bit's varactors at vdd when bdK is high (less C, higher frequency). One analog varactor pair has its gates AC-coupled to the line and biased at vvar through 15 kOhm, with source and drain on vctrl. |
+| rtwo_cell | a b vctrl vvar bd0 bd1 bd2 bd3 enb kick vdd vss | One ring section. A cross-coupled inverter pair sits between conductors a and b behind a PMOS head switch (on when enb is low). A kick device on a is driven by ring_start. The 4-bit binary varactor bank puts a bit's varactors at vdd when bdK is high (less C, higher frequency). One analog varactor pair has its gates AC-coupled to the line and biased at vvar through 10 kOhm, with source and drain on vctrl. |
 | ring_start | ring_en alt enb kick0 kick1 kick2 kick3 kick4 kick5 kick6 kick7 vdd vss | On ring_en rising, every head switch turns on at once (enb falls). Then kick0 to kick7 rise in equal steps near the wave's section delay (9.8 ps at tt) through separate RC branches, so the cells' kicks add into the forward wave. With alt high the steps are about 17 % longer, which is the restart's alternate launch. |
 | tap_buf | inp inn outp outn vbn vdd vss | NMOS CML buffer with its inputs AC-coupled and biased near vdd - 0.3 V, 290 Ohm rppd loads and a 1.6 mA tail (16 units). It swings about 0.26 V a side at tt. |
 | tap_dummy | inp inn vbn vdd vss | The input load of one tap_buf (its coupling caps and inverted MOS capacitors, no current), placed on each cell that has no buffer. |
