@@ -35,8 +35,7 @@ BASE_CYCLES = 4                # cycles before the step that give the baseline c
 EARLY = (1, 3)                 # cycles after the step whose charge ratio is compared
 LATE = (13, 15)
 RATIO_AGREE_PCT = 5.0
-T_STEP_MAX = 40e-12
-T_STEP_MAX_STEP = 20e-12       # finer in the stepped run, whose charge is read cycle by cycle
+T_STEP_MAX = 20e-12            # 40 ps moves the locked phase error by up to 3 ps
 
 # osc bench's bias stand-ins, replaced by the bias block
 STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
@@ -406,7 +405,6 @@ def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cyc
     t0 = 1e-9
     tstop = t0 + (cycles + (STEP_CYCLES if step else 0)) * tref
     edge = T_EDGE * FREF_HZ
-    t_max = T_STEP_MAX_STEP if step else T_STEP_MAX
     width = 100e-12
     kick = (f"* phase step: the divided clock's phase held back by {STEP_PS} ps over {width * 1e12:.0f} ps\n"
             f"istep ph 0 pulse(0 {STEP_PS * 1e-12 * FREF_HZ / width:.6g} {step_time(cycles):.6g} 10p 10p "
@@ -438,7 +436,7 @@ xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 * start with both flip-flops cleared, as after a reset, so the first cycle is no full-period DN pulse
 .ic v(vctrl)={vlock} v(xlpf.nz)={vlock} v(ph)={1 - t0 * FREF_HZ % 1:.6g} v(xpfd.rstb)=0
 .control
-tran {t_max / 4:.3g} {tstop:.6g} 0 {t_max:.3g}
+tran {T_STEP_MAX / 4:.3g} {tstop:.6g} 0 {T_STEP_MAX:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd) i(v.xcp.vleg_up) i(v.xcp.vleg_dn) i(vsense)
