@@ -37,18 +37,18 @@ xmnr snr vbn vss vss sg13_lv_nmos w=1.9u l=0.5u
 * The replica's midpoint drives the diode side, so after the second stage's inversion a high
 * midpoint lowers vtr and takes current out of the UP trim share.
 xtt tn vbnl vss vss sg13_lv_nmos w=0.8u l=2u              ; 0.2 uA, a small gm for a crossing near 0.2 MHz
-xt1 tf1 vrep tn vss sg13_lv_nmos w=4u l=1u
-xt2 tf2 vctrl tn vss sg13_lv_nmos w=4u l=1u
-xt3 tf1 vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u           ; 0.6 uA folds
-xt4 tf2 vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xt6 ta vbpc tf1 vdd sg13_lv_pmos w=0.5u l=0.5u
-xt7 to vbpc tf2 vdd sg13_lv_pmos w=0.5u l=0.5u
-xt8 ta ta vss vss sg13_lv_nmos w=1u l=4u
-xt9 to ta vss vss sg13_lv_nmos w=1u l=4u
+xt1 tf1 vrep tn vss sg13_lv_nmos w=16u l=4u              ; 64 um2 each, for the offset
+xt2 tf2 vctrl tn vss sg13_lv_nmos w=16u l=4u
+xt3 tf1 vbpa vdd vdd sg13_lv_pmos w=2u l=2u               ; 0.6 uA folds, long for the offset
+xt4 tf2 vbpa vdd vdd sg13_lv_pmos w=2u l=2u
+xt6 ta vbpc tf1 vdd sg13_lv_pmos w=2u l=2u
+xt7 to vbpc tf2 vdd sg13_lv_pmos w=2u l=2u
+xt8 ta ta vss vss sg13_lv_nmos w=4u l=16u
+xt9 to ta vss vss sg13_lv_nmos w=4u l=16u
 
 * trim amplifier, second stage
-xt10 vtr to vss vss sg13_lv_nmos w=4u l=4u                ; four times the mirror
-xt11 vtr vbpa vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4      ; four folds
+xt10 vtr to vss vss sg13_lv_nmos w=4u l=16u m=4          ; four times the mirror
+xt11 vtr vbpa vdd vdd sg13_lv_pmos w=2u l=2u m=4          ; four folds
 xt12 vtr vbnl vss vss sg13_lv_nmos w=0.8u l=2u m=2        ; less two half tails, so xt10 runs at the mirror's density
 xtz to tz vss rppd w=0.5u l=38u                           ; 20 kOhm, about 1/gm of the second stage
 xct tz vtr cap_cmim w=73u l=73u                           ; 8 pF Miller, the trim loop's dominant pole
