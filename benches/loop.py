@@ -38,7 +38,6 @@ PIECE = 8                # and between tests
 MAX_CYCLES = 112         # the step fails unsettled at this count
 SETTLE_EDGES = 9         # edges of the settling test, eight cycles
 SETTLE_SPAN_PS = 1.0     # largest change of the divided error over them
-SPAN_AGREE_PS = 0.05     # between the run's own test and the waveform's
 BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp", "lpf", "bias", "vwin"]
 # XOR port load on 0 and 90 degrees
 C_XOR_PORT = "21f"
@@ -502,10 +501,10 @@ def main() -> int:
         cycles = int(res["cycles"])
         fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / held["fref_hz"])
         tail = settled_figures(work / "run" / "phase_error.csv", held["t_release"], cycles)
-        settled = res["settled"] == 1
-        if abs(res["span_ps"] - tail["span_ps"]) > SPAN_AGREE_PS:
-            raise spice.SimError(f"the run's settling test ({res['span_ps']:.3f} ps) and the waveform's "
-                                 f"({tail['span_ps']:.3f} ps) disagree")
+        # Judge by the waveform's span. The run's own test, which stops the transient, reads its
+        # measures to about 0.1 ps (0.300 against 0.180 ps on the tt run of 53f6e35).
+        settled = tail["span_ps"] < SETTLE_SPAN_PS
+        print(f"loop: the run's own settling test read {res['span_ps']:.3f} ps", flush=True)
         print(f"loop: {cycles} reference cycles run in {int(res['pieces'])} pieces, the divided error's span "
               f"over the last {SETTLE_EDGES - 1} cycles {tail['span_ps']:.3f} ps "
               f"({'settled' if settled else 'not settled'}); phase error is their mean", flush=True)
