@@ -237,17 +237,31 @@ the fix column; until then their rows stay on signoff/pending with their figures
      - A replica-fed pump: the dump follows vctrl through a unity-gain buffer crossing at least
        ten times above the loop, and an always-on replica branch trimmed by a slow op-amp
        (crossing at most 0.3 MHz) sets the match.
-     - Open. The pump bench's step run (charge ratio of cycles 1-3 and 13-15 within 5 %, dump
-       minus vctrl printed) and model_agreement answer it. loop_phase_error (17.2 ps) and
-       model_agreement (37.5 %) stay on signoff/pending.
+     - Partly fixed (ip/cp.sp of 4977466): the dump follows vctrl through a two-stage buffer
+       (folded-cascode NMOS pair, then a 400 uA common-source stage, 1 pF on the dump) crossing
+       at 72-291 MHz over the corners, and a quarter-scale replica with a two-stage trim
+       amplifier crossing at 0.11-0.29 MHz with 75-81 degrees sets the match. The pump bench's
+       step run (by hand on 4977466) no longer shows an integrator's tail in the loop, but its
+       charge ratios of cycles 1-3 and 13-15 still differ by 19-37 % against 5 %, because the
+       dump lags vctrl's ripple by about 1 mV and the overlaps carry that lag (pump_step_ratio
+       on signoff/pending). The loop bench's step, now run until settled, shows the rest of
+       the transistor loop's offset to be the phase detector's own skew of about 14 ps
+       (pfd_input_skew): loop_phase_error (18.9 ps) and model_agreement (38.0 %) keep their
+       rows on signoff/pending with three attempts.
    * - D10
      - vvar is a replica node of about 25 kOhm shared by sixteen gate feeds, so the feed's
        corner sits at 0.58 to 0.96 MHz, and vvar follows vmid through the ring's start.
      - high
      - Buffer vvar well below 300 Ohm up to 50 MHz from a reference the pump's hold does not
        disturb, with the buffer's noise in the model (see E6).
-     - Open. The model bench's feed zero and pole at each corner, above five times the largest
-       crossing, and model_agreement answer it (listed as varactor_feed_corner).
+     - Partly fixed in ip/bias.sp (7ea8b10, 7d4820d) and ip/rtwo_cell.sp (8aab231): vvar is driven by
+       a flipped-voltage follower of 100 uA (40 / 58 / 36 Ohm at 10 MHz at tt / ss / ff,
+       designer decks by hand) from a divider of its own, so the hold's kick on vmid no longer
+       reaches it; the gate feeds are 10 kOhm. The model bench (by hand on 4d2e24f with the
+       10 kOhm feeds) puts the feed's pole and zero at 47.5 / 50.8 MHz at tt and 39.8 / 41.0
+       MHz at ss, and carries the buffer's noise (jitter_bias_ps, 0.07 ps). Five times the
+       largest crossing is met at tt but not at ss while the crossing reaches 8.11 MHz there
+       (varactor_feed_corner on signoff/pending until bandwidth_high is met).
    * - D11
      - Kvco inside one band spreads 1.4 to 1.8 to 1 over the window, and the model judges only
        the voltage where the search lands.
@@ -271,11 +285,13 @@ the fix column; until then their rows stay on signoff/pending with their figures
        and a trim loop that never crosses unity.
      - high
      - Headroom for the UP source and its switch at vctrl 0.85 V and 1.14 V, in the pump of D9.
-     - Open. ff_hot is now a corner of the pump's rows in CI, and the pump bench runs there to
-       its end, printing the trim loop's low-frequency gain where it has no unity crossing. In
-       the CI run of commit 27377c7 it reads 109.8 ps of static phase error at 0.85 V and a trim
-       gain of -10.7 dB at 1 kHz (static_phase_error and pump_trim_margin_ff_hot on
-       signoff/pending).
+     - Fixed in the pump of D9 (ip/cp.sp of 4977466): the UP source is 300 um at 1.25 uA/um
+       with its own bias, so it keeps its headroom at vctrl 0.85 V and 1.14 V. The pump bench
+       by hand on 4977466 reads static phase error 5.70 / 1.85 / 4.36 / 1.65 ps and trim loop
+       margin 77.2 / 76.7 / 80.5 / 75.1 degrees at tt / ss / ff / ff_hot (109.8 ps and no
+       crossing at ff_hot before); static_phase_error and pump_trim_margin now gate at all four
+       corners in CI. Over mismatch the pump is not yet matched (pump_mismatch on
+       signoff/pending: up to 3.7 % over 8 seeds at tt).
    * - D14
      - CI on a clean clone took 70.5 minutes and 507 CPU-minutes, and the drawn divider's bench,
        started at the lowest priority beside about 80 runs, timed out at every corner.
@@ -285,8 +301,9 @@ the fix column; until then their rows stay on signoff/pending with their figures
      - Partly fixed: .ci/run prints its wall and CPU time, the divider's configuration runs
        first and alone, and every bench's own time-out is 120 minutes. The CI run of commit
        27377c7 (four corners and the logic's flow) passed with no time-out in 83 minutes and 548
-       CPU-minutes; the README gives its CPU by bench. The budget is open (ci_cpu on
-       signoff/pending) until the benches are cut.
+       CPU-minutes. The benches were then cut to the points their rows need (osc, lock, taps,
+       model, pump and loop benches); the README gives the CI run that measures the result and
+       its CPU by bench. The budget stays open (ci_cpu on signoff/pending) until it is met.
    * - D15
      - At ss_cold the ring started at the logic's own start point settles into a standing wave,
        and the direction check, which reads dir alone, takes it for forward.
@@ -332,7 +349,10 @@ Review of the revision
      - high
      - dump minus vctrl within 1 mV at vctrl 0.35, 0.6 and 0.85 V at every corner and over
        mismatch, and a short make-before-break overlap.
-     - Open, with the pump of D9. The pump bench prints dump_offset_mv at each corner.
+     - Partly fixed, with the pump of D9: the pump bench prints dump_offset_mv at each locked
+       point, 0.17-0.58 mV worst at the four corners (by hand on 4977466). Over mismatch the
+       buffer's offset reaches 6.9 mV in 8 seeds at tt and its DC gain is 41-56 dB, not 60
+       (pump_mismatch on signoff/pending).
    * - E3
      - Widening the 4-bit bank by 3.5 % leaves 13 to 17 % of band overlap.
      - high
@@ -351,14 +371,17 @@ Review of the revision
      - medium
      - The pump rows at ff_hot but not ss_cold, a per-bench CPU table in the README, the runs
        cut to the points the rows need, and a total still over 300 CPU-minutes recorded as unmet.
-     - Partly answered: .ci/run prints its CPU time, the README records it with the CPU by bench
-       for the CI run of commit 27377c7 (548 CPU-minutes with ff_hot), and ci_cpu stays on
-       signoff/pending until the benches are cut.
+     - Partly answered: the pump rows run at ff_hot and not ss_cold, .ci/run prints its CPU
+       time, the README records it with the CPU by bench from CI's own logs, and the benches
+       were cut to the points their rows need. ci_cpu stays on signoff/pending, with its three
+       attempts, while the total is over 300 CPU-minutes.
    * - E6
      - A follower at tens of uA is 1.5 to 2 kOhm, and even 300 Ohm leaves the doublet at 25 to
        30 MHz, because the sixteen feeds draw in phase.
      - high
      - A flipped-voltage follower or about 150 uA (under 100 Ohm), or smaller gate feeds
        weighed against their noise.
-     - Open, with D10. The model bench's feed zero and pole above five times the largest
-       crossing answer it.
+     - Partly fixed with D10: a flipped-voltage follower of 100 uA (under 60 Ohm to 50 MHz at every
+       corner) and 10 kOhm gate feeds; the feed's pole is 47.5 MHz at tt and 39.8 MHz at ss (model
+       bench by hand on 4d2e24f with the 10 kOhm feeds), above five times the crossing except at
+       ss while the crossing is 8.11 MHz there (varactor_feed_corner).

@@ -611,3 +611,100 @@ Cause: Kvco spreads 1.4 to 1.8 to 1 inside one band over the control window, and
 cannot see vctrl. The spread inside a band, not between bands, sets the crossing's range.
 Fix: none in this form. A flat Kvco over the window and a loop-gain calibration by the logic
 (review D11, E1) are the next design.
+
+## Pump: the replica's midpoint 19 mV off
+What failed: the first replica-fed pump held its replica's midpoint 19 mV from vctrl.
+Cause: a single-stage trim amplifier has too little gain over the 0.35-0.85 V window at 1.14 V.
+Fix: a two-stage trim amplifier whose second stage runs at its mirror's density (pump bench by
+hand on ca07e8c). Its devices were later made four times longer and wider (4977466), which cut the
+replica's error over 8 mismatch seeds from 97 to 18 mV.
+
+## Pump: the UP current rose 5 % during UP-only pulses
+What failed: in the first replica-fed pump the UP source gave 5 % more current while UP alone
+was on.
+Cause: the dump buffer shared vbpf, the UP source's gate bias, and the dump's swings reached it.
+Fix: the amplifiers take a bias of their own (vbpa), and 6 pF on vbpf and on the trim diode hold
+the gates against the kick of the source node through the UP device's Cgd (4d2e24f).
+
+## Pump: the dump without a capacitor, and doubled switches
+What failed: with no capacitance on the dump the reset overlap left -4 fC a cycle, and switches of
+twice the width left -12.9 fC.
+Cause: the phase detector's skew kicks an unloaded dump, and wider switches upset the tuned edge
+timing of the make-before-break drivers.
+Fix: 1 pF on the dump, and the switches kept at their earlier sizes (ca07e8c).
+
+## Pump: static phase error of -11 ps at ff
+What failed: the replica-fed pump read -11.0 and -9.0 ps of locked phase error at ff at 0.35 and
+0.6 V.
+Cause: the source node kicked vbpf through the UP source's Cgd, and the NMOS dummy on the vctrl
+side, 5 um wide, took back more charge than its switch injects.
+Fix: the 6 pF gate capacitors above and a 3.5 um dummy, giving -1.7, -3.8 and -4.9 ps at ff
+(4d2e24f, 90-cycle lock runs by hand).
+
+## Pump bench: a 40 ps time step biased the static error
+What failed: lock runs at a 40 ps largest step read the static phase error up to 3 ps low
+(tt, 0.35 V: -2.31 ps against -5.30 ps at 20 ps).
+Cause: the edge charge of the switches is under-resolved at 40 ps.
+Fix: every lock run at 20 ps again (ffd921a).
+
+## Pump: the step's charge ratio drifts between cycles 1-3 and 13-15
+What failed: the pump bench's step run delivers 0.78-0.90 of Icp times the error in cycles 1-3
+and 0.51-0.65 in cycles 13-15, 19-37 % apart against 5 % (by hand on 4977466).
+Cause: the dump lags vctrl's ripple by about 1 mV (the buffer crosses at 72 MHz at ss), and the
+make-before-break overlaps carry that lag; in cycles 13-15 the error is only about 2 ps, so the
+lag dominates. A larger dump or Miller capacitor did not help, and a faster buffer loses its
+margin at ff (35 degrees at 0.85 V, from a fourfold spread of the weak-inversion gm).
+Fix: none yet (pump_step_ratio on signoff/pending).
+
+## Bias: the varactor buffer 100 mV low, then 50 mV high
+What failed: the first flipped-voltage follower for vvar sat 100 mV low, and its second version
+50 mV high.
+Cause: the level shifter's current came out of the replica leg through unmatched mirrors, and then
+a 12 uA replica current loaded its copy of the ladder.
+Fix: a matched 3 uA path, the replica at 3 uA and its divider at twice the ladder's current
+(7ea8b10, designer decks by hand).
+
+## Bias: the varactor buffer's noise
+What failed: the buffered vvar added 0.115 ps of jitter at tt (51 nV/rtHz at 1 MHz).
+Cause: the reference chain's 3 uA devices and vbn reach the follower's gates unfiltered.
+Fix: RC filters of about 100 kOhm with 4 pF and 2 pF on the follower's gate and on its current
+sink's gate (7d4820d), 0.070 ps in the model bench by hand.
+
+## Varactor feed: 15 kOhm keeps the doublet under 36 MHz
+What failed: with vvar buffered, the feed's pole stayed at 32.0 MHz at tt and 26.9 MHz at ss,
+under five times the largest crossing.
+Cause: the gate's own 15 kOhm with its 270 fF coupling sets the corner once vvar is stiff.
+Fix: 10 kOhm feeds (8aab231): 47.5 MHz at tt and 39.8 MHz at ss (model bench by hand on
+4d2e24f with the change). The ss pole is still under five times the present 8.11 MHz crossing.
+
+## Model bench: the capacitance ramp with three points
+What failed: a cut of the model bench stopped with only three capacitance points.
+Cause: its ramp tail ran from 0.35 to 0.90 V, faster than the read points it needs.
+Fix: the ramp keeps 0.6 V in 3 ns as before (08f36c2).
+
+## Loop bench: the lock window held the whole step
+What failed: a step run that settled after 32 cycles read unlocked (spread 58.7 ps).
+Cause: the 32-cycle lock window then covered the whole step from its first edge.
+Fix: the first settling test comes after 40 cycles (a009117).
+
+## Loop bench: ngspice's settling test failed a settled run
+What failed: a settled run failed its cross-check of ngspice's own settling test against the
+waveform (0.300 against 0.180 ps).
+Cause: the run's own measures resolve only about 0.1 ps.
+Fix: settled is judged by the waveform's span alone (b15cca9).
+
+## Loop: the phase detector's skew
+What failed: with the replica-fed pump the transistor loop settles at -19.9 ps at tt, where the
+pump bench reads 5.7 ps at most.
+Cause: in the loop the phase detector's DN path answers the divided clock's mid-swing crossing
+about 14 ps later than its UP path answers the reference's (UP less DN width = error + 14.1 ps at
+lock). The divided clock's edge is 52 ps from 20 to 80 % against the reference's 30 ps, and the
+pump bench drives both inputs alike, so it cannot see this.
+Fix: none yet (pfd_input_skew on signoff/pending); the model given the skew follows the
+transistor step within 7.1 %.
+
+## Benches by hand: another worker's unfinished netlist in the tree
+What failed: bench runs by hand in the shared working tree picked up netlists being edited
+beside them, and their figures differed from the committed design's.
+Cause: the benches read ip/ from the tree they run in.
+Fix: runs that compare figures are made in an export or worktree of a named commit.
