@@ -182,7 +182,8 @@ Review of the first cut
        compares the model with the transistors on the phase step (model_agreement). The
        model bench's AC run puts the feed's corner at 0.58-0.96 MHz, not 29-41 MHz, because
        the gates return to vvar, a high-impedance replica node; the dip in gain is 4-11 % and
-       the model carries it through the stepped Kvco (listed as varactor_feed_corner).
+       the model carries it through the stepped Kvco. D10 buffers vvar and the feeds are now
+       10 kOhm, which puts the corner at 39.8-56.1 MHz (see D10).
    * - D6
      - 37.0 mW at tt with every block on and no logic.
      - high
@@ -254,14 +255,14 @@ the fix column; until then their rows stay on signoff/pending with their figures
      - high
      - Buffer vvar well below 300 Ohm up to 50 MHz from a reference the pump's hold does not
        disturb, with the buffer's noise in the model (see E6).
-     - Partly fixed in ip/bias.sp (7ea8b10, 7d4820d) and ip/rtwo_cell.sp (8aab231): vvar is driven by
+     - Fixed in ip/bias.sp (7ea8b10, 7d4820d) and ip/rtwo_cell.sp (8aab231): vvar is driven by
        a flipped-voltage follower of 100 uA (40 / 58 / 36 Ohm at 10 MHz at tt / ss / ff,
        designer decks by hand) from a divider of its own, so the hold's kick on vmid no longer
-       reaches it; the gate feeds are 10 kOhm. The model bench (by hand on 4d2e24f with the
-       10 kOhm feeds) puts the feed's pole and zero at 47.5 / 50.8 MHz at tt and 39.8 / 41.0
-       MHz at ss, and carries the buffer's noise (jitter_bias_ps, 0.07 ps). Five times the
-       largest crossing is met at tt but not at ss while the crossing reaches 8.11 MHz there
-       (varactor_feed_corner on signoff/pending until bandwidth_high is met).
+       reaches it, and the gate feeds are 10 kOhm. In the CI run of commit 2946ce3 the model
+       bench puts the feed's pole and zero at 47.5 / 50.8 MHz at tt, 39.8 / 41.0 MHz at ss and
+       56.1 / 60.5 MHz at ff, above five times the largest crossing (7.95 MHz at ss), at ss by
+       only 0.2 %, and carries the buffer's noise (jitter_bias_ps, 0.055-0.073 ps). The margin
+       grows once the crossing is brought into 3-6 MHz (bandwidth_high).
    * - D11
      - Kvco inside one band spreads 1.4 to 1.8 to 1 over the window, and the model judges only
        the voltage where the search lands.
@@ -381,7 +382,7 @@ Review of the revision
      - high
      - A flipped-voltage follower or about 150 uA (under 100 Ohm), or smaller gate feeds
        weighed against their noise.
-     - Partly fixed with D10: a flipped-voltage follower of 100 uA (under 60 Ohm to 50 MHz at every
-       corner) and 10 kOhm gate feeds; the feed's pole is 47.5 MHz at tt and 39.8 MHz at ss (model
-       bench by hand on 4d2e24f with the 10 kOhm feeds), above five times the crossing except at
-       ss while the crossing is 8.11 MHz there (varactor_feed_corner).
+     - Fixed with D10: a flipped-voltage follower of 100 uA (under 60 Ohm to 50 MHz at every
+       corner) and 10 kOhm gate feeds. In the CI run of commit 2946ce3 the feed's pole is 47.5,
+       39.8 and 56.1 MHz at tt, ss and ff, above five times the largest crossing (39.8 MHz),
+       at ss by only 0.2 %.

@@ -32,33 +32,35 @@ not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: 
 judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
 simulate the extracted divider beside every other block's schematic.
 
-What the CI run of commit 27377c7 shows (a clean clone beside the specification's folder, an
-empty HOME, `bash .ci/run`: 83 minutes and 548 CPU-minutes on 8 cores, pytest 324 passed; the
+What the CI run of commit 2946ce3 shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 58 minutes and 415 CPU-minutes on 8 cores, pytest 370 passed; the
 whole IP's run ends SIGNOFF OPEN with every failed item on signoff/pending and all three of its
 planted faults caught, and the drawn divider's own run ends SIGNOFF PASS with its planted layout
 fault caught):
 - The drawn CML divide-by-2 passes DRC and LVS and divides up to 9.0 / 7.75 / 10 GHz at tt / ss /
   ff on its extracted netlist (div2_max_input met, at least 7.5 GHz).
 - The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
-  released with the reference 50 ps ahead, it undershoots to -26 ps and settles toward -11 ps; the
-  mean over the last 32 of 48 cycles is -17.2 ps, against the 10 ps of loop_phase_error (lock plot
-  below, from the CI run of commit fcf62da, whose loop bench printed the same figures). The lock
-  bench locks at tt, ss and ff (lock_corners met).
-- The pump's static phase error is at most 7.9 ps at tt, ss and ff. At ff_hot (ff devices, 125 C,
-  1.14 V) it is 109.8 ps at 0.85 V, where the UP source runs out of headroom and the trim loop has
-  no unity crossing (static_phase_error and pump_trim_margin_ff_hot open). The reference spur is at
-  most -55.1 dBc.
-- Power at tt with every block on is 25.2 mW, the monitor 0.94 mW of it, and the routed logic
-  draws 2.02 mW: 27.3 mW in all (power_analog, logic_power and the goal total_power_mw met).
-- The ring covers 5.64 to 7.32 GHz over the four corners (6.073 GHz at the bottom at ss, 6.807 at
-  the top at ff) with at least 38.7 % band overlap, starts forward at every point of every corner,
-  and the sizing script predicts every band within 3.6 %.
-- Tap spacing at most 1.14 ps and duty 49.2 to 50.9 % over 30 mismatch samples; the monitor reads
+  released with the reference 50 ps ahead, it runs until the divided error spans less than 1 ps
+  over eight cycles (40 cycles) and settles at -19.0 ps against the 10 ps of loop_phase_error. The
+  pump's own share is under 6 ps; the rest is the phase detector answering the divided clock
+  about 14 ps later than the reference (pfd_input_skew on signoff/pending). The model, which does
+  not yet carry that skew, differs from the transistor step by 38.9 % (model_agreement open). The
+  lock bench locks at tt, ss and ff (lock_corners met).
+- The replica-fed pump's static phase error is at most 5.7 ps at tt, ss, ff and ff_hot, its trim
+  loop has at least 75 degrees of margin there, and the reference spur is at most -73.1 dBc. The
+  dump follows vctrl within 0.58 mV at every locked point.
+- Power at tt with every block on is 26.5 mW, the monitor 0.94 mW of it, and the routed logic
+  draws 2.02 mW: 28.5 mW in all (power_analog, logic_power and the goal total_power_mw met).
+- The ring covers 5.64 to 7.32 GHz over the four corners (6.063 GHz at the bottom at ss, 6.796 at
+  the top at ff) with at least 38.2 % band overlap, starts forward at every point of every corner,
+  and the sizing script predicts every band within 3.8 %.
+- Tap spacing at most 0.92 ps and duty 49.2 to 50.7 % over 30 mismatch samples; the monitor reads
   5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
-- The model, fitted at each corner, gives jitter 0.94 ps at worst and a crossing of 3.05 to 7.25
-  MHz with 50.8 degrees of phase margin at worst: bandwidth_high and phase_margin stay open, with
-  a flat Kvco and a loop-gain calibration as the next design. loop_phase_error (17.2 ps) and
-  model_agreement (37.5 %) are open too.
+- The model, fitted at each corner, gives jitter 0.92 ps at worst and a crossing of 4.08 to 7.95
+  MHz with 45.5 degrees of phase margin at worst. The replica-fed pump delivers its whole current
+  near lock, which raised the crossing, so bandwidth_high and phase_margin stay open, with a flat
+  Kvco and a loop-gain calibration as the next design. The varactor feed's pole and zero sit at
+  39.8 to 60.5 MHz, above five times the largest crossing.
 - The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset. The
   logic goes through the kit's stock OpenROAD flow with 1.38 ns of setup slack (slow corner),
   0.048 ns of hold slack (fast corner), no routing, antenna or DRC violation (logic_setup,
@@ -118,41 +120,41 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.073 | ss | met | schematic | osc bench, CI run of commit 27377c7 |
-| range_high | >= 6.56 GHz | 6.807 | ff | met | schematic | osc bench, CI run of commit 27377c7 |
-| band_overlap | >= 30 % | 38.73 | ff | met | schematic | osc bench, CI run of commit 27377c7 |
-| sizing_prediction | <= 10 % | 3.581 | ff | met | schematic | osc bench, CI run of commit 27377c7 |
-| bandwidth_low | >= 3 MHz | 3.046 | ff | met | model (divider extracted) | model bench, CI run of commit 27377c7 |
-| bandwidth_high | <= 6 MHz | 7.249 | ss | pending: 7.25 MHz at ss (6.71 at tt, 5.74 at ff), model bench, CI runs of commits 843d84d, fcf62da and 27377c7. Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 27377c7 |
-| phase_margin | >= 55 deg | 50.84 | ss | pending: 50.8 deg at ss (54.8 at tt, 58.5 at ff), model bench, CI runs of commits fcf62da and 27377c7 (50.9 at ss in that of 843d84d); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at 6.3-7.3 MHz at ss, near the pole of the filter and the ring's capacitance, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 27377c7 |
-| jitter | <= 1.5 ps | 0.9425 | tt | met | model (divider extracted) | model bench, CI run of commit 27377c7 |
-| jitter_stretch | <= 1.2 ps | 0.9425 | tt | met (stretch) | model (divider extracted) | model bench, CI run of commit 27377c7 |
-| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 27377c7 |
-| reference_spur | <= -40 dBc | -55.05 | ff_hot | met | schematic | pump bench, CI run of commit 27377c7 |
-| static_phase_error | <= 10 ps | 109.8 | ff_hot | pending: 109.8 ps at ff_hot and 0.85 V (pump bench, CI run of commit 27377c7 and by hand on 00aa69d, schematic; 14.2 ps at 0.35 V, 5.1 ps at 0.6 V); met at tt, ss and ff (7.89 ps worst at ff, CI run of 27377c7), which the project's own row static_phase_error_three_corners keeps gating. At ff devices, 125 C and 1.14 V the UP source loses its headroom at 0.85 V, the trim loop has no unity crossing (-10.7 dB at 1 kHz) and the dump sits 64 mV above vctrl, so the pump delivers unequal charge (design review D13). Attempt 1: the matched pump of 843d84d, these figures; the replica-fed pump with a dump buffer is the next | schematic | pump bench, CI run of commit 27377c7 |
-| tap_spacing | <= 3 ps | 0.1058 | ss | met | schematic | taps bench, CI run of commit 27377c7 |
-| tap_spacing_mismatch | <= 3 ps | 1.141 | tt sample 2 | met | schematic | taps bench, CI run of commit 27377c7 |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 27377c7 |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 27377c7 |
-| duty_low_mismatch | >= 47 % | 49.2 | tt sample 9 | met | schematic | taps bench, CI run of commit 27377c7 |
-| duty_high_mismatch | <= 53 % | 50.91 | tt sample 22 | met | schematic | taps bench, CI run of commit 27377c7 |
-| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 27377c7 |
-| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 28 | met | schematic | monitor bench, CI run of commit 27377c7 |
-| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
-| loop_phase_error | <= 10 ps | 17.21 | tt | pending: 17.2 ps at tt (loop bench, CI runs of commits 843d84d, fcf62da and 27377c7, mean of the last 32 of 48 cycles). Attempts: 1. the first loop (CI run of 6c71b27): 21.2 ps; 2. the matched pump with its dump on 1 pF (843d84d): 17.2 ps, the loop undershooting the 50 ps step to -26 ps and still recovering (-11.4 ps) at the end. Two attempts so far: the pump's dump and trim loop act as an integrator inside the loop (design review D9), and a replica-fed pump is the third | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
-| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 27377c7 |
-| model_agreement | <= 20 % | 37.52 | tt | pending: 37.5 % at tt (loop bench, CI runs of commits fcf62da and 27377c7; 37.4 % in that of 843d84d, 26.2 % on the first loop of 6c71b27). The transistor loop undershoots to -26 ps where the model fitted in the same bench undershoots to -7.6 ps. Two attempts so far (the first loop, the matched pump); the model leaves out the pump's dump and trim dynamics and vvar's corner near 0.6-1 MHz (design review D9, D10), which the next pump and a buffered vvar address | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
-| power_analog | <= 36 mW | 25.24 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 27377c7 |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
-| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
-| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
-| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 27377c7 |
-| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
-| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit 27377c7 |
-| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit 27377c7 |
+| range_low | <= 6.24 GHz | 6.063 | ss | met | schematic | osc bench, CI run of commit 2946ce3 |
+| range_high | >= 6.56 GHz | 6.796 | ff | met | schematic | osc bench, CI run of commit 2946ce3 |
+| band_overlap | >= 30 % | 38.24 | ff | met | schematic | osc bench, CI run of commit 2946ce3 |
+| sizing_prediction | <= 10 % | 3.778 | ff | met | schematic | osc bench, CI run of commit 2946ce3 |
+| bandwidth_low | >= 3 MHz | 4.076 | ff | met | model (divider extracted) | model bench, CI run of commit 2946ce3 |
+| bandwidth_high | <= 6 MHz | 7.953 | ss | pending: 7.95 MHz at ss (7.42 at tt, 6.81 at ff), model bench, CI run of commit 2946ce3 with the replica-fed pump, which delivers its whole current near lock (7.25 MHz at ss in the CI runs of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
+| phase_margin | >= 55 deg | 45.51 | ss | pending: 45.5 deg at ss (48.2 at tt, 52.4 at ff), model bench, CI run of commit 2946ce3 (50.8 at ss in the CI runs of fcf62da and 27377c7, before the replica-fed pump raised the crossing); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the ring's capacitance, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
+| jitter | <= 1.5 ps | 0.923 | ss | met | model (divider extracted) | model bench, CI run of commit 2946ce3 |
+| jitter_stretch | <= 1.2 ps | 0.923 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
+| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
+| reference_spur | <= -40 dBc | -73.12 | ff | met | schematic | pump bench, CI run of commit 2946ce3 |
+| static_phase_error | <= 10 ps | 5.698 | tt | met | schematic | pump bench, CI run of commit 2946ce3 |
+| tap_spacing | <= 3 ps | 0.1117 | ss | met | schematic | taps bench, CI run of commit 2946ce3 |
+| tap_spacing_mismatch | <= 3 ps | 0.9187 | tt sample 16 | met | schematic | taps bench, CI run of commit 2946ce3 |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 2946ce3 |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 2946ce3 |
+| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit 2946ce3 |
+| duty_high_mismatch | <= 53 % | 50.72 | tt sample 29 | met | schematic | taps bench, CI run of commit 2946ce3 |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 2946ce3 |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 2 | met | schematic | monitor bench, CI run of commit 2946ce3 |
+| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
+| loop_phase_error | <= 10 ps | 18.96 | tt | pending: 18.96 ps at tt (loop bench, CI run of commit 2946ce3, and 18.9 ps by hand on 9072b52, with the replica-fed pump and the buffered vvar, schematic, divider extracted: the 50 ps step run until settled, 40 cycles, the mean of the last nine edges). Attempts: 1. the first loop (CI run of 6c71b27): 21.2 ps; 2. the matched pump with its dump on 1 pF (843d84d): 17.2 ps over a fixed 48 cycles; 3. the replica-fed pump with the dump buffer and the buffered vvar, run until settled (by hand on a009117 and 9072b52, and the CI run of 2946ce3): -19.9, -18.9 and -18.96 ps. Analysis: the pump's own static error is 1.7-5.7 ps at the corners (pump bench), and the phase detector answers the divided clock about 14 ps later than the reference (UP less DN width = error + 14.1 ps at lock, read from the run's waveforms; the divided clock's edge is 52 ps from 20 to 80 % against the reference's 30 ps), which the pump bench, driving both inputs alike, cannot see (listed as pfd_input_skew) | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
+| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 2946ce3 |
+| model_agreement | <= 20 % | 38.88 | tt | pending: 38.9 % at tt (loop bench, CI run of commit 2946ce3, the step run until settled; 38.0 % by hand on 9072b52, 39.1 % on a009117). Attempts: 1. the first loop (6c71b27): 26.2 %; 2. the matched pump (843d84d, fcf62da, 27377c7): 37.4-37.5 %; 3. the replica-fed pump and the buffered vvar, the model's step started from the transistors' first error: 38.0-39.1 %. Analysis: the difference is the phase detector's skew of about 14 ps; the model given that skew follows the transistor step of a009117 within 3.45 ps (7.1 %), but no block bench measures the skew yet, so the loop bench passes none (listed as pfd_input_skew) | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
+| power_analog | <= 36 mW | 26.5 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
+| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
+| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
+| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
+| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
+| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
+| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit 2946ce3 |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
@@ -218,24 +220,25 @@ the whole IP at once (`signoff run -j 80`). The loop, lock and pump benches run 
 and every other bench at the lowest, so their long chains of transistor transients keep a core
 each from the start. Every bench's own time-out is 120 minutes, so none can fire under CI's load.
 
-The CI run of commit 27377c7 took 83 minutes of wall time and 548 CPU-minutes (user + sys, as
-.ci/run prints them) on 8 cores: 71 minutes for the whole IP's benches, 9 for its planted faults
-and 2.5 for the divider's configuration. That is over the 45 minutes and 300 CPU-minutes that CI
-aims at, and is listed as ci_cpu on signoff/pending. The pump bench's chain at ff_hot, then still
-at the lowest priority, ended the benches about 20 minutes after every other one. With the pump
-bench at normal priority, the CI run of commit 3187ace (the same benches and figures) took 77
-minutes and 545 CPU-minutes: 64 minutes for the whole IP's benches, the osc bench at ss last. The benches' own logs give this
-ngspice CPU (the loop, monitor and bist benches print none of their own yet):
+The CI run of commit 2946ce3 took 58 minutes of wall time and 415 CPU-minutes (user + sys, as
+.ci/run prints them) on 8 cores: 47 minutes for the whole IP's benches, 7.5 for its planted faults
+and the rest for the set-up, the tests and the divider's configuration. No bench's own time-out
+fired. That is over the 45 minutes and 300 CPU-minutes that CI aims at, and is listed as ci_cpu on
+signoff/pending with its three attempts. The earlier runs, before the benches were cut to the
+points their rows need, took 83 minutes and 548 CPU-minutes (commit 27377c7) and 77 minutes and
+545 CPU-minutes (commit 3187ace). The benches' own logs in the run of 2946ce3 give this ngspice CPU
+(seconds under CI's full load, about 1.5 times those of the same runs by hand):
 
 | bench | corners and samples | CPU (s) |
 |---|---|---|
-| pump | tt, ss, ff, ff_hot | 4833 |
-| osc | tt, ss, ff, ff_hot | 4001 |
-| lock | tt, ss, ff | 3764 |
-| model | tt, ss, ff (and again in the planted filter fault) | 3402 |
-| taps | tt, ss, ff and 30 samples at tt | 2280 |
-| logic_flow | one run (OpenROAD, Yosys and the kit's DRC) | 1278 |
-| loop | tt, its own model fit only (the transistor transient prints no CPU) | 1191 |
+| monitor | tt, ss, ff and 30 samples at tt | 5177 |
+| lock | tt, ss, ff | 3086 |
+| loop | tt (the stepped run 1838, its model fit and the whole top the rest) | 2918 |
+| pump | tt, ss, ff, ff_hot | 2818 |
+| osc | tt, ss, ff, ff_hot | 2354 |
+| model | tt, ss, ff (and again in the planted filter fault) | 2160 |
+| taps | tt, ss, ff and 30 samples at tt | 1408 |
+| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1119 |
 
 ## Layout of the repository
 

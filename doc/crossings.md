@@ -193,6 +193,11 @@ but its path was not separated. The same script at tt on commit 00aa69d printed 
 spur_dbc -70.81, trim_pm_min_deg 70.76, step_gain 0.809, overlap_ns 0.447, dump_offset_mv 0.784,
 mismatch_pct 0.015 and power_mw 1.323 (1052 s of ngspice CPU).
 
+The pump above is the matched pump that the replica-fed pump replaced (ip/cp.sp of 4977466). In the
+CI run of commit 2946ce3, where ff_hot is a corner of the pump's rows, the pump bench read at
+ff_hot a static phase error of 1.65 ps, a spur of -77.0 dBc, 75.1 degrees of trim loop margin
+and the dump within 0.58 mV of vctrl, so static_phase_error and pump_trim_margin are met there.
+
 ## Cases that miss
 
 ### Ring at ss_cold without an operating point
