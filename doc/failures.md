@@ -694,14 +694,17 @@ Cause: the run's own measures resolve only about 0.1 ps.
 Fix: settled is judged by the waveform's span alone (b15cca9).
 
 ## Loop: the phase detector's skew
-What failed: with the replica-fed pump the transistor loop settles at -19.9 ps at tt, where the
-pump bench reads 5.7 ps at most.
-Cause: in the loop the phase detector's DN path answers the divided clock's mid-swing crossing
-about 14 ps later than its UP path answers the reference's (UP less DN width = error + 14.1 ps at
-lock). The divided clock's edge is 52 ps from 20 to 80 % against the reference's 30 ps, and the
-pump bench drives both inputs alike, so it cannot see this.
-Fix: none yet (pfd_input_skew on signoff/pending); the model given the skew follows the
-transistor step within 7.1 %.
+What failed: with the replica-fed pump the transistor loop settles with the divided clock 19 ps
+before the reference at tt, where the pump bench reads at most 5.7 ps.
+Cause: the divided clock reaches the detector with a 52 ps edge (20-80 %) from div32's 1u/2u output
+inverter, against the reference's 30 ps, so DN fires about 16 ps late (UP less DN width = error +
+14.1 ps at lock). A designer deck of the detector and pump with div32's last two stages (by hand on
+725971a) reproduces the loop within 0.1 ps: 11.3 ps of it is the edge rate, 7.2 ps the driver, 0.5
+ps refdiv4's load on ref_clk, and the detector's own halves 0.04 ps. The pump bench drives both
+inputs alike, so it cannot see this.
+Fix: none yet (pfd_input_skew on signoff/pending). Matched inverters before both inputs and a
+dummy load on div_clk were tried in the designer deck and do not remove it; a stronger div_clk
+driver is the next step.
 
 ## Benches by hand: another worker's unfinished netlist in the tree
 What failed: bench runs by hand in the shared working tree picked up netlists being edited
