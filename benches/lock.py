@@ -316,7 +316,7 @@ def settling_run(corner: spice.Corner, curve: dict[float, float], div_delay: flo
                  v_start: float, folder: Path) -> dict[str, float]:
     """The settling run, judged on its waveform; a run that stopped early must be judged locked."""
     deck = settle_deck(corner, curve, div_delay, load, v_start)
-    res, _ = loop.run_counted(deck, folder, 3600, ["cycles", "pieces", "locked"])
+    res = spice.run(deck, folder, 3600, ["cycles", "pieces", "locked"], stops="pieces", echo="settle:")
     settled = loop.judge_lock(folder / "loop.dat", corner.vdd, 1 / loop.FREF_HZ)
     progress(f"settling run stopped after {res['cycles']:.0f} reference cycles in {res['pieces']:.0f} pieces")
     if res["cycles"] < SETTLE_CYCLES and not settled["locked"]:

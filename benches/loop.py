@@ -6,9 +6,7 @@ import concurrent.futures as cf
 import importlib.util
 import os
 import re
-import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -368,39 +366,6 @@ wrdata loop.dat {saves.replace(" i(vdd)", "")}
 """
 
 
-def run_counted(deck: str, folder: Path, timeout_s: int, need: list[str]) -> tuple[dict[str, float], float]:
-    """Run a deck that stops its transient a number of times it reports as RESULT pieces, and
-    return its figures and its own CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=spice.OSDI))
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2")
-    proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    timer = threading.Timer(timeout_s, proc.kill)
-    timer.start()
-    # pass the settling tests' lines on as they come
-    lines = []
-    try:
-        for line in proc.stdout:
-            lines.append(line)
-            if line.startswith("loop:"):
-                print(line.rstrip(), flush=True)
-        log = "".join(lines)
-        _, status, usage = os.wait4(proc.pid, 0)
-    finally:
-        timer.cancel()
-        proc.stdout.close()
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    (folder / "ngspice.log").write_text(log)
-    if proc.returncode < 0:
-        raise spice.SimError(f"{folder}: ngspice killed after {timeout_s} s or by signal {-proc.returncode}")
-    pieces = re.findall(r"(?m)^RESULT pieces\s+(\d+)\s*$", log)
-    if len(pieces) != 1:
-        raise spice.SimError(f"{folder}: no count of the transient's pieces in the log")
-    return spice.figures(log, folder, need, proc.returncode, int(pieces[0])), usage.ru_utime + usage.ru_stime
-
-
 def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, held: dict[str, float]
                 ) -> tuple[dict[str, float], float]:
     """The same loop released at the hold run's release time, with the reference PHASE_STEP_PS
@@ -415,8 +380,8 @@ def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, h
     probes = ["v(xtop.vvar)", "v(xtop.up)", "v(xtop.dn)"] + (pump_probes() if "cp" not in behave else [])
     saves = saves.replace(" i(vdd)", "") + " " + " ".join(probes) + " i(vdd)"
     step = re.search(r"(?m)^tran (\S+) ", control).group(1)
-    return run_counted(head + settling_control(corner, saves, tedge0, tref, step), work / "run", 3 * 3600,
-                       ["idd", "cycles", "pieces", "settled", "span_ps"])
+    return spice.run(head + settling_control(corner, saves, tedge0, tref, step), work / "run", 3 * 3600,
+                     ["idd", "cycles", "pieces", "settled", "span_ps"], stops="pieces", echo="loop:", cpu=True)
 
 
 def settled_figures(phase_csv: Path, t_release: float, cycles: int) -> dict[str, float]:

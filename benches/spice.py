@@ -5,6 +5,7 @@ import concurrent.futures as cf
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -199,25 +200,58 @@ def figures(log: str, folder: Path, need: list[str] | None = None, code: int = 0
 
 
 def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None = None,
-        stops: int = 0) -> dict[str, float]:
+        stops: int | str = 0, echo: str | None = None, cpu: bool = False):
     """Write DECK in FOLDER (with its own .spiceinit), run ngspice once, on one thread.
 
     The deck reports figures as lines `RESULT name value` (echo in .control).
     Every name in NEED must be there and be a number, else SimError. A deck that stops its
-    transient on purpose (stop when, then resume) names the number of its STOPS.
+    transient on purpose (stop when, then resume) names the number of its STOPS, or the figure
+    that counts them when the deck decides as it runs. Lines that begin with ECHO are printed as
+    ngspice writes them. CPU True returns the figures and ngspice's own CPU seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    expired = threading.Event()
+
+    def expire() -> None:
+        expired.set()
+        proc.kill()
+
+    timer = threading.Timer(timeout_s, expire)
+    timer.start()
+
+    # read the log as it comes, passing the chosen lines on
+    lines = []
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=timeout_s,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"{folder}: ngspice ran past {timeout_s} s") from exc
-    (folder / "ngspice.log").write_text(proc.stdout)
-    return figures(proc.stdout, folder, need, proc.returncode, stops)
+        for line in proc.stdout:
+            lines.append(line)
+            if echo and line.startswith(echo):
+                print(line.rstrip(), flush=True)
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+        proc.stdout.close()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    log = "".join(lines)
+    (folder / "ngspice.log").write_text(log)
+    if expired.is_set():
+        raise SimError(f"{folder}: ngspice ran past {timeout_s} s")
+    if proc.returncode < 0:
+        raise SimError(f"{folder}: ngspice killed by signal {-proc.returncode}")
+
+    # take the count of deliberate stops from the deck's own figure
+    if isinstance(stops, str):
+        counts = re.findall(rf"(?m)^RESULT {stops}\s+(\d+)\s*$", log)
+        if len(counts) != 1:
+            raise SimError(f"{folder}: no count of the transient's stops ({stops}) in the log")
+        stops = int(counts[0])
+    out = figures(log, folder, need, proc.returncode, stops)
+    return (out, usage.ru_utime + usage.ru_stime) if cpu else out
 
 
 def run_many(jobs: dict[str, tuple[str, list[str]]], base: Path, workers: int | None = None,

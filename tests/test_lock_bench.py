@@ -197,8 +197,8 @@ def test_settling_pieces_end_on_the_longest_run():
 
 
 def fake_settling(monkeypatch, cycles, locked):
-    monkeypatch.setattr(lock.loop, "run_counted",
-                        lambda deck, folder, timeout_s, need: ({"cycles": cycles, "pieces": 1, "locked": 1}, 0.0))
+    monkeypatch.setattr(lock.spice, "run",
+                        lambda deck, folder, timeout_s, need, **kw: {"cycles": cycles, "pieces": 1, "locked": 1})
     monkeypatch.setattr(lock.loop, "judge_lock", lambda data, vdd, tref: {"locked": locked})
     return lock.settling_run(spice.limits_corner("tt"), {0.45: 6.35e9, 0.6: 6.4e9, 0.75: 6.45e9},
                              0.5e-9, "", 0.6, Path("unused"))

@@ -100,13 +100,15 @@ def test_first_edge_after_the_release():
     assert 0 < edge - held["t_release"] <= TREF
 
 
-def fake_ngspice(tmp_path, monkeypatch, log: str, code: int = 0):
-    """An ngspice on the path that prints LOG and exits with CODE."""
+def fake_ngspice(tmp_path, monkeypatch, log: str, code: int = 0, pause_s: int = 0):
+    """An ngspice on the path that prints LOG, waits PAUSE_S and exits with CODE."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     (bin_dir / "log.txt").write_text(log)
     script = bin_dir / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {bin_dir / 'log.txt'}\nexit {code}\n")
+    # exec, so the time-out's kill reaches the process that holds the log open
+    end = f"exec sleep {pause_s}" if pause_s else f"exit {code}"
+    script.write_text(f"#!/bin/sh\ncat {bin_dir / 'log.txt'}\n{end}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
 
@@ -118,9 +120,23 @@ STOP = ("{n} : condition met: stop when time > 1e-07\ndoAnalyses: pause requeste
 def test_counted_run_takes_its_stops_from_the_log(tmp_path, monkeypatch):
     log = STOP.format(n=1) + STOP.format(n=2) + "RESULT idd -0.02\nRESULT pieces 2\n"
     fake_ngspice(tmp_path, monkeypatch, log)
-    res, cpu = loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
+    res, cpu = spice.run("* deck\n", tmp_path / "run", 60, ["idd", "pieces"], stops="pieces", echo="loop:", cpu=True)
     assert res["pieces"] == 2 and res["idd"] == -0.02
     assert cpu >= 0
+
+
+def test_counted_run_passes_its_progress_lines_on(tmp_path, monkeypatch, capsys):
+    log = "loop: 40 cycles after the release\nnoise\n" + STOP.format(n=1) + "RESULT idd -0.02\nRESULT pieces 1\n"
+    fake_ngspice(tmp_path, monkeypatch, log)
+    spice.run("* deck\n", tmp_path / "run", 60, ["idd"], stops="pieces", echo="loop:")
+    printed = capsys.readouterr().out
+    assert printed == "loop: 40 cycles after the release\n"
+
+
+def test_run_past_its_time_out_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "RESULT idd -0.02\n", pause_s=30)
+    with pytest.raises(spice.SimError, match="ran past 1 s"):
+        spice.run("* deck\n", tmp_path / "run", 1, ["idd"])
 
 
 @pytest.mark.parametrize("log", [
@@ -131,13 +147,13 @@ def test_counted_run_takes_its_stops_from_the_log(tmp_path, monkeypatch):
 def test_counted_run_with_a_bad_log_fails(tmp_path, monkeypatch, log):
     fake_ngspice(tmp_path, monkeypatch, log)
     with pytest.raises(spice.SimError):
-        loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
+        spice.run("* deck\n", tmp_path / "run", 60, ["idd", "pieces"], stops="pieces")
 
 
 def test_counted_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, STOP.format(n=1) + "RESULT idd -0.02\nRESULT pieces 1\n", code=1)
     with pytest.raises(spice.SimError):
-        loop.run_counted("* deck\n", tmp_path / "run", 60, ["idd", "pieces"])
+        spice.run("* deck\n", tmp_path / "run", 60, ["idd", "pieces"], stops="pieces")
 
 
 def model_step_table(path, params, held, first_ps, cycles):
