@@ -43,11 +43,14 @@ C_XOR_PORT = "21f"
 
 # blocks left out of the long run
 LEAN_OUT = {"xdir": "dir_sampler", "xdirn": "dir_sampler", "xrdiv": "refdiv4", "xwin": "vwin"}
-LEAN_LOADS = """* stated loads of the direction samplers' ports, left out of the long run
+LEAN_LOADS = """* stated loads of the blocks left out of the long run, the direction samplers' ports first
 csm0p ck0p vss {c_smp_clk+c_smp_d}
 csm0n ck0n vss {c_smp_clk+c_smp_d}
 csm90p ck90p vss {c_smp_clk+c_smp_d}
 csm90n ck90n vss {c_smp_clk+c_smp_d}
+* refdiv4's load on ref_clk: its first flop's clock inverter (nmos 0.74u, pmos 1.12u, both 0.13u),
+* taken as the 2.8 fF that the kit's typical Liberty gives that flop's clock pin
+crdiv ref_clk vss 2.8f
 """
 
 
@@ -443,13 +446,28 @@ def main() -> int:
     work = spice.work_dir("loop")
     cpu0 = os.times()
     wall0 = time.time()
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:
-        top = fitted = None
-        if not args.no_top and not behave:
-            top = pool.submit(spice.run, top_deck(corner, args.band, 0.6), work / "top",
-                              3600, ["imon", "idd", "vdir", "vdirn"])
-        if not behave:
-            fitted = pool.submit(model_bench().fit, corner, work / "model", 1, bands=[args.band], noise=False)
+
+    # run the fit and the whole top beside the hold and stepped runs
+    workers = max(1, int(os.environ.get("BENCH_JOBS", "2")))
+    side = {}
+    if not behave:
+        side["fitted"] = (model_bench().fit, (corner, work / "model", max(1, workers - 2)),
+                          {"bands": [args.band], "noise": False})
+    if not args.no_top and not behave:
+        side["top"] = (spice.run, (top_deck(corner, args.band, 0.6), work / "top", 3600,
+                                   ["imon", "idd", "vdir", "vdirn"]), {})
+    with cf.ThreadPoolExecutor(max_workers=max(1, workers - 1)) as pool:
+        # With BENCH_JOBS=1 they run after the stepped run instead, one at a time.
+        started = {name: pool.submit(fn, *a, **kw) for name, (fn, a, kw) in side.items()} if workers > 1 else {}
+
+        def side_result(name: str):
+            if name not in side:
+                return None
+            if name in started:
+                return started[name].result()
+            fn, a, kw = side[name]
+            return fn(*a, **kw)
+
         print(f"loop: corner {corner.name}, band {args.band}: hold run, {T_HOLD_RUN * 1e9:.0f} ns, "
               f"stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
         held = hold_run(corner, args.band, behave, work)
@@ -484,12 +502,13 @@ def main() -> int:
         spice.emit("lock_time_ns", fig["lock_time_ns"] - held["t_release"] * 1e9)
         spice.emit("vctrl_final_v", fig["vctrl_final_v"])
         spice.emit("power_loop_run_mw", p_core_mw)
+        fitted = side_result("fitted")
         if fitted is not None:
-            params, _ = fitted.result()
+            params, _ = fitted
             err = model_error_pct(work / "run" / "phase_error.csv", held, params, args.band, cycles)
             spice.emit("model_err_pct", err)
+        top = side_result("top")
         if top is not None:
-            top = top.result()
             p_mon_mw = -top["imon"] * corner.vdd * 1e3
             spice.emit("power_monitor_mw", p_mon_mw)
             spice.emit("power_mw", -(top["idd"] + top["imon"]) * corner.vdd * 1e3)
