@@ -8,6 +8,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,17 +20,19 @@ from model.lock import LogicTiming, Sequence  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "sizing"))
 import loop  # noqa: E402
 import model_decks as md  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = list(range(16))
-BAND_RUNS = [BANDS[:8], BANDS[8:]]     # every band at vmid, in two runs side by side
+SEARCH_ROUNDS = 3           # sweeps of the bands the search reads, before the rest in one more
 VMID = 0.60                 # nominal; the bench searches at the bias block's own
-CURVE_ENDS = (0.45, 0.75)   # the chosen band's curve, with its point at vmid
-SETTLE_CYCLES = 100         # reference cycles at most, settled within 47 at every corner
-SETTLE_FIRST = 50           # cycles before the first lock test
-SETTLE_PIECE = 10           # and between tests
+# The chosen band's curve: its point at vmid and one of these on the side where it locks
+CURVE_ENDS = (0.45, 0.75)
+SETTLE_CYCLES = 100         # reference cycles at most, settled within 60 at every corner
+SETTLE_FIRST = 34           # cycles before the first lock test
+SETTLE_PIECE = 2            # and between tests
 SETTLE_STEP_PS = 20.0       # its largest time step
 SETTLE_PHASE_PS = 100.0     # the reference's lead at the start of the settling run
 SWING_DIVIDE = 8            # the conductors' stand-in swing runs at f_osc / 8
@@ -41,7 +44,7 @@ READ_FROM_DEFAULT = 4.5e-9
 T_READ = 4e-9
 HELD_DRIFT = 1e-3           # largest change of the held ring's frequency between the reading's halves
 HELD_MATCH = 5e-3           # largest difference from the band's sweep
-WORKERS = 2
+DIVIDER_NODES = ["h2p", "h2n", "c2", "c4", "c8", "c16"]
 ERRORS = (spice.SimError, loop.spice.SimError)
 
 
@@ -51,20 +54,43 @@ def progress(text: str) -> None:
 
 # band pick
 
+class Unswept(spice.SimError):
+    """The search read a band that has no frequency at vmid."""
+
+    def __init__(self, band: int):
+        super().__init__(f"band search: no frequency at vmid for band(s) [{band}]")
+        self.band = band
+
+
+@dataclass
+class SearchParams(LoopParams):
+    """Loop parameters that note each band the search reads and refuse a band not swept."""
+    swept: frozenset[int] = frozenset(BANDS)
+    read: set[int] = field(default_factory=set)
+
+    def f_osc(self, band: int, vctrl: float) -> float:
+        if band not in self.swept:
+            raise Unswept(band)
+        self.read.add(band)
+        return super().f_osc(band, vctrl)
+
+
 def pick_band(curves: dict[int, dict[float, float]], vmid: float = VMID, fref: float = loop.FREF_HZ) -> int:
     """The band that the logic's search settles on, each count taken from the band's frequency at
-    vmid; the search must stay inside the bank and its band must put vmid inside 6.24-6.56 GHz."""
-    missing = [b for b in BANDS if vmid not in curves.get(b, {})]
-    if missing:
-        raise spice.SimError(f"band search: no frequency at vmid for band(s) {missing}")
-    f_vmid = {b: float(curves[b][vmid]) for b in BANDS}
+    vmid; the search must stay inside the bank and its band must put vmid inside 6.24-6.56 GHz.
+    A band the search reads or settles on without a frequency at vmid raises Unswept."""
+    f_vmid = {b: float(curves[b][vmid]) for b in BANDS if vmid in curves.get(b, {})}
     bad = [b for b, f in f_vmid.items() if not (math.isfinite(f) and f > 0)]
     if bad:
         raise spice.SimError(f"band search: garbled frequency for band(s) {bad}")
 
-    params = LoopParams(vmid=vmid, tuning={b: [(vmid, f_vmid[b])] for b in BANDS})
+    params = SearchParams(vmid=vmid, tuning={b: [(vmid, f_vmid.get(b, math.nan))] for b in BANDS},
+                          swept=frozenset(f_vmid))
     search = Sequence(params, fref, LogicTiming(), 0.0)
-    if not search.search():
+    inside = search.search()
+    if search.band not in f_vmid:
+        raise Unswept(search.band)
+    if not inside:
         raise spice.SimError(f"band search ran off the bank at band {search.band} "
                              f"({f_vmid[search.band] / 1e9:.3f} GHz at vmid, target "
                              f"{loop.N_DIV * fref / 1e9:.3f} GHz)")
@@ -73,6 +99,54 @@ def pick_band(curves: dict[int, dict[float, float]], vmid: float = VMID, fref: f
         raise spice.SimError(f"no band puts vmid inside 6.24-6.56 GHz (the search's choice: band {band}, "
                              f"{f_vmid[band] / 1e9:.3f} GHz)")
     return band
+
+
+def predicted_reads(corner: spice.Corner, vmid: float, swept: dict[int, float] | None = None,
+                    fref: float = loop.FREF_HZ) -> list[int]:
+    """Bands to sweep next: those the search reads on the swept frequencies at vmid (SWEPT, band
+    to frequency) and on the sizing script's elsewhere, scaled by the swept bands' median ratio
+    to it, and the neighbours of the band it settles on, less the bands swept. Every band left at
+    a corner the script has no tables for."""
+    from ring_sizing import predict_ghz
+
+    swept = swept or {}
+    try:
+        predicted = {b: predict_ghz(b, vmid, corner.name) * 1e9 for b in BANDS}
+    except KeyError:
+        return [b for b in BANDS if b not in swept]
+    scale = float(np.median([swept[b] / predicted[b] for b in swept])) if swept else 1.0
+    f_vmid = {b: swept.get(b, predicted[b] * scale) for b in BANDS}
+    params = SearchParams(vmid=vmid, tuning={b: [(vmid, f_vmid[b])] for b in BANDS})
+    search = Sequence(params, fref, LogicTiming(), 0.0)
+    search.search()
+    reads = params.read | {search.band - 1, search.band, search.band + 1}
+    return sorted(b for b in reads if b in BANDS and b not in swept)
+
+
+def band_search(corner: spice.Corner, work: Path, vmid: float, workers: int
+                ) -> tuple[int, dict[int, dict[float, float]], dict[str, tuple[list[int], float]]]:
+    """The logic's search on swept bands: first those it reads on the sizing script's frequencies,
+    then those it reads on the swept ones and the script's scaled to them, and after SEARCH_ROUNDS
+    every band left. Returns the band, the swept curves and the runs by name."""
+    curves: dict[int, dict[float, float]] = {}
+    runs: dict[str, tuple[list[int], float]] = {}
+    bands = predicted_reads(corner, vmid)
+    for round_no in range(1, SEARCH_ROUNDS + 2):
+        name = f"bands_{round_no}"
+        runs[name] = (bands, vmid)
+        progress(f"round {round_no}: bands {', '.join(str(b) for b in bands)} at vctrl {vmid} V")
+        for band, pts in sweep(corner, work, {name: runs[name]}, workers).items():
+            curves.setdefault(band, {}).update(pts)
+        try:
+            return pick_band(curves, vmid), curves, runs
+        except Unswept as exc:
+            progress(f"the search reads band {exc.band}, not swept yet")
+            if round_no >= SEARCH_ROUNDS:
+                bands = [b for b in BANDS if b not in curves]
+            else:
+                bands = predicted_reads(corner, vmid, {b: pts[vmid] for b, pts in curves.items()})
+                bands = sorted(set(bands) | {exc.band})
+    raise spice.SimError("band search: every band swept and still one missing")
 
 
 def write_curves(path: Path, curves: dict[int, dict[float, float]]) -> None:
@@ -105,11 +179,11 @@ def read_curves(path: Path) -> dict[int, dict[float, float]]:
 
 # ring sweeps
 
-def sweep(corner: spice.Corner, base: Path, runs: dict[str, tuple[list[int], float]]
+def sweep(corner: spice.Corner, base: Path, runs: dict[str, tuple[list[int], float]], workers: int = 1
           ) -> dict[int, dict[float, float]]:
     """Frequency of each band at each control voltage of RUNS (name -> bands, vctrl)."""
     jobs = {name: (md.sweep_deck(corner, bands, v), ["done"]) for name, (bands, v) in runs.items()}
-    spice.run_many(jobs, base, workers=WORKERS)
+    spice.run_many(jobs, base, workers=workers)
     out: dict[int, dict[float, float]] = {}
     for name, (bands, v) in runs.items():
         t0, slot, _ = md.sweep_timing(corner, len(bands))
@@ -200,8 +274,11 @@ def settle_deck(corner: spice.Corner, curve: dict[float, float], div_delay: floa
     tstop = t0 + (SETTLE_CYCLES + 1) * tref
     v = sorted(curve)
     f = [curve[x] / loop.N_DIV for x in v]
+    if len(v) not in (2, 3):
+        raise spice.SimError(f"settling run: the fitted curve has {len(v)} points, not 2 or 3")
+    # a two-point curve holds its one slope on both sides of its upper point
     slope_lo = (f[1] - f[0]) / (v[1] - v[0])
-    slope_hi = (f[2] - f[1]) / (v[2] - v[1])
+    slope_hi = (f[-1] - f[-2]) / (v[-1] - v[-2]) if len(v) == 3 else slope_lo
     fv = (f"({f[1]:.6g} + (v(vctrl) < {v[1]} ? {slope_lo:.6g}*(v(vctrl)-{v[1]}) "
           f": {slope_hi:.6g}*(v(vctrl)-{v[1]})))")
     edge = loop.T_EDGE_REF * loop.FREF_HZ
@@ -330,7 +407,7 @@ def lock_vctrl(curve: dict[float, float], f_target: float) -> float:
     """Control voltage at which the fitted curve meets F_TARGET, extended past its ends."""
     v = sorted(curve)
     f = [curve[x] for x in v]
-    k = 0 if f_target < f[1] else 1
+    k = 0 if len(v) == 2 or f_target < f[1] else 1
     if f[k + 1] <= f[k]:
         raise spice.SimError(f"the fitted curve does not rise between {v[k]} and {v[k + 1]} V")
     return v[k] + (f_target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
@@ -355,8 +432,10 @@ def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: floa
     head, _ = deck.split(".control", 1)
     step = re.search(r"(?m)^tran (\S+) ", deck).group(1)
     lead = loop.PHASE_STEP_PS * 1e-12
+    saves = "v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) " + " ".join(
+        f"v(xtop.xdiv.{node})" for node in DIVIDER_NODES)
     return head + f""".control
-save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz)
+save {saves}
 stop when time > {t_stop:.6g}
 tran {step} {t_stop + (SHORT_CYCLES + 3) * tref:.6g} 0 {step}
 
@@ -393,10 +472,22 @@ echo "RESULT t_end $&tend"
 echo "RESULT t_ref $&tref"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz)
+wrdata loop.dat {saves}
 .endc
 .end
 """
+
+
+def loop_divider_delay(data: Path, vdd: float) -> float:
+    """The divider's delay from the 0 degree tap to div_clk, read as the divider bench reads it,
+    over the last divided edges of the transistor run."""
+    waves = md.read_waves(data)
+    names = {"time": "time", "v(div_clk)": "v(div_clk)", "v(ck0p)": "v(ck0p)", "v(ck0n)": "v(ck0n)"}
+    names.update({f"v(xdiv.{node})": f"v(xtop.xdiv.{node})" for node in DIVIDER_NODES})
+    missing = [saved for saved in names.values() if saved not in waves]
+    if missing:
+        raise spice.SimError(f"{data}: no {', '.join(missing)} for the divider's delay")
+    return md.divider_delay({name: waves[saved] for name, saved in names.items()}, vdd)
 
 
 def short_figures(data: Path, vdd: float, t_release: float, t_end: float) -> dict[str, float]:
@@ -471,6 +562,7 @@ echo "RESULT vctrl $&vc"
 def main() -> int:
     corner = spice.corner_from_env()
     work = spice.work_dir("lock")
+    workers = max(1, int(os.environ.get("BENCH_JOBS", "2")))
     c0 = os.times()
     start = time.time()
 
@@ -480,12 +572,10 @@ def main() -> int:
     spice.emit("vmid_v", vmid)
     spice.emit("vctrl_held_v", v_held)
 
-    # every band there, and the logic's search
-    progress(f"corner {corner.name}: every band at vctrl {v_search} V, in {len(BAND_RUNS)} runs")
-    runs = {f"bands_{bands[0]}_{bands[-1]}": (bands, v_search) for bands in BAND_RUNS}
-    curves = sweep(corner, work / "tune", runs)
+    # the logic's search there, on the bands it reads
+    progress(f"corner {corner.name}: the bands the search reads at vctrl {v_search} V")
+    band, curves, runs = band_search(corner, work / "tune", v_search, workers)
     write_curves(work / "tune" / "bands.csv", curves)
-    band = pick_band(curves, v_search)
     f_search = curves[band][v_search]
     spice.emit("band", band)
     spice.emit("f_search_ghz", f_search / 1e9)
@@ -495,40 +585,41 @@ def main() -> int:
              f"conductor a of cell 0 at {vcm:.3f} V +- {amp:.3f} V")
 
     with ThreadPoolExecutor(max_workers=1) as pool:
-        # transistor loop alongside
+        # transistor loop alongside, unless the bench runs one run at a time
         progress(f"transistor loop in band {band}: held start, then {SHORT_CYCLES} reference cycles "
-                 f"after a {loop.PHASE_STEP_PS:.0f} ps step, alongside the runs below")
-        short_job = pool.submit(transistor_cycles, corner, band, f_search, v_held,
-                                work / "transistor")
+                 f"after a {loop.PHASE_STEP_PS:.0f} ps step" + (", alongside the band's curve" if workers > 1 else ""))
+        short_job = pool.submit(transistor_cycles, corner, band, f_search, v_held, work / "transistor")
+        if workers == 1:
+            short_job.result()
 
-        # chosen band's curve and the divider's delay
-        for v in CURVE_ENDS:
-            progress(f"band {band} at {v} V")
-            curves[band].update(sweep(corner, work / "tune", {f"band_{band}_{int(v * 1000)}": ([band], v)})[band])
+        # chosen band's curve on the side where it locks
+        end = CURVE_ENDS[1] if f_search < loop.N_DIV * loop.FREF_HZ else CURVE_ENDS[0]
+        progress(f"band {band} at {end} V")
+        curves[band].update(sweep(corner, work / "tune", {f"band_{band}_{int(end * 1000)}": ([band], end)})[band])
         write_curves(work / "tune" / "bands.csv", curves)
         curve = curves[band]
-        kvco = (curve[CURVE_ENDS[1]] - curve[CURVE_ENDS[0]]) / (CURVE_ENDS[1] - CURVE_ENDS[0])
+        kvco = (curve[end] - curve[v_search]) / (end - v_search)
         spice.emit("kvco_mhz_per_v", kvco / 1e6)
         spice.emit("vctrl_lock_fitted_v", lock_vctrl(curve, loop.N_DIV * loop.FREF_HZ))
-        progress("divider's delay")
-        spice.run(md.div_deck(corner, f_search, vcm, amp), work / "divider", need=["done"])
-        div_delay = md.divider_delay(md.read_waves(work / "divider" / "div.dat"), corner.vdd)
-        spice.emit("divider_delay_ps", div_delay * 1e12)
-
-        # settling run
-        progress(f"settling run: band {band}, {SETTLE_FIRST} to {SETTLE_CYCLES} reference cycles from vmid, "
-                 f"the reference {SETTLE_PHASE_PS:.0f} ps ahead")
-        load = ring_load(vcm, amp, f_search / SWING_DIVIDE)
-        settled = settling_run(corner, curve, div_delay, load, v_held, work / "settle")
-        spice.emit("settle_locked", settled["locked"])
-        spice.emit("settle_phase_err_ps", settled["phase_err_ps"])
-        spice.emit("settle_spread_ps", settled["phase_spread_ps"])
-        spice.emit("settle_time_ns", settled["lock_time_ns"])
-        spice.emit("settle_vctrl_v", settled["vctrl_final_v"])
-        spice.emit("settle_cycles", settled["cycles"])
 
         progress("waiting for the transistor loop")
         short = short_job.result()
+
+    # divider's delay, from the transistor loop's last divided edges
+    div_delay = loop_divider_delay(work / "transistor" / "loop.dat", corner.vdd)
+    spice.emit("divider_delay_ps", div_delay * 1e12)
+
+    # settling run
+    progress(f"settling run: band {band}, {SETTLE_FIRST} to {SETTLE_CYCLES} reference cycles from vmid, "
+             f"the reference {SETTLE_PHASE_PS:.0f} ps ahead")
+    load = ring_load(vcm, amp, f_search / SWING_DIVIDE)
+    settled = settling_run(corner, curve, div_delay, load, v_held, work / "settle")
+    spice.emit("settle_locked", settled["locked"])
+    spice.emit("settle_phase_err_ps", settled["phase_err_ps"])
+    spice.emit("settle_spread_ps", settled["phase_spread_ps"])
+    spice.emit("settle_time_ns", settled["lock_time_ns"])
+    spice.emit("settle_vctrl_v", settled["vctrl_final_v"])
+    spice.emit("settle_cycles", settled["cycles"])
 
     right_count = short["div_edges"] == short["ref_edges"] == SHORT_CYCLES
     right_sign = short["vctrl_move_mv"] > 0 and abs(short["err_last_ps"]) < abs(short["err_first_ps"])

@@ -43,9 +43,76 @@ def test_chosen_band_outside_the_window_fails():
         lock.pick_band(bands("lock_bands_gap.csv"))
 
 
-def test_missing_band_fails():
-    with pytest.raises(ERRORS, match=r"band\(s\) \[15\]"):
-        lock.pick_band(bands("lock_bands_missing.csv"))
+def test_a_band_the_search_does_not_read_need_not_be_swept():
+    assert lock.pick_band(bands("lock_bands_missing.csv")) == lock.pick_band(bands("lock_bands_known.csv"))
+
+
+def test_a_band_the_search_reads_must_be_swept():
+    curves = bands("lock_bands_known.csv")
+    del curves[8]
+    with pytest.raises(lock.Unswept, match=r"band\(s\) \[8\]"):
+        lock.pick_band(curves)
+
+
+def test_the_sizing_script_names_a_few_bands_to_sweep():
+    reads = lock.predicted_reads(spice.limits_corner("tt"), 0.6)
+    print(f"bands read on the sizing script's frequencies at tt: {reads}")
+    assert 8 in reads and len(reads) <= 7
+
+
+def test_the_next_round_follows_the_swept_frequencies():
+    # the sizing script reads about 3 % high at ff, so the first round misses the search's path
+    table = {b: {0.63: f} for b, f in enumerate([5.707, 5.759, 5.811, 5.865, 5.921, 5.979, 6.039, 6.102, 6.165,
+                                                  6.235, 6.309, 6.386, 6.467, 6.553, 6.643, 6.736])}
+    table = {b: {v: f * 1e9 for v, f in pts.items()} for b, pts in table.items()}
+    corner = spice.limits_corner("ff")
+    first = lock.predicted_reads(corner, 0.63)
+    second = lock.predicted_reads(corner, 0.63, {b: table[b][0.63] for b in first})
+    print(f"first round {first}, second {second}")
+    swept = {b: table[b] for b in first + second}
+    assert lock.pick_band(swept, 0.63) == lock.pick_band(table, 0.63) == 11
+
+
+def test_a_corner_without_sizing_tables_sweeps_every_band():
+    corner = spice.limits_corner("tt")
+    corner.name = "nocorner"
+    assert lock.predicted_reads(corner, 0.6) == lock.BANDS
+
+
+def fake_sweeps(monkeypatch, table):
+    """lock.sweep answering from TABLE, noting the bands of each run."""
+    swept = []
+
+    def sweep(corner, base, runs, workers=1):
+        out = {}
+        for bands, v in runs.values():
+            swept.append(list(bands))
+            out.update({b: {v: table[b][v]} for b in bands})
+        return out
+
+    monkeypatch.setattr(lock, "sweep", sweep)
+    return swept
+
+
+def test_search_sweeps_a_band_it_reads_in_a_second_round(monkeypatch, tmp_path):
+    table = bands("lock_bands_known.csv")
+    swept = fake_sweeps(monkeypatch, table)
+    monkeypatch.setattr(lock, "predicted_reads", lambda corner, vmid, swept=None: [0, 1] if swept is None else [])
+    band, curves, runs = lock.band_search(spice.limits_corner("tt"), tmp_path, 0.6, 1)
+    print(f"runs: {swept}")
+    assert band == lock.pick_band(table)
+    assert swept[1] == [8] and len(runs) == len(swept)
+    assert band in curves
+
+
+def test_search_sweeps_every_band_left_after_its_rounds(monkeypatch, tmp_path):
+    table = bands("lock_bands_known.csv")
+    swept = fake_sweeps(monkeypatch, table)
+    monkeypatch.setattr(lock, "predicted_reads", lambda corner, vmid, swept=None: [15] if swept is None else [])
+    monkeypatch.setattr(lock, "SEARCH_ROUNDS", 1)
+    band, _, _ = lock.band_search(spice.limits_corner("tt"), tmp_path, 0.6, 1)
+    assert swept == [[15], list(range(15))]
+    assert band == lock.pick_band(table)
 
 
 def test_garbled_table_fails():
@@ -70,6 +137,22 @@ def test_lock_voltage_on_the_fitted_curve():
     curve = lock.read_curves(CASES / "lock_bands_known.csv")[9]
     assert lock.lock_vctrl(curve, 6.4e9) == pytest.approx(0.72, abs=1e-9)
     assert lock.lock_vctrl(curve, 6.331e9) == pytest.approx(0.375, abs=1e-9)
+
+
+def test_two_point_curve_holds_its_slope_past_either_end():
+    curve = {0.6: 6.38e9, 0.75: 6.44e9}
+    assert lock.lock_vctrl(curve, 6.4e9) == pytest.approx(0.65, abs=1e-9)
+    assert lock.lock_vctrl(curve, 6.36e9) == pytest.approx(0.55, abs=1e-9)
+    deck = lock.settle_deck(spice.limits_corner("tt"), curve, 0.5e-9, "", 0.6)
+    slope = f"{0.06e9 / 0.15 / lock.loop.N_DIV:.6g}"
+    oscillator = deck.split("bph 0 ph i = ")[1].splitlines()[0]
+    print(f"the deck's oscillator: {oscillator}")
+    assert oscillator.count(f"{slope}*(v(vctrl)-0.75)") == 2
+
+
+def test_curve_of_one_point_fails():
+    with pytest.raises(ERRORS, match="1 points"):
+        lock.settle_deck(spice.limits_corner("tt"), {0.6: 6.4e9}, 0.5e-9, "", 0.6)
 
 
 def test_falling_curve_fails():
