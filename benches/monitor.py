@@ -20,20 +20,28 @@ LADDER_WEIGHT = 2
 # Twice the ladder's step over the average's gain, set between the bench's tt (0.291), ss (0.270)
 # and ff (0.303) figures and the codes' span over 30 mismatch samples at tt (0.300).
 PS_PER_CODE = 0.293
-POINTS = 10
+# Cap the time step at 13 ps, just under what the error control takes on the 30 ps edges. A cap of
+# PERIOD/10 rejects about one step in five and costs more iterations than the finer cap.
+POINTS = 12
 
 # SAR timing
 # Keep the logic's order of steps but shorten each to what it needs, because 56 clk_q cycles at
-# the 6.4 GHz time step cost about 9 CPU-minutes a case. A code settles with a 1 ns time constant
-# and a close decision regenerates within 1 ns. MONITOR_CLOCK_S runs the logic's even clock.
+# the 6.4 GHz time step cost about 9 CPU-minutes a case. A close decision regenerates within 1 ns,
+# and the latch holds it through the reset, so DECIDE follows the strobe's fall by 0.25 ns.
+# MONITOR_CLOCK_S runs the logic's even clock.
 CLOCK_S = float(os.environ.get("MONITOR_CLOCK_S", "0"))
-CODE_SETTLE_S = CLOCK_S or float(os.environ.get("MONITOR_SETTLE_S", "4.5e-9"))
 STROBE_S = CLOCK_S or 1.0e-9
-WAIT_S = 2 * CLOCK_S or 0.5e-9
-TRIAL_S = CODE_SETTLE_S + STROBE_S + WAIT_S
-# Wait 6 ns for the AC-coupled average and replica levels (1.5 ns time constants). At 3 ns the
-# average was 2 mV short and turned a phase's first decision just below code 64.
-SETTLE_S = 6e-9
+WAIT_S = 2 * CLOCK_S or 0.25e-9
+# Give each trial the settle its code step needs, by the bit on trial. At ss the ladder settles
+# from a step of 2**bit codes with about 0.75 ns, but every code change, one code or 32, leaves a
+# tail of about 0.3 mV on rp - rn that needs 3.5 ns to fall below a fifth of a code at ss. The MSB's
+# trial after the reload of code 64 keeps 4.5 ns for the average, whose sign the chop has just
+# turned.
+CODE_SETTLE_S = {6: 4.5e-9, 5: 4.5e-9, 4: 4.0e-9, 3: 4.0e-9, 2: 3.5e-9, 1: 3.5e-9, 0: 3.5e-9}
+# Wait 5 ns for the AC-coupled average and replica levels (1.1 ns time constants at ss), which
+# leaves 0.2 mV for the MSB's first decision. At 3 ns the average was 2 mV short and turned a
+# phase's first decision just below code 64.
+SETTLE_S = 5e-9
 
 # ring stand-in
 # Ramp the swing up from the sources' mean, so the AC-coupled inputs start settled.
@@ -95,14 +103,30 @@ def tap_loads() -> str:
     return "\n".join(out) + "\n"
 
 
+def code_settle(trial: int) -> float:
+    """The time from the DECIDE edge that sets trial TRIAL's code to its strobe."""
+    return CLOCK_S or CODE_SETTLE_S[BITS - 1 - trial % BITS]
+
+
 def strobe_time(trial: int) -> float:
-    """Rise of the strobe of trial TRIAL (0 to 13), CODE_SETTLE_S after the code was set."""
-    return SETTLE_S + trial * TRIAL_S
+    """Rise of the strobe of trial TRIAL (0 to 13), its code's settle after the code was set."""
+    if trial == 0:
+        return SETTLE_S
+    return decide_time(trial - 1) + code_settle(trial)
 
 
 def decide_time(trial: int) -> float:
     """The DECIDE edge that ends trial TRIAL and sets the next code."""
     return strobe_time(trial) + STROBE_S + WAIT_S
+
+
+def pulses(starts: list[float], width: float, edge: float, vdd: float) -> str:
+    """PWL points of pulses to VDD whose rising edges start at STARTS."""
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.6e} 0", f"{start + edge:.6e} {vdd}", f"{start + edge + width:.6e} {vdd}",
+                   f"{start + 2 * edge + width:.6e} 0"]
+    return "PWL(" + " ".join(points) + ")"
 
 
 def logic_drives(vdd: float) -> str:
@@ -114,16 +138,21 @@ def logic_drives(vdd: float) -> str:
     pulse returns the code to 64 and chop rises, as the logic does in one edge.
     """
     t_swap = decide_time(BITS - 1)
+    trials = range(2 * BITS)
+    decides = [decide_time(trial) - 50e-12 for trial in trials]
+    strobes = [strobe_time(trial) - 50e-12 for trial in trials]
+    # hold the clock high for half the shortest settle
+    high = min(code_settle(trial) for trial in trials[1:]) / 2
     out = [
         "* decide clock, load pulses and chop phase",
-        f"vclk sclk 0 PULSE(0 {vdd} {decide_time(0) - 50e-12:.6e} 50p 50p {TRIAL_S / 2:.6e} {TRIAL_S:.6e})",
+        f"vclk sclk 0 {pulses(decides, high, 50e-12, vdd)}",
         f"vload sload 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 {t_swap - 80e-12:.6e} 0 "
-        f"{t_swap - 30e-12:.6e} {vdd} {t_swap + CODE_SETTLE_S / 2:.6e} {vdd} {t_swap + CODE_SETTLE_S / 2 + 50e-12:.6e} 0)",
+        f"{t_swap - 30e-12:.6e} {vdd} {t_swap + high:.6e} {vdd} {t_swap + high + 50e-12:.6e} 0)",
         f"vchp schop 0 PWL(0 0 {t_swap - 25e-12:.6e} 0 {t_swap + 25e-12:.6e} {vdd})",
         f"rchop schop mon_chop {LOGIC_OHM}",
         f"cchop mon_chop 0 {LOGIC_F:.3g}",
         "* strobe high after each code settles",
-        f"vstb sstb 0 PULSE(0 {vdd} {strobe_time(0) - 50e-12:.6e} 100p 100p {STROBE_S - 100e-12:.6e} {TRIAL_S:.6e})",
+        f"vstb sstb 0 {pulses(strobes, STROBE_S - 100e-12, 100e-12, vdd)}",
         f"rstb sstb cmp_strobe {LOGIC_OHM}",
         f"cstb cmp_strobe 0 {LOGIC_F:.3g}",
         "* comparator decision into the logic",
@@ -326,8 +355,9 @@ def main() -> int:
             + [f"{kind}{chop}_{bit}" for kind in "qt" for chop in (0, 1) for bit in range(BITS)])
 
     # run both cases
-    print(f"SAR trial {TRIAL_S * 1e9:g} ns: code settles {CODE_SETTLE_S * 1e9:g} ns, strobe {STROBE_S * 1e9:g} ns, "
-          f"decide {WAIT_S * 1e9:g} ns later", flush=True)
+    settles = " ".join(f"{code_settle(trial) * 1e9:g}" for trial in range(1, 2 * BITS))
+    print(f"SAR: first settle {SETTLE_S * 1e9:g} ns, code settles {settles} ns, strobe {STROBE_S * 1e9:g} ns, "
+          f"decide {WAIT_S * 1e9:g} ns later, run {strobe_time(2 * BITS - 1) * 1e9 + STROBE_S * 1e9:g} ns", flush=True)
     results = {}
     start, times = time.time(), os.times()
     for case in CASES:

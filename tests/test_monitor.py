@@ -132,8 +132,7 @@ def test_sar_keeps_the_logic_order():
         strobe = monitor.strobe_time(trial)
         decide = monitor.decide_time(trial)
         assert strobe + monitor.STROBE_S < decide < monitor.strobe_time(trial + 1)
-        assert monitor.strobe_time(trial + 1) - decide == pytest.approx(monitor.CODE_SETTLE_S)
-    assert monitor.CODE_SETTLE_S >= 4.5e-9
+        assert monitor.strobe_time(trial + 1) - decide == pytest.approx(monitor.code_settle(trial + 1))
     text = monitor.deck(monitor.spice.limits_corner("tt"), "lag90", "30")
     swap = monitor.decide_time(monitor.BITS - 1)
     chop = next(line for line in text.splitlines() if line.startswith("vchp "))
@@ -157,3 +156,22 @@ def test_gain_is_read_in_the_first_chop_phase():
     start, stop = (float(value) for value in re.findall(r"=([-\d.]+e[-+]\d+)", line))
     swap = monitor.decide_time(monitor.BITS - 1)
     assert start < monitor.strobe_time(0) < stop < swap
+
+
+def test_each_trial_keeps_the_settle_its_step_needs():
+    settles = [monitor.code_settle(trial) for trial in range(2 * monitor.BITS)]
+    assert settles[:monitor.BITS] == settles[monitor.BITS:]
+    assert monitor.code_settle(monitor.BITS) >= 4.5e-9
+    assert all(settles[trial] >= settles[trial + 1] >= 3.5e-9 for trial in range(1, monitor.BITS - 1))
+    assert monitor.SETTLE_S >= 5e-9
+
+
+def test_strobe_and_clock_edges_fall_on_each_trial():
+    text = monitor.deck(monitor.spice.limits_corner("tt"), "lag90", "30")
+    for name, times in (("vstb", monitor.strobe_time), ("vclk", monitor.decide_time)):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        points = [float(value) for value in re.findall(r"[-\d.]+e[-+]\d+", line)]
+        rises = points[0::4]
+        assert len(rises) == 2 * monitor.BITS
+        for trial, rise in enumerate(rises):
+            assert rise + 50e-12 == pytest.approx(times(trial), abs=1e-15)
