@@ -90,13 +90,13 @@ def mid_last(bands: list[int], mid: int) -> list[int]:
 
 def sweep_jobs(corner: spice.Corner, bands: list[int], volts: list[float], tails: dict[float, str] | None = None
                ) -> dict:
-    return {f"sweep_{int(round(v * 1000))}": (md.sweep_deck(corner, bands, v, (tails or {}).get(v, "")), ["done"])
+    return {f"sweep_{int(round(v * 1000))}": (md.sweep_deck(corner, bands, v, (tails or {}).get(v, ""), fit=True), ["done"])
             for v in volts}
 
 
 def read_sweeps(base: Path, corner: spice.Corner, bands: list[int], volts: list[float],
                 tuning: dict, lags: list[float]) -> None:
-    t0, slot, _ = md.sweep_timing(corner, len(bands))
+    t0, slot, _ = md.sweep_timing(corner, len(bands), fit=True)
     for v in volts:
         waves = md.read_waves(base / f"sweep_{int(round(v * 1000))}" / "sweep.dat")
         for band, (f, lag) in md.sweep_frequencies(waves, bands, t0, slot).items():
@@ -262,7 +262,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     others = [v for v in md.GRID if v != md.STEP_FROM]
     ramp_from = md.GRID[0]
     jobs = sweep_jobs(corner, every, [md.STEP_FROM], {md.STEP_FROM: "step"})
-    jobs["feed"] = (md.feed_deck(corner, mid, md.STEP_FROM), ["done"])
+    jobs["feed"] = (md.feed_deck(corner, mid, md.STEP_FROM, noise), ["done"])
     for v in md.PUMP_VCTRL:
         jobs[f"pump_{int(round(v * 1000))}"] = (md.pump_deck(corner, v), ["done", "y_out_imag"])
     if noise:
@@ -285,12 +285,12 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     # second round: impulse sensitivity, divider, and the picked bands at the other vctrl
     f_mid = tuning[mid][md.STEP_FROM]
     isf, kicks = md.isf_deck(corner, mid, md.STEP_FROM, f_mid)
-    step_at = md.step_tail(corner, len(every))
+    step_at = md.step_tail(corner, len(every), fit=True)
     t_a, t_step, _ = step_at
     moved = md.read_waves(base / f"sweep_{int(round(md.STEP_FROM * 1000))}" / "sweep.dat")
     vt = moved["v(t0p)"][(moved["time"] > t_a * 1e-9) & (moved["time"] < t_step * 1e-9)]
     vcm, amp = float(vt.mean()), float(0.5 * (vt.max() - vt.min()))
-    jobs = {"divider": (md.div_deck(corner, f_mid, vcm, amp), ["done"])}
+    jobs = {"divider": (md.div_deck(corner, f_mid, vcm, amp, md.FIT_DIV_OUTPUTS), ["done"])}
     if noise:
         jobs["isf"] = (isf, ["done"])
     jobs.update(sweep_jobs(corner, full, others, {ramp_from: "ramp"}))
@@ -368,7 +368,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     c_loop = md.vctrl_capacitance(feed["frequency"], feed["yi"], md.LOOP_HZ)
     c_fast = md.vctrl_capacitance(feed["frequency"], feed["yi"], md.RAMP_HZ)
     scale = c_loop / c_fast
-    t_ramp0, t_ramp, ramp_to = md.ramp_tail(corner, len(full_first), ramp_from)
+    t_ramp0, t_ramp, ramp_to = md.ramp_tail(corner, len(full_first), ramp_from, fit=True)
     cv = ramp_capacitance(md.read_waves(base / f"sweep_{int(round(ramp_from * 1000))}" / "sweep.dat"),
                           t_ramp0, t_ramp, ramp_from, ramp_to)
     c2_curve = []

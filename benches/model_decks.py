@@ -31,6 +31,13 @@ SLOT_SETTLE_NS = 0.5
 SLOT_CYCLES = 5
 SLOT_GROWTH = 0.02
 
+# The model's own sweeps start reading at tt and ff once the ring's frequency holds within 0.02 %
+# (2.6 ns after ring_en), and read four periods a slot, which moves no band by more than 0.01 %
+# (tt, commit e1185a5). At ss the frequency still wanders by 0.03 % near 9.5 ns, so the start
+# stays there. The lock bench keeps the settle and slot above.
+FIT_SETTLE_NS = {"tt": 2.8, "ff": 2.8, "ss": 9.5}
+FIT_SLOT_CYCLES = 4
+
 # dynamic step of vctrl
 STEP_FROM, STEP_TO = 0.60, 0.75
 STEP_RAMP_PS = 40.0
@@ -54,6 +61,9 @@ PUMP_BEFORE_S = 2.0e-9
 PUMP_SWITCH_S = 0.6e-9
 PUMP_STEP_PS = 20.0
 R_TAP_SOURCE = 10.0
+# Stop after div_clk's second rising edge. Its first two, at 1.1 and 2.1 of its periods, give the
+# delay of its second and third within 0.01 ps (tt, commit e1185a5).
+FIT_DIV_OUTPUTS = 2.5
 C_TAP_LOAD = "126f"
 NOISE_FREQS = [10.0 ** (k / 2) for k in range(6, 19)]
 
@@ -113,33 +123,35 @@ def band_pwl(bands: list[int], t0_ns: float, slot_ns: float, bit: int) -> str:
     return "pwl(" + " ".join(pts) + ")"
 
 
-def settle_ns(corner: spice.Corner) -> float:
-    return SETTLE_NS.get(corner.name, max(SETTLE_NS.values()))
+def settle_ns(corner: spice.Corner, fit: bool = False) -> float:
+    table = FIT_SETTLE_NS if fit else SETTLE_NS
+    return table.get(corner.name, max(table.values()))
 
 
-def sweep_timing(corner: spice.Corner, n_bands: int) -> tuple[float, float, float]:
-    """First slot's start, slot length and stop time (ns) of a band sweep."""
-    slot = SLOT_SETTLE_NS + SLOT_CYCLES / 5.8 + 0.15
-    t0 = T_EN_NS + settle_ns(corner) - SLOT_SETTLE_NS
+def sweep_timing(corner: spice.Corner, n_bands: int, fit: bool = False) -> tuple[float, float, float]:
+    """First slot's start, slot length and stop time (ns) of a band sweep (FIT as the fit reads it)."""
+    slot = SLOT_SETTLE_NS + (FIT_SLOT_CYCLES if fit else SLOT_CYCLES) / 5.8 + 0.15
+    t0 = T_EN_NS + settle_ns(corner, fit) - SLOT_SETTLE_NS
     return t0, slot, t0 + n_bands * slot
 
 
-def sweep_deck(corner: spice.Corner, bands: list[int], vctrl: float, tail: str = "") -> str:
+def sweep_deck(corner: spice.Corner, bands: list[int], vctrl: float, tail: str = "", fit: bool = False) -> str:
     """The ring from a DC start at VCTRL, stepping through BANDS, one slot each.
 
     TAIL "step" or "ramp" holds the last band after its slot while vctrl steps (step_tail) or
-    ramps (ramp_tail), and the current into vctrl is kept as well."""
-    t0, slot, stop = sweep_timing(corner, len(bands))
+    ramps (ramp_tail), and the current into vctrl is kept as well. FIT times it as the model's
+    own fit reads it."""
+    t0, slot, stop = sweep_timing(corner, len(bands), fit)
     net = ring_netlist(corner, bands[0])
     for k in range(4):
         net = set_source(net, f"vbd{k}", f"bd{k}", band_pwl(bands, t0, slot, k))
     source, vectors = f"{vctrl}", "v(t0p) v(t0n) v(t4p) v(t4n)"
     if tail == "step":
-        _, t_step, stop = step_tail(corner, len(bands))
+        _, t_step, stop = step_tail(corner, len(bands), fit)
         ramp = STEP_RAMP_PS * 1e-3
         source = f"pwl(0 {vctrl} {t_step:.4f}n {vctrl} {t_step + ramp:.4f}n {vctrl + STEP_TO - STEP_FROM:.4f})"
     elif tail == "ramp":
-        t_ramp0, t_ramp, v1 = ramp_tail(corner, len(bands), vctrl)
+        t_ramp0, t_ramp, v1 = ramp_tail(corner, len(bands), vctrl, fit)
         stop = t_ramp0 + t_ramp
         source = f"pwl(0 {vctrl} {t_ramp0:.4f}n {vctrl} {stop:.4f}n {v1})"
     elif tail:
@@ -161,30 +173,39 @@ echo "RESULT done 1"
 """
 
 
-def step_tail(corner: spice.Corner, n_bands: int) -> tuple[float, float, float]:
+def step_tail(corner: spice.Corner, n_bands: int, fit: bool = False) -> tuple[float, float, float]:
     """Start of the first window, the step and the stop (ns) of a step after a sweep's last slot."""
-    t0, slot, _ = sweep_timing(corner, n_bands)
+    t0, slot, _ = sweep_timing(corner, n_bands, fit)
     t_a = t0 + (n_bands - 1) * slot + SLOT_SETTLE_NS
     t_step = t_a + 1.3
     return t_a, t_step, t_step + 0.4 + 1.3
 
 
-def ramp_tail(corner: spice.Corner, n_bands: int, v0: float) -> tuple[float, float, float]:
+def ramp_tail(corner: spice.Corner, n_bands: int, v0: float, fit: bool = False) -> tuple[float, float, float]:
     """Start and length (ns) and end voltage of a ramp after a sweep's last slot, 0.6 V up in 3 ns.
 
     From the window's foot the ramp gives four capacitance points of four periods each, at about
     0.43, 0.56, 0.68 and 0.81 V. A falling ramp reads about 5 % less at the same vctrl (old
     bias, tt), so the ramp rises as the separate ramp run before it did."""
-    _, _, end = sweep_timing(corner, n_bands)
+    _, _, end = sweep_timing(corner, n_bands, fit)
     return end, 3.0, v0 + 0.6
 
 
-def feed_deck(corner: spice.Corner, band: int, vctrl: float) -> str:
-    """AC from vctrl to a varactor gate and .noise at that gate and vvar, the ring balanced with its heads on."""
+def feed_deck(corner: spice.Corner, band: int, vctrl: float, noise: bool = True) -> str:
+    """AC from vctrl to a varactor gate and, with NOISE, .noise at that gate and vvar, the ring
+    balanced with its heads on."""
     net = ring_netlist(corner, band)
     net = set_source(net, "vctl", "vctrl", f"dc {vctrl} ac 1")
     net = set_source(net, "ven", "ring_en_src", "{vdd}")
     gate = "xring.xc2.ga"
+    noise_runs = f"""noise v({gate}) vctl dec 5 1k 1g 1
+setplot noise1
+set filetype=ascii
+write gate_noise.raw all
+noise v(vvar) vctl dec 5 1k 1g
+setplot noise3
+write vvar_noise.raw all
+""" if noise else ""
     return f"""* model bench: varactor gate feed, band {band}, vctrl {vctrl}
 {net}
 .control
@@ -196,14 +217,7 @@ let gi = imag(v({gate}))
 let yr = real(i(vctl))
 let yi = imag(i(vctl))
 wrdata feed_ac.dat gr gi yr yi
-noise v({gate}) vctl dec 5 1k 1g 1
-setplot noise1
-set filetype=ascii
-write gate_noise.raw all
-noise v(vvar) vctl dec 5 1k 1g
-setplot noise3
-write vvar_noise.raw all
-echo "RESULT done 1"
+{noise_runs}echo "RESULT done 1"
 .endc
 .end
 """
@@ -282,19 +296,19 @@ def clock_pwl(edges: list[float], period: float, stop: float) -> str:
 def pump_timing() -> dict[str, object]:
     """Reference and divided edges of the pump run.
 
-    Locked cycles alternate with three cycles of div late by PUMP_SHORT_S, three of div early,
-    one of div late by PUMP_LONG_S and one of div early, which ends the run.
+    Locked cycles alternate with three cycles of div late by PUMP_SHORT_S, three of div early and
+    one of div late by PUMP_LONG_S. One of div early follows that at once and ends the run.
 
     Each cycle's charge is read over its own window, from PUMP_BEFORE_S before its reference
     edge to the next window. The third of three equal short cycles is read, because the trim
     loop carries part of each pulse into the next cycles."""
     per = 1 / F_REF
     short, long = PUMP_SHORT_S, PUMP_LONG_S
-    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, 0, 0, -long]
+    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, -long]
     ref = [PUMP_BEFORE_S + 0.5e-9 + k * per for k in range(len(offsets))]
     div = [r + o for r, o in zip(ref, offsets)]
     return {"per": per, "ref": ref, "div": div, "stop": ref[-1] + per - PUMP_BEFORE_S,
-            "lock": [1, 6, 11], "up_short": 4, "dn_short": 9, "up_long": 12, "dn_long": 15}
+            "lock": [1, 6, 11], "up_short": 4, "dn_short": 9, "up_long": 12, "dn_long": 13}
 
 
 def pump_deck(corner: spice.Corner, vctrl: float) -> str:
@@ -385,10 +399,11 @@ echo "RESULT done 1"
 """
 
 
-def div_deck(corner: spice.Corner, f_hz: float, vcm: float, amp: float) -> str:
-    """The 0 degree tap buffer and div32 from a conductor pair at F_HZ through R_TAP_SOURCE."""
+def div_deck(corner: spice.Corner, f_hz: float, vcm: float, amp: float, outputs: float = 3.6) -> str:
+    """The 0 degree tap buffer and div32 from a conductor pair at F_HZ through R_TAP_SOURCE, for
+    OUTPUTS periods of div_clk."""
     per = 1 / f_hz
-    stop = 3.6 * 32 / f_hz
+    stop = outputs * 32 / f_hz
     step = per / 60
     return f"""* model bench: divider delay at {f_hz / 1e9:.3f} GHz
 {spice.header(corner)}{spice.blocks(['div32'], stdcells=True)}

@@ -410,6 +410,57 @@ def test_sweep_tail_follows_the_last_slot(tail):
     assert min(knees) >= end - 1e-4
 
 
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_fit_sweep_reads_no_later_and_keeps_its_step(name):
+    corner = spice.limits_corner(name)
+    bands = list(range(16))
+    t0, slot, end = md.sweep_timing(corner, len(bands))
+    t0_fit, slot_fit, end_fit = md.sweep_timing(corner, len(bands), fit=True)
+    print(f"{name}: first read at {t0 + md.SLOT_SETTLE_NS:.2f} ns, fit {t0_fit + md.SLOT_SETTLE_NS:.2f} ns; "
+          f"slot {slot:.3f} ns, fit {slot_fit:.3f} ns; 16 bands end at {end:.2f} ns, fit {end_fit:.2f} ns")
+    assert t0_fit <= t0 and end_fit < end
+    assert slot_fit == pytest.approx(md.SLOT_SETTLE_NS + md.FIT_SLOT_CYCLES / 5.8 + 0.15)
+    deck = md.sweep_deck(corner, bands, 0.6, "step", fit=True)
+    assert f"tran {md.T_STEP_PS}p " in deck
+    assert md.sweep_deck(corner, bands, 0.45) != md.sweep_deck(corner, bands, 0.45, fit=True)
+
+
+def test_fit_sweep_reads_every_slot():
+    corner = spice.limits_corner("tt")
+    bands = [3, 4, 6]
+    t0, slot, end = md.sweep_timing(corner, len(bands), fit=True)
+    t = np.arange(0, end * 1e-9, 2.8e-12)
+    freqs = md.sweep_frequencies(sine_waves(t, 6.0e9), bands, t0, slot)
+    print("fit slots read " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, (f, _) in freqs.items()))
+    for f, _ in freqs.values():
+        assert f == pytest.approx(6.0e9, rel=1e-4)
+
+
+def test_feed_deck_leaves_out_its_noise_runs_on_request():
+    corner = spice.limits_corner("tt")
+    full, bare = md.feed_deck(corner, 6, 0.6), md.feed_deck(corner, 6, 0.6, noise=False)
+    assert full.count("\nnoise ") == 2 and "\nnoise " not in bare
+    assert "wrdata feed_ac.dat" in bare and "RESULT done 1" in bare
+
+
+def test_divider_deck_stops_after_its_outputs():
+    corner = spice.limits_corner("tt")
+    for outputs in (md.FIT_DIV_OUTPUTS, 3.6):
+        deck = md.div_deck(corner, 6.4e9, 0.6, 0.4, outputs)
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck).group(1))
+        print(f"divider deck for {outputs} outputs stops at {stop * 1e9:.2f} ns")
+        assert stop == pytest.approx(outputs * 32 / 6.4e9)
+
+
+def test_pump_run_ends_in_the_long_early_cycle():
+    tm = md.pump_timing()
+    offsets = [d - r for r, d in zip(tm["ref"], tm["div"])]
+    assert offsets[tm["up_long"]] == pytest.approx(md.PUMP_LONG_S)
+    assert offsets[tm["dn_long"]] == pytest.approx(-md.PUMP_LONG_S)
+    assert tm["dn_long"] == len(offsets) - 1
+    assert tm["stop"] == pytest.approx(tm["ref"][-1] + tm["per"] - md.PUMP_BEFORE_S)
+
+
 def test_sweep_with_an_unknown_tail_fails():
     with pytest.raises(spice.SimError, match="tail"):
         md.sweep_deck(spice.limits_corner("tt"), [3, 4], 0.6, "hold")
