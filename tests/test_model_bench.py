@@ -459,6 +459,9 @@ def test_pump_run_ends_in_the_long_early_cycle():
     assert offsets[tm["dn_long"]] == pytest.approx(-md.PUMP_LONG_S)
     assert tm["dn_long"] == len(offsets) - 1
     assert tm["stop"] == pytest.approx(tm["ref"][-1] + tm["per"] - md.PUMP_BEFORE_S)
+    div = np.array(tm["div"])
+    print(f"pump run: {len(div)} cycles, div's edges at least {np.diff(div).min() * 1e9:.2f} ns apart")
+    assert np.all(np.diff(div) > tm["per"] / 2 + md.T_EDGE)
 
 
 def test_sweep_with_an_unknown_tail_fails():
