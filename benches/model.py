@@ -88,15 +88,15 @@ def mid_last(bands: list[int], mid: int) -> list[int]:
     return [b for b in bands if b != mid] + [mid]
 
 
-def sweep_jobs(corner: spice.Corner, bands: list[int], volts: list[float], tails: dict[float, str] | None = None
-               ) -> dict:
-    return {f"sweep_{int(round(v * 1000))}": (md.sweep_deck(corner, bands, v, (tails or {}).get(v, ""), fit=True), ["done"])
+def sweep_jobs(corner: spice.Corner, bands: list[int], volts: list[float], tails: dict[float, str] | None = None,
+               fit: bool = True) -> dict:
+    return {f"sweep_{int(round(v * 1000))}": (md.sweep_deck(corner, bands, v, (tails or {}).get(v, ""), fit), ["done"])
             for v in volts}
 
 
 def read_sweeps(base: Path, corner: spice.Corner, bands: list[int], volts: list[float],
-                tuning: dict, lags: list[float]) -> None:
-    t0, slot, _ = md.sweep_timing(corner, len(bands), fit=True)
+                tuning: dict, lags: list[float], fit: bool = True) -> None:
+    t0, slot, _ = md.sweep_timing(corner, len(bands), fit)
     for v in volts:
         waves = md.read_waves(base / f"sweep_{int(round(v * 1000))}" / "sweep.dat")
         for band, (f, lag) in md.sweep_frequencies(waves, bands, t0, slot).items():
@@ -256,12 +256,14 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
 
     # first round: every band at vmid for the search and the vctrl step after it, feed, pump, filter
     # Each sweep ends in the middle band, so the step and the ramp follow it in the same run.
+    # The sweep at vmid keeps the lock bench's settle and slots. The search's count can sit on its
+    # threshold (band 6 at 199 MHz at tt flipped at 0.005 %), so only the other sweeps read early.
     predicted = predicted_bands(corner)
     mid = predicted[len(predicted) // 2]
     every = mid_last(sorted(set(bands) | {mid}) if bands else list(range(16)), mid)
     others = [v for v in md.GRID if v != md.STEP_FROM]
     ramp_from = md.GRID[0]
-    jobs = sweep_jobs(corner, every, [md.STEP_FROM], {md.STEP_FROM: "step"})
+    jobs = sweep_jobs(corner, every, [md.STEP_FROM], {md.STEP_FROM: "step"}, fit=False)
     jobs["feed"] = (md.feed_deck(corner, mid, md.STEP_FROM, noise), ["done"])
     for v in md.PUMP_VCTRL:
         jobs[f"pump_{int(round(v * 1000))}"] = (md.pump_deck(corner, v), ["done", "y_out_imag"])
@@ -275,7 +277,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
 
     tuning: dict[int, dict[float, float]] = {}
     lags: list[float] = []
-    read_sweeps(base, corner, every, [md.STEP_FROM], tuning, lags)
+    read_sweeps(base, corner, every, [md.STEP_FROM], tuning, lags, fit=False)
     picked = every if bands else searched({b: tuning[b][md.STEP_FROM] for b in every})
     full = mid_last(sorted(set(picked) | {mid}), mid)
     if not bands:
@@ -285,7 +287,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     # second round: impulse sensitivity, divider, and the picked bands at the other vctrl
     f_mid = tuning[mid][md.STEP_FROM]
     isf, kicks = md.isf_deck(corner, mid, md.STEP_FROM, f_mid)
-    step_at = md.step_tail(corner, len(every), fit=True)
+    step_at = md.step_tail(corner, len(every))
     t_a, t_step, _ = step_at
     moved = md.read_waves(base / f"sweep_{int(round(md.STEP_FROM * 1000))}" / "sweep.dat")
     vt = moved["v(t0p)"][(moved["time"] > t_a * 1e-9) & (moved["time"] < t_step * 1e-9)]

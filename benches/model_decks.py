@@ -31,10 +31,10 @@ SLOT_SETTLE_NS = 0.5
 SLOT_CYCLES = 5
 SLOT_GROWTH = 0.02
 
-# The model's own sweeps start reading at tt and ff once the ring's frequency holds within 0.02 %
-# (2.6 ns after ring_en), and read four periods a slot, which moves no band by more than 0.01 %
-# (tt, commit e1185a5). At ss the frequency still wanders by 0.03 % near 9.5 ns, so the start
-# stays there. The lock bench keeps the settle and slot above.
+# The model's sweeps away from vmid start reading at tt and ff once the ring's frequency holds
+# within 0.02 % (2.6 ns after ring_en), and read four periods a slot, which moves no band by more
+# than 0.01 % (tt, commit e1185a5). At ss the frequency still wanders by 0.03 % near 9.5 ns, so
+# the start stays there. The lock bench keeps the settle and slot above.
 FIT_SETTLE_NS = {"tt": 2.8, "ff": 2.8, "ss": 9.5}
 FIT_SLOT_CYCLES = 4
 
