@@ -99,7 +99,8 @@ def read_sweeps(base: Path, corner: spice.Corner, bands: list[int], volts: list[
     t0, slot, _ = md.sweep_timing(corner, len(bands), fit)
     for v in volts:
         waves = md.read_waves(base / f"sweep_{int(round(v * 1000))}" / "sweep.dat")
-        for band, (f, lag) in md.sweep_frequencies(waves, bands, t0, slot).items():
+        cycles = md.FIT_SLOT_CYCLES if fit else md.SLOT_CYCLES
+        for band, (f, lag) in md.sweep_frequencies(waves, bands, t0, slot, cycles).items():
             tuning.setdefault(band, {})[v] = f
             lags.append(lag)
 

@@ -475,8 +475,9 @@ def frequency(edges: np.ndarray, t_from: float, t_to: float, least: int = 4) -> 
 
 
 def sweep_frequencies(waves: dict[str, np.ndarray], bands: list[int], t0_ns: float,
-                      slot_ns: float) -> dict[int, tuple[float, float]]:
-    """Band -> (frequency Hz, lag of cell 4 behind cell 0 in degrees) of each slot."""
+                      slot_ns: float, cycles: int = SLOT_CYCLES) -> dict[int, tuple[float, float]]:
+    """Band -> (frequency Hz, lag of cell 4 behind cell 0 in degrees) of each slot, whose read
+    holds at least CYCLES - 1 whole periods down to 5.8 GHz."""
     t = waves["time"]
     d0 = waves["v(t0p)"] - waves["v(t0n)"]
     d4 = waves["v(t4p)"] - waves["v(t4n)"]
@@ -485,7 +486,7 @@ def sweep_frequencies(waves: dict[str, np.ndarray], bands: list[int], t0_ns: flo
     for k, band in enumerate(bands):
         a = (t0_ns + k * slot_ns + SLOT_SETTLE_NS) * 1e-9
         b = (t0_ns + (k + 1) * slot_ns - 0.02) * 1e-9
-        f = frequency(e0, a, b)
+        f = frequency(e0, a, b, least=cycles - 1)
         check_settled(t, d0, a, b, f"band {band}")
         first = e0[e0 >= a][0]
         lag_t = e4[e4 >= first][0] - first

@@ -425,15 +425,16 @@ def test_fit_sweep_reads_no_later_and_keeps_its_step(name):
     assert md.sweep_deck(corner, bands, 0.45) != md.sweep_deck(corner, bands, 0.45, fit=True)
 
 
-def test_fit_sweep_reads_every_slot():
-    corner = spice.limits_corner("tt")
-    bands = [3, 4, 6]
+@pytest.mark.parametrize("f_hz", [5.8e9, 6.0e9, 6.9e9])
+def test_fit_sweep_reads_every_slot(f_hz):
+    corner = spice.limits_corner("ff")
+    bands = [3, 4, 6, 8, 9]
     t0, slot, end = md.sweep_timing(corner, len(bands), fit=True)
     t = np.arange(0, end * 1e-9, 2.8e-12)
-    freqs = md.sweep_frequencies(sine_waves(t, 6.0e9), bands, t0, slot)
+    freqs = md.sweep_frequencies(sine_waves(t, f_hz), bands, t0, slot, md.FIT_SLOT_CYCLES)
     print("fit slots read " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, (f, _) in freqs.items()))
     for f, _ in freqs.values():
-        assert f == pytest.approx(6.0e9, rel=1e-4)
+        assert f == pytest.approx(f_hz, rel=1e-4)
 
 
 def test_feed_deck_leaves_out_its_noise_runs_on_request():
