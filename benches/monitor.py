@@ -21,7 +21,8 @@ LADDER_WEIGHT = 2
 # and ff (0.303) figures and the codes' span over 30 mismatch samples at tt (0.300).
 PS_PER_CODE = 0.293
 # Cap the time step at 13 ps, just under what the error control takes on the 30 ps edges. A cap of
-# PERIOD/10 rejects about one step in five and costs more iterations than the finer cap.
+# PERIOD/10 rejects about one step in five and costs more iterations, and a 9.8 ps cap gives the
+# same codes and gain as this one.
 POINTS = 12
 
 # SAR timing
@@ -33,14 +34,15 @@ CLOCK_S = float(os.environ.get("MONITOR_CLOCK_S", "0"))
 STROBE_S = CLOCK_S or 1.0e-9
 WAIT_S = 2 * CLOCK_S or 0.25e-9
 # Give each trial the settle its code step needs, by the bit on trial. At ss the ladder settles
-# from a step of 2**bit codes with about 0.75 ns, but every code change, one code or 32, leaves a
-# tail of about 0.3 mV on rp - rn that needs 3.5 ns to fall below a fifth of a code at ss. The MSB's
-# trial after the reload of code 64 keeps 4.5 ns for the average, whose sign the chop has just
-# turned.
+# from a step of 2**bit codes with about 0.75 ns, but every code change, one code or 32, also
+# leaves a tail of a few tenths of a mV on rp - rn that decays over about 2 ns. Against 4.5 ns
+# these settles move a decision by less than half a code at ss and over mismatch, so a code
+# moves by one at most. The MSB's trial after the reload of code 64 keeps 4.5 ns for the
+# average, whose sign the chop has just turned.
 CODE_SETTLE_S = {6: 4.5e-9, 5: 4.5e-9, 4: 4.0e-9, 3: 4.0e-9, 2: 3.5e-9, 1: 3.5e-9, 0: 3.5e-9}
 # Wait 5 ns for the AC-coupled average and replica levels (1.1 ns time constants at ss), which
-# leaves 0.2 mV for the MSB's first decision. At 3 ns the average was 2 mV short and turned a
-# phase's first decision just below code 64.
+# leaves at most 0.3 mV, under a code, for the MSB's first decision. At 3 ns the average was 2 mV
+# short and turned a phase's first decision just below code 64.
 SETTLE_S = 5e-9
 
 # ring stand-in
