@@ -5,6 +5,7 @@
 #   make model CORNER=ss  fit the sampled loop model to the block benches at a corner
 #   make bist             the logic's cocotb bench in Icarus around the model
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
+#   make pump-mismatch    the pump's dump offset and current match over 8 mismatch samples at tt
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
 #   make crossings        each block's shortest bench at the crossings of the ranges (recorded)
 #   make layout           draw the CML divide-by-2, check DRC and LVS, extract it, judge its row
@@ -70,6 +71,10 @@ lock: setup extract
 
 pump: setup extract
 	CORNER=$(CORNER) $(PY) benches/pump.py
+
+.PHONY: pump-mismatch
+pump-mismatch: setup extract
+	CORNER=$(CORNER) BENCH_JOBS=2 $(PY) benches/pump.py mismatch
 
 taps: setup extract
 	CORNER=$(CORNER) $(PY) benches/taps.py

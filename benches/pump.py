@@ -1,6 +1,7 @@
 """Pump bench"""
 from __future__ import annotations
 
+import dataclasses
 import os
 import re
 import sys
@@ -30,12 +31,16 @@ WINDOW = 20                    # the last cycles before the end or the step, whe
 SETTLED_PS = 1.0               # largest change of the phase error between the window's halves
 STEP_VCTRL = 0.60              # the lock voltage whose run goes on with the phase step
 STEP_PS = 20.0                 # the divided clock's phase step
-STEP_CYCLES = 20               # reference cycles after the step
+STEP_CYCLES = 16               # reference cycles after the step, cycle 15's charge window whole
+STEP_LOCK_CYCLES = 35          # locked cycles of the run that goes on with the step
 BASE_CYCLES = 4                # cycles before the step that give the baseline charge and error
 EARLY = (1, 3)                 # cycles after the step whose charge ratio is compared
 LATE = (13, 15)
 RATIO_AGREE_PCT = 5.0
+MISMATCH_SEEDS = range(1, 9)   # the mismatch run's fixed samples, at tt unless CORNER says
+MISMATCH_DUMP_MV = 1.0         # dump - vctrl asked at every lock voltage
 T_STEP_MAX = 20e-12            # 40 ps moves the locked phase error by up to 3 ps
+T_STEP_STEP = 10e-12           # the stepped run's, see lock_deck
 
 # osc bench's bias stand-ins, replaced by the bias block
 STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
@@ -182,8 +187,9 @@ def step_ratios(path: Path, vdd: float, fref: float, icp: float, t_step: float, 
     if not abs(e[0]) > 0.25 * STEP_PS * 1e-12:
         raise spice.SimError(f"{path}: the phase error moved {e[0] * 1e12:.2f} ps at the step, too little to read a ratio")
 
-    def ratio(first: int, last: int) -> float | None:
-        err_sum = e[first - 1:last].sum()
+    # The error counts from the locked operating point, since the locked offset moves no charge.
+    def ratio(first: int, last: int, errors: np.ndarray = e) -> float | None:
+        err_sum = errors[first - 1:last].sum()
         if not abs(err_sum) > 0.02 * abs(e[0]) * (last - first + 1):
             return None
         return float(q[first - 1:last].sum() / (icp * err_sum))
@@ -193,7 +199,9 @@ def step_ratios(path: Path, vdd: float, fref: float, icp: float, t_step: float, 
     early, late = ratio(*EARLY), ratio(*LATE)
     if early is None or not np.isfinite(early):
         raise spice.SimError(f"{path}: the phase error in cycles {EARLY[0]}-{EARLY[1]} is too small to read a ratio")
+    raw = err[after]
     return {"early": early, "late": late, "diff_pct": None if late is None else 100 * (late - early) / early,
+            "raw_early": ratio(*EARLY, raw), "raw_late": ratio(*LATE, raw),
             "late_err_ps": float(e[LATE[0] - 1:LATE[1]].sum() * 1e12),
             "step_ps": float(e[0] * 1e12), "q_base_fc": float(q_base * 1e15), "e_base_ps": e_base * 1e12,
             "cycles": [(float(ek * 1e12), float(qk * 1e15)) for ek, qk in zip(e, q)]}
@@ -273,9 +281,9 @@ def netlist_text() -> str:
     return (spice.IP / "cp.sp").read_text()
 
 
-def trim_deck(corner: spice.Corner) -> str:
-    """Trim loop gain broken at the trim node (AC) and the DC currents at vctrl, both sources parked
-    in the dump as they are for all of a locked cycle but the reset overlap."""
+def trim_deck(corner: spice.Corner, ac: bool = True) -> str:
+    """Trim loop gain broken at the trim node (AC, unless not AC) and the DC currents at vctrl, both
+    sources parked in the dump as they are for all of a locked cycle but the reset overlap."""
     vdd = corner.vdd
     ctl, names = [], []
 
@@ -283,7 +291,7 @@ def trim_deck(corner: spice.Corner) -> str:
         ctl.append(f"set {name} = $&{vector}")
         names.append(name)
 
-    for k, vc in enumerate(LOCK_VCTRL):
+    for k, vc in enumerate(LOCK_VCTRL if ac else []):
         ctl += [f"alter vc dc={vc}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12",
                 "alter v.xdut.vinj ac=1", "alter v.xdut.vfinj ac=0",
                 f"ac dec 40 {TRIM_F_LOW:g} 1g",
@@ -322,7 +330,7 @@ def trim_deck(corner: spice.Corner) -> str:
         ctl.append("destroy all")
     # Report at the end, so that no solver note lands inside a result line.
     ctl += [f"echo \"RESULT {name} ${name}\"" for name in names]
-    for k in range(len(LOCK_VCTRL)):
+    for k in range(len(LOCK_VCTRL) if ac else 0):
         ctl += [f"if $ac_cross_{k} > 0", f"echo \"RESULT ac_fc_{k} $ac_fc_{k}\"",
                 f"echo \"RESULT ac_pm_{k} $ac_pm_{k}\"", "end",
                 f"if $buf_cross_{k} > 0", f"echo \"RESULT buf_fc_{k} $buf_fc_{k}\"",
@@ -348,10 +356,20 @@ xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp_brk
 """
 
 
-def trim_need() -> list[str]:
-    return ([f"ac_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("cross", "gdc")] +
-            [f"buf_{q}_{k}" for k in range(len(LOCK_VCTRL)) for q in ("cross", "gdc")] +
+def trim_need(ac: bool = True) -> list[str]:
+    loops = len(LOCK_VCTRL) if ac else 0
+    return ([f"ac_{q}_{k}" for k in range(loops) for q in ("cross", "gdc")] +
+            [f"buf_{q}_{k}" for k in range(loops) for q in ("cross", "gdc")] +
             [f"dc_{q}_{k}" for k in range(len(TRIM_VCTRL)) for q in ("vtr", "dump_mv", "iup", "inet")])
+
+
+def dc_figures(trim: dict[str, float]) -> dict[float, tuple[float, float]]:
+    """(dump - vctrl in mV, current mismatch in %) at each of TRIM_VCTRL from the trim run's DC."""
+    out = {}
+    for k, v in enumerate(TRIM_VCTRL):
+        iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
+        out[v] = (trim[f"dc_dump_mv_{k}"], 100 * inet / (iup - 0.5 * inet))
+    return out
 
 
 def trim_loops(trim: dict[str, float], vctrls: list[float], prefix: str = "ac"
@@ -406,6 +424,10 @@ def lock_deck(corner: spice.Corner, vlock: float, kvco: float, c_var: float, cyc
     tstop = t0 + (cycles + (STEP_CYCLES if step else 0)) * tref
     edge = T_EDGE * FREF_HZ
     width = 100e-12
+
+    # Run the stepped case at T_STEP_STEP, since at T_STEP_MAX the charge over Icp times the error
+    # of cycles 13-15 reads 25-35 % under that of cycles 1-3 (10 and 5 ps agree within 2 %).
+    t_max = T_STEP_STEP if step else T_STEP_MAX
     kick = (f"* phase step: the divided clock's phase held back by {STEP_PS} ps over {width * 1e12:.0f} ps\n"
             f"istep ph 0 pulse(0 {STEP_PS * 1e-12 * FREF_HZ / width:.6g} {step_time(cycles):.6g} 10p 10p "
             f"{width:.3g} 1)\n") if step else ""
@@ -436,7 +458,7 @@ xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 * start with both flip-flops cleared, as after a reset, so the first cycle is no full-period DN pulse
 .ic v(vctrl)={vlock} v(xlpf.nz)={vlock} v(ph)={1 - t0 * FREF_HZ % 1:.6g} v(xpfd.rstb)=0
 .control
-tran {T_STEP_MAX / 4:.3g} {tstop:.6g} 0 {T_STEP_MAX:.3g}
+tran {t_max / 4:.3g} {tstop:.6g} 0 {t_max:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref) v(div) v(up) v(dn) v(vctrl) v(xcp.dump) i(vdd) i(v.xcp.vleg_up) i(v.xcp.vleg_dn) i(vsense)
@@ -444,6 +466,11 @@ echo "RESULT done 1"
 .endc
 .end
 """
+
+
+def run_cycles(vlock: float) -> int:
+    """Locked cycles of the first run at VLOCK: fewer where the step follows at a finer time step."""
+    return STEP_LOCK_CYCLES if vlock == STEP_VCTRL else CYCLES
 
 
 def step_time(cycles: int = CYCLES) -> float:
@@ -552,22 +579,23 @@ def main() -> int:
     for v, loop in buffers.items():
         print(f"pump: dump buffer at {v:.2f} V crosses {loop['fc'] / 1e6:.1f} MHz, phase margin "
               f"{loop['pm']:.1f} deg, gain at 100 kHz {loop['gain_low_db']:.1f} dB", flush=True)
-    mism = {}
+    dc = dc_figures(trim)
+    mism = {v: m for v, (_, m) in dc.items()}
     for k, v in enumerate(TRIM_VCTRL):
         iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
         idn = iup - inet
-        mism[v] = 100 * inet / (0.5 * (iup + idn))
         print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {idn:.1f} uA, mismatch {mism[v]:+.3f} %, "
               f"dump - vctrl {trim[f'dc_dump_mv_{k}']:+.3f} mV", flush=True)
 
     # locked runs, the one at STEP_VCTRL going on with the phase step
     print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}; at "
-          f"{STEP_VCTRL:.2f} V a {STEP_PS:.0f} ps step follows for {STEP_CYCLES} cycles", flush=True)
-    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v], step=(v == STEP_VCTRL)),
-                                            ["done"]) for v in LOCK_VCTRL}
+          f"{STEP_VCTRL:.2f} V {STEP_LOCK_CYCLES} cycles at a {T_STEP_STEP * 1e12:.0f} ps time step, then a "
+          f"{STEP_PS:.0f} ps step for {STEP_CYCLES} cycles", flush=True)
+    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v], cycles=run_cycles(v),
+                                                      step=(v == STEP_VCTRL)), ["done"]) for v in LOCK_VCTRL}
     spice.run_many(jobs, work, workers=workers)
     fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ,
-                             step_time() if v == STEP_VCTRL else None) for v in LOCK_VCTRL}
+                             step_time(STEP_LOCK_CYCLES) if v == STEP_VCTRL else None) for v in LOCK_VCTRL}
 
     # run again, longer, each case whose phase error still moves
     moving = unsettled(fig)
@@ -582,7 +610,7 @@ def main() -> int:
     spur = {v: sideband_dbc(kvco[v], fig[v]["ripple_v"], FREF_HZ) for v in LOCK_VCTRL}
     for v in LOCK_VCTRL:
         f = fig[v]
-        cycles = LONG_CYCLES if v in moving else CYCLES
+        cycles = LONG_CYCLES if v in moving else run_cycles(v)
         print(f"pump: locked at {v:.2f} V ({cycles} cycles): phase error {f['spe_ps']:+.2f} ps "
               f"(drift {f['spe_drift_ps']:+.2f}, "
               f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
@@ -598,13 +626,13 @@ def main() -> int:
     k_step = TRIM_VCTRL.index(STEP_VCTRL)
     icp = 0.5 * (2 * trim[f"dc_iup_{k_step}"] - trim[f"dc_inet_{k_step}"]) * 1e-6
     step = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
-                       step_time())
+                       step_time(STEP_LOCK_CYCLES))
     print(f"pump: phase step of {step['step_ps']:+.2f} ps at {STEP_VCTRL:.2f} V (Icp {icp * 1e6:.1f} uA, "
           f"baseline {step['e_base_ps']:+.2f} ps and {step['q_base_fc']:+.2f} fC a cycle)", flush=True)
     for n, (e, q) in enumerate(step["cycles"], 1):
         print(f"pump:   cycle {n:2d} after the step: error {e:+7.2f} ps, charge {q:+7.2f} fC", flush=True)
     legs = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
-                       step_time(), legs=True)
+                       step_time(STEP_LOCK_CYCLES), legs=True)
     for where, r in (("at the pump's port", step), ("in the switches' vctrl legs alone", legs)):
         if r["late"] is None:
             late = (f"cycles {LATE[0]}-{LATE[1]} not read, their error sums to only {r['late_err_ps']:+.3f} ps, "
@@ -614,6 +642,10 @@ def main() -> int:
                     f"{RATIO_AGREE_PCT:g} % asked)")
         print(f"pump: charge over Icp times the error {where}, cycles {EARLY[0]}-{EARLY[1]} {r['early']:.4f}, "
               + late, flush=True)
+    raw = " and ".join(f"cycles {a}-{b} " + ("not read" if x is None else f"{x:.4f}")
+                       for (a, b), x in ((EARLY, step["raw_early"]), (LATE, step["raw_late"])))
+    print(f"pump: the same at the pump's port over the error as measured, the locked offset of "
+          f"{step['e_base_ps']:+.2f} ps left in: {raw}", flush=True)
 
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
@@ -640,8 +672,50 @@ def main() -> int:
     return 0
 
 
+def mismatch_main() -> int:
+    """The pump's DC over the mismatch samples PUMP_SEEDS at one corner: dump - vctrl and the
+    current mismatch with the trim loop closed, at every trim voltage."""
+    corner = spice.corner_from_env()
+    seeds = [int(x) for x in os.environ.get("PUMP_SEEDS", " ".join(map(str, MISMATCH_SEEDS))).split()]
+    work = spice.work_dir("pump_mismatch")
+    workers = max(1, int(os.environ.get("BENCH_JOBS", "1")))
+    c0 = os.times()
+    print(f"pump mismatch: corner {corner.name}, seeds {' '.join(map(str, seeds))}, DC at vctrl "
+          f"{', '.join(f'{v:.2f}' for v in TRIM_VCTRL)} V", flush=True)
+
+    # one DC run a seed
+    jobs = {f"seed_{n}": (trim_deck(dataclasses.replace(corner, seed=str(n)), ac=False), trim_need(ac=False))
+            for n in seeds}
+    res = spice.run_many(jobs, work, workers=workers)
+    table = {n: dc_figures(res[f"seed_{n}"]) for n in seeds}
+    for n in seeds:
+        print(f"pump mismatch: seed {n}: " + ", ".join(f"{v:.2f} V {d:+.3f} mV {m:+.3f} %"
+                                                       for v, (d, m) in table[n].items()), flush=True)
+
+    # worst and spread at the lock voltages
+    dumps = {v: [table[n][v][0] for n in seeds] for v in LOCK_VCTRL}
+    mism = {v: [table[n][v][1] for n in seeds] for v in LOCK_VCTRL}
+    for v in LOCK_VCTRL:
+        print(f"pump mismatch: at {v:.2f} V dump - vctrl {min(dumps[v]):+.3f} to {max(dumps[v]):+.3f} mV "
+              f"(sigma {np.std(dumps[v], ddof=1):.3f}), current mismatch {min(mism[v]):+.3f} to "
+              f"{max(mism[v]):+.3f} % (sigma {np.std(mism[v], ddof=1):.3f})", flush=True)
+    dump_worst = max(abs(x) for xs in dumps.values() for x in xs)
+    mism_worst = max(abs(x) for xs in mism.values() for x in xs)
+    over = sum(any(abs(table[n][v][0]) > MISMATCH_DUMP_MV for v in LOCK_VCTRL) for n in seeds)
+    print(f"pump mismatch: worst dump - vctrl {dump_worst:.3f} mV, {over} of {len(seeds)} seeds over "
+          f"{MISMATCH_DUMP_MV:g} mV; worst current mismatch {mism_worst:.3f} %", flush=True)
+    c1 = os.times()
+    print(f"pump mismatch: ngspice CPU {(c1.children_user + c1.children_system) - (c0.children_user + c0.children_system):.0f} s",
+          flush=True)
+    spice.emit("mismatch_dump_offset_mv", dump_worst)
+    spice.emit("mismatch_current_pct", mism_worst)
+    return 0
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:] == ["mismatch"]:
+            sys.exit(mismatch_main())
         sys.exit(main())
     except spice.SimError as exc:
         print(f"pump bench failed: {exc}", file=sys.stderr)

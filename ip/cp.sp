@@ -5,16 +5,30 @@
 xmb vbpf vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; half unit, 50 uA into the PMOS diode
 xpd vbpf vbpf vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4      ; 1.25 uA/um, Vdsat near 0.1 V for the UP source's headroom
 xcbf vdd vbpf cap_cmim w=64u l=64u                        ; 6 pF against the kick of sp through the UP source's Cgd
-xml vbnl vbpa vdd vdd sg13_lv_pmos w=8u l=0.5u            ; 10 uA
 xma vbpa vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; the amplifiers' own PMOS bias, so the dump's swings never reach vbpf
 xpa vbpa vbpa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
 xca vdd vbpa cap_cmim w=20u l=20u                         ; 0.6 pF
-xnl vbnl vbnl vss vss sg13_lv_nmos w=40u l=2u ng=4        ; 0.5 uA/sq, so the tails need only about 0.1 V
 xmc vbpc vbn vss vss sg13_lv_nmos w=0.4u l=1u             ; about 10 uA
 xpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=0.5u            ; four times the cascodes' density, so the fold sources keep about 0.2 V
 
+* dump buffer bias
+* The folds are long for their match, so they and the tails hang on a long diode of their own.
+xmf vbpl vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; 50 uA
+xpl vbpl vbpl vdd vdd sg13_lv_pmos w=56u l=2u ng=8
+xcl vdd vbpl cap_cmim w=20u l=20u                         ; 0.6 pF
+xml vbnl vbpl vdd vdd sg13_lv_pmos w=11.2u l=2u           ; 10 uA
+xnl vbnl vbnl vss vss sg13_lv_nmos w=40u l=2u ng=4        ; 0.5 uA/sq, so the tails need only about 0.1 V
+xmd vbpd vbn vss vss sg13_lv_nmos w=0.4u l=1u             ; about 10 uA
+xpe vbpd vbpd vdd vdd sg13_lv_pmos w=1u l=0.5u            ; eight times the cascodes' density, so the long folds keep about 0.25 V
+
+* DN bias
+* The main and replica DN sources are long, for their match, so they share a long diode of their own.
+xpn vbnd vbpf vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4      ; 50 uA
+xnd vbnd vbnd vss vss sg13_lv_nmos w=10.4u l=2u
+xcnd vbnd vss cap_cmim w=36u l=36u                        ; 2 pF against the kick of sn through the DN source's Cgd
+
 * DN source
-xmn sn vbn vss vss sg13_lv_nmos w=7.6u l=0.5u ng=4        ; 3.8 units, Icp
+xmn sn vbnd vss vss sg13_lv_nmos w=76u l=2u ng=8          ; 152 um2, Icp, Vov about 0.25 V
 
 * UP source, fixed and trimmed shares
 xpf sp vbpf vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20      ; 5x the diode, about 0.7 of Icp
@@ -31,7 +45,7 @@ xpfr spr vbpf vdd vdd sg13_lv_pmos w=50u l=0.5u ng=5
 xptr spr td vdd vdd sg13_lv_pmos w=25u l=0.5u ng=2
 xsur vrep vss spr vdd sg13_lv_pmos w=7.5u l=0.13u         ; the UP switch's quarter, gate at its low level
 xsdr vrep vdd snr vss sg13_lv_nmos w=2.5u l=0.13u         ; the DN switch's quarter, gate at its high level
-xmnr snr vbn vss vss sg13_lv_nmos w=1.9u l=0.5u
+xmnr snr vbnd vss vss sg13_lv_nmos w=19u l=2u ng=2
 
 * trim amplifier, first stage
 * The replica's midpoint drives the diode side, so after the second stage's inversion a high
@@ -56,21 +70,21 @@ xct tz vtr cap_cmim w=73u l=73u                           ; 8 pF Miller, the tri
 * dump buffer, first stage
 * A folded cascode, because an NMOS pair at vctrl 0.85 V and 1.14 V leaves no room for a PMOS
 * mirror above it. vctrl drives the output side, so the second stage's inversion closes the loop.
-xft ft vbnl vss vss sg13_lv_nmos w=160u l=2u ng=16        ; 40 uA, long for the common-mode rejection
-xf1 ff1 dump ft vss sg13_lv_nmos w=64u l=1u ng=8          ; deep weak inversion, so the tail keeps 0.15 V at vctrl 0.35 V
-xf2 ff2 vctrl ft vss sg13_lv_nmos w=64u l=1u ng=8
-xf3 ff1 vbpa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6       ; 60 uA folds, 40 uA in each cascode for the fold nodes' pole
-xf4 ff2 vbpa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
-xf6 fa vbpc ff1 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xf7 fo vbpc ff2 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xf8 fa fa vss vss sg13_lv_nmos w=4u l=0.5u
-xf9 fo fa vss vss sg13_lv_nmos w=4u l=0.5u
+xft ft vbnl vss vss sg13_lv_nmos w=480u l=2u ng=48        ; 120 uA, long for the common-mode rejection
+xf1 ff1 dump ft vss sg13_lv_nmos w=160u l=1u ng=16        ; 160 um2 for the offset, weak inversion for the tail's headroom at 0.35 V
+xf2 ff2 vctrl ft vss sg13_lv_nmos w=160u l=1u ng=16
+xf3 ff1 vbpl vdd vdd sg13_lv_pmos w=120u l=2u ng=12       ; 110 uA folds, 50 uA in each cascode for the fold nodes' pole
+xf4 ff2 vbpl vdd vdd sg13_lv_pmos w=120u l=2u ng=12
+xf6 fa vbpd ff1 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xf7 fo vbpd ff2 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xf8 fa fa vss vss sg13_lv_nmos w=8u l=2u                  ; long for the match, small for the mirror's pole
+xf9 fo fa vss vss sg13_lv_nmos w=8u l=2u
 
 * dump buffer, second stage
 xf10 dump fo vss vss sg13_lv_nmos w=40u l=0.5u ng=4       ; the mirror's density at 400 uA, so fo sits where fa does
 xf11 dump vbpa vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 400 uA, the dump's pole above the crossing
-xfz fo fz vss rppd w=1u l=8u                              ; about 2 kOhm, a zero that lifts the phase at ff
-xfc fz dump cap_cmim w=17.4u l=17.4u                      ; 0.45 pF Miller
+xfz fo fz vss rppd w=1u l=4u                              ; about 1 kOhm, a zero that lifts the phase at ff
+xfc fz dump cap_cmim w=28.5u l=28.5u                      ; 1.1 pF Miller
 
 * dump capacitance
 * The sources never leave the dump at exactly the same instant, and each picosecond between them

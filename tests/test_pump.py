@@ -253,6 +253,40 @@ def test_step_deck_senses_the_pump_port_and_steps_the_phase():
     assert "istep" not in plain and "vsense vcp vctrl 0" in plain
     stop = lambda text: float(re.search(r"(?m)^tran \S+ (\S+) ", text).group(1))
     assert stop(deck) - stop(plain) == pytest.approx(pump.STEP_CYCLES / 200e6, rel=1e-4)
+    t_max = lambda text: float(re.search(r"(?m)^tran \S+ \S+ 0 (\S+)$", text).group(1))
+    print(f"time steps: stepped {t_max(deck):.3g} s, plain {t_max(plain):.3g} s")
+    assert t_max(deck) == pytest.approx(pump.T_STEP_STEP) and t_max(plain) == pytest.approx(pump.T_STEP_MAX)
+
+
+def test_step_run_covers_cycle_15_and_its_window():
+    after = pump.STEP_CYCLES - 0.5
+    print(f"{after} periods after the step's reference edge, {pump.STEP_LOCK_CYCLES} locked before it")
+    assert after >= pump.LATE[1] + 0.5 - 1e-9
+    assert pump.STEP_LOCK_CYCLES >= pump.WINDOW + 2 and pump.run_cycles(pump.STEP_VCTRL) == pump.STEP_LOCK_CYCLES
+    assert all(pump.run_cycles(v) == pump.CYCLES for v in pump.LOCK_VCTRL if v != pump.STEP_VCTRL)
+
+
+def test_mismatch_deck_is_dc_alone():
+    corner = pump.spice.limits_corner("tt")
+    corner.seed = "3"
+    deck = pump.trim_deck(corner, ac=False)
+    print("the mismatch deck draws its sample and runs no AC sweep")
+    assert "mos_tt_mismatch" in deck and ".option seed=3" in deck
+    assert "\nac dec" not in deck and "ac_cross" not in deck and "buf_cross" not in deck
+    assert all(not n.startswith(("ac_", "buf_")) for n in pump.trim_need(ac=False))
+    assert set(pump.trim_need(ac=False)) < set(pump.trim_need())
+
+
+def test_dc_figures_read_offset_and_mismatch():
+    trim = {}
+    for k, v in enumerate(pump.TRIM_VCTRL):
+        trim.update({f"dc_iup_{k}": 360.0, f"dc_inet_{k}": 3.6 * (k - 2), f"dc_dump_mv_{k}": 0.1 * k, f"dc_vtr_{k}": 0.6})
+    figs = pump.dc_figures(trim)
+    for k, v in enumerate(pump.TRIM_VCTRL):
+        iup, idn = 360.0, 360.0 - 3.6 * (k - 2)
+        print(f"{v:.2f} V: {figs[v][0]:+.3f} mV, {figs[v][1]:+.4f} %")
+        assert figs[v][0] == pytest.approx(0.1 * k)
+        assert figs[v][1] == pytest.approx(100 * (iup - idn) / (0.5 * (iup + idn)))
 
 
 def test_buffer_loop_is_broken_at_its_dump_input():
