@@ -37,10 +37,6 @@ SETTLE_STEP_PS = 20.0       # its largest time step
 SETTLE_PHASE_PS = 100.0     # the reference's lead at the start of the settling run
 SWING_DIVIDE = 8            # the conductors' stand-in swing runs at f_osc / 8
 SHORT_CYCLES = 10           # transistor cycles after the release
-# Their time step is coarser than the loop bench's 50 an oscillator cycle, because they judge a
-# count and a sign, not a phase error to 1 ps.
-SHORT_STEPS_PER_OSC = 35
-RELEASE_AFTER = 1e-9        # after the divided edge, whose detector reset ends within 0.44 ns at tt
 # Read the held ring over 4 ns before the pause, from 4 ns after ring_en at tt and ff. At ss it
 # reaches full swing only 10 ns after ring_en and settles within 2 MHz by 12 ns.
 READ_FROM = {"ss": 12.75e-9}
@@ -422,7 +418,7 @@ def lock_vctrl(curve: dict[float, float], f_target: float) -> float:
 def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: float) -> str:
     """The lean transistor loop, held while the ring starts; after T_READ of reading the run pauses,
     measures the ring, sets the reference to its frequency over N with its edges PHASE_STEP_PS ahead
-    of the next divided edge, releases cp_hold RELEASE_AFTER that edge and runs SHORT_CYCLES
+    of the next divided edge, releases cp_hold half a period after that edge and runs SHORT_CYCLES
     cycles."""
     t_from = READ_FROM.get(corner.process, READ_FROM_DEFAULT)
     t_stop = t_from + T_READ
@@ -434,7 +430,7 @@ def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: floa
     deck = loop.loop_deck(corner, band, set(), t_stop + (SHORT_CYCLES + 3) * tref,
                           loop.ref_source(loop.FREF_HZ, 2.5e-9), hold, v_held, v_held)
     head, _ = deck.split(".control", 1)
-    step = f"{1 / (loop.N_DIV * loop.FREF_HZ) / SHORT_STEPS_PER_OSC:.4g}"
+    step = re.search(r"(?m)^tran (\S+) ", deck).group(1)
     lead = loop.PHASE_STEP_PS * 1e-12
     saves = "v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) " + " ".join(
         f"v(xtop.xdiv.{node})" for node in DIVIDER_NODES)
@@ -459,7 +455,7 @@ end
 * reference at the ring's frequency over N, ahead of the next divided edge
 let tdref = dnext - {lead + edge / 2:.6g}
 let pwref = tref / 2 - {edge:.6g}
-let trel = dnext + {RELEASE_AFTER:.3g}
+let trel = dnext + tref / 2
 let tdhold = trel - 20p
 let tend = trel + {SHORT_CYCLES} * tref
 alter @vrefs[pulse] = [ 0 {vdd} $&tdref {edge:.6g} {edge:.6g} $&pwref $&tref ]
