@@ -297,19 +297,18 @@ def pump_timing() -> dict[str, object]:
     """Reference and divided edges of the pump run.
 
     Locked cycles alternate with three cycles of div late by PUMP_SHORT_S, three of div early,
-    one of div late by PUMP_LONG_S and one of div early, which ends the run. A single locked
-    cycle between the long ones keeps div's edges in order.
+    one of div late by PUMP_LONG_S and one of div early, which ends the run.
 
     Each cycle's charge is read over its own window, from PUMP_BEFORE_S before its reference
     edge to the next window. The third of three equal short cycles is read, because the trim
     loop carries part of each pulse into the next cycles."""
     per = 1 / F_REF
     short, long = PUMP_SHORT_S, PUMP_LONG_S
-    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, 0, -long]
+    offsets = [0, 0, short, short, short, 0, 0, -short, -short, -short, 0, 0, long, 0, 0, -long]
     ref = [PUMP_BEFORE_S + 0.5e-9 + k * per for k in range(len(offsets))]
     div = [r + o for r, o in zip(ref, offsets)]
     return {"per": per, "ref": ref, "div": div, "stop": ref[-1] + per - PUMP_BEFORE_S,
-            "lock": [1, 6, 11], "up_short": 4, "dn_short": 9, "up_long": 12, "dn_long": 14}
+            "lock": [1, 6, 11], "up_short": 4, "dn_short": 9, "up_long": 12, "dn_long": 15}
 
 
 def pump_deck(corner: spice.Corner, vctrl: float) -> str:
