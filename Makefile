@@ -6,6 +6,7 @@
 #   make bist             the logic's cocotb bench in Icarus around the model
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
 #   make pump-mismatch    the pump's dump offset and current match over 8 mismatch samples at tt
+#   make pump-step CORNER=ss   the pump bench with its step run, which CI takes at tt alone
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
 #   make crossings        each block's shortest bench at the crossings of the ranges (recorded)
 #   make layout           draw the CML divide-by-2, check DRC and LVS, extract it, judge its row
@@ -72,7 +73,10 @@ lock: setup extract
 pump: setup extract
 	CORNER=$(CORNER) $(PY) benches/pump.py
 
-.PHONY: pump-mismatch
+.PHONY: pump-mismatch pump-step
+pump-step: setup extract
+	CORNER=$(CORNER) PUMP_STEP=1 BENCH_JOBS=2 $(PY) benches/pump.py
+
 pump-mismatch: setup extract
 	CORNER=$(CORNER) BENCH_JOBS=2 $(PY) benches/pump.py mismatch
 

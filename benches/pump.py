@@ -37,6 +37,7 @@ BASE_CYCLES = 4                # cycles before the step that give the baseline c
 EARLY = (1, 3)                 # cycles after the step whose charge ratio is compared
 LATE = (13, 15)
 RATIO_AGREE_PCT = 5.0
+STEP_CORNERS = ("tt",)         # corners whose locked run goes on with the step; PUMP_STEP=1 adds any
 MISMATCH_SEEDS = range(1, 9)   # the mismatch run's fixed samples, at tt unless CORNER says
 MISMATCH_DUMP_MV = 1.0         # dump - vctrl asked at every lock voltage
 T_STEP_MAX = 20e-12            # 40 ps moves the locked phase error by up to 3 ps
@@ -468,9 +469,17 @@ echo "RESULT done 1"
 """
 
 
-def run_cycles(vlock: float) -> int:
+def run_cycles(vlock: float, stepped: float | None = STEP_VCTRL) -> int:
     """Locked cycles of the first run at VLOCK: fewer where the step follows at a finer time step."""
-    return STEP_LOCK_CYCLES if vlock == STEP_VCTRL else CYCLES
+    return STEP_LOCK_CYCLES if vlock == stepped else CYCLES
+
+
+def stepped_vctrl(corner: spice.Corner) -> float | None:
+    """The lock voltage whose run goes on with the phase step at CORNER, or None.
+
+    The step run costs about twice a locked run and feeds no row, so CI takes it at tt alone;
+    make pump-step CORNER=... runs it at any corner."""
+    return STEP_VCTRL if corner.name in STEP_CORNERS or os.environ.get("PUMP_STEP") == "1" else None
 
 
 def step_time(cycles: int = CYCLES) -> float:
@@ -587,15 +596,17 @@ def main() -> int:
         print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {idn:.1f} uA, mismatch {mism[v]:+.3f} %, "
               f"dump - vctrl {trim[f'dc_dump_mv_{k}']:+.3f} mV", flush=True)
 
-    # locked runs, the one at STEP_VCTRL going on with the phase step
-    print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}; at "
-          f"{STEP_VCTRL:.2f} V {STEP_LOCK_CYCLES} cycles at a {T_STEP_STEP * 1e12:.0f} ps time step, then a "
-          f"{STEP_PS:.0f} ps step for {STEP_CYCLES} cycles", flush=True)
-    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v], cycles=run_cycles(v),
-                                                      step=(v == STEP_VCTRL)), ["done"]) for v in LOCK_VCTRL}
+    # locked runs, at tt the one at STEP_VCTRL going on with the phase step
+    stepped = stepped_vctrl(corner)
+    print(f"pump: locked runs, {CYCLES} reference cycles each, figures over the last {WINDOW}"
+          + (f"; at {STEP_VCTRL:.2f} V {STEP_LOCK_CYCLES} cycles at a {T_STEP_STEP * 1e12:.0f} ps time step, "
+             f"then a {STEP_PS:.0f} ps step for {STEP_CYCLES} cycles" if stepped is not None else
+             f"; no step run at {corner.name} (make pump-step CORNER={corner.name} runs it)"), flush=True)
+    jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v], cycles=run_cycles(v, stepped),
+                                                      step=(v == stepped)), ["done"]) for v in LOCK_VCTRL}
     spice.run_many(jobs, work, workers=workers)
     fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ,
-                             step_time(STEP_LOCK_CYCLES) if v == STEP_VCTRL else None) for v in LOCK_VCTRL}
+                             step_time(STEP_LOCK_CYCLES) if v == stepped else None) for v in LOCK_VCTRL}
 
     # run again, longer, each case whose phase error still moves
     moving = unsettled(fig)
@@ -610,7 +621,7 @@ def main() -> int:
     spur = {v: sideband_dbc(kvco[v], fig[v]["ripple_v"], FREF_HZ) for v in LOCK_VCTRL}
     for v in LOCK_VCTRL:
         f = fig[v]
-        cycles = LONG_CYCLES if v in moving else run_cycles(v)
+        cycles = LONG_CYCLES if v in moving else run_cycles(v, stepped)
         print(f"pump: locked at {v:.2f} V ({cycles} cycles): phase error {f['spe_ps']:+.2f} ps "
               f"(drift {f['spe_drift_ps']:+.2f}, "
               f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
@@ -623,29 +634,31 @@ def main() -> int:
     print(f"pump: worst dump - vctrl while locked {dump_worst:+.3f} mV at {v_dump:.2f} V", flush=True)
 
     # charge over Icp times the error after the step
-    k_step = TRIM_VCTRL.index(STEP_VCTRL)
-    icp = 0.5 * (2 * trim[f"dc_iup_{k_step}"] - trim[f"dc_inet_{k_step}"]) * 1e-6
-    step = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
-                       step_time(STEP_LOCK_CYCLES))
-    print(f"pump: phase step of {step['step_ps']:+.2f} ps at {STEP_VCTRL:.2f} V (Icp {icp * 1e6:.1f} uA, "
-          f"baseline {step['e_base_ps']:+.2f} ps and {step['q_base_fc']:+.2f} fC a cycle)", flush=True)
-    for n, (e, q) in enumerate(step["cycles"], 1):
-        print(f"pump:   cycle {n:2d} after the step: error {e:+7.2f} ps, charge {q:+7.2f} fC", flush=True)
-    legs = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
-                       step_time(STEP_LOCK_CYCLES), legs=True)
-    for where, r in (("at the pump's port", step), ("in the switches' vctrl legs alone", legs)):
-        if r["late"] is None:
-            late = (f"cycles {LATE[0]}-{LATE[1]} not read, their error sums to only {r['late_err_ps']:+.3f} ps, "
-                    f"so the {RATIO_AGREE_PCT:g} % comparison was not made")
-        else:
-            late = (f"cycles {LATE[0]}-{LATE[1]} {r['late']:.4f}, difference {r['diff_pct']:+.2f} % (within "
-                    f"{RATIO_AGREE_PCT:g} % asked)")
-        print(f"pump: charge over Icp times the error {where}, cycles {EARLY[0]}-{EARLY[1]} {r['early']:.4f}, "
-              + late, flush=True)
-    raw = " and ".join(f"cycles {a}-{b} " + ("not read" if x is None else f"{x:.4f}")
-                       for (a, b), x in ((EARLY, step["raw_early"]), (LATE, step["raw_late"])))
-    print(f"pump: the same at the pump's port over the error as measured, the locked offset of "
-          f"{step['e_base_ps']:+.2f} ps left in: {raw}", flush=True)
+    step = legs = None
+    if stepped is not None:
+        k_step = TRIM_VCTRL.index(STEP_VCTRL)
+        icp = 0.5 * (2 * trim[f"dc_iup_{k_step}"] - trim[f"dc_inet_{k_step}"]) * 1e-6
+        step = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
+                           step_time(STEP_LOCK_CYCLES))
+        print(f"pump: phase step of {step['step_ps']:+.2f} ps at {STEP_VCTRL:.2f} V (Icp {icp * 1e6:.1f} uA, "
+              f"baseline {step['e_base_ps']:+.2f} ps and {step['q_base_fc']:+.2f} fC a cycle)", flush=True)
+        for n, (e, q) in enumerate(step["cycles"], 1):
+            print(f"pump:   cycle {n:2d} after the step: error {e:+7.2f} ps, charge {q:+7.2f} fC", flush=True)
+        legs = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
+                           step_time(STEP_LOCK_CYCLES), legs=True)
+        for where, r in (("at the pump's port", step), ("in the switches' vctrl legs alone", legs)):
+            if r["late"] is None:
+                late = (f"cycles {LATE[0]}-{LATE[1]} not read, their error sums to only {r['late_err_ps']:+.3f} ps, "
+                        f"so the {RATIO_AGREE_PCT:g} % comparison was not made")
+            else:
+                late = (f"cycles {LATE[0]}-{LATE[1]} {r['late']:.4f}, difference {r['diff_pct']:+.2f} % (within "
+                        f"{RATIO_AGREE_PCT:g} % asked)")
+            print(f"pump: charge over Icp times the error {where}, cycles {EARLY[0]}-{EARLY[1]} {r['early']:.4f}, "
+                  + late, flush=True)
+        raw = " and ".join(f"cycles {a}-{b} " + ("not read" if x is None else f"{x:.4f}")
+                           for (a, b), x in ((EARLY, step["raw_early"]), (LATE, step["raw_late"])))
+        print(f"pump: the same at the pump's port over the error as measured, the locked offset of "
+              f"{step['e_base_ps']:+.2f} ps left in: {raw}", flush=True)
 
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
@@ -658,12 +671,13 @@ def main() -> int:
         spice.emit("trim_fc_max_mhz", max(crossings) / 1e6)
     spice.emit("buffer_fc_min_mhz", min(loop["fc"] for loop in buffers.values()) / 1e6)
     spice.emit("buffer_pm_min_deg", min(loop["pm"] for loop in buffers.values()))
-    spice.emit("step_gain", step["early"])
-    if step["late"] is not None:
-        spice.emit("step_gain_late", step["late"])
-        spice.emit("step_gain_diff_pct", abs(step["diff_pct"]))
-    if legs["late"] is not None:
-        spice.emit("step_gain_legs_diff_pct", abs(legs["diff_pct"]))
+    if step is not None:
+        spice.emit("step_gain", step["early"])
+        if step["late"] is not None:
+            spice.emit("step_gain_late", step["late"])
+            spice.emit("step_gain_diff_pct", abs(step["diff_pct"]))
+        if legs["late"] is not None:
+            spice.emit("step_gain_legs_diff_pct", abs(legs["diff_pct"]))
     spice.emit("overlap_ns", max(f["overlap_ns"] for f in fig.values()))
     spice.emit("dump_offset_mv", abs(dump_worst))
     spice.emit("mismatch_pct", abs(worst(mism)[1]))

@@ -264,6 +264,16 @@ def test_step_run_covers_cycle_15_and_its_window():
     assert after >= pump.LATE[1] + 0.5 - 1e-9
     assert pump.STEP_LOCK_CYCLES >= pump.WINDOW + 2 and pump.run_cycles(pump.STEP_VCTRL) == pump.STEP_LOCK_CYCLES
     assert all(pump.run_cycles(v) == pump.CYCLES for v in pump.LOCK_VCTRL if v != pump.STEP_VCTRL)
+    assert all(pump.run_cycles(v, None) == pump.CYCLES for v in pump.LOCK_VCTRL)
+
+
+def test_step_run_at_tt_unless_asked(monkeypatch):
+    monkeypatch.delenv("PUMP_STEP", raising=False)
+    steps = {name: pump.stepped_vctrl(pump.spice.limits_corner(name)) for name in ("tt", "ss", "ff", "ff_hot")}
+    print(f"stepped lock voltage by corner: {steps}")
+    assert steps == {"tt": pump.STEP_VCTRL, "ss": None, "ff": None, "ff_hot": None}
+    monkeypatch.setenv("PUMP_STEP", "1")
+    assert pump.stepped_vctrl(pump.spice.limits_corner("ss")) == pump.STEP_VCTRL
 
 
 def test_mismatch_deck_is_dc_alone():
