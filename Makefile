@@ -98,15 +98,21 @@ tables: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-# The drawn divider's configuration runs first and alone (a few minutes): started beside the
-# whole IP's eighty runs at low priority, its bench starved past its time-out. Then -j 80
-# starts every run of the whole IP at once (see signoff/nyarotaryclock.toml).
+# Both configurations run at once, the drawn divider's printed after the whole IP's. -j 80
+# starts every run of the whole IP at once (see signoff/nyarotaryclock.toml), and the divider's
+# bench runs at normal priority so that those runs cannot starve it.
 signoff: setup gds
-	signoff run -j 8 signoff/cml_div2.toml; drawn=$$?; \
+	signoff run -j 8 signoff/cml_div2.toml > build/cml_div2.log 2>&1 & drawn=$$!; \
 	signoff run -j 80 signoff/nyarotaryclock.toml; models=$$?; \
+	wait $$drawn; drawn=$$?; cat build/cml_div2.log; \
 	exit $$(( models || drawn ))
 
-test: pytest signoff
+# The Python tests run beside the sign-off and print when it ends.
+test: setup gds
+	$(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$tests; passed=$$?; cat build/pytest.log; \
+	exit $$(( signed || passed ))
 
 plots: setup gds
 	$(PY) doc/plots/make_plots.py
