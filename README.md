@@ -183,7 +183,7 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 Two commands do everything on a fresh machine (each sets up the Python environment it needs):
 
     make loop CORNER=tt     # main job: the whole transistor PLL from a preset band; prints lock and the divided phase error
-    make test               # the tests: Python tests, then `signoff run` of signoff/cml_div2.toml and signoff/nyarotaryclock.toml
+    make test               # the tests: Python tests beside `signoff run` of signoff/cml_div2.toml and signoff/nyarotaryclock.toml
 
 Each command bench also runs by hand at a corner (tt, ss, ff or ff_hot; `SEED=N` draws a mismatch
 sample where the bench has one). Run by hand, a bench simulates the drawn divider's extracted
@@ -195,7 +195,9 @@ netlist, as signoff does; `SCHEMATIC=1` takes its schematic instead:
 | `make osc-sweep` | every band at seven control voltages at every corner, recorded in doc/osc_sweep.md |
 | `make model CORNER=ss` | every block measured at the corner, the sampled model fitted and run |
 | `make lock CORNER=ss` | the settling run around the fitted oscillator and divider, then ten transistor cycles |
-| `make pump CORNER=ss` | PFD, pump, filter and bias locked at vctrl 0.35, 0.6 and 0.85 V |
+| `make pump CORNER=ss` | PFD, pump, filter and bias locked at vctrl 0.35, 0.6 and 0.85 V, and at tt a 20 ps phase step |
+| `make pump-step CORNER=ss` | the same with the phase step at any corner |
+| `make pump-mismatch` | the pump's dump offset and current match over 8 mismatch samples at tt (doc/pump_mismatch.md) |
 | `make taps CORNER=ss` | the ring, buffers and loads, read by the product reader (`python -m reader`) |
 | `make monitor CORNER=ss` | the monitor through tap buffers, 5 ps imposed on 90 and then 0 degrees |
 | `make bist` | the logic's cocotb bench in Icarus around the plant model |
@@ -213,12 +215,12 @@ specification's locked limits file (signoff/nyarotaryclock.limits.toml, an equal
 specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divider alone
 (signoff/cml_div2.limits.toml); the last line of each is the verdict, and only **SIGNOFF PASS** is
 signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
-listed in signoff/pending. `make test` runs the divider's configuration first and alone, then the
-whole IP's.
-`make signoff` runs the drawn divider's configuration first and alone, then starts every run of
-the whole IP at once (`signoff run -j 80`). The loop, lock and pump benches run at normal priority
-and every other bench at the lowest, so their long chains of transistor transients keep a core
-each from the start. Every bench's own time-out is 120 minutes, so none can fire under CI's load.
+listed in signoff/pending. `make test` runs the Python tests beside `make signoff`, which runs
+the drawn divider's configuration beside the whole IP's and prints it after, and starts every run
+of the whole IP at once (`signoff run -j 80`). The loop, lock and pump benches and the divider's
+bench run at normal priority and every other bench at the lowest, so their long chains of
+transistor transients keep a core each from the start. Every bench's own time-out is 120 minutes,
+so none can fire under CI's load.
 
 The CI run of commit 2946ce3 took 58 minutes of wall time and 415 CPU-minutes (user + sys, as
 .ci/run prints them) on 8 cores: 47 minutes for the whole IP's benches, 7.5 for its planted faults

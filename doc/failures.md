@@ -650,11 +650,13 @@ Fix: every lock run at 20 ps again (ffd921a).
 ## Pump: the step's charge ratio drifts between cycles 1-3 and 13-15
 What failed: the pump bench's step run delivers 0.78-0.90 of Icp times the error in cycles 1-3
 and 0.51-0.65 in cycles 13-15, 19-37 % apart against 5 % (by hand on 4977466).
-Cause: the dump lags vctrl's ripple by about 1 mV (the buffer crosses at 72 MHz at ss), and the
-make-before-break overlaps carry that lag; in cycles 13-15 the error is only about 2 ps, so the
-lag dominates. A larger dump or Miller capacitor did not help, and a faster buffer loses its
-margin at ff (35 degrees at 0.85 V, from a fourfold spread of the weak-inversion gm).
-Fix: none yet (pump_step_ratio on signoff/pending).
+Cause: mostly the run's 20 ps time step, which barely resolves the detector's and pump's edges.
+The same netlist at tt differs -28.6 % at 20 ps, +1.6 % at 10 ps and -0.6 % at 5 ps (by hand on
+e1185a5). A larger dump or Miller capacitor had been tried first and did not help.
+Fix: the step run goes at a 10 ps step (8e8a8df): -1.8 % at tt and +4.1 % at ff_hot. At ss
+(+13.3 %) and ff (+5.9 %) it still misses (pump_step_ratio on signoff/pending). At ss the switch
+legs agree within 1.7 % at a 5 ps step while the port does not, which points at the pump's own
+capacitance on vctrl.
 
 ## Bias: the varactor buffer 100 mV low, then 50 mV high
 What failed: the first flipped-voltage follower for vvar sat 100 mV low, and its second version
@@ -702,12 +704,57 @@ inverter, against the reference's 30 ps, so DN fires about 16 ps late (UP less D
 725971a) reproduces the loop within 0.1 ps: 11.3 ps of it is the edge rate, 7.2 ps the driver, 0.5
 ps refdiv4's load on ref_clk, and the detector's own halves 0.04 ps. The pump bench drives both
 inputs alike, so it cannot see this.
-Fix: none yet (pfd_input_skew on signoff/pending). Matched inverters before both inputs and a
-dummy load on div_clk were tried in the designer deck and do not remove it; a stronger div_clk
-driver is the next step.
+Fix: div32 drives div_clk through a tapered inverter pair (1.5u/3u, then 3u/6u) after its last
+stage (ac072d3), so div_clk rises in 27 ps. The detector's skew bench (benches/blk_pfd_skew.py)
+reads 0.86 ps at tt against 16.8 ps before, and the loop bench at tt settles 4.41 ps early with
+the model within 6.9 % (by hand on ac072d3). Matched inverters before both inputs and a dummy load
+on div_clk had been tried first and did not remove it. A pair of 1u/2u and 3u/6u reached a 30.6 ps
+edge and still left 2.6 ps, because the second inverter's input edge shapes its output.
 
 ## Benches by hand: another worker's unfinished netlist in the tree
 What failed: bench runs by hand in the shared working tree picked up netlists being edited
 beside them, and their figures differed from the committed design's.
 Cause: the benches read ip/ from the tree they run in.
 Fix: runs that compare figures are made in an export or worktree of a named commit.
+
+## Pump: the dump buffer's offset over mismatch
+What failed: over 8 mismatch samples at tt dump - vctrl reached 6.86 mV against 1 mV (make
+pump-mismatch on the netlist of e1185a5).
+Cause: a small input pair and a 2 um2 mirror in the dump buffer.
+Fix: a 160 um2 input pair, 2 um folds on a long diode of their own and a 16 um2 mirror (8e8a8df)
+bring it to 1.78 mV, still over 1 mV in three samples of eight (pump_mismatch on
+signoff/pending). The pair, the mirror and the folds each give about 0.5 mV sigma, so an
+auto-zeroed buffer is the next step. A 256 um2 pair reached 1.46 mV but put 591 fF on vctrl.
+
+## Pump: the main and replica DN sources mismatched
+What failed: the pump's current mismatch reached 3.74 % over 8 mismatch samples at tt.
+Cause: the replica's DN source was 0.95 um2 at about 0.4 V of overdrive.
+Fix: the main and replica DN sources are 2 um long (152 and 38 um2) on a long diode of their
+own (8e8a8df): 1.19 %.
+
+## Pump: the dump buffer's tail starved at ff_hot
+What failed: in one larger buffer the cascode branch carried only 10 uA at ff_hot.
+Cause: the 0.5 um PMOS feeding the tail's diode had about 1 V across it and ran high.
+Fix: the tail's reference comes from the long fold diode (8e8a8df).
+
+## Pump: the trim loop crossed above 0.3 MHz
+What failed: lowering the cascode bias that the buffer shares with the sources raised the trim
+loop's crossing to 0.34-0.50 MHz.
+Cause: the shared bias also sets the trim amplifier's load.
+Fix: the buffer has a cascode bias of its own (vbpd, 8e8a8df): 0.16-0.27 MHz.
+
+## Monitor bench: the ladder's tail after each code change
+What failed: a settle schedule that gives the low bits ln(4 x 2^bit) time constants turned codes
+by one at ss (80/83 against 81/83 with 3.0 ns for bits 3 to 0).
+Cause: every code change, one code or thirty-two, leaves a tail of about 0.3 mV on the ladder's
+output that decays over about 2 ns at ss, and more over mismatch, so the low bits cannot settle
+much faster than the high ones.
+Fix: a schedule by bit with a 3.5 ns floor (f264850): under half a code of margin at ss and in
+mismatch samples 2 and 4, by hand on e1185a5.
+
+## Lock bench: a coarser time step for the ten transistor cycles
+What failed: at 35 time steps an oscillator cycle instead of 50 the tt run took 16.8k points
+against 20.4k but no less CPU (606 against 630 s), and the held ring read 6.38517 GHz with
+-0.98 MHz of drift against 6.38707 GHz and +0.14 MHz.
+Cause: the step control, not the cap, sets most steps in that run.
+Fix: undone (1ba0b9b); the ten cycles keep the loop bench's step.
