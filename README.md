@@ -217,10 +217,11 @@ specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divid
 signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
 listed in signoff/pending. `make test` runs the Python tests beside `make signoff`, which runs
 the drawn divider's configuration beside the whole IP's and prints it after, and starts every run
-of the whole IP at once (`signoff run -j 80`). The loop, lock and pump benches and the divider's
-bench run at normal priority and every other bench at the lowest, so their long chains of
-transistor transients keep a core each from the start. Every bench's own time-out is 120 minutes,
-so none can fire under CI's load.
+of the whole IP at once (`signoff run -j 80`). The loop bench's hold and stepped runs are CI's
+longest chain, so the loop bench, the logic's flow and the divider's bench run at normal priority,
+the lock and pump benches at nice 10, and every other bench at the lowest, where the many short
+runs fill the cores to the end. Every bench's own time-out is 120 minutes, so none can fire under
+CI's load.
 
 The CI run of commit 2946ce3 took 58 minutes of wall time and 415 CPU-minutes (user + sys, as
 .ci/run prints them) on 8 cores: 47 minutes for the whole IP's benches, 7.5 for its planted faults
