@@ -51,6 +51,9 @@ csm90n ck90n vss {c_smp_clk+c_smp_d}
 * refdiv4's load on ref_clk: its first flop's clock inverter (nmos 0.74u, pmos 1.12u, both 0.13u),
 * taken as the 2.8 fF that the kit's typical Liberty gives that flop's clock pin
 crdiv ref_clk vss 2.8f
+* vwin's load on vctrl: the gates of its two input pairs' vctrl sides (nmos 2u/0.5u, pmos 4u/0.5u),
+* about 3 um2 of gate with the pairs' sources following, taken as 15 fF
+cwin vctrl vss 15f
 """
 
 
