@@ -242,13 +242,17 @@ the fix column; until then their rows stay on signoff/pending with their figures
        (folded-cascode NMOS pair, then a 400 uA common-source stage, 1 pF on the dump) crossing
        at 72-291 MHz over the corners, and a quarter-scale replica with a two-stage trim
        amplifier crossing at 0.11-0.29 MHz with 75-81 degrees sets the match. The pump bench's
-       step run (by hand on 4977466) no longer shows an integrator's tail in the loop, but its
-       charge ratios of cycles 1-3 and 13-15 still differ by 19-37 % against 5 %, because the
-       dump lags vctrl's ripple by about 1 mV and the overlaps carry that lag (pump_step_ratio
-       on signoff/pending). The loop bench's step, now run until settled, shows the rest of
-       the transistor loop's offset to be the phase detector's own skew of about 14 ps
-       (pfd_input_skew): loop_phase_error (18.9 ps) and model_agreement (38.0 %) keep their
-       rows on signoff/pending with three attempts.
+       step run shows no integrator's tail. Its charge ratios of cycles 1-3 and 13-15 differed
+       by 19-37 % at a 20 ps time step, which proved to be the step's own error (+1.6 % at 10
+       ps and -0.6 % at 5 ps on the same netlist, by hand on e1185a5); at 10 ps with the larger
+       dump buffer of 8e8a8df they differ -1.8 % at tt and +4.1 % at ff_hot but +5.9 % at ff
+       and +13.3 % at ss (pump_step_ratio on signoff/pending). CI takes the step run at tt
+       (make pump-step at the other corners). The transistor loop's remaining offset was the
+       divided clock's slow edge into the phase detector (16.8 ps of skew): div32 now drives
+       div_clk through a tapered pair (ac072d3, 0.86 ps of skew in benches/blk_pfd_skew.py),
+       and the loop bench at tt settles 4.41 ps early with the model within 6.9 % (by hand on
+       ac072d3), and 3.31 ps early within 6.0 % with the larger dump buffer (by hand on
+       76157d8), so loop_phase_error and model_agreement are met.
    * - D10
      - vvar is a replica node of about 25 kOhm shared by sixteen gate feeds, so the feed's
        corner sits at 0.58 to 0.96 MHz, and vvar follows vmid through the ring's start.
@@ -291,8 +295,9 @@ the fix column; until then their rows stay on signoff/pending with their figures
        by hand on 4977466 reads static phase error 5.70 / 1.85 / 4.36 / 1.65 ps and trim loop
        margin 77.2 / 76.7 / 80.5 / 75.1 degrees at tt / ss / ff / ff_hot (109.8 ps and no
        crossing at ff_hot before); static_phase_error and pump_trim_margin now gate at all four
-       corners in CI. Over mismatch the pump is not yet matched (pump_mismatch on
-       signoff/pending: up to 3.7 % over 8 seeds at tt).
+       corners in CI. Over mismatch the DN sources are now long and on a diode of their own
+       (8e8a8df): 1.19 % over 8 samples at tt against 3.74 % (make pump-mismatch,
+       doc/pump_mismatch.md).
    * - D14
      - CI on a clean clone took 70.5 minutes and 507 CPU-minutes, and the drawn divider's bench,
        started at the lowest priority beside about 80 runs, timed out at every corner.
@@ -351,9 +356,11 @@ Review of the revision
      - dump minus vctrl within 1 mV at vctrl 0.35, 0.6 and 0.85 V at every corner and over
        mismatch, and a short make-before-break overlap.
      - Partly fixed, with the pump of D9: the pump bench prints dump_offset_mv at each locked
-       point, 0.17-0.58 mV worst at the four corners (by hand on 4977466). Over mismatch the
-       buffer's offset reaches 6.9 mV in 8 seeds at tt and its DC gain is 41-56 dB, not 60
-       (pump_mismatch on signoff/pending).
+       point, 0.13-0.40 mV worst at the four corners (by hand on 8e8a8df). The larger dump
+       buffer of 8e8a8df (a 160 um2 pair, long folds, a 16 um2 mirror) has 55-69 dB of DC gain
+       and brings the offset over 8 mismatch samples at tt from 6.86 to 1.78 mV, still over 1
+       mV in three of them (make pump-mismatch; pump_mismatch on signoff/pending). An
+       auto-zeroed buffer is the next step.
    * - E3
      - Widening the 4-bit bank by 3.5 % leaves 13 to 17 % of band overlap.
      - high
