@@ -758,3 +758,19 @@ against 20.4k but no less CPU (606 against 630 s), and the held ring read 6.3851
 -0.98 MHz of drift against 6.38707 GHz and +0.14 MHz.
 Cause: the step control, not the cap, sets most steps in that run.
 Fix: undone (1ba0b9b); the ten cycles keep the loop bench's step.
+
+## Model bench: the pump run without a locked cycle between its long pulses
+What failed: with the pump run cut to 14 cycles the reader found no rising edge of v(dn) in
+cycle 13 (the tt run of 9ce07eb).
+Cause: with no locked cycle between the late and the early long pulse, div's edges overlapped,
+its PWL went backwards in time and the early pulse was lost.
+Fix: the run keeps all sixteen cycles (4f48fee), and a test checks that div's edges stay in
+order. One locked cycle between them (f7bfe2f) moved the fitted mismatch by 2.6 %.
+
+## Model bench: the sweep at vmid read early
+What failed: reading the sweep at vmid 0.8 ns earlier moved bw_min at tt from 5.69 to 5.38 MHz
+(the tt run of 9ce07eb).
+Cause: band 6 moved 51 ppm, and at 199 MHz the search's fine count for band 6 sits on its
+threshold, so the search picked another set of bands.
+Fix: the sweep at vmid keeps the lock bench's settle and slots (9ddea66); only the sweeps at the
+other control voltages read early.
