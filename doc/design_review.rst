@@ -262,10 +262,10 @@ the fix column; until then their rows stay on signoff/pending with their figures
      - Fixed in ip/bias.sp (7ea8b10, 7d4820d) and ip/rtwo_cell.sp (8aab231): vvar is driven by
        a flipped-voltage follower of 100 uA (40 / 58 / 36 Ohm at 10 MHz at tt / ss / ff,
        designer decks by hand) from a divider of its own, so the hold's kick on vmid no longer
-       reaches it, and the gate feeds are 10 kOhm. In the CI run of commit 2946ce3 the model
-       bench puts the feed's pole and zero at 47.5 / 50.8 MHz at tt, 39.8 / 41.0 MHz at ss and
-       56.1 / 60.5 MHz at ff, above five times the largest crossing (7.95 MHz at ss), at ss by
-       only 0.2 %, and carries the buffer's noise (jitter_bias_ps, 0.055-0.073 ps). The margin
+       reaches it, and the gate feeds are 10 kOhm. In the CI run of commit ea02dca the model
+       bench puts the feed's pole and zero at 47.5 / 51.0 MHz at tt, 39.8 / 40.9 MHz at ss and
+       56.1 / 60.4 MHz at ff, above five times the largest crossing (7.77 MHz at ss, 2.5 % of
+       margin), and carries the buffer's noise (jitter_bias_ps, 0.054-0.074 ps). The margin
        grows once the crossing is brought into 3-6 MHz (bandwidth_high).
    * - D11
      - Kvco inside one band spreads 1.4 to 1.8 to 1 over the window, and the model judges only
@@ -307,9 +307,15 @@ the fix column; until then their rows stay on signoff/pending with their figures
      - Partly fixed: .ci/run prints its wall and CPU time, the divider's configuration runs
        first and alone, and every bench's own time-out is 120 minutes. The CI run of commit
        27377c7 (four corners and the logic's flow) passed with no time-out in 83 minutes and 548
-       CPU-minutes. The benches were then cut to the points their rows need (osc, lock, taps,
-       model, pump and loop benches); the README gives the CI run that measures the result and
-       its CPU by bench. The budget stays open (ci_cpu on signoff/pending) until it is met.
+       CPU-minutes. The benches were then cut to the points their rows need: 58 minutes and 415
+       CPU-minutes in the CI run of 2946ce3. The monitor's SAR now settles by bit, the lock
+       bench sweeps only the bands the logic's search reads, the pump's step run goes at tt
+       alone, the divider's configuration and the Python tests run beside the whole IP's runs,
+       and the loop bench, CI's longest chain, runs above the lock and pump benches: the CI run
+       of ea02dca passed with no time-out in 49 minutes and 363 CPU-minutes, its CPU by bench in
+       the README. The budget stays open (ci_cpu on signoff/pending, four attempts); the loop
+       bench's hold and stepped runs (about 35 CPU-minutes in one chain) and the filter fault's
+       rerun of the model bench (6.3 minutes) set its floor.
    * - D15
      - At ss_cold the ring started at the logic's own start point settles into a standing wave,
        and the direction check, which reads dir alone, takes it for forward.
@@ -381,8 +387,9 @@ Review of the revision
        cut to the points the rows need, and a total still over 300 CPU-minutes recorded as unmet.
      - Partly answered: the pump rows run at ff_hot and not ss_cold, .ci/run prints its CPU
        time, the README records it with the CPU by bench from CI's own logs, and the benches
-       were cut to the points their rows need. ci_cpu stays on signoff/pending, with its three
-       attempts, while the total is over 300 CPU-minutes.
+       were cut to the points their rows need (363 CPU-minutes in the CI run of ea02dca against
+       415 in that of 2946ce3). ci_cpu stays on signoff/pending, with its four attempts, while
+       the total is over 300 CPU-minutes.
    * - E6
      - A follower at tens of uA is 1.5 to 2 kOhm, and even 300 Ohm leaves the doublet at 25 to
        30 MHz, because the sixteen feeds draw in phase.

@@ -32,8 +32,8 @@ not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: 
 judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
 simulate the extracted divider beside every other block's schematic.
 
-What the CI run of commit 2946ce3 shows (a clean clone beside the specification's folder, an
-empty HOME, `bash .ci/run`: 58 minutes and 415 CPU-minutes on 8 cores, pytest 370 passed; the
+What the CI run of commit ea02dca shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 49 minutes and 363 CPU-minutes on 8 cores, pytest 399 passed; the
 whole IP's run ends SIGNOFF OPEN with every failed item on signoff/pending and all three of its
 planted faults caught, and the drawn divider's own run ends SIGNOFF PASS with its planted layout
 fault caught):
@@ -41,26 +41,27 @@ fault caught):
   ff on its extracted netlist (div2_max_input met, at least 7.5 GHz).
 - The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
   released with the reference 50 ps ahead, it runs until the divided error spans less than 1 ps
-  over eight cycles (40 cycles) and settles at -19.0 ps against the 10 ps of loop_phase_error. The
-  pump's own share is under 6 ps; the rest is the phase detector answering the divided clock
-  about 14 ps later than the reference (pfd_input_skew on signoff/pending). The model, which does
-  not yet carry that skew, differs from the transistor step by 38.9 % (model_agreement open). The
-  lock bench locks at tt, ss and ff (lock_corners met).
-- The replica-fed pump's static phase error is at most 5.7 ps at tt, ss, ff and ff_hot, its trim
-  loop has at least 75 degrees of margin there, and the reference spur is at most -73.1 dBc. The
-  dump follows vctrl within 0.58 mV at every locked point.
-- Power at tt with every block on is 26.5 mW, the monitor 0.94 mW of it, and the routed logic
-  draws 2.02 mW: 28.5 mW in all (power_analog, logic_power and the goal total_power_mw met).
+  over eight cycles (40 cycles) and settles at -3.3 ps against the 10 ps of loop_phase_error. The
+  model differs from the transistor step by at most 6.2 % of it (model_agreement met, at most
+  20 %). div32 drives div_clk through a tapered inverter pair, so it reaches the phase detector
+  with an edge like the reference's. The lock bench locks at tt, ss and ff (lock_corners met).
+- The replica-fed pump's static phase error is at most 4.4 ps at tt, ss, ff and ff_hot, its trim
+  loop has at least 69 degrees of margin there, and the reference spur is at most -69.6 dBc. The
+  dump follows vctrl within 0.40 mV at every locked point. Over 8 mismatch samples at tt (make
+  pump-mismatch, doc/pump_mismatch.md) the pump's currents match within 1.19 % and the dump
+  follows within 1.78 mV, over the 1 mV asked (pump_mismatch on signoff/pending).
+- Power at tt with every block on is 26.75 mW, the monitor 0.94 mW of it, and the routed logic
+  draws 2.02 mW: 28.8 mW in all (power_analog, logic_power and the goal total_power_mw met).
 - The ring covers 5.64 to 7.32 GHz over the four corners (6.063 GHz at the bottom at ss, 6.796 at
   the top at ff) with at least 38.2 % band overlap, starts forward at every point of every corner,
   and the sizing script predicts every band within 3.8 %.
 - Tap spacing at most 0.92 ps and duty 49.2 to 50.7 % over 30 mismatch samples; the monitor reads
   5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
-- The model, fitted at each corner, gives jitter 0.92 ps at worst and a crossing of 4.08 to 7.95
-  MHz with 45.5 degrees of phase margin at worst. The replica-fed pump delivers its whole current
-  near lock, which raised the crossing, so bandwidth_high and phase_margin stay open, with a flat
-  Kvco and a loop-gain calibration as the next design. The varactor feed's pole and zero sit at
-  39.8 to 60.5 MHz, above five times the largest crossing.
+- The model, fitted at each corner, gives jitter 0.97 ps at worst and a crossing of 4.24 to 7.77
+  MHz with 42.5 degrees of phase margin at worst. The replica-fed pump delivers its whole current
+  near lock and its larger dump buffer adds capacitance on vctrl, so bandwidth_high and
+  phase_margin stay open, with a flat Kvco and a loop-gain calibration as the next design. The
+  varactor feed's pole and zero sit at 39.8 to 60.4 MHz, above five times the largest crossing.
 - The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset. The
   logic goes through the kit's stock OpenROAD flow with 1.38 ns of setup slack (slow corner),
   0.048 ns of hold slack (fast corner), no routing, antenna or DRC violation (logic_setup,
@@ -120,41 +121,41 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.063 | ss | met | schematic | osc bench, CI run of commit 2946ce3 |
-| range_high | >= 6.56 GHz | 6.796 | ff | met | schematic | osc bench, CI run of commit 2946ce3 |
-| band_overlap | >= 30 % | 38.24 | ff | met | schematic | osc bench, CI run of commit 2946ce3 |
-| sizing_prediction | <= 10 % | 3.778 | ff | met | schematic | osc bench, CI run of commit 2946ce3 |
-| bandwidth_low | >= 3 MHz | 4.076 | ff | met | model (divider extracted) | model bench, CI run of commit 2946ce3 |
-| bandwidth_high | <= 6 MHz | 7.953 | ss | pending: 7.95 MHz at ss (7.42 at tt, 6.81 at ff), model bench, CI run of commit 2946ce3 with the replica-fed pump, which delivers its whole current near lock (7.25 MHz at ss in the CI runs of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
-| phase_margin | >= 55 deg | 45.51 | ss | pending: 45.5 deg at ss (48.2 at tt, 52.4 at ff), model bench, CI run of commit 2946ce3 (50.8 at ss in the CI runs of fcf62da and 27377c7, before the replica-fed pump raised the crossing); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the ring's capacitance, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
-| jitter | <= 1.5 ps | 0.923 | ss | met | model (divider extracted) | model bench, CI run of commit 2946ce3 |
-| jitter_stretch | <= 1.2 ps | 0.923 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
-| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 2946ce3 |
-| reference_spur | <= -40 dBc | -73.12 | ff | met | schematic | pump bench, CI run of commit 2946ce3 |
-| static_phase_error | <= 10 ps | 5.698 | tt | met | schematic | pump bench, CI run of commit 2946ce3 |
-| tap_spacing | <= 3 ps | 0.1117 | ss | met | schematic | taps bench, CI run of commit 2946ce3 |
-| tap_spacing_mismatch | <= 3 ps | 0.9187 | tt sample 16 | met | schematic | taps bench, CI run of commit 2946ce3 |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 2946ce3 |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 2946ce3 |
-| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit 2946ce3 |
-| duty_high_mismatch | <= 53 % | 50.72 | tt sample 29 | met | schematic | taps bench, CI run of commit 2946ce3 |
-| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 2946ce3 |
-| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 2 | met | schematic | monitor bench, CI run of commit 2946ce3 |
-| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
-| loop_phase_error | <= 10 ps | 18.96 | tt | pending: 18.96 ps at tt (loop bench, CI run of commit 2946ce3, and 18.9 ps by hand on 9072b52, with the replica-fed pump and the buffered vvar, schematic, divider extracted: the 50 ps step run until settled, 40 cycles, the mean of the last nine edges). Attempts: 1. the first loop (CI run of 6c71b27): 21.2 ps; 2. the matched pump with its dump on 1 pF (843d84d): 17.2 ps over a fixed 48 cycles; 3. the replica-fed pump with the dump buffer and the buffered vvar, run until settled (by hand on a009117 and 9072b52, and the CI run of 2946ce3): -19.9, -18.9 and -18.96 ps. Analysis: the pump's own static error is 1.7-5.7 ps at the corners (pump bench), and the phase detector answers the divided clock about 14 ps later than the reference (UP less DN width = error + 14.1 ps at lock, read from the run's waveforms; the divided clock's edge is 52 ps from 20 to 80 % against the reference's 30 ps), which the pump bench, driving both inputs alike, cannot see (listed as pfd_input_skew) | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
-| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 2946ce3 |
-| model_agreement | <= 20 % | 38.88 | tt | pending: 38.9 % at tt (loop bench, CI run of commit 2946ce3, the step run until settled; 38.0 % by hand on 9072b52, 39.1 % on a009117). Attempts: 1. the first loop (6c71b27): 26.2 %; 2. the matched pump (843d84d, fcf62da, 27377c7): 37.4-37.5 %; 3. the replica-fed pump and the buffered vvar, the model's step started from the transistors' first error: 38.0-39.1 %. Analysis: the difference is the phase detector's skew of about 14 ps; the model given that skew follows the transistor step of a009117 within 3.45 ps (7.1 %), but no block bench measures the skew yet, so the loop bench passes none (listed as pfd_input_skew) | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
-| power_analog | <= 36 mW | 26.5 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 2946ce3 |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
-| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
-| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
-| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 2946ce3 |
-| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
-| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit 2946ce3 |
-| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit 2946ce3 |
+| range_low | <= 6.24 GHz | 6.063 | ss | met | schematic | osc bench, CI run of commit ea02dca |
+| range_high | >= 6.56 GHz | 6.796 | ff | met | schematic | osc bench, CI run of commit ea02dca |
+| band_overlap | >= 30 % | 38.24 | ff | met | schematic | osc bench, CI run of commit ea02dca |
+| sizing_prediction | <= 10 % | 3.778 | ff | met | schematic | osc bench, CI run of commit ea02dca |
+| bandwidth_low | >= 3 MHz | 4.236 | ff | met | model (divider extracted) | model bench, CI run of commit ea02dca |
+| bandwidth_high | <= 6 MHz | 7.772 | ss | pending: 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI run of commit ea02dca with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit ea02dca |
+| phase_margin | >= 55 deg | 42.55 | ss | pending: 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI run of commit ea02dca, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit ea02dca |
+| jitter | <= 1.5 ps | 0.9688 | ss | met | model (divider extracted) | model bench, CI run of commit ea02dca |
+| jitter_stretch | <= 1.2 ps | 0.9688 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit ea02dca |
+| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit ea02dca |
+| reference_spur | <= -40 dBc | -69.58 | ff | met | schematic | pump bench, CI run of commit ea02dca |
+| static_phase_error | <= 10 ps | 4.409 | tt | met | schematic | pump bench, CI run of commit ea02dca |
+| tap_spacing | <= 3 ps | 0.1117 | ss | met | schematic | taps bench, CI run of commit ea02dca |
+| tap_spacing_mismatch | <= 3 ps | 0.9187 | tt sample 16 | met | schematic | taps bench, CI run of commit ea02dca |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit ea02dca |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit ea02dca |
+| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit ea02dca |
+| duty_high_mismatch | <= 53 % | 50.72 | tt sample 29 | met | schematic | taps bench, CI run of commit ea02dca |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit ea02dca |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 2 | met | schematic | monitor bench, CI run of commit ea02dca |
+| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
+| loop_phase_error | <= 10 ps | 3.324 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
+| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit ea02dca |
+| model_agreement | <= 20 % | 6.227 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
+| power_analog | <= 36 mW | 26.75 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
+| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
+| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
+| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
+| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
+| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
+| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit ea02dca |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
@@ -223,25 +224,27 @@ the lock and pump benches at nice 10, and every other bench at the lowest, where
 runs fill the cores to the end. Every bench's own time-out is 120 minutes, so none can fire under
 CI's load.
 
-The CI run of commit 2946ce3 took 58 minutes of wall time and 415 CPU-minutes (user + sys, as
-.ci/run prints them) on 8 cores: 47 minutes for the whole IP's benches, 7.5 for its planted faults
-and the rest for the set-up, the tests and the divider's configuration. No bench's own time-out
-fired. That is over the 45 minutes and 300 CPU-minutes that CI aims at, and is listed as ci_cpu on
-signoff/pending with its three attempts. The earlier runs, before the benches were cut to the
-points their rows need, took 83 minutes and 548 CPU-minutes (commit 27377c7) and 77 minutes and
-545 CPU-minutes (commit 3187ace). The benches' own logs in the run of 2946ce3 give this ngspice CPU
-(seconds under CI's full load, about 1.5 times those of the same runs by hand):
+The CI run of commit ea02dca took 49 minutes of wall time and 363 CPU-minutes (user + sys, as
+.ci/run prints them) on 8 cores: 42 minutes for the whole IP's benches (the divider's
+configuration and the Python tests beside them), 6.3 for its planted faults and the rest for the
+set-up. No bench's own time-out fired. That is over the 45 minutes and 300 CPU-minutes that CI
+aims at, and is listed as ci_cpu on signoff/pending with its four attempts. The loop bench's hold
+and stepped runs at tt are one chain of about 35 CPU-minutes, so they and the filter fault's rerun
+of the model bench set the floor. The earlier runs took 58 minutes and 415 CPU-minutes (commit
+2946ce3), 83 minutes and 548 CPU-minutes (commit 27377c7) and 77 minutes and 545 CPU-minutes
+(commit 3187ace). The benches' own logs in the run of ea02dca give this CPU (seconds under CI's
+full load):
 
-| bench | corners and samples | CPU (s) |
-|---|---|---|
-| monitor | tt, ss, ff and 30 samples at tt | 5177 |
-| lock | tt, ss, ff | 3086 |
-| loop | tt (the stepped run 1838, its model fit and the whole top the rest) | 2918 |
-| pump | tt, ss, ff, ff_hot | 2818 |
-| osc | tt, ss, ff, ff_hot | 2354 |
-| model | tt, ss, ff (and again in the planted filter fault) | 2160 |
-| taps | tt, ss, ff and 30 samples at tt | 1408 |
-| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1119 |
+| bench | corners and samples | CPU (s) | in the run of 2946ce3 |
+|---|---|---|---|
+| monitor | tt, ss, ff and 30 samples at tt | 3824 | 5177 |
+| loop | tt (the stepped run 1851, its model fit and the whole top the rest) | 2774 | 2918 |
+| pump | tt with the step run, ss, ff, ff_hot | 2537 | 2818 |
+| lock | tt, ss, ff | 2426 | 3086 |
+| osc | tt, ss, ff, ff_hot | 2171 | 2354 |
+| model | tt, ss, ff (and again in the planted filter fault) | 1970 | 2160 |
+| taps | tt, ss, ff and 30 samples at tt | 1514 | 1408 |
+| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1128 | 1119 |
 
 ## Layout of the repository
 
