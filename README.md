@@ -246,6 +246,37 @@ full load):
 | taps | tt, ss, ff and 30 samples at tt | 1514 | 1408 |
 | logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1128 | 1119 |
 
+## Release run
+
+`signoff run --release` judges the release bars, where nothing may be open. It was run once, on commit
+ea02dca in a clean clone, both configurations the way `make signoff` runs them (the drawn divider's
+beside the whole IP's). The lines it printed for its checks and verdicts, with each failed item (long
+lines cut at 160 characters, the N/A checks left out):
+
+```
+PASS  lock         2 of 2 items passed, 0 s
+FAIL  spec         33 of 35 items passed, 4065 s
+        fail bandwidth_high: 7.77237 MHz (at most 6) at ss; 3 values from 6.9079 to 7.7724, 3 outside [open: 7.95 MHz at ss (7.42 at tt, 6.81 at ff), model b...
+        fail phase_margin: 42.5477 deg (at least 55) at ss; 3 values from 42.548 to 48.707, 3 outside [open: 45.5 deg at ss (48.2 at tt, 52.4 at ff), model b...
+PASS  goals        1 of 1 items passed, 0 s
+PASS  faults       3 of 3 items passed, 544 s
+SIGNOFF FAIL nyarotaryclock (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
+exit 1
+
+PASS  lock         2 of 2 items passed, 0 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 42 s
+PASS  spec         2 of 2 items passed, 230 s
+PASS  faults       1 of 1 items passed, 13 s
+SIGNOFF PASS cml_div2: 6 passed; not applicable: lef, rebuilt, goals
+exit 0
+```
+
+The whole IP fails the release bars on its two open rows, bandwidth_high and phase_margin, with the
+same figures as the CI run of ea02dca (the pending list's reasons are printed from that commit's
+text). Every other row, the goal and the three planted faults pass. The drawn divider passes.
+
 ## Layout of the repository
 
 | folder | what |
