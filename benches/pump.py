@@ -590,11 +590,10 @@ def main() -> int:
               f"{loop['pm']:.1f} deg, gain at 100 kHz {loop['gain_low_db']:.1f} dB", flush=True)
     dc = dc_figures(trim)
     mism = {v: m for v, (_, m) in dc.items()}
-    for k, v in enumerate(TRIM_VCTRL):
+    for k, (v, (dump_mv, mismatch)) in enumerate(dc.items()):
         iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
-        idn = iup - inet
-        print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {idn:.1f} uA, mismatch {mism[v]:+.3f} %, "
-              f"dump - vctrl {trim[f'dc_dump_mv_{k}']:+.3f} mV", flush=True)
+        print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {iup - inet:.1f} uA, mismatch {mismatch:+.3f} %, "
+              f"dump - vctrl {dump_mv:+.3f} mV", flush=True)
 
     # locked runs, at tt the one at STEP_VCTRL going on with the phase step
     stepped = stepped_vctrl(corner)
