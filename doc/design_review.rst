@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn (R1 to R7), read again as cases by a second
 review (cases 1 to 4), the first cut was reviewed after its loop landed (D1 to D8), and the
-second landing and its revision were reviewed after that (D9 to D16, E1 to E6). Each
+second landing and its revision were reviewed after that (D9 to D16, E1 to E6), and so were
+the fourth landing and its third revision (D17 to D20, E7 to E11). Each
 finding is listed here with its failing case, its severity, the fix or the reason there is none,
 and the test or run that answers it. A state of "open" means the run that answers the finding
 does not yet show it met; the figure it shows is given.
@@ -400,3 +401,107 @@ Review of the revision
        corner) and 10 kOhm gate feeds. In the CI run of commit 2946ce3 the feed's pole is 47.5,
        39.8 and 56.1 MHz at tt, ss and ff, above five times the largest crossing (39.8 MHz),
        at ss by only 0.2 %.
+
+Review of the fourth landing
+----------------------------
+
+The replica-fed pump and the buffered vvar were run from a supply ramp and with a current step
+into vvar, and the window's thresholds and the vvar reference were read from the netlists and
+their operating points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - D17
+     - A 50 uA step into vvar, with the sixteen gate feeds as their in-phase load (625 Ohm in
+       series with 5.6 pF), dips 5.3 to 6.4 mV and rings at 0.7 to 1.2 GHz. The follower's own
+       loop has 15 to 28 degrees of margin at tt, ss, ff and ss_cold.
+     - high
+     - A few hundred Ohm in series with xcv, sized at ff, with vvar's route to the feeds stated
+       as a wire load.
+     - Open, not built yet (vvar_follower_margin on signoff/pending). Two rows of the bias
+       bench answer it: the follower's loop margin of at least 60 degrees, and vvar's impedance
+       of at most 100 Ohm up to 50 MHz, at every locked corner.
+   * - D18
+     - From a 200 ns supply ramp the pump's trim needs 15 to 70 us to match, while the logic
+       closes the loop at about 5.6 us and declares lock at about 9.3 us with the pump about
+       35 % mismatched.
+     - high
+     - A trim amplifier that slews over 100 mV/us at every corner, a trim-ready bit that gates
+       the lock window, and the logic's bias wait set from the slowest corner's settling.
+     - Open, not built yet (power_on_settling on signoff/pending). A power-on bench at every
+       locked corner and at ss_cold, and a cocotb case that holds lock low while the trim is
+       not ready, answer it.
+   * - D19
+     - vref_lo and vref_hi are 0.2917 and 0.7083 of vdd, so the window lies at 0.332 to 0.808 V
+       at 1.14 V and 0.3675 to 0.8925 V at 1.26 V, while every bench judges 0.35 to 0.85 V.
+     - medium
+     - Every row that depends on vctrl judged at the window's own thresholds at the corner's
+       supply.
+     - Open, not built yet (window_thresholds on signoff/pending). The pump bench's locked
+       points, the model's window and the osc bench's range and overlap at those thresholds
+       answer it.
+   * - D20
+     - The vvar reference's source xmp3 is in triode at every corner, so the replica runs at
+       1.5 to 4.3 uA and vvar - vr1 spans -7.6 to +24 mV, moving the varactors' C-V step with
+       the corner.
+     - medium
+     - The replica at a fixed current density with the varactor's length, from a source with
+       headroom of its own.
+     - Open, not built yet (vvar_reference_headroom on signoff/pending). The bias bench's
+       vvar - vr1, replica current and xf2 headroom at every locked corner and at ss_cold
+       answer it.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - E7
+     - A precharged vtr has no source that knows the trim's operating point, which spans
+       0.595 to 0.689 V over the corners at about 0.1 % of match a mV.
+     - high
+     - No precharge. The trim's first stage gets a 1 to 2 uA tail with about 130 kOhm of rppd
+       degeneration a side, which keeps its 0.1 to 0.3 MHz crossing.
+     - Open, not built yet, with D18 (power_on_settling).
+   * - E8
+     - No frequency count shows a mismatched pump, and a closing up to 0.19 V from vmid moves
+       the trim 28 to 38 mV at ss_cold for 5 to 7 us while lock_det counts from the closing.
+     - high
+     - A trim-ready bit from a comparator pair on vrep - vctrl, synchronised like vwin, that
+       gates the lock window.
+     - Open, not built yet, with D18. The power-on bench's "matched within the first lock
+       window" and a cocotb case answer it.
+   * - E9
+     - rtl/seq.sv loads an 8-bit timer, so a bias wait over 256 clk_q cycles wraps with no
+       error, and model/lock.py keeps its own copy of the sequencer's constants.
+     - high
+     - A timer wide enough for every wait, checked at elaboration, and one source of the
+       sequencer's constants for the RTL and the model.
+     - Open, not built yet (sequencer_waits on signoff/pending). The cocotb bench and the
+       model's lock time from reset answer it.
+   * - E10
+     - A capacitor at fx gives the follower 60 degrees but leaves vvar at about 450 Ohm at
+       50 MHz, which pulls the feeds' corner under five times the largest crossing.
+     - medium
+     - Series R with xcv only, and a second row beside the margin row for vvar's impedance.
+     - Open, not built yet, with D17 (vvar_follower_margin).
+   * - E11
+     - The follower cannot reach above about vdd - 0.15 V, so xf2 stays in triode at ss_cold
+       and stepped varactor biases above vmid cannot come from it.
+     - medium
+     - xf2 about twice as wide, and the stepped sections only below vvar.
+     - Open, not built yet, with D17 and D11 (vvar_follower_margin).
