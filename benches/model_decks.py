@@ -59,6 +59,10 @@ PUMP_SHORT_S = 0.1e-9
 PUMP_LONG_S = 1.5e-9
 PUMP_BEFORE_S = 2.0e-9
 PUMP_SWITCH_S = 0.6e-9
+# Stop 1.5 ns after the last reference edge. The up edge that ends the long early pulse comes
+# 0.48 ns after it at tt and 0.66 ns at ss. The clocks keep their full last cycle, so the
+# waveform up to there is the full run's (tt, commit e480a56).
+PUMP_AFTER_S = 1.5e-9
 PUMP_STEP_PS = 20.0
 R_TAP_SOURCE = 10.0
 # Stop after div_clk's second rising edge. Its first two, at 1.1 and 2.1 of its periods, give the
@@ -297,7 +301,8 @@ def pump_timing() -> dict[str, object]:
     """Reference and divided edges of the pump run.
 
     Locked cycles alternate with three cycles of div late by PUMP_SHORT_S, three of div early,
-    one of div late by PUMP_LONG_S and one of div early, which ends the run.
+    one of div late by PUMP_LONG_S and one of div early, whose reset ends the run (END). The
+    clocks are written up to STOP, the end of the last cycle's window.
 
     Each cycle's charge is read over its own window, from PUMP_BEFORE_S before its reference
     edge to the next window. The third of three equal short cycles is read, because the trim
@@ -308,6 +313,7 @@ def pump_timing() -> dict[str, object]:
     ref = [PUMP_BEFORE_S + 0.5e-9 + k * per for k in range(len(offsets))]
     div = [r + o for r, o in zip(ref, offsets)]
     return {"per": per, "ref": ref, "div": div, "stop": ref[-1] + per - PUMP_BEFORE_S,
+            "end": ref[-1] + PUMP_AFTER_S,
             "lock": [1, 6, 11], "up_short": 4, "dn_short": 9, "up_long": 12, "dn_long": 15}
 
 
@@ -333,7 +339,7 @@ save v(ref) v(div) v(up) v(dn) i(vc)
 ac lin 1 10meg 10meg
 let yi = imag(i(vc))
 echo "RESULT y_out_imag $&yi"
-tran {PUMP_STEP_PS / 4:.3g}p {stop:.6e} 0 {PUMP_STEP_PS:.3g}p
+tran {PUMP_STEP_PS / 4:.3g}p {tm['end']:.6e} 0 {PUMP_STEP_PS:.3g}p
 set wr_singlescale
 set wr_vecnames
 wrdata pump.dat v(ref) v(div) v(up) v(dn) i(vc)
@@ -407,7 +413,10 @@ def div_deck(corner: spice.Corner, f_hz: float, vcm: float, amp: float, outputs:
     step = per / 60
     return f"""* model bench: divider delay at {f_hz / 1e9:.3f} GHz
 {spice.header(corner)}{spice.blocks(['div32'], stdcells=True)}
-.options method=trap
+* Go from the failed Newton start straight to source stepping, which converges in under 400
+* iterations. Gmin stepping fails at tt and ff after about 5000, half the run's CPU, and takes
+* about 3000 at ss to a point that gives the same delay within 0.001 ps.
+.options method=trap gminsteps=0
 vdd vdd 0 {{vdd}}
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 vsp sp 0 sin({vcm:.4f} {amp:.4f} {f_hz:.6g} 0 0 0)
@@ -638,7 +647,7 @@ def pump_figures(waves: dict[str, np.ndarray], vdd: float) -> dict[str, float]:
     tm = pump_timing()
     t, i = waves["time"], waves["i(vc)"]
     per, ref = tm["per"], tm["ref"]
-    if t[0] > ref[0] - PUMP_BEFORE_S or t[-1] < ref[-1] + per - PUMP_BEFORE_S - 1e-12:
+    if t[0] > ref[0] - PUMP_BEFORE_S or t[-1] < tm["end"] - 1e-12:
         raise spice.SimError(f"pump run: the waveform ({t[0]:.3g}-{t[-1]:.3g} s) does not cover every cycle")
 
     def charge(k: int) -> float:

@@ -257,6 +257,20 @@ def test_pump_late_pulses_are_not_read_as_current():
     assert got["i_dn"] == pytest.approx(330e-6, rel=0.01)
 
 
+def test_pump_run_cut_after_the_last_reset_reads_the_same():
+    print("pump: pulses 0.9 ns late, the waveform cut where the run ends")
+    waves = pump_waves(320e-6, 330e-6, 640e-12, delay=0.9e-9)
+    cut = {k: v[waves["time"] <= md.pump_timing()["end"]] for k, v in waves.items()}
+    assert md.pump_figures(cut, 1.14) == md.pump_figures(waves, 1.14)
+
+
+def test_pump_run_ending_before_the_last_reset_fails():
+    waves = pump_waves(360e-6, 360e-6, 480e-12)
+    short = {k: v[waves["time"] <= md.pump_timing()["ref"][-1]] for k, v in waves.items()}
+    with pytest.raises(spice.SimError, match="cover"):
+        md.pump_figures(short, 1.2)
+
+
 def test_pump_fails_without_a_locked_pulse():
     waves = pump_waves(360e-6, 360e-6, 480e-12)
     waves["v(up)"] = np.zeros_like(waves["time"])
@@ -460,6 +474,7 @@ def test_pump_run_ends_in_the_long_early_cycle():
     assert offsets[tm["dn_long"]] == pytest.approx(-md.PUMP_LONG_S)
     assert tm["dn_long"] == len(offsets) - 1
     assert tm["stop"] == pytest.approx(tm["ref"][-1] + tm["per"] - md.PUMP_BEFORE_S)
+    assert tm["ref"][-1] < tm["end"] < tm["stop"]
     div = np.array(tm["div"])
     print(f"pump run: {len(div)} cycles, div's edges at least {np.diff(div).min() * 1e9:.2f} ns apart")
     assert np.all(np.diff(div) > tm["per"] / 2 + md.T_EDGE)
