@@ -37,12 +37,17 @@ R_EN_OHM = 200
 T_EDGE_NS = 0.03
 POWER_BAND = 8
 POWER_VCTRL = 0.60
+# Find the operating point by source stepping alone. Newton from the initial guess fails on the
+# balanced ring after 100 iterations and gmin stepping then takes 286 more, while source stepping
+# reaches the same balanced point (within 2 uV at tt, band 8) in 193.
+OP_OPTIONS = ".options noopiter gminsteps=0"
 
 
 def deck(corner: spice.Corner, band: int, vctrls: list[float], t_settle_ns: float = T_SETTLE_NS,
          n_cyc: int = N_CYC, extra: str = "", wave: bool = False, blocks: str | None = None,
-         alt: int = 0, step_ps: float = T_STEP_PS) -> str:
-    """One band, one transient a control voltage, figures f_K lag_K vpp_K vcm_K idd_K idb_K."""
+         alt: int = 0, step_ps: float = T_STEP_PS, end_early: bool = False) -> str:
+    """One band, one transient a control voltage, figures f_K lag_K vpp_K vcm_K idd_K idb_K.
+    END_EARLY ends each transient once its cycles are read, with two stops a control voltage."""
     t_stop = T_EN_NS + t_settle_ns + (n_cyc + 2) / 5.8
     bits = "\n".join(f"vbd{k} bd{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
 
@@ -50,9 +55,30 @@ def deck(corner: spice.Corner, band: int, vctrls: list[float], t_settle_ns: floa
     ctl = [".control", "save v(t0p) v(t0n) v(t4p) v(t4n) i(vddr) i(vddb)"]
     td = f"{(T_EN_NS + t_settle_ns) * 1e-9:.4g}"
     for k, v in enumerate(vctrls):
-        ctl += [f"alter vctl dc = {v}",
-                f"tran {step_ps}p {t_stop:.4g}n 0 {step_ps}p",
-                "let d0 = v(t0p) - v(t0n)", "let d4 = v(t4p) - v(t4n)",
+        ctl += [f"alter vctl dc = {v}"]
+        if end_early:
+            ctl += ["delete all", f"stop after {int((T_EN_NS + t_settle_ns) * 1e3 / step_ps)}"]
+        ctl += [f"tran {step_ps}p {t_stop:.4g}n 0 {step_ps}p"]
+
+        # pause near the read, then run on a tenth of a cycle past the last crossing read
+        # The cycle before the pause gives the period (ring periods of 0.12 to 0.23 ns). Both stops
+        # count time points. A stop at a time would put a breakpoint in the run, and the
+        # short steps after it move a band's reading by up to 0.03 %. The points left are counted
+        # at the mean step of the last 100 with 5 % to spare, since the step control shortens some
+        # steps below the largest. The first crossing read is placed a cycle late when it falls
+        # within a tenth of a cycle of the read's start.
+        if end_early:
+            ctl += ["let d0 = v(t0p) - v(t0n)",
+                    "meas tran tlast when d0=0 rise=last",
+                    "let tback = tlast - 0.23e-9",
+                    "meas tran tprev when d0=0 rise=1 td=$&tback",
+                    "let pcyc = tlast - tprev",
+                    "let npause = length(time)",
+                    f"let tlate = tlast + (floor(({td} - tlast) / pcyc + 0.1) + {n_cyc + 1}) * pcyc",
+                    "let tstep = (time[npause - 1] - time[npause - 101]) / 100",
+                    "let nend = npause + floor(1.05 * (tlate + 0.1 * pcyc - time[npause - 1]) / tstep) + 3",
+                    "delete all", "stop after $&nend", "resume"]
+        ctl += ["let d0 = v(t0p) - v(t0n)", "let d4 = v(t4p) - v(t4n)",
                 f"meas tran ta when d0=0 rise=1 td={td}",
                 f"meas tran tb when d0=0 rise={n_cyc + 1} td={td}",
                 f"let per = (tb - ta) / {n_cyc}",
@@ -188,17 +214,20 @@ def main() -> int:
     base.mkdir(parents=True, exist_ok=True)
     if args.sweep:
         settle, cycles, step = SETTLE_NS.get(corner.process, T_SETTLE_NS), N_CYC, T_STEP_PS
+        options, end_early, stops = "", False, 0
     else:
         settle, cycles, step = CI_SETTLE_NS.get(corner.process, CI_SETTLE_DEFAULT_NS), CI_CYCLES, CI_STEP_PS
+        options, end_early, stops = OP_OPTIONS, True, 2 * len(vctrls)
 
     # run every band
     print(f"osc {corner.name}: {len(BANDS)} bands at {', '.join(f'{v:.2f}' for v in vctrls)} V, read "
           f"{cycles} cycles from {settle} ns after ring_en at a {step} ps step", flush=True)
-    jobs = {f"band{b:02d}": (deck(corner, b, vctrls, settle, cycles, step_ps=step), need(len(vctrls)))
+    jobs = {f"band{b:02d}": (deck(corner, b, vctrls, settle, cycles, extra=options, step_ps=step,
+                                  end_early=end_early), need(len(vctrls)))
             for b in BANDS}
     t0, c0 = time.time(), os.times()
     try:
-        res = spice.run_many(jobs, base)
+        res = spice.run_many(jobs, base, stops=stops)
     except spice.SimError as exc:
         print(f"osc: simulation failed: {exc}", file=sys.stderr)
         return 1

@@ -255,15 +255,16 @@ def run(deck: str, folder: Path, timeout_s: int = 3600, need: list[str] | None =
 
 
 def run_many(jobs: dict[str, tuple[str, list[str]]], base: Path, workers: int | None = None,
-             timeout_s: int = 3600) -> dict[str, dict[str, float]]:
+             timeout_s: int = 3600, stops: int = 0) -> dict[str, dict[str, float]]:
     """Run several decks side by side, one folder and one ngspice thread each.
 
-    JOBS maps a run name to (deck, needed figures).  Any failure raises SimError.
+    JOBS maps a run name to (deck, needed figures), every deck with STOPS deliberate stops.
+    Any failure raises SimError.
     """
     workers = workers or max(1, int(os.environ.get("BENCH_JOBS", os.cpu_count() or 1)))
     results: dict[str, dict[str, float]] = {}
     with cf.ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = {pool.submit(run, deck, Path(base) / name, timeout_s, need): name
+        futs = {pool.submit(run, deck, Path(base) / name, timeout_s, need, stops): name
                 for name, (deck, need) in jobs.items()}
         errors = []
         for fut in cf.as_completed(futs):

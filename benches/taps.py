@@ -26,12 +26,13 @@ EDGE_NS = osc.T_EDGE_NS
 # nominal ring reads the same spacing within 0.003 ps from cycle 8 on, but a mismatch sample
 # still drifts by a few hundredths of a ps over the run. At ss the spacing still falls from 0.2
 # to 0.1 ps over the window, so ss keeps its long run.
-T_RISE_NS = {"tt": 0.8, "ss": 3.5}    # allowance for the ring's first cycles to grow
+T_RISE_NS = {"tt": 0.6, "ss": 3.5}    # allowance for the ring's first cycles to grow
 T_RISE_DEFAULT_NS = 2.0
 N_SETTLE = {"tt": 12, "ss": 28}       # cycles left to the start-up after the first crossing
 N_SETTLE_DEFAULT = 14
 N_MEAS = {"tt": 6}                    # cycles read, at least
 N_MEAS_DEFAULT = 12
+N_SPARE = 1               # a cycle beyond those read, so the run reads 7 at tt
 T_NOMINAL_NS = 1 / 6.0    # a long cycle, for the run's length
 T_STEP_PS = 2.8           # 57 points a cycle
 EXTRA_CELLS = ["div_dummy", "dir_dummy", "xor_dummy"]
@@ -48,7 +49,7 @@ def extra_blocks() -> str:
 
 def t_stop_ns(corner: spice.Corner) -> float:
     rise = T_RISE_NS.get(corner.name, T_RISE_DEFAULT_NS)
-    return round(T_EN_NS + rise + (settle(corner) + cycles_read(corner) + 2) * T_NOMINAL_NS, 4)
+    return round(T_EN_NS + rise + (settle(corner) + cycles_read(corner) + N_SPARE) * T_NOMINAL_NS, 4)
 
 
 def settle(corner: spice.Corner) -> int:
@@ -85,6 +86,7 @@ def deck(corner: spice.Corner) -> str:
     return f"""{title}
 {spice.header(corner)}{spice.blocks(levels())}{extra_blocks()}
 .options method=trap
+{osc.OP_OPTIONS}
 
 * supplies, the buffers on their own
 vdd vdd 0 {{vdd}}

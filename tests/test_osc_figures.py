@@ -87,3 +87,24 @@ def test_ring_power_missing_or_garbled_fails():
             osc.ring_power_mw(bad, 1.2)
     with pytest.raises(ValueError):
         osc.ring_power_mw({0.35: 10.0, 0.85: 12.0}, 0.0)
+
+
+def test_operating_point_options_in_the_netlist():
+    print("the bench's own decks find the operating point by source stepping, ahead of the control block")
+    import spice
+    text = osc.deck(spice.limits_corner("tt"), 8, osc.VCTRLS_CI, extra=osc.OP_OPTIONS)
+    assert text.count(osc.OP_OPTIONS) == 1
+    assert text.index(osc.OP_OPTIONS) < text.index(".control")
+    assert osc.OP_OPTIONS not in osc.deck(spice.limits_corner("tt"), 8, osc.VCTRLS_CI)
+
+
+def test_early_end_stops_by_time_points():
+    print("an early end pauses and ends each transient by time points, two stops a control voltage")
+    import spice
+    corner = spice.limits_corner("tt")
+    text = osc.deck(corner, 8, osc.VCTRLS_CI, 2.8, 3, step_ps=4.0, end_early=True)
+    assert text.count("stop after") == 2 * len(osc.VCTRLS_CI)
+    assert text.count("resume") == len(osc.VCTRLS_CI)
+    assert "stop after 862\n" in text
+    assert "stop when" not in text
+    assert "stop" not in osc.deck(corner, 8, osc.VCTRLS_CI, 2.8, 3, step_ps=4.0)

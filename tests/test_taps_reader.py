@@ -1,4 +1,5 @@
 """Tap reader"""
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -232,3 +233,19 @@ def test_load_keeps_both_layouts_apart(tmp_path):
 def write_text(path, text):
     path.write_text(text)
     return path
+
+
+# Check the bench's run length
+
+def test_run_reads_its_cycles_at_the_slowest_band():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import spice
+    import taps
+    period_ns = 1 / taps.F_RANGE_GHZ[0]
+    for name in ("tt", "ss", "ff"):
+        corner = spice.limits_corner(name)
+        start = taps.T_EN_NS + taps.T_RISE_NS.get(name, taps.T_RISE_DEFAULT_NS) + taps.settle(corner) * period_ns
+        cycles = (taps.t_stop_ns(corner) - start) / period_ns
+        print(f"{name}: {cycles:.2f} cycles at {taps.F_RANGE_GHZ[0]} GHz after the settle, "
+              f"{taps.cycles_read(corner)} read")
+        assert cycles >= taps.cycles_read(corner) + 1
