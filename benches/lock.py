@@ -45,6 +45,7 @@ T_READ = 4e-9
 HELD_DRIFT = 1e-3           # largest change of the held ring's frequency between the reading's halves
 HELD_MATCH = 5e-3           # largest difference from the band's sweep
 DIVIDER_NODES = ["h2p", "h2n", "c2", "c4", "c8", "c16"]
+OP_OPTIONS = ".options noopiter gminsteps=0"
 ERRORS = (spice.SimError, loop.spice.SimError)
 
 
@@ -285,7 +286,7 @@ def settle_deck(corner: spice.Corner, curve: dict[float, float], div_delay: floa
     phase0 = 1 - (t0 + SETTLE_PHASE_PS * 1e-12) * loop.FREF_HZ % 1
     return f"""* lock bench: settling run with the oscillator and divider fitted at {corner.name}
 {spice.header(corner)}{spice.blocks(stdcells=True)}
-.options method=trap
+.options method=trap klu
 
 * force
 vdd vdd 0 {{vdd}}
@@ -430,6 +431,10 @@ def transistor_deck(corner: spice.Corner, band: int, f_ring: float, v_held: floa
     deck = loop.loop_deck(corner, band, set(), t_stop + (SHORT_CYCLES + 3) * tref,
                           loop.ref_source(loop.FREF_HZ, 2.5e-9), hold, v_held, v_held)
     head, _ = deck.split(".control", 1)
+
+    # Go straight to source stepping for the operating point. Newton and both gmin steppings fail
+    # on the whole top, and source stepping then reaches the same point, so they only cost time.
+    head += OP_OPTIONS + "\n"
     step = re.search(r"(?m)^tran (\S+) ", deck).group(1)
     lead = loop.PHASE_STEP_PS * 1e-12
     saves = "v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) " + " ".join(

@@ -259,6 +259,13 @@ def test_an_aborted_run_or_a_missing_stop_fails(name):
         spice.figures(log, CASES, NEED, stops=2)
 
 
+def test_transistor_deck_goes_straight_to_source_stepping():
+    deck = lock.transistor_deck(spice.limits_corner("tt"), 7, 6.38e9, 0.6)
+    head = deck.split(".control", 1)[0]
+    print("the whole top's operating point skips Newton and gmin stepping")
+    assert lock.OP_OPTIONS in head and head.count("noopiter") == 1
+
+
 def test_a_missing_figure_fails():
     log = (CASES / "lock_paused_ok.log").read_text().replace("RESULT t_end", "RESULT t_nd")
     with pytest.raises(ERRORS, match="t_end"):
