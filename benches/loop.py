@@ -17,13 +17,16 @@ sys.path.insert(1, str(Path(__file__).resolve().parent))
 from benches import spice  # noqa: E402
 
 N_DIV = 32
-FREF_HZ = 200e6          # the hold run's reference, its phase free while the pump is parked
+FREF_HZ = 200e6          # nominal reference, which sets the time step
 FREF_RANGE_HZ = (195e6, 205e6)
 PRESET_BAND = 7          # 6.4 GHz at vctrl 0.57 V at tt
 STEPS_PER_OSC = 50       # time steps an oscillator cycle
 PHASE_STEP_PS = 50.0     # the reference leads the divided clock by this much at the release
-T_HOLD = 20e-9           # the ring starts and vctrl recovers from its pull
-T_HOLD_RUN = 30e-9       # the hold run's length
+# The reference runs at twice the nominal while the pump is held, so every divided edge finds UP
+# set and the detector pairs the reference's first edge with the next divided edge.
+F_HELD_REF_HZ = 2 * FREF_HZ
+READ_FROM = 10e-9        # the ring has started and vctrl recovered from its pull
+T_PAUSE = 17.3e-9        # end of the read; the step goes on the first divided edge after 17.475 ns
 R_REF = 200              # the reference's source impedance (ohm)
 T_EDGE_REF = 50e-12      # and its 0-100 % edges
 LOCK_WINDOW = 32         # reference cycles judged for lock at the end of the run
@@ -40,6 +43,15 @@ BEHAVE = ["rtwo_ring", "tap_buf", "div32", "dir_sampler", "refdiv4", "pfd", "cp"
 # XOR port load on 0 and 90 degrees
 C_XOR_PORT = "21f"
 
+
+# C1 follows vctrl while the pump is held, as it does after the product's long hold, so no current
+# flows in the filter's R at the release. The bench's hold is too short for R and C1 (318 ns) to
+# get there, and the ring's start moves vmid by several mV.
+C1_TRACK = """* bench: C1 kept at vctrl while cp_hold is high
+ec1 c1_track 0 vctrl 0 1
+sc1 c1_track xtop.xlpf.nz cp_hold 0 c1_switch
+.model c1_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
+"""
 
 # blocks left out of the long run
 LEAN_OUT = {"xdir": "dir_sampler", "xdirn": "dir_sampler", "xrdiv": "refdiv4", "xwin": "vwin"}
@@ -85,11 +97,13 @@ def band_sources(band: int) -> str:
 
 
 def loop_deck(corner: spice.Corner, band: int, behave: set[str], tstop: float, ref: str,
-              hold: str, vc_ic: float, vc1_ic: float) -> str:
+              hold: str, vc_ic: float | None, vc1_ic: float | None) -> str:
     """The closed loop: REF and HOLD drive ref_clk and cp_hold; vctrl and the filter's C1 start
-    at VC_IC and VC1_IC."""
+    at VC_IC and VC1_IC, or (None) where the operating point puts them."""
     step = 1 / (N_DIV * FREF_HZ) / STEPS_PER_OSC
     t_meas0 = max(tstop - LOCK_WINDOW / FREF_HZ, tstop / 2)
+    ic = "" if vc_ic is None else f" v(vctrl)={vc_ic:.5f} v(xtop.xlpf.nz)={vc1_ic:.5f}"
+    ic += div_start("xtop.xdiv", behave)
     return f"""* nyarotaryclock loop bench: closed loop from preset band {band}
 {spice.header(corner)}{includes(behave)}
 {core_netlist(behave)}
@@ -111,7 +125,7 @@ cmx0p ck0p 0 {{2*{C_XOR_PORT}}}
 cmx0n ck0n 0 {{2*{C_XOR_PORT}}}
 cmx90p ck90p 0 {{2*{C_XOR_PORT}}}
 cmx90n ck90n 0 {{2*{C_XOR_PORT}}}
-.ic v(vctrl)={vc_ic:.5f} v(xtop.xlpf.nz)={vc1_ic:.5f}{div_start("xtop.xdiv", behave)}
+{".ic" + ic if ic else ""}
 * control
 .control
 save v(ref_clk) v(div_clk) v(vctrl) v(ck0p) v(ck0n) v(xtop.xlpf.nz) v(xtop.vmid) i(vdd)
@@ -141,9 +155,10 @@ def ref_source(fref: float, t_first: float) -> str:
 
 
 def hold_source(t_release: float | None) -> str:
-    """cp_hold: high from the start, falling at T_RELEASE (None: held throughout)."""
+    """cp_hold: high from the start, falling at T_RELEASE (None: a fall a second away, which the
+    deck's control moves)."""
     if t_release is None:
-        return "vhold cp_hold 0 {vdd}"
+        return "vhold cp_hold 0 pulse({vdd} 0 1 40p 40p 1 2)"
     return (f"vhold cp_hold 0 pwl(0 {{vdd}} {t_release - 20e-12:.6g} {{vdd}} "
             f"{t_release + 20e-12:.6g} 0)")
 
@@ -156,34 +171,13 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def hold_run_figures(data: Path, vdd: float, t_from: float) -> dict[str, object]:
-    """Of the hold run, after T_FROM: the ring's frequency from the 0 degree tap's differential
-    crossings (and over each half, for its drift), vctrl, C1 and vmid at the end, and the
-    divided clock's rising edges."""
-    arr = np.loadtxt(data, skiprows=1)
-    t, div, ckd = arr[:, 0], arr[:, 2], arr[:, 4] - arr[:, 5]
-    cross = rising_edges(t, ckd, 0.0)
-    cross = cross[cross > t_from]
-    edges = rising_edges(t, div, vdd / 2)
-    if len(cross) < 16 or np.count_nonzero(edges > t_from) < 1:
-        raise spice.SimError(f"{data}: the ring or the divider did not run in the hold run "
-                             f"({len(cross)} tap crossings, {len(edges)} divided edges)")
-    half = len(cross) // 2
-
-    def freq(c: np.ndarray) -> float:
-        return (len(c) - 1) / (c[-1] - c[0])
-
-    end = t > t[-1] - 1e-9
-    return {"f_hz": freq(cross), "drift_hz": freq(cross[half:]) - freq(cross[:half + 1]),
-            "vctrl": float(arr[end, 3].mean()), "vc1": float(arr[end, 6].mean()),
-            "vmid": float(arr[end, 7].mean()), "edges": edges}
-
-
-def judge_lock(data: Path, vdd: float, tref: float) -> dict[str, float]:
-    """Lock and the divided phase error from the waveforms of one loop run."""
+def judge_lock(data: Path, vdd: float, tref: float, t_from: float = 0.0) -> dict[str, float]:
+    """Lock and the divided phase error from the waveforms of one loop run, from the reference's
+    first edge after T_FROM."""
     arr = np.loadtxt(data, skiprows=1)
     t, ref, div, vctrl = arr[:, 0], arr[:, 1], arr[:, 2], arr[:, 3]
     t_ref = rising_edges(t, ref, vdd / 2)
+    t_ref = t_ref[t_ref >= t_from]
     t_div = rising_edges(t, div, vdd / 2)
     if len(t_ref) < LOCK_WINDOW + 2 or len(t_div) < 2:
         raise spice.SimError(f"{data}: too few edges (ref {len(t_ref)}, div {len(t_div)})")
@@ -249,42 +243,6 @@ echo "RESULT vdirn $&vdirn"
 """
 
 
-def hold_run(corner: spice.Corner, band: int, behave: set[str], work: Path) -> dict[str, float]:
-    """The loop held while the ring starts; from it the reference that locks the band at the held
-    vctrl, its first edge (PHASE_STEP_PS ahead of the divided clock), the release time and C1's
-    start."""
-    vc_ic = 0.6
-    spice.run(loop_deck(corner, band, behave, T_HOLD_RUN, ref_source(FREF_HZ, 2.5e-9),
-                        hold_source(None), vc_ic, vc_ic), work / "hold", need=["idd"])
-    held = hold_run_figures(work / "hold" / "loop.dat", corner.vdd, T_HOLD - 10e-9)
-    fref = held["f_hz"] / N_DIV
-    tref = 1 / fref
-    if not FREF_RANGE_HZ[0] <= fref <= FREF_RANGE_HZ[1]:
-        raise spice.SimError(f"band {band} runs at {held['f_hz'] / 1e9:.4f} GHz with vctrl held at "
-                             f"{held['vctrl']:.3f} V: a reference of {fref / 1e6:.2f} MHz, outside "
-                             "195-205 MHz; choose another preset band")
-
-    # release half a period after the first divided edge past T_HOLD - tref/2
-    edges = held["edges"]
-    d = float(edges[np.argmax(edges > T_HOLD - tref / 2)])
-    t_release = d + tref / 2
-    if d < T_HOLD - tref / 2 or t_release > T_HOLD_RUN:
-        raise spice.SimError(f"no divided edge near {T_HOLD * 1e9:.0f} ns in the hold run")
-    t_first = d - PHASE_STEP_PS * 1e-12
-    t_first -= np.floor((t_first - 0.1e-9) / tref) * tref
-
-    # C1 as vctrl at the release, so no current flows in the filter's R then
-    arr = np.loadtxt(work / "hold" / "loop.dat", skiprows=1, usecols=(0, 3, 6))
-    vctrl_rel, vc1_rel = (float(np.interp(t_release, arr[:, 0], arr[:, k])) for k in (1, 2))
-    print(f"loop: held at {vctrl_rel:.4f} V the ring runs {held['f_hz'] / 1e9:.5f} GHz "
-          f"(drift {held['drift_hz'] / 1e6:+.2f} MHz over the last {(T_HOLD_RUN - T_HOLD + 10e-9) * 1e9:.0f} ns): "
-          f"reference {fref / 1e6:.4f} MHz, {PHASE_STEP_PS:.0f} ps ahead of the divided edge at "
-          f"{d * 1e9:.4f} ns; release at {t_release * 1e9:.4f} ns", flush=True)
-    return {"f_held_hz": held["f_hz"], "drift_hz": held["drift_hz"], "fref_hz": fref,
-            "vctrl_held_v": vctrl_rel, "t_first": t_first, "t_release": t_release,
-            "vc_ic": vc_ic, "vc1_ic": vc_ic + (vctrl_rel - vc1_rel)}
-
-
 def pump_probes() -> list[str]:
     """The pump's dump and trim nodes where its netlist has them, saved for the step's charge."""
     source = os.environ.get("SIGNOFF_NETLIST") or str(spice.IP / "cp.sp")
@@ -295,75 +253,123 @@ def pump_probes() -> list[str]:
     return [f"v(xtop.xcp.{node})" for node in ("dump", "vtr") if node in words]
 
 
-def first_edge_after(held: dict[str, float]) -> float:
-    """The first reference edge after the release, at its source's vdd/2 crossing."""
-    tref = 1 / held["fref_hz"]
-    return held["t_first"] + (np.floor((held["t_release"] - held["t_first"]) / tref) + 1) * tref
-
-
-def settling_control(corner: spice.Corner, saves: str, tedge0: float, tref: float, step: str) -> str:
-    """A transient in pieces: FIRST_PIECE reference cycles after the release, then PIECE more
-    until the divided error moved less than SETTLE_SPAN_PS over its last SETTLE_EDGES edges, or
-    MAX_CYCLES were run. A run of C cycles ends half a period after reference edge C - 1."""
-    half = corner.vdd / 2
-    tmax = tedge0 + (MAX_CYCLES + 2) * tref
+def loop_control(corner: spice.Corner, saves: str, step: str) -> str:
+    """One transient from t = 0. Paused at T_PAUSE, it measures the held ring, sets the reference
+    to the ring's frequency over N with its edges PHASE_STEP_PS ahead of the next divided edge and
+    releases cp_hold half a period after that edge. It then runs FIRST_PIECE reference cycles,
+    reporting every PIECE, and PIECE more at a time until the divided error moved less than
+    SETTLE_SPAN_PS over its last SETTLE_EDGES edges, or MAX_CYCLES were run. A run of C cycles
+    ends half a period after reference edge C - 1."""
+    vdd = corner.vdd
+    half = vdd / 2
+    t_from = READ_FROM
+    # Count the tap's crossings for the slowest ring the reference range allows, with 0.5 ns spare.
+    count = int(0.5 * (T_PAUSE - READ_FROM - 0.5e-9) * N_DIV * FREF_RANGE_HZ[0])
+    lead = PHASE_STEP_PS * 1e-12
+    edge = T_EDGE_REF
+    tmax = T_PAUSE + (MAX_CYCLES + 4) / FREF_RANGE_HZ[0]
+    if FIRST_PIECE % PIECE:
+        raise spice.SimError(f"the first piece ({FIRST_PIECE}) is not a whole number of pieces ({PIECE})")
     return f""".control
 save {saves}
-let tref = {tref:.9g}
-let tedge0 = {tedge0:.9g}
-let cycles = {FIRST_PIECE}
-let pieces = 1
-let settled = 0
-let tnext = tedge0 + (cycles - 0.5) * tref
-stop when time > $&tnext
+stop when time > {T_PAUSE:.6g}
 tran {step} {tmax:.6g} 0 {step}
 
-* test the last edges after each piece
-while 1
-  let lo = 1
-  let hi = -1
-  let j = cycles - {SETTLE_EDGES}
-  while j < cycles
-    let tw = tedge0 + (j - 0.5) * tref
-    meas tran tr when v(ref_clk)={half} rise=1 td=$&tw
-    meas tran tv when v(div_clk)={half} rise=1 td=$&tw
-    let e = tv - tr
-    if e < lo
-      let lo = e
-    end
-    if e > hi
-      let hi = e
-    end
-    let j = j + 1
-  end
-  let span = (hi - lo) * 1e12
-  echo "loop: $&cycles cycles after the release, error spanned $&span ps over the last {SETTLE_EDGES} edges"
-  if span < {SETTLE_SPAN_PS}
-    let settled = 1
-    break
-  end
-  if cycles >= {MAX_CYCLES}
-    break
-  end
-
-  * run the next piece
-  let cycles = cycles + {PIECE}
-  let tnext = tedge0 + (cycles - 0.5) * tref
-  delete all
-  stop when time > $&tnext
-  resume
-  let pieces = pieces + 1
+* measure the held ring and the last divided edge
+let ckd = v(ck0p) - v(ck0n)
+meas tran tfirst trig ckd val=0 rise=1 td={t_from:.6g} targ ckd val=0 rise={count + 1} td={t_from:.6g}
+meas tran tsecond trig ckd val=0 rise={count + 1} td={t_from:.6g} targ ckd val=0 rise={2 * count + 1} td={t_from:.6g}
+meas tran dlast when v(div_clk)={half} rise=last
+let fring = {2 * count} / (tfirst + tsecond)
+let fdrift = {count} / tsecond - {count} / tfirst
+let tref = {N_DIV} / fring
+let dnext = dlast + tref
+if dnext - {lead + edge / 2:.6g} < {T_PAUSE + 0.1e-9:.6g}
+  let dnext = dnext + tref
 end
+let tfirstref = dnext - {lead:.6g}
+let trel = dnext + tref / 2
+let tedge0 = tfirstref + tref
+let stops = 1
+echo "RESULT f_ring $&fring"
+echo "RESULT f_drift $&fdrift"
+echo "RESULT t_ref $&tref"
+echo "RESULT t_first $&tfirstref"
+echo "RESULT t_release $&trel"
+let fghz = fring / 1e9
+let fmhz = 1e-6 / tref
+let tns = trel * 1e9
+echo "loop: held, the ring runs $&fghz GHz: reference $&fmhz MHz, release at $&tns ns"
 
-* supply current over the lock window
-let tend = time[length(time) - 1]
-let tfrom = tend - {LOCK_WINDOW} * tref
-meas tran idd avg i(vdd) from=$&tfrom to=$&tend
-echo "RESULT idd $&idd"
-echo "RESULT cycles $&cycles"
-echo "RESULT pieces $&pieces"
-echo "RESULT settled $&settled"
-echo "RESULT span_ps $&span"
+* release only with a reference inside the range
+if (tref ge {1 / FREF_RANGE_HZ[1]:.9g}) & (tref le {1 / FREF_RANGE_HZ[0]:.9g})
+
+  * reference at the ring's frequency over N, ahead of the next divided edge
+  let tdref = tfirstref - {edge / 2:.6g}
+  let pwref = tref / 2 - {edge:.6g}
+  let tdhold = trel - 20p
+  alter @vrefs[pulse] = [ 0 {vdd} $&tdref {edge:.6g} {edge:.6g} $&pwref $&tref ]
+  alter @vhold[pulse] = [ {vdd} 0 $&tdhold 40p 40p 1 2 ]
+
+  * run by pieces, testing the last edges from the first piece's end
+  let cycles = 0
+  let pieces = 0
+  let settled = 0
+  while 1
+    let cycles = cycles + {PIECE}
+    let tnext = tedge0 + (cycles - 0.5) * tref
+    delete all
+    stop when time > $&tnext
+    resume
+    let stops = stops + 1
+    if cycles < {FIRST_PIECE}
+      let tw = tedge0 + (cycles - 1.5) * tref
+      meas tran tr when v(ref_clk)={half} rise=1 td=$&tw
+      meas tran tv when v(div_clk)={half} rise=1 td=$&tw
+      let e = (tv - tr) * 1e12
+      let tns = tr * 1e9
+      echo "loop: $&cycles cycles after the release, divided error $&e ps at $&tns ns"
+    else
+      let pieces = pieces + 1
+      let lo = 1
+      let hi = -1
+      let j = cycles - {SETTLE_EDGES}
+      while j < cycles
+        let tw = tedge0 + (j - 0.5) * tref
+        meas tran tr when v(ref_clk)={half} rise=1 td=$&tw
+        meas tran tv when v(div_clk)={half} rise=1 td=$&tw
+        let e = tv - tr
+        if e < lo
+          let lo = e
+        end
+        if e > hi
+          let hi = e
+        end
+        let j = j + 1
+      end
+      let span = (hi - lo) * 1e12
+      echo "loop: $&cycles cycles after the release, error spanned $&span ps over the last {SETTLE_EDGES} edges"
+      if span < {SETTLE_SPAN_PS}
+        let settled = 1
+        break
+      end
+      if cycles >= {MAX_CYCLES}
+        break
+      end
+    end
+  end
+
+  * supply current over the lock window
+  let tend = time[length(time) - 1]
+  let tfrom = tend - {LOCK_WINDOW} * tref
+  meas tran idd avg i(vdd) from=$&tfrom to=$&tend
+  echo "RESULT idd $&idd"
+  echo "RESULT cycles $&cycles"
+  echo "RESULT pieces $&pieces"
+  echo "RESULT settled $&settled"
+  echo "RESULT span_ps $&span"
+end
+echo "RESULT stops $&stops"
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat {saves.replace(" i(vdd)", "")}
@@ -372,22 +378,43 @@ wrdata loop.dat {saves.replace(" i(vdd)", "")}
 """
 
 
-def stepped_run(corner: spice.Corner, band: int, behave: set[str], work: Path, held: dict[str, float]
-                ) -> tuple[dict[str, float], float]:
-    """The same loop released at the hold run's release time, with the reference PHASE_STEP_PS
-    ahead, run by count until settled."""
-    tref = 1 / held["fref_hz"]
-    tedge0 = first_edge_after(held)
-    deck = loop_deck(corner, band, behave, tedge0 + (MAX_CYCLES + 2) * tref,
-                     ref_source(held["fref_hz"], held["t_first"]), hold_source(held["t_release"]),
-                     held["vc_ic"], held["vc1_ic"])
+def loop_run(corner: spice.Corner, band: int, behave: set[str], work: Path) -> tuple[dict[str, float], float]:
+    """The loop held while the ring starts, then released with the reference PHASE_STEP_PS ahead
+    and run by count until settled, in one transient. Its figures, and ngspice's CPU seconds."""
+    deck = loop_deck(corner, band, behave, T_PAUSE, ref_source(F_HELD_REF_HZ, 1e-9), hold_source(None),
+                     None, None)
     head, control = deck.split(".control", 1)
+    head = head.replace("* control\n", C1_TRACK + "* control\n")
     saves = re.search(r"(?m)^save (.*)$", control).group(1)
     probes = ["v(xtop.vvar)", "v(xtop.up)", "v(xtop.dn)"] + (pump_probes() if "cp" not in behave else [])
     saves = saves.replace(" i(vdd)", "") + " " + " ".join(probes) + " i(vdd)"
     step = re.search(r"(?m)^tran (\S+) ", control).group(1)
-    return spice.run(head + settling_control(corner, saves, tedge0, tref, step), work / "run", 3 * 3600,
-                     ["idd", "cycles", "pieces", "settled", "span_ps"], stops="pieces", echo="loop:", cpu=True)
+    res, cpu = spice.run(head + loop_control(corner, saves, step), work / "run", 3 * 3600,
+                         ["f_ring", "f_drift", "t_ref", "t_first", "t_release"], stops="stops",
+                         echo="loop:", cpu=True)
+    fref = 1 / res["t_ref"]
+    if not FREF_RANGE_HZ[0] <= fref <= FREF_RANGE_HZ[1]:
+        raise spice.SimError(f"band {band} runs at {res['f_ring'] / 1e9:.4f} GHz with vctrl held: a reference "
+                             f"of {fref / 1e6:.2f} MHz, outside 195-205 MHz; choose another preset band")
+    missing = [name for name in ("idd", "cycles", "pieces", "settled", "span_ps") if name not in res]
+    if missing:
+        raise spice.SimError(f"{work / 'run'}: measures failed or missing: {', '.join(missing)}")
+    return res, cpu
+
+
+def held_figures(res: dict[str, float], data: Path) -> dict[str, float]:
+    """The held ring's figures from the run, and vctrl and C1 over the last nanosecond before
+    cp_hold falls."""
+    arr = np.loadtxt(data, skiprows=1, usecols=(0, 3, 6))
+    t_end = res["t_release"] - 20e-12
+    last = (arr[:, 0] > t_end - 1e-9) & (arr[:, 0] <= t_end)
+    if np.count_nonzero(last) < 10:
+        raise spice.SimError(f"{data}: no held waveform before the release at {res['t_release'] * 1e9:.3f} ns")
+    t = arr[last, 0]
+    vctrl, vc1 = (float(np.trapezoid(arr[last, k], t) / (t[-1] - t[0])) for k in (1, 2))
+    return {"f_held_hz": res["f_ring"], "drift_hz": res["f_drift"], "fref_hz": 1 / res["t_ref"],
+            "vctrl_held_v": vctrl, "vc1_held_v": vc1, "t_first": res["t_first"],
+            "t_release": res["t_release"]}
 
 
 def settled_figures(phase_csv: Path, t_release: float, cycles: int) -> dict[str, float]:
@@ -416,7 +443,7 @@ def model_error_pct(phase_csv: Path, held: dict[str, float], params, band: int, 
     """Largest difference of the transistor loop's divided phase error at every reference edge
     after the release from the model's, fitted at the same corner, as a share of the step. The
     model starts from the transistors' first error after the release (the 50 ps step less the
-    ring's drift since the hold run) at the held vctrl and reference frequency."""
+    ring's drift since the read) at the held vctrl and reference frequency."""
     from model.loop import static_phase_error_s, step_response
 
     arr = np.loadtxt(phase_csv, delimiter=",", ndmin=2)
@@ -450,7 +477,7 @@ def main() -> int:
     cpu0 = os.times()
     wall0 = time.time()
 
-    # run the fit and the whole top beside the hold and stepped runs
+    # run the fit and the whole top beside the loop run
     workers = max(1, int(os.environ.get("BENCH_JOBS", "2")))
     side = {}
     if not behave:
@@ -460,7 +487,7 @@ def main() -> int:
         side["top"] = (spice.run, (top_deck(corner, args.band, 0.6), work / "top", 3600,
                                    ["imon", "idd", "vdir", "vdirn"]), {})
     with cf.ThreadPoolExecutor(max_workers=max(1, workers - 1)) as pool:
-        # With BENCH_JOBS=1 they run after the stepped run instead, one at a time.
+        # With BENCH_JOBS=1 they run after the loop run instead, one at a time.
         started = {name: pool.submit(fn, *a, **kw) for name, (fn, a, kw) in side.items()} if workers > 1 else {}
 
         def side_result(name: str):
@@ -471,21 +498,26 @@ def main() -> int:
             fn, a, kw = side[name]
             return fn(*a, **kw)
 
-        print(f"loop: corner {corner.name}, band {args.band}: hold run, {T_HOLD_RUN * 1e9:.0f} ns, "
-              f"stand-ins: {', '.join(sorted(behave)) or 'none'}", flush=True)
-        held = hold_run(corner, args.band, behave, work)
+        print(f"loop: corner {corner.name}, band {args.band}: held from t = 0, the ring read from "
+              f"{READ_FROM * 1e9:.1f} to {T_PAUSE * 1e9:.1f} ns, then released and run in pieces ({FIRST_PIECE} "
+              f"reference cycles, then {PIECE} at a time) until the divided error moves less than "
+              f"{SETTLE_SPAN_PS:.0f} ps over {SETTLE_EDGES - 1} cycles, at most {MAX_CYCLES} cycles; stand-ins: "
+              f"{', '.join(sorted(behave)) or 'none'}", flush=True)
+        res, cpu_run = loop_run(corner, args.band, behave, work)
+        held = held_figures(res, work / "run" / "loop.dat")
+        print(f"loop: held at {held['vctrl_held_v']:.4f} V (C1 {held['vc1_held_v']:.4f} V) the ring ran "
+              f"{held['f_held_hz'] / 1e9:.5f} GHz (drift {held['drift_hz'] / 1e6:+.2f} MHz between the halves of "
+              f"the read): reference {held['fref_hz'] / 1e6:.4f} MHz, {PHASE_STEP_PS:.0f} ps ahead of the divided "
+              f"edge at {(held['t_first'] * 1e9 + PHASE_STEP_PS * 1e-3):.4f} ns; release at "
+              f"{held['t_release'] * 1e9:.4f} ns", flush=True)
         spice.emit("f_held_ghz", held["f_held_hz"] / 1e9)
         spice.emit("f_drift_held_mhz", held["drift_hz"] / 1e6)
         spice.emit("fref_mhz", held["fref_hz"] / 1e6)
         spice.emit("vctrl_held_v", held["vctrl_held_v"])
 
-        # step, run by count until settled
-        print(f"loop: released, run in pieces ({FIRST_PIECE} reference cycles, then {PIECE} at a time) "
-              f"until the divided error moves less than {SETTLE_SPAN_PS:.0f} ps over {SETTLE_EDGES - 1} cycles, "
-              f"at most {MAX_CYCLES} cycles", flush=True)
-        res, cpu_run = stepped_run(corner, args.band, behave, work, held)
         cycles = int(res["cycles"])
-        fig = judge_lock(work / "run" / "loop.dat", corner.vdd, 1 / held["fref_hz"])
+        tref = 1 / held["fref_hz"]
+        fig = judge_lock(work / "run" / "loop.dat", corner.vdd, tref, held["t_first"] - tref / 4)
         tail = settled_figures(work / "run" / "phase_error.csv", held["t_release"], cycles)
         # Judge by the waveform's span. The run's own test, which stops the transient, reads its
         # measures to about 0.1 ps (0.300 against 0.180 ps on the tt run of 53f6e35).
@@ -519,7 +551,7 @@ def main() -> int:
             spice.emit("direction", 1.0 if forward else 0.0)
     cpu1 = os.times()
     cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
-    print(f"loop: ngspice CPU {cpu:.0f} s in all, {cpu_run:.0f} s of it the stepped run; wall "
+    print(f"loop: ngspice CPU {cpu:.0f} s in all, {cpu_run:.0f} s of it the loop run; wall "
           f"{time.time() - wall0:.0f} s", flush=True)
     if not settled:
         print(f"loop bench failed: the step did not settle within {MAX_CYCLES} reference cycles "

@@ -1,5 +1,6 @@
 """Loop bench lock judgement"""
 import os
+import re
 
 import numpy as np
 import pytest
@@ -93,11 +94,34 @@ def test_garbled_phase_table_fails(tmp_path):
         loop.settled_figures(path, 0.0, 2)
 
 
-def test_first_edge_after_the_release():
-    held = {"fref_hz": 1 / TREF, "t_first": 0.3e-9, "t_release": 22.61e-9}
-    edge = loop.first_edge_after(held)
-    assert edge == pytest.approx(25.3e-9, abs=1e-15)
-    assert 0 < edge - held["t_release"] <= TREF
+def test_held_reference_before_the_first_placed_edge_is_left_out(tmp_path):
+    n = loop.LOCK_WINDOW + 10
+    t = np.arange(0, n * TREF, 2e-12)
+    t_first = 4 * TREF + 1e-9
+    ref = np.where(t < t_first - TREF / 2, clock(t, 0.3e-9, TREF / 2), clock(t, t_first, TREF))
+    div = clock(t, 1e-9 + 7e-12, TREF)
+    path = write(tmp_path / "loop.dat", t, ref, div, np.full_like(t, 0.6))
+    fig = loop.judge_lock(path, VDD, TREF, t_first - TREF / 4)
+    table = np.loadtxt(tmp_path / "phase_error.csv", delimiter=",")
+    assert fig["locked"] == 1
+    assert table[0, 0] == pytest.approx(t_first + 10e-12, abs=1e-13)
+    assert np.all(np.abs(table[:, 1] - 7.0) < 0.1)
+
+
+def test_held_read_fits_before_the_pause():
+    control = loop.loop_control(spice.limits_corner("tt"), "v(ref_clk) i(vdd)", "3.125e-12")
+    count = int(re.search(r"rise=(\d+) td=\S+$", control, re.M).group(1)) - 1
+    slowest = 1 / (loop.N_DIV * loop.FREF_RANGE_HZ[0])
+    assert count * slowest < loop.T_PAUSE - loop.READ_FROM
+    assert loop.READ_FROM < loop.T_PAUSE
+
+
+def test_control_moves_the_sources_the_deck_names():
+    control = loop.loop_control(spice.limits_corner("tt"), "v(ref_clk) i(vdd)", "3.125e-12")
+    assert loop.ref_source(loop.F_HELD_REF_HZ, 1e-9).startswith("vrefs refs 0 pulse(")
+    assert loop.hold_source(None).startswith("vhold cp_hold 0 pulse(")
+    assert "alter @vrefs[pulse]" in control and "alter @vhold[pulse]" in control
+    assert control.index("stop when time > ") < control.index("tran ") < control.index("alter @vhold")
 
 
 def fake_ngspice(tmp_path, monkeypatch, log: str, code: int = 0, pause_s: int = 0):
@@ -190,3 +214,45 @@ def test_model_against_a_short_run_fails(tmp_path):
     path = model_step_table(tmp_path / "phase_error.csv", params, held, 48.0, 30)
     with pytest.raises(spice.SimError):
         loop.model_error_pct(path, held, params, 7, 40)
+
+
+HELD = ("RESULT f_ring {f}\nRESULT f_drift -3e5\nRESULT t_ref {tref}\nRESULT t_first 2.04e-08\n"
+        "RESULT t_release 2.29e-08\n")
+
+
+def test_loop_run_with_the_reference_out_of_range_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    log = STOP.format(n=1) + HELD.format(f=6.0e9, tref=32 / 6.0e9) + "RESULT stops 1\n"
+    fake_ngspice(tmp_path, monkeypatch, log)
+    with pytest.raises(spice.SimError, match="outside 195-205 MHz"):
+        loop.loop_run(spice.corner_from_env(), 7, set(), tmp_path / "work")
+
+
+def test_loop_run_without_its_settling_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    log = STOP.format(n=1) + HELD.format(f=6.4e9, tref=5e-9) + "RESULT stops 1\n"
+    fake_ngspice(tmp_path, monkeypatch, log)
+    with pytest.raises(spice.SimError, match="idd, cycles"):
+        loop.loop_run(spice.corner_from_env(), 7, set(), tmp_path / "work")
+
+
+def test_loop_run_returns_the_held_and_settling_figures(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    settle = "RESULT idd -0.02\nRESULT cycles 48\nRESULT pieces 2\nRESULT settled 1\nRESULT span_ps 0.4\n"
+    log = "".join(STOP.format(n=k) for k in range(7)) + HELD.format(f=6.4e9, tref=5e-9) + settle + "RESULT stops 7\n"
+    fake_ngspice(tmp_path, monkeypatch, log)
+    res, cpu = loop.loop_run(spice.corner_from_env(), 7, set(), tmp_path / "work")
+    assert res["cycles"] == 48 and res["t_release"] == 2.29e-08
+    assert cpu >= 0
+
+
+def test_held_vctrl_is_read_before_the_release(tmp_path):
+    t = np.arange(0, 30e-9, 3e-12)
+    vctrl = 0.6 + 1e-3 * np.sin(2 * np.pi * 6.4e9 * t) + np.where(t > 22.99e-9, 0.02, 0.0)
+    columns = [t, np.zeros_like(t), np.zeros_like(t), vctrl, np.zeros_like(t), np.zeros_like(t), np.full_like(t, 0.598)]
+    np.savetxt(tmp_path / "loop.dat", np.column_stack(columns), header="time a b vctrl c d nz", comments="")
+    res = {"f_ring": 6.4e9, "f_drift": 0.0, "t_ref": 5e-9, "t_first": 20.45e-9, "t_release": 23e-9}
+    held = loop.held_figures(res, tmp_path / "loop.dat")
+    assert held["vctrl_held_v"] == pytest.approx(0.6, abs=2e-4)
+    assert held["vc1_held_v"] == pytest.approx(0.598, abs=1e-9)
+    assert held["fref_hz"] == pytest.approx(200e6)

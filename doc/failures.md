@@ -774,3 +774,39 @@ Cause: band 6 moved 51 ppm, and at 199 MHz the search's fine count for band 6 si
 threshold, so the search picked another set of bands.
 Fix: the sweep at vmid keeps the lock bench's settle and slots (9ddea66); only the sweeps at the
 other control voltages read early.
+
+## Osc bench: a stop at a time moved the readings
+What failed: ending each osc transient with `stop when time > ...` once its cycles were read moved
+band 0 at tt from 5.92405 to 5.92232 GHz (-0.03 %).
+Cause: a stop at a time places a breakpoint in the run, and the short steps after it move the
+time grid under the crossings that are read.
+Fix: both stops of a control voltage count time points (`stop after`), which leaves the steps as
+they were. The points left are counted at the mean step of the last 100 with 5 % to spare,
+because counting them at the 4 ps cap ended bands 2 to 7 at tt before their last crossing.
+
+## Osc bench: readings at the top of the window move with the operating point
+What failed: finding the operating point by source stepping instead of gmin stepping (2 uV apart)
+moved single points at 0.85 V by up to 0.04 % at ff and kvco_min at tt by 0.9 %.
+Cause: 2.8 ns after ring_en these points still carry some start-up residue (vpp 1.235 against
+1.252 V at ff, band 0), so their reading depends slightly on where the start began.
+Fix: none needed for the rows: range, overlap and sizing move by at most 0.0002 % and 0.02 points.
+At ss, band 0 at 0.35 V is still rising by about 0.1 % a half nanosecond at its 8.6 ns read (CI run
+of ea02dca's waveforms), so f_low at ss reads a little low, with range_low's 3 % of margin. It is
+listed as osc_ss_settle.
+
+## Model bench: KLU on the noise decks
+What failed: with `.options klu` the feed, pump-noise and cell-noise decks stop with "Noise
+simulation is not (yet) supported with 'option KLU'".
+Cause: ngspice 45 runs its noise analysis with the default sparse solver only. On the transient
+decks device evaluation takes about 90 % of the CPU, so KLU gains nothing there either.
+Fix: the model bench keeps the default solver on every deck. The monitor deck, where the solver's
+share is larger, runs 14 % faster with KLU and takes it.
+
+## Loop bench: the hold run before the stepped run
+What failed: CI's longest chain was the loop bench's 30 ns hold run followed by the stepped run,
+which simulated the same held start again from t = 0 (about 270 CPU-s twice).
+Cause: the reference's frequency and phase were computed in Python from the hold run and written
+into a second deck.
+Fix: one transient. It pauses before the release, measures the held ring in the control language,
+alters the reference and cp_hold sources, and resumes into the settling pieces, as the lock bench's
+ten transistor cycles already did.
