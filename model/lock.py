@@ -3,28 +3,52 @@ from __future__ import annotations
 
 import bisect
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from .loop import Pll, Plant, fref_grid
 from .params import LoopParams
 
 
+RTL = Path(__file__).resolve().parent.parent / "rtl"
+
+
+def rtl_parameters(module: str) -> dict[str, int]:
+    """Defaults of MODULE's integer parameters, as rtl/MODULE.sv declares them."""
+    text = (RTL / f"{module}.sv").read_text()
+    header = re.search(rf"module\s+{module}\s*#\((.*?)\)\s*\(", text, re.S)
+    if header is None:
+        raise ValueError(f"lock: no parameter list for module {module} in {RTL / f'{module}.sv'}")
+    found = re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,/\n]+)", header.group(1))
+    try:
+        return {name: int(value.strip()) for name, value in found}
+    except ValueError as exc:
+        raise ValueError(f"lock: a parameter of {module} is not a plain integer: {exc}") from exc
+
+
+# The top sets the sequencer's, lock detector's and search's parameters, and the counter keeps
+# its own defaults.
+TOP = rtl_parameters("pll_logic")
+COUNTER = rtl_parameters("freq_count")
+
+
 @dataclass
 class LogicTiming:
-    """The sequencer's constants as the logic sets them, in clk_q cycles unless named otherwise."""
+    """The logic's constants in clk_q cycles unless named otherwise, read from the RTL's parameters."""
     clk_q_ratio: int = 4                 # reference cycles a clk_q cycle
-    bias_wait: int = 8
-    ring_wait: int = 12                  # ring start and the direction check
-    gap: int = 2                         # before every counting window
+    bias_wait: int = TOP["BIAS_WAIT"]
+    ring_wait: int = TOP["RING_WAIT"]    # ring start and the direction check
+    gap: int = COUNTER["GAP_CYCLES"]     # before every counting window
     search_steps: int = 4
-    search_window: int = 32              # 128 reference cycles
-    fine_window: int = 128               # 512 reference cycles
-    fine_move: int = 3                   # counts, about half a band step over 512 cycles
-    settle: int = 40
-    lock_window: int = 128
-    lock_tolerance: int = 1              # counts
-    max_windows: int = 8
-    max_trips: int = 4
+    search_window: int = COUNTER["SHORT_CYCLES"]
+    fine_window: int = COUNTER["LONG_CYCLES"]
+    fine_move: int = TOP["FINE_MOVE"]    # counts
+    settle: int = TOP["SETTLE"]          # vctrl window ignored after each closing
+    lock_window: int = COUNTER["LONG_CYCLES"]
+    lock_tolerance: int = TOP["LOCK_TOL"]
+    max_windows: int = TOP["MAX_WINDOWS"]
+    max_trips: int = TOP["MAX_TRIPS"]
 
 
 @dataclass
@@ -54,6 +78,7 @@ class Sequence:
         self.t = timing.bias_wait * self.ratio / self.fref + params.ring_start_s
         self.k = (timing.bias_wait + timing.ring_wait) * self.ratio
         self.trips = self.windows = self.slips = 0
+        self.unlocked = self.settled_at = 0
         self.pll: Pll | None = None
 
     def _ref(self, k: int) -> float:
@@ -118,8 +143,10 @@ class Sequence:
         vctrl = self.pll.vctrl()
         return 1 if vctrl > high else -1 if vctrl < low else 0
 
-    def _settle(self) -> None:
-        self._run_cycles(self.timing.settle * self.ratio)
+    def _restart_windows(self) -> None:
+        """Ignore vctrl for the settling time and count windows without lock from zero."""
+        self.settled_at = self.k + self.timing.settle * self.ratio
+        self.unlocked = 0
 
     def _trip(self, side: int) -> bool:
         """Step the band toward the side vctrl left by, keeping the loop closed."""
@@ -129,37 +156,41 @@ class Sequence:
             return False
         self.band = band
         self.pll.retune(band, self._oscillator)
-        self._settle()
+        self._restart_windows()
         return True
 
     def close_and_lock(self) -> LockRun:
-        """Settle, then count lock windows, stepping the band on a window trip."""
-        timing = self.timing
+        """Count lock windows from the closing, stepping the band on a window trip."""
         self._hold_to(self.k + 1)
         self.pll = self._close()
-        self._settle()
-        while self.windows < timing.max_windows:
+        self._restart_windows()
+        while True:
             side = self._tracked_window()
             if side is None:
                 return self.result(True)
-            if side and not self._trip(side):
+            if side:
+                if not self._trip(side):
+                    return self.result(False)
+            elif self.unlocked == self.timing.max_windows:
                 return self.result(False)
-        return self.result(False)
 
     def _tracked_window(self) -> int | None:
-        """One window with vwin watched every clk_q cycle: None when it locks, else the trip side."""
+        """One window and its gap, with vwin watched every clk_q cycle once settled: None when it
+        locks, the trip side when vctrl leaves its window, else 0."""
         timing = self.timing
-        self._run_cycles(timing.gap * self.ratio)
-        start = self.t
-        for _ in range(timing.lock_window):
+        start, side = self.t, 0
+        for cycle in range(timing.gap + timing.lock_window):
+            if cycle == timing.gap:
+                start = self.t
             self._run_cycles(self.ratio)
             side = self._outside()
-            if side:
+            if side and self.k >= self.settled_at:
                 return side
         self.windows += 1
+        self.unlocked += 1
         times = sorted(self.pll.div_times.values())
         count = bisect.bisect_left(times, self.t) - bisect.bisect_left(times, start)
-        if abs(count - timing.lock_window * self.ratio) <= timing.lock_tolerance:
+        if not side and abs(count - timing.lock_window * self.ratio) <= timing.lock_tolerance:
             return None
         return 0
 

@@ -49,18 +49,46 @@ module seq #(
         S_DIR_FAULT
     } state_t;
 
-    state_t     state;
-    state_t     next;
-    logic [7:0] timer;
-    logic [7:0] timer_next;
-    logic       ref_lost_last;
-    logic       ref_lost_rise;
-    logic       closed;
-    logic       go_search;
-    logic       go_settle;
-    logic       go_up;
-    logic       go_down;
-    logic       go_restart;
+    // size the timer for the longest wait
+    localparam int LONGEST = BIAS_WAIT > RING_WAIT && BIAS_WAIT > RING_OFF && BIAS_WAIT > SETTLE ? BIAS_WAIT
+                           : RING_WAIT > RING_OFF && RING_WAIT > SETTLE ? RING_WAIT
+                           : RING_OFF > SETTLE ? RING_OFF : SETTLE;
+    localparam int TIMER_W = LONGEST > 1 ? $clog2(LONGEST) : 1;
+
+    // check the parameters
+    // Stop elaboration on a bad value, because a timer loaded with WAIT - 1 wraps on a wait of zero
+    // and tries and trips are 3-bit counts.
+    if (BIAS_WAIT < 1) begin : g_bad_bias_wait
+        $error("seq: BIAS_WAIT must be at least 1 clk_q cycle");
+    end
+    if (RING_WAIT < 1) begin : g_bad_ring_wait
+        $error("seq: RING_WAIT must be at least 1 clk_q cycle");
+    end
+    if (RING_OFF < 1) begin : g_bad_ring_off
+        $error("seq: RING_OFF must be at least 1 clk_q cycle");
+    end
+    if (SETTLE < 1) begin : g_bad_settle
+        $error("seq: SETTLE must be at least 1 clk_q cycle");
+    end
+    if (START_TRIES < 1 || START_TRIES > 7) begin : g_bad_start_tries
+        $error("seq: START_TRIES must be 1 to 7");
+    end
+    if (MAX_TRIPS < 0 || MAX_TRIPS > 7) begin : g_bad_max_trips
+        $error("seq: MAX_TRIPS must be 0 to 7");
+    end
+
+    state_t             state;
+    state_t             next;
+    logic [TIMER_W-1:0] timer;
+    logic [TIMER_W-1:0] timer_next;
+    logic               ref_lost_last;
+    logic               ref_lost_rise;
+    logic               closed;
+    logic               go_search;
+    logic               go_settle;
+    logic               go_up;
+    logic               go_down;
+    logic               go_restart;
 
     assign ref_lost_rise = ref_lost && !ref_lost_last;
     assign closed        = state == S_SEARCH || state == S_SETTLE || state == S_TRACK;
@@ -79,7 +107,7 @@ module seq #(
         case (state)
             S_BIAS: if (timer == '0) begin
                 next       = S_RING;
-                timer_next = 8'(RING_WAIT - 1);
+                timer_next = TIMER_W'(RING_WAIT - 1);
             end
 
             S_RING: if (timer == '0) next = S_DIR;
@@ -92,13 +120,13 @@ module seq #(
                     next = S_DIR_FAULT;
                 end else begin
                     next       = S_RING_OFF;
-                    timer_next = 8'(RING_OFF - 1);
+                    timer_next = TIMER_W'(RING_OFF - 1);
                 end
             end
 
             S_RING_OFF: if (timer == '0) begin
                 next       = S_RING;
-                timer_next = 8'(RING_WAIT - 1);
+                timer_next = TIMER_W'(RING_WAIT - 1);
                 go_restart = 1'b1;
             end
 
@@ -146,7 +174,7 @@ module seq #(
         if (go_search) next = S_SEARCH;
         if (go_settle) begin
             next       = S_SETTLE;
-            timer_next = 8'(SETTLE - 1);
+            timer_next = TIMER_W'(SETTLE - 1);
         end
     end
 
@@ -154,7 +182,7 @@ module seq #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= S_BIAS;
-            timer         <= 8'(BIAS_WAIT - 1);
+            timer         <= TIMER_W'(BIAS_WAIT - 1);
             ref_lost_last <= 1'b0;
             ring_en       <= 1'b0;
             ring_alt      <= 1'b0;
@@ -170,7 +198,7 @@ module seq #(
         // start again from the bias wait
         end else if (restart) begin
             state        <= S_BIAS;
-            timer        <= 8'(BIAS_WAIT - 1);
+            timer        <= TIMER_W'(BIAS_WAIT - 1);
             ring_en      <= 1'b0;
             ring_alt     <= 1'b0;
             cp_hold      <= 1'b1;

@@ -19,9 +19,9 @@ def banded(step_hz: float = STEP_HZ, kvco: float = KVCO) -> LoopParams:
 def test_target_on_a_band_locks_after_the_sequence():
     timing = lock.LogicTiming()
     run = lock.lock_from_reset(banded(), 200e6, 0.3, timing)
-    # bias and ring waits of 20 clk_q cycles, 4 x (8 + 128), 8 + 512, one cycle to close,
-    # 160 cycles of settling and one 512-cycle window after its gap
-    cycles = 80 + 4 * 136 + 520 + 1 + 160 + 8 + 512
+    # bias and ring waits of 20 clk_q cycles, 4 x (8 + 128), 8 + 512, one cycle to close and
+    # one 512-cycle window after its gap, counted from the closing as lock_det does
+    cycles = 80 + 4 * 136 + 520 + 1 + 8 + 512
     print(f"locked {run.locked} in band {run.band} at {run.time_s * 1e6:.3f} us")
     assert run.locked and run.band == 7 and run.windows == 1 and run.trips == 0
     assert run.time_s == pytest.approx(cycles / 200e6, abs=1e-12)
@@ -40,6 +40,48 @@ def test_window_trip_steps_the_band_with_the_loop_closed():
     run = lock.lock_from_reset(params, (6.4e9 + 24e6) / 32, 0.0)
     print(f"locked {run.locked} in band {run.band} after {run.trips} trip(s), {run.windows} window(s)")
     assert run.locked and run.band == 8 and run.trips == 1
+
+
+def test_vctrl_is_ignored_for_the_settling_time_after_a_trip():
+    params = banded(step_hz=40e6, kvco=90e6)
+    timing = lock.LogicTiming()
+    run = lock.lock_from_reset(params, (6.4e9 + 24e6) / 32, 0.0, timing)
+    # the trip comes once the settling time is over, and the window after it locks
+    closing = (timing.bias_wait + timing.ring_wait + 4 * 34 + 130) * 4 + 1
+    trip = closing + timing.settle * 4
+    print(f"locked at {run.time_s * 1e6:.3f} us, the trip at {trip / run.fref * 1e6:.3f} us at the earliest")
+    assert run.trips == 1 and run.windows == 1
+    assert run.time_s * run.fref >= trip + 130 * 4 - 0.5
+
+
+def test_timing_is_the_rtl_top_and_counter_parameters():
+    timing = lock.LogicTiming()
+    top, counter = lock.rtl_parameters("pll_logic"), lock.rtl_parameters("freq_count")
+    print(f"model timing {timing}")
+    assert (timing.bias_wait, timing.ring_wait, timing.settle, timing.max_trips) == \
+        (top["BIAS_WAIT"], top["RING_WAIT"], top["SETTLE"], top["MAX_TRIPS"])
+    assert (timing.fine_move, timing.lock_tolerance, timing.max_windows) == \
+        (top["FINE_MOVE"], top["LOCK_TOL"], top["MAX_WINDOWS"])
+    assert (timing.gap, timing.search_window, timing.fine_window, timing.lock_window) == \
+        (counter["GAP_CYCLES"], counter["SHORT_CYCLES"], counter["LONG_CYCLES"], counter["LONG_CYCLES"])
+
+
+@pytest.mark.parametrize("module, names", [
+    ("seq", ["BIAS_WAIT", "RING_WAIT", "RING_OFF", "START_TRIES", "SETTLE", "MAX_TRIPS"]),
+    ("lock_det", ["LOCK_TOL", "UNLOCK_TOL", "MAX_WINDOWS"]),
+    ("band_search", ["FINE_MOVE"]),
+])
+def test_block_defaults_match_the_top(module, names):
+    top, block = lock.rtl_parameters("pll_logic"), lock.rtl_parameters(module)
+    print(f"{module}: {block}")
+    assert {name: block[name] for name in names} == {name: top[name] for name in names}
+
+
+def test_a_parameter_that_is_not_a_plain_integer_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "seq.sv").write_text("module seq #(\n    parameter int SETTLE = 3 * 32\n) ();\nendmodule\n")
+    monkeypatch.setattr(lock, "RTL", tmp_path)
+    with pytest.raises(ValueError, match="not a plain integer"):
+        lock.rtl_parameters("seq")
 
 
 def test_open_loop_slips_one_cycle_per_cycle_of_offset():

@@ -134,6 +134,12 @@ inside its window at most 317 reference cycles after the closing (205 MHz, model
 tests/test_plant.py runs it). SETTLE is 384 reference cycles, and tests/test_plant.py checks it
 against the model.
 
+The sequencer's timer is as wide as its longest wait needs (7 bits for today's SETTLE of 96), so
+any wait you set fits without wrapping. A wait below one cycle, START_TRIES outside 1 to 7 or
+MAX_TRIPS outside 0 to 7 stops elaboration in Icarus, Verilator and Yosys. The model's lock time
+(model/lock.py) reads these parameters from pll_logic and counts lock windows from each closing,
+as lock_det does, so a change here moves the model with it.
+
 ## Registers
 
 You read a register one clk_q cycle after you set reg_addr, and write it on a clk_q edge with
