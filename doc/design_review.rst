@@ -314,9 +314,12 @@ the fix column; until then their rows stay on signoff/pending with their figures
        alone, the divider's configuration and the Python tests run beside the whole IP's runs,
        and the loop bench, CI's longest chain, runs above the lock and pump benches: the CI run
        of ea02dca passed with no time-out in 49 minutes and 363 CPU-minutes, its CPU by bench in
-       the README. The budget stays open (ci_cpu on signoff/pending, four attempts); the loop
-       bench's hold and stepped runs (about 35 CPU-minutes in one chain) and the filter fault's
-       rerun of the model bench (6.3 minutes) set its floor.
+       the README. The loop bench's hold run is now folded into its stepped run, and the
+       monitor, osc, taps, model and lock decks were cut again (10 to 18 % by hand). The CI run
+       of commit 833f757 passed with no time-out in 54 minutes and 393 CPU-minutes, because on
+       its machine a deck runs about 0.75 times as fast with all eight cores busy as alone. The
+       budget stays open (ci_cpu on signoff/pending, five attempts). The run is bound by its
+       CPU, and the filter fault's rerun of the model bench (426 s) adds to it.
    * - D15
      - At ss_cold the ring started at the logic's own start point settles into a standing wave,
        and the direction check, which reads dir alone, takes it for forward.
@@ -389,8 +392,9 @@ Review of the revision
      - Partly answered: the pump rows run at ff_hot and not ss_cold, .ci/run prints its CPU
        time, the README records it with the CPU by bench from CI's own logs, and the benches
        were cut to the points their rows need (363 CPU-minutes in the CI run of ea02dca against
-       415 in that of 2946ce3). ci_cpu stays on signoff/pending, with its four attempts, while
-       the total is over 300 CPU-minutes.
+       415 in that of 2946ce3, and 393 in that of 833f757 on a machine that runs each deck 30 to
+       40 % slower under CI's load than alone). ci_cpu stays on signoff/pending, with its five
+       attempts, while the total is over 300 CPU-minutes.
    * - E6
      - A follower at tens of uA is 1.5 to 2 kOhm, and even 300 Ohm leaves the doublet at 25 to
        30 MHz, because the sixteen feeds draw in phase.
@@ -491,8 +495,12 @@ Review of the third revision
      - high
      - A timer wide enough for every wait, checked at elaboration, and one source of the
        sequencer's constants for the RTL and the model.
-     - Open, not built yet (sequencer_waits on signoff/pending). The cocotb bench and the
-       model's lock time from reset answer it.
+     - Partly fixed: the timer is sized from the longest wait, a wait below one cycle stops
+       elaboration (tests/test_seq_waits.py elaborates seq.sv in Icarus with each bad value and
+       checks waits of 1 to 1025 cycles), and model/lock.py reads pll_logic's parameters and
+       counts its lock windows from each closing as lock_det does (tests/test_model_lock.py).
+       The cocotb bench passes its 26 cases (by hand). BIAS_WAIT set from the slowest corner's
+       measured settling waits for the power-on bench of D18 (sequencer_waits stays listed).
    * - E10
      - A capacitor at fx gives the follower 60 degrees but leaves vvar at about 450 Ohm at
        50 MHz, which pulls the feeds' corner under five times the largest crossing.

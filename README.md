@@ -32,18 +32,18 @@ not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: 
 judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
 simulate the extracted divider beside every other block's schematic.
 
-What the CI run of commit ea02dca shows (a clean clone beside the specification's folder, an
-empty HOME, `bash .ci/run`: 49 minutes and 363 CPU-minutes on 8 cores, pytest 399 passed; the
+What the CI run of commit 833f757 shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 54 minutes and 393 CPU-minutes on 8 cores, pytest 411 passed; the
 whole IP's run ends SIGNOFF OPEN with every failed item on signoff/pending and all three of its
 planted faults caught, and the drawn divider's own run ends SIGNOFF PASS with its planted layout
 fault caught):
 - The drawn CML divide-by-2 passes DRC and LVS and divides up to 9.0 / 7.75 / 10 GHz at tt / ss /
   ff on its extracted netlist (div2_max_input met, at least 7.5 GHz).
 - The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
-  released with the reference 50 ps ahead, it runs until the divided error spans less than 1 ps
-  over eight cycles (40 cycles) and settles at -3.3 ps against the 10 ps of loop_phase_error. The
-  model differs from the transistor step by at most 6.2 % of it (model_agreement met, at most
-  20 %). div32 drives div_clk through a tapered inverter pair, so it reaches the phase detector
+  released with the reference 50 ps ahead, in one transient, it runs until the divided error
+  spans less than 1 ps over eight cycles (40 cycles) and settles at -3.1 ps against the 10 ps of
+  loop_phase_error. The model differs from the transistor step by at most 5.5 % of it
+  (model_agreement met, at most 20 %). div32 drives div_clk through a tapered inverter pair, so it reaches the phase detector
   with an edge like the reference's. The lock bench locks at tt, ss and ff (lock_corners met).
 - The replica-fed pump's static phase error is at most 4.4 ps at tt, ss, ff and ff_hot, its trim
   loop has at least 69 degrees of margin there, and the reference spur is at most -69.6 dBc. The
@@ -55,7 +55,7 @@ fault caught):
 - The ring covers 5.64 to 7.32 GHz over the four corners (6.063 GHz at the bottom at ss, 6.796 at
   the top at ff) with at least 38.2 % band overlap, starts forward at every point of every corner,
   and the sizing script predicts every band within 3.8 %.
-- Tap spacing at most 0.92 ps and duty 49.2 to 50.7 % over 30 mismatch samples; the monitor reads
+- Tap spacing at most 0.93 ps and duty 49.2 to 50.7 % over 30 mismatch samples; the monitor reads
   5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
 - The model, fitted at each corner, gives jitter 0.97 ps at worst and a crossing of 4.24 to 7.77
   MHz with 42.5 degrees of phase margin at worst. The replica-fed pump delivers its whole current
@@ -68,6 +68,13 @@ fault caught):
   logic_hold, logic_route, logic_drc met).
 - Each block's shortest bench was run at the crossings of the ranges (doc/crossings.md); its
   misses are listed on signoff/pending.
+
+After that run, the sequencer's timer was sized from its longest wait and the model was made to
+read the logic's own parameters (design review E9). By hand on that change the model bench gives
+a lock from reset of 8.54 us at tt and at ff (10.09 us at ff in the run above, where the model
+kept its own copy of the constants) and every other figure unchanged, the cocotb bench passes its
+26 cases, and the routed logic has 1.16 ns of setup slack, 0.048 ns of hold slack, no route,
+antenna or DRC violation and 2.12 mW. These figures come from runs by hand, not from CI.
 
 The datasheet (doc/datasheet.md) is written by `make datasheet` from the figures of this run
 (`make record` copied them into doc/runs/signoff.json), every figure tagged model, schematic or
@@ -121,41 +128,41 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.063 | ss | met | schematic | osc bench, CI run of commit ea02dca |
-| range_high | >= 6.56 GHz | 6.796 | ff | met | schematic | osc bench, CI run of commit ea02dca |
-| band_overlap | >= 30 % | 38.24 | ff | met | schematic | osc bench, CI run of commit ea02dca |
-| sizing_prediction | <= 10 % | 3.778 | ff | met | schematic | osc bench, CI run of commit ea02dca |
-| bandwidth_low | >= 3 MHz | 4.236 | ff | met | model (divider extracted) | model bench, CI run of commit ea02dca |
-| bandwidth_high | <= 6 MHz | 7.772 | ss | pending: 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI run of commit ea02dca with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit ea02dca |
-| phase_margin | >= 55 deg | 42.55 | ss | pending: 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI run of commit ea02dca, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit ea02dca |
-| jitter | <= 1.5 ps | 0.9688 | ss | met | model (divider extracted) | model bench, CI run of commit ea02dca |
-| jitter_stretch | <= 1.2 ps | 0.9688 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit ea02dca |
-| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit ea02dca |
-| reference_spur | <= -40 dBc | -69.58 | ff | met | schematic | pump bench, CI run of commit ea02dca |
-| static_phase_error | <= 10 ps | 4.409 | tt | met | schematic | pump bench, CI run of commit ea02dca |
-| tap_spacing | <= 3 ps | 0.1117 | ss | met | schematic | taps bench, CI run of commit ea02dca |
-| tap_spacing_mismatch | <= 3 ps | 0.9187 | tt sample 16 | met | schematic | taps bench, CI run of commit ea02dca |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit ea02dca |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit ea02dca |
-| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit ea02dca |
-| duty_high_mismatch | <= 53 % | 50.72 | tt sample 29 | met | schematic | taps bench, CI run of commit ea02dca |
-| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit ea02dca |
-| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 2 | met | schematic | monitor bench, CI run of commit ea02dca |
-| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
-| loop_phase_error | <= 10 ps | 3.324 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
-| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit ea02dca |
-| model_agreement | <= 20 % | 6.227 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
-| power_analog | <= 36 mW | 26.75 | tt | met | schematic (divider extracted) | loop bench, CI run of commit ea02dca |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
-| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
-| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
-| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit ea02dca |
-| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
-| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit ea02dca |
-| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit ea02dca |
+| range_low | <= 6.24 GHz | 6.063 | ss | met | schematic | osc bench, CI run of commit 833f757 |
+| range_high | >= 6.56 GHz | 6.796 | ff | met | schematic | osc bench, CI run of commit 833f757 |
+| band_overlap | >= 30 % | 38.23 | ff | met | schematic | osc bench, CI run of commit 833f757 |
+| sizing_prediction | <= 10 % | 3.778 | ff | met | schematic | osc bench, CI run of commit 833f757 |
+| bandwidth_low | >= 3 MHz | 4.236 | ff | met | model (divider extracted) | model bench, CI run of commit 833f757 |
+| bandwidth_high | <= 6 MHz | 7.772 | ss | pending: 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI run of commit ea02dca with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 833f757 |
+| phase_margin | >= 55 deg | 42.55 | ss | pending: 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI run of commit ea02dca, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 833f757 |
+| jitter | <= 1.5 ps | 0.9688 | ss | met | model (divider extracted) | model bench, CI run of commit 833f757 |
+| jitter_stretch | <= 1.2 ps | 0.9688 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit 833f757 |
+| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 833f757 |
+| reference_spur | <= -40 dBc | -69.58 | ff | met | schematic | pump bench, CI run of commit 833f757 |
+| static_phase_error | <= 10 ps | 4.409 | tt | met | schematic | pump bench, CI run of commit 833f757 |
+| tap_spacing | <= 3 ps | 0.1131 | ss | met | schematic | taps bench, CI run of commit 833f757 |
+| tap_spacing_mismatch | <= 3 ps | 0.9251 | tt sample 16 | met | schematic | taps bench, CI run of commit 833f757 |
+| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 833f757 |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 833f757 |
+| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit 833f757 |
+| duty_high_mismatch | <= 53 % | 50.72 | tt sample 29 | met | schematic | taps bench, CI run of commit 833f757 |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 833f757 |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 2 | met | schematic | monitor bench, CI run of commit 833f757 |
+| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
+| loop_phase_error | <= 10 ps | 3.115 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
+| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 833f757 |
+| model_agreement | <= 20 % | 5.537 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
+| power_analog | <= 36 mW | 26.75 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
+| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
+| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
+| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
+| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
+| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
+| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
+| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit 833f757 |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
@@ -218,33 +225,35 @@ specification's), and `signoff run signoff/cml_div2.toml` judges the drawn divid
 signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with the open rows
 listed in signoff/pending. `make test` runs the Python tests beside `make signoff`, which runs
 the drawn divider's configuration beside the whole IP's and prints it after, and starts every run
-of the whole IP at once (`signoff run -j 80`). The loop bench's hold and stepped runs are CI's
-longest chain, so the loop bench, the logic's flow and the divider's bench run at normal priority,
+of the whole IP at once (`signoff run -j 80`). The loop bench's loop run is CI's longest
+chain, so the loop bench, the logic's flow and the divider's bench run at normal priority,
 the lock and pump benches at nice 10, and every other bench at the lowest, where the many short
 runs fill the cores to the end. Every bench's own time-out is 120 minutes, so none can fire under
 CI's load.
 
-The CI run of commit ea02dca took 49 minutes of wall time and 363 CPU-minutes (user + sys, as
-.ci/run prints them) on 8 cores: 42 minutes for the whole IP's benches (the divider's
-configuration and the Python tests beside them), 6.3 for its planted faults and the rest for the
+The CI run of commit 833f757 took 54 minutes of wall time and 393 CPU-minutes (user + sys, as
+.ci/run prints them) on 8 cores: 47 minutes for the whole IP's benches (the divider's
+configuration and the Python tests beside them), 7.1 for its planted faults and the rest for the
 set-up. No bench's own time-out fired. That is over the 45 minutes and 300 CPU-minutes that CI
-aims at, and is listed as ci_cpu on signoff/pending with its four attempts. The loop bench's hold
-and stepped runs at tt are one chain of about 35 CPU-minutes, so they and the filter fault's rerun
-of the model bench set the floor. The earlier runs took 58 minutes and 415 CPU-minutes (commit
-2946ce3), 83 minutes and 548 CPU-minutes (commit 27377c7) and 77 minutes and 545 CPU-minutes
-(commit 3187ace). The benches' own logs in the run of ea02dca give this CPU (seconds under CI's
-full load):
+aims at, and is listed as ci_cpu on signoff/pending with its five attempts. The run is bound by
+its CPU: on that machine a deck runs about 0.75 times as fast with all eight cores busy as it
+does alone (a taps deck: 33 CPU-s alone, 41 to 46 s with eight or 24 at once), so every bench
+takes 30 to 40 % more CPU in CI than by hand. The loop bench's single loop run, the longest
+chain, ended after 38 minutes. The earlier runs took 49 minutes and 363 CPU-minutes (commit
+ea02dca, on a machine that slowed less under load), 58 minutes and 415 CPU-minutes (commit
+2946ce3) and 83 minutes and 548 CPU-minutes (commit 27377c7). The benches' own logs in the run
+of 833f757 give this CPU (seconds under CI's full load):
 
-| bench | corners and samples | CPU (s) | in the run of 2946ce3 |
+| bench | corners and samples | CPU (s) | in the run of ea02dca |
 |---|---|---|---|
-| monitor | tt, ss, ff and 30 samples at tt | 3824 | 5177 |
-| loop | tt (the stepped run 1851, its model fit and the whole top the rest) | 2774 | 2918 |
-| pump | tt with the step run, ss, ff, ff_hot | 2537 | 2818 |
-| lock | tt, ss, ff | 2426 | 3086 |
-| osc | tt, ss, ff, ff_hot | 2171 | 2354 |
-| model | tt, ss, ff (and again in the planted filter fault) | 1970 | 2160 |
-| taps | tt, ss, ff and 30 samples at tt | 1514 | 1408 |
-| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1128 | 1119 |
+| monitor | tt, ss, ff and 30 samples at tt | 4082 | 3824 |
+| pump | tt with the step run, ss, ff, ff_hot | 2863 | 2537 |
+| lock | tt, ss, ff | 2855 | 2426 |
+| loop | tt (the loop run 2132, its model fit and the whole top the rest) | 2846 | 2774 |
+| osc | tt, ss, ff, ff_hot | 2303 | 2171 |
+| model | tt, ss, ff (and again in the planted filter fault) | 2150 | 1970 |
+| taps | tt, ss, ff and 30 samples at tt | 1400 | 1514 |
+| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1404 | 1128 |
 
 ## Release run
 

@@ -810,3 +810,13 @@ into a second deck.
 Fix: one transient. It pauses before the release, measures the held ring in the control language,
 alters the reference and cp_hold sources, and resumes into the settling pieces, as the lock bench's
 ten transistor cycles already did.
+
+## Logic: a bias wait over 256 cycles wrapped the sequencer's timer
+What failed: the sequencer loaded every wait into an 8-bit timer, so a BIAS_WAIT of 286 loaded 29
+and the ring started after 30 clk_q cycles, with no error.
+Cause: the timer's width was fixed while its waits are parameters. The model also kept its own
+copy of the sequencer's constants (a settle of 40 against SETTLE 96) and started its lock windows
+after the settle, where lock_det counts from the closing.
+Fix: the timer is sized from the longest wait, and a wait below one stops elaboration. The model
+reads pll_logic's parameters and counts its lock windows as lock_det does (tests/test_seq_waits.py,
+tests/test_model_lock.py).

@@ -106,14 +106,17 @@ one thread and one folder.
 | blk_mon | tt | The monitor level with its SAR stepped in Python, one run a trial. It prints each chop phase's code, the reading in ps and the wrong decisions. |
 
 The loop bench (benches/loop.py, `make loop CORNER=tt`) runs the whole transistor PLL from a preset
-band code in three runs. First the loop is held (cp_hold high, vctrl at vmid) while the ring
-starts and the divider settles, and the ring's frequency is read. Then the same deck runs with the
-reference at that frequency over N, its edges PHASE_STEP_PS ahead of the divided clock, and
-cp_hold is released half a reference period after a divided edge. This stepped run goes on in
-pieces (40 reference cycles, then 8 at a time) until the divided phase error spans less than 1 ps
-over the last nine edges, and the bench fails if it has not settled after 112 cycles. The direction
+band code in two runs. The loop run is one transient. The loop is first held (cp_hold high, vctrl
+at vmid, C1 kept at vctrl by a bench switch that opens with the release) while the ring starts and
+the divider settles. At 17.3 ns the transient pauses and reads the ring's frequency from the
+0 degree tap. The reference is then set to that frequency over N, its edges PHASE_STEP_PS ahead of
+the next divided edge, and cp_hold is released half a reference period after that edge. Before the
+pause the reference runs at 400 MHz, so the phase detector holds no pending DN edge at the
+release. The run goes on in pieces of 8 reference cycles, printing the divided error as it goes,
+and from cycle 40 on it stops once the divided phase error spans less than 1 ps over the last nine
+edges. The bench fails if it has not settled after 112 cycles. The direction
 samplers, reference divider and window comparator are left out of this run and their input loads
-are stated. Last, the whole top runs for a short while with every block on. The bench prints
+are stated. Beside it, the whole top runs for a short while with every block on. The bench prints
 `locked`, `phase_err_ps` (the mean of the last nine divided phase errors once settled, div after
 ref positive), `model_err_pct` (the largest difference from the model's step over every edge after
 the release), the cycles run, `power_mw` and `direction` (1 forward). For development,
