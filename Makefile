@@ -5,6 +5,7 @@
 #   make model CORNER=ss  fit the sampled loop model to the block benches at a corner
 #   make bist             the logic's cocotb bench in Icarus around the model
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
+#   make bias CORNER=ss   the bias block's vvar reference, follower margin, impedance and load step
 #   make pump-mismatch    the pump's dump offset and current match over 8 mismatch samples at tt
 #   make pump-step CORNER=ss   the pump bench with its step run, which CI takes at tt alone
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
@@ -22,7 +23,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/cml_div2.gds
 
-.PHONY: setup gds extract layout loop osc osc-sweep model lock bist flow pump taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
+.PHONY: setup gds extract layout loop osc bias osc-sweep model lock bist flow pump taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
 
 setup: $(VENV)/.done
 
@@ -50,6 +51,9 @@ layout: setup extract
 
 loop: setup extract
 	CORNER=$(CORNER) $(PY) benches/loop.py
+
+bias: setup
+	CORNER=$(CORNER) $(PY) benches/bias.py
 
 osc: setup extract
 	CORNER=$(CORNER) $(PY) benches/osc.py

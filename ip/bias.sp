@@ -33,18 +33,21 @@ xs3 su vbn vss vss sg13_lv_nmos w=1u l=0.5u
 * vvar takes its reference from its own divider, because the hold switch parks vctrl on vmid
 * while the ring starts and moves it by several mV.
 xq1 vdd vq vss rppd w=2u l=57.69u         ; 7.5 kOhm
-xq2 vq vss vss rppd w=2u l=55.55u         ; 7.2 kOhm: 0.60 V at tt with the replica's 3 uA
+xq2 vq vss vss rppd w=2u l=54.16u         ; 7.0 kOhm: vvar 1.028 V at tt with the replica
 xcq vq vss cap_cmim w=36u l=36u           ; 2 pF
 
 * varactor bias reference, vr1 = vq + Vth
-* xfr takes its 3 uA out of the replica's leg, so xmp3 supplies both.
-xmp3 vr1 vbp vdd vdd sg13_lv_pmos w=2.5u l=1u      ; about 6 uA at the 0.18 V left above vr1
-xrep vr1 vr1 vq vss sg13_lv_nmos w=2u l=0.26u ng=2 ; two of the ring's varactor device, body at vss as there
-xfr vs vs vr1 vdd sg13_lv_pmos w=0.72u l=0.5u      ; xf1's current density, so vvar = vr1
-xmp4 nd vbp vdd vdd sg13_lv_pmos w=1u l=1u         ; about 3 uA
+* xmp3 sits in the 0.1-0.2 V left above vr1, so it mirrors a weak-inversion diode fed from the
+* master loop and stays saturated there. xfr takes its 3 uA out of the replica's leg.
+xmp3 vr1 vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=8    ; 6 uA, saturated from about 80 mV
+xpr vbr vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xnr vbr nd vss vss sg13_lv_nmos w=4u l=2u            ; 2x xfs, 6 uA
+xrep vr1 vr1 vq vss sg13_lv_nmos w=2u l=0.5u ng=2    ; the ring's varactor length, body at vss as there, 3 uA
+xfr vs vs vr1 vdd sg13_lv_pmos w=0.72u l=0.5u        ; xf1's current density, so vvar = vr1
+xmp4 nd vbp vdd vdd sg13_lv_pmos w=1u l=1u           ; about 3 uA
 xnd nd nd vss vss sg13_lv_nmos w=2u l=2u
 xfs vs nd vss vss sg13_lv_nmos w=2u l=2u
-xcr vr1 vss cap_cmim w=36u l=36u                   ; 2 pF
+xcr vr1 vss cap_cmim w=36u l=36u                     ; 2 pF
 
 * reference filter
 * The reference chain's 3 uA devices put about 50 nV/rtHz on vs up to 3 MHz, where the loop
@@ -58,11 +61,12 @@ xcin2 vin vss cap_cmim w=36u l=36u
 * times vvar's impedance beside its own 10 kOhm. Its loop holds vvar near 40 Ohm to 50 MHz at tt
 * and 60 Ohm at ss; a plain follower would need several hundred uA for that.
 xf1 fx vin vvar vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; vvar = vin + Vsg
-xf2 vvar fx vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt device, works at the 0.17 V left above vvar
+xf2 vvar fx vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; shunt device, saturated at the 0.13 V left above vvar at ss_cold
 xfb fx vbf vss vss sg13_lv_nmos w=2u l=0.5u         ; 100 uA, the unit device
 xrbf vbn vbf vss rppd w=0.5u l=200u b=0            ; about 100 kOhm, because vbn's noise reaches vvar as gm(xfb)/gm(xf1)
 xcbf vbf vss cap_cmim w=36u l=36u                  ; 2 pF
-xcv vvar vss cap_cmim w=25u l=25u                  ; 1 pF
+xcv vz vss cap_cmim w=36u l=36u                    ; 2 pF
+xrz vvar vz vss rppd w=2u l=2.1u b=0               ; 300 Ohm, sized at ff
 
 * reference ladder
 xl1 vdd vref_hi vss rppd w=1u l=33.65u   ; 8.75 k: 0.35 V at 40 uA

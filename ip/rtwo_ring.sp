@@ -6,15 +6,18 @@
 * launch
 xstart ring_en ring_alt enb kick0 kick1 kick2 kick3 kick4 kick5 kick6 kick7 vdd vss ring_start
 
+* vvar route
+xvr vvar f1 f2 f3 f4 f5 f6 f7 vss vvar_route
+
 * cells
 xc0 t0p t0n vctrl vvar bd0 bd1 bd2 bd3 enb kick0 vdd vss rtwo_cell
-xc1 a1 b1 vctrl vvar bd0 bd1 bd2 bd3 enb kick1 vdd vss rtwo_cell
-xc2 a2 b2 vctrl vvar bd0 bd1 bd2 bd3 enb kick2 vdd vss rtwo_cell
-xc3 a3 b3 vctrl vvar bd0 bd1 bd2 bd3 enb kick3 vdd vss rtwo_cell
-xc4 t4p t4n vctrl vvar bd0 bd1 bd2 bd3 enb kick4 vdd vss rtwo_cell
-xc5 a5 b5 vctrl vvar bd0 bd1 bd2 bd3 enb kick5 vdd vss rtwo_cell
-xc6 a6 b6 vctrl vvar bd0 bd1 bd2 bd3 enb kick6 vdd vss rtwo_cell
-xc7 a7 b7 vctrl vvar bd0 bd1 bd2 bd3 enb kick7 vdd vss rtwo_cell
+xc1 a1 b1 vctrl f1 bd0 bd1 bd2 bd3 enb kick1 vdd vss rtwo_cell
+xc2 a2 b2 vctrl f2 bd0 bd1 bd2 bd3 enb kick2 vdd vss rtwo_cell
+xc3 a3 b3 vctrl f3 bd0 bd1 bd2 bd3 enb kick3 vdd vss rtwo_cell
+xc4 t4p t4n vctrl f4 bd0 bd1 bd2 bd3 enb kick4 vdd vss rtwo_cell
+xc5 a5 b5 vctrl f5 bd0 bd1 bd2 bd3 enb kick5 vdd vss rtwo_cell
+xc6 a6 b6 vctrl f6 bd0 bd1 bd2 bd3 enb kick6 vdd vss rtwo_cell
+xc7 a7 b7 vctrl f7 bd0 bd1 bd2 bd3 enb kick7 vdd vss rtwo_cell
 
 * line, segment 7 crosses over (a7 to b0, b7 to a0)
 la0 t0p ma0 {l_cond}
@@ -88,3 +91,23 @@ xd6n b6 a6 vbn vdd vss tap_dummy
 xd7p a7 b7 vbn vdd vss tap_dummy
 xd7n b7 a7 vbn vdd vss tap_dummy
 .ends rtwo_ring
+
+* vvar route to the cells' gate feeds
+* TopMetal2 beside the line, 2 um wide and 0.35 mm from cell to cell (0.011 Ohm/sq, 37.5 fF a cell)
+.subckt vvar_route f0 f1 f2 f3 f4 f5 f6 f7 vss
+rv1 f0 f1 1.93
+rv2 f1 f2 1.93
+rv3 f2 f3 1.93
+rv4 f3 f4 1.93
+rv5 f4 f5 1.93
+rv6 f5 f6 1.93
+rv7 f6 f7 1.93
+cv0 f0 vss 37.5f
+cv1 f1 vss 37.5f
+cv2 f2 vss 37.5f
+cv3 f3 vss 37.5f
+cv4 f4 vss 37.5f
+cv5 f5 vss 37.5f
+cv6 f6 vss 37.5f
+cv7 f7 vss 37.5f
+.ends vvar_route

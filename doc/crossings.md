@@ -231,6 +231,15 @@ The whole divider's deck stopped at its operating point with the ngspice message
 small; trouble with node xbias.vr". The divide-by-2, the CML-to-CMOS stage and the TSPC stage each
 divide at ss_cold on their own decks.
 
+### Bias at ss_cold
+
+The bias bench (`make bias CORNER=ss_cold`, schematic) on this revision reads vvar 1.0567 V and
+vr1 1.0631 V (vvar - vr1 -6.4 mV), the replica at 4.08 uA, and vdd - vvar 83.3 mV against xf2's
+saturation voltage of 128.0 mV, so xf2 is 44.7 mV into triode. The follower's own loop has
+68.8 degrees at 548 MHz and vvar stays under 29.9 Ohm up to 50 MHz. A 50 uA load step dips vvar
+6.78 mV, with no ringing. Before this revision the same bench read vvar 1.0465 V, a replica at
+1.49 uA, 93.5 mV of vdd - vvar against 150.7 mV and 34.8 degrees.
+
 ### Icp R at ff_hot
 
 The bias block's reference mixes a share of vdd and of vbn, fitted to the three locked corners,

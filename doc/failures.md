@@ -820,3 +820,23 @@ after the settle, where lock_det counts from the closing.
 Fix: the timer is sized from the longest wait, and a wait below one stops elaboration. The model
 reads pll_logic's parameters and counts its lock windows as lock_det does (tests/test_seq_waits.py,
 tests/test_model_lock.py).
+
+## Bias: the vvar follower's loop and the replica's source
+What failed: the bias bench (schematic, with vvar's route and the sixteen gate feeds) read 29-39
+degrees of margin in the follower's own loop at tt, ss, ff and ss_cold (design review D17). The
+replica ran at 1.49-4.26 uA, since its PMOS source was in triode at every corner (design review D20).
+Cause: the feeds' 5.6 pF and the 1 pF on vvar formed a second pole near the one at fx. xmp3 shared
+the master's 0.2 V overdrive but had only 0.1-0.2 V above vr1.
+Fix: 300 Ohm of rppd in series with the capacitor on vvar. 1 pF reached only 57.5 degrees at ff
+with any R from 300 to 750 Ohm, so the capacitor is 2 pF (66.2 degrees at ff). xmp3 mirrors a
+weak-inversion diode fed from the master loop, and the replica has the varactor's 0.5 um length.
+The replica now runs at 4.1-6.0 uA, and vvar at tt is within 0.1 mV of the previous revision.
+
+## Bias: xf2 in triode at the slow corners, vvar at ff_hot
+What failed: with xf2 twice as wide, vdd - vvar is still 21.6 mV (ss) and 44.7 mV (ss_cold) below
+xf2's saturation voltage. At ff_hot vvar's impedance peaks at 299 Ohm at 1.6 MHz, and a 50 uA
+load step moves vvar 11.9 mV without recovery (bias bench, schematic).
+Cause: vvar = vq + Vth sits within 0.08-0.16 V of vdd at the slow corners. At ff_hot the follower
+carries vvar 43 mV above vr1, and xf2 is nearly off, so the loop gain falls to 18.
+Fix: not found yet. The entry on the pending list gives the figures.
+

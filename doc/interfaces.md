@@ -43,7 +43,7 @@ measures a unit's current as follows.
 | pfd | ref div up upb dn dnb vdd vss | Tristate PFD of two sg13g2_dfrbp_1 and an AND with a short reset delay. up rises on ref and dn on div. |
 | cp | up upb dn dnb hold vctrl vmid vbn vdd vss | Current-steering pump of 365 uA. The idle current flows into a dump that a two-stage buffer holds at vctrl, and an always-on quarter-scale replica, whose midpoint a slow two-stage amplifier (crossing under 0.3 MHz) holds at vctrl by trimming the UP sources, sets the match. hold high parks vctrl at vmid. |
 | lpf | vctrl vss | R = 12 kOhm rppd in series with C1 = 26.5 pF cap_cmim, and C2 to vss (0.70 pF in all, less what the varactors' source/drain and wiring give). The zero is at 0.50 MHz. |
-| bias | vbn vmid vvar vref_lo vref_hi vdd vss | rppd-referenced generator with a start-up branch, drawing about 0.4 mA. It gives vbn (above), vmid 0.6 V, the window thresholds 0.35 and 0.85 V, and vvar = 0.6 V + Vth of a diode-connected sg13_lv_nmos replica, taken from a divider of its own (not vmid, which the hold switch disturbs) and driven by a flipped-voltage follower of 100 uA, about 40 Ohm to 50 MHz at tt. |
+| bias | vbn vmid vvar vref_lo vref_hi vdd vss | rppd-referenced generator with a start-up branch, drawing about 0.4 mA. It gives vbn (above), vmid 0.6 V, the window thresholds 0.35 and 0.85 V, and vvar = vq + Vth of a diode-connected sg13_lv_nmos replica at the ring varactor's length (0.5 um), taken from a divider of its own (not vmid, which the hold switch disturbs). The replica is fed from a weak-inversion PMOS mirror of the master loop at 4.1-6.0 uA over the corners. vvar is driven by a flipped-voltage follower of 100 uA compensated by 300 Ohm in series with its 2 pF. With vvar's route and the sixteen feeds as load the bias bench reads 66-123 degrees of loop margin and 30-54 Ohm up to 50 MHz, except 299 Ohm at ff_hot. |
 | vwin | vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd vss | Window comparator of about 20 uA with a few mV of hysteresis. vwin_lo = 1 when vctrl < vref_lo, and vwin_hi = 1 when vctrl > vref_hi. |
 | xor_cml | ap an bp bn chop outp outn ref_hi ref_lo en vbn vdd vss | Symmetric CML Gilbert XOR. Two half-current cores share one pair of loads with their ports swapped, and two quarter-size replica cores, each driven in phase by one tap, set the ladder's span on ref_hi and ref_lo (their loads carry a PMOS switch like the ladder's). Every core has a second, crossed lower pair. chop steers each tail to the crossed pairs, which inverts the average and the span. en low turns the tails off. |
 | rc_avg | inp inn outp outn vss | Two-pole rppd/cap_cmim average of the XOR output. |
@@ -88,6 +88,7 @@ one thread and one folder.
 | bench | default corners | what it drives and prints |
 |---|---|---|
 | blk_bias | tt ss ff | The bias block's DC outputs, the unit current under a 60-gate load and the supply current. |
+| bias | CORNER | The bias block with vbn's 60-gate load, vvar's route (ip/rtwo_ring.sp) and the sixteen gate feeds at their cells. It prints vvar, vr1, vvar - vr1, the replica's current and vdd - vvar against xf2's saturation voltage, the follower's loop broken at xf2's gate with a copy of xf2 kept on fx (margin and crossing), the largest of vvar's impedance from 1 kHz to 50 MHz, and the dip and rise after a 50 uA load step. `make bias CORNER=ss` runs it. |
 | blk_cp | tt | The pump with the bias block, vctrl from an ideal source. After idling it gets a 5 ns pulse of both UP and DN, a 0.5 ns pulse of both (a locked cycle's reset overlap), a 5 ns UP pulse and a 5 ns DN pulse, 300 to 500 ns apart. It prints Iup and Idn (the mean from 1.5 to 4.5 ns into a pulse), `mism_pct` (the net charge of the 5 ns pulse of both over Icp x 5 ns), `q_ovl_fc` (the net charge of the overlap pulse) and `mism_dc_pct` (the two pulses' difference over Icp x 4.5 ns, the mismatch without the edge charge). Then the vctrl source is removed and hold parks vctrl at vmid. |
 | blk_cp_loop | tt | The transistor PFD, pump, filter and bias around an ideal oscillator (6.4 GHz + 210 MHz/V x (vctrl - 0.6 V), divided by 32). The reference runs at 201 MHz, so vctrl must settle at 0.752 V. It prints vctrl at the end and its expected value, the divided phase error at mid-run and at the end (div lagging ref positive) and the last cycles' vctrl ripple. |
 | blk_cp_hold | tt | The transistor ring, bias, pump and filter with cp_hold high through the ring's start. It prints the range vctrl moves over. |
