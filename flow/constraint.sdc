@@ -29,7 +29,7 @@ set_load 0.01 [all_outputs]
 
 # asynchronous inputs, each into a two-flop synchroniser (u_inputs), and the reset, into a
 # reset synchroniser in each clock domain
-set async_in [get_ports {dir vwin_lo vwin_hi cmp_out rst_n}]
+set async_in [get_ports {dir vwin_lo vwin_hi trim_lo trim_hi cmp_out rst_n}]
 set_input_delay 0 -clock clk_q $async_in
 set_false_path -from $async_in
 

@@ -49,6 +49,7 @@ class LogicTiming:
     lock_tolerance: int = TOP["LOCK_TOL"]
     max_windows: int = TOP["MAX_WINDOWS"]
     max_trips: int = TOP["MAX_TRIPS"]
+    sync_stages: int = 2                 # the trim-ready bit's synchroniser
 
 
 @dataclass
@@ -79,6 +80,7 @@ class Sequence:
         self.k = (timing.bias_wait + timing.ring_wait) * self.ratio
         self.trips = self.windows = self.slips = 0
         self.unlocked = self.settled_at = 0
+        self.trim_ready_t = params.trim_power_on_s
         self.pll: Pll | None = None
 
     def _ref(self, k: int) -> float:
@@ -144,9 +146,11 @@ class Sequence:
         return 1 if vctrl > high else -1 if vctrl < low else 0
 
     def _restart_windows(self) -> None:
-        """Ignore vctrl for the settling time and count windows without lock from zero."""
+        """Ignore vctrl for the settling time, count windows without lock from zero, and wait for
+        the trim to follow the new vctrl."""
         self.settled_at = self.k + self.timing.settle * self.ratio
         self.unlocked = 0
+        self.trim_ready_t = max(self.trim_ready_t, self.t + self.params.trim_closing_s)
 
     def _trip(self, side: int) -> bool:
         """Step the band toward the side vctrl left by, keeping the loop closed."""
@@ -178,6 +182,15 @@ class Sequence:
         """One window and its gap, with vwin watched every clk_q cycle once settled: None when it
         locks, the trip side when vctrl leaves its window, else 0."""
         timing = self.timing
+
+        # start no window before the trim reads ready through its synchroniser
+        ready = self.trim_ready_t + timing.sync_stages * self.ratio / self.fref
+        while self.t < ready:
+            self._run_cycles(self.ratio)
+            side = self._outside()
+            if side and self.k >= self.settled_at:
+                return side
+
         start, side = self.t, 0
         for cycle in range(timing.gap + timing.lock_window):
             if cycle == timing.gap:
@@ -225,3 +238,20 @@ def lock_time(params: LoopParams, frefs=None, phases=(0.0, 0.25, 0.5, 0.75),
         "lock_worst": worst,
         "lock_runs": runs,
     }
+
+
+if __name__ == "__main__":
+    from .report import typical
+
+    stretch_us = 10.0
+    params, timing = typical(), LogicTiming()
+    print(f"lock: typical loop at tt, the sequencer's constants from rtl/pll_logic.sv (BIAS_WAIT "
+          f"{timing.bias_wait}, RING_WAIT {timing.ring_wait}, SETTLE {timing.settle} clk_q cycles)", flush=True)
+    print(f"lock: trim ready {params.trim_power_on_s * 1e6:g} us after power-on and "
+          f"{params.trim_closing_s * 1e6:g} us after each closing, stated values, not measured", flush=True)
+    figures = lock_time(params, timing=timing)
+    worst = figures["lock_worst"]
+    verdict = "met" if figures["lock_time_us"] <= stretch_us else "not met"
+    print(f"lock: worst {figures['lock_time_us']:.2f} us at {worst.fref / 1e6:.2f} MHz, phase "
+          f"{worst.start_phase}, band {worst.band}, {worst.trips} trip(s), {figures['lock_failures']} "
+          f"failure(s); stretch row {stretch_us:g} us {verdict}", flush=True)

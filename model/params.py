@@ -36,6 +36,10 @@ class LoopParams:
     feed_pole_hz: float = 1.8e6          # Kvco(s) = Kvco (1 + s/wz) / (1 + s/wp)
     feed_zero_hz: float = 2.0e6
     ring_start_s: float = 50e-9
+    # Stated, not measured: the pump's trim ready 2 us after power-on and 1 us after each closing,
+    # taken until the power-on bench measures it (design review D18, E8).
+    trim_power_on_s: float = 2e-6
+    trim_closing_s: float = 1e-6
     tuning: dict[int, list[tuple[float, float]]] = field(default_factory=_typical_tuning)  # a band only the search reads has its vmid point alone
 
     # noise sources, one-sided
@@ -122,7 +126,7 @@ class LoopParams:
         if not isinstance(self.n, int) or self.n < 1:
             fail("n", f"must be a positive integer, got {self.n!r}")
         for name in ("icp", "r1", "c1", "c2", "pfd_overlap_s", "divider_delay_s", "vmid",
-                     "feed_pole_hz", "feed_zero_hz", "ring_start_s"):
+                     "feed_pole_hz", "feed_zero_hz", "ring_start_s", "trim_power_on_s", "trim_closing_s"):
             positive(name)
         if not _is_number(self.icp_mismatch) or abs(self.icp_mismatch) >= 1:
             fail("icp_mismatch", f"must be a fraction below 1, got {self.icp_mismatch!r}")
@@ -180,7 +184,7 @@ class LoopParams:
         except json.JSONDecodeError as err:
             raise ValueError(f"LoopParams JSON: unreadable ({err})") from err
         names = {f.name for f in fields(cls)}
-        missing, unknown = names - set(data) - {"icp_mismatch_curve", "icp_lock_ratio"}, set(data) - names
+        missing, unknown = names - set(data) - {"icp_mismatch_curve", "icp_lock_ratio", "trim_power_on_s", "trim_closing_s"}, set(data) - names
         if missing or unknown:
             raise ValueError(f"LoopParams JSON: missing {sorted(missing)}, unknown {sorted(unknown)}")
         try:

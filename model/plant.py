@@ -37,6 +37,8 @@ class Plant:
     freq_offset_hz: float = 0.0
     jitter_s: float = 0.0
     monitor: Monitor = field(default_factory=Monitor)
+    trim_power_on_s: float | None = None     # None takes the parameters' stated time
+    trim_closing_s: float | None = None
 
     # logic outputs, set by the bench before each step
     band: int = 0
@@ -46,6 +48,7 @@ class Plant:
 
     ref_running: bool = True
     vctrl_force: float | None = None
+    trim_force: tuple[int, int] | None = None    # (trim_lo, trim_hi) in place of the trim's own
 
     def __post_init__(self) -> None:
         self.rng = random.Random(self.seed)
@@ -60,6 +63,14 @@ class Plant:
         self.launch_alts: list[int] = []
         self.phase_err_s = 0.0
         self.slip_pending = 0.0
+        if self.trim_power_on_s is None:
+            self.trim_power_on_s = self.params.trim_power_on_s
+        if self.trim_closing_s is None:
+            self.trim_closing_s = self.params.trim_closing_s
+        self.trim_ready_at = self.trim_power_on_s
+        self.closings = 0
+        self._held_last = True
+        self._band_last = self.band
 
     # ring start and direction
     def _ring(self) -> None:
@@ -89,6 +100,32 @@ class Plant:
     @property
     def vwin_hi(self) -> int:
         return int(self.v2 > self.params.vwin[1])
+
+    # pump trim
+    # The replica's midpoint is taken to lag vctrl until a stated time after power-on and after each
+    # closing, a band step with the loop closed included, because it then follows a new vctrl.
+    def _trim(self) -> None:
+        closing = not self.cp_hold and (self._held_last or self.band != self._band_last)
+        if closing:
+            self.closings += 1
+            self.trim_ready_at = max(self.trim_ready_at, self.t + self.trim_closing_s)
+        self._held_last, self._band_last = self.cp_hold, self.band
+
+    @property
+    def trim_ready(self) -> bool:
+        return self.t >= self.trim_ready_at
+
+    @property
+    def trim_lo(self) -> int:
+        if self.trim_force is not None:
+            return self.trim_force[0]
+        return int(not self.trim_ready and self.v2 >= self.params.vmid)
+
+    @property
+    def trim_hi(self) -> int:
+        if self.trim_force is not None:
+            return self.trim_force[1]
+        return int(not self.trim_ready and self.v2 < self.params.vmid)
 
     def f_osc(self) -> float:
         if not self.running:
@@ -134,6 +171,7 @@ class Plant:
         p = self.params
         period = 1.0 / self.fref_hz
         self._ring()
+        self._trim()
 
         # divider: div_clk rises at whole and falls at half divided cycles
         f_div = self.f_osc() / p.n

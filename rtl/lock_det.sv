@@ -13,6 +13,7 @@ module lock_det #(
     input  logic             win_done,
     input  logic [WIDTH-1:0] win_count,
     input  logic             vwin_out,
+    input  logic             trim_ready,
     input  logic             ref_lost,
     input  logic             clear,
     output logic             win_start,
@@ -30,6 +31,7 @@ module lock_det #(
 
     state_t      state;
     logic        out_last;
+    logic        trim_last;
     logic [$clog2(MAX_WINDOWS + 1)-1:0] windows;
     logic signed [WIDTH:0] error;
     logic [WIDTH:0]        distance;
@@ -42,6 +44,7 @@ module lock_det #(
         if (!rst_n) begin
             state     <= IDLE;
             out_last  <= 1'b0;
+            trim_last <= 1'b0;
             windows   <= '0;
             win_start <= 1'b0;
             lock      <= 1'b0;
@@ -49,9 +52,10 @@ module lock_det #(
             lost      <= 1'b0;
             stalled   <= 1'b0;
         end else if (clear) begin
-            state    <= IDLE;
-            out_last <= 1'b0;
-            windows  <= '0;
+            state     <= IDLE;
+            out_last  <= 1'b0;
+            trim_last <= 1'b0;
+            windows   <= '0;
             lock     <= 1'b0;
             lol      <= 1'b0;
         end else begin
@@ -65,10 +69,16 @@ module lock_det #(
                 lost <= 1'b1;
             // stand down while the loop is open
             end else if (!enable) begin
-                state    <= IDLE;
-                out_last <= 1'b0;
-                windows  <= '0;
-                lock     <= 1'b0;
+                state     <= IDLE;
+                out_last  <= 1'b0;
+                trim_last <= 1'b0;
+                windows   <= '0;
+                lock      <= 1'b0;
+            // drop a window toward lock when the trim leaves readiness, and start again once ready
+            // Count only windows run wholly on a matched pump, because a mismatched one still
+            // reads the right count.
+            end else if (!lock && !trim_ready) begin
+                state <= IDLE;
             end else begin
                 case (state)
                     IDLE: begin
@@ -84,17 +94,20 @@ module lock_det #(
                             state <= IDLE;
                             if (lock) begin
                                 // hold lock through a 2-count window, drop it beyond
-                                if (distance > (WIDTH + 1)'(UNLOCK_TOL) || (vwin_out && out_last)) begin
+                                if (distance > (WIDTH + 1)'(UNLOCK_TOL) || (vwin_out && out_last)
+                                        || (!trim_ready && trim_last)) begin
                                     lock <= 1'b0;
                                     lol  <= 1'b1;
                                     lost <= 1'b1;
                                 end
-                                out_last <= vwin_out;
+                                out_last  <= vwin_out;
+                                trim_last <= !trim_ready;
                             // declare lock, or count a window without it
                             end else if (distance <= (WIDTH + 1)'(LOCK_TOL) && !vwin_out) begin
-                                lock     <= 1'b1;
-                                lol      <= 1'b0;
-                                out_last <= 1'b0;
+                                lock      <= 1'b1;
+                                lol       <= 1'b0;
+                                out_last  <= 1'b0;
+                                trim_last <= 1'b0;
                             end else if (windows == MAX_WINDOWS[$bits(windows)-1:0] - 1'b1) begin
                                 stalled <= 1'b1;
                             end else begin

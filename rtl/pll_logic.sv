@@ -1,7 +1,9 @@
 // PLL logic top
 
 module pll_logic #(
-    parameter int BIAS_WAIT   = 8,      // clk_q cycles
+    // 1.5 us at 48.75 MHz of clk_q (fref 195 MHz), from the power-on runs of design review E9
+    // (vvar within about 10 mV 1 us after the supply), until the power-on bench's figure replaces it
+    parameter int BIAS_WAIT   = 74,     // clk_q cycles
     parameter int RING_WAIT   = 12,     // clk_q cycles
     parameter int RING_OFF    = 4,      // clk_q cycles
     parameter int START_TRIES = 4,
@@ -30,6 +32,8 @@ module pll_logic #(
     input  logic        dir,
     input  logic        vwin_lo,
     input  logic        vwin_hi,
+    input  logic        trim_lo,
+    input  logic        trim_hi,
 
     output logic        mon_en,
     output logic        mon_chop,
@@ -47,6 +51,9 @@ module pll_logic #(
     logic             dir_s;
     logic             vwin_lo_s;
     logic             vwin_hi_s;
+    logic             trim_lo_s;
+    logic             trim_hi_s;
+    logic             trim_ready;
     logic             cmp_s;
     logic             ref_lost;
     logic             ref_lost_s;
@@ -95,12 +102,15 @@ module pll_logic #(
     );
 
     // synchronise the analog blocks' outputs
-    sync #(.WIDTH(5)) u_inputs (
+    sync #(.WIDTH(7)) u_inputs (
         .clk  (clk_q),
         .rst_n(rst_q_n),
-        .d    ({dir, vwin_lo, vwin_hi, cmp_out, ref_lost}),
-        .q    ({dir_s, vwin_lo_s, vwin_hi_s, cmp_s, ref_lost_s})
+        .d    ({dir, vwin_lo, vwin_hi, trim_lo, trim_hi, cmp_out, ref_lost}),
+        .q    ({dir_s, vwin_lo_s, vwin_hi_s, trim_lo_s, trim_hi_s, cmp_s, ref_lost_s})
     );
+
+    // the pump's trim is ready with its replica's midpoint at vctrl
+    assign trim_ready = !(trim_lo_s || trim_hi_s);
 
     // one counter for the search and the lock detector
     assign win_start = search_win_start || lock_win_start;
@@ -154,6 +164,7 @@ module pll_logic #(
         .win_done (win_done),
         .win_count(win_count),
         .vwin_out (vwin_lo_s || vwin_hi_s),
+        .trim_ready(trim_ready),
         .ref_lost (ref_lost_s),
         .clear    (restart),
         .win_start(lock_win_start),
@@ -237,6 +248,7 @@ module pll_logic #(
         .dir_fault    (dir_fault),
         .cal_fail     (cal_fail),
         .dir          (dir_s),
+        .trim_ready   (trim_ready),
         .mon_busy     (mon_busy),
         .mon_valid    (mon_valid),
         .band         (band),

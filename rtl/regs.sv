@@ -21,6 +21,7 @@ module regs (
     input  logic        dir_fault,
     input  logic        cal_fail,
     input  logic        dir,
+    input  logic        trim_ready,
     input  logic        mon_busy,
     input  logic        mon_valid,
     input  logic [3:0]  band,
@@ -74,7 +75,7 @@ module regs (
             case (addr)
                 CONTROL:  rdata <= {13'd0, mon_keep, override_en, relock_off};
                 OVERRIDE: rdata <= {12'd0, override_band};
-                STATUS:   rdata <= {1'b0, tries, band, mon_valid, mon_busy, dir, cal_fail,
+                STATUS:   rdata <= {trim_ready, tries, band, mon_valid, mon_busy, dir, cal_fail,
                                     dir_fault, ref_lost, lol, lock};
                 MONITOR:  rdata <= {mon_valid, 8'd0, mon_mean};
                 MON_RAW:  rdata <= {1'b0, mon_high, 1'b0, mon_low};

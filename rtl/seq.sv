@@ -1,7 +1,7 @@
 // Start-up and lock sequencer
 
 module seq #(
-    parameter int BIAS_WAIT   = 8,     // clk_q cycles
+    parameter int BIAS_WAIT   = 74,    // clk_q cycles
     parameter int RING_WAIT   = 12,    // clk_q cycles
     parameter int RING_OFF    = 4,     // clk_q cycles
     parameter int START_TRIES = 4,

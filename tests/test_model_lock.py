@@ -19,9 +19,9 @@ def banded(step_hz: float = STEP_HZ, kvco: float = KVCO) -> LoopParams:
 def test_target_on_a_band_locks_after_the_sequence():
     timing = lock.LogicTiming()
     run = lock.lock_from_reset(banded(), 200e6, 0.3, timing)
-    # bias and ring waits of 20 clk_q cycles, 4 x (8 + 128), 8 + 512, one cycle to close and
-    # one 512-cycle window after its gap, counted from the closing as lock_det does
-    cycles = 80 + 4 * 136 + 520 + 1 + 8 + 512
+    # bias and ring waits, 4 x (8 + 128), 8 + 512, one cycle to close, the trim's 1 us and its
+    # synchroniser's 8, then one 512-cycle window after its gap
+    cycles = (timing.bias_wait + timing.ring_wait) * 4 + 4 * 136 + 520 + 1 + 200 + 8 + 8 + 512
     print(f"locked {run.locked} in band {run.band} at {run.time_s * 1e6:.3f} us")
     assert run.locked and run.band == 7 and run.windows == 1 and run.trips == 0
     assert run.time_s == pytest.approx(cycles / 200e6, abs=1e-12)
@@ -120,3 +120,26 @@ def test_a_missing_band_code_fails():
     del params.tuning[12]
     with pytest.raises(ValueError, match="band codes 0-15"):
         lock.lock_from_reset(params, 200e6)
+
+
+def test_no_lock_window_before_the_trim_is_ready():
+    params = banded()
+    params.trim_power_on_s = 20e-6
+    run = lock.lock_from_reset(params, 200e6, 0.3)
+    # the window starts on the first clk_q edge after the closing's grid reaches the synchronised
+    # trim, 8 reference cycles after it is ready
+    timing = lock.LogicTiming()
+    closing = (timing.bias_wait + timing.ring_wait) * 4 + 4 * 136 + 520 + 1
+    start = closing + math.ceil((4000 + 8 - closing) / 4) * 4
+    print(f"trim ready at 20 us: locked {run.locked} at {run.time_s * 1e6:.3f} us")
+    assert run.locked and run.windows == 1
+    assert run.time_s == pytest.approx((start + 8 + 512) / 200e6, abs=1e-12)
+
+
+def test_trim_times_are_stated_and_checked():
+    params = banded()
+    print(f"trim ready {params.trim_power_on_s} s after power-on, {params.trim_closing_s} s after a closing")
+    assert (params.trim_power_on_s, params.trim_closing_s) == (2e-6, 1e-6)
+    params.trim_closing_s = -1e-6
+    with pytest.raises(ValueError, match="trim_closing_s"):
+        params.validate(noise=False)

@@ -12,11 +12,14 @@ from model.plant import Plant
 
 CLK_Q_DELAY_PS = 150        # reference divider, clock to output
 CMP_DELAY_PS = 500          # StrongARM, strobe to decision
-LOCK_LIMIT = 2000           # reference cycles from reset release
+LOCK_LIMIT = 2500           # reference cycles from reset release
 WINDOW = 512                # reference cycles a lock window
 
 OUTPUTS = ["reg_rdata", "band", "cp_hold", "ring_en", "ring_alt", "mon_en", "mon_chop",
            "ladder_code", "cmp_strobe", "lock", "lol"]
+
+INPUTS = ["clk_q", "div_clk", "reg_we", "reg_addr", "reg_wdata", "dir", "vwin_lo", "vwin_hi",
+          "trim_lo", "trim_hi", "cmp_out"]
 
 CONTROL, OVERRIDE, STATUS, MONITOR, MON_RAW, COUNT, SEQ = range(7)
 
@@ -66,9 +69,10 @@ class Bench:
     async def start(self, reset_cycles: int = 16) -> None:
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("clk_q", "div_clk", "reg_we", "reg_addr", "reg_wdata", "dir", "vwin_lo",
-                     "vwin_hi", "cmp_out"):
+        for name in INPUTS:
             getattr(dut, name).value = 0
+        dut.trim_lo.value = self.plant.trim_lo
+        dut.trim_hi.value = self.plant.trim_hi
 
         # let the reset reach the outputs before the plant reads them
         await Timer(1, unit="ns")
@@ -111,6 +115,8 @@ class Bench:
             dut.dir.value = plant.dir
             dut.vwin_lo.value = plant.vwin_lo
             dut.vwin_hi.value = plant.vwin_hi
+            dut.trim_lo.value = plant.trim_lo
+            dut.trim_hi.value = plant.trim_hi
             self.cycle += 1
             self._observe()
             old, self.tick = self.tick, Event()

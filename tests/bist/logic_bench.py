@@ -3,8 +3,8 @@ from __future__ import annotations
 
 import cocotb
 
-from harness import (CONTROL, COUNT, LOCK_LIMIT, MON_RAW, MONITOR, OVERRIDE, SEQ, STATUS, WINDOW,
-                     Bench, record, unknown_bits)
+from harness import (CONTROL, COUNT, INPUTS, LOCK_LIMIT, MON_RAW, MONITOR, OVERRIDE, SEQ, STATUS,
+                     WINDOW, Bench, record, unknown_bits)
 from model.params import LoopParams
 from model.plant import Monitor, Plant, shifted_tuning
 
@@ -19,7 +19,7 @@ def nearest_band(params: LoopParams, fref_hz: float) -> int:
 def status_bits(word: int) -> dict:
     return {"lock": word & 1, "lol": word >> 1 & 1, "ref_lost": word >> 2 & 1,
             "dir_fault": word >> 3 & 1, "cal_fail": word >> 4 & 1, "dir": word >> 5 & 1,
-            "band": word >> 8 & 15, "tries": word >> 12 & 7}
+            "band": word >> 8 & 15, "tries": word >> 12 & 7, "trim_ready": word >> 15 & 1}
 
 
 async def locked_bench(dut, fref_hz: float = 200e6, seed: int = 1, **plant_args) -> Bench:
@@ -46,8 +46,7 @@ async def reset_leaves_no_unknown_output(dut):
     """Every output bit is 0 or 1 in reset, before any clock, and after release."""
     bench = Bench(dut, Plant(fref_hz=200e6))
     dut.rst_n.value = 0
-    for name in ("clk_q", "div_clk", "reg_we", "reg_addr", "reg_wdata", "dir", "vwin_lo",
-                 "vwin_hi", "cmp_out"):
+    for name in INPUTS:
         getattr(dut, name).value = 0
     await cocotb.triggers.Timer(1, unit="ns")
     seen = unknown_bits(dut)
@@ -88,6 +87,7 @@ async def lock_from_reset(dut, fref_mhz):
     assert count >> 15 == 1 and abs((count & 0xFFF) - WINDOW) <= 1, f"count register {count:#06x}"
     status = status_bits(await bench.read(STATUS))
     assert status["lock"] and not status["lol"] and status["dir"] and status["tries"] == 1
+    assert status["trim_ready"]
 
 
 # Band choice
@@ -110,8 +110,13 @@ async def target_between_bands(dut, fraction):
 
 @cocotb.test(**TIMEOUT)
 async def count_dither_holds_lock(dut):
-    """Edge jitter makes windows read 511 and 513; lock is declared and held through them."""
-    bench = await locked_bench(dut, 200e6, seed=11, jitter_s=0.3e-9)
+    """Edge jitter from lock on makes windows read 511 and 513; lock is held through them."""
+    bench = await locked_bench(dut, 200e6, seed=11)
+
+    # jitter only once locked
+    # Before lock its cycle-to-cycle ripple on vctrl can trip the window once the
+    # settling time is over, which ends the case before any window dithers.
+    bench.plant.jitter_s = 0.3e-9
     first = len(bench.windows)
     await hold_lock(bench, 8 * (WINDOW + 16))
     counts = [count for _, count, long in bench.windows[first:] if long]
@@ -384,7 +389,7 @@ async def band_override_skips_search(dut):
     assert bench.signal("lock") == 0
     bench.lock_cycle, bench.released = None, bench.cycle
     shorts = len([window for window in bench.windows if not window[2]])
-    await bench.lock(WINDOW * 2)
+    await bench.lock(WINDOW * 3)
     assert bench.plant.band == band
     assert len([window for window in bench.windows if not window[2]]) == shorts, "a coarse search ran"
     assert len(bench.plant.launch_alts) == 2
@@ -403,3 +408,89 @@ async def relock_off_stays_unlocked(dut):
         await bench.cycles(1)
         assert bench.signal("cp_hold") == 0 and bench.signal("lock") == 0
     assert bench.signal("lol") == 1 and bench.plant.band == band
+
+
+# Pump trim
+
+@cocotb.test(**TIMEOUT)
+async def trim_never_ready_keeps_lock_low(dut):
+    """The trim never becomes ready: the loop closes once and stays closed in its band, no lock
+    window is counted, lock and lol stay low, and no search, band step or fault follows."""
+    bench = Bench(dut, Plant(fref_hz=200e6, seed=91, trim_power_on_s=float("inf")))
+    await bench.start()
+    assert await bench.until(lambda: bench.closed_cycle is not None, LOCK_LIMIT) is not None
+    band, windows = bench.plant.band, len(bench.windows)
+    for _ in range(6000):
+        await bench.cycles(1)
+        assert bench.signal("lock") == 0 and bench.signal("lol") == 0
+        assert bench.signal("cp_hold") == 0 and bench.signal("band") == band
+    status = status_bits(await bench.read(STATUS))
+    dut._log.info("6000 cycles after closing in band %d at vctrl %.3f V: %d windows, status %s", band,
+                  bench.plant.vctrl, len(bench.windows) - windows, status)
+    assert len(bench.windows) == windows, "a window ran with the trim not ready"
+    assert bench.plant.closings == 1 and bench.band_steps_closed == 0
+    assert bench.plant.params.vwin[0] < bench.plant.vctrl < bench.plant.params.vwin[1]
+    assert not (status["lock"] or status["lol"] or status["cal_fail"] or status["dir_fault"])
+    assert not status["trim_ready"] and status["tries"] == 1
+
+
+@cocotb.test(**TIMEOUT)
+async def trim_ready_late_delays_lock(dut):
+    """The trim becomes ready 20 us after power-on: lock rises a whole window after it, not before."""
+    fref_hz = 200e6
+    bench = Bench(dut, Plant(fref_hz=fref_hz, seed=92, trim_power_on_s=20e-6))
+    await bench.start()
+    ready = round(20e-6 * fref_hz)
+    await bench.lock(ready + WINDOW + 200)
+    lock_at = bench.lock_cycle + bench.released
+    dut._log.info("trim ready at cycle %d, lock at cycle %d, band %d", ready, lock_at, bench.plant.band)
+    assert lock_at >= ready + WINDOW
+    assert bench.plant.closings == 1 and bench.band_steps_closed == 0
+    await hold_lock(bench, WINDOW + 100)
+
+
+@cocotb.test(**TIMEOUT)
+async def trim_drop_before_lock_restarts_window(dut):
+    """Readiness drops for 100 cycles in the middle of the first lock window: that window is
+    dropped, and lock comes a whole window after readiness returns."""
+    bench = Bench(dut, Plant(fref_hz=200e6, seed=93))
+    await bench.start()
+    assert await bench.until(lambda: bench.closed_cycle is not None and bench.plant.trim_ready,
+                             LOCK_LIMIT) is not None
+    await bench.cycles(WINDOW // 2)
+    assert bench.signal("lock") == 0
+    bench.plant.trim_force = (0, 1)
+    await bench.cycles(100)
+    bench.plant.trim_force = None
+    back = bench.cycle
+    await bench.lock(WINDOW + 200)
+    dut._log.info("readiness back at cycle %d, lock at cycle %d", back, bench.lock_cycle + bench.released)
+    assert bench.lock_cycle + bench.released >= back + WINDOW
+
+
+@cocotb.test(**TIMEOUT)
+@cocotb.parametrize(cycles=[100, 400])
+async def trim_glitch_while_locked_holds_lock(dut, cycles):
+    """Readiness lost while locked for less than a window: lock and lol do not move."""
+    bench = await locked_bench(dut, 200e6, seed=94)
+    bench.plant.trim_force = (1, 0)
+    await hold_lock(bench, cycles)
+    bench.plant.trim_force = None
+    await hold_lock(bench, 2 * (WINDOW + 16))
+
+
+@cocotb.test(**TIMEOUT)
+async def trim_lost_while_locked_relocks(dut):
+    """Readiness lost while locked for good: lock drops at the end of the second window without
+    it, lol rises, the search runs again, and the loop relocks once the trim is ready."""
+    bench = await locked_bench(dut, 200e6, seed=95)
+    bench.plant.trim_force = (1, 0)
+    spent = await bench.until(lambda: bench.signal("lock") == 0, 2 * (WINDOW + 16) + 20)
+    assert spent is not None, "lock held with the trim not ready for two windows"
+    assert spent >= WINDOW, f"lock dropped {spent} cycles after the trim left readiness"
+    assert bench.signal("lol") == 1
+    assert await bench.until(lambda: bench.signal("cp_hold") == 1, 20) is not None, "no new search"
+    bench.plant.trim_force = None
+    bench.lock_cycle, bench.released = None, bench.cycle
+    await bench.lock()
+    assert bench.signal("lol") == 0

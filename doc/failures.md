@@ -820,3 +820,22 @@ after the settle, where lock_det counts from the closing.
 Fix: the timer is sized from the longest wait, and a wait below one stops elaboration. The model
 reads pll_logic's parameters and counts its lock windows as lock_det does (tests/test_seq_waits.py,
 tests/test_model_lock.py).
+
+## Logic: count dither before lock with the trim's wait
+What failed: with the trim-ready gate and the model's 1 µs trim wait after the closing,
+count_dither_holds_lock did not lock within 2500 reference cycles. A window trip stepped the band
+from 7 to 6 and back, and vctrl ran to 1.03 V (`make bist`, seed 11).
+Cause: the case's 0.3 ns of edge jitter puts a large cycle-to-cycle ripple on the model's vctrl,
+which the window comparators read every cycle. The trim's wait leaves about 200 more cycles
+between the end of the settling time and the end of the first lock window, and a trip there is
+correct behaviour before lock.
+Fix: the case applies the jitter once the loop is locked, which is what it checks. Lock
+declaration is covered by the other lock cases.
+
+## Logic: lock from reset beyond the stretch row
+What failed: with BIAS_WAIT at 1.5 µs and the trim's stated 1 µs after the closing, the model's
+lock from reset at tt is 10.94 µs at worst (195 MHz) against 10 µs (`python -m model.lock` by
+hand, typical tuning), and the logic bench sees 10.78 to 11.27 µs.
+Cause: both waits add to the search, the fine count and the first lock window, which together
+take about 8 µs.
+Fix: none yet. The row stays printed as not met and is listed on the pending list.

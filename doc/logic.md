@@ -35,6 +35,7 @@ domain, and there are no latches.
 | ring_alt | out | clk_q | the alternate launch, toggled at each restart |
 | dir | in | async | 1 when the wave runs forward (synchronised) |
 | vwin_lo, vwin_hi | in | async | vctrl below 0.35 V, above 0.85 V (synchronised) |
+| trim_lo, trim_hi | in | async | the pump replica's midpoint below vctrl, above it, by more than the comparators' threshold (synchronised); the trim is ready when both are 0 |
 | mon_en | out | clk_q | monitor on |
 | mon_chop | out | clk_q | chop phase of the comparator inputs |
 | ladder_code[6:0] | out | clk_q | ladder code, 64 is zero spacing error |
@@ -56,22 +57,32 @@ moves one band up or down when the count is 3 or more away from 512, that is, wh
 lies more than half a band step away.
 
 The loop is then closed (cp_hold low) and lock windows of 512 reference cycles run back to back
-from the closing. Lock is declared at the end of the first window that reads within ±1 count of
-512 with vctrl inside its window. vwin_lo and vwin_hi are ignored for the settling time after each
+from the closing, each started only while the pump's trim is ready (trim_lo and trim_hi both 0
+through their synchroniser). A type-II loop reads the right count with any pump mismatch, so the
+count cannot show an unmatched pump, and the trim-ready bit is the only evidence of a match. If
+readiness drops while a window runs before lock, that window is dropped and a whole new one starts
+once the trim is ready again. A dropped window does not count toward the calibration's limit of
+windows without lock. Lock is declared at the end of the first window that ran wholly with the
+trim ready, reads within ±1 count of 512, and ends with vctrl inside its window. vwin_lo and vwin_hi are ignored for the settling time after each
 closing, because a closing from an arbitrary phase can drive vctrl to its rail for a while. After
 the settling time, and until lock, a window trip steps the band by one (vwin_hi up, vwin_lo down)
 with the loop left closed, and the settling time and the lock windows start again.
 
 Once locked, the windows keep running. Lock is lost on a window that reads more than 2 counts
-from 512, or when vctrl is outside its window at the end of two windows running. lol then rises
+from 512, when vctrl is outside its window at the end of two windows running, or when the trim is
+not ready at the end of two windows running. A glitch of readiness shorter than a window therefore
+never drops lock, while a trim that stays away for a whole window does. lol then rises
 on the same clk_q edge as lock falls, and the search runs again unless relock is switched off in
 the control register. lol falls on the edge that sets lock again.
 
-With the constants below, the logic bench sees lock 1734 reference cycles after reset at every
-reference frequency, which is 8.89 µs at 195 MHz, 8.67 µs at 200 MHz and 8.46 µs at 205 MHz
-(model, cocotb bench `make bist`, run folder build/bist/run). Of this, about 0.5 µs is the bias
-and ring start, 2.9 µs the four coarse steps, 2.7 µs the fine count and 2.8 µs the first lock
-window.
+With the constants below, and the model's trim ready 2 µs after power-on and 1 µs after each
+closing (stated values, not measured), the logic bench sees lock 2198, 2206 and 2210 reference
+cycles after reset, which is 11.27 µs at 195 MHz, 11.03 µs at 200 MHz and 10.78 µs at 205 MHz
+(model, cocotb bench `make bist`, run folder build/bist/run). At 200 MHz about 1.8 µs of this is
+the bias wait and ring start, 2.7 µs the four coarse steps, 2.6 µs the fine count, 1.1 µs the wait
+for the trim after the closing and 2.6 µs the first lock window. The model's lock from reset
+(`python -m model.lock`, the typical loop at tt, run by hand) is 10.94 µs at worst, at 195 MHz,
+against the stretch row of 10 µs, so that row is not met.
 
 ## Monitor reading
 
@@ -90,6 +101,11 @@ Backward ring. When dir reads 0 after the ring start wait, ring_en is dropped fo
 time, ring_alt is toggled and the ring is started again. The ring is started at most four times.
 After the fourth backward start the ring is left off, no band search runs, lock stays low and the
 direction fault bit is set in the status register with the count of starts.
+
+Trim never ready. The loop stays closed in its band with lock and lol low, no lock window is
+counted, and no search, band step or fault follows, unless vctrl leaves its window after the
+settling time, which steps the band as before lock. The trim-ready bit in the status register
+reads 0. Lock is declared one window after the trim becomes ready.
 
 Calibration failure. The calibration fails, and the calibration fault bit is set with lock low and
 cp_hold high, when the fine count asks for a band beyond 0 or 15, when a window trip asks for one,
@@ -113,7 +129,7 @@ Every constant is a parameter of pll_logic. Times are given at 195 and 205 MHz o
 
 | parameter | value | unit | at 195 MHz | at 205 MHz | sets |
 |---|---|---|---|---|---|
-| BIAS_WAIT | 8 | clk_q cycles | 0.16 µs | 0.16 µs | bias wait after reset |
+| BIAS_WAIT | 74 | clk_q cycles | 1.52 µs | 1.44 µs | bias wait after reset |
 | RING_WAIT | 12 | clk_q cycles | 0.25 µs | 0.23 µs | ring start wait before dir is read |
 | RING_OFF | 4 | clk_q cycles | 82 ns | 78 ns | ring off time before a restart |
 | START_TRIES | 4 | starts | | | starts before the direction fault |
@@ -133,6 +149,10 @@ With the target 0.6 of a band step above vmid, which the fine count can leave, v
 inside its window at most 317 reference cycles after the closing (205 MHz, model, as
 tests/test_plant.py runs it). SETTLE is 384 reference cycles, and tests/test_plant.py checks it
 against the model.
+
+BIAS_WAIT covers 1.5 µs at the slowest clk_q. The power-on runs of design review E9 need about
+1 µs after the supply for vvar to come within about 10 mV, which is a sixth of a fine count. The
+wait stays at this value until the power-on bench measures the settling.
 
 The sequencer's timer is as wide as its longest wait needs (7 bits for today's SETTLE of 96), so
 any wait you set fits without wrapping. A wait below one cycle, START_TRIES outside 1 to 7 or
@@ -176,6 +196,7 @@ reg_we high. Writes to read-only addresses are ignored, and unused addresses rea
 | 7 | monitor_valid | MONITOR holds a finished reading |
 | 11:8 | band | the band output |
 | 14:12 | starts | ring starts since the reset or restart |
+| 15 | trim_ready | the pump's trim is ready (trim_lo and trim_hi both 0, synchronised) |
 
 | SEQUENCER state | name |
 |---|---|
@@ -195,7 +216,9 @@ reg_we high. Writes to read-only addresses are ignored, and unused addresses rea
 You verify the logic with `make bist` (benches/bist.py). It builds pll_logic in Icarus and runs
 the cocotb bench in tests/bist/ around the sampled loop model of model/plant.py. The bench drives
 clk_q and div_clk from the model once a reference cycle, with clk_q 150 ps after the reference
-edge, and answers each cmp_strobe from the model's monitor. It prints `failures`, `passed`,
+edge, and answers each cmp_strobe from the model's monitor. It drives trim_lo or trim_hi high
+until the model's stated trim times have passed after power-on and after each closing (a band
+step with the loop closed included), on the side that vctrl has moved from vmid. It prints `failures`, `passed`,
 `reset_unknown_bits`, `calibration_fail_flagged` and the lock time at 195, 200 and 205 MHz, and
 exits non-zero when the simulator crashes, the results file is missing or garbled, or a test did
 not run. It takes about 15 s of one core. Every limit in the tests is a count of reference
@@ -204,9 +227,9 @@ cycles.
 | test | case | result |
 |---|---|---|
 | reset_leaves_no_unknown_output | every output bit 0 or 1 before any clock, in reset and 400 cycles after | pass, 0 unknown bits |
-| lock_from_reset (195, 200, 205 MHz) | lock within 2000 cycles, band kept after closing, held for two windows, phase error under 30 ps | pass, 1734 cycles |
+| lock_from_reset (195, 200, 205 MHz) | lock within 2500 cycles, band kept after closing, held for two windows, phase error under 30 ps, trim_ready read 1 | pass, 2198 to 2210 cycles |
 | target_between_bands (0.5 and 0.25 of a step) | lock in one of the two neighbouring bands, vctrl inside its window | pass |
-| count_dither_holds_lock | 0.3 ns of edge jitter makes windows read 511 to 513, lock held over 7 windows | pass |
+| count_dither_holds_lock | 0.3 ns of edge jitter from lock on makes windows read 511 to 513, lock held over 7 windows | pass |
 | slip_within_two_counts_holds_lock (+2, -3 cycles) | windows read up to 2 counts off, lock held | pass |
 | slip_beyond_two_counts_loses_lock (+4, -6 cycles) | lock drops, lol rises with it, the search runs again, relock | pass |
 | vctrl_forced_out_of_window | vctrl forced to 0.95 V while locked, lock drops, relock once released | pass |
@@ -222,14 +245,22 @@ cycles.
 | register_reads_and_writes | reset values, writable fields, read-only and unused addresses | pass |
 | band_override_skips_search | restart with the override one band above the search's choice, lock there with no coarse window | pass |
 | relock_off_stays_unlocked | with relock off, a loss of lock leaves lock low, lol high and the band unchanged | pass |
+| trim_never_ready_keeps_lock_low | the trim never ready: 6000 cycles after the closing with no window, lock, lol, band step, search or fault | pass |
+| trim_ready_late_delays_lock | the trim ready 20 µs after power-on, lock a whole window after it and held | pass, lock at cycle 4538 against readiness at 4000 |
+| trim_drop_before_lock_restarts_window | readiness lost for 100 cycles in the middle of the first window, lock a whole window after it returns | pass |
+| trim_glitch_while_locked_holds_lock (100, 400 cycles) | readiness lost while locked for less than a window, lock and lol unchanged | pass |
+| trim_lost_while_locked_relocks | readiness lost while locked for good, lock drops after the second window end without it, lol rises, the search runs, relock once ready | pass |
 
 The results above are from `make bist` (build/venv/bin/python benches/bist.py, run folder
-build/bist/run), 26 of 26 passed. They come from the model, not from transistors.
+build/bist/run), 32 of 32 passed in 36 s of one core. They come from the model, not from
+transistors.
 
 The RTL synthesises with `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"`
 to 1118 generic cells, of which 252 are flip-flops, with no latch (the RTL of commit 4df59d3).
 Since the STATUS register reads lock and lol through the synchronised ref_lost, the same command
 gives 1123 generic cells with the same 252 flip-flops (Yosys 0.69, run by hand on commit 6bb50a5).
+With the trim inputs and their gate it gives 1142 generic cells, of which 256 are flip-flops,
+with no latch (Yosys 0.69, run by hand).
 
 ## OpenROAD flow
 
@@ -242,7 +273,7 @@ logic_route, logic_drc and logic_power. The flow's own files are in flow/.
 | file | what it holds |
 |---|---|
 | config.mk | the design for ORFS, with read_slang for the SystemVerilog, the slow and fast Liberty corners (CORNERS), hold and setup margins, floorplan, clock tree (clusters of 8 for the Liberty fanout limit), tracks and fill |
-| constraint.sdc | clk_q at 51.25 MHz (a quarter of 205 MHz), div_clk at 250 MHz (the ring's top band divided by 32 is 229 MHz), a 5 % derate on every delay, the register port's delays, and the crossings |
+| constraint.sdc | clk_q at 51.25 MHz (a quarter of 205 MHz), div_clk at 250 MHz (the ring's top band divided by 32 is 229 MHz), a 5 % derate on every delay, the register port's delays, the asynchronous inputs (trim_lo and trim_hi with vwin), and the crossings |
 | post_cts.tcl | the SDC again after the clock tree with propagated clocks, and repair of setup and hold at both corners |
 | make_tracks.tcl, fastroute.tcl | tracks on the cells' grid, and the global router's layer adjustment |
 | fill_die.tcl | the platform's metal fill over the whole die, not only the core |
@@ -280,6 +311,11 @@ the kit's DRC 316 s.
 The routed block is 435.5 um square around a core of 195 by 193 um, which holds 1,448 cells (252
 flip-flops) at 67 % utilisation besides the fill cells. Its filled GDS holds 42.8 % Activ, 25.3 %
 GatPoly and 39 to 47 % of each of Metal1 to Metal5.
+
+With the trim inputs, their gate and BIAS_WAIT of 74, `make flow` (run by hand, run folder
+build/flow, 706 s wall and 1183 CPU-seconds of the tools on two cores) gives 1.230 ns of setup
+slack at the slow corner on the div_clk counter's carry, 0.047 ns of hold slack at the fast
+corner, no route, antenna or DRC violation, and 2.12 mW at typical, every logic row met.
 
 ### Clock crossings
 
