@@ -7,6 +7,7 @@
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
 #   make pump-mismatch    the pump's dump offset and current match over 8 mismatch samples at tt
 #   make pump-step CORNER=ss   the pump bench with its step run, which CI takes at tt alone
+#   make power-on CORNER=ss_cold   bias and pump from a supply ramp: vvar's and the trim's settling
 #   make osc-sweep        every band at seven control voltages at every corner (recorded)
 #   make crossings        each block's shortest bench at the crossings of the ranges (recorded)
 #   make layout           draw the CML divide-by-2, check DRC and LVS, extract it, judge its row
@@ -22,7 +23,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/cml_div2.gds
 
-.PHONY: setup gds extract layout loop osc osc-sweep model lock bist flow pump taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
+.PHONY: setup gds extract layout loop osc osc-sweep model lock bist flow pump power-on taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
 
 setup: $(VENV)/.done
 
@@ -79,6 +80,9 @@ pump-step: setup extract
 
 pump-mismatch: setup extract
 	CORNER=$(CORNER) BENCH_JOBS=2 $(PY) benches/pump.py mismatch
+
+power-on: setup
+	CORNER=$(CORNER) $(PY) benches/power_on.py
 
 taps: setup extract
 	CORNER=$(CORNER) $(PY) benches/taps.py

@@ -198,6 +198,27 @@ CI run of commit 2946ce3, where ff_hot is a corner of the pump's rows, the pump 
 ff_hot a static phase error of 1.65 ps, a spur of -77.0 dBc, 75.1 degrees of trim loop margin
 and the dump within 0.58 mV of vctrl, so static_phase_error and pump_trim_margin are met there.
 
+## Power-on at ss_cold
+
+The power-on bench (`make power-on CORNER=ss_cold`) starts the bias block and the pump from a
+200 ns supply ramp with the PFD idle and vctrl held at vmid by the bench, then steps vctrl to the
+window's low edge at 150 us and to its high edge at 200 us. It ran on the schematic of commit
+c0dda84 (ip/bias.sp, ip/cp.sp and ip/lpf.sp as committed there) in 35 s of ngspice CPU. The same
+run at a 5 ns time step moved every figure by under 0.6 %.
+
+| figure | ss_cold | tt |
+|---|---|---|
+| vvar within 10 mV of its final value (1.0465 V at ss_cold) | 2.83 us | 2.69 us |
+| pump match within 0.5 % from power-on | 68.9 us | 28.8 us |
+| within 0.5 % again after the step to 0.3325 V | 9.51 us | 5.51 us |
+| within 0.5 % again after the step to 0.8075 V | 13.68 us | 7.83 us |
+| vvar_margin_us (fine count at 3.36 us, less vvar's time) | +0.53 us | +0.67 us |
+| trim_margin_us (2.66 us from closing to lock, less the worse step) | -11.02 us | -5.17 us |
+
+ss_cold is the trim's slowest corner. Its first-stage tail slews vtr through the Miller capacitor,
+so the match from power-on comes 4.8 times later than at ff_hot (14.4 us) and the worse step 1.9
+times later. The pump is 19.5 % mismatched 25 us after the ramp and 9.0 % after 50 us.
+
 ## Cases that miss
 
 ### Ring at ss_cold without an operating point

@@ -820,3 +820,16 @@ after the settle, where lock_det counts from the closing.
 Fix: the timer is sized from the longest wait, and a wait below one stops elaboration. The model
 reads pll_logic's parameters and counts its lock windows as lock_det does (tests/test_seq_waits.py,
 tests/test_model_lock.py).
+
+## Power-on: the trim and vvar settle after the logic's waits
+What failed: the power-on bench (schematic, commit c0dda84) finds the pump matched within 0.5 %
+only 14.4-68.9 us after the supply ramp (ff_hot to ss_cold) and 5.8-13.7 us after a step of vctrl
+from vmid to a window edge, while the logic declares lock 2.66 us after a closing. At ss, vvar
+comes within 10 mV at 3.43 us, 0.07 us after the band search's fine count has started.
+Cause: the trim amplifier's first-stage tail of 0.05-0.2 uA slews vtr through its 8 pF Miller
+capacitor at 5-25 mV/us (design review D18), and the sequencer's bias wait is 8 clk_q cycles.
+Nothing in the logic sees the pump's match (design review E8).
+Fix: a degenerated first-stage tail of 1-2 uA for the trim (design review E7), a trim-ready bit
+that gates the lock window (design review E8) and BIAS_WAIT set from the measured vvar settling
+at the slowest corner. Until these land, power_on_vvar and power_on_trim are listed on the
+pending list.
