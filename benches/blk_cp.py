@@ -31,7 +31,7 @@ xb vbn vmid vvar vlo vhi vdd 0 bias
 {src}
 vhold hold 0 0
 vc vctrl 0 {vc}
-xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xdut up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp
 .tran 0.2n 1.3u
 .options method=trap
 .control

@@ -14,7 +14,7 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xcp up upb dn dnb hold vctrl vmid vbn vddr 0 cp
+xcp up upb dn dnb hold vctrl vmid vrep vbn vddr 0 cp
 xlpf vctrl 0 lpf
 """
 

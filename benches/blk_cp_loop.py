@@ -16,7 +16,7 @@ xb vbn vmid vvar vlo vhi vdd 0 bias
 vref ref 0 pulse(0 {{vdd}} 1n 30p 30p {th:.6g} {tref:.6g})
 xpfd ref div up upb dn dnb vdd 0 pfd
 vhold hold 0 0
-xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vcp vmid vrep vbn vdd 0 cp
 vm vcp vctrl 0
 xlpf vctrl 0 lpf
 * ideal oscillator, divided phase in cycles on 1 F

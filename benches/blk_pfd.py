@@ -25,7 +25,7 @@ vc vctrl 0 {vc}
 * DUT, loaded by the pump
 xb vbn vmid vvar vlo vhi vdd 0 bias
 xdut ref div up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp
 * clear both flip-flops at the operating point
 .ic v(xdut.rstb)=0
 .control

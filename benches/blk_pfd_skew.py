@@ -73,7 +73,7 @@ def deck(corner: spice.Corner, div32: Path, case: str, t_ref: float, cycles: int
     load = ("xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias\n"
             f"vvc vctrl 0 {VCTRL}\n"
             "vhold hold 0 0\n"
-            "xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp\n") if pump else ""
+            "xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp\n") if pump else ""
     return f"""* phase detector input skew bench: {case} at {corner.name}
 {spice.header(corner)}{spice.blocks(stdcells=True)}
 .options method=trap klu

@@ -309,7 +309,7 @@ rdiv divs div_clk {loop.R_REF}
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 xpfd ref_clk div_clk up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp
 xlpf vctrl 0 lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin
 .ic v(vctrl)={v_start:.5f} v(xlpf.nz)={v_start:.5f} v(ph)={phase0:.6g}
@@ -547,7 +547,7 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 vhold hold 0 {{vdd}}
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp
 xlpf vctrl 0 lpf
 .control
 op

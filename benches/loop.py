@@ -119,7 +119,7 @@ ven ring_en 0 pwl(0 {{vdd}} 0.05n {{vdd}} 0.07n 0 0.43n 0 0.45n {{vdd}})
 {band_sources(band)}
 * DUT
 xtop ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en 0 ck0p ck0n ck90p ck90n ck180p ck180n
-+ ck270p ck270n div_clk clk_q dir dir_n vwin_lo vwin_hi vctrl vbn vdd 0 pll_core
++ ck270p ck270n div_clk clk_q dir dir_n vwin_lo vwin_hi trim_lo trim_hi vctrl vbn vdd 0 pll_core
 * stated loads of the monitor's XOR ports on 0 and 90 degrees (the monitor runs apart)
 cmx0p ck0p 0 {{2*{C_XOR_PORT}}}
 cmx0n ck0n 0 {{2*{C_XOR_PORT}}}
@@ -226,7 +226,7 @@ vstb cmp_strobe 0 pulse(0 {{vdd}} 5n 20p 20p 2.5n 5n)
 {band_sources(band)}{lcs}
 xtop ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en 0 mon_en mon_chop lc0 lc1 lc2 lc3 lc4 lc5 lc6
 + cmp_strobe ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n div_clk clk_q cmp_out dir dir_n
-+ vwin_lo vwin_hi vctrl vdd vdd_mon 0 pll_top
++ vwin_lo vwin_hi trim_lo trim_hi vctrl vdd vdd_mon 0 pll_top
 .ic v(vctrl)={vc_start:.4f}{div_start("xtop.xcore.xdiv", set())}
 .control
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}

@@ -333,7 +333,7 @@ rdiv divs div {R_SOURCE}
 xpfd ref div up upb dn dnb vdd 0 pfd
 vhold hold 0 0
 vc vctrl 0 dc {vctrl} ac 1
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp
 .control
 save v(ref) v(div) v(up) v(dn) i(vc)
 ac lin 1 10meg 10meg
@@ -365,7 +365,7 @@ vc vcs 0 dc {vctrl} ac 1
 * ammeter on the pump's output, read as a voltage of 1 V per A
 vam vcs vctrl 0
 hout nout 0 vam 1
-xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp
+xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp
 .control
 set filetype=ascii
 noise v(nout) vc dec 5 1k 1g

@@ -349,7 +349,7 @@ vhold hold 0 0
 vc vctrl 0 0.6
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
-xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp_brk
+xdut up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp_brk
 .control
 {chr(10).join(ctl)}
 .endc
@@ -452,7 +452,7 @@ cvar vctrl 0 {c_var:.4g}
 * DUT
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split
+xcp up upb dn dnb hold vcp vmid vrep vbn vdd 0 cp_split
 vsense vcp vctrl 0
 {kick}xlpf vctrl 0 lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd 0 vwin

@@ -22,7 +22,7 @@ STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.
 
 # leaf blocks and levels
 LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "div_dummy", "dir_dummy", "xor_dummy", "dir_sampler",
-          "cml_div2", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "vwin",
+          "cml_div2", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "vwin", "trim_det",
           "xor_cml", "rc_avg", "strongarm", "ladder", "refdiv4"]
 LEVELS = ["rtwo_ring", "div32", "monitor", "pll_top"]
 

@@ -1,5 +1,5 @@
 * replica-fed charge pump
-.subckt cp up upb dn dnb hold vctrl vmid vbn vdd vss
+.subckt cp up upb dn dnb hold vctrl vmid vrep vbn vdd vss
 
 * bias from vbn
 xmb vbpf vbn vss vss sg13_lv_nmos w=1u l=0.5u             ; half unit, 50 uA into the PMOS diode
@@ -50,20 +50,25 @@ xmnr snr vbnd vss vss sg13_lv_nmos w=19u l=2u ng=2
 * trim amplifier, first stage
 * The replica's midpoint drives the diode side, so after the second stage's inversion a high
 * midpoint lowers vtr and takes current out of the UP trim share.
-xtt tn vbnl vss vss sg13_lv_nmos w=0.8u l=2u              ; 0.2 uA, a small gm for a crossing near 0.2 MHz
-xt1 tf1 vrep tn vss sg13_lv_nmos w=16u l=4u              ; 64 um2 each, for the offset
-xt2 tf2 vctrl tn vss sg13_lv_nmos w=16u l=4u
-xt3 tf1 vbpa vdd vdd sg13_lv_pmos w=2u l=2u               ; 0.6 uA folds, long for the offset
-xt4 tf2 vbpa vdd vdd sg13_lv_pmos w=2u l=2u
-xt6 ta vbpc tf1 vdd sg13_lv_pmos w=2u l=2u
-xt7 to vbpc tf2 vdd sg13_lv_pmos w=2u l=2u
-xt8 ta ta vss vss sg13_lv_nmos w=4u l=16u
-xt9 to ta vss vss sg13_lv_nmos w=4u l=16u
+* Split tails with the degeneration between them, so the tails keep their headroom at vctrl 0.35 V.
+* The 1.1-1.5 uA tail slews vtr through xct at over 100 mV/us from power-on, and the degeneration keeps
+* the pair's gm, and with it the crossing, near the old 0.1 uA tail's.
+xtta tna vbnl vss vss sg13_lv_nmos w=4.5u l=4u            ; 0.5-0.8 uA each over the corners
+xttb tnb vbnl vss vss sg13_lv_nmos w=4.5u l=4u
+xtr tna tnb vss rppd w=0.5u l=1330u                       ; 700 kOhm, 350 kOhm a side
+xt1 tf1 vrep tna vss sg13_lv_nmos w=24u l=3u              ; 72 um2 each, for the offset
+xt2 tf2 vctrl tnb vss sg13_lv_nmos w=24u l=3u
+xt3 tf1 vbpa vdd vdd sg13_lv_pmos w=13u l=4u              ; 2 uA folds, long for the offset
+xt4 tf2 vbpa vdd vdd sg13_lv_pmos w=13u l=4u
+xt6 ta vbpc tf1 vdd sg13_lv_pmos w=4u l=2u
+xt7 to vbpc tf2 vdd sg13_lv_pmos w=4u l=2u
+xt8 ta ta vss vss sg13_lv_nmos w=8u l=16u                 ; 1.25 uA
+xt9 to ta vss vss sg13_lv_nmos w=8u l=16u
 
 * trim amplifier, second stage
-xt10 vtr to vss vss sg13_lv_nmos w=4u l=16u m=4          ; four times the mirror
-xt11 vtr vbpa vdd vdd sg13_lv_pmos w=2u l=2u m=4          ; four folds
-xt12 vtr vbnl vss vss sg13_lv_nmos w=0.8u l=2u m=2        ; less two half tails, so xt10 runs at the mirror's density
+xt10 vtr to vss vss sg13_lv_nmos w=8u l=16u m=4          ; four times the mirror
+xt11 vtr vbpa vdd vdd sg13_lv_pmos w=13u l=4u m=4         ; four folds
+xt12 vtr vbnl vss vss sg13_lv_nmos w=4.5u l=4u m=4          ; less four half tails, so xt10 runs at the mirror's density
 xtz to tz vss rppd w=0.5u l=38u                           ; 20 kOhm, about 1/gm of the second stage
 xct tz vtr cap_cmim w=73u l=73u                           ; 8 pF Miller, the trim loop's dominant pole
 

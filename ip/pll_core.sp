@@ -1,7 +1,7 @@
 * PLL core
 .subckt pll_core ref_clk rst_n bd0 bd1 bd2 bd3 cp_hold ring_en ring_alt
 + ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n
-+ div_clk clk_q dir dir_n vwin_lo vwin_hi vctrl vbn vdd vss
++ div_clk clk_q dir dir_n vwin_lo vwin_hi trim_lo trim_hi vctrl vbn vdd vss
 * Benches that leave a port's block out state its load with these values, the large-signal
 * port capacitances a side at 6.4 GHz and tt (benches/blk_ports.py).
 + params: c_div_in=10f c_smp_clk=13f c_smp_d=4f c_xor_port=21f
@@ -53,7 +53,8 @@ xxd270 ck270p ck270n vss xor_dummy
 * reference path, phase detector, pump, filter, window
 xrdiv ref_clk rst_n clk_q vdd vss refdiv4
 xpfd ref_clk div_clk up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cp_hold vctrl vmid vbn vdd vss cp
+xcp up upb dn dnb cp_hold vctrl vmid vrep vbn vdd vss cp
 xlpf vctrl vss lpf
 xwin vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd vss vwin
+xtrd vrep vctrl trim_lo trim_hi vbn vdd vss trim_det
 .ends pll_core

@@ -247,7 +247,7 @@ def test_step_deck_senses_the_pump_port_and_steps_the_phase():
     deck = pump.lock_deck(corner, 0.6, 330e6, 0.65e-12, step=True)
     plain = pump.lock_deck(corner, 0.6, 330e6, 0.65e-12)
     print("the stepped deck carries vsense, istep and i(vsense) in lock.dat, the plain one no step")
-    assert "xcp up upb dn dnb hold vcp vmid vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" in deck
+    assert "xcp up upb dn dnb hold vcp vmid vrep vbn vdd 0 cp_split\nvsense vcp vctrl 0\n" in deck
     assert "\nistep ph 0 pulse(0 " in deck and "i(v.xcp.vleg_dn) i(vsense)\n" in deck
     assert f"{pump.step_time():.6g}" in deck
     assert "istep" not in plain and "vsense vcp vctrl 0" in plain

@@ -183,6 +183,7 @@ The dummy on the other taps was resized to the drawn divider's clock port (doc/t
 | cmp_out | out | vdd_mon | comparator decision: 1 when the average exceeds twice the ladder's difference, in both chop phases |
 | dir, dir_n | out | vdd | direction samplers: dir = 1 and dir_n = 0 when the wave runs forward |
 | vwin_lo, vwin_hi | out | vdd | vctrl below 0.35 V / above 0.85 V |
+| trim_lo, trim_hi | out | vdd | the replica's midpoint below / above vctrl by more than the trim-ready threshold |
 | vctrl | inout | vdd | the loop filter node (for test) |
 | vdd, vdd_mon, vss | supply | | 1.2 V +-5 %; the monitor's own pin vdd_mon is tied to vdd in use |
 

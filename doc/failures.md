@@ -820,3 +820,18 @@ after the settle, where lock_det counts from the closing.
 Fix: the timer is sized from the longest wait, and a wait below one stops elaboration. The model
 reads pll_logic's parameters and counts its lock windows as lock_det does (tests/test_seq_waits.py,
 tests/test_model_lock.py).
+
+## Pump: a 130 kOhm degeneration doubled the trim loop's crossing
+
+The trim amplifier's first stage was given a 1.5 uA split tail with 130 kOhm a side, as design review E7 proposed. The trim run (pump bench's trim deck, schematic, tt) crossed at 0.24-0.56 MHz against 0.09-0.22 MHz before, because the pair's own gm at 0.75 uA is about 20 uS.
+Fix: 350 kOhm a side (xtr, 700 kOhm between the split tails), which puts the crossing at 0.13-0.28 MHz at tt with 86 degrees of margin.
+
+## Pump: a wider trim tail moved the replica's midpoint by 2 mV
+
+Tails of 9u/4u carried 1.4-1.8 uA each, more than the 2 uA folds could take with cascode current left, and the replica's midpoint sat 1.9 mV below vctrl at 0.35 V at tt (2.6 mV at ff_hot, 0.155 % mismatch).
+Fix: 4.5u/4u tails of 0.5-0.8 uA, so the folds keep their cascode current (mismatch within 0.08 % at every locked corner).
+
+## Trim detector: the pair's skew had the opposite sign
+
+The first trim_det drew the narrow device on the output side and tripped about 8 mV on the wrong side of balance, so both outputs overlapped. The mirror's own offset is about -4 mV.
+Fix: the diode side is the narrow one (6.7u against 8u), giving +6 mV at vctrl 0.35 and 0.6 V at tt. At vctrl 0.85 V the tail runs about 4 times its current and the threshold falls to under 1 mV, which is still open.

@@ -41,10 +41,11 @@ measures a unit's current as follows.
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2, q toggles on clk's rising edge. |
 | refdiv4 | ref rst_n clk_q vdd vss | ref divided by 4 in kit flip-flops (sg13g2_dfrbp_1). rst_n low holds clk_q low, and clk_q changes two clock-to-Q delays after ref's rising edge. |
 | pfd | ref div up upb dn dnb vdd vss | Tristate PFD of two sg13g2_dfrbp_1 and an AND with a short reset delay. up rises on ref and dn on div. |
-| cp | up upb dn dnb hold vctrl vmid vbn vdd vss | Current-steering pump of 365 uA. The idle current flows into a dump that a two-stage buffer holds at vctrl, and an always-on quarter-scale replica, whose midpoint a slow two-stage amplifier (crossing under 0.3 MHz) holds at vctrl by trimming the UP sources, sets the match. hold high parks vctrl at vmid. |
+| cp | up upb dn dnb hold vctrl vmid vrep vbn vdd vss | Current-steering pump of 365 uA. The idle current flows into a dump that a two-stage buffer holds at vctrl, and an always-on quarter-scale replica, whose midpoint (vrep) a slow two-stage amplifier (crossing under 0.3 MHz, slewing from a 1.1-1.5 uA degenerated tail) holds at vctrl by trimming the UP sources, sets the match. hold high parks vctrl at vmid. |
 | lpf | vctrl vss | R = 12 kOhm rppd in series with C1 = 26.5 pF cap_cmim, and C2 to vss (0.70 pF in all, less what the varactors' source/drain and wiring give). The zero is at 0.50 MHz. |
 | bias | vbn vmid vvar vref_lo vref_hi vdd vss | rppd-referenced generator with a start-up branch, drawing about 0.4 mA. It gives vbn (above), vmid 0.6 V, the window thresholds 0.35 and 0.85 V, and vvar = 0.6 V + Vth of a diode-connected sg13_lv_nmos replica, taken from a divider of its own (not vmid, which the hold switch disturbs) and driven by a flipped-voltage follower of 100 uA, about 40 Ohm to 50 MHz at tt. |
 | vwin | vctrl vref_lo vref_hi vwin_lo vwin_hi vbn vdd vss | Window comparator of about 20 uA with a few mV of hysteresis. vwin_lo = 1 when vctrl < vref_lo, and vwin_hi = 1 when vctrl > vref_hi. |
+| trim_det | vrep vctrl trim_lo trim_hi vbn vdd vss | Trim-ready comparator pair of about 2-9 uA. trim_lo = 1 when vrep is below vctrl by more than about 6 mV, and trim_hi = 1 when it is above by more. The pump's trim is ready when both are 0. |
 | xor_cml | ap an bp bn chop outp outn ref_hi ref_lo en vbn vdd vss | Symmetric CML Gilbert XOR. Two half-current cores share one pair of loads with their ports swapped, and two quarter-size replica cores, each driven in phase by one tap, set the ladder's span on ref_hi and ref_lo (their loads carry a PMOS switch like the ladder's). Every core has a second, crossed lower pair. chop steers each tail to the crossed pairs, which inverts the average and the span. en low turns the tails off. |
 | rc_avg | inp inn outp outn vss | Two-pole rppd/cap_cmim average of the XOR output. |
 | strongarm | ap an rp rn clk out en vbn vdd vss | Static preamp biased from vbn (the ladder pair at twice the average pair's gm) and a clocked StrongARM with a NOR latch. out = 1 when (ap-an) > 2(rp-rn). en low turns the preamp's tails off. |
