@@ -835,3 +835,8 @@ Fix: 4.5u/4u tails of 0.5-0.8 uA, so the folds keep their cascode current (misma
 
 The first trim_det drew the narrow device on the output side and tripped about 8 mV on the wrong side of balance, so both outputs overlapped. The mirror's own offset is about -4 mV.
 Fix: the diode side is the narrow one (6.7u against 8u), giving +6 mV at vctrl 0.35 and 0.6 V at tt. At vctrl 0.85 V the tail runs about 4 times its current and the threshold falls to under 1 mV, which is still open.
+
+## Trim detector: no trip at vctrl 0.85 V at ss and ff_hot
+
+The block bench (benches/blk_trim_det.py, schematic) trips at +6.4 to +8.3 mV with 1.2-1.5 mV of hysteresis at ss and at 1.1-3.0 mV with 0.4-0.8 mV at ff_hot for vctrl 0.35 and 0.6 V, but at 0.85 V neither output toggles over vrep = vctrl +/- 30 mV at ss or ff_hot. The tails hang on vbn alone and run 2-4 times their current at the high common mode, so the skew no longer sets the threshold and the PMOS loads leave the outputs stuck.
+Fix (not yet made): cascoded or degenerated tails of a fixed 1 uA, and a threshold set by a current imbalance rather than a width skew, so it tracks kT/q less.
