@@ -840,3 +840,8 @@ Fix: the diode side is the narrow one (6.7u against 8u), giving +6 mV at vctrl 0
 
 The block bench (benches/blk_trim_det.py, schematic) trips at +6.4 to +8.3 mV with 1.2-1.5 mV of hysteresis at ss and at 1.1-3.0 mV with 0.4-0.8 mV at ff_hot for vctrl 0.35 and 0.6 V, but at 0.85 V neither output toggles over vrep = vctrl +/- 30 mV at ss or ff_hot. The tails hang on vbn alone and run 2-4 times their current at the high common mode, so the skew no longer sets the threshold and the PMOS loads leave the outputs stuck.
 Fix (not yet made): cascoded or degenerated tails of a fixed 1 uA, and a threshold set by a current imbalance rather than a width skew, so it tracks kT/q less.
+
+## Pump: the trim's slew short of 100 mV/us at ss
+
+With the trim loop open (the trim deck's break, vtr held for xtc) and vctrl stepped from 0.6 V, vtr moves at 73 mV/us at tt, 54 at ss, 98 at ff and 81 at ff_hot for a 0.3 V step, and 93-97 at tt and 70-72 at ss for a 0.4 V step (schematic, by hand). The 350 kOhm a side that keeps the crossing also means the pair needs about 0.5 V of input to steer its whole tail into xct, so the slew seen in operation stays under I/C.
+Fix (not yet made): a larger tail with the degeneration scaled down in proportion keeps gm and raises the steered current, at the cost of the folds' headroom, or a smaller Miller capacitor with the second stage's gain cut to hold the crossing.
