@@ -870,3 +870,27 @@ Fix: a degenerated first-stage tail of 1-2 uA for the trim (design review E7), a
 that gates the lock window (design review E8) and BIAS_WAIT set from the measured vvar settling
 at the slowest corner. Until these land, power_on_vvar and power_on_trim are listed on the
 pending list.
+## Pump: a 130 kOhm degeneration doubled the trim loop's crossing
+
+The trim amplifier's first stage was given a 1.5 uA split tail with 130 kOhm a side, as design review E7 proposed. The trim run (pump bench's trim deck, schematic, tt) crossed at 0.24-0.56 MHz against 0.09-0.22 MHz before, because the pair's own gm at 0.75 uA is about 20 uS.
+Fix: 350 kOhm a side (xtr, 700 kOhm between the split tails), which puts the crossing at 0.13-0.28 MHz at tt with 86 degrees of margin.
+
+## Pump: a wider trim tail moved the replica's midpoint by 2 mV
+
+Tails of 9u/4u carried 1.4-1.8 uA each, more than the 2 uA folds could take with cascode current left, and the replica's midpoint sat 1.9 mV below vctrl at 0.35 V at tt (2.6 mV at ff_hot, 0.155 % mismatch).
+Fix: 4.5u/4u tails of 0.5-0.8 uA, so the folds keep their cascode current (mismatch within 0.08 % at every locked corner).
+
+## Trim detector: the pair's skew had the opposite sign
+
+The first trim_det drew the narrow device on the output side and tripped about 8 mV on the wrong side of balance, so both outputs overlapped. The mirror's own offset is about -4 mV.
+Fix: the diode side is the narrow one (6.7u against 8u), giving +6 mV at vctrl 0.35 and 0.6 V at tt. At vctrl 0.85 V the tail runs about 4 times its current and the threshold falls to under 1 mV, which is still open.
+
+## Trim detector: no trip at vctrl 0.85 V at ss and ff_hot
+
+The block bench (benches/blk_trim_det.py, schematic) trips at +6.4 to +8.3 mV with 1.2-1.5 mV of hysteresis at ss and at 1.1-3.0 mV with 0.4-0.8 mV at ff_hot for vctrl 0.35 and 0.6 V, but at 0.85 V neither output toggles over vrep = vctrl +/- 30 mV at ss or ff_hot. The tails hang on vbn alone and run 2-4 times their current at the high common mode, so the skew no longer sets the threshold and the PMOS loads leave the outputs stuck.
+Fix (not yet made): cascoded or degenerated tails of a fixed 1 uA, and a threshold set by a current imbalance rather than a width skew, so it tracks kT/q less.
+
+## Pump: the trim's slew short of 100 mV/us at ss
+
+With the trim loop open (the trim deck's break, vtr held for xtc) and vctrl stepped from 0.6 V, vtr moves at 73 mV/us at tt, 54 at ss, 98 at ff and 81 at ff_hot for a 0.3 V step, and 93-97 at tt and 70-72 at ss for a 0.4 V step (schematic, by hand). The 350 kOhm a side that keeps the crossing also means the pair needs about 0.5 V of input to steer its whole tail into xct, so the slew seen in operation stays under I/C.
+Fix (not yet made): a larger tail with the degeneration scaled down in proportion keeps gm and raises the steered current, at the cost of the folds' headroom, or a smaller Miller capacitor with the second stage's gain cut to hold the crossing.
