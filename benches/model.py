@@ -41,7 +41,7 @@ def spent(cpu0: float, wall0: float) -> None:
 def predicted_bands(corner: spice.Corner) -> list[int]:
     """Bands the sizing script expects to reach 6.24-6.56 GHz in the window, one more each side."""
     from ring_sizing import predict_ghz
-    low, high = md.WINDOW
+    low, high = md.window(corner)
     used = [b for b in range(16)
             if predict_ghz(b, high, corner.name) * 1e9 >= md.F_LOW
             and predict_ghz(b, low, corner.name) * 1e9 <= md.F_HIGH]
@@ -50,8 +50,8 @@ def predicted_bands(corner: spice.Corner) -> list[int]:
     return list(range(max(used[0] - 1, 0), min(used[-1] + 1, 15) + 1))
 
 
-def used_bands(tuning: dict[int, dict[float, float]]) -> list[int]:
-    low, high = md.WINDOW
+def used_bands(tuning: dict[int, dict[float, float]], edges: tuple[float, float]) -> list[int]:
+    low, high = edges
     return [b for b, pts in sorted(tuning.items()) if pts[high] >= md.F_LOW and pts[low] <= md.F_HIGH]
 
 
@@ -72,11 +72,11 @@ def searched(at_vmid: dict[int, float]) -> list[int]:
     return sorted(picked)
 
 
-def reached(tuning: dict[int, dict[float, float]]) -> set[int]:
-    """Bands the loop runs in (the picked bands and the neighbours of a window trip)."""
+def reached(tuning: dict[int, dict[float, float]], edges: tuple[float, float]) -> set[int]:
+    """Bands the loop runs in (the picked bands and the neighbours of a window trip) inside EDGES."""
     from model.loop import used_points
     from model.params import LoopParams
-    params = LoopParams(tuning={b: sorted(pts.items()) for b, pts in sorted(tuning.items())})
+    params = LoopParams(vwin=edges, tuning={b: sorted(pts.items()) for b, pts in sorted(tuning.items())})
     try:
         return {band for band, _, _ in used_points(params)}
     except ValueError as exc:
@@ -254,6 +254,9 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     base.mkdir(parents=True, exist_ok=True)
     cpu0, wall0 = cpu_seconds(), time.time()
     progress(f"corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, {workers} parallel runs, in {base}")
+    edges, grid, pump_vctrls = md.window(corner), md.grid(corner), md.pump_vctrls(corner)
+    progress(f"window {edges[0]:.4f}-{edges[1]:.4f} V (vref_lo, vref_hi at vdd {corner.vdd} V): sweeps at "
+             f"{', '.join(f'{v:.4g}' for v in grid)} V, pump at {', '.join(f'{v:.4g}' for v in pump_vctrls)} V")
 
     # first round: every band at vmid for the search and the vctrl step after it, feed, pump, filter
     # Each sweep ends in the middle band, so the step and the ramp follow it in the same run.
@@ -262,17 +265,17 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     predicted = predicted_bands(corner)
     mid = predicted[len(predicted) // 2]
     every = mid_last(sorted(set(bands) | {mid}) if bands else list(range(16)), mid)
-    others = [v for v in md.GRID if v != md.STEP_FROM]
-    ramp_from = md.GRID[0]
+    others = [v for v in grid if v != md.STEP_FROM]
+    ramp_from = grid[0]
     jobs = sweep_jobs(corner, every, [md.STEP_FROM], {md.STEP_FROM: "step"}, fit=False)
     jobs["feed"] = (md.feed_deck(corner, mid, md.STEP_FROM, noise), ["done"])
-    for v in md.PUMP_VCTRL:
+    for v in pump_vctrls:
         jobs[f"pump_{int(round(v * 1000))}"] = (md.pump_deck(corner, v), ["done", "y_out_imag"])
     if noise:
         jobs["pump_noise"] = (md.pump_noise_deck(corner, md.STEP_FROM), ["done"])
     jobs["lpf"] = (md.lpf_deck(corner), ["done"])
     progress(f"round 1: {len(jobs)} runs (bands {min(every)}-{max(every)} at vctrl {md.STEP_FROM}, then the "
-             f"vctrl step in band {mid}; feed in band {mid}; pump at {len(md.PUMP_VCTRL)} vctrl; filter)")
+             f"vctrl step in band {mid}; feed in band {mid}; pump at {len(pump_vctrls)} vctrl; filter)")
     results = spice.run_many(jobs, base, workers=workers)
     spent(cpu0, wall0)
 
@@ -310,7 +313,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
     for extra in range(1, 3):
         if bands:
             break
-        missing = sorted(reached(tuning) - set(full))
+        missing = sorted(reached(tuning, edges) - set(full))
         if not missing:
             break
         progress(f"round 2.{extra}: window trips reach bands {', '.join(str(b) for b in missing)}, swept too")
@@ -320,20 +323,20 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
         read_sweeps(sub, corner, missing, others, tuning, lags)
         full = full + missing
     else:
-        if not bands and reached(tuning) - set(full):
+        if not bands and reached(tuning, edges) - set(full):
             raise spice.SimError("window trips still reach bands that were not swept")
 
     swept = {b: pts for b, pts in tuning.items() if b in full}
-    used = used_bands(swept)
+    used = used_bands(swept, edges)
     if not used:
         raise spice.SimError("no band reaches 6.24-6.56 GHz inside the window")
     if mid not in used:
         raise spice.SimError(f"band {mid}, chosen from the sizing script, is not used")
     for b in sorted(tuning):
-        progress(f"band {b:2d}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in sorted(tuning[b].items()))
+        progress(f"band {b:2d}: " + ", ".join(f"{v:.4g} V {f / 1e9:.4f}" for v, f in sorted(tuning[b].items()))
                  + " GHz" + ("" if b in used else " (not used)"))
     kv = [(tuning[b][v1] - tuning[b][v0]) / (v1 - v0) for b in used
-          for v0, v1 in zip(md.GRID, md.GRID[1:])]
+          for v0, v1 in zip(grid, grid[1:])]
     forward = all(45 < lag < 135 for lag in lags)
 
     # oscillator gain, static and stepped, and the feed's doublet
@@ -349,16 +352,16 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
 
     # pump, PFD, filter
     pump = {v: md.pump_figures(md.read_waves(base / f"pump_{int(round(v * 1000))}" / "pump.dat"),
-                               corner.vdd) for v in md.PUMP_VCTRL}
+                               corner.vdd) for v in pump_vctrls}
     c_pump = {v: -results[f"pump_{int(round(v * 1000))}"]["y_out_imag"] / (2 * math.pi * 10e6)
-              for v in md.PUMP_VCTRL}
+              for v in pump_vctrls}
     icp_all = [0.5 * (p["i_up"] + p["i_dn"]) for p in pump.values()]
     gain_all = [p["i_gain"] for p in pump.values()]
     mism = {v: (p["i_up"] - p["i_dn"]) / (0.5 * (p["i_up"] + p["i_dn"])) for v, p in pump.items()}
     worst_v = max(mism, key=lambda v: abs(mism[v]))
     overlap = max(p["overlap_s"] for p in pump.values())
     for v, p in pump.items():
-        progress(f"pump at {v:.2f} V: up {p['i_up'] * 1e6:.1f} uA, down {p['i_dn'] * 1e6:.1f} uA, "
+        progress(f"pump at {v:.4g} V: up {p['i_up'] * 1e6:.1f} uA, down {p['i_dn'] * 1e6:.1f} uA, "
                  f"mismatch {mism[v] * 100:+.2f} %, gain near lock {p['i_gain'] * 1e6:.1f} uA, "
                  f"overlap {p['overlap_s'] * 1e12:.0f} ps, locked-cycle charge {p['q_lock'] * 1e15:+.2f} fC "
                  f"(spread {p['q_lock_spread'] * 1e15:.2f}), output C {c_pump[v] * 1e15:.0f} fF")
@@ -376,8 +379,8 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
                           t_ramp0, t_ramp, ramp_from, ramp_to)
     c2_curve = []
     for v, c_ring in cv:
-        if md.WINDOW[0] - 0.05 <= v <= md.WINDOW[1] + 0.05:
-            c_cp = float(np.interp(v, md.PUMP_VCTRL, [c_pump[x] for x in md.PUMP_VCTRL]))
+        if edges[0] - 0.05 <= v <= edges[1] + 0.05:
+            c_cp = float(np.interp(v, pump_vctrls, [c_pump[x] for x in pump_vctrls]))
             c2_curve.append((v, c_ring * scale + c_cp + c2_lpf))
     progress(f"ring on vctrl in the AC run: {c_loop * 1e12:.3f} pF at {md.LOOP_HZ / 1e6:.0f} MHz, "
              f"{c_fast * 1e12:.3f} pF at {md.RAMP_HZ / 1e6:.0f} MHz, so the ramp's curve is scaled by {scale:.3f}")
@@ -400,7 +403,7 @@ def fit(corner: spice.Corner, base: Path, workers: int, bands: list[int] | None 
         feed_pole_hz=pole, feed_zero_hz=zero,
         tuning={b: sorted(tuning[b].items()) for b in sorted(tuning)},
         icp_noise_a2hz=icp_noise, vco_pn_dbchz=vco_pn, vctrl_noise_v2hz=vctrl_noise,
-        divider_pn_dbchz=DIVIDER_PN_DBCHZ, temp_c=corner.temp, c2_curve=c2_curve,
+        divider_pn_dbchz=DIVIDER_PN_DBCHZ, temp_c=corner.temp, c2_curve=c2_curve, vwin=edges,
         icp_mismatch_curve=[(v, p["q_lock"] / (p["i_gain"] * p["overlap_s"])) for v, p in sorted(pump.items())],
         icp_lock_ratio=[(v, p["i_gain"] / float(np.mean(icp_all))) for v, p in sorted(pump.items())])
     params.to_json(base / "loop_params.json")
@@ -435,6 +438,8 @@ def main() -> int:
 
     from model.report import report
     figures = report(params, bias_noise=bias_noise)
+    progress(f"bandwidth and phase margin judged where the loop locks inside vctrl "
+             f"{params.vwin[0]:.4f}-{params.vwin[1]:.4f} V, the window at vdd {corner.vdd} V")
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "lock_time_us"):
         if name not in figures or not math.isfinite(figures[name]):
             raise spice.SimError(f"the model gave no {name}")

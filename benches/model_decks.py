@@ -17,8 +17,8 @@ from waves import crossings, read_waves  # noqa: E402,F401
 
 K_BOLTZMANN = 1.380649e-23
 F_LOW, F_HIGH = 6.24e9, 6.56e9
-WINDOW = osc.WINDOW
-GRID = [0.35, 0.45, 0.60, 0.75, 0.85]
+# the sweeps' points inside the window, whose edges come from the corner's supply
+GRID_INSIDE = [0.45, 0.60, 0.75]
 T_STEP_PS = osc.T_STEP_PS
 T_EN_NS = osc.T_EN_NS
 
@@ -54,7 +54,7 @@ BIAS_POINTS = 16
 F_REF = 200e6
 R_SOURCE = 200.0
 T_EDGE = 50e-12
-PUMP_VCTRL = [0.35, 0.55, 0.75, 0.85]
+PUMP_INSIDE = [0.55, 0.75]
 PUMP_SHORT_S = 0.1e-9
 PUMP_LONG_S = 1.5e-9
 PUMP_BEFORE_S = 2.0e-9
@@ -79,6 +79,22 @@ BIAS_STANDINS = ("ibn", "xbn", "irep", "xrep", "bvar")
 
 
 # ring netlist, from the osc bench's deck
+
+def window(corner: spice.Corner) -> tuple[float, float]:
+    """vref_lo and vref_hi at the corner's supply."""
+    return osc.window(corner)
+
+
+def grid(corner: spice.Corner) -> list[float]:
+    """The sweeps' control voltages, the window's edges first and last."""
+    low, high = window(corner)
+    return [low, *GRID_INSIDE, high]
+
+
+def pump_vctrls(corner: spice.Corner) -> list[float]:
+    low, high = window(corner)
+    return [low, *PUMP_INSIDE, high]
+
 
 def with_bias_block(deck: str, supply: str = "vddb") -> str:
     """DECK with the osc bench's vbn and vvar stand-ins replaced by the bias block."""

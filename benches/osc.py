@@ -14,9 +14,9 @@ sys.path.insert(0, str(HERE.parent / "sizing"))
 import spice  # noqa: E402
 
 BANDS = list(range(16))
-VCTRLS_CI = [0.35, 0.85]
-VCTRLS_SWEEP = [0.30, 0.35, 0.45, 0.60, 0.75, 0.85, 0.90]
-WINDOW = (0.35, 0.85)
+# the sweep's points inside the window, and one either side of it
+SWEEP_INSIDE = [0.45, 0.60, 0.75]
+SWEEP_OUTSIDE = (0.30, 0.90)
 T_OFF_NS = 0.05
 T_EN_NS = 0.65
 T_SETTLE_NS = 3.6
@@ -49,6 +49,12 @@ def deck(corner: spice.Corner, band: int, vctrls: list[float], t_settle_ns: floa
     """One band, one transient a control voltage, figures f_K lag_K vpp_K vcm_K idd_K idb_K.
     END_EARLY ends each transient once its cycles are read, with two stops a control voltage."""
     t_stop = T_EN_NS + t_settle_ns + (n_cyc + 2) / 5.8
+
+    # Give a run that ends on its counted stop two more cycles of room, because with 3 cycles read
+    # at 6 GHz the stop can fall past the stop time (band 4 at ff, 0.8925 V), and the run then
+    # ends with one stop fewer.
+    if end_early:
+        t_stop += 2 / 5.8
     bits = "\n".join(f"vbd{k} bd{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
 
     # one transient a control voltage
@@ -136,6 +142,21 @@ xb270 t4n t4p o270p o270n vbn vddb 0 tap_buf
 """
 
 
+def window(corner: spice.Corner) -> tuple[float, float]:
+    """vref_lo and vref_hi at the corner's supply, where range and overlap are judged."""
+    low, _, high = spice.window(corner.vdd)
+    return low, high
+
+
+def ci_vctrls(corner: spice.Corner) -> list[float]:
+    return list(window(corner))
+
+
+def sweep_vctrls(corner: spice.Corner) -> list[float]:
+    low, high = window(corner)
+    return [SWEEP_OUTSIDE[0], low, *SWEEP_INSIDE, high, SWEEP_OUTSIDE[1]]
+
+
 def need(n: int) -> list[str]:
     return [f"{q}_{k}" for k in range(n) for q in ("f", "lag", "vpp", "vcm", "idd", "idb")]
 
@@ -147,7 +168,7 @@ def vctrl_for(f_target_hz: float, band: int, corner: spice.Corner | None = None,
     folder = Path(folder or spice.work_dir("osc") / "vctrl_for")
     settle = SETTLE_NS.get(corner.process, T_SETTLE_NS)
     pts = []
-    for v in (0.35, 0.85):
+    for v in window(corner):
         r = spice.run(deck(corner, band, [v], settle, 6), folder / f"v{v:.3f}", need=need(1))
         pts.append((v, r["f_0"] * 1e9))
     for i in range(iters):
@@ -158,10 +179,10 @@ def vctrl_for(f_target_hz: float, band: int, corner: spice.Corner | None = None,
     return pts[-1][0]
 
 
-def span(fs: dict[float, float]) -> tuple[float, float]:
-    """A band's frequency span over the points inside the loop's window."""
-    inside = [f for v, f in fs.items() if WINDOW[0] - 1e-9 <= v <= WINDOW[1] + 1e-9]
-    if len(inside) < 2 or min(fs) > WINDOW[0] + 1e-9 or max(fs) < WINDOW[1] - 1e-9:
+def span(fs: dict[float, float], edges: tuple[float, float]) -> tuple[float, float]:
+    """A band's frequency span over the points inside the window EDGES."""
+    inside = [f for v, f in fs.items() if edges[0] - 1e-9 <= v <= edges[1] + 1e-9]
+    if len(inside) < 2 or min(fs) > edges[0] + 1e-9 or max(fs) < edges[1] - 1e-9:
         raise ValueError(f"a band needs points at both ends of the window, has {sorted(fs)}")
     return min(inside), max(inside)
 
@@ -171,20 +192,22 @@ def forward(lag_deg: float) -> bool:
     return 45 < lag_deg < 135
 
 
-def figures(f: dict[int, dict[float, float]], lags: list[float], predicted: dict) -> dict[str, float]:
-    """The bench's figures from every band's frequencies, the lags and the predictions."""
+def figures(f: dict[int, dict[float, float]], lags: list[float], predicted: dict,
+            edges: tuple[float, float]) -> dict[str, float]:
+    """The bench's figures from every band's frequencies, the lags and the predictions, with
+    range, overlap and Kvco judged over the window EDGES (vref_lo, vref_hi)."""
     bands = sorted(f)
     overlaps = []
     for b in bands[:-1]:
-        lo0, hi0 = span(f[b])
-        lo1, hi1 = span(f[b + 1])
+        lo0, hi0 = span(f[b], edges)
+        lo1, hi1 = span(f[b + 1], edges)
         overlaps.append(100 * (min(hi0, hi1) - max(lo0, lo1)) / min(hi0 - lo0, hi1 - lo1))
     kv = []
     for b in bands:
-        vin = sorted(v for v in f[b] if WINDOW[0] - 1e-9 <= v <= WINDOW[1] + 1e-9)
+        vin = sorted(v for v in f[b] if edges[0] - 1e-9 <= v <= edges[1] + 1e-9)
         kv += [(f[b][v1] - f[b][v0]) / (v1 - v0) * 1e3 for v0, v1 in zip(vin, vin[1:])]
     errs = [abs(predicted[b][v] - f[b][v]) / f[b][v] * 100 for b in bands for v in f[b]]
-    return dict(f_low_ghz=f[bands[0]][WINDOW[0]], f_high_ghz=f[bands[-1]][WINDOW[1]],
+    return dict(f_low_ghz=f[bands[0]][edges[0]], f_high_ghz=f[bands[-1]][edges[1]],
                 overlap_min_pct=min(overlaps), sizing_err_pct=max(errs),
                 kvco_min_mhz_per_v=min(kv), kvco_max_mhz_per_v=max(kv),
                 direction=1 if lags and all(forward(lg) for lg in lags) else 0)
@@ -208,8 +231,9 @@ def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--sweep", action="store_true", help="seven control voltages a band")
     args = ap.parse_args()
-    vctrls = VCTRLS_SWEEP if args.sweep else VCTRLS_CI
     corner = spice.corner_from_env()
+    edges = window(corner)
+    vctrls = sweep_vctrls(corner) if args.sweep else ci_vctrls(corner)
     base = spice.work_dir("osc-sweep" if args.sweep else "osc")
     base.mkdir(parents=True, exist_ok=True)
     if args.sweep:
@@ -220,7 +244,8 @@ def main() -> int:
         options, end_early, stops = OP_OPTIONS, True, 2 * len(vctrls)
 
     # run every band
-    print(f"osc {corner.name}: {len(BANDS)} bands at {', '.join(f'{v:.2f}' for v in vctrls)} V, read "
+    print(f"osc {corner.name}: window {edges[0]:.4f}-{edges[1]:.4f} V at vdd {corner.vdd} V; "
+          f"{len(BANDS)} bands at {', '.join(f'{v:.4g}' for v in vctrls)} V, read "
           f"{cycles} cycles from {settle} ns after ring_en at a {step} ps step", flush=True)
     jobs = {f"band{b:02d}": (deck(corner, b, vctrls, settle, cycles, extra=options, step_ps=step,
                                   end_early=end_early), need(len(vctrls)))
@@ -264,16 +289,16 @@ def main() -> int:
           f"ngspice CPU {cpu_s:.0f} s; ring supply {min(idd):.2f}-{max(idd):.2f} mA "
           f"({min(idd) * corner.vdd:.1f}-{max(idd) * corner.vdd:.1f} mW); lag {min(lags):.0f}-"
           f"{max(lags):.0f} deg; backward at {backward or 'no point'}", flush=True)
-    for name, value in figures(f, lags, predicted).items():
+    for name, value in figures(f, lags, predicted, edges).items():
         spice.emit(name, value)
 
     # report the ring's power at band 8 and 0.6 V
     # The CI run has no 0.6 V point, so band 8's ring supply is read on a straight line between its
-    # runs at 0.35 and 0.85 V (vctrl draws no DC current). The sweep takes its own 0.6 V run.
+    # runs at the window's edges (vctrl draws no DC current). The sweep takes its own 0.6 V run.
     r = res[f"band{POWER_BAND:02d}"]
     idd_band = {v: r[f"idd_{k}"] for k, v in enumerate(vctrls)}
     print(f"osc {corner.name}: ring supply of band {POWER_BAND}: "
-          + ", ".join(f"{i:.3f} mA at {v:.2f} V" for v, i in idd_band.items()), flush=True)
+          + ", ".join(f"{i:.3f} mA at {v:.4g} V" for v, i in idd_band.items()), flush=True)
     try:
         spice.emit("ring_mw", ring_power_mw(idd_band, corner.vdd))
     except ValueError as exc:

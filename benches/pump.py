@@ -18,10 +18,10 @@ import osc  # noqa: E402
 N_DIV = 32
 FREF_HZ = 200e6
 BAND = 7                       # the loop bench's preset band
-LOCK_VCTRL = [0.35, 0.60, 0.85]
+LOCK_INSIDE = [0.60]           # lock voltages between the corner's vref_lo and vref_hi
 KVCO_STEP_V = 0.05             # V either side of a lock voltage, for Kvco
 KVCO_CYCLES = 8
-TRIM_VCTRL = [0.35, 0.45, 0.60, 0.75, 0.85]
+TRIM_INSIDE = [0.45, 0.60, 0.75]
 TRIM_F_LOW = 1e3               # lowest frequency of the trim loop's AC sweep (Hz)
 R_SOURCE = 200                 # source impedance of the reference and the divided clock (ohm)
 T_EDGE = 50e-12                # the reference's 0-100 % edges
@@ -47,6 +47,19 @@ T_STEP_STEP = 10e-12           # the stepped run's, see lock_deck
 STAND_INS = [r"ibn 0 vbn \S+", r"xbn vbn vbn .*", r"irep 0 vrep \S+", r"xrep vrep vrep .*",
              r"bvar vvar 0 .*"]
 BIAS_BLOCK = "xbias vbn vmid vvar vref_lo vref_hi vddr 0 bias\n"
+
+
+# lock and trim voltages
+
+def lock_vctrls(corner: spice.Corner) -> list[float]:
+    """The locked runs' control voltages: the window's edges at the corner's supply and the middle."""
+    low, _, high = spice.window(corner.vdd)
+    return [low, *LOCK_INSIDE, high]
+
+
+def trim_vctrls(corner: spice.Corner) -> list[float]:
+    low, _, high = spice.window(corner.vdd)
+    return [low, *TRIM_INSIDE, high]
 
 
 # measurements
@@ -215,7 +228,7 @@ def unsettled(figures: dict[float, dict[str, float]]) -> list[float]:
 
 def check_settled(figures: dict[float, dict[str, float]]) -> None:
     """Fail when any locked case's phase error still moves between the halves of the window."""
-    moving = [f"{v:.2f} V ({figures[v]['spe_drift_ps']:+.2f} ps)" for v in unsettled(figures)]
+    moving = [f"{v:.4g} V ({figures[v]['spe_drift_ps']:+.2f} ps)" for v in unsettled(figures)]
     if moving:
         raise spice.SimError(f"phase error not settled within {SETTLED_PS} ps at " + ", ".join(moving))
 
@@ -286,13 +299,14 @@ def trim_deck(corner: spice.Corner, ac: bool = True) -> str:
     """Trim loop gain broken at the trim node (AC, unless not AC) and the DC currents at vctrl, both
     sources parked in the dump as they are for all of a locked cycle but the reset overlap."""
     vdd = corner.vdd
+    lock, trims = lock_vctrls(corner), trim_vctrls(corner)
     ctl, names = [], []
 
     def keep(name: str, vector: str) -> None:
         ctl.append(f"set {name} = $&{vector}")
         names.append(name)
 
-    for k, vc in enumerate(LOCK_VCTRL if ac else []):
+    for k, vc in enumerate(lock if ac else []):
         ctl += [f"alter vc dc={vc}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12",
                 "alter v.xdut.vinj ac=1", "alter v.xdut.vfinj ac=0",
                 f"ac dec 40 {TRIM_F_LOW:g} 1g",
@@ -317,7 +331,7 @@ def trim_deck(corner: spice.Corner, ac: bool = True) -> str:
                 f"set buf_fc_{k} = $&bfc", f"set buf_pm_{k} = $&bpm", f"set buf_cross_{k} = 1",
                 "else", f"set buf_cross_{k} = 0", "end", "destroy all", "alter v.xdut.vfinj ac=0"]
         names.append(f"buf_cross_{k}")
-    for k, vc in enumerate(TRIM_VCTRL):
+    for k, vc in enumerate(trims):
         ctl += [f"alter vc dc={vc}", "alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0",
                 f"alter vdnb dc={vdd}", "alter r.xdut.rb r=1", "alter r.xdut.rf r=1e12", "op",
                 "let vt = v(xdut.vtr)", "let vd = 1000*(v(xdut.dump)-v(vctrl))"]
@@ -331,7 +345,7 @@ def trim_deck(corner: spice.Corner, ac: bool = True) -> str:
         ctl.append("destroy all")
     # Report at the end, so that no solver note lands inside a result line.
     ctl += [f"echo \"RESULT {name} ${name}\"" for name in names]
-    for k in range(len(LOCK_VCTRL) if ac else 0):
+    for k in range(len(lock) if ac else 0):
         ctl += [f"if $ac_cross_{k} > 0", f"echo \"RESULT ac_fc_{k} $ac_fc_{k}\"",
                 f"echo \"RESULT ac_pm_{k} $ac_pm_{k}\"", "end",
                 f"if $buf_cross_{k} > 0", f"echo \"RESULT buf_fc_{k} $buf_fc_{k}\"",
@@ -358,16 +372,16 @@ xdut up upb dn dnb hold vctrl vmid vbn vdd 0 cp_brk
 
 
 def trim_need(ac: bool = True) -> list[str]:
-    loops = len(LOCK_VCTRL) if ac else 0
+    loops = len(LOCK_INSIDE) + 2 if ac else 0
     return ([f"ac_{q}_{k}" for k in range(loops) for q in ("cross", "gdc")] +
             [f"buf_{q}_{k}" for k in range(loops) for q in ("cross", "gdc")] +
-            [f"dc_{q}_{k}" for k in range(len(TRIM_VCTRL)) for q in ("vtr", "dump_mv", "iup", "inet")])
+            [f"dc_{q}_{k}" for k in range(len(TRIM_INSIDE) + 2) for q in ("vtr", "dump_mv", "iup", "inet")])
 
 
-def dc_figures(trim: dict[str, float]) -> dict[float, tuple[float, float]]:
-    """(dump - vctrl in mV, current mismatch in %) at each of TRIM_VCTRL from the trim run's DC."""
+def dc_figures(trim: dict[str, float], vctrls: list[float]) -> dict[float, tuple[float, float]]:
+    """(dump - vctrl in mV, current mismatch in %) at each trim voltage VCTRLS from the trim run's DC."""
     out = {}
-    for k, v in enumerate(TRIM_VCTRL):
+    for k, v in enumerate(vctrls):
         iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
         out[v] = (trim[f"dc_dump_mv_{k}"], 100 * inet / (iup - 0.5 * inet))
     return out
@@ -529,12 +543,12 @@ def ramp_capacitance(corner: spice.Corner, folder: Path) -> list[tuple[float, fl
 
 # bench
 
-def kvco_at(freqs: dict[float, float]) -> dict[float, float]:
-    """Kvco at each lock voltage, a central difference over the ring's points either side."""
-    step = {round(v, 3): f for v, f in freqs.items()}
+def kvco_at(freqs: dict[float, float], vctrls: list[float]) -> dict[float, float]:
+    """Kvco at each lock voltage of VCTRLS, a central difference over the ring's points either side."""
+    step = {round(v, 4): f for v, f in freqs.items()}
     try:
-        return {v: (step[round(v + KVCO_STEP_V, 3)] - step[round(v - KVCO_STEP_V, 3)]) / (2 * KVCO_STEP_V)
-                for v in LOCK_VCTRL}
+        return {v: (step[round(v + KVCO_STEP_V, 4)] - step[round(v - KVCO_STEP_V, 4)]) / (2 * KVCO_STEP_V)
+                for v in vctrls}
     except KeyError as exc:
         raise spice.SimError(f"the ring was not run at {exc.args[0]} V") from exc
 
@@ -546,10 +560,13 @@ def main() -> int:
     c0 = os.times()
     start = time.time()
     osc.deck = biased_osc_deck
+    lock, trims = lock_vctrls(corner), trim_vctrls(corner)
 
     # ring's Kvco, its load on vctrl, and the pump's loops and currents
-    points = sorted({round(v + s * KVCO_STEP_V, 3) for v in LOCK_VCTRL for s in (-1, 1)})
-    print(f"pump: corner {corner.name}, band {BAND}: ring at vctrl {', '.join(f'{v:.2f}' for v in points)}, "
+    points = sorted({round(v + s * KVCO_STEP_V, 4) for v in lock for s in (-1, 1)})
+    print(f"pump: corner {corner.name}, window {lock[0]:.4f}-{lock[-1]:.4f} V at vdd {corner.vdd} V, locked at "
+          f"{', '.join(f'{v:.4g}' for v in lock)} V, trim DC at {', '.join(f'{v:.4g}' for v in trims)} V", flush=True)
+    print(f"pump: band {BAND}: ring at vctrl {', '.join(f'{v:.4g}' for v in points)}, "
           "ring with vctrl ramped for its capacitance, pump loops and DC currents", flush=True)
     jobs = {"ring": (osc.deck(corner, BAND, points, osc.SETTLE_NS.get(corner.process, osc.T_SETTLE_NS),
                               KVCO_CYCLES), osc.need(len(points))),
@@ -557,9 +574,9 @@ def main() -> int:
             "trim": (trim_deck(corner), trim_need())}
     res = spice.run_many(jobs, work, workers=workers)
     freqs = {v: res["ring"][f"f_{k}"] * 1e9 for k, v in enumerate(points)}
-    kvco = kvco_at(freqs)
-    for v in LOCK_VCTRL:
-        print(f"pump: Kvco at {v:.2f} V = {kvco[v] / 1e6:.1f} MHz/V", flush=True)
+    kvco = kvco_at(freqs, lock)
+    for v in lock:
+        print(f"pump: Kvco at {v:.4g} V = {kvco[v] / 1e6:.1f} MHz/V", flush=True)
     if min(kvco.values()) <= 0:
         raise spice.SimError("the ring's gain is not positive at every lock voltage")
 
@@ -568,31 +585,31 @@ def main() -> int:
     if len(cv) < 4:
         raise spice.SimError("too few points in the vctrl capacitance run")
     vs, cs = np.array([p[0] for p in cv]), np.array([p[1] for p in cv])
-    c_var = {v: float(np.interp(v, vs, cs)) * 1e-15 for v in LOCK_VCTRL}
-    print("pump: C on vctrl " + ", ".join(f"{v:.2f} V {c * 1e15:.0f} fF" for v, c in c_var.items()), flush=True)
+    c_var = {v: float(np.interp(v, vs, cs)) * 1e-15 for v in lock}
+    print("pump: C on vctrl " + ", ".join(f"{v:.4g} V {c * 1e15:.0f} fF" for v, c in c_var.items()), flush=True)
 
     # trim loop, dump buffer and DC currents
     trim = res["trim"]
-    loops = trim_loops(trim, LOCK_VCTRL)
+    loops = trim_loops(trim, lock)
     for v, loop in loops.items():
         if loop["pm"] is None:
-            print(f"pump: trim loop at {v:.2f} V has no unity crossing, so no phase margin: "
+            print(f"pump: trim loop at {v:.4g} V has no unity crossing, so no phase margin: "
                   f"gain at {TRIM_F_LOW / 1e3:g} kHz {loop['gain_low_db']:.1f} dB", flush=True)
         else:
-            print(f"pump: trim loop at {v:.2f} V crosses {loop['fc'] / 1e6:.3f} MHz, "
+            print(f"pump: trim loop at {v:.4g} V crosses {loop['fc'] / 1e6:.3f} MHz, "
                   f"phase margin {loop['pm']:.1f} deg, gain at {TRIM_F_LOW / 1e3:g} kHz "
                   f"{loop['gain_low_db']:.1f} dB", flush=True)
-    buffers = trim_loops(trim, LOCK_VCTRL, "buf")
+    buffers = trim_loops(trim, lock, "buf")
     if any(loop["pm"] is None for loop in buffers.values()):
         raise spice.SimError("the dump buffer's loop never reaches unity gain")
     for v, loop in buffers.items():
-        print(f"pump: dump buffer at {v:.2f} V crosses {loop['fc'] / 1e6:.1f} MHz, phase margin "
+        print(f"pump: dump buffer at {v:.4g} V crosses {loop['fc'] / 1e6:.1f} MHz, phase margin "
               f"{loop['pm']:.1f} deg, gain at 100 kHz {loop['gain_low_db']:.1f} dB", flush=True)
-    dc = dc_figures(trim)
+    dc = dc_figures(trim, trims)
     mism = {v: m for v, (_, m) in dc.items()}
     for k, (v, (dump_mv, mismatch)) in enumerate(dc.items()):
         iup, inet = trim[f"dc_iup_{k}"], trim[f"dc_inet_{k}"]
-        print(f"pump: DC at {v:.2f} V: Iup {iup:.1f} uA, Idn {iup - inet:.1f} uA, mismatch {mismatch:+.3f} %, "
+        print(f"pump: DC at {v:.4g} V: Iup {iup:.1f} uA, Idn {iup - inet:.1f} uA, mismatch {mismatch:+.3f} %, "
               f"dump - vctrl {dump_mv:+.3f} mV", flush=True)
 
     # locked runs, at tt the one at STEP_VCTRL going on with the phase step
@@ -602,26 +619,26 @@ def main() -> int:
              f"then a {STEP_PS:.0f} ps step for {STEP_CYCLES} cycles" if stepped is not None else
              f"; no step run at {corner.name} (make pump-step CORNER={corner.name} runs it)"), flush=True)
     jobs = {f"lock_{int(round(v * 100))}": (lock_deck(corner, v, kvco[v], c_var[v], cycles=run_cycles(v, stepped),
-                                                      step=(v == stepped)), ["done"]) for v in LOCK_VCTRL}
+                                                      step=(v == stepped)), ["done"]) for v in lock}
     spice.run_many(jobs, work, workers=workers)
     fig = {v: locked_figures(work / f"lock_{int(round(v * 100))}" / "lock.dat", corner.vdd, FREF_HZ,
-                             step_time(STEP_LOCK_CYCLES) if v == stepped else None) for v in LOCK_VCTRL}
+                             step_time(STEP_LOCK_CYCLES) if v == stepped else None) for v in lock}
 
     # run again, longer, each case whose phase error still moves
     moving = unsettled(fig)
     if moving:
-        print(f"pump: phase error still moving at {', '.join(f'{v:.2f} V' for v in moving)} after {CYCLES} "
+        print(f"pump: phase error still moving at {', '.join(f'{v:.4g} V' for v in moving)} after {CYCLES} "
               f"cycles, run again for {LONG_CYCLES}", flush=True)
         jobs = {f"lock_{int(round(v * 100))}_long": (lock_deck(corner, v, kvco[v], c_var[v], LONG_CYCLES), ["done"])
                 for v in moving}
         spice.run_many(jobs, work, workers=workers)
         for v in moving:
             fig[v] = locked_figures(work / f"lock_{int(round(v * 100))}_long" / "lock.dat", corner.vdd, FREF_HZ)
-    spur = {v: sideband_dbc(kvco[v], fig[v]["ripple_v"], FREF_HZ) for v in LOCK_VCTRL}
-    for v in LOCK_VCTRL:
+    spur = {v: sideband_dbc(kvco[v], fig[v]["ripple_v"], FREF_HZ) for v in lock}
+    for v in lock:
         f = fig[v]
         cycles = LONG_CYCLES if v in moving else run_cycles(v, stepped)
-        print(f"pump: locked at {v:.2f} V ({cycles} cycles): phase error {f['spe_ps']:+.2f} ps "
+        print(f"pump: locked at {v:.4g} V ({cycles} cycles): phase error {f['spe_ps']:+.2f} ps "
               f"(drift {f['spe_drift_ps']:+.2f}, "
               f"spread {f['spe_spread_ps']:.2f}), overlap {f['overlap_ns']:.3f} ns, ripple at fref "
               f"{f['ripple_v'] * 1e3:.3f} mV, spur {spur[v]:.1f} dBc, vctrl {f['vctrl_v']:.4f} V, "
@@ -630,12 +647,12 @@ def main() -> int:
               + ("" if abs(f["spe_drift_ps"]) <= SETTLED_PS else ", NOT SETTLED"), flush=True)
     check_settled(fig)
     v_dump, dump_worst = worst({v: f["dump_offset_mv"] for v, f in fig.items()})
-    print(f"pump: worst dump - vctrl while locked {dump_worst:+.3f} mV at {v_dump:.2f} V", flush=True)
+    print(f"pump: worst dump - vctrl while locked {dump_worst:+.3f} mV at {v_dump:.4g} V", flush=True)
 
     # charge over Icp times the error after the step
     step = legs = None
     if stepped is not None:
-        k_step = TRIM_VCTRL.index(STEP_VCTRL)
+        k_step = trims.index(STEP_VCTRL)
         icp = 0.5 * (2 * trim[f"dc_iup_{k_step}"] - trim[f"dc_inet_{k_step}"]) * 1e-6
         step = step_ratios(work / f"lock_{int(round(STEP_VCTRL * 100))}" / "lock.dat", corner.vdd, FREF_HZ, icp,
                            step_time(STEP_LOCK_CYCLES))
@@ -689,32 +706,33 @@ def mismatch_main() -> int:
     """The pump's DC over the mismatch samples PUMP_SEEDS at one corner: dump - vctrl and the
     current mismatch with the trim loop closed, at every trim voltage."""
     corner = spice.corner_from_env()
+    lock, trims = lock_vctrls(corner), trim_vctrls(corner)
     seeds = [int(x) for x in os.environ.get("PUMP_SEEDS", " ".join(map(str, MISMATCH_SEEDS))).split()]
     work = spice.work_dir("pump_mismatch")
     workers = max(1, int(os.environ.get("BENCH_JOBS", "1")))
     c0 = os.times()
     print(f"pump mismatch: corner {corner.name}, seeds {' '.join(map(str, seeds))}, DC at vctrl "
-          f"{', '.join(f'{v:.2f}' for v in TRIM_VCTRL)} V", flush=True)
+          f"{', '.join(f'{v:.4g}' for v in trims)} V", flush=True)
 
     # one DC run a seed
     jobs = {f"seed_{n}": (trim_deck(dataclasses.replace(corner, seed=str(n)), ac=False), trim_need(ac=False))
             for n in seeds}
     res = spice.run_many(jobs, work, workers=workers)
-    table = {n: dc_figures(res[f"seed_{n}"]) for n in seeds}
+    table = {n: dc_figures(res[f"seed_{n}"], trims) for n in seeds}
     for n in seeds:
-        print(f"pump mismatch: seed {n}: " + ", ".join(f"{v:.2f} V {d:+.3f} mV {m:+.3f} %"
+        print(f"pump mismatch: seed {n}: " + ", ".join(f"{v:.4g} V {d:+.3f} mV {m:+.3f} %"
                                                        for v, (d, m) in table[n].items()), flush=True)
 
     # worst and spread at the lock voltages
-    dumps = {v: [table[n][v][0] for n in seeds] for v in LOCK_VCTRL}
-    mism = {v: [table[n][v][1] for n in seeds] for v in LOCK_VCTRL}
-    for v in LOCK_VCTRL:
-        print(f"pump mismatch: at {v:.2f} V dump - vctrl {min(dumps[v]):+.3f} to {max(dumps[v]):+.3f} mV "
+    dumps = {v: [table[n][v][0] for n in seeds] for v in lock}
+    mism = {v: [table[n][v][1] for n in seeds] for v in lock}
+    for v in lock:
+        print(f"pump mismatch: at {v:.4g} V dump - vctrl {min(dumps[v]):+.3f} to {max(dumps[v]):+.3f} mV "
               f"(sigma {np.std(dumps[v], ddof=1):.3f}), current mismatch {min(mism[v]):+.3f} to "
               f"{max(mism[v]):+.3f} % (sigma {np.std(mism[v], ddof=1):.3f})", flush=True)
     dump_worst = max(abs(x) for xs in dumps.values() for x in xs)
     mism_worst = max(abs(x) for xs in mism.values() for x in xs)
-    over = sum(any(abs(table[n][v][0]) > MISMATCH_DUMP_MV for v in LOCK_VCTRL) for n in seeds)
+    over = sum(any(abs(table[n][v][0]) > MISMATCH_DUMP_MV for v in lock) for n in seeds)
     print(f"pump mismatch: worst dump - vctrl {dump_worst:.3f} mV, {over} of {len(seeds)} seeds over "
           f"{MISMATCH_DUMP_MV:g} mV; worst current mismatch {mism_worst:.3f} %", flush=True)
     c1 = os.times()

@@ -26,6 +26,9 @@ LEAVES = ["rtwo_cell", "ring_start", "tap_buf", "tap_dummy", "div_dummy", "dir_d
           "xor_cml", "rc_avg", "strongarm", "ladder", "refdiv4"]
 LEVELS = ["rtwo_ring", "div32", "monitor", "pll_top"]
 
+# vctrl window: the bias block's reference ladder, vdd to vss through vref_hi, vmid and vref_lo
+LADDER_KOHM = (8.75, 6.25, 6.25, 8.75)
+
 # drawn leaves
 DRAWN = ["cml_div2"]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -62,6 +65,13 @@ def corner_from_env(default: str = "tt") -> Corner:
         c.line_c = float(os.environ.get("SIGNOFF_LINE_C", c.line_c))
         c.seed = os.environ.get("SIGNOFF_SEED", "")
     return c
+
+
+def window(vdd: float) -> tuple[float, float, float]:
+    """(vref_lo, vmid, vref_hi) at supply VDD, to 0.1 mV: the ladder's taps scale with vdd."""
+    total = sum(LADDER_KOHM)
+    taps = (LADDER_KOHM[3], LADDER_KOHM[2] + LADDER_KOHM[3], total - LADDER_KOHM[0])
+    return tuple(round(vdd * tap / total, 4) for tap in taps)
 
 
 def limits_corner(name: str) -> Corner:

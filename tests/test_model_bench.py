@@ -19,6 +19,8 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 CASES = ROOT / "tests" / "cases"
+TT_GRID = md.grid(spice.limits_corner("tt"))
+TT_EDGES = md.window(spice.limits_corner("tt"))
 
 
 def sine_waves(t, f, lag_deg=90.0, amp=0.5):
@@ -78,11 +80,11 @@ def test_sweep_fails_while_the_swing_grows():
 
 
 def test_used_bands_in_both_orders():
-    low, high = md.WINDOW
+    low, high = md.window(spice.limits_corner("tt"))
     tuning = {3: {low: 6.10e9, high: 6.20e9}, 4: {low: 6.18e9, high: 6.30e9},
               5: {low: 6.50e9, high: 6.62e9}, 6: {low: 6.58e9, high: 6.70e9}}
-    assert bench.used_bands(tuning) == [4, 5]
-    assert bench.used_bands({6: tuning[6], 3: tuning[3]}) == []
+    assert bench.used_bands(tuning, (low, high)) == [4, 5]
+    assert bench.used_bands({6: tuning[6], 3: tuning[3]}, (low, high)) == []
 
 
 # impulse sensitivity
@@ -376,9 +378,9 @@ def test_search_over_a_garbled_band_fails():
 def test_a_window_trip_reaches_the_next_band():
     print("bands that gain 300 MHz/V below vmid but 20 MHz/V above it: targets above a band's top trip into the next")
     at_vmid = ladder_of_bands(step_mhz=62.0)
-    tuning = {b: {v: f + (300e6 if v < md.STEP_FROM else 20e6) * (v - md.STEP_FROM) for v in md.GRID}
+    tuning = {b: {v: f + (300e6 if v < md.STEP_FROM else 20e6) * (v - md.STEP_FROM) for v in TT_GRID}
               for b, f in at_vmid.items()}
-    picked, reached = set(bench.searched(at_vmid)), bench.reached(tuning)
+    picked, reached = set(bench.searched(at_vmid)), bench.reached(tuning, TT_EDGES)
     extra = reached - picked
     assert extra
     assert all(b - 1 in picked or b + 1 in picked for b in extra)
@@ -386,9 +388,9 @@ def test_a_window_trip_reaches_the_next_band():
 
 def test_no_band_reaching_the_target_fails():
     at_vmid = ladder_of_bands(step_mhz=62.0)
-    flat = {b: {v: f for v in md.GRID} for b, f in at_vmid.items()}
+    flat = {b: {v: f for v in TT_GRID} for b, f in at_vmid.items()}
     with pytest.raises(spice.SimError, match="no searched band"):
-        bench.reached(flat)
+        bench.reached(flat, TT_EDGES)
 
 
 def test_feed_noise_takes_one_sixteenth_of_the_own_resistor():
@@ -506,3 +508,13 @@ def test_ramp_too_short_for_four_points_fails():
     w["i(vctl)"] = np.full_like(t, -1e-4)
     with pytest.raises(spice.SimError, match="capacitance points"):
         bench.ramp_capacitance(w, 1.0, 1.0, 0.85, 0.65)
+
+
+def test_model_grid_and_pump_points_follow_the_window():
+    print("the model's sweeps and pump runs take each corner's vref_lo and vref_hi")
+    for name, edges in (("ss", (0.332, 0.808)), ("tt", (0.35, 0.85)), ("ff", (0.3675, 0.8925))):
+        corner = spice.limits_corner(name)
+        grid, pumps = md.grid(corner), md.pump_vctrls(corner)
+        print(f"{name}: sweeps {grid}, pump {pumps}")
+        assert (grid[0], grid[-1]) == pytest.approx(edges, abs=1e-3) == (pumps[0], pumps[-1])
+        assert len(grid) == len(TT_GRID) and md.STEP_FROM in grid and md.STEP_TO in grid

@@ -8,6 +8,8 @@ from benches import pump
 
 VDD, TREF = 1.2, 5e-9
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+TT_LOCK = pump.lock_vctrls(pump.spice.limits_corner("tt"))
+TT_TRIM = pump.trim_vctrls(pump.spice.limits_corner("tt"))
 
 
 def pulse_train(t, t_rise, width, edge=20e-12):
@@ -77,8 +79,8 @@ def test_worst_is_the_largest_magnitude_in_either_order():
 
 def test_kvco_is_the_central_difference():
     freqs = {round(v + s * pump.KVCO_STEP_V, 3): 6.4e9 + 200e6 * (v + s * pump.KVCO_STEP_V) + (1e8 if v > 0.7 else 0)
-             for v in pump.LOCK_VCTRL for s in (-1, 1)}
-    kvco = pump.kvco_at(freqs)
+             for v in TT_LOCK for s in (-1, 1)}
+    kvco = pump.kvco_at(freqs, TT_LOCK)
     assert kvco[0.35] == pytest.approx(200e6, rel=1e-6)
 
 
@@ -263,8 +265,8 @@ def test_step_run_covers_cycle_15_and_its_window():
     print(f"{after} periods after the step's reference edge, {pump.STEP_LOCK_CYCLES} locked before it")
     assert after >= pump.LATE[1] + 0.5 - 1e-9
     assert pump.STEP_LOCK_CYCLES >= pump.WINDOW + 2 and pump.run_cycles(pump.STEP_VCTRL) == pump.STEP_LOCK_CYCLES
-    assert all(pump.run_cycles(v) == pump.CYCLES for v in pump.LOCK_VCTRL if v != pump.STEP_VCTRL)
-    assert all(pump.run_cycles(v, None) == pump.CYCLES for v in pump.LOCK_VCTRL)
+    assert all(pump.run_cycles(v) == pump.CYCLES for v in TT_LOCK if v != pump.STEP_VCTRL)
+    assert all(pump.run_cycles(v, None) == pump.CYCLES for v in TT_LOCK)
 
 
 def test_step_run_at_tt_unless_asked(monkeypatch):
@@ -289,10 +291,10 @@ def test_mismatch_deck_is_dc_alone():
 
 def test_dc_figures_read_offset_and_mismatch():
     trim = {}
-    for k, v in enumerate(pump.TRIM_VCTRL):
+    for k, v in enumerate(TT_TRIM):
         trim.update({f"dc_iup_{k}": 360.0, f"dc_inet_{k}": 3.6 * (k - 2), f"dc_dump_mv_{k}": 0.1 * k, f"dc_vtr_{k}": 0.6})
-    figs = pump.dc_figures(trim)
-    for k, v in enumerate(pump.TRIM_VCTRL):
+    figs = pump.dc_figures(trim, TT_TRIM)
+    for k, v in enumerate(TT_TRIM):
         iup, idn = 360.0, 360.0 - 3.6 * (k - 2)
         print(f"{v:.2f} V: {figs[v][0]:+.3f} mV, {figs[v][1]:+.4f} %")
         assert figs[v][0] == pytest.approx(0.1 * k)
@@ -326,14 +328,14 @@ def trim_run(name):
 
 
 def test_trim_margin_where_every_loop_crosses():
-    loops = pump.trim_loops(trim_run("pump_trim_crossing.log"), pump.LOCK_VCTRL)
+    loops = pump.trim_loops(trim_run("pump_trim_crossing.log"), TT_LOCK)
     print("trim run at tt: " + ", ".join(f"{v} V {loop['pm']} deg" for v, loop in loops.items()))
     assert loops[0.60]["fc"] == pytest.approx(6.7621e6)
     assert pump.trim_figure(loops) == ("trim_pm_min_deg", pytest.approx(70.7606))
 
 
 def test_trim_gain_where_a_loop_never_crosses():
-    loops = pump.trim_loops(trim_run("pump_trim_no_crossing.log"), pump.LOCK_VCTRL)
+    loops = pump.trim_loops(trim_run("pump_trim_no_crossing.log"), TT_LOCK)
     print(f"trim run at ff_hot: 0.85 V has no crossing, {loops[0.85]['gain_low_db']} dB at 1 kHz")
     assert loops[0.85]["pm"] is None and loops[0.85]["fc"] is None
     assert loops[0.35]["pm"] == pytest.approx(99.2498)
@@ -356,14 +358,14 @@ def test_trim_run_missing_or_garbled_fails():
     with pytest.raises(pump.spice.SimError, match="not a number"):
         trim_run("pump_trim_garbled.log")
     with pytest.raises(pump.spice.SimError, match="has no ac_fc_2"):
-        pump.trim_loops(trim_run("pump_trim_missing.log"), pump.LOCK_VCTRL)
+        pump.trim_loops(trim_run("pump_trim_missing.log"), TT_LOCK)
     figures = trim_run("pump_trim_crossing.log")
     del figures["ac_cross_1"]
     with pytest.raises(pump.spice.SimError, match="no figure ac_cross_1"):
-        pump.trim_loops(figures, pump.LOCK_VCTRL)
+        pump.trim_loops(figures, TT_LOCK)
     for flag in (0.5, float("nan")):
         with pytest.raises(pump.spice.SimError, match="garbled"):
-            pump.trim_loops(dict(trim_run("pump_trim_crossing.log"), ac_cross_0=flag), pump.LOCK_VCTRL)
+            pump.trim_loops(dict(trim_run("pump_trim_crossing.log"), ac_cross_0=flag), TT_LOCK)
     with pytest.raises(pump.spice.SimError):
         pump.trim_figure({})
     print("a lost crossing, a lost flag, a garbled flag and no loops each fail")
@@ -372,9 +374,9 @@ def test_trim_run_missing_or_garbled_fails():
 def test_trim_deck_measures_the_crossing_only_above_unity():
     deck = pump.trim_deck(pump.spice.limits_corner("tt"))
     print("the trim deck guards its crossing measure and reports each flag")
-    assert deck.count("if gmax > 0\nmeas ac fc when mag=0 fall=1\n") == len(pump.LOCK_VCTRL)
-    assert deck.count("if gmax > 0\nmeas ac bfc when mag=0 fall=1\n") == len(pump.LOCK_VCTRL)
-    assert all(f'echo "RESULT ac_cross_{k} $ac_cross_{k}"' in deck for k in range(len(pump.LOCK_VCTRL)))
+    assert deck.count("if gmax > 0\nmeas ac fc when mag=0 fall=1\n") == len(TT_LOCK)
+    assert deck.count("if gmax > 0\nmeas ac bfc when mag=0 fall=1\n") == len(TT_LOCK)
+    assert all(f'echo "RESULT ac_cross_{k} $ac_cross_{k}"' in deck for k in range(len(TT_LOCK)))
 
 
 def test_unsettled_cases_in_either_order():
@@ -392,3 +394,17 @@ def test_ring_settles_as_long_as_in_the_osc_bench_at_a_slow_crossing():
     t_stop = pump.osc.T_EN_NS + pump.osc.SETTLE_NS["ss"] + pump.RAMP[2]
     print(f"ss_bcs: the capacitance run settles {pump.osc.SETTLE_NS['ss']} ns and stops at {t_stop:.3f} ns")
     assert f" {t_stop:.3f}n 0 " in pump.ramp_deck(corner)
+
+
+def test_lock_and_trim_voltages_follow_the_window():
+    print("lock and trim points at vref_lo and vref_hi of each corner, as many at every corner")
+    for name, edges in (("ss", (0.332, 0.808)), ("ff_hot", (0.332, 0.808)), ("tt", (0.35, 0.85)),
+                        ("ff", (0.3675, 0.8925))):
+        corner = pump.spice.limits_corner(name)
+        lock, trims = pump.lock_vctrls(corner), pump.trim_vctrls(corner)
+        print(f"{name}: locked at {lock}, trim DC at {trims}")
+        assert (lock[0], lock[-1]) == pytest.approx(edges, abs=1e-3)
+        assert (trims[0], trims[-1]) == pytest.approx(edges, abs=1e-3)
+        assert len(lock) == len(TT_LOCK) and len(trims) == len(TT_TRIM) and pump.STEP_VCTRL in trims
+    deck = pump.trim_deck(pump.spice.limits_corner("ff"))
+    assert "alter vc dc=0.3675" in deck and "alter vc dc=0.8925" in deck and "alter vc dc=0.35\n" not in deck

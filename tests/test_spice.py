@@ -72,3 +72,12 @@ def test_schematic_takes_the_drawn_leaf_from_ip(monkeypatch, tmp_path):
     monkeypatch.setenv("SCHEMATIC", "1")
     monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
     assert spice.leaf_file("cml_div2") == spice.IP / "cml_div2.sp"
+
+
+def test_window_follows_the_supply():
+    print("vref_lo, vmid and vref_hi from the bias block's ladder at 1.14, 1.2 and 1.26 V")
+    for vdd, known in ((1.14, (0.332, 0.570, 0.808)), (1.2, (0.350, 0.600, 0.850)),
+                       (1.26, (0.3675, 0.630, 0.8925))):
+        got = spice.window(vdd)
+        print(f"{vdd} V: {got}")
+        assert got == pytest.approx(known, abs=1e-3)

@@ -820,3 +820,13 @@ after the settle, where lock_det counts from the closing.
 Fix: the timer is sized from the longest wait, and a wait below one stops elaboration. The model
 reads pll_logic's parameters and counts its lock windows as lock_det does (tests/test_seq_waits.py,
 tests/test_model_lock.py).
+
+## Osc bench: the counted stop fell past the stop time
+What failed: with the window's top at 0.8925 V (ff, 1.26 V) band 4 read its three cycles, but its
+second transient reached the stop time before its counted stop, so ngspice gave 3 of 4 stops and
+the bench failed.
+Cause: the stop time left (n_cyc + 2) cycles at 5.8 GHz after the read's start, while the counted
+stop lies up to about n_cyc + 2.2 periods of the ring there, plus 5 % of points to spare, so a
+band near 6 GHz can need more room.
+Fix: a run that ends on its counted stop gets two more cycles of stop time. The stop time adds no
+breakpoint before the read, so the time points up to the stop are unchanged.
