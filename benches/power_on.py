@@ -55,7 +55,7 @@ def cp_legs(netlist: str) -> str:
 
 
 # The pump's instance, its ports as ip/cp.sp has them.
-CP_INSTANCE = "xcp up upb dn dnb hold vctrl vmid vbn vdd 0 cp_split"
+CP_INSTANCE = "xcp up upb dn dnb hold vctrl vmid vrep vbn vdd 0 cp_split"
 LEGS = ["v.xcp.vleg_up", "v.xcp.vdump_up", "v.xcp.vleg_dn", "v.xcp.vdump_dn"]
 
 

@@ -894,3 +894,12 @@ Fix (not yet made): cascoded or degenerated tails of a fixed 1 uA, and a thresho
 
 With the trim loop open (the trim deck's break, vtr held for xtc) and vctrl stepped from 0.6 V, vtr moves at 73 mV/us at tt, 54 at ss, 98 at ff and 81 at ff_hot for a 0.3 V step, and 93-97 at tt and 70-72 at ss for a 0.4 V step (schematic, by hand). The 350 kOhm a side that keeps the crossing also means the pair needs about 0.5 V of input to steer its whole tail into xct, so the slew seen in operation stays under I/C.
 Fix (not yet made): a larger tail with the degeneration scaled down in proportion keeps gm and raises the steered current, at the cost of the folds' headroom, or a smaller Miller capacitor with the second stage's gain cut to hold the crossing.
+## Osc bench: the counted stop fell past the stop time
+What failed: with the window's top at 0.8925 V (ff, 1.26 V) band 4 read its three cycles, but its
+second transient reached the stop time before its counted stop, so ngspice gave 3 of 4 stops and
+the bench failed.
+Cause: the stop time left (n_cyc + 2) cycles at 5.8 GHz after the read's start, while the counted
+stop lies up to about n_cyc + 2.2 periods of the ring there, plus 5 % of points to spare, so a
+band near 6 GHz can need more room.
+Fix: a run that ends on its counted stop gets two more cycles of stop time. The stop time adds no
+breakpoint before the read, so the time points up to the stop are unchanged.
