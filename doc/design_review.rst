@@ -429,9 +429,13 @@ their operating points.
      - high
      - A few hundred Ohm in series with xcv, sized at ff, with vvar's route to the feeds stated
        as a wire load.
-     - Open, not built yet (vvar_follower_margin on signoff/pending). Two rows of the bias
-       bench answer it: the follower's loop margin of at least 60 degrees, and vvar's impedance
-       of at most 100 Ohm up to 50 MHz, at every locked corner.
+     - Partly fixed. ip/bias.sp puts 300 Ohm of rppd in series with a 2 pF xcv (1 pF reached
+       at most 57.5 degrees at ff with 300 to 750 Ohm), and ip/rtwo_ring.sp states vvar's route
+       (0.3 pF over seven segments). The bias bench (benches/bias.py, schematic, by hand) reads
+       66.2 to 123.0 degrees at tt, ss, ff, ff_hot and ss_cold, and vvar's impedance 30 to 54
+       Ohm up to 50 MHz except at ff_hot, where it peaks at 299 Ohm at 1.6 MHz. Its rows
+       follower_margin and vvar_impedance run in CI at every locked corner; vvar_impedance at
+       ff_hot is on signoff/pending.
    * - D18
      - From a 200 ns supply ramp the pump's trim needs 15 to 70 us to match, while the logic
        closes the loop at about 5.6 us and declares lock at about 9.3 us with the pump about
@@ -439,18 +443,26 @@ their operating points.
      - high
      - A trim amplifier that slews over 100 mV/us at every corner, a trim-ready bit that gates
        the lock window, and the logic's bias wait set from the slowest corner's settling.
-     - Open, not built yet (power_on_settling on signoff/pending). A power-on bench at every
-       locked corner and at ss_cold, and a cocotb case that holds lock low while the trim is
-       not ready, answer it.
+     - Partly fixed. The trim's first stage runs on two tails of 0.5 to 0.8 uA with 700 kOhm
+       of rppd between them (crossing 0.06 to 0.28 MHz, margin 79.5 to 89.6 degrees), which
+       slews 54 to 98 mV/us with the loop open (under the 100 asked). ip/trim_det.sp flags vrep
+       - vctrl beyond about 6 mV, pll_logic counts no lock window until both flags are low, and
+       the cocotb bench's five trim cases pass (lock never rises while the trim is not ready).
+       BIAS_WAIT is 74 clk_q cycles. The power-on bench (benches/power_on.py) prints the rows
+       power_on_vvar and power_on_trim at every locked corner; before the trim change it read
+       vvar within 10 mV after 2.0 to 3.4 us and the trim matched within 0.5 % after 14 to 69
+       us (ss_cold). Open rows are on signoff/pending.
    * - D19
      - vref_lo and vref_hi are 0.2917 and 0.7083 of vdd, so the window lies at 0.332 to 0.808 V
        at 1.14 V and 0.3675 to 0.8925 V at 1.26 V, while every bench judges 0.35 to 0.85 V.
      - medium
      - Every row that depends on vctrl judged at the window's own thresholds at the corner's
        supply.
-     - Open, not built yet (window_thresholds on signoff/pending). The pump bench's locked
-       points, the model's window and the osc bench's range and overlap at those thresholds
-       answer it.
+     - Fixed for the pump, model and osc benches. spice.window gives vref_lo, vmid and vref_hi
+       from the ladder at the corner's supply, and the benches take their locked points, sweeps
+       and window from it. By hand on the schematic: osc range and overlap met at ff, ss and
+       ff_hot, the pump's locked rows met at ff_hot (1.94 ps at 0.3325 V). The model's vmid
+       stays 0.60 V and the crossings' benches keep 0.35 to 0.85 V (window_thresholds).
    * - D20
      - The vvar reference's source xmp3 is in triode at every corner, so the replica runs at
        1.5 to 4.3 uA and vvar - vr1 spans -7.6 to +24 mV, moving the varactors' C-V step with
@@ -458,9 +470,10 @@ their operating points.
      - medium
      - The replica at a fixed current density with the varactor's length, from a source with
        headroom of its own.
-     - Open, not built yet (vvar_reference_headroom on signoff/pending). The bias bench's
-       vvar - vr1, replica current and xf2 headroom at every locked corner and at ss_cold
-       answer it.
+     - Partly fixed. The replica has the varactor's 0.5 um and a weak-inversion PMOS source
+       mirrored from the master loop, so it runs at 4.1 to 6.0 uA (1.5 to 4.3 before) and vvar
+       at tt moved 0.1 mV. The bias bench reads xf2 still 21.6 mV (ss) and 44.7 mV (ss_cold)
+       into triode and vvar - vr1 from -6.4 to +43.1 mV (vvar_reference_headroom).
 
 Review of the third revision
 ----------------------------
@@ -480,15 +493,18 @@ Review of the third revision
      - high
      - No precharge. The trim's first stage gets a 1 to 2 uA tail with about 130 kOhm of rppd
        degeneration a side, which keeps its 0.1 to 0.3 MHz crossing.
-     - Open, not built yet, with D18 (power_on_settling).
+     - Partly fixed with D18: no precharge, the degenerated first stage slews 54 to 98 mV/us
+       with the loop open, short of 100 (power_on_trim).
    * - E8
      - No frequency count shows a mismatched pump, and a closing up to 0.19 V from vmid moves
        the trim 28 to 38 mV at ss_cold for 5 to 7 us while lock_det counts from the closing.
      - high
      - A trim-ready bit from a comparator pair on vrep - vctrl, synchronised like vwin, that
        gates the lock window.
-     - Open, not built yet, with D18. The power-on bench's "matched within the first lock
-       window" and a cocotb case answer it.
+     - Partly fixed with D18: the trim-ready bit gates the lock window in the logic and the
+       cocotb bench. trim_det's threshold collapses at vctrl 0.85 V at tt and neither flag
+       toggles there at ss and ff_hot (benches/blk_trim_det.py by hand), so the bit is not
+       trustworthy at the window's top (trim_det_window_top on signoff/pending).
    * - E9
      - rtl/seq.sv loads an 8-bit timer, so a bias wait over 256 clk_q cycles wraps with no
        error, and model/lock.py keeps its own copy of the sequencer's constants.
@@ -499,17 +515,23 @@ Review of the third revision
        elaboration (tests/test_seq_waits.py elaborates seq.sv in Icarus with each bad value and
        checks waits of 1 to 1025 cycles), and model/lock.py reads pll_logic's parameters and
        counts its lock windows from each closing as lock_det does (tests/test_model_lock.py).
-       The cocotb bench passes its 26 cases (by hand). BIAS_WAIT set from the slowest corner's
-       measured settling waits for the power-on bench of D18 (sequencer_waits stays listed).
+       BIAS_WAIT is now 74 clk_q cycles (1.5 us at 195 MHz), with the trim's wait stated in the
+       model as 2 us from power-on and 1 us after a closing. The model's lock from reset is then
+       10.94 us at tt against the 10 us stretch row (lock_time_stretch, printed unmet), and the
+       cocotb bench's own lock bound moved from 2000 to 2500 reference cycles with these waits
+       (its 32 cases pass by hand, 2198 to 2210 cycles). BIAS_WAIT from the power-on bench's
+       measured settling is still to come (sequencer_waits).
    * - E10
      - A capacitor at fx gives the follower 60 degrees but leaves vvar at about 450 Ohm at
        50 MHz, which pulls the feeds' corner under five times the largest crossing.
      - medium
      - Series R with xcv only, and a second row beside the margin row for vvar's impedance.
-     - Open, not built yet, with D17 (vvar_follower_margin).
+     - Fixed as asked: no capacitor at fx, series R with xcv only, and the vvar_impedance row
+       beside follower_margin (met except at ff_hot, as D17).
    * - E11
      - The follower cannot reach above about vdd - 0.15 V, so xf2 stays in triode at ss_cold
        and stepped varactor biases above vmid cannot come from it.
      - medium
      - xf2 about twice as wide, and the stepped sections only below vvar.
-     - Open, not built yet, with D17 and D11 (vvar_follower_margin).
+     - Partly fixed: xf2 is twice as wide and still in triode at ss and ss_cold
+       (vvar_reference_headroom). The stepped varactor sections below vvar belong to D11.
