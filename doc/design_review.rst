@@ -449,9 +449,11 @@ their operating points.
        - vctrl beyond about 6 mV, pll_logic counts no lock window until both flags are low, and
        the cocotb bench's five trim cases pass (lock never rises while the trim is not ready).
        BIAS_WAIT is 74 clk_q cycles. The power-on bench (benches/power_on.py) prints the rows
-       power_on_vvar and power_on_trim at every locked corner; before the trim change it read
-       vvar within 10 mV after 2.0 to 3.4 us and the trim matched within 0.5 % after 14 to 69
-       us (ss_cold). Open rows are on signoff/pending.
+       power_on_vvar and power_on_trim at every locked corner. In the CI run of commit 9c270c5
+       vvar came within 10 mV after 1.9 to 3.5 us (power_on_vvar met) and the trim matched
+       within 0.5 % after 3.9 to 7.1 us from power-on (14 to 69 us before the trim change, by
+       hand); after a step to the window's low edge it took 5.6 us at ss and 6.1 us at ff_hot
+       against 2.66 us to the first lock window (power_on_trim on signoff/pending).
    * - D19
      - vref_lo and vref_hi are 0.2917 and 0.7083 of vdd, so the window lies at 0.332 to 0.808 V
        at 1.14 V and 0.3675 to 0.8925 V at 1.26 V, while every bench judges 0.35 to 0.85 V.
