@@ -33,8 +33,8 @@ FRONT = """* bias through the bias block
 xbias vbn vmid vvar vref_lo vref_hi vdd 0 bias
 
 * ring conductors of cell 0 through their source impedance
-vsp sp 0 sin({{vdd/2}} {amp} {f} 0 0 0)
-vsn sn 0 sin({{vdd/2}} {amp} {f} 0 0 180)
+vsp sp 0 sin({vcm} {amp} {f} 0 0 0)
+vsn sn 0 sin({vcm} {amp} {f} 0 0 180)
 rsp sp rp {rsrc}
 rsn sn rn {rsrc}
 
@@ -81,8 +81,9 @@ def chain_delay(t_out: float, stages: list[np.ndarray]) -> float:
 
 # decks
 
-def front(c: spice.Corner, f: float) -> str:
-    return FRONT.format(f=f, amp=AMP, rsrc=R_SRC, ctap=C_TAP)
+def front(c: spice.Corner, f: float, amp: float = AMP, vcm: float | None = None) -> str:
+    """Bias, the ring's cell 0 as two sines of AMP a side about VCM (default vdd/2), and the tap buffer."""
+    return FRONT.format(f=f, amp=amp, vcm="{vdd/2}" if vcm is None else vcm, rsrc=R_SRC, ctap=C_TAP)
 
 
 def start(path: str, ic: bool) -> str:
@@ -174,15 +175,17 @@ xl q q2 vdd 0 tspc_div2
 """
 
 
-def deck_div32(c: spice.Corner, f: float, ic: bool = True, nout: int = 6) -> str:
-    """The whole divider from the 0 degree tap buffer; div_clk drives the PFD's div input."""
+def deck_div32(c: spice.Corner, f: float, ic: bool = True, nout: int = 6, amp: float = AMP,
+               vcm: float | None = None) -> str:
+    """The whole divider from the 0 degree tap buffer, the ring's conductors AMP a side about VCM;
+    div_clk drives the PFD's div input."""
     per = 1 / f
     step = per / 50
     tstop = nout * 32 * per
     return f"""* feedback divider bench: div32 at {c.name}, {f/1e9:.2f} GHz
 {spice.header(c)}{spice.blocks(["div32"], stdcells=True)}
 .option method=trap
-{front(c, f)}
+{front(c, f, amp, vcm)}
 * DUT
 xdiv tp tn div_clk vbn vddd 0 div32
 
