@@ -37,6 +37,7 @@ These are the pins of pll_top. The table is read from the README's signal interf
 | cmp_out | out | vdd_mon | comparator decision: 1 when the average exceeds twice the ladder's difference, in both chop phases |
 | dir, dir_n | out | vdd | direction samplers: dir = 1 and dir_n = 0 when the wave runs forward |
 | vwin_lo, vwin_hi | out | vdd | vctrl below 0.35 V / above 0.85 V |
+| trim_lo, trim_hi | out | vdd | the replica's midpoint below / above vctrl by more than the trim-ready threshold |
 | vctrl | inout | vdd | the loop filter node (for test) |
 | vdd, vdd_mon, vss | supply | | 1.2 V +-5 %; the monitor's own pin vdd_mon is tied to vdd in use |
 
@@ -49,7 +50,7 @@ The logic (pll_logic) holds a register block, which you reach through its reg_ad
 | 0 | CONTROL | read/write | 0x0000 | control bits |
 | 1 | OVERRIDE | read/write | 0x0000 | [3:0] band used when the override is on |
 | 2 | STATUS | read | | status bits |
-| 3 | MONITOR | read | 0x0000 | [6:0] mean code, [15] valid |
+| 3 | MONITOR | read | 0x0000 | [6:0] mean code, [15] valid. A mean code above 64 means that ck90 lags ck0 by more than a quarter period, by about 0.293 ps a code. |
 | 4 | MONITOR_CODES | read | 0x0000 | [6:0] code with chop low, [14:8] code with chop high |
 | 5 | FREQ_COUNT | read | 0x0000 | [11:0] count of the last window, [15] 1 for a 512-cycle window |
 | 6 | SEQUENCER | read | | [3:0] state, [6:4] window trips since the search, [8] cp_hold |
@@ -75,6 +76,7 @@ The logic (pll_logic) holds a register block, which you reach through its reg_ad
 | 7 | monitor_valid | MONITOR holds a finished reading |
 | 11:8 | band | the band output |
 | 14:12 | starts | ring starts since the reset or restart |
+| 15 | trim_ready | the pump's trim is ready (trim_lo and trim_hi both 0, synchronised) |
 
 | SEQUENCER state | name |
 |---|---|
@@ -100,8 +102,8 @@ Every figure below comes from the signoff run of commit 833f757 (signoff/nyarota
 | band_overlap | least overlap of adjacent band codes, as a share of the narrower band | >= 30 % | 38.23 | 55.5 | 59.66 | % | tt, ss, ff, ff_hot | met | schematic | 833f757 |
 | sizing_prediction | largest error of the sizing script's frequency against the oscillator bench | <= 10 % | 0.863 | 1.618 | 3.778 | % | tt, ss, ff, ff_hot | met | schematic | 833f757 |
 | bandwidth_low | least unity-gain bandwidth over the bands and control voltages used in 6.24 to 6.56 GHz | >= 3 MHz | 4.236 | 5.574 | 6.725 | MHz | tt, ss, ff | met | model (divider extracted) | 833f757 |
-| bandwidth_high | largest unity-gain bandwidth over the same points | <= 6 MHz | 6.908 | 7.231 | 7.772 | MHz | tt, ss, ff | pending: 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI run of commit ea02dca with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | 833f757 |
-| phase_margin | least phase margin, sampling delay included | >= 55 deg | 42.55 | 44.94 | 48.71 | deg | tt, ss, ff | pending: 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI run of commit ea02dca, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | 833f757 |
+| bandwidth_high | largest unity-gain bandwidth over the same points | <= 6 MHz | 6.908 | 7.231 | 7.772 | MHz | tt, ss, ff | pending: 7.81 MHz at ss (7.21 at tt, 6.85 at ff) over each corner's own window (design review D19), model bench, CI run of commit 9c270c5; before that window, 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI runs of commits ea02dca and 833f757 with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | 833f757 |
+| phase_margin | least phase margin, sampling delay included | >= 55 deg | 42.55 | 44.94 | 48.71 | deg | tt, ss, ff | pending: 41.2 deg at ss (44.8 at tt, 48.8 at ff) over each corner's own window, model bench, CI run of commit 9c270c5; before that window, 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI runs of commits ea02dca and 833f757, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | 833f757 |
 | jitter | rms jitter 10 kHz to 100 MHz, from .noise and the impulse sensitivity function | <= 1.5 ps | 0.5847 | 0.7352 | 0.9688 | ps | tt, ss, ff | met | model (divider extracted) | 833f757 |
 | jitter_stretch | stretch: rms jitter 10 kHz to 100 MHz | <= 1.2 ps | 0.5847 | 0.7352 | 0.9688 | ps | tt, ss, ff | met (stretch) | model (divider extracted) | 833f757 |
 | lock_time_stretch | stretch: lock from reset, band search included | <= 10 us | 9.359 | 9.359 | 10.09 | us | tt, ss, ff | not met (stretch) | model (divider extracted) | 833f757 |

@@ -49,7 +49,7 @@ measures a unit's current as follows.
 | xor_cml | ap an bp bn chop outp outn ref_hi ref_lo en vbn vdd vss | Symmetric CML Gilbert XOR. Two half-current cores share one pair of loads with their ports swapped, and two quarter-size replica cores, each driven in phase by one tap, set the ladder's span on ref_hi and ref_lo (their loads carry a PMOS switch like the ladder's). Every core has a second, crossed lower pair. chop steers each tail to the crossed pairs, which inverts the average and the span. en low turns the tails off. |
 | rc_avg | inp inn outp outn vss | Two-pole rppd/cap_cmim average of the XOR output. |
 | strongarm | ap an rp rn clk out en vbn vdd vss | Static preamp biased from vbn (the ladder pair at twice the average pair's gm) and a clocked StrongARM with a NOR latch. out = 1 when (ap-an) > 2(rp-rn). en low turns the preamp's tails off. |
-| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss | rppd string between ref_hi and ref_lo with rp - rn = step x (code - 64.5), so the step follows the XOR's switching. With the preamp's weight of 2 the code-to-ps gain is about 0.293 ps a code. |
+| ladder | lc0 lc1 lc2 lc3 lc4 lc5 lc6 rp rn ref_hi ref_lo vdd vss | rppd string between ref_hi and ref_lo with rp - rn = step x (code - 64.5), so the step follows the XOR's switching. With the preamp's weight of 2 the code-to-ps gain is about 0.293 ps a code. A mean code above 64 means that ck90 lags ck0 by more than a quarter period. |
 
 cml_div2 has no start-up device. A deck that runs it must set one latch node by .ic
 (v(PATH.xd2.mn)=0.7 through div32).

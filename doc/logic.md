@@ -150,9 +150,9 @@ inside its window at most 317 reference cycles after the closing (205 MHz, model
 tests/test_plant.py runs it). SETTLE is 384 reference cycles, and tests/test_plant.py checks it
 against the model.
 
-BIAS_WAIT covers 1.5 µs at the slowest clk_q. The power-on runs of design review E9 need about
-1 µs after the supply for vvar to come within about 10 mV, which is a sixth of a fine count. The
-wait stays at this value until the power-on bench measures the settling.
+BIAS_WAIT covers 1.5 µs at the slowest clk_q. vvar comes within 10 mV 1.9 to 3.5 µs after a
+200 ns supply ramp (power-on bench, CI run of commit 9c270c5, schematic), which is later than the
+end of BIAS_WAIT.
 
 The sequencer's timer is as wide as its longest wait needs (7 bits for today's SETTLE of 96), so
 any wait you set fits without wrapping. A wait below one cycle, START_TRIES outside 1 to 7 or
@@ -170,7 +170,7 @@ reg_we high. Writes to read-only addresses are ignored, and unused addresses rea
 | 0 | CONTROL | read/write | 0x0000 | control bits |
 | 1 | OVERRIDE | read/write | 0x0000 | [3:0] band used when the override is on |
 | 2 | STATUS | read | | status bits |
-| 3 | MONITOR | read | 0x0000 | [6:0] mean code, [15] valid |
+| 3 | MONITOR | read | 0x0000 | [6:0] mean code, [15] valid. A mean code above 64 means that ck90 lags ck0 by more than a quarter period, by about 0.293 ps a code. |
 | 4 | MONITOR_CODES | read | 0x0000 | [6:0] code with chop low, [14:8] code with chop high |
 | 5 | FREQ_COUNT | read | 0x0000 | [11:0] count of the last window, [15] 1 for a 512-cycle window |
 | 6 | SEQUENCER | read | | [3:0] state, [6:4] window trips since the search, [8] cp_hold |
