@@ -4,9 +4,9 @@
 * clock coupling and bias
 * Each clock device sits on vss with no tail, because a tail, a clock device and a pair do not
 * stack under the swing at 1.14 V. Its current is set by the gate bias vcb from the replica xm23.
-xc1 inp ckp cap_cmim w=4.5u l=4.5u        ; 30 fF, about 3x the two clock gates on each side
-xc2 inn ckn cap_cmim w=4.5u l=4.5u
-xr1 vcb ckp vss rppd w=0.5u l=38u b=0     ; 19 k: high-pass near 200 MHz
+xc1 inp ckp cap_cmim w=10u l=10u          ; 150 fF, five times the gates and wiring behind it, so the clock devices switch
+xc2 inn ckn cap_cmim w=10u l=10u
+xr1 vcb ckp vss rppd w=0.5u l=38u b=0     ; 19 k: high-pass near 50 MHz
 xr2 vcb ckn vss rppd w=0.5u l=38u b=0
 xm20 pb vbn vss vss sg13_lv_nmos w=0.5u l=0.5u    ; quarter unit, 25 uA
 xm21 pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u

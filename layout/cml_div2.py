@@ -55,8 +55,9 @@ RAIL_Y = (13.7, 14.4)
 TOP_Y = 15.2        # outputs end here
 
 # coupling network
-CAP_X = -10.0
-CAPS = {"ckp": 0.9, "ckn": -5.2}           # MIM bottom edge of xc1, xc2
+CAP_SIDE = 10.0
+CAP_X = -5.5 - CAP_SIDE
+CAPS = {"ckp": 3.0, "ckn": -9.2}           # MIM bottom edge of xc1, xc2
 CAP_TAB_Y = {"ckp": 3.3, "ckn": -3.0}
 CLOCK_X = {"ckp": -3.8, "ckn": -2.6}       # their Metal3 verticals
 BIAS_R_Y = {"ckp": -6.8, "ckn": -8.2}      # xr1, xr2 centre lines
@@ -301,16 +302,17 @@ def draw_bias_resistors(d, x_vcb):
 def draw_caps(d, lower):
     """Coupling caps left of the row, bottom plates tabbed out to the clock verticals."""
     for net, y0 in CAPS.items():
-        d.pcell("cmim", {"w": "4.5u", "l": "4.5u"}, CAP_X, y0)
+        side = f"{CAP_SIDE:g}u"
+        d.pcell("cmim", {"w": side, "l": side}, CAP_X, y0)
         x = CLOCK_X[net]
         y = CAP_TAB_Y[net]
-        d.box("Metal5", CAP_X + 4.5, y - 0.3, x + PAD / 2, y + 0.3)
+        d.box("Metal5", CAP_X + CAP_SIDE, y - 0.3, x + PAD / 2, y + 0.3)
         d.stack(x, y, 3, 4)
         d.vwire("Metal3", x, y, BIAS_R_Y[net])
         y_gate = lower.join(net, x)
         d.via(2, x, y_gate)
         port = "inp" if net == "ckp" else "inn"
-        d.pin("TopMetal1", port, CAP_X + 0.36, y0 + 0.36, CAP_X + 4.14, y0 + 4.14)
+        d.pin("TopMetal1", port, CAP_X + 0.36, y0 + 0.36, CAP_X + CAP_SIDE - 0.36, y0 + CAP_SIDE - 0.36)
 
 
 def main():

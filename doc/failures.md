@@ -903,3 +903,15 @@ stop lies up to about n_cyc + 2.2 periods of the ring there, plus 5 % of points 
 band near 6 GHz can need more room.
 Fix: a run that ends on its counted stop gets two more cycles of stop time. The stop time adds no
 breakpoint before the read, so the time points up to the stop are unchanged.
+
+## Divide-by-2: running free below 6.25 GHz at ff_hot
+What failed: at ff_hot, driven through the 0 degree tap buffer by the ring's tap swing (0.38 V a
+side), div32 counted 24.1 to 28.0 input periods a div_clk period at 5.5 to 6.0 GHz, so a 195 MHz
+reference could end the band search in a calibration failure. No bench had driven the divider at
+the bottom of the ring's range at ff_hot.
+Cause: 30 fF coupling caps against about 25 fF of clock gates and wiring left the clock gates
+about 70 mV a side. The tail-less latches were pulled rather than switched, ran free near 3.5 GHz
+and followed the input only near twice that.
+Fix: 150 fF coupling caps (10 um a side), which give the gates about 110 mV a side at ff_hot. The
+divider bench (row divider_ratio) now counts 32 at every point from 5.5 to 7.5 GHz at tt, ss, ff
+and ff_hot, and the port grew to 22.5 fF, so div_dummy grew from 6.8 to 11.4 um a side.
