@@ -537,3 +537,21 @@ Review of the third revision
      - xf2 about twice as wide, and the stepped sections only below vvar.
      - Partly fixed: xf2 is twice as wide and still in triode at ss and ss_cold
        (vvar_reference_headroom). The stepped varactor sections below vvar belong to D11.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - U1
+     - At ff_hot div32 counts 24 to 28 below 6.25 GHz, so a 195 MHz reference fails calibration.
+     - high
+     - 150 fF clock coupling caps.
+     - Fixed: divider bench, row divider_ratio, 32 at every corner.

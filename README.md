@@ -99,31 +99,35 @@ downward to Metal2 tracks, sources and drains upward to a second set, and Metal3
 to the loads above and to the coupling caps and bias resistors at the left and below. The
 replica's pmos pair sits in its own well at the top right.
 
-In the CI run of commit fcf62da, signoff/cml_div2.toml passed DRC (the kit's KLayout deck), LVS
-(Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is 52.9 um by 24.0 um
-(1270 um2) and carries 71.7 fF of wiring capacitance in all: 6.7 to 7.2 fF on each output, 6.1 to
-6.8 fF on each master latch node and 8.0 to 9.0 fF on each clock gate net.
+The clock inputs are AC-coupled through 150 fF caps (10 um a side), five times the clock gates and
+their wiring, so most of the tap buffer's swing reaches the clock devices and they switch the
+latches rather than pull them. The divider then counts right from under the ring's lowest band,
+where a divider that only pulls its latches runs free.
 
-The figures before and after extraction are compared below. The schematic figures of the div2
-bench come from `signoff sim signoff/cml_div2.toml div2 --schematic` at each corner on commit
-f01c2f7, and the other schematic figures from the CI run of commit 6eba522. The extracted
-figures come from the CI run of commit fcf62da. The div2 bench stops its search at 10 GHz.
+In `signoff run signoff/cml_div2.toml` by hand on commit d49f629, the cell passed DRC (the kit's
+KLayout deck), LVS (Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is
+58.4 um by 25.2 um (1469 um2) and carries 77.0 fF of wiring capacitance in all: 6.7 to 7.2 fF on
+each output, 6.1 to 6.8 fF on each master latch node and 9.7 to 10.7 fF on each clock gate net.
+
+The figures before and after extraction are compared below, all on commit d49f629 and by hand.
+The schematic's highest frequency and swing come from `signoff sim signoff/cml_div2.toml div2
+--schematic` at each corner, the extracted ones from the signoff run above, and the input
+capacitance from the div2 bench's deck at 6.4 GHz. The div2 bench stops its search at 10 GHz.
+The divider bench drives the whole div32 through the tap buffer with the ring's tap swing at the
+corner (0.48 / 0.26 / 0.62 / 0.38 V a side), and its row divider_ratio asks for exactly 32 input
+periods a div_clk period at 5.5, 5.75, 6.0, 6.25, 6.5, 7.0 and 7.5 GHz.
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|
-| div2.f_max_ghz (row div2_max_input, at least 7.5 GHz) | tt / ss / ff | 10 / 9.75 / 10 GHz | 9.0 / 7.75 / 10 GHz |
-| divide-by-2 swing at 6.4 GHz | tt / ss / ff | 1065 / 863 / 1257 mV | 949 / 748 / 1139 mV |
-| divide-by-2 input capacitance at 6.4 GHz | tt / ss / ff | 9.7 / 9.8 / 9.8 fF | 13.6 / 14.3 / 13.1 fF |
-| divide-by-32 delay (model bench) | tt / ss / ff | 530.3 / 562.9 / 401.3 ps | 537.3 / 578.5 / 405.2 ps |
-| lock_corners (lock bench) | tt / ss / ff | 1 / 1 / 1 | 1 / 1 / 1 |
-| bandwidth_high, phase_margin (model bench) | ss | 7.25 MHz, 50.9 deg | 7.25 MHz, 50.8 deg |
-| loop_phase_error, model_agreement (loop bench) | tt | 17.18 ps, 37.41 % | 17.21 ps, 37.52 % |
-| power_analog (loop bench) | tt | 25.23 mW | 25.24 mW |
+| div2.f_max_ghz (row div2_max_input, at least 7.5 GHz) | tt / ss / ff | 10 / 10 / 10 GHz | 9.75 / 8.25 / 10 GHz |
+| divide-by-2 swing at 6.4 GHz | tt / ss / ff | 1116 / 911 / 1317 mV | 1018 / 800 / 1219 mV |
+| divide-by-2 input capacitance at 6.4 GHz | tt / ss / ff | 13.1 / 12.8 / 13.6 fF | 22.6 / 23.0 / 22.5 fF |
+| divider.ratio_min, divider.ratio_max (row divider_ratio) | tt / ss / ff / ff_hot | | 32.00 to 32.00 at every corner |
 
-The drawn divider loses 2 GHz of its reach at ss, mostly to the wiring on its four latch nodes,
-and still divides 0.43 GHz above the ring's top band there (7.32 GHz). The ring's range does not
+The drawn divider loses at least 1.75 GHz of its reach at ss, mostly to the wiring on its four latch nodes,
+and still divides 0.93 GHz above the ring's top band there (7.32 GHz). The ring's range does not
 move: the tap buffer stands between the ring and the divider, and the osc bench holds no divider.
-The dummy on the other taps was resized to the drawn divider's clock port (doc/taps.md).
+The dummy on the other taps is sized to the drawn divider's clock port (doc/taps.md).
 
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
