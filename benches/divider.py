@@ -20,11 +20,11 @@ TOLERANCE = 0.25     # input periods that a div_clk period may differ from N
 
 # The ring's tap swing, amplitude a side and common mode in V, in band 0 at the window's bottom,
 # where it is least. Read from the osc bench's deck of that one point at each corner, by hand on
-# commit c82453a (schematic). The divider's clock swing, and with it its range, follows it.
-# ss_cold, a crossing run by hand, takes ss's swing, since the ring's held decks find no
-# operating point there.
+# commit c82453a (schematic), and at the crossings ss_bcs and ff_wcs on d49f629. The divider's
+# clock swing, and with it its range, follows it. ss_cold takes ss's swing, since the ring's held
+# decks find no operating point there.
 TAP_SWING = {"tt": (0.48, 0.45), "ss": (0.26, 0.41), "ff": (0.62, 0.51), "ff_hot": (0.38, 0.41),
-             "ss_cold": (0.26, 0.41)}
+             "ss_cold": (0.26, 0.41), "ss_bcs": (0.30, 0.40), "ff_wcs": (0.62, 0.51)}
 
 
 def ratios(w: dict[str, np.ndarray], f: float, vdd: float, periods: int = PERIODS) -> np.ndarray:

@@ -56,7 +56,7 @@ LOGIC_F = 10e-15
 
 # stated port loads
 C_DIST = "100f"
-C_DIV_IN = "22f"
+C_DIV_IN = "31f"
 C_SMP = "10f"
 C_XOR_PORT = "16f"
 

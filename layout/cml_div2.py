@@ -21,7 +21,7 @@ GAP = 0.9           # between neighbouring devices in the row
 
 # device sizes, as in the schematic
 LATCH = {"w": "4u", "l": "0.13u", "ng": 2}
-HALF = {"w": "2u", "l": "0.13u", "ng": 2}   # half a clock device
+HALF = {"w": "4u", "l": "0.13u", "ng": 2}   # half a clock device
 
 # device row
 # Each latch has its clock pair at the outer end, drawn in halves as ABBA, and its hold pair
@@ -34,7 +34,7 @@ ROW = [("xm5", HALF, "vss", "msd", "ckp", False), ("xm6", HALF, "vss", "msh", "c
        ("xm10", LATCH, "ssh", "outn", "outp", False), ("xm9", LATCH, "ssh", "outp", "outn", False),
        ("xm11", HALF, "vss", "ssd", "ckn", False), ("xm12", HALF, "vss", "ssh", "ckp", False),
        ("xm12", HALF, "vss", "ssh", "ckp", False), ("xm11", HALF, "vss", "ssd", "ckn", False),
-       ("xm23", {"w": "1u", "l": "0.13u", "ng": 1}, "vss", "vcb", "vcb", True),
+       ("xm23", {"w": "2u", "l": "0.13u", "ng": 1}, "vss", "vcb", "vcb", True),
        ("xm20", {"w": "0.5u", "l": "0.5u", "ng": 1}, "vss", "pb", "vbn", False)]
 
 # net tracks above and below the row

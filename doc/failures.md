@@ -912,6 +912,9 @@ the bottom of the ring's range at ff_hot.
 Cause: 30 fF coupling caps against about 25 fF of clock gates and wiring left the clock gates
 about 70 mV a side. The tail-less latches were pulled rather than switched, ran free near 3.5 GHz
 and followed the input only near twice that.
-Fix: 150 fF coupling caps (10 um a side), which give the gates about 110 mV a side at ff_hot. The
-divider bench (row divider_ratio) now counts 32 at every point from 5.5 to 7.5 GHz at tt, ss, ff
-and ff_hot, and the port grew to 22.5 fF, so div_dummy grew from 6.8 to 11.4 um a side.
+Fix: 150 fF coupling caps (10 um a side), which give the gates about 110 mV a side at ff_hot.
+Those alone left ss_bcs (ss devices, 125 C, bcs passives) running free at 5.75 GHz, 6 % under the
+ring's lowest band there (6.12 GHz), so the clock devices also doubled in width at the same
+current (8 um each, the replica 2 um). Their lower overdrive lets the same swing nearly turn each
+one off. The divider bench (row divider_ratio) now counts 32 at every point from 5.5 to 7.5 GHz,
+and the port grew to 30.8 fF, so div_dummy grew from 6.8 to 15.6 um a side.
