@@ -553,5 +553,5 @@ Found in use
    * - U1
      - At ff_hot div32 counts 24 to 28 below 6.25 GHz, so a 195 MHz reference fails calibration.
      - high
-     - 150 fF clock coupling caps.
+     - 150 fF clock coupling caps, wider clock devices.
      - Fixed: divider bench, row divider_ratio, 32 at every corner.

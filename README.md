@@ -99,17 +99,18 @@ downward to Metal2 tracks, sources and drains upward to a second set, and Metal3
 to the loads above and to the coupling caps and bias resistors at the left and below. The
 replica's pmos pair sits in its own well at the top right.
 
-The clock inputs are AC-coupled through 150 fF caps (10 um a side), five times the clock gates and
-their wiring, so most of the tap buffer's swing reaches the clock devices and they switch the
-latches rather than pull them. The divider then counts right from under the ring's lowest band,
-where a divider that only pulls its latches runs free.
+The clock inputs are AC-coupled through 150 fF caps (10 um a side), four times the clock gates and
+their wiring, so most of the tap buffer's swing reaches the clock devices. Each clock device runs
+300 uA at the crossing at a low overdrive (8 um), so that swing nearly turns it off and the
+clock switches the latches rather than pulls them. The divider then counts right from under the
+ring's lowest band, where a divider that only pulls its latches runs free.
 
-In `signoff run signoff/cml_div2.toml` by hand on commit d49f629, the cell passed DRC (the kit's
+In `signoff run signoff/cml_div2.toml` by hand on commit 1ce0d49, the cell passed DRC (the kit's
 KLayout deck), LVS (Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is
-58.4 um by 25.2 um (1469 um2) and carries 77.0 fF of wiring capacitance in all: 6.7 to 7.2 fF on
-each output, 6.1 to 6.8 fF on each master latch node and 9.7 to 10.7 fF on each clock gate net.
+58.4 um by 25.2 um (1469 um2) and carries 77.3 fF of wiring capacitance in all: 6.7 to 7.2 fF on
+each output, 6.1 to 6.8 fF on each master latch node and 9.9 to 10.9 fF on each clock gate net.
 
-The figures before and after extraction are compared below, all on commit d49f629 and by hand.
+The figures before and after extraction are compared below, all on commit 1ce0d49 and by hand.
 The schematic's highest frequency and swing come from `signoff sim signoff/cml_div2.toml div2
 --schematic` at each corner, the extracted ones from the signoff run above, and the input
 capacitance from the div2 bench's deck at 6.4 GHz. The div2 bench stops its search at 10 GHz.
@@ -119,13 +120,13 @@ periods a div_clk period at 5.5, 5.75, 6.0, 6.25, 6.5, 7.0 and 7.5 GHz.
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|
-| div2.f_max_ghz (row div2_max_input, at least 7.5 GHz) | tt / ss / ff | 10 / 10 / 10 GHz | 9.75 / 8.25 / 10 GHz |
-| divide-by-2 swing at 6.4 GHz | tt / ss / ff | 1116 / 911 / 1317 mV | 1018 / 800 / 1219 mV |
-| divide-by-2 input capacitance at 6.4 GHz | tt / ss / ff | 13.1 / 12.8 / 13.6 fF | 22.6 / 23.0 / 22.5 fF |
+| div2.f_max_ghz (row div2_max_input, at least 7.5 GHz) | tt / ss / ff | 10 / 10 / 10 GHz | 10 / 8.5 / 10 GHz |
+| divide-by-2 swing at 6.4 GHz | tt / ss / ff | 1217 / 1006 / 1426 mV | 1137 / 901 / 1346 mV |
+| divide-by-2 input capacitance at 6.4 GHz | tt / ss / ff | 22.4 / 21.9 / 23.3 fF | 30.9 / 31.5 / 30.5 fF |
 | divider.ratio_min, divider.ratio_max (row divider_ratio) | tt / ss / ff / ff_hot | | 32.00 to 32.00 at every corner |
 
-The drawn divider loses at least 1.75 GHz of its reach at ss, mostly to the wiring on its four latch nodes,
-and still divides 0.93 GHz above the ring's top band there (7.32 GHz). The ring's range does not
+The drawn divider loses at least 1.5 GHz of its reach at ss, mostly to the wiring on its four latch
+nodes, and still divides 1.18 GHz above the ring's top band there (7.32 GHz). The ring's range does not
 move: the tap buffer stands between the ring and the divider, and the osc bench holds no divider.
 The dummy on the other taps is sized to the drawn divider's clock port (doc/taps.md).
 

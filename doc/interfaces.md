@@ -36,7 +36,7 @@ measures a unit's current as follows.
 | dir_dummy | inp inn vss | The load of one dir_sampler clock and data port, sized in the same way. |
 | xor_dummy | inp inn vss | The load of one upper and one lower xor_cml port, sized in the same way. |
 | dir_sampler | clkp clkn dp dn q vbn vdd vss | CML flip-flop that samples d on clk's rising edge, with a CMOS-level output q (1 when d is high). |
-| cml_div2 | inp inn outp outn vbn vdd vss | CML master-slave divide-by-2 with tail-less latches, whose clock devices are AC-coupled through 150 fF and biased by a one-finger replica. It is drawn (layout/cml_div2.py) and simulated from its extracted netlist, whose clock port is about 22.5 fF at 6.4 GHz. Through a tap buffer it divides 5.5 GHz up to 8.25 GHz at ss (9.75 at tt, 10 and above at ff), and div32 counts exactly 32 from 5.5 to 7.5 GHz at the ring's tap swing at tt, ss, ff and ff_hot. |
+| cml_div2 | inp inn outp outn vbn vdd vss | CML master-slave divide-by-2 with tail-less latches, whose clock devices are AC-coupled through 150 fF and biased by a one-finger replica at a low overdrive. It is drawn (layout/cml_div2.py) and simulated from its extracted netlist, whose clock port is about 31 fF at 6.4 GHz. Through a tap buffer it divides 5.5 GHz up to 8.5 GHz at ss (10 and above at tt and ff), and div32 counts exactly 32 from 5.5 to 7.5 GHz at the ring's tap swing at tt, ss, ff and ff_hot. |
 | cml2cmos | inp inn out vbn vdd vss | CML to rail-to-rail CMOS. A mirror-loaded pair is AC-coupled into a self-biased inverter, then two inverters. |
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2, q toggles on clk's rising edge. |
 | refdiv4 | ref rst_n clk_q vdd vss | ref divided by 4 in kit flip-flops (sg13g2_dfrbp_1). rst_n low holds clk_q low, and clk_q changes two clock-to-Q delays after ref's rising edge. |

@@ -76,7 +76,7 @@ mismatch row covers 30 samples at tt (`SEED=1` to `30`), each in build/taps/tt_s
 | ss | 0.07 | 49.95 to 50.00 | forward | 6.412 | 197 | 0.930 | 6.04 |
 | ff | 0.14 | 49.94 to 50.01 | forward | 6.373 | 298 | 1.023 | 9.26 |
 | tt, 30 samples | 1.06 at most | 49.24 to 50.86 | all forward | | | | 7.24 to 8.08 |
-| tt, div32 on 0 degrees (commit d49f629) | 0.05 | 49.97 to 49.99 | forward | 6.385 | 244 | 0.972 | 7.64 |
+| tt, div32 on 0 degrees (commit 1ce0d49) | 0.05 | 49.97 to 49.99 | forward | 6.385 | 237 | 0.972 | 7.64 |
 
 The limits are 3 ps of spacing error and a duty cycle of 47 to 53 %. The swing is single-ended
 peak to peak at the buffer outputs.
@@ -87,21 +87,21 @@ The dummies are sized for equal buffer delay on the taps bench, not for equal ca
 fundamental. Dummies matched to their ports' large-signal capacitance left the dummy-loaded
 buffers 0.5 to 0.8 ps late. The table gives the ports and their dummies as last measured at tt
 by benches/blk_ports.py (p side, 6.4 GHz, schematic with the divider extracted). The divider's
-row was run by hand at tt on commit d49f629, where the reader gave a worst adjacent spacing error
-of 0.20 ps and duty of 49.8 to 50.1 %, and the other rows on commit b03b2a5.
+row was run by hand at tt on commit 1ce0d49, where the reader gave a worst adjacent spacing error
+of 0.22 ps and duty of 49.8 to 50.2 %, and the other rows on commit b03b2a5.
 
 | port | real port | dummy | dummy device a side |
 |---|---|---|---|
-| cml_div2 clock (drawn, extracted) | 22.4 fF | 20.1 fF | sg13_lv_nmos 11.4 um x 0.13 um |
+| cml_div2 clock (drawn, extracted) | 30.5 fF | 27.5 fF | sg13_lv_nmos 15.6 um x 0.13 um |
 | dir_sampler clock and data | 17.2 fF | 14.7 fF | sg13_lv_nmos 8.8 um x 0.13 um |
 | xor_cml upper and lower | 42.2 fF | 37.5 fF | sg13_lv_nmos 23.2 um x 0.13 um |
 
 When cml_div2, dir_sampler or xor_cml change their inputs, you must resize the dummies with
 benches/blk_ports.py and then check the result with the taps bench.
 
-The drawn divider's port is about 9 fF above its schematic's, from the clock wiring behind its
-150 fF coupling caps. In blk_ports at tt the reader's worst spacing error is 0.20 ps with the
-extracted divider and the 11.4 um dummy, and 0.64 ps with a 6.8 um dummy.
+The drawn divider's port is about 8 fF above its schematic's, from the clock wiring behind its
+150 fF coupling caps. In blk_ports at tt the reader's worst spacing error is 0.22 ps with the
+extracted divider and the 15.6 um dummy.
 
 The XOR dummies match the monitor's ports with mon_en high. With mon_en low the real XOR ports
 on 0 and 90 degrees load their buffers differently, and the largest spacing error at tt grows
