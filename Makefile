@@ -5,6 +5,7 @@
 #   make model CORNER=ss  fit the sampled loop model to the block benches at a corner
 #   make bist             the logic's cocotb bench in Icarus around the model
 #   make lock|pump|taps|monitor CORNER=...   the other command benches, by hand
+#   make divider CORNER=ff_hot   div32 through the tap buffer at the ring's tap swing, 5.5 to 7.5 GHz
 #   make bias CORNER=ss   the bias block's vvar reference, follower margin, impedance and load step
 #   make pump-mismatch    the pump's dump offset and current match over 8 mismatch samples at tt
 #   make pump-step CORNER=ss   the pump bench with its step run, which CI takes at tt alone
@@ -24,7 +25,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/cml_div2.gds
 
-.PHONY: setup gds extract layout loop osc bias osc-sweep model lock bist flow pump power-on taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
+.PHONY: setup gds extract layout loop osc bias divider osc-sweep model lock bist flow pump power-on taps monitor crossings sizing tables test pytest signoff plots record datasheet clean
 
 setup: $(VENV)/.done
 
@@ -74,6 +75,9 @@ flow: setup
 
 lock: setup extract
 	CORNER=$(CORNER) $(PY) benches/lock.py
+
+divider: setup extract
+	CORNER=$(CORNER) $(PY) benches/divider.py
 
 pump: setup extract
 	CORNER=$(CORNER) $(PY) benches/pump.py

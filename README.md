@@ -214,6 +214,7 @@ netlist, as signoff does; `SCHEMATIC=1` takes its schematic instead:
 | `make pump-mismatch` | the pump's dump offset and current match over 8 mismatch samples at tt (doc/pump_mismatch.md) |
 | `make taps CORNER=ss` | the ring, buffers and loads, read by the product reader (`python -m reader`) |
 | `make monitor CORNER=ss` | the monitor through tap buffers, 5 ps imposed on 90 and then 0 degrees |
+| `make divider CORNER=ff_hot` | div32 through the 0 degree tap buffer at the ring's least tap swing, 5.5 to 7.5 GHz, each point's count of input periods a div_clk period |
 | `make bist` | the logic's cocotb bench in Icarus around the plant model |
 | `make flow` | the logic through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate), filled and checked with the kit's KLayout DRC deck, in build/flow |
 | `make record` | copies the figures of the last `signoff run` (build/signoff) into doc/runs/signoff.json (`FROM=DIR` reads another tree's runs) |

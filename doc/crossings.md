@@ -252,6 +252,14 @@ The whole divider's deck stopped at its operating point with the ngspice message
 small; trouble with node xbias.vr". The divide-by-2, the CML-to-CMOS stage and the TSPC stage each
 divide at ss_cold on their own decks.
 
+### div32 from the ring's lowest band
+
+The divider bench (`CORNER=ss_bcs make divider`) drives div32 through the tap buffer with the
+ring's least tap swing, from 5.5 to 7.5 GHz, and asks for exactly 32. Run by hand on commit
+1ce0d49 (divide-by-2 extracted), it counts 32 at every point at ss_bcs (0.30 V a side) and ff_wcs
+(0.62 V a side), as at the locked corners. At ss_cold its decks stop at the operating point like
+the one above.
+
 ### Bias at ss_cold
 
 The bias bench (`make bias CORNER=ss_cold`, schematic) on this revision reads vvar 1.0567 V and
