@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn (R1 to R7), read again as cases by a second
 review (cases 1 to 4), the first cut was reviewed after its loop landed (D1 to D8), and the
 second landing and its revision were reviewed after that (D9 to D16, E1 to E6), and so were
-the fourth landing and its third revision (D17 to D20, E7 to E11). Each
-finding is listed here with its failing case, its severity, the fix or the reason there is none,
-and the test or run that answers it. A state of "open" means the run that answers the finding
+the fourth landing and its third revision (D17 to D20, E7 to E11). A fault found later in
+use is U1. Each finding is listed here with its failing case, its severity, the fix or the
+reason there is none, and the test or run that answers it. A state of "open" means the run that answers the finding
 does not yet show it met; the figure it shows is given.
 
 Severity: *high* breaks a row of the specification or the part in use; *medium* eats a budget
