@@ -84,10 +84,10 @@ def main() -> int:
     print(f"divider {corner.name}: {len(POINTS_GHZ) - len(failed)} of {len(POINTS_GHZ)} points divide "
           f"by 32{', miscounts at ' + ', '.join(f'{g:.3f}' for g in failed) + ' GHz' if failed else ''}; "
           f"{cpu:.0f} s of CPU", flush=True)
-    spice.emit("divider.divides_32", 0.0 if failed else 1.0)
-    spice.emit("divider.ratio_min", min(seen))
-    spice.emit("divider.ratio_max", max(seen))
-    spice.emit("divider.cpu_s", cpu)
+    spice.emit("divides_32", 0.0 if failed else 1.0)
+    spice.emit("ratio_min", min(seen))
+    spice.emit("ratio_max", max(seen))
+    spice.emit("cpu_s", cpu)
     return 0
 
 

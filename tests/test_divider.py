@@ -101,7 +101,7 @@ def test_main_fails_on_a_garbled_waveform(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spice, "run_many", run_many)
     with pytest.raises(spice.SimError):
         divider.main()
-    assert "divider.divides_32" not in capsys.readouterr().out
+    assert "divides_32" not in capsys.readouterr().out
 
 
 def test_main_reports_a_miscount(monkeypatch, tmp_path, capsys):
@@ -123,6 +123,6 @@ def test_main_reports_a_miscount(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spice, "run_many", run_many)
     assert divider.main() == 0
     out = capsys.readouterr().out
-    assert "divider.divides_32 = 0" in out
-    assert "divider.ratio_min = 26.3" in out
+    assert "divides_32 = 0" in out
+    assert "ratio_min = 26.3" in out
     assert "miscounts at 5.500, 5.750, 6.000 GHz" in out
