@@ -32,49 +32,51 @@ not met are on signoff/pending with their reason. The CML divide-by-2 is drawn: 
 judged on its extracted netlist, and the benches that hold the divider (loop, lock, model)
 simulate the extracted divider beside every other block's schematic.
 
-What the CI run of commit 833f757 shows (a clean clone beside the specification's folder, an
-empty HOME, `bash .ci/run`: 54 minutes and 393 CPU-minutes on 8 cores, pytest 411 passed; the
+What the CI run of commit 439dabf shows (a clean clone beside the specification's folder, an
+empty HOME, `bash .ci/run`: 26 minutes and 200 CPU-minutes on 8 cores, pytest 468 passed; the
 whole IP's run ends SIGNOFF OPEN with every failed item on signoff/pending and all three of its
 planted faults caught, and the drawn divider's own run ends SIGNOFF PASS with its planted layout
 fault caught):
-- The drawn CML divide-by-2 passes DRC and LVS and divides up to 9.0 / 7.75 / 10 GHz at tt / ss /
-  ff on its extracted netlist (div2_max_input met, at least 7.5 GHz).
+- The drawn CML divide-by-2 passes DRC and LVS and divides up to 10 / 8.5 / 10 GHz at tt / ss /
+  ff on its extracted netlist (div2_max_input met, at least 7.5 GHz). Driven through the tap
+  buffer by the ring's tap swing, div32 counts exactly 32 at every point from 5.5 to 7.5 GHz at
+  tt, ss, ff and ff_hot (the project's row divider_ratio).
 - The whole transistor loop at tt locks (loop_lock met). Held through the ring's start and
   released with the reference 50 ps ahead, in one transient, it runs until the divided error
   spans less than 1 ps over eight cycles (40 cycles) and settles at -3.1 ps against the 10 ps of
-  loop_phase_error. The model differs from the transistor step by at most 5.5 % of it
-  (model_agreement met, at most 20 %). div32 drives div_clk through a tapered inverter pair, so it reaches the phase detector
-  with an edge like the reference's. The lock bench locks at tt, ss and ff (lock_corners met).
-- The replica-fed pump's static phase error is at most 4.4 ps at tt, ss, ff and ff_hot, its trim
-  loop has at least 69 degrees of margin there, and the reference spur is at most -69.6 dBc. The
-  dump follows vctrl within 0.40 mV at every locked point. Over 8 mismatch samples at tt (make
-  pump-mismatch, doc/pump_mismatch.md) the pump's currents match within 1.19 % and the dump
+  loop_phase_error. The model differs from the transistor step by at most 6.3 % of it
+  (model_agreement met, at most 20 %). div32 drives div_clk through a tapered inverter pair, so
+  it reaches the phase detector with an edge like the reference's. The lock bench locks at tt,
+  ss and ff (lock_corners met).
+- The replica-fed pump's static phase error is at most 4.3 ps at tt, ss, ff and ff_hot, its trim
+  loop has at least 79.5 degrees of margin there, and the reference spur is at most -68.6 dBc.
+  The dump follows vctrl within 0.43 mV at every locked point. Over 8 mismatch samples at tt
+  (make pump-mismatch, doc/pump_mismatch.md) the pump's currents match within 1.19 % and the dump
   follows within 1.78 mV, over the 1 mV asked (pump_mismatch on signoff/pending).
-- Power at tt with every block on is 26.75 mW, the monitor 0.94 mW of it, and the routed logic
-  draws 2.02 mW: 28.8 mW in all (power_analog, logic_power and the goal total_power_mw met).
-- The ring covers 5.64 to 7.32 GHz over the four corners (6.063 GHz at the bottom at ss, 6.796 at
-  the top at ff) with at least 38.2 % band overlap, starts forward at every point of every corner,
-  and the sizing script predicts every band within 3.8 %.
-- Tap spacing at most 0.93 ps and duty 49.2 to 50.7 % over 30 mismatch samples; the monitor reads
-  5 ps within 0.31 ps at every corner and within 0.90 ps in every one of 30 samples.
-- The model, fitted at each corner, gives jitter 0.97 ps at worst and a crossing of 4.24 to 7.77
-  MHz with 42.5 degrees of phase margin at worst. The replica-fed pump delivers its whole current
+- Power at tt with every block on is 26.87 mW, the monitor 0.94 mW of it, and the routed logic
+  draws 2.12 mW: 29.0 mW in all (power_analog, logic_power and the goal total_power_mw met).
+- The ring covers 5.64 to 7.30 GHz over the four corners (6.059 GHz at the bottom at ss, 6.812 at
+  the top at ff) with at least 40.8 % band overlap, starts forward at every point of every corner,
+  and the sizing script predicts every band within 3.7 %.
+- Tap spacing at most 1.13 ps and duty 49.1 to 51.0 % over 30 mismatch samples; the monitor reads
+  5 ps within 0.31 ps at every corner and within 0.61 ps in every one of 30 samples.
+- The model, fitted at each corner, gives jitter 0.97 ps at worst and a crossing of 4.49 to 7.81
+  MHz with 41.2 degrees of phase margin at worst. The replica-fed pump delivers its whole current
   near lock and its larger dump buffer adds capacitance on vctrl, so bandwidth_high and
   phase_margin stay open, with a flat Kvco and a loop-gain calibration as the next design. The
-  varactor feed's pole and zero sit at 39.8 to 60.4 MHz, above five times the largest crossing.
-- The logic's cocotb bench passes 26 tests around the model, with no unknown bit after reset. The
-  logic goes through the kit's stock OpenROAD flow with 1.38 ns of setup slack (slow corner),
-  0.048 ns of hold slack (fast corner), no routing, antenna or DRC violation (logic_setup,
+  varactor feed's pole and zero sit at 39.9 to 60.4 MHz, above five times the largest crossing.
+  Its lock from reset takes 10.9 to 12.4 us against the 10 us of the stretch row.
+- vvar's follower keeps at least 66.2 degrees of margin and vvar stays under 54 Ohm up to 50 MHz
+  except at ff_hot (299 Ohm, vvar_impedance on signoff/pending). From a supply ramp vvar settles
+  1.19 to 2.79 us before the band search's fine count (power_on_vvar met), while the pump's trim
+  after a step to the window's edge is 2.9 us late at ss and 3.5 us late at ff_hot
+  (power_on_trim on signoff/pending).
+- The logic's cocotb bench passes 32 tests around the model, with no unknown bit after reset. The
+  logic goes through the kit's stock OpenROAD flow with 1.23 ns of setup slack (slow corner),
+  0.047 ns of hold slack (fast corner), no routing, antenna or DRC violation (logic_setup,
   logic_hold, logic_route, logic_drc met).
 - Each block's shortest bench was run at the crossings of the ranges (doc/crossings.md); its
   misses are listed on signoff/pending.
-
-After that run, the sequencer's timer was sized from its longest wait and the model was made to
-read the logic's own parameters (design review E9). By hand on that change the model bench gives
-a lock from reset of 8.54 us at tt and at ff (10.09 us at ff in the run above, where the model
-kept its own copy of the constants) and every other figure unchanged, the cocotb bench passes its
-26 cases, and the routed logic has 1.16 ns of setup slack, 0.048 ns of hold slack, no route,
-antenna or DRC violation and 2.12 mW. These figures come from runs by hand, not from CI.
 
 The datasheet (doc/datasheet.md) is written by `make datasheet` from the figures of this run
 (`make record` copied them into doc/runs/signoff.json), every figure tagged model, schematic or
@@ -105,15 +107,17 @@ their wiring, so most of the tap buffer's swing reaches the clock devices. Each 
 clock switches the latches rather than pulls them. The divider then counts right from under the
 ring's lowest band, where a divider that only pulls its latches runs free.
 
-In `signoff run signoff/cml_div2.toml` by hand on commit 1ce0d49, the cell passed DRC (the kit's
-KLayout deck), LVS (Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is
-58.4 um by 25.2 um (1469 um2) and carries 77.3 fF of wiring capacitance in all: 6.7 to 7.2 fF on
-each output, 6.1 to 6.8 fF on each master latch node and 9.9 to 10.9 fF on each clock gate net.
+In the CI run of commit 439dabf, signoff/cml_div2.toml passed DRC (the kit's KLayout deck), LVS
+(Magic and netgen), its row and its planted fault (SIGNOFF PASS). The cell is 58.4 um by 25.2 um
+(1469 um2) and carries 77.3 fF of wiring capacitance in all: 6.7 to 7.2 fF on each output, 6.1 to
+6.8 fF on each master latch node and 9.9 to 10.9 fF on each clock gate net.
 
-The figures before and after extraction are compared below, all on commit 1ce0d49 and by hand.
-The schematic's highest frequency and swing come from `signoff sim signoff/cml_div2.toml div2
---schematic` at each corner, the extracted ones from the signoff run above, and the input
-capacitance from the div2 bench's deck at 6.4 GHz. The div2 bench stops its search at 10 GHz.
+The figures before and after extraction are compared below. The extracted ones come from the CI
+run of commit 439dabf (the div2 and divider benches). The schematic ones come from `signoff sim
+signoff/cml_div2.toml div2 --schematic` at each corner and from the div2 bench's deck at 6.4 GHz
+for the input capacitance, by hand on commit 1ce0d49, whose circuits are the same. The div2
+bench stops its search at 10 GHz.
+
 The divider bench drives the whole div32 through the tap buffer with the ring's tap swing at the
 corner (0.48 / 0.26 / 0.62 / 0.38 V a side), and its row divider_ratio asks for exactly 32 input
 periods a div_clk period at 5.5, 5.75, 6.0, 6.25, 6.5, 7.0 and 7.5 GHz.
@@ -126,48 +130,49 @@ periods a div_clk period at 5.5, 5.75, 6.0, 6.25, 6.5, 7.0 and 7.5 GHz.
 | divider.ratio_min, divider.ratio_max (row divider_ratio) | tt / ss / ff / ff_hot | | 32.00 to 32.00 at every corner |
 
 The drawn divider loses at least 1.5 GHz of its reach at ss, mostly to the wiring on its four latch
-nodes, and still divides 1.18 GHz above the ring's top band there (7.32 GHz). The ring's range does not
-move: the tap buffer stands between the ring and the divider, and the osc bench holds no divider.
+nodes, and still divides 1.2 GHz above the ring's top band there (7.30 GHz in the same run). The
+ring's range does not move: the tap buffer stands between the ring and the divider, and the osc
+bench holds no divider.
 The dummy on the other taps is sized to the drawn divider's clock port (doc/taps.md).
 
 <!-- results:begin -->
 | row | limit | figure (worst) | where | state | from | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 6.24 GHz | 6.063 | ss | met | schematic | osc bench, CI run of commit 833f757 |
-| range_high | >= 6.56 GHz | 6.796 | ff | met | schematic | osc bench, CI run of commit 833f757 |
-| band_overlap | >= 30 % | 38.23 | ff | met | schematic | osc bench, CI run of commit 833f757 |
-| sizing_prediction | <= 10 % | 3.778 | ff | met | schematic | osc bench, CI run of commit 833f757 |
-| bandwidth_low | >= 3 MHz | 4.236 | ff | met | model (divider extracted) | model bench, CI run of commit 833f757 |
-| bandwidth_high | <= 6 MHz | 7.772 | ss | pending: 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI run of commit ea02dca with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 833f757 |
-| phase_margin | >= 55 deg | 42.55 | ss | pending: 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI run of commit ea02dca, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 833f757 |
-| jitter | <= 1.5 ps | 0.9688 | ss | met | model (divider extracted) | model bench, CI run of commit 833f757 |
-| jitter_stretch | <= 1.2 ps | 0.9688 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit 833f757 |
-| lock_time_stretch | <= 10 us | 10.09 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 833f757 |
-| reference_spur | <= -40 dBc | -69.58 | ff | met | schematic | pump bench, CI run of commit 833f757 |
-| static_phase_error | <= 10 ps | 4.409 | tt | met | schematic | pump bench, CI run of commit 833f757 |
-| tap_spacing | <= 3 ps | 0.1131 | ss | met | schematic | taps bench, CI run of commit 833f757 |
-| tap_spacing_mismatch | <= 3 ps | 0.9251 | tt sample 16 | met | schematic | taps bench, CI run of commit 833f757 |
-| duty_low | >= 47 % | 49.94 | ff | met | schematic | taps bench, CI run of commit 833f757 |
-| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 833f757 |
-| duty_low_mismatch | >= 47 % | 49.24 | tt sample 9 | met | schematic | taps bench, CI run of commit 833f757 |
-| duty_high_mismatch | <= 53 % | 50.72 | tt sample 29 | met | schematic | taps bench, CI run of commit 833f757 |
-| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 833f757 |
-| monitor_accuracy_mismatch | <= 1.5 ps | 0.898 | tt sample 2 | met | schematic | monitor bench, CI run of commit 833f757 |
-| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
-| loop_phase_error | <= 10 ps | 3.115 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
-| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 833f757 |
-| model_agreement | <= 20 % | 5.537 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
-| power_analog | <= 36 mW | 26.75 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 833f757 |
-| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
-| bist_ran | >= 1 | 26 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
-| logic_setup | >= 0 ns | 1.383 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
-| logic_hold | >= 0 ns | 0.0482 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
-| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
-| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
-| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 833f757 |
-| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
-| logic_power | <= 36 mW | 2.016 | tt | met | routed logic | logic_flow bench, CI run of commit 833f757 |
-| div2_max_input (cml_div2) | >= 7.5 GHz | 7.75 | ss | met | extracted | div2 bench, CI run of commit 833f757 |
+| range_low | <= 6.24 GHz | 6.059 | ss | met | schematic | osc bench, CI run of commit 439dabf |
+| range_high | >= 6.56 GHz | 6.812 | ff | met | schematic | osc bench, CI run of commit 439dabf |
+| band_overlap | >= 30 % | 40.84 | ff_hot | met | schematic | osc bench, CI run of commit 439dabf |
+| sizing_prediction | <= 10 % | 3.705 | ff | met | schematic | osc bench, CI run of commit 439dabf |
+| bandwidth_low | >= 3 MHz | 4.493 | ff | met | model (divider extracted) | model bench, CI run of commit 439dabf |
+| bandwidth_high | <= 6 MHz | 7.814 | ss | pending: 7.81 MHz at ss (7.21 at tt, 6.85 at ff) over each corner's own window (design review D19), model bench, CI runs of commits 9c270c5 and 439dabf; before that window, 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI runs of commits ea02dca and 833f757 with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | model bench, CI run of commit 439dabf |
+| phase_margin | >= 55 deg | 41.18 | ss | pending: 41.2 deg at ss (44.8 at tt, 48.8 at ff) over each corner's own window, model bench, CI runs of commits 9c270c5 and 439dabf; before that window, 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI runs of commits ea02dca and 833f757, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | model bench, CI run of commit 439dabf |
+| jitter | <= 1.5 ps | 0.9724 | ss | met | model (divider extracted) | model bench, CI run of commit 439dabf |
+| jitter_stretch | <= 1.2 ps | 0.9724 | ss | met (stretch) | model (divider extracted) | model bench, CI run of commit 439dabf |
+| lock_time_stretch | <= 10 us | 12.44 | ff | not met (stretch) | model (divider extracted) | model bench, CI run of commit 439dabf |
+| reference_spur | <= -40 dBc | -68.62 | ff | met | schematic | pump bench, CI run of commit 439dabf |
+| static_phase_error | <= 10 ps | 4.335 | tt | met | schematic | pump bench, CI run of commit 439dabf |
+| tap_spacing | <= 3 ps | 0.09531 | ff | met | schematic | taps bench, CI run of commit 439dabf |
+| tap_spacing_mismatch | <= 3 ps | 1.129 | tt sample 20 | met | schematic | taps bench, CI run of commit 439dabf |
+| duty_low | >= 47 % | 49.95 | ff | met | schematic | taps bench, CI run of commit 439dabf |
+| duty_high | <= 53 % | 50.01 | ff | met | schematic | taps bench, CI run of commit 439dabf |
+| duty_low_mismatch | >= 47 % | 49.14 | tt sample 18 | met | schematic | taps bench, CI run of commit 439dabf |
+| duty_high_mismatch | <= 53 % | 50.99 | tt sample 24 | met | schematic | taps bench, CI run of commit 439dabf |
+| monitor_accuracy | <= 1.5 ps | 0.312 | tt | met | schematic | monitor bench, CI run of commit 439dabf |
+| monitor_accuracy_mismatch | <= 1.5 ps | 0.605 | tt sample 4 | met | schematic | monitor bench, CI run of commit 439dabf |
+| loop_lock | >= 1 | 1 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 439dabf |
+| loop_phase_error | <= 10 ps | 3.092 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 439dabf |
+| lock_corners | >= 1 | 1 | tt | met | schematic (divider extracted) | lock bench, CI run of commit 439dabf |
+| model_agreement | <= 20 % | 6.278 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 439dabf |
+| power_analog | <= 36 mW | 26.87 | tt | met | schematic (divider extracted) | loop bench, CI run of commit 439dabf |
+| bist | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 439dabf |
+| bist_ran | >= 1 | 32 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 439dabf |
+| logic_setup | >= 0 ns | 1.23 | tt | met | routed logic | logic_flow bench, CI run of commit 439dabf |
+| logic_hold | >= 0 ns | 0.0474 | tt | met | routed logic | logic_flow bench, CI run of commit 439dabf |
+| logic_route | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 439dabf |
+| bist_reset | <= 0 | 0 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 439dabf |
+| bist_calibration_fail | >= 1 | 1 | tt | met | model (logic in Icarus) | bist bench, CI run of commit 439dabf |
+| logic_drc | <= 0 | 0 | tt | met | routed logic | logic_flow bench, CI run of commit 439dabf |
+| logic_power | <= 36 mW | 2.123 | tt | met | routed logic | logic_flow bench, CI run of commit 439dabf |
+| div2_max_input (cml_div2) | >= 7.5 GHz | 8.5 | ss | met | extracted | div2 bench, CI run of commit 439dabf |
 <!-- results:end -->
 
 ## Signal interface (pll_top)
@@ -233,34 +238,33 @@ signed off. Until every row is met the whole IP's run ends in SIGNOFF OPEN, with
 listed in signoff/pending. `make test` runs the Python tests beside `make signoff`, which runs
 the drawn divider's configuration beside the whole IP's and prints it after, and starts every run
 of the whole IP at once (`signoff run -j 80`). The loop bench's loop run is CI's longest
-chain, so the loop bench, the logic's flow and the divider's bench run at normal priority,
+chain, so the loop bench, the logic's flow and the drawn divider's div2 bench run at normal priority,
 the lock and pump benches at nice 10, and every other bench at the lowest, where the many short
 runs fill the cores to the end. Every bench's own time-out is 120 minutes, so none can fire under
 CI's load.
 
-The CI run of commit 833f757 took 54 minutes of wall time and 393 CPU-minutes (user + sys, as
-.ci/run prints them) on 8 cores: 47 minutes for the whole IP's benches (the divider's
-configuration and the Python tests beside them), 7.1 for its planted faults and the rest for the
-set-up. No bench's own time-out fired. That is over the 45 minutes and 300 CPU-minutes that CI
-aims at, and is listed as ci_cpu on signoff/pending with its five attempts. The run is bound by
-its CPU: on that machine a deck runs about 0.75 times as fast with all eight cores busy as it
-does alone (a taps deck: 33 CPU-s alone, 41 to 46 s with eight or 24 at once), so every bench
-takes 30 to 40 % more CPU in CI than by hand. The loop bench's single loop run, the longest
-chain, ended after 38 minutes. The earlier runs took 49 minutes and 363 CPU-minutes (commit
-ea02dca, on a machine that slowed less under load), 58 minutes and 415 CPU-minutes (commit
-2946ce3) and 83 minutes and 548 CPU-minutes (commit 27377c7). The benches' own logs in the run
-of 833f757 give this CPU (seconds under CI's full load):
+The CI run of commit 439dabf took 26 minutes of wall time and 200 CPU-minutes (user + sys, as
+.ci/run prints them) on 8 cores, and no bench's own time-out fired. That is inside the 45 minutes
+and 300 CPU-minutes that CI aims at on that machine. Machines of this kind differ, though: the
+CI run of commit 9c270c5, whose benches were the same but for the divider bench, took 48 minutes
+and 368 CPU-minutes on another, so ci_cpu stays on signoff/pending with its five attempts. The
+run is bound by its CPU, and every bench takes 30 to 40 % more CPU under CI's full load than by
+hand. The earlier runs took 54 minutes and 393 CPU-minutes (commit 833f757), 49 and 363 (commit
+ea02dca), 58 and 415 (commit 2946ce3) and 83 and 548 (commit 27377c7). The benches' own logs in
+the run of 439dabf give this CPU (seconds under CI's full load):
 
-| bench | corners and samples | CPU (s) | in the run of ea02dca |
+| bench | corners and samples | CPU (s) | in the run of 833f757 |
 |---|---|---|---|
-| monitor | tt, ss, ff and 30 samples at tt | 4082 | 3824 |
-| pump | tt with the step run, ss, ff, ff_hot | 2863 | 2537 |
-| lock | tt, ss, ff | 2855 | 2426 |
-| loop | tt (the loop run 2132, its model fit and the whole top the rest) | 2846 | 2774 |
-| osc | tt, ss, ff, ff_hot | 2303 | 2171 |
-| model | tt, ss, ff (and again in the planted filter fault) | 2150 | 1970 |
-| taps | tt, ss, ff and 30 samples at tt | 1400 | 1514 |
-| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 1404 | 1128 |
+| monitor | tt, ss, ff and 30 samples at tt | 1854 | 4082 |
+| lock | tt, ss, ff | 1340 | 2855 |
+| loop | tt (the loop run 995, its model fit and the whole top the rest) | 1305 | 2846 |
+| pump | tt with the step run, ss, ff, ff_hot | 1270 | 2863 |
+| osc | tt, ss, ff, ff_hot | 1155 | 2303 |
+| divider | tt, ss, ff, ff_hot | 1091 | |
+| model | tt, ss, ff (and again in the planted filter fault) | 1021 | 2150 |
+| taps | tt, ss, ff and 30 samples at tt | 732 | 1400 |
+| logic_flow | one run (OpenROAD, Yosys and the kit's DRC, CPU of the tools) | 601 | 1404 |
+| power_on | tt, ss, ff, ff_hot | 84 | |
 
 ## Release run
 

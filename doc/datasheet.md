@@ -93,45 +93,45 @@ The logic (pll_logic) holds a register block, which you reach through its reg_ad
 
 ## Key parameters
 
-Every figure below comes from the signoff run of commit 833f757 (signoff/nyarotaryclock.toml ended SIGNOFF OPEN and signoff/cml_div2.toml ended SIGNOFF PASS). The run's inputs are the files of that commit. A figure's min and max are taken over the corners it is judged at (tt, ss, ff and ff_hot where it has them) and its typ at tt. Mismatch rows give min and max over their samples and the mean as typ. The state is judged on the worst figure. A row that is not met is pending with its reason from signoff/pending, or not met. The column "from" tells you whether a figure comes from the model, the schematic or an extracted layout. The benches that hold the divider (loop, lock and model) simulate its extracted netlist beside the schematic of every other block.
+Every figure below comes from the signoff run of commit 439dabf (signoff/nyarotaryclock.toml ended SIGNOFF OPEN and signoff/cml_div2.toml ended SIGNOFF PASS). The run's inputs are the files of that commit. A figure's min and max are taken over the corners it is judged at (tt, ss, ff and ff_hot where it has them) and its typ at tt. Mismatch rows give min and max over their samples and the mean as typ. The state is judged on the worst figure. A row that is not met is pending with its reason from signoff/pending, or not met. The column "from" tells you whether a figure comes from the model, the schematic or an extracted layout. The benches that hold the divider (loop, lock and model) simulate its extracted netlist beside the schematic of every other block.
 
 | row | parameter | limit | min | typ | max | unit | over | state | from | run (commit) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency reached (lowest band, control at its low end) | <= 6.24 GHz | 5.639 | 5.924 | 6.063 | GHz | tt, ss, ff, ff_hot | met | schematic | 833f757 |
-| range_high | highest frequency reached (highest band, control at its high end) | >= 6.56 GHz | 6.796 | 7.06 | 7.316 | GHz | tt, ss, ff, ff_hot | met | schematic | 833f757 |
-| band_overlap | least overlap of adjacent band codes, as a share of the narrower band | >= 30 % | 38.23 | 55.5 | 59.66 | % | tt, ss, ff, ff_hot | met | schematic | 833f757 |
-| sizing_prediction | largest error of the sizing script's frequency against the oscillator bench | <= 10 % | 0.863 | 1.618 | 3.778 | % | tt, ss, ff, ff_hot | met | schematic | 833f757 |
-| bandwidth_low | least unity-gain bandwidth over the bands and control voltages used in 6.24 to 6.56 GHz | >= 3 MHz | 4.236 | 5.574 | 6.725 | MHz | tt, ss, ff | met | model (divider extracted) | 833f757 |
-| bandwidth_high | largest unity-gain bandwidth over the same points | <= 6 MHz | 6.908 | 7.231 | 7.772 | MHz | tt, ss, ff | pending: 7.81 MHz at ss (7.21 at tt, 6.85 at ff) over each corner's own window (design review D19), model bench, CI run of commit 9c270c5; before that window, 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI runs of commits ea02dca and 833f757 with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | 833f757 |
-| phase_margin | least phase margin, sampling delay included | >= 55 deg | 42.55 | 44.94 | 48.71 | deg | tt, ss, ff | pending: 41.2 deg at ss (44.8 at tt, 48.8 at ff) over each corner's own window, model bench, CI run of commit 9c270c5; before that window, 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI runs of commits ea02dca and 833f757, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | 833f757 |
-| jitter | rms jitter 10 kHz to 100 MHz, from .noise and the impulse sensitivity function | <= 1.5 ps | 0.5847 | 0.7352 | 0.9688 | ps | tt, ss, ff | met | model (divider extracted) | 833f757 |
-| jitter_stretch | stretch: rms jitter 10 kHz to 100 MHz | <= 1.2 ps | 0.5847 | 0.7352 | 0.9688 | ps | tt, ss, ff | met (stretch) | model (divider extracted) | 833f757 |
-| lock_time_stretch | stretch: lock from reset, band search included | <= 10 us | 9.359 | 9.359 | 10.09 | us | tt, ss, ff | not met (stretch) | model (divider extracted) | 833f757 |
-| reference_spur | reference spur at the output | <= -40 dBc | -82.21 | -73.48 | -69.58 | dBc | tt, ss, ff, ff_hot | met | schematic | 833f757 |
-| static_phase_error | magnitude of the locked static phase error | <= 10 ps | 1.941 | 4.409 | 4.409 | ps | tt, ss, ff, ff_hot | met | schematic | 833f757 |
-| tap_spacing | largest adjacent tap spacing error at the differential crossings | <= 3 ps | 0.05348 | 0.05348 | 0.1131 | ps | tt, ss, ff | met | schematic | 833f757 |
-| tap_spacing_mismatch | the same over mismatch samples | <= 3 ps | 0.2097 | 0.5083 | 0.9251 | ps | 30 samples at tt (typ: mean) | met | schematic | 833f757 |
-| duty_low | least differential duty cycle over the four buffered taps | >= 47 % | 49.94 | 49.94 | 49.96 | % | tt, ss, ff | met | schematic | 833f757 |
-| duty_high | largest differential duty cycle over the four buffered taps | <= 53 % | 50 | 50 | 50.01 | % | tt, ss, ff | met | schematic | 833f757 |
-| duty_low_mismatch | the same over mismatch samples | >= 47 % | 49.24 | 49.74 | 50.1 | % | 30 samples at tt (typ: mean) | met | schematic | 833f757 |
-| duty_high_mismatch | the same over mismatch samples | <= 53 % | 50.03 | 50.33 | 50.72 | % | 30 samples at tt (typ: mean) | met | schematic | 833f757 |
-| monitor_accuracy | error of the chopped reading of an imposed 5 ps spacing error | <= 1.5 ps | 0.274 | 0.312 | 0.312 | ps | tt, ss, ff | met | schematic | 833f757 |
-| monitor_accuracy_mismatch | the same over mismatch samples | <= 1.5 ps | 0.019 | 0.4144 | 0.898 | ps | 30 samples at tt (typ: mean) | met | schematic | 833f757 |
-| loop_lock | 1 when the transistor loop locks from the preset band code | >= 1 | 1 | 1 | 1 |  | tt | met | schematic (divider extracted) | 833f757 |
-| loop_phase_error | magnitude of the mean divided phase error once locked | <= 10 ps | 3.115 | 3.115 | 3.115 | ps | tt | met | schematic (divider extracted) | 833f757 |
-| lock_corners | 1 when the loop reaches and holds lock at the corner: the settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock, with the right count and a correction of the right sign | >= 1 | 1 | 1 | 1 |  | tt, ss, ff | met | schematic (divider extracted) | 833f757 |
-| model_agreement | largest difference of the model's and the transistors' response to a 50 ps reference phase step, as a share of the step | <= 20 % | 5.537 | 5.537 | 5.537 | % | tt | met | schematic (divider extracted) | 833f757 |
-| power_analog | supply power of every transistor block, buffers and running monitor included | <= 36 mW | 26.75 | 26.75 | 26.75 | mW | tt | met | schematic (divider extracted) | 833f757 |
-| bist | failed cocotb tests | <= 0 | 0 | 0 | 0 |  | tt | met | model (logic in Icarus) | 833f757 |
-| bist_ran | passed cocotb tests | >= 1 | 26 | 26 | 26 |  | tt | met | model (logic in Icarus) | 833f757 |
-| logic_setup | worst setup slack of the routed logic | >= 0 ns | 1.383 | 1.383 | 1.383 | ns | tt | met | extracted (routed logic) | 833f757 |
-| logic_hold | worst hold slack of the routed logic | >= 0 ns | 0.0482 | 0.0482 | 0.0482 | ns | tt | met | extracted (routed logic) | 833f757 |
-| logic_route | detailed-route and antenna violations of the routed logic | <= 0 | 0 | 0 | 0 |  | tt | met | extracted (routed logic) | 833f757 |
-| bist_reset | output bits unknown (x or z) after reset, in Icarus | <= 0 | 0 | 0 | 0 |  | tt | met | model (logic in Icarus) | 833f757 |
-| bist_calibration_fail | 1 when the bench's case where calibration cannot succeed ends with the failure reported and lock low | >= 1 | 1 | 1 | 1 |  | tt | met | model (logic in Icarus) | 833f757 |
-| logic_drc | violations in the kit's KLayout DRC deck on the logic's GDS | <= 0 | 0 | 0 | 0 |  | tt | met | extracted (routed logic) | 833f757 |
-| logic_power | the routed logic's power at a quarter of the reference, from the flow | <= 36 mW | 2.016 | 2.016 | 2.016 | mW | tt | met | extracted (routed logic) | 833f757 |
-| div2_max_input (cml_div2) | highest input frequency that the extracted divide-by-2 divides correctly, driven by a tap buffer and loaded by the CML-to-CMOS stage; the ring reaches 7.27 GHz in its top band at ss, and the band search must count right there | >= 7.5 GHz | 7.75 | 9 | 10 | GHz | tt, ss, ff | met | extracted | 833f757 |
+| range_low | lowest frequency reached (lowest band, control at its low end) | <= 6.24 GHz | 5.642 | 5.923 | 6.059 | GHz | tt, ss, ff, ff_hot | met | schematic | 439dabf |
+| range_high | highest frequency reached (highest band, control at its high end) | >= 6.56 GHz | 6.812 | 7.06 | 7.295 | GHz | tt, ss, ff, ff_hot | met | schematic | 439dabf |
+| band_overlap | least overlap of adjacent band codes, as a share of the narrower band | >= 30 % | 40.84 | 55.52 | 56.82 | % | tt, ss, ff, ff_hot | met | schematic | 439dabf |
+| sizing_prediction | largest error of the sizing script's frequency against the oscillator bench | <= 10 % | 0.8544 | 1.619 | 3.705 | % | tt, ss, ff, ff_hot | met | schematic | 439dabf |
+| bandwidth_low | least unity-gain bandwidth over the bands and control voltages used in 6.24 to 6.56 GHz | >= 3 MHz | 4.493 | 5.563 | 6.404 | MHz | tt, ss, ff | met | model (divider extracted) | 439dabf |
+| bandwidth_high | largest unity-gain bandwidth over the same points | <= 6 MHz | 6.846 | 7.212 | 7.814 | MHz | tt, ss, ff | pending: 7.81 MHz at ss (7.21 at tt, 6.85 at ff) over each corner's own window (design review D19), model bench, CI runs of commits 9c270c5 and 439dabf; before that window, 7.77 MHz at ss (7.23 at tt, 6.91 at ff), model bench, CI runs of commits ea02dca and 833f757 with the larger dump buffer (7.95 MHz at ss in the CI run of 2946ce3, 7.25 in those of 843d84d, fcf62da and 27377c7). Attempts: 1. one pump current on the first pump (CI run of commit 6c71b27): 2.43-5.61 MHz at tt, the pump's gain near lock 0.33-0.79 of its current; 2. the matched pump (CI runs of 843d84d and fcf62da): gain near lock 0.8-0.97 of its current, crossing 3.05-7.25 MHz over the corners, more than the 2:1 of 3-6 MHz; 3. the pump current set from the band code in 4, 8 or 16 groups, with 210 filter changes each, judged in the model fitted at tt, ss and ff in the CI run of 27377c7 (python -m model.design --by-band, doc/failures.md): at best 2.85-6.31 MHz with 54.5 deg, none meets every corner. Analysis: Kvco spreads 1.4-1.8:1 inside one band over the window and its mean differs between corners, so a flat Kvco and a loop-gain calibration are the remedy (design review D11, E1) | model (divider extracted) | 439dabf |
+| phase_margin | least phase margin, sampling delay included | >= 55 deg | 41.18 | 44.78 | 48.79 | deg | tt, ss, ff | pending: 41.2 deg at ss (44.8 at tt, 48.8 at ff) over each corner's own window, model bench, CI runs of commits 9c270c5 and 439dabf; before that window, 42.5 deg at ss (44.9 at tt, 48.7 at ff), model bench, CI runs of commits ea02dca and 833f757, where the larger dump buffer puts 436 fF of the pump on vctrl against 268 (45.5 deg at ss in the CI run of 2946ce3, 50.8 in those of fcf62da and 27377c7); at best 54.5 deg in attempt 3 of bandwidth_high. The crossing sits at up to 8 MHz at ss, near the pole of the filter and the capacitance on vctrl, so it follows bandwidth_high and its three attempts; the model's own crossing function reads 4-6 deg low against its sampled loop (design review D16) | model (divider extracted) | 439dabf |
+| jitter | rms jitter 10 kHz to 100 MHz, from .noise and the impulse sensitivity function | <= 1.5 ps | 0.588 | 0.7413 | 0.9724 | ps | tt, ss, ff | met | model (divider extracted) | 439dabf |
+| jitter_stretch | stretch: rms jitter 10 kHz to 100 MHz | <= 1.2 ps | 0.588 | 0.7413 | 0.9724 | ps | tt, ss, ff | met (stretch) | model (divider extracted) | 439dabf |
+| lock_time_stretch | stretch: lock from reset, band search included | <= 10 us | 10.94 | 10.94 | 12.44 | us | tt, ss, ff | not met (stretch) | model (divider extracted) | 439dabf |
+| reference_spur | reference spur at the output | <= -40 dBc | -81.52 | -73.34 | -68.62 | dBc | tt, ss, ff, ff_hot | met | schematic | 439dabf |
+| static_phase_error | magnitude of the locked static phase error | <= 10 ps | 1.879 | 4.335 | 4.335 | ps | tt, ss, ff, ff_hot | met | schematic | 439dabf |
+| tap_spacing | largest adjacent tap spacing error at the differential crossings | <= 3 ps | 0.07093 | 0.07093 | 0.09531 | ps | tt, ss, ff | met | schematic | 439dabf |
+| tap_spacing_mismatch | the same over mismatch samples | <= 3 ps | 0.1666 | 0.5311 | 1.129 | ps | 30 samples at tt (typ: mean) | met | schematic | 439dabf |
+| duty_low | least differential duty cycle over the four buffered taps | >= 47 % | 49.95 | 49.95 | 49.96 | % | tt, ss, ff | met | schematic | 439dabf |
+| duty_high | largest differential duty cycle over the four buffered taps | <= 53 % | 50 | 50 | 50.01 | % | tt, ss, ff | met | schematic | 439dabf |
+| duty_low_mismatch | the same over mismatch samples | >= 47 % | 49.14 | 49.69 | 50.06 | % | 30 samples at tt (typ: mean) | met | schematic | 439dabf |
+| duty_high_mismatch | the same over mismatch samples | <= 53 % | 49.92 | 50.32 | 50.99 | % | 30 samples at tt (typ: mean) | met | schematic | 439dabf |
+| monitor_accuracy | error of the chopped reading of an imposed 5 ps spacing error | <= 1.5 ps | 0.274 | 0.312 | 0.312 | ps | tt, ss, ff | met | schematic | 439dabf |
+| monitor_accuracy_mismatch | the same over mismatch samples | <= 1.5 ps | 0.019 | 0.3189 | 0.605 | ps | 30 samples at tt (typ: mean) | met | schematic | 439dabf |
+| loop_lock | 1 when the transistor loop locks from the preset band code | >= 1 | 1 | 1 | 1 |  | tt | met | schematic (divider extracted) | 439dabf |
+| loop_phase_error | magnitude of the mean divided phase error once locked | <= 10 ps | 3.092 | 3.092 | 3.092 | ps | tt | met | schematic (divider extracted) | 439dabf |
+| lock_corners | 1 when the loop reaches and holds lock at the corner: the settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock, with the right count and a correction of the right sign | >= 1 | 1 | 1 | 1 |  | tt, ss, ff | met | schematic (divider extracted) | 439dabf |
+| model_agreement | largest difference of the model's and the transistors' response to a 50 ps reference phase step, as a share of the step | <= 20 % | 6.278 | 6.278 | 6.278 | % | tt | met | schematic (divider extracted) | 439dabf |
+| power_analog | supply power of every transistor block, buffers and running monitor included | <= 36 mW | 26.87 | 26.87 | 26.87 | mW | tt | met | schematic (divider extracted) | 439dabf |
+| bist | failed cocotb tests | <= 0 | 0 | 0 | 0 |  | tt | met | model (logic in Icarus) | 439dabf |
+| bist_ran | passed cocotb tests | >= 1 | 32 | 32 | 32 |  | tt | met | model (logic in Icarus) | 439dabf |
+| logic_setup | worst setup slack of the routed logic | >= 0 ns | 1.23 | 1.23 | 1.23 | ns | tt | met | extracted (routed logic) | 439dabf |
+| logic_hold | worst hold slack of the routed logic | >= 0 ns | 0.0474 | 0.0474 | 0.0474 | ns | tt | met | extracted (routed logic) | 439dabf |
+| logic_route | detailed-route and antenna violations of the routed logic | <= 0 | 0 | 0 | 0 |  | tt | met | extracted (routed logic) | 439dabf |
+| bist_reset | output bits unknown (x or z) after reset, in Icarus | <= 0 | 0 | 0 | 0 |  | tt | met | model (logic in Icarus) | 439dabf |
+| bist_calibration_fail | 1 when the bench's case where calibration cannot succeed ends with the failure reported and lock low | >= 1 | 1 | 1 | 1 |  | tt | met | model (logic in Icarus) | 439dabf |
+| logic_drc | violations in the kit's KLayout DRC deck on the logic's GDS | <= 0 | 0 | 0 | 0 |  | tt | met | extracted (routed logic) | 439dabf |
+| logic_power | the routed logic's power at a quarter of the reference, from the flow | <= 36 mW | 2.123 | 2.123 | 2.123 | mW | tt | met | extracted (routed logic) | 439dabf |
+| div2_max_input (cml_div2) | highest input frequency that the extracted divide-by-2 divides correctly, driven by a tap buffer and loaded by the CML-to-CMOS stage; the ring reaches 7.27 GHz in its top band at ss, and the band search must count right there | >= 7.5 GHz | 8.5 | 10 | 10 | GHz | tt, ss, ff | met | extracted | 439dabf |
 
 ## Power
 
@@ -139,13 +139,13 @@ Power is given at tt. Each block row is read by the bench named in its figure, a
 
 | block | figure | power at tt (mW) | limit | state | from | run (commit) |
 |---|---|---|---|---|---|---|
-| rotary ring, band 8 at vctrl 0.6 V | osc.ring_mw | 11.21 | no limit | measured | schematic | 833f757 |
-| PFD, charge pump, bias and window comparator, locked (highest of three vctrl) | pump.power_mw | 2.604 | no limit | measured | schematic | 833f757 |
-| CML divide-by-2 at 6.4 GHz | div2.power_mw | 1.144 | no limit | measured | extracted | 833f757 |
-| monitor, running in the whole top | loop.power_monitor_mw | 0.9424 | no limit | measured | schematic (divider extracted) | 833f757 |
-| every analog block, buffers and monitor on | loop.power_mw (power_analog) | 26.75 | <= 36 mW | met | schematic (divider extracted) | 833f757 |
-| logic, routed | logic_flow.power_mw (logic_power) | 2.016 | <= 36 mW | met | extracted (routed logic) | 833f757 |
-| **total** | total_power_mw = spec.power_analog + spec.logic_power | 28.77 | <= 36 mW | met | schematic (divider extracted) and extracted (routed logic) | 833f757 |
+| rotary ring, band 8 at vctrl 0.6 V | osc.ring_mw | 11.21 | no limit | measured | schematic | 439dabf |
+| PFD, charge pump, bias and window comparator, locked (highest of three vctrl) | pump.power_mw | 2.63 | no limit | measured | schematic | 439dabf |
+| CML divide-by-2 at 6.4 GHz | div2.power_mw | 1.238 | no limit | measured | extracted | 439dabf |
+| monitor, running in the whole top | loop.power_monitor_mw | 0.9382 | no limit | measured | schematic (divider extracted) | 439dabf |
+| every analog block, buffers and monitor on | loop.power_mw (power_analog) | 26.87 | <= 36 mW | met | schematic (divider extracted) | 439dabf |
+| logic, routed | logic_flow.power_mw (logic_power) | 2.123 | <= 36 mW | met | extracted (routed logic) | 439dabf |
+| **total** | total_power_mw = spec.power_analog + spec.logic_power | 28.99 | <= 36 mW | met | schematic (divider extracted) and extracted (routed logic) | 439dabf |
 
 ## Plots
 
