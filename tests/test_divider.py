@@ -18,7 +18,6 @@ def clock(t, periods_s, low=0.0, high=VDD, edge=20e-12):
         half = (r1 - r0) / 2
         on = (t >= r0 - edge / 2) & (t < r0 + half)
         y[on] = low + (high - low) * np.clip((t[on] - r0 + edge / 2) / edge, 0, 1)
-        y[(t >= r0 + half) & (t < r1 - edge / 2)] = low
     return y
 
 
